@@ -31,5 +31,10 @@ ring: check-corner
 behavioural:
 	signoff sim $(CONFIG) loop_behavioural --corner tt
 
+# The lock plot is made from the table of the last make loop run at the typical corner.
+LOOP_TABLE := build/signoff/boxelder.sim.loop/spec/loop/tt/loop/table.txt
 lock-plot:
-	$(PYTHON) benches/lock_plot.py
+	$(PYTHON) -m measure.plot_lock $(LOOP_TABLE) --out doc/lock_tt.png --vdd 0.7 \
+	  --title "make loop CORNER=tt N=16, schematic" --ref "v(ref_pad)" \
+	  --ring-p "v(xcore.xsamp0.isop)" --ring-n "v(xcore.xsamp0.ison)" --vctrl "v(vctrl)" \
+	  --sample-clock "v(xcore.xsamp0.refd)" --slope rising

@@ -1,0 +1,42 @@
+.subckt bias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid
+
+* BETA MULTIPLIER
+* The core runs close to weak inversion, where I = n*UT*ln(4)/R. A consumer's diode then has
+* gm = I/(n*UT) = ln(4)/R, so every Gm built from these currents tracks 1/R and Gm*R of the
+* loop stays fixed over the resistor spread.
+Ncore1 core_n core_n vss vss nmos_lvt l=40n nfin=4
+Ncore2 core_p core_n core_r vss nmos_lvt l=40n nfin=16 $ K = 4
+Rcore core_r vss {6.2k*r_spread}
+Npcore1 core_n core_p vdd vdd pmos_lvt l=40n nfin=4
+Npcore2 core_p core_p vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA, 2.5 uA per fin
+
+* START-UP
+* A trickle of about 0.2 uA into the NMOS diode removes the zero-current state. A switched start-up
+* left a high-impedance gate that stopped the operating point of the loaded ring from converging.
+Rstart vdd core_n {2meg*r_spread}
+
+* DECOUPLING
+* Load steps in the consumers would otherwise kick the mirror gates.
+Cdecouple_n core_n vss {200f*c_spread}
+Cdecouple_p core_p vdd {200f*c_spread}
+
+* CURRENT OUTPUTS
+Nout_ring ib_ring core_p vdd vdd pmos_lvt l=40n nfin=8 $ 20 uA
+Nout_samp0 ib_samp0 core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_samp1 ib_samp1 core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_samp2 ib_samp2 core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_samp3 ib_samp3 core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_pump ib_pump core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_fll ib_fll core_p vdd vdd pmos_lvt l=40n nfin=4
+
+* MID-SUPPLY REFERENCE
+* Kept at 5 kohm so the preset of the 10 pF filter settles in well under 1 us.
+Rmid_top vdd vmid {10k*r_spread}
+Rmid_bot vmid vss {10k*r_spread}
+
+* WIRE LOADS
+Cw_core_n core_n vss {0.15f*wire}
+Cw_core_p core_p vss {0.15f*wire}
+Cw_core_r core_r vss {0.15f*wire}
+
+.ends bias

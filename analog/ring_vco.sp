@@ -1,0 +1,106 @@
+.subckt ring_vco vdd vss band4 band3 band2 band1 band0 vctrl ring_en ib ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
+
+* STAGES
+* Stage 0 takes stage 3 crossed, which closes the ring. Each sub pair is driven inverted from the
+* stage two ahead, so the three-stage loops speed the ring up instead of slowing it.
+xstage0 vdd vss ph3n ph3p ph2n ph2p ph0p ph0n tail0_main tail0_sub ring_stage
+xstage1 vdd vss ph0p ph0n ph3n ph3p ph1p ph1n tail1_main tail1_sub ring_stage
+xstage2 vdd vss ph1p ph1n ph0p ph0n ph2p ph2n tail2_main tail2_sub ring_stage
+xstage3 vdd vss ph2p ph2n ph1p ph1n ph3p ph3n tail3_main tail3_sub ring_stage
+
+* INPUT MIRROR
+Nib ib ib vss vss nmos_lvt l=40n nfin=8 $ 20 uA from bias, 2.5 uA per fin
+
+* BAND DAC
+* The band current is 9 + code units of 2.5 uA. Switches sit at the sources, sized with
+* their mirror so every bit sees the same drop.
+Noffset band_sum ib dac_off vss nmos_lvt l=40n nfin=9 $ 9 units put code 0 near 2.5 GHz
+Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=9 $ always on, matches the bit switches
+Nbit0 band_sum ib dac0 vss nmos_lvt l=40n nfin=1
+Nsw0 dac0 band0 vss vss nmos_lvt l=20n nfin=1
+Nbit1 band_sum ib dac1 vss nmos_lvt l=40n nfin=2
+Nsw1 dac1 band1 vss vss nmos_lvt l=20n nfin=2
+Nbit2 band_sum ib dac2 vss nmos_lvt l=40n nfin=4
+Nsw2 dac2 band2 vss vss nmos_lvt l=20n nfin=4
+Nbit3 band_sum ib dac3 vss nmos_lvt l=40n nfin=8
+Nsw3 dac3 band3 vss vss nmos_lvt l=20n nfin=8
+Nbit4 band_sum ib dac4 vss nmos_lvt l=40n nfin=16
+Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=16
+
+* BAND CURRENT TO THE TAILS
+Nband_p band_sum band_sum vdd vdd pmos_lvt l=40n nfin=16 $ up to 100 uA, 6 uA per fin
+Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=40n nfin=16 $ 1:1
+Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=40n nfin=20
+Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=40n nfin=52 $ 2.6 band: 59 to 260 uA
+Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=40n nfin=52
+Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=40n nfin=52
+Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=40n nfin=52
+Ntail0_sub tail0_sub tail_bias vss vss nmos_lvt l=40n nfin=17 $ 0.33 of the main tail at the bottom of the window
+Ntail1_sub tail1_sub tail_bias vss vss nmos_lvt l=40n nfin=17
+Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=40n nfin=17
+Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=40n nfin=17
+
+* FINE STEERING
+* Two weak-inversion pairs compare vctrl with taps 60 mV either side of vdd/2. Their sum is close
+* to linear over the window, and in weak inversion the steered share does not depend on the band.
+Rtap_top vdd ref_high {145k*r_spread}
+Rtap_mid ref_high ref_low {60k*r_spread}
+Rtap_bot ref_low vss {145k*r_spread}
+Nfine_src1 fine_cs1 band_sum vdd vdd pmos_lvt l=40n nfin=4 $ a quarter of the band current each
+Nfine_src2 fine_cs2 band_sum vdd vdd pmos_lvt l=40n nfin=4
+Nctrl1 vss vctrl fine_cs1 vdd pmos_slvt l=40n nfin=32 $ 32 fins keep the pair in weak inversion at the top band
+Nref1 fine_sum ref_low fine_cs1 vdd pmos_slvt l=40n nfin=32
+Nctrl2 vss vctrl fine_cs2 vdd pmos_slvt l=40n nfin=32
+Nref2 fine_sum ref_high fine_cs2 vdd pmos_slvt l=40n nfin=32
+Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=40n nfin=12
+Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=40n nfin=6 $ up to 0.23 band on each sub tail: about 9% of frequency
+Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=40n nfin=6
+Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=40n nfin=6
+Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=40n nfin=6
+
+* START STATE
+* While ring_en is low ph0n is held at vdd against stage 0, so the ring restarts from the same
+* phase every time. Off copies on the other seven outputs keep the loading symmetric.
+Nstart ph0n ring_en vdd vdd pmos_slvt l=20n nfin=16 $ holds ph0n near vdd against 0.4 mA at the top band
+Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=16
+Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=16
+
+* PHASE LINES
+Cph0p ph0p vss {2f*wire}
+Cph0n ph0n vss {2f*wire}
+Cph1p ph1p vss {2f*wire}
+Cph1n ph1n vss {2f*wire}
+Cph2p ph2p vss {2f*wire}
+Cph2n ph2n vss {2f*wire}
+Cph3p ph3p vss {2f*wire}
+Cph3n ph3n vss {2f*wire}
+
+* WIRE LOADS
+Cw_tail0_main tail0_main vss {0.15f*wire}
+Cw_tail1_main tail1_main vss {0.15f*wire}
+Cw_tail2_main tail2_main vss {0.15f*wire}
+Cw_tail3_main tail3_main vss {0.15f*wire}
+Cw_tail0_sub tail0_sub vss {0.15f*wire}
+Cw_tail1_sub tail1_sub vss {0.15f*wire}
+Cw_tail2_sub tail2_sub vss {0.15f*wire}
+Cw_tail3_sub tail3_sub vss {0.15f*wire}
+Cw_dac_off dac_off vss {0.15f*wire}
+Cw_dac0 dac0 vss {0.15f*wire}
+Cw_dac1 dac1 vss {0.15f*wire}
+Cw_dac2 dac2 vss {0.15f*wire}
+Cw_dac3 dac3 vss {0.15f*wire}
+Cw_dac4 dac4 vss {0.15f*wire}
+Cw_band_sum band_sum vss {0.15f*wire}
+Cw_tail_bias tail_bias vss {0.15f*wire}
+Cw_ref_high ref_high vss {0.15f*wire}
+Cw_ref_low ref_low vss {0.15f*wire}
+Cw_fine_cs1 fine_cs1 vss {0.15f*wire}
+Cw_fine_cs2 fine_cs2 vss {0.15f*wire}
+Cw_fine_sum fine_sum vss {0.15f*wire}
+
+.ends ring_vco

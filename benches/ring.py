@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, edges, waveform  # noqa: E402
+from measure.tuning import preset_point, tuning_figures  # noqa: E402
+
+BANDS = 32
+WINDOW_MARGIN = 0.2          # control window is 0.2 V to vdd - 0.2 V
+TARGET_GHZ = 4.0
+KVCO_STEP = 0.02             # vctrl either side of the preset point
+FORCE = (40e-12, 300e-12)    # ring_en low between these times
+SETTLE = 1.1e-9              # edges before this are not used
+STOP = 2.4e-9
+MAX_STEP = "2p"              # trap stops with "timestep too small" at 3 ps on this ring
+WORKERS = 2
+
+# The operating point of the loaded ring does not converge at every band from one starting guess
+# (the failures all name the bias core). A run that fails there is repeated with the next guess.
+RING_GUESS = " ".join(f"v(ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
+NODE_SETS = (".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
+             "",
+             f".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 {RING_GUESS}",
+             f".nodeset {RING_GUESS}")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {name: os.environ[name] for name in names}
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    if not netlist.is_file() or ".subckt ring_stage" not in netlist.read_text().lower():
+        raise BenchError(f"{netlist} holds no ring_stage")
+    return env
+
+
+# DECK
+def deck(env, band, vctrl, node_set):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f"* ring_vco at {env['SIGNOFF_CORNER']}, band {band}, vctrl {vctrl:.4f} V",
+             f'.include "{env["SIGNOFF_HEADER"]}"',
+             f'.include "{env["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/analog/ring_vco.sp"',
+             "* The shunt (1 Tohm on every node) helps the operating point converge.",
+             ".options method=trap rshunt=1e12",
+             node_set,
+             "",
+             "* SUPPLY",
+             "vdd vdd 0 {vdd}",
+             "",
+             "* BIAS",
+             "xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid bias",
+             "Npump ib_pump ib_pump 0 0 nmos_slvt l=20n nfin=2",
+             "Nfll ib_fll ib_fll 0 0 nmos_slvt l=20n nfin=2",
+             "",
+             "* CODES AND ENABLE"]
+    for bit in range(5):
+        level = 0 if (band >> bit) & 1 else vdd
+        lines += [f"vlvl{bit} lvl{bit} 0 {level}", f"xdrv{bit} 0 vdd lvl{bit} band{bit} INVx1_ASAP7_75t_R"]
+    # ring_en starts high so the operating point is the balanced ring, which converges; the
+    # forced state with eight buffer latches near balance does not. The pulse then sets the start.
+    low, high = FORCE
+    lines += [f"vlvl_en lvl_en 0 pwl(0 0 {low - 20e-12:.4g} 0 {low:.4g} {vdd} {high - 20e-12:.4g} {vdd} {high:.4g} 0)",
+              "xdrv_en 0 vdd lvl_en ring_en INVx1_ASAP7_75t_R",
+              f"vctrl vctrl 0 {vctrl:.6f}",
+              "",
+              "* REFERENCE",
+              "vref_src ref_src 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)",
+              "xref 0 vdd ref_src ref INVx2_ASAP7_75t_R",
+              "",
+              "* RING",
+              "xvco vdd 0 band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco",
+              "",
+              "* SAMPLERS"]
+    for stage in range(4):
+        lines.append(f"xsamp{stage} vdd 0 ref ph{stage}p ph{stage}n ib_samp{stage} hold{stage}p hold{stage}n sampler")
+    lines += ["", "* BUFFERS",
+              "* The lane inverters behind each buffer are left out: with them the ring frequency moved",
+              "* by 0.002% at band 18 while each run took 2.4 times as long. benches/ring_osc.sp keeps them."]
+    for stage in range(4):
+        lines += [f"xbuf{stage}a vdd 0 ph{stage}p ph{stage}n ck{stage}a d2c_buffer",
+                  f"xbuf{stage}b vdd 0 ph{stage}n ph{stage}p ck{stage}b d2c_buffer",
+                  f"cline{stage}a ck{stage}a 0 {{2f*wire}}",
+                  f"cline{stage}b ck{stage}b 0 {{2f*wire}}"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {STOP:.4g} 0 {MAX_STEP}",
+              "wrdata ring.txt v(ph0p) v(ph0n)",
+              "let run_end = time[length(time) - 1]",
+              "echo run_end = $&run_end",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RUN
+def simulate(env, band, vctrl, tag):
+    folder = Path(env["SIGNOFF_DIR"]) / f"ring_{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    for tries, node_set in enumerate(NODE_SETS, start=1):
+        (folder / "deck.sp").write_text(deck(env, band, vctrl, node_set))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if "operating point could not be simulated" not in log:
+            break
+    if done.returncode != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
+        raise BenchError(f"ngspice failed in {folder}: see run.log")
+    end = re.search(r"run_end = (\S+)", log)
+    if not end or float(end[1]) < STOP * 0.999:
+        raise BenchError(f"the run in {folder} stopped before {STOP * 1e9:.1f} ns")
+    return frequency_ghz(folder / "ring.txt", band, vctrl), time.monotonic() - started, tries
+
+
+def frequency_ghz(path, band, vctrl):
+    table = waveform.read_table(path)
+    t, p, n = table.columns("time", "v(ph0p)", "v(ph0n)")
+    keep = t >= SETTLE
+    rising = edges.crossings(t[keep], p[keep] - n[keep], 0.0, "rising")
+    if len(rising) < 3:
+        raise BenchError(f"no steady oscillation at band {band}, vctrl {vctrl:.3f} V ({len(rising)} edges)")
+    return (len(rising) - 1) / (rising[-1] - rising[0]) / 1e9
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    bottom, top = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    started = time.monotonic()
+
+    # BAND SWEEP
+    jobs = [(band, vctrl, f"b{band}_{name}") for band in range(BANDS) for vctrl, name in ((bottom, "low"), (top, "high"))]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda job: simulate(env, *job), jobs))
+    table = {}
+    for (band, vctrl, _), (f_ghz, _, _) in zip(jobs, results):
+        table.setdefault(band, {})[vctrl] = f_ghz
+    rows = [(band, table[band][bottom], table[band][top]) for band in range(BANDS)]
+    print(f"{'band':>4} {'f_low_ghz':>10} {'f_high_ghz':>10} {'fine_pct':>8}", file=sys.stderr)
+    for band, low, high in rows:
+        print(f"{band:4d} {low:10.4f} {high:10.4f} {100 * (high - low) / low:8.2f}", file=sys.stderr)
+
+    # PRESET POINT AND GAIN
+    band, share = preset_point(rows, TARGET_GHZ)
+    vctrl = bottom + share * (top - bottom)
+    steps = [(band, vctrl - KVCO_STEP, "kvco_low"), (band, vctrl + KVCO_STEP, "kvco_high")]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        (f_minus, _, _), (f_plus, _, _) = pool.map(lambda job: simulate(env, *job), steps)
+    kvco = (f_plus - f_minus) / (2 * KVCO_STEP)
+
+    figures = tuning_figures(rows, low_ghz=3.5, high_ghz=4.75)
+    for name in ("uncovered_mhz", "f_low_ghz", "f_high_ghz", "overlap_min"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {kvco:.4g}")
+    print(f"band0_low_ghz = {rows[0][1]:.4f}")
+    print(f"band31_high_ghz = {rows[-1][2]:.4f}")
+    print(f"run_s = {np.mean([wall for _, wall, _ in results]):.1f}")
+    print(f"repeated_runs = {sum(tries > 1 for _, _, tries in results)}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        sys.exit(1)

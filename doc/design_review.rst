@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand and with short phase-domain
+models, and simulated no circuit. A second reading of the plan added cases C1 to C4. Each finding is
+kept below with the fix the plan took and the test or run that covers it. Where that test is not built
+yet the table says pending, and signoff/pending carries the same item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Zero at fc/4 and pole at 4.5 fc give 57 degrees at typical after the 6.5 degree sampling delay;
+       R and C at 0.8 leave at most 54.5 degrees, and 13.5 MHz at ss gives 48 degrees.
+     - serious
+     - Zero near fc/6, pole near 8 fc, bandwidth held at 9 to 13 MHz.
+     - pending: model bench (pm_deg, bw_mhz) and make crossings
+   * - R2
+     - 32 linear bands with a 5% fine range overlap by only 15 to 29% at the corners.
+     - serious
+     - Fine range about 9% of the band's frequency, fine current a fixed share of the band current.
+     - ring bench (overlap_min, uncovered_mhz) at every corner
+   * - R3
+     - The helper goes quiet 60 ps away from the sampler's lock point, so outside stays high, and the
+       sampler's mean pull beats the helper during acquisition.
+     - serious
+     - dz_pfd's reference path carries a copy of the buffer and divider delay; helper and gm pump take
+       turns; lock is judged on the 450 ps window.
+     - loop bench count_err; pending: logic bench acquisition cases
+   * - R4
+     - A wake phase within 7.8 ps of the detector's null takes 45 to 59 cycles to relock, and exactly at
+       the null lock_detect would declare lock 125 ps off.
+     - serious
+     - The ring leaves its forced state through a copy of the sampler's clock path; a null comparator
+       on the stage-2 copy qualifies lock.
+     - pending: relock bench, logic bench wake-at-null case
+   * - R5
+     - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
+       cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
+     - serious
+     - An isolation stage ahead of each sampler; a second spur row from the CK0 edge times.
+     - loop bench edge_spur_dbc at every corner
+   * - R6
+     - Loss of lock fires in every standby and the search presets vctrl, losing the held voltage.
+     - serious
+     - Standby freezes lock_detect; div_rst also resets dz_pfd; re-arm two comparisons after wake.
+     - pending: logic bench standby cases
+   * - R7
+     - The transistor loop takes 30 to 50 minutes a corner.
+     - serious
+     - The loop bench measures and prints its own run time; above 30 minutes a corner the split pair of
+       runs takes its place in CI.
+     - loop bench loop_wall_s and wall_s, and the README's run-time table
+   * - R8
+     - With iso opening the oscillator side too, the ring's input floats in standby.
+     - minor
+     - iso opens only the pump side.
+     - loop_filter as drawn; pending: relock bench leakage at 125 C
+   * - R9
+     - Temperature drift after calibration can leave the fine range.
+     - minor
+     - Wider fine range; the model ramps temperature after calibration.
+     - pending: model case
+   * - R10
+     - The divided clock reaches 580 MHz, not 470 MHz.
+     - minor
+     - Counter timed as a 600 MHz clock.
+     - pending: flow bench
+   * - R11
+     - Quadrature and duty need about 36 fins per buffer input device.
+     - budget note
+     - Buffer input pairs of 32 fins or more.
+     - pending: mismatch bench
+   * - C1
+     - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
+       From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
+       search can restart without end.
+     - serious
+     - Acquisition hands over only after outside has been low for 32 cycles (about 6.5 MHz at most).
+       The logic bench starts cold from many divider phases and frequency errors.
+     - pending: logic and its bench are not built
+   * - C2
+     - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
+       restarts in the same band, outside never stays low, and acquisition has no other exit.
+     - serious
+     - Acquisition gets a time limit longer than its slowest normal run; on expiry the band search
+       restarts. The logic bench drifts the ring out of its band.
+     - pending: logic and its bench are not built
+   * - C3
+     - With a pulse-width code chosen per corner every loop row can pass although a real part powers
+       up with one code and cannot tell its corner.
+     - serious
+     - One reset code (3) in every bench and at every corner. The loop bench already uses it. If the
+       model shows that one code cannot hold 9 to 13 MHz, an on-chip gain measurement must set it.
+     - loop bench (code 3 at every corner); pending: model bench bw_mhz at every corner
+   * - C4
+     - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
+       figures come from a behavioural ring would never see sampler kickback.
+     - serious
+     - In the split pair of runs, spur_dbc, edge_spur_dbc and power_mw come from the ten-cycle
+       all-transistor run started in settled lock. Only settling figures come from the behavioural run.
+     - loop bench run time (README); pending: the split pair is not built

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""

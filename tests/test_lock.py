@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.lock import counts_per_cycle, lock_figures, sampler_phase_error
+from signals import N, T_REF, VDD, cmos_vertices, random_grid, zero_crossing_vertices
+
+T0 = T_REF / N
+FIRST = 1e-9
+
+
+def ring_run(errors, counts=None, cycles=24):
+    """Reference edges, a ring whose rising zero sits errors[k] before reference edge k, and
+    a CK0 with counts[k] rising edges in reference cycle k."""
+    edges = FIRST + T_REF * np.arange(cycles)
+    errors = np.asarray(errors, dtype=float)
+    zeros = np.concatenate([edges[0] - T0 * np.arange(4, 0, -1)] + [
+        edge - error + T0 * np.arange(N) for edge, error in zip(edges, errors)])
+    counts = [N] * (cycles - 1) if counts is None else counts
+    ticks = np.concatenate([
+        edge + T_REF * (np.arange(count) + 0.5) / count for edge, count in zip(edges, counts)])
+
+    ref_t, ref_v = cmos_vertices(edges, T_REF / 2)
+    ring_t, ring_v = zero_crossing_vertices(zeros)
+    clock_t, clock_v = cmos_vertices(ticks, 0.4 * T0, ramp=5e-12)
+    time = random_grid(edges[-1] + 2e-9, 5e-12, 11, extra=np.concatenate([ref_t, ring_t, clock_t]))
+    return {
+        "time": time,
+        "reference": np.interp(time, ref_t, ref_v),
+        "ring": np.interp(time, ring_t, ring_v),
+        "clock": np.interp(time, clock_t, clock_v),
+    }
+
+
+def figures(run, n=N, **options):
+    return lock_figures(run["time"], run["reference"], VDD / 2, run["clock"], VDD / 2,
+                        run["ring"], np.zeros_like(run["ring"]), n, **options)
+
+
+def test_phase_error_sign():
+    run = ring_run([2e-12] * 12 + [-3e-12] * 12)
+    samples, errors = sampler_phase_error(run["time"], run["reference"], VDD / 2, run["ring"],
+                                          "rising")
+    assert samples == pytest.approx(FIRST + T_REF * np.arange(24), abs=1e-16)
+    assert errors * 1e12 == pytest.approx([2.0] * 12 + [-3.0] * 12, abs=1e-6)
+
+
+def test_phase_error_of_falling_slope():
+    # Falling zeros lie half a ring period after each rising zero.
+    run = ring_run([2e-12] * 24)
+    _, errors = sampler_phase_error(run["time"], run["reference"], VDD / 2, run["ring"],
+                                    "falling")
+    assert errors * 1e12 == pytest.approx([2.0 - T0 / 2 * 1e12] * 24, abs=1e-6)
+
+
+def test_samples_beyond_the_ring_are_dropped():
+    run = ring_run([1e-12] * 24)
+    ring = np.where(run["time"] > FIRST + 20.5 * T_REF, -0.1, run["ring"])
+    samples, _ = sampler_phase_error(run["time"], run["reference"], VDD / 2, ring, "rising")
+    assert samples.size == 21
+
+
+def test_counts_per_cycle():
+    counts = [N] * 23
+    counts[4], counts[9] = 15, 18
+    run = ring_run([0.0] * 24, counts)
+    measured = counts_per_cycle(run["time"], run["reference"], VDD / 2, run["clock"], VDD / 2)
+    assert list(measured) == counts
+
+
+@pytest.mark.parametrize("late, expected", [
+    ([1.0, -4.5, 2.0], 4.5),
+    ([2.0, -4.5, 1.0], 4.5),
+    ([-2.0, 4.5, 1.0], 4.5),
+    ([4.5, -2.0, 1.0], 4.5),
+    ([1.0, 2.0, -4.5], 4.5),
+])
+def test_worst_phase_error_in_window(late, expected):
+    # The window holds the samples of edges 3 to 22. Edge 23 closes the last cycle and takes
+    # no part, like the three edges before the window.
+    errors = [30.0, -25.0, 12.0] + [0.5] * 20 + [-9.0]
+    errors[3], errors[14], errors[22] = late
+    result = figures(ring_run(np.array(errors) * 1e-12))
+    assert result["lock_err_ps"] == pytest.approx(expected, abs=1e-6)
+    assert result["count_err"] == 0
+
+
+@pytest.mark.parametrize("counts, expected", [
+    ({5: 15, 12: 18}, 2),
+    ({5: 18, 12: 15}, 2),
+    ({5: 17, 12: 14}, 2),
+    ({5: 14, 12: 17}, 2),
+    ({0: 3, 2: 20}, 0),
+    ({3: 17}, 1),
+    ({22: 15}, 1),
+])
+def test_worst_count_in_window(counts, expected):
+    cycle_counts = [N] * 23
+    for cycle, count in counts.items():
+        cycle_counts[cycle] = count
+    result = figures(ring_run([1e-12] * 24, cycle_counts))
+    assert result["count_err"] == expected
+
+
+def test_count_error_against_n():
+    run = ring_run([1e-12] * 24)
+    assert figures(run, n=15)["count_err"] == 1
+    assert figures(run, n=19)["count_err"] == 3
+
+
+def test_sample_clock():
+    run = ring_run([1e-12] * 24)
+    edges = FIRST + T_REF * np.arange(24) + 4e-12
+    late = np.interp(run["time"], *cmos_vertices(edges, T_REF / 2))
+    result = figures(run, sample_clock=late, sample_level=VDD / 2)
+    assert result["lock_err_ps"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_too_few_cycles():
+    run = ring_run([1e-12] * 12, cycles=12)
+    with pytest.raises(MeasureError, match="11 whole reference cycles, 20 needed"):
+        figures(run)
+    assert figures(run, cycles=10)["lock_err_ps"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_ring_stopped_in_window():
+    run = ring_run([1e-12] * 24)
+    run["ring"] = np.where(run["time"] > FIRST + 20.5 * T_REF, -0.1, run["ring"])
+    with pytest.raises(MeasureError, match="phase samples"):
+        figures(run)
+
+
+def test_flat_ring():
+    run = ring_run([1e-12] * 24)
+    run["ring"] = np.full_like(run["ring"], 0.1)
+    with pytest.raises(MeasureError, match="zero crossings"):
+        figures(run)
+
+
+def test_missing_sample_edge():
+    run = ring_run([1e-12] * 24)
+    edges = FIRST + T_REF * np.delete(np.arange(24), 15)
+    gappy = np.interp(run["time"], *cmos_vertices(edges, T_REF / 2))
+    with pytest.raises(MeasureError, match="19 phase samples"):
+        figures(run, sample_clock=gappy, sample_level=VDD / 2)
+
+
+def test_bad_slope():
+    run = ring_run([1e-12] * 24)
+    with pytest.raises(MeasureError, match="slope"):
+        figures(run, slope="up")
