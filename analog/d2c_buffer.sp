@@ -34,5 +34,7 @@ Cw_dn dn vss {0.15f*wire}
 Cw_dp dp vss {0.15f*wire}
 Cw_mp mp vss {0.15f*wire}
 Cw_mn mn vss {0.15f*wire}
-Cw_outb outb vss {0.15f*wire}
+* The dummy driver carries a phase line of its own, so mn sees the Miller load of mp. Left at
+* 0.15 fF the node also stopped trap at the fast corner.
+Cl_outb outb vss {2f*wire}
 .ends d2c_buffer

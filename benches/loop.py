@@ -27,7 +27,10 @@ CYCLES = 60                  # reference cycles after the first edge
 INITIAL_ERROR = 40e-12       # sample taken this long after the locking zero crossing
 PULSE_CODE = 3
 TUNE_STEP = 20e-3            # vctrl step either side of the locked point for Kvco
-MAX_STEP = "2p"           # ASAP7 buffers and TSPC stages stop trap at 3 ps and above
+# Trap stops with "timestep too small" at 3 ps and above (the kit's gate-current model, see
+# doc/notes/kit-gate-current-step.md). Short open-loop runs that still stop at 2 ps are repeated at 1 ps.
+MAX_STEP = "2p"
+FALLBACK_STEP = "1p"
 
 # probe points inside pll_core
 SAMPLE_CLOCK = "v(xcore.xsamp0.refd)"
@@ -37,9 +40,13 @@ ISO_N = "v(xcore.xsamp0.ison)"
 
 # The operating point does not converge from every guess. A run that fails there is repeated with the next.
 RING_GUESS = " ".join(f"v(xcore.ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
-NODE_SETS = (".nodeset v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35",
-             f".nodeset v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35 {RING_GUESS}",
-             "")
+# rshunt lets the operating point converge on nets that reach only off devices. Its leak off the two
+# filter nodes is made up by the pump as a static phase offset, 0.2 ps at 1e11 and 2 ps at 1e10, so
+# the stronger shunt is only the last resort.
+BIAS_GUESS = "v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35"
+NODE_SETS = ((1e11, f".nodeset {BIAS_GUESS}"),
+             (1e11, f".nodeset {BIAS_GUESS} {RING_GUESS}"),
+             (1e10, f".nodeset {BIAS_GUESS} {RING_GUESS}"))
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|Transient op failed")
 
 
@@ -70,7 +77,8 @@ def edge_driver(pin, points, vdd):
     return [f"vlvl_{pin} lvl_{pin} 0 PWL({pwl})", f"xdrv_{pin} 0 vdd_drv lvl_{pin} {pin} INVxp67_ASAP7_75t_R"]
 
 
-def deck(env, *, band, n, pump_on, first_edge, stop, vctrl_preset=None, vctrl_forced=None, saves=(), measures=(), attempt=0):
+def deck(env, *, band, n, pump_on, first_edge, stop, vctrl_preset=None, vctrl_forced=None, saves=(), measures=(),
+         attempt=0, max_step=MAX_STEP):
     vdd = float(env["SIGNOFF_VDD"])
     rise = 25e-12
     levels = {f"band{i}": b for i, b in zip(range(4, -1, -1), bits(band, 5))}
@@ -86,10 +94,8 @@ def deck(env, *, band, n, pump_on, first_edge, stop, vctrl_preset=None, vctrl_fo
              f'.include "{env["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/analog/ring_vco.sp"',
              f'.include "{ROOT}/analog/pll_core.sp"',
-             "* rshunt lets the cold operating point converge on nets that only reach off devices, and moves",
-             "* a 2 fF held sample by under 0.1 mV in a hold phase",
-             ".options method=trap rshunt=1e10",
-             NODE_SETS[attempt],
+             f".options method=trap rshunt={NODE_SETS[attempt][0]:.0e}",
+             NODE_SETS[attempt][1],
              "",
              "* SUPPLIES",
              "vpll vdd_pll 0 {vdd}",
@@ -121,27 +127,31 @@ def deck(env, *, band, n, pump_on, first_edge, stop, vctrl_preset=None, vctrl_fo
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
     lines += ["", *measures, "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6g} 0 {MAX_STEP}"]
+              f"tran 1p {stop:.6g} 0 {max_step}"]
     if saves:
         lines.append("wrdata table.txt " + " ".join(saves))
     lines += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run(env, name, stop, **settings):
+def run(env, name, stop, steps=(MAX_STEP,), **settings):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
-    for attempt in range(len(NODE_SETS)):
-        (folder / "deck.sp").write_text(deck(env, stop=stop, attempt=attempt, **settings))
-        with open(folder / f"run{attempt}.log", "w") as stream:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        log = (folder / f"run{attempt}.log").read_text(errors="replace")
-        if not OP_FAILED.search(log):
+    for step in steps:
+        for attempt in range(len(NODE_SETS)):
+            (folder / "deck.sp").write_text(deck(env, stop=stop, attempt=attempt, max_step=step, **settings))
+            log_path = folder / f"run_{step}_{attempt}.log"
+            with open(log_path, "w") as stream:
+                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            log = log_path.read_text(errors="replace")
+            if not OP_FAILED.search(log):
+                break
+        if "Timestep too small" not in log:
             break
     wall = time.monotonic() - started
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
-        raise BenchError(f"ngspice failed in {folder}: see run{attempt}.log")
+        raise BenchError(f"ngspice failed in {folder}: see {log_path.name}")
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
@@ -153,8 +163,8 @@ def frequency(env, band, vctrl, n, tag):
     half = float(env["SIGNOFF_VDD"]) / 2
     measures = [f".meas tran tper TRIG v(ck0) VAL={half:.4g} RISE=4 TARG v(ck0) VAL={half:.4g} RISE=12"]
     stop = 4.5e-9
-    _, log, _ = run(env, f"tune_{tag}", stop, band=band, n=n, pump_on=False, first_edge=FIRST_EDGE,
-                    vctrl_forced=vctrl, measures=measures)
+    _, log, _ = run(env, f"tune_{tag}", stop, steps=(MAX_STEP, FALLBACK_STEP), band=band, n=n, pump_on=False,
+                    first_edge=FIRST_EDGE, vctrl_forced=vctrl, measures=measures)
     found = re.search(r"(?m)^tper\s*=\s*(\S+)", log)
     if not found:
         raise BenchError(f"no oscillation at band {band}, vctrl {vctrl:.3f} V")
@@ -164,11 +174,12 @@ def frequency(env, band, vctrl, n, tag):
 def choose_band(env, target, vdd, n):
     """Band and preset vctrl for the target frequency, as the band search would leave them."""
     low, high = 0.2, vdd - 0.2
-    middle = (low + high) / 2
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        f8, f24 = pool.map(lambda band: frequency(env, band, middle, n, f"b{band}_mid"), (8, 24))
-    band = min(31, max(0, round(8 + (target - f8) * 16 / (f24 - f8))))
-    for _ in range(3):
+    # The band current is 9 + code units and the ring frequency follows it roughly in proportion, so
+    # one probe near the middle of the range gives the first guess without running the fast bands.
+    probe = 8
+    f_probe = frequency(env, probe, (low + high) / 2, n, f"b{probe}_mid")
+    band = min(31, max(0, round((9 + probe) * target / f_probe - 9)))
+    for _ in range(5):
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             f_low, f_high = pool.map(lambda v: frequency(env, band, v[1], n, f"b{band}_{v[0]}"), (("low", low), ("high", high)))
         if f_low <= target <= f_high:

@@ -22,7 +22,7 @@ KVCO_STEP = 0.02             # vctrl either side of the preset point
 FORCE = (40e-12, 300e-12)    # ring_en low between these times
 SETTLE = 1.1e-9              # edges before this are not used
 STOP = 2.4e-9
-MAX_STEP = "2p"              # trap stops with "timestep too small" at 3 ps on this ring
+MAX_STEPS = ("2p", "1p")     # a run that trap stops with "timestep too small" is repeated at 1 ps
 WORKERS = 2
 
 # The operating point of the loaded ring does not converge at every band from one starting guess
@@ -51,14 +51,14 @@ def environment():
 
 
 # DECK
-def deck(env, band, vctrl, node_set):
+def deck(env, band, vctrl, node_set, max_step):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* ring_vco at {env['SIGNOFF_CORNER']}, band {band}, vctrl {vctrl:.4f} V",
              f'.include "{env["SIGNOFF_HEADER"]}"',
              f'.include "{env["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/analog/ring_vco.sp"',
-             "* The shunt (1 Tohm on every node) helps the operating point converge.",
-             ".options method=trap rshunt=1e12",
+             "* The shunt (1 Gohm on every node) lets the operating point converge at -40 C.",
+             ".options method=trap rshunt=1e9",
              node_set,
              "",
              "* SUPPLY",
@@ -99,7 +99,7 @@ def deck(env, band, vctrl, node_set):
                   f"cline{stage}a ck{stage}a 0 {{2f*wire}}",
                   f"cline{stage}b ck{stage}b 0 {{2f*wire}}"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {STOP:.4g} 0 {MAX_STEP}",
+              f"tran 1p {STOP:.4g} 0 {max_step}",
               "wrdata ring.txt v(ph0p) v(ph0n)",
               "let run_end = time[length(time) - 1]",
               "echo run_end = $&run_end",
@@ -112,11 +112,16 @@ def simulate(env, band, vctrl, tag):
     folder = Path(env["SIGNOFF_DIR"]) / f"ring_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
-    for tries, node_set in enumerate(NODE_SETS, start=1):
-        (folder / "deck.sp").write_text(deck(env, band, vctrl, node_set))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
+    tries = 0
+    for node_set in NODE_SETS:
+        for max_step in MAX_STEPS:
+            tries += 1
+            (folder / "deck.sp").write_text(deck(env, band, vctrl, node_set, max_step))
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (folder / "run.log").write_text(log)
+            if "operating point could not be simulated" in log or "timestep too small" not in log.lower():
+                break
         if "operating point could not be simulated" not in log:
             break
     if done.returncode != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):

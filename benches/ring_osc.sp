@@ -1,6 +1,6 @@
 ring_vco single run at one band and vctrl
 .include "$ROOT/analog/ring_vco.sp"
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e9
 .nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35
 .param band=9 vctrl_level=0.2916
 
@@ -104,7 +104,7 @@ echo "cm0_v = $&cm0_v"
 * POWER
 meas tran iring avg i(vring) from=$&t_first to=$&t_last
 meas tran vdd_avg avg v(vdd) from=$&t_first to=$&t_last
-let ring_mw = -iring * vdd_avg * 1e3
+let ring_mw = iring * vdd_avg * 1e3
 echo "ring_mw = $&ring_mw"
 echo "run_end_ns = $&run_end"
 .endc

@@ -15,5 +15,12 @@ repeatable), after gmin and source stepping both gave up. Two things contribute:
 
 The start-up is now a 2 Mohm trickle into the core's NMOS diode. The benches hold ring_en high at the
 operating point, so every node starts from the balanced ring, and then pull it low for about 250 ps
-to set the start state before release. They also set `rshunt=1e12` and a node set on the two bias
-core nodes (0.33 V and 0.35 V). Band 3 at the top of the window still failed without that node set.
+to set the start state before release. They set a node set on the two bias core nodes (0.33 V and
+0.35 V), and the ring bench repeats a run that still fails with other node sets (17 of 66 runs at
+tt, none at ss).
+
+At ff (-40 C) band 0 failed at every node set, and also with the bias replaced by ideal currents, so
+there the ring's own nearly floating nodes (DAC switch nodes of the unused bits, the off side of the
+fine pairs) are the likely cause. `rshunt=1e12` was not enough at -40 C. The benches now use
+`rshunt=1e9`, which converged there. That is at most 0.7 nA a node, far below the 2.5 uA unit of the
+band DAC.

@@ -5,6 +5,7 @@ stopped shortly after ring_en rose, with "timestep too small" reported on an unr
 ring alone, or the ring with only the samplers, ran at 3 ps. The same deck ran at a 2 ps or 1 ps
 maximum step, and with gear at 3 ps. The frequencies at 1 ps and 2 ps agreed to 0.03%.
 
-We did not isolate the cause. The ring benches use trap with a 2 ps maximum step, which also gives
-more than 60 points a cycle at the fastest band of the fast corner. A deck that holds the ring and
-its buffers at a larger step should be checked for this failure first.
+We did not isolate the cause. The ring benches use trap with a 2 ps maximum step. At ff (-40 C) one
+run (band 12 at the top of the window) still stopped at 2 ps, so the ring bench repeats such a run
+at 1 ps. A deck that holds the ring and its buffers at a larger step should be checked for this
+failure first.

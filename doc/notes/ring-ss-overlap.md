@@ -1,0 +1,12 @@
+# Band overlap at the slow corner's lowest bands
+
+The ring runs faster at ss (0.665 V, 125 C) than at tt. Band 0 starts at 3.28 GHz at ss against
+2.44 GHz at tt, and band 31 ends at 7.65 GHz against 7.04 GHz. The bias current rises by about 7%
+hot, which explains only part of it. We have not measured the swing at ss. The ss corner, not ff,
+sets the low end of the range.
+
+At ss the fine range falls to 8.3% at band 0 while the step from band 0 to band 1 is 5.8%, so those
+two bands overlap by 0.30 of a fine range, below the specification's third. Every other pair that
+reaches 3.5 to 4.75 GHz overlaps by 0.36 or more. Raising the offset of the band DAC would lift band
+0 above 3.5 GHz at ss and lose coverage. The fix is a larger fine share (7-fin fine tails) or a
+smaller band unit with a larger offset, and it has not been simulated yet.
