@@ -22,7 +22,7 @@ check-n:
 	@case "$(N)" in 14|15|16|17|18|19) ;; *) echo "N=$(N) is outside the divider's range: use 14 to 19" >&2; exit 2;; esac
 
 loop: check-corner check-n
-	BOXELDER_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+	BOXELDER_N=$(N) signoff sim $(CONFIG) loop_full --corner $(CORNER)
 
 ring: check-corner
 	signoff sim $(CONFIG) ring --corner $(CORNER)
@@ -32,7 +32,7 @@ behavioural:
 	signoff sim $(CONFIG) loop_behavioural --corner tt
 
 # The lock plot is made from the table of the last make loop run at the typical corner.
-LOOP_TABLE := build/signoff/boxelder.sim.loop/spec/loop/tt/loop/table.txt
+LOOP_TABLE := build/signoff/boxelder.sim.loop_full/spec/loop_full/tt/loop/table.txt
 lock-plot:
 	$(PYTHON) -m measure.plot_lock $(LOOP_TABLE) --out doc/lock_tt.png --vdd 0.7 \
 	  --title "make loop CORNER=tt N=16, schematic" --ref "v(ref_pad)" \

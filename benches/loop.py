@@ -28,7 +28,7 @@ INITIAL_ERROR = 40e-12       # sample taken this long after the locking zero cro
 PULSE_CODE = 3
 TUNE_STEP = 20e-3            # vctrl step either side of the locked point for Kvco
 # Trap stops with "timestep too small" at 3 ps and above (the kit's gate-current model, see
-# doc/notes/kit-gate-current-step.md). Short open-loop runs that still stop at 2 ps are repeated at 1 ps.
+# doc/notes/kit-gate-current-step.md). A run that still stops at 2 ps is repeated at 1 ps.
 MAX_STEP = "2p"
 FALLBACK_STEP = "1p"
 
@@ -134,6 +134,9 @@ def deck(env, *, band, n, pump_on, first_edge, stop, vctrl_preset=None, vctrl_fo
     return "\n".join(lines)
 
 
+RUNS_USED = {}
+
+
 def run(env, name, stop, steps=(MAX_STEP,), **settings):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -155,6 +158,7 @@ def run(env, name, stop, steps=(MAX_STEP,), **settings):
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
+    RUNS_USED[name] = (step, NODE_SETS[attempt][0])
     return folder, log, wall
 
 
@@ -197,7 +201,7 @@ SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, "v(xcore.ph0p)", "v(xcore.ph0
 def initial_shift(env, band, vctrl, n, vdd):
     """Reference delay that puts the first sample INITIAL_ERROR after the ring's locking zero crossing."""
     stop = FIRST_EDGE + 1e-9
-    folder, _, _ = run(env, "phase", stop, band=band, n=n, pump_on=False, first_edge=FIRST_EDGE,
+    folder, _, _ = run(env, "phase", stop, steps=(MAX_STEP, FALLBACK_STEP), band=band, n=n, pump_on=False, first_edge=FIRST_EDGE,
                        vctrl_preset=vctrl, saves=SAVES)
     table = read_table(folder / "table.txt")
     time_axis = table.column("time")
@@ -226,7 +230,7 @@ def main():
 
     # CLOSED LOOP
     stop = first_edge + CYCLES * T_REF + 0.2e-9
-    folder, _, loop_wall = run(env, "loop", stop, band=band, n=args.n, pump_on=True, first_edge=first_edge,
+    folder, _, loop_wall = run(env, "loop", stop, steps=(MAX_STEP, FALLBACK_STEP), band=band, n=args.n, pump_on=True, first_edge=first_edge,
                                vctrl_preset=vctrl, saves=SAVES)
     table = read_table(folder / "table.txt")
     time_axis = table.column("time")
@@ -253,6 +257,9 @@ def main():
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"vctrl_locked = {locked:.4f}")
+    step, shunt = RUNS_USED["loop"]
+    print(f"loop_max_step_ps = {float(step.rstrip('p')):g}")
+    print(f"loop_rshunt_ohm = {shunt:.0e}")
     print(f"sim_time_ns = {stop * 1e9:.1f}")
     print(f"loop_wall_s = {loop_wall:.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")

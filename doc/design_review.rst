@@ -33,7 +33,7 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - dz_pfd's reference path carries a copy of the buffer and divider delay; helper and gm pump take
        turns; lock is judged on the 450 ps window.
-     - loop bench count_err; pending: logic bench acquisition cases
+     - make loop count_err; pending: logic bench acquisition cases
    * - R4
      - A wake phase within 7.8 ps of the detector's null takes 45 to 59 cycles to relock, and exactly at
        the null lock_detect would declare lock 125 ps off.
@@ -46,7 +46,7 @@ yet the table says pending, and signoff/pending carries the same item.
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
      - serious
      - An isolation stage ahead of each sampler; a second spur row from the CK0 edge times.
-     - loop bench edge_spur_dbc at every corner
+     - make loop edge_spur_dbc (run at tt); pending in CI: the split pair of runs
    * - R6
      - Loss of lock fires in every standby and the search presets vctrl, losing the held voltage.
      - serious
@@ -57,7 +57,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - The loop bench measures and prints its own run time; above 30 minutes a corner the split pair of
        runs takes its place in CI.
-     - loop bench loop_wall_s and wall_s, and the README's run-time table
+     - make loop prints loop_wall_s and wall_s; the README's run-time table. The whole loop takes over
+       two hours a corner, so the split pair is needed and is pending
    * - R8
      - With iso opening the oscillator side too, the ring's input floats in standby.
      - minor
@@ -99,7 +100,7 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - One reset code (3) in every bench and at every corner. The loop bench already uses it. If the
        model shows that one code cannot hold 9 to 13 MHz, an on-chip gain measurement must set it.
-     - loop bench (code 3 at every corner); pending: model bench bw_mhz at every corner
+     - make loop (code 3 at every corner); pending: model bench bw_mhz at every corner
    * - C4
      - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
        figures come from a behavioural ring would never see sampler kickback.

@@ -32,11 +32,45 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 3. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason.
 
-RESULTS_TABLE
+| row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|
+| uncovered_mhz (0) | 0 | 0 | FF_UNC | ring bench in CI (`signoff run`), schematic |
+| f_low_ghz (at most 3.5) | 3.288 | 3.284 | FF_FLOW | ring bench in CI, schematic |
+| f_high_ghz (at least 4.75) | 5.137 | 4.994 | FF_FHIGH | ring bench in CI, schematic |
+| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | FF_OVL | ring bench in CI, schematic |
+| preset band, vctrl for 4.0 GHz | 9, 0.291 V | 3, 0.342 V | FF_PRESET | ring bench in CI, schematic |
+| Kvco at the preset point (GHz/V) | 1.67 | 1.48 | FF_KVCO | ring bench in CI, schematic |
+| lock_err_ps (at most 5) | LOOP_LOCK | not run | not run | make loop, schematic; **pending in CI** |
+| count_err (0) | LOOP_COUNT | not run | not run | make loop, schematic; **pending in CI** |
+| spur_dbc (at most -35) | LOOP_SPUR | not run | not run | make loop, schematic; **pending in CI** |
+| edge_spur_dbc (at most -35) | LOOP_EDGE | not run | not run | make loop, schematic; **pending in CI** |
+| power_mw (at most 20, tt) | LOOP_POWER | | | make loop, schematic; **pending in CI** |
+| pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
+
+The loop figures come from one run of the loop bench at the typical corner (`signoff sim
+signoff/boxelder.toml loop_full --corner tt`, the command behind `make loop`) LOOP_NOTE. CI does not
+run it, because it takes over two hours a corner (see below), so every loop row stands in
+signoff/pending until the split pair of runs that the specification allows is built. The ring figures
+are those of the last CI run.
 
 ## Run time
 
-RUNTIME_TABLE
+The whole loop on transistors has about 900 devices (about 6300 circuit equations with the kit
+cells' extracted RC) and needs a 2 ps maximum step, because trap stops with "timestep too small" at 3 ps
+and above (doc/notes/kit-gate-current-step.md). Wall times on one thread, each ngspice run on its own
+core with up to five others running beside it:
+
+| corner | loop run (60 to 64 reference cycles) | whole bench (preset search, phase probe, loop, Kvco) | source |
+|---|---|---|---|
+| tt | RT_TT | RT_TT_ALL | loop bench at tt |
+| ss | RT_SS | RT_SS_ALL | loop bench at ss |
+| ff | not measured | | stops at a 2 ps step at 6 ns; the bench then falls back to 1 ps, about twice as long |
+
+Each corner takes well over 30 minutes, so the split pair of runs (a settling run with the behavioural
+ring and divider fitted at the corner, and ten reference cycles on transistors started in lock) must
+stand in CI. It is not built yet. A profile of the tt deck puts 37% of the time in the dz_pfd's four kit
+flip-flops with their extracted RC and 16% in the sixteen lane INVx4 cells. The ring bench takes about
+8.5 minutes a corner with two runs at a time, and the whole CI run took CI_TIME.
 
 ## Using it
 
@@ -44,7 +78,7 @@ Two commands serve a user:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`; prints the preset band and vctrl, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw and the run's own simulated and wall time |
+| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`; prints the preset band and vctrl, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw and the run's own simulated and wall time. It takes over two hours |
 | `make test` | the README's test command: the unit tests of the measurement code, then `signoff run signoff/boxelder.toml` whole |
 
 `make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
@@ -82,7 +116,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | bench | file | what it measures |
 |---|---|---|
 | ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there |
-| loop | benches/loop.py | band and vctrl for N x 250 MHz from open-loop runs of pll_core, then the closed loop on transistors from that preset with 40 ps of initial phase error for 64 reference cycles, then Kvco at the locked point |
+| loop_full | benches/loop.py | band and vctrl for N x 250 MHz from open-loop runs of pll_core, then the closed loop on transistors from that preset with 40 ps of initial phase error for 60 reference cycles, then Kvco at the locked point (make loop; not run in CI) |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks with the same ports, a design aid that CI does not judge |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 
