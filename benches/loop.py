@@ -215,6 +215,8 @@ def initial_shift(env, band, vctrl, n, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--n", type=int, default=int(os.environ.get("BOXELDER_N", 16)))
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("BOXELDER_CYCLES", CYCLES)),
+                        help="reference cycles of the closed-loop run; the loop rows need 60 or more")
     args = parser.parse_args()
     if not 14 <= args.n <= 19:
         raise BenchError(f"N = {args.n} is outside 14 to 19")
@@ -229,7 +231,7 @@ def main():
     first_edge = FIRST_EDGE + initial_shift(env, band, vctrl, args.n, vdd)
 
     # CLOSED LOOP
-    stop = first_edge + CYCLES * T_REF + 0.2e-9
+    stop = first_edge + args.cycles * T_REF + 0.2e-9
     folder, _, loop_wall = run(env, "loop", stop, steps=(MAX_STEP, FALLBACK_STEP), band=band, n=args.n, pump_on=True, first_edge=first_edge,
                                vctrl_preset=vctrl, saves=SAVES)
     table = read_table(folder / "table.txt")
@@ -260,6 +262,7 @@ def main():
     step, shunt = RUNS_USED["loop"]
     print(f"loop_max_step_ps = {float(step.rstrip('p')):g}")
     print(f"loop_rshunt_ohm = {shunt:.0e}")
+    print(f"loop_cycles = {args.cycles}")
     print(f"sim_time_ns = {stop * 1e9:.1f}")
     print(f"loop_wall_s = {loop_wall:.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
