@@ -34,12 +34,12 @@ marked, and each stands in signoff/pending with its reason.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | FF_UNC | ring bench in CI (`signoff run`), schematic |
-| f_low_ghz (at most 3.5) | 3.288 | 3.284 | FF_FLOW | ring bench in CI, schematic |
-| f_high_ghz (at least 4.75) | 5.137 | 4.994 | FF_FHIGH | ring bench in CI, schematic |
-| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | FF_OVL | ring bench in CI, schematic |
-| preset band, vctrl for 4.0 GHz | 9, 0.291 V | 3, 0.342 V | FF_PRESET | ring bench in CI, schematic |
-| Kvco at the preset point (GHz/V) | 1.67 | 1.48 | FF_KVCO | ring bench in CI, schematic |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench in CI (`signoff run`), schematic |
+| f_low_ghz (at most 3.5) | 3.288 | 3.284 | 3.275 | ring bench in CI, schematic |
+| f_high_ghz (at least 4.75) | 5.137 | 4.994 | 5.140 | ring bench in CI, schematic |
+| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | 0.584 | ring bench in CI, schematic |
+| preset band, vctrl for 4.0 GHz | 9, 0.291 V | 3, 0.342 V | 12, 0.364 V | ring bench in CI, schematic |
+| Kvco at the preset point (GHz/V) | 1.67 | 1.48 | 1.26 | ring bench in CI, schematic |
 | lock_err_ps (at most 5) | LOOP_LOCK | not run | not run | make loop, schematic; **pending in CI** |
 | count_err (0) | LOOP_COUNT | not run | not run | make loop, schematic; **pending in CI** |
 | spur_dbc (at most -35) | LOOP_SPUR | not run | not run | make loop, schematic; **pending in CI** |
@@ -60,17 +60,18 @@ cells' extracted RC) and needs a 2 ps maximum step, because trap stops with "tim
 and above (doc/notes/kit-gate-current-step.md). Wall times on one thread, each ngspice run on its own
 core with up to five others running beside it:
 
-| corner | loop run (60 to 64 reference cycles) | whole bench (preset search, phase probe, loop, Kvco) | source |
-|---|---|---|---|
-| tt | RT_TT | RT_TT_ALL | loop bench at tt |
-| ss | RT_SS | RT_SS_ALL | loop bench at ss |
-| ff | not measured | | stops at a 2 ps step at 6 ns; the bench then falls back to 1 ps, about twice as long |
+| corner | closed-loop run | source |
+|---|---|---|
+| tt | over 100 minutes for 64 cycles: stopped by the bench's own 100-minute limit before it ended | loop bench at tt |
+| tt | SHORT_WALL for 28 cycles | make loop with BOXELDER_CYCLES=28 (below) |
+| ss | over 66 minutes for 60 cycles: not finished when it was stopped, because at that rate it would have passed the same limit | loop bench at ss |
+| ff | not measured: stops at a 2 ps step at 6 ns; the bench now falls back to 1 ps, about twice as long | loop bench at ff |
 
 Each corner takes well over 30 minutes, so the split pair of runs (a settling run with the behavioural
 ring and divider fitted at the corner, and ten reference cycles on transistors started in lock) must
 stand in CI. It is not built yet. A profile of the tt deck puts 37% of the time in the dz_pfd's four kit
 flip-flops with their extracted RC and 16% in the sixteen lane INVx4 cells. The ring bench takes about
-8.5 minutes a corner with two runs at a time, and the whole CI run took CI_TIME.
+8.5 minutes a corner with two runs at a time, and the whole CI run took 13 minutes on 8 cores (`bash .ci/run` on a fresh clone, ending SIGNOFF OPEN).
 
 ## Using it
 
