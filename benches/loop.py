@@ -41,7 +41,7 @@ ISO_N = "v(xcore.xsamp0.ison)"
 # The operating point does not converge from every guess. A run that fails there is repeated with the next.
 RING_GUESS = " ".join(f"v(xcore.ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
 # rshunt lets the operating point converge on nets that reach only off devices. Its leak off the two
-# filter nodes is made up by the pump as a static phase offset, 0.2 ps at 1e11 and 2 ps at 1e10, so
+# filter nodes is made up by the pump as a static phase offset, about 0.3 ps at 1e11 and 3 ps at 1e10, so
 # the stronger shunt is only the last resort.
 BIAS_GUESS = "v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35"
 NODE_SETS = ((1e11, f".nodeset {BIAS_GUESS}"),
