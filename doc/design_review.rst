@@ -86,7 +86,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - Acquisition hands over only after outside has been low for 32 cycles (about 6.5 MHz at most).
        The logic bench starts cold from many divider phases and frequency errors.
-     - pending: logic and its bench are not built
+     - pending: logic and its bench are not built. The first transistor loop run showed the slip from
+       a 21 MHz preset error (doc/notes/loop-preset-offset.md)
    * - C2
      - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
        restarts in the same band, outside never stays low, and acquisition has no other exit.

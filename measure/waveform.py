@@ -59,8 +59,9 @@ def read_table(path, time="time"):
         raise MeasureError(f"{path}: line {number} holds a value that is not finite")
 
     # TIME AXIS
-    # ngspice writes a breakpoint's time point more than once with the same values, so exact
-    # repeats are merged. A repeat that disagrees, or a step back, is a broken table.
+    # ngspice writes a breakpoint's time point more than once, re-solved, so the values agree only
+    # closely (branch currents to a fraction of a percent). Such repeats are merged and the last kept.
+    # A repeat that disagrees further, or a step back, is a broken table.
     axis = Table(path, names, data).column(time)
     steps = np.diff(axis)
     if (steps < 0).any():
@@ -68,11 +69,11 @@ def read_table(path, time="time"):
         raise MeasureError(f"{path}: {time} does not increase at line {number}")
     repeats = np.flatnonzero(steps == 0)
     if repeats.size:
-        differ = ~np.isclose(data[repeats + 1], data[repeats], rtol=1e-6, atol=1e-12).all(axis=1)
+        differ = ~np.isclose(data[repeats + 1], data[repeats], rtol=1e-2, atol=1e-6).all(axis=1)
         if differ.any():
             number = int(repeats[np.argmax(differ)]) + 3
             raise MeasureError(f"{path}: line {number} repeats the time of the line before with other values")
-        data = np.delete(data, repeats + 1, axis=0)
+        data = np.delete(data, repeats, axis=0)
     return Table(path, names, data)
 
 

@@ -121,3 +121,15 @@ def test_repeated_breakpoint_row_is_merged(tmp_path):
     merged = read_table(garble(tmp_path, lambda lines: lines.insert(400, lines[400])))
     assert merged.data.shape == plain.data.shape
     assert np.array_equal(merged.data, plain.data)
+
+
+def test_repeated_breakpoint_row_keeps_the_last(tmp_path):
+    def resolved(lines):
+        fields = lines[400].split()
+        fields[1] = repr(float(fields[1]) * 1.002)
+        lines.insert(401, " ".join(fields))
+
+    plain = read_table(garble(tmp_path, lambda lines: None))
+    merged = read_table(garble(tmp_path, resolved))
+    assert merged.data.shape == plain.data.shape
+    assert merged.data[399, 1] == pytest.approx(plain.data[399, 1] * 1.002)

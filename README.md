@@ -40,15 +40,15 @@ marked, and each stands in signoff/pending with its reason.
 | overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | 0.584 | ring bench in CI, schematic |
 | preset band, vctrl for 4.0 GHz | 9, 0.291 V | 3, 0.342 V | 12, 0.364 V | ring bench in CI, schematic |
 | Kvco at the preset point (GHz/V) | 1.67 | 1.48 | 1.26 | ring bench in CI, schematic |
-| lock_err_ps (at most 5) | LOOP_LOCK | not run | not run | make loop, schematic; **pending in CI** |
-| count_err (0) | LOOP_COUNT | not run | not run | make loop, schematic; **pending in CI** |
-| spur_dbc (at most -35) | LOOP_SPUR | not run | not run | make loop, schematic; **pending in CI** |
-| edge_spur_dbc (at most -35) | LOOP_EDGE | not run | not run | make loop, schematic; **pending in CI** |
-| power_mw (at most 20, tt) | LOOP_POWER | | | make loop, schematic; **pending in CI** |
+| lock_err_ps (at most 5) | 121, **unmet** (not locked) | not run | not run | make loop, schematic; **pending in CI** |
+| count_err (0) | 1, **unmet** | not run | not run | make loop, schematic; **pending in CI** |
+| spur_dbc (at most -35) | -57.6 (not locked) | not run | not run | make loop, schematic; **pending in CI** |
+| edge_spur_dbc (at most -35) | -57.4 (not locked) | not run | not run | make loop, schematic; **pending in CI** |
+| power_mw (at most 20, tt) | 1.65 | | | make loop, schematic; **pending in CI** |
 | pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
 
 The loop figures come from one run of the loop bench at the typical corner (`signoff sim
-signoff/boxelder.toml loop_full --corner tt`, the command behind `make loop`) LOOP_NOTE. CI does not
+signoff/boxelder.toml loop_full --corner tt`, the command behind `make loop`) with BOXELDER_CYCLES=28, so 28 reference cycles in place of the bench's 60. The loop did not lock: the straight-line preset left the ring 21 MHz fast, beyond the sampling loop's pull-in, and it slipped a cycle every 11 reference cycles (doc/lock_tt.png, doc/notes/loop-preset-offset.md). The spurs come from that unlocked run and from the window-average Kvco of band 8 (1.23 GHz/V), because the run stopped on a table error before its own Kvco runs; the operating point converged only with rshunt 1e10. CI does not
 run it, because it takes over two hours a corner (see below), so every loop row stands in
 signoff/pending until the split pair of runs that the specification allows is built. The ring figures
 are those of the last CI run.
@@ -63,7 +63,7 @@ core with up to five others running beside it:
 | corner | closed-loop run | source |
 |---|---|---|
 | tt | over 100 minutes for 64 cycles: stopped by the bench's own 100-minute limit before it ended | loop bench at tt |
-| tt | SHORT_WALL for 28 cycles | make loop with BOXELDER_CYCLES=28 (below) |
+| tt | about 58 minutes (ngspice) and 81 minutes for the whole bench for 28 cycles | make loop with BOXELDER_CYCLES=28 (below) |
 | ss | over 66 minutes for 60 cycles: not finished when it was stopped, because at that rate it would have passed the same limit | loop bench at ss |
 | ff | not measured: stops at a 2 ps step at 6 ns; the bench now falls back to 1 ps, about twice as long | loop bench at ff |
 
