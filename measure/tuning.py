@@ -83,3 +83,32 @@ def preset_point(rows, target_ghz):
     if best is None:
         raise MeasureError(f"no band window contains {target_ghz} GHz")
     return best[1], best[2]
+
+
+def next_vctrl(points, target, low, high):
+    """Next control voltage of a search for target on a rising tuning curve.
+
+    points holds (vctrl, frequency) pairs already measured. Inside the tightest bracket the next
+    point is the straight line between its ends, so a near-linear curve closes in a step or two.
+    Outside any bracket the line through the two nearest points is extended, kept to the window.
+    """
+    if not low < high:
+        raise MeasureError(f"empty control window {low} to {high} V")
+    if len(points) < 2:
+        raise MeasureError("the search needs two measured points")
+    points = sorted((float(v), float(f)) for v, f in points)
+    for (v_a, f_a), (v_b, f_b) in zip(points, points[1:]):
+        if not (f_b > f_a and v_b > v_a):
+            raise MeasureError(f"tuning does not rise between {v_a:.4f} V and {v_b:.4f} V")
+    below = [p for p in points if p[1] <= target]
+    above = [p for p in points if p[1] >= target]
+    if below and above:
+        (v_a, f_a), (v_b, f_b) = below[-1], above[0]
+        if f_b == f_a:
+            return v_a
+    elif above:
+        (v_a, f_a), (v_b, f_b) = points[0], points[1]
+    else:
+        (v_a, f_a), (v_b, f_b) = points[-2], points[-1]
+    guess = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
+    return min(max(guess, low), high)

@@ -4,7 +4,7 @@ import random
 import pytest
 
 from measure import MeasureError
-from measure.tuning import preset_point, tuning_figures
+from measure.tuning import next_vctrl, preset_point, tuning_figures
 
 # Band 3 is narrower than the rest and overlaps band 2 by 50 MHz and band 4 by 100 MHz.
 # Bands 0 and 6 miss 3.5 to 4.75 GHz, and band 6 leaves a gap above band 5.
@@ -126,3 +126,39 @@ def test_wrong_way_band_outside_range_is_ignored():
 def test_empty_range_fails():
     with pytest.raises(MeasureError, match="empty range"):
         tuning_figures(BANDS, low_ghz=4.75, high_ghz=3.5)
+
+
+# CONTROL SEARCH
+def curve(vctrl):
+    return 3.8 + 1.2 * (vctrl - 0.2) + 0.6 * (vctrl - 0.2) ** 2
+
+
+def test_search_interpolates_inside_the_bracket():
+    points = [(0.3, curve(0.3)), (0.4, curve(0.4))]
+    guess = next_vctrl(points, 3.98, 0.2, 0.5)
+    assert 0.3 < guess < 0.4
+    assert abs(curve(guess) - 3.98) < abs(curve(0.35) - 3.98)
+    assert next_vctrl(list(reversed(points)), 3.98, 0.2, 0.5) == guess
+
+
+def test_search_takes_the_tightest_bracket():
+    points = [(0.2, curve(0.2)), (0.45, curve(0.45)), (0.33, curve(0.33)), (0.36, curve(0.36))]
+    guess = next_vctrl(points, curve(0.345), 0.2, 0.5)
+    assert guess == pytest.approx(0.345, abs=1e-3)
+
+
+def test_search_extends_outside_and_stops_at_the_window():
+    points = [(0.3, curve(0.3)), (0.31, curve(0.31))]
+    assert next_vctrl(points, curve(0.25), 0.2, 0.5) == pytest.approx(0.25, abs=5e-3)
+    assert next_vctrl(points, curve(0.28), 0.2, 0.5) < 0.3
+    assert next_vctrl(points, 9.0, 0.2, 0.5) == 0.5
+    assert next_vctrl(points, 1.0, 0.2, 0.5) == 0.2
+
+
+def test_search_refuses_a_falling_curve_and_too_few_points():
+    with pytest.raises(MeasureError):
+        next_vctrl([(0.3, 4.0), (0.4, 3.9)], 3.95, 0.2, 0.5)
+    with pytest.raises(MeasureError):
+        next_vctrl([(0.3, 4.0)], 3.95, 0.2, 0.5)
+    with pytest.raises(MeasureError):
+        next_vctrl([(0.3, 4.0), (0.4, 4.1)], 3.95, 0.5, 0.2)
