@@ -58,7 +58,7 @@ xwl 0 vdd outside_wide wide_l INVx1_ASAP7_75t_R
 .options method=trap
 .control
 set num_threads=1
-* start from zero under rst, as the kit flip-flops give the operating point no unique answer
+* start from zero under rst, as the flip-flops give the operating point no unique answer
 tran 1p 46.2n 0 2p uic
 compose errs values 150 250 (-150) (-250) 90 (-90) 110 (-110) 130 (-130) 150 (-150) 170 (-170) 200 (-200) 230 (-230) 380 (-380) 410 (-410) 440 (-440) 470 (-470) 500 (-500) 530 (-530)
 let ncmp = length(errs)
