@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.lock import sampler_phase_error  # noqa: E402
+from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
 from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
@@ -63,18 +63,20 @@ ISO_P = "v(xcore.xsamp0.isop)"
 ISO_N = "v(xcore.xsamp0.ison)"
 RING_P = "v(xcore.ph0p)"
 RING_N = "v(xcore.ph0n)"
+HELD_P = "v(xcore.hold0p)"
+HELD_N = "v(xcore.hold0n)"
 
-# The operating point does not converge from every guess. A run that fails there is repeated with the next.
+# OPERATING POINT
+# Nets that reach only gates and off devices leave the operating point singular, and only rshunt 1e10
+# cures it (doc/notes/loop-operating-point.md). Its leak off the filter would cost about 3 ps of static
+# phase offset, so the shunt is raised out of the way a few ps into the transient, where every such net
+# has its capacitance. A run whose operating point fails is repeated with the next guess.
 RING_GUESS = " ".join(f"v(xcore.ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
-# rshunt lets the operating point converge on nets that reach only off devices. Its leak off the two
-# filter nodes is made up by the pump as a static phase offset, about 0.3 ps at 1e11 and 3 ps at 1e10, so
-# the stronger shunt is only the last resort.
 BIAS_GUESS = "v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35"
-NODE_SETS = ((1e11, f".nodeset {BIAS_GUESS}"),
-             (1e11, f".nodeset {BIAS_GUESS} {RING_GUESS}"),
-             (1e10, f".nodeset {BIAS_GUESS} {RING_GUESS}"))
-# An open-loop run forces vctrl, so the leak costs nothing there and the surest set goes first.
-OPEN_LOOP_NODE_SETS = NODE_SETS[2:]
+NODE_SETS = (f".nodeset {BIAS_GUESS} {RING_GUESS}", f".nodeset {BIAS_GUESS}")
+OP_SHUNT = 1e10
+RUN_SHUNT = 1e20
+SHUNT_RELEASE = 2e-12
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|Transient op failed")
 
 
@@ -196,8 +198,9 @@ def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vct
         core = "settling_core"
         lines += [".param pfd_ref_delay=39p pfd_reset=30p pfd_narrow=100p pfd_wide=450p",
                   f'.include "{ROOT}/benches/behavioural.lib"', fitted_models(fit), settling_core()]
-    lines += [f".options method=trap rshunt={node_set[0]:.0e}",
-              node_set[1],
+    # KLU serves the transient only; it breaks .noise.
+    lines += [f".options method=trap klu rshunt={OP_SHUNT:.0e}",
+              node_set,
               "",
               "* SUPPLIES",
               "vpll vdd_pll 0 {vdd}",
@@ -222,12 +225,17 @@ def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vct
         lines += ["", "* LANE INPUTS"]
         for clock in ("ck0", "ck90", "ck180", "ck270"):
             for lane in range(4):
-                lines.append(f"xlane_{clock}_{lane} 0 vdd_pll {clock} lane_{clock}_{lane} INVx4_ASAP7_75t_R")
+                lines.append(f"xlane_{clock}_{lane} 0 vdd_pll {clock} lane_{clock}_{lane} lane_load")
     if vctrl_forced is not None:
         lines += ["", "* OPEN LOOP", f"vforce vctrl 0 {vctrl_forced:.6g}"]
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 {max_step}"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"stop when time > {SHUNT_RELEASE:.3g}",
+              f"tran 1p {stop:.6g} 0 {max_step}",
+              f"option rshunt={RUN_SHUNT:.0e}",
+              "delete all",
+              "resume"]
     if saves:
         lines.append("wrdata table.txt " + " ".join(saves))
     lines += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end", ".endc", ".end", ""]
@@ -265,7 +273,7 @@ def run(env, name, stop, steps, node_sets=NODE_SETS, **settings):
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
-    return {"folder": folder, "step": step, "rshunt": node_set[0], "wall": time.monotonic() - started,
+    return {"folder": folder, "step": step, "node_set": attempt, "wall": time.monotonic() - started,
             "cpu": cpu, "stop": stop}
 
 
@@ -276,12 +284,12 @@ def parallel(jobs):
 
 # OPEN-LOOP RING
 TUNE_SAVES = [RING_P, RING_N]
-CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, RING_P, RING_N, "v(div)"]
+CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
 
 
 def open_loop(env, band, vctrl, n, name, confirm=False):
     stop = CONFIRM_STOP if confirm else TUNE_STOP
-    result = run(env, name, stop, TRANSISTOR_STEPS, node_sets=OPEN_LOOP_NODE_SETS, band=band, n=n, pump_on=False,
+    result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
                  first_edge=FIRST_EDGE, vctrl_forced=vctrl, saves=CONFIRM_SAVES if confirm else TUNE_SAVES)
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
@@ -398,7 +406,10 @@ def confirm_point(env, search, band, vctrl, vdd):
         "divider_delay": float(np.median(delay_after(div_edges, late, period))),
         "wave": wave,
     }
-    # where the first sample of this run fell against the ring, for the transistor runs' start
+    # The sampler holds the isolation output a little before its clock edge (aperture delay and
+    # tracking lag). Errors are read from the held value, so the starts allow for that skew.
+    point["skew"], _ = sample_skew(t, table.column(SAMPLE_CLOCK), level, table.column(ISO_P) - table.column(ISO_N),
+                                   table.column(HELD_P) - table.column(HELD_N))
     before = iso_zeros[iso_zeros < samples[0]]
     if not before.size:
         raise BenchError("the preset run has no ring crossing before its first sample")
@@ -408,12 +419,12 @@ def confirm_point(env, search, band, vctrl, vdd):
 
 
 # CLOSED-LOOP RUNS
-LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)"]
+LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)"]
 
 
 def transistor_start(point, error):
-    """First reference edge that puts the first sample `error` after the locking crossing."""
-    return FIRST_EDGE + (error - point["first_error"]) % point["ring_period"]
+    """First reference edge that puts the first held point `error` after the locking crossing."""
+    return FIRST_EDGE + (error + point["skew"] - point["first_error"]) % point["ring_period"]
 
 
 def settling_fit(search, band, point):
@@ -423,7 +434,7 @@ def settling_fit(search, band, point):
     # that the iso output crosses SETTLING_ERROR before the first sample.
     first_sample = FIRST_EDGE + point["sample_delay"]
     f_preset = np.interp(point["vctrl"], *zip(*tuning))
-    phase0 = (-f_preset * (first_sample - SETTLING_ERROR - point["iso_delay"])) % 1.0
+    phase0 = (-f_preset * (first_sample - point["skew"] - SETTLING_ERROR - point["iso_delay"])) % 1.0
     extra = point["divider_delay"] - MODEL_DIVIDER_DELAY
     if extra < 1e-12:
         extra += point["ring_period"]
@@ -431,22 +442,22 @@ def settling_fit(search, band, point):
             "phase0": phase0, "divider_extra": extra}
 
 
-def phase_errors(table, vdd):
-    t = table.column("time")
-    return sampler_phase_error(t, table.column(SAMPLE_CLOCK), vdd / 2,
-                               table.column(ISO_P) - table.column(ISO_N), "rising")
-
-
 def loop_run_figures(result, n, vdd, kvco, cycles):
     path = result["folder"] / "table.txt"
     options = [str(path), "--n", str(n), "--f-ref", str(F_REF), "--kvco", str(kvco), "--vdd", str(vdd),
                "--ref", "v(ref_pad)", "--clock", "v(ck0)", "--ring-p", ISO_P, "--ring-n", ISO_N, "--vctrl", "v(vctrl)",
-               "--supply", "i(vpll)", "--sample-clock", SAMPLE_CLOCK, "--cycles", str(cycles)]
+               "--supply", "i(vpll)", "--sample-clock", SAMPLE_CLOCK, "--held-p", HELD_P, "--held-n", HELD_N,
+               "--cycles", str(cycles)]
     figures = loop_figures(parse_arguments(options))
     table = read_table(path)
-    samples, errors = phase_errors(table, vdd)
+    t = table.column("time")
+    clock, iso = table.column(SAMPLE_CLOCK), table.column(ISO_P) - table.column(ISO_N)
+    samples, errors = held_phase_error(t, clock, vdd / 2, iso, table.column(HELD_P) - table.column(HELD_N), "rising")
+    _, at_edge = sampler_phase_error(t, clock, vdd / 2, iso, "rising")
     figures["samples"] = samples
     figures["errors_ps"] = errors * 1e12
+    # how far the clock edge trails the held point, over the lock window
+    figures["skew_ps"] = float(np.mean(at_edge[-cycles:] - errors[-cycles:]) * 1e12)
     figures["vctrl"] = (table.column("time"), table.column("v(vctrl)"))
     return figures
 
@@ -485,6 +496,7 @@ def main():
     print(f"detector_slope_mv_per_ps = {slope_at_zero(point['wave']['difference'], point['frequency']) * 1e-9:.3f}")
     print(f"divider_delay_ps = {point['divider_delay'] * 1e12:.1f}")
     print(f"sample_delay_ps = {point['sample_delay'] * 1e12:.1f}")
+    print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
@@ -494,6 +506,7 @@ def main():
                     vctrl_preset=vctrl, saves=LOOP_SAVES)
         figures = loop_run_figures(whole, args.n, vdd, kvco, min(LOCK_CYCLES, cycles - 2))
         print(f"initial_err_ps = {figures['errors_ps'][0]:.2f}")
+        print(f"loop_skew_ps = {figures['skew_ps']:.2f}")
         for name in ("lock_err_ps", "count_err"):
             print(f"{name} = {figures[name]:.3f}" if name == "lock_err_ps" else f"{name} = {figures[name]}")
         print(f"spur_dbc = {figures['spur_dbc']:.2f}")
@@ -501,7 +514,7 @@ def main():
         print(f"power_mw = {figures['power_mw']:.3f}")
         print(f"loop_cycles = {cycles}")
         print(f"loop_max_step_ps = {float(whole['step'].rstrip('p')):g}")
-        print(f"loop_rshunt_ohm = {whole['rshunt']:.0e}")
+        print(f"loop_rshunt_ohm = {RUN_SHUNT:.0e}")
         print(f"sim_time_ns = {stop * 1e9:.1f}")
         print(f"cpu_s_per_ns = {cost(whole):.2f}")
         print(f"loop_wall_s = {whole['wall']:.0f}")
@@ -536,6 +549,7 @@ def main():
     print(f"transistor_initial_err_ps = {errors[0]:.2f}")
     print(f"transistor_lock_err_ps = {stepped['lock_err_ps']:.3f}")
     print(f"transistor_count_err = {stepped['count_err']}")
+    print(f"transistor_skew_ps = {stepped['skew_ps']:.2f}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"lock_err_ps = {max(settled['lock_err_ps'], stepped['lock_err_ps']):.3f}")
     print(f"count_err = {max(settled['count_err'], stepped['count_err'])}")
@@ -547,7 +561,7 @@ def main():
     print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")
     print(f"transistor_cpu_s_per_ns = {cost(step):.2f}")
     print(f"transistor_max_step_ps = {float(step['step'].rstrip('p')):g}")
-    print(f"transistor_rshunt_ohm = {step['rshunt']:.0e}")
+    print(f"transient_rshunt_ohm = {RUN_SHUNT:.0e}")
     print(f"settling_wall_s = {settling['wall']:.0f}")
     print(f"transistor_wall_s = {step['wall']:.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")

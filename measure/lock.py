@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import EDGES, crossings
+from measure.edges import EDGES, check_trace, crossings
 
 
 def sampler_phase_error(time, clock, clock_level, signal, slope):
@@ -24,6 +24,62 @@ def sampler_phase_error(time, clock, clock_level, signal, slope):
     return samples, samples - nearest
 
 
+def held_phase_error(time, clock, clock_level, signal, held, slope, settle=50e-12):
+    """Phase error as the sampler itself sees it.
+
+    Each error is the time from the nearest zero crossing of the locking slope to the point of that
+    slope whose value the sampler held (read `settle` after its clock edge), so the sampler's own
+    aperture delay and tracking lag drop out and a held offset counts in full.
+    """
+    samples, _ = sampler_phase_error(time, clock, clock_level, signal, slope)
+    time, signal = check_trace(time, signal)
+    _, held = check_trace(time, held)
+    zeros = crossings(time, signal, 0.0, slope)
+    period = float(np.median(np.diff(zeros)))
+    errors = []
+    for sample in samples:
+        zero = zeros[np.argmin(np.abs(zeros - sample))]
+        level = float(np.interp(sample + settle, time, held))
+
+        # The slope runs a quarter period either side of its zero. A held value beyond its ends
+        # puts the point at the nearer end.
+        inside = (time > zero - period / 4) & (time < zero + period / 4)
+        points = crossings(time[inside], signal[inside], level, slope)
+        if points.size:
+            errors.append(points[np.argmin(np.abs(points - zero))] - zero)
+            continue
+        rising_high = (level > 0) == (slope == "rising")
+        errors.append(period / 4 if rising_high else -period / 4)
+    return samples, np.array(errors)
+
+
+def sample_skew(time, clock, clock_level, signal, held, settle=50e-12, reach=60e-12):
+    """How far each sampler clock edge lies after the point of the signal that it held.
+
+    Returns the skew of the sample taken on the steepest part of the signal, where the point is
+    best defined, and that slope (per second).
+    """
+    time, signal = check_trace(time, signal)
+    _, held = check_trace(time, held)
+    samples = crossings(time, clock, clock_level, "rising")
+    best = None
+    for sample in samples:
+        if sample - reach < time[0] or sample + settle > time[-1]:
+            continue
+        level = float(np.interp(sample + settle, time, held))
+        inside = (time > sample - reach) & (time < sample + reach / 3)
+        points = np.concatenate([crossings(time[inside], signal[inside], level, edge) for edge in EDGES])
+        if not points.size:
+            continue
+        point = points[np.argmin(np.abs(points - sample))]
+        slope = abs(float(np.interp(point, time, np.gradient(signal, time))))
+        if best is None or slope > best[1]:
+            best = (sample - point, slope)
+    if best is None:
+        raise MeasureError("no sample whose held value the signal passes near its clock edge")
+    return best
+
+
 def counts_per_cycle(time, reference, ref_level, clock, clock_level):
     edges = crossings(time, reference, ref_level, "rising")
     if edges.size < 2:
@@ -33,7 +89,7 @@ def counts_per_cycle(time, reference, ref_level, clock, clock_level):
 
 
 def lock_figures(time, reference, ref_level, clock, clock_level, ring_p, ring_n, n,
-                 slope="rising", cycles=20, sample_clock=None, sample_level=None):
+                 slope="rising", cycles=20, sample_clock=None, sample_level=None, held=None):
     if cycles < 1:
         raise MeasureError("cycles must be at least 1")
 
@@ -48,7 +104,10 @@ def lock_figures(time, reference, ref_level, clock, clock_level, ring_p, ring_n,
     if sample_clock is None:
         sample_clock, sample_level = reference, ref_level
     ring = np.asarray(ring_p, dtype=float) - np.asarray(ring_n, dtype=float)
-    samples, errors = sampler_phase_error(time, sample_clock, sample_level, ring, slope)
+    if held is None:
+        samples, errors = sampler_phase_error(time, sample_clock, sample_level, ring, slope)
+    else:
+        samples, errors = held_phase_error(time, sample_clock, sample_level, ring, held, slope)
     inside = (samples >= start) & (samples < stop)
     if inside.sum() != cycles:
         raise MeasureError(

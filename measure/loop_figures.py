@@ -28,6 +28,8 @@ def parse_arguments(argv):
     parser.add_argument("--vctrl", required=True)
     parser.add_argument("--supply", required=True, help="supply source current column")
     parser.add_argument("--sample-clock", help="sampler clock column, the reference if absent")
+    parser.add_argument("--held-p", help="held sample, positive side; the error is then read from the held value")
+    parser.add_argument("--held-n", help="held sample, negative side")
     parser.add_argument("--slope", choices=("rising", "falling"), default="rising",
                         help="slope of the ring zero crossing that the loop locks to")
     parser.add_argument("--cycles", type=int, default=20)
@@ -43,6 +45,12 @@ def loop_figures(arguments):
     sample_clock = None
     if arguments.sample_clock:
         sample_clock = table.column(arguments.sample_clock)
+    held = None
+    if bool(arguments.held_p) != bool(arguments.held_n):
+        raise MeasureError("--held-p and --held-n go together")
+    if arguments.held_p:
+        held_p, held_n = table.columns(arguments.held_p, arguments.held_n)
+        held = held_p - held_n
     if not (arguments.vdd > 0 and arguments.f_ref > 0 and arguments.kvco > 0):
         raise MeasureError("--vdd, --f-ref and --kvco must be positive")
     cmos_level = arguments.vdd / 2
@@ -50,7 +58,7 @@ def loop_figures(arguments):
     # LOCK
     figures = lock_figures(time, reference, cmos_level, clock, cmos_level, ring_p, ring_n,
                            arguments.n, slope=arguments.slope, cycles=arguments.cycles,
-                           sample_clock=sample_clock, sample_level=cmos_level)
+                           sample_clock=sample_clock, sample_level=cmos_level, held=held)
 
     # Spurs and power share the window of the last whole reference cycles.
     edges = crossings(time, reference, cmos_level, "rising")

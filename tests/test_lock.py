@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.lock import counts_per_cycle, lock_figures, sampler_phase_error
-from signals import N, T_REF, VDD, cmos_vertices, random_grid, zero_crossing_vertices
+from measure.lock import counts_per_cycle, held_phase_error, lock_figures, sample_skew, sampler_phase_error
+from signals import N, RAMP, T_REF, VDD, cmos_vertices, random_grid, zero_crossing_vertices
 
 T0 = T_REF / N
 FIRST = 1e-9
@@ -149,3 +149,90 @@ def test_bad_slope():
     run = ring_run([1e-12] * 24)
     with pytest.raises(MeasureError, match="slope"):
         figures(run, slope="up")
+
+
+# ERROR FROM THE HELD VALUE
+def held_run(errors, aperture, offset=0.0, cycles=12):
+    """A sine ring whose rising zero sits errors[k] before the point that sample k holds; the
+    sampler's clock edge comes `aperture` after that point, and the held value carries `offset`."""
+    edges = FIRST + T_REF * np.arange(cycles)
+    points = edges - aperture
+    ring_zero = points[0] - errors[0]
+    time = random_grid(edges[-1] + 1e-9, 2e-12, 13, extra=np.concatenate([edges - RAMP, edges + RAMP]))
+
+    # the ring's phase steps between samples so each sample sees its own error
+    shift = np.zeros_like(time)
+    for k in range(1, cycles):
+        shift[time > edges[k - 1] + 0.5e-9] = errors[0] - errors[k]
+    ring = 0.25 * np.sin(2 * np.pi * (time - ring_zero - shift) / T0)
+
+    held = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        value = 0.25 * np.sin(2 * np.pi * (points[k] - ring_zero + errors[k] - errors[0]) / T0) + offset
+        held[time >= edge] = value
+    clock = np.interp(time, *cmos_vertices(edges, T_REF / 2))
+    return time, clock, ring, held
+
+
+@pytest.mark.parametrize("aperture", [0.0, 11e-12, -6e-12])
+def test_held_error_leaves_out_the_aperture(aperture):
+    errors = np.array([30.0, -12.0, 7.5, -2.0, 0.5, 4.0, -3.0, 1.0, 0.0, -0.5, 2.5, -1.5]) * 1e-12
+    time, clock, ring, held = held_run(errors, aperture)
+    _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+    assert measured * 1e12 == pytest.approx(errors * 1e12, abs=0.02)
+    _, at_edge = sampler_phase_error(time, clock, VDD / 2, ring, "rising")
+    assert at_edge * 1e12 == pytest.approx((errors + aperture) * 1e12, abs=0.02)
+
+
+def test_held_offset_counts_with_its_sign():
+    errors = np.zeros(12)
+    slope = 0.25 * 2 * np.pi / T0
+    for offset in (3e-3, -3e-3):
+        time, clock, ring, held = held_run(errors, 11e-12, offset=offset)
+        _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+        assert measured * 1e12 == pytest.approx(np.full(12, offset / slope * 1e12), abs=0.02)
+
+
+def test_held_value_beyond_the_slope_takes_its_end():
+    errors = np.zeros(12)
+    time, clock, ring, held = held_run(errors, 0.0, offset=0.4)
+    _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+    assert measured * 1e12 == pytest.approx(np.full(12, T0 / 4 * 1e12), abs=0.5)
+    time, clock, ring, held = held_run(errors, 0.0, offset=-0.4)
+    _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+    assert measured * 1e12 == pytest.approx(np.full(12, -T0 / 4 * 1e12), abs=0.5)
+
+
+def test_held_trace_that_is_garbled_fails():
+    time, clock, ring, held = held_run(np.zeros(12), 0.0)
+    with pytest.raises(MeasureError):
+        held_phase_error(time, clock, VDD / 2, ring, held[:-3], "rising")
+    held = held.copy()
+    held[50] = np.inf
+    with pytest.raises(MeasureError):
+        held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+
+
+def test_lock_figures_read_the_held_value():
+    errors = np.array([30.0] + [1.0] * 8 + [-2.0] + [1.0] * 2) * 1e-12
+    time, clock, ring, held = held_run(errors, 11e-12)
+    zero = np.zeros_like(ring)
+    plain = lock_figures(time, clock, VDD / 2, clock, VDD / 2, ring, zero, N, cycles=5)
+    assert plain["lock_err_ps"] == pytest.approx(12.0, abs=0.02)
+    judged = lock_figures(time, clock, VDD / 2, clock, VDD / 2, ring, zero, N, cycles=5, held=held)
+    assert judged["lock_err_ps"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("aperture", [11e-12, -6e-12, 0.0])
+def test_sample_skew(aperture):
+    errors = np.array([30.0, 1.0, -2.0, 0.0, 80.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]) * 1e-12
+    time, clock, ring, held = held_run(errors, aperture)
+    skew, slope = sample_skew(time, clock, VDD / 2, ring, held)
+    assert skew * 1e12 == pytest.approx(aperture * 1e12, abs=0.05)
+    assert slope == pytest.approx(0.25 * 2 * np.pi / T0, rel=0.01)
+
+
+def test_sample_skew_without_a_sample_fails():
+    time, clock, ring, held = held_run(np.zeros(12), 0.0)
+    with pytest.raises(MeasureError):
+        sample_skew(time, np.zeros_like(clock), VDD / 2, ring, held)

@@ -101,3 +101,16 @@ def test_missing_option_fails(table):
     with pytest.raises(SystemExit) as stop:
         loop_figures.main([table] + OPTIONS[2:])
     assert stop.value.code != 0
+
+
+def test_held_sides_go_together(table, capsys):
+    status, figures, error = run(capsys, [table] + OPTIONS + ["--held-p", "v(ph0p)"])
+    assert status != 0 and not figures
+    assert "--held-p and --held-n go together" in error
+
+
+def test_held_value_reaches_the_lock_figure(table, capsys):
+    # The ring itself read 50 ps after each sample stands in for a held value: that point lies
+    # 50 ps on along the slope, so the error grows by exactly that.
+    _, figures, _ = run(capsys, [table] + OPTIONS + ["--held-p", "v(ph0p)", "--held-n", "v(ph0n)"])
+    assert figures["lock_err_ps"] == pytest.approx(50.0 + 1.70, abs=0.3)
