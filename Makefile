@@ -37,4 +37,4 @@ lock-plot:
 	$(PYTHON) -m measure.plot_lock $(LOOP_TABLE) --out doc/lock_tt.png --vdd 0.7 \
 	  --title "make loop CORNER=tt N=16, schematic" --ref "v(ref_pad)" \
 	  --ring-p "v(xcore.xsamp0.isop)" --ring-n "v(xcore.xsamp0.ison)" --vctrl "v(vctrl)" \
-	  --sample-clock "v(xcore.xsamp0.refd)" --slope rising
+	  --sample-clock "v(xcore.xsamp0.refd)" --held-p "v(xcore.hold0p)" --held-n "v(xcore.hold0n)" --slope rising

@@ -44,7 +44,7 @@ SEARCH_RUNS = 7
 # LOOP RUNS
 SETTLING_CYCLES = 64
 SETTLING_ERROR = 40e-12      # first sample this long after the locking zero crossing
-STEP_CYCLES = 12
+STEP_CYCLES = 40
 STEP_ERROR = 20e-12
 WHOLE_CYCLES = 60
 WHOLE_ERROR = 40e-12
@@ -422,9 +422,22 @@ def confirm_point(env, search, band, vctrl, vdd):
 LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)"]
 
 
-def transistor_start(point, error):
-    """First reference edge that puts the first held point `error` after the locking crossing."""
-    return FIRST_EDGE + (error + point["skew"] - point["first_error"]) % point["ring_period"]
+def transistor_start(env, band, vctrl, n, point, error, vdd):
+    """First reference edge that puts the first held point `error` after the locking crossing.
+
+    The preset run gives a first guess. Its samples can fall anywhere on the ring, where the skew
+    is poorly defined, so a short open-loop run from that guess reads the first sample and the
+    skew close to the crossing, and the edge is moved by what is still missing.
+    """
+    edge = FIRST_EDGE + (error + point["skew"] - point["first_error"]) % point["ring_period"]
+    result = run(env, f"start_{error * 1e12:.0f}ps", edge + 0.3e-9, TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
+                 first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES)
+    table = read_table(result["folder"] / "table.txt")
+    t, clock = table.column("time"), table.column(SAMPLE_CLOCK)
+    iso = table.column(ISO_P) - table.column(ISO_N)
+    _, held = held_phase_error(t, clock, vdd / 2, iso, table.column(HELD_P) - table.column(HELD_N), "rising")
+    _, at_edge = sampler_phase_error(t, clock, vdd / 2, iso, "rising")
+    return edge + error - held[0], at_edge[0] - held[0]
 
 
 def settling_fit(search, band, point):
@@ -496,11 +509,10 @@ def main():
     print(f"detector_slope_mv_per_ps = {slope_at_zero(point['wave']['difference'], point['frequency']) * 1e-9:.3f}")
     print(f"divider_delay_ps = {point['divider_delay'] * 1e12:.1f}")
     print(f"sample_delay_ps = {point['sample_delay'] * 1e12:.1f}")
-    print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
-        first_edge = transistor_start(point, WHOLE_ERROR)
+        first_edge, _ = transistor_start(env, band, vctrl, args.n, point, WHOLE_ERROR, vdd)
         stop = first_edge + cycles * T_REF + 0.2e-9
         whole = run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n, first_edge=first_edge,
                     vctrl_preset=vctrl, saves=LOOP_SAVES)
@@ -524,9 +536,9 @@ def main():
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
+    step_edge, point["skew"] = transistor_start(env, band, vctrl, args.n, point, STEP_ERROR, vdd)
     fit = settling_fit(search, band, point)
     settling_stop = FIRST_EDGE + SETTLING_CYCLES * T_REF + 0.2e-9
-    step_edge = transistor_start(point, STEP_ERROR)
     step_stop = step_edge + step_cycles * T_REF + 0.2e-9
     settling, step = parallel([
         lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=FIRST_EDGE,
@@ -549,6 +561,7 @@ def main():
     print(f"transistor_initial_err_ps = {errors[0]:.2f}")
     print(f"transistor_lock_err_ps = {stepped['lock_err_ps']:.3f}")
     print(f"transistor_count_err = {stepped['count_err']}")
+    print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
     print(f"transistor_skew_ps = {stepped['skew_ps']:.2f}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"lock_err_ps = {max(settled['lock_err_ps'], stepped['lock_err_ps']):.3f}")

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.lock import sampler_phase_error
+from measure.lock import held_phase_error, sampler_phase_error
 from measure.waveform import read_table
 
 matplotlib.use("Agg")
@@ -27,6 +27,8 @@ def parse_arguments(argv):
     parser.add_argument("--ring-n", required=True, help="stage 0 negative output column")
     parser.add_argument("--vctrl", required=True)
     parser.add_argument("--sample-clock", help="sampler clock column, the reference if absent")
+    parser.add_argument("--held-p", help="held sample, positive side; the error is then read from the held value")
+    parser.add_argument("--held-n", help="held sample, negative side")
     parser.add_argument("--slope", choices=("rising", "falling"), default="rising")
     return parser.parse_args(argv)
 
@@ -49,7 +51,13 @@ def plot(arguments):
         raise MeasureError("reference has no whole period")
     count = np.arange(edges.size)
     span = (time >= edges[0]) & (time <= edges[-1])
-    samples, errors = sampler_phase_error(time, sample_clock, level, ring, arguments.slope)
+    if bool(arguments.held_p) != bool(arguments.held_n):
+        raise MeasureError("--held-p and --held-n go together")
+    if arguments.held_p:
+        held = table.column(arguments.held_p) - table.column(arguments.held_n)
+        samples, errors = held_phase_error(time, sample_clock, level, ring, held, arguments.slope)
+    else:
+        samples, errors = sampler_phase_error(time, sample_clock, level, ring, arguments.slope)
     kept = (samples >= edges[0]) & (samples <= edges[-1])
 
     # FIGURE

@@ -51,3 +51,9 @@ def test_missing_title_fails(table, tmp_path):
     with pytest.raises(SystemExit) as stop:
         plot_lock.main([table, "--out", str(tmp_path / "lock.png")] + OPTIONS[2:])
     assert stop.value.code != 0
+
+
+def test_held_sides_go_together(table, tmp_path):
+    status = plot_lock.main([table, "--out", str(tmp_path / "held.png"), "--held-p", "v(ph0p)"] + OPTIONS)
+    assert status != 0
+    assert not (tmp_path / "held.png").exists()

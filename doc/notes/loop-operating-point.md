@@ -1,4 +1,4 @@
-# The loop deck's operating point still needs rshunt 1e10
+# The loop deck's operating point needs rshunt 1e10
 
 The operating point of the whole loop deck converges only with rshunt 1e10 and the ring nodeset.
 With the hand-written dz_pfd flip-flops and the lane_load cells in place, we ran it at tt with KLU:
@@ -20,6 +20,11 @@ ordinary devices), so the MOS gate loads are not the cause. We take it to be nod
 gates and off devices, which have no conductance at all in the compiled model until rshunt gives
 them one.
 
-The filter leak of rshunt 1e10 (about 3 ps of static phase offset) therefore stays. A route that
-avoids it is to solve the operating point at 1e10, save every node voltage, and start the
-transient with no rshunt from those voltages. That belongs to the loop bench and was not tried.
+## Fix
+
+The shunt is only needed while there is no capacitance in the matrix. Every loop bench run now
+solves its operating point with rshunt 1e10, stops the transient at 2 ps, sets `option rshunt=1e20`
+and resumes. A small deck with a current source into a floating capacitor showed that ngspice takes
+the new value at once, with Sparse and with KLU (the node ramps by exactly I/C after the change).
+The leak of 1e20 off the two filter nodes is about 8e-21 A, far below anything the pump can see, so
+the 3 ps of static offset that 1e10 cost in the first loop run is gone.
