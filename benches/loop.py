@@ -519,8 +519,8 @@ def main():
         figures = loop_run_figures(whole, args.n, vdd, kvco, min(LOCK_CYCLES, cycles - 2))
         print(f"initial_err_ps = {figures['errors_ps'][0]:.2f}")
         print(f"loop_skew_ps = {figures['skew_ps']:.2f}")
-        for name in ("lock_err_ps", "count_err"):
-            print(f"{name} = {figures[name]:.3f}" if name == "lock_err_ps" else f"{name} = {figures[name]}")
+        print(f"lock_err_ps = {figures['lock_err_ps']:.3f}")
+        print(f"count_err = {figures['count_err']}")
         print(f"spur_dbc = {figures['spur_dbc']:.2f}")
         print(f"edge_spur_dbc = {figures['edge_spur_dbc']:.2f}")
         print(f"power_mw = {figures['power_mw']:.3f}")
