@@ -4,12 +4,17 @@ N ?= 16
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit signoff loop ring behavioural lock-plot check-corner check-n
+.PHONY: test unit pending signoff loop ring behavioural lock-plot check-corner check-n
 
-test: unit signoff
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# signoff prints only the keyed rows, so the whole list is shown first
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 signoff:
 	signoff run $(CONFIG)

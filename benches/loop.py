@@ -422,16 +422,20 @@ def confirm_point(env, search, band, vctrl, vdd):
 LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)"]
 
 
-def transistor_start(env, band, vctrl, n, point, error, vdd):
+def checked_start(env, band, vctrl, n, point, error, vdd, fit=None):
     """First reference edge that puts the first held point `error` after the locking crossing.
 
     The preset run gives a first guess. Its samples can fall anywhere on the ring, where the skew
-    is poorly defined, so a short open-loop run from that guess reads the first sample and the
-    skew close to the crossing, and the edge is moved by what is still missing.
+    is poorly defined, and a fitted ring adds its own output delay, so a short open-loop run of the
+    same core from that guess reads the first sample, and the edge is moved by what is missing.
+    Returns the edge and the skew of the clock edge after the held point.
     """
     edge = FIRST_EDGE + (error + point["skew"] - point["first_error"]) % point["ring_period"]
-    result = run(env, f"start_{error * 1e12:.0f}ps", edge + 0.3e-9, TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
-                 first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES)
+    if fit is not None:
+        edge = FIRST_EDGE
+    name = f"start_{'settling' if fit else 'transistor'}_{error * 1e12:.0f}ps"
+    result = run(env, name, edge + 0.3e-9, SETTLING_STEPS if fit else TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
+                 first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=fit is None)
     table = read_table(result["folder"] / "table.txt")
     t, clock = table.column("time"), table.column(SAMPLE_CLOCK)
     iso = table.column(ISO_P) - table.column(ISO_N)
@@ -512,7 +516,7 @@ def main():
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
-        first_edge, _ = transistor_start(env, band, vctrl, args.n, point, WHOLE_ERROR, vdd)
+        first_edge, _ = checked_start(env, band, vctrl, args.n, point, WHOLE_ERROR, vdd)
         stop = first_edge + cycles * T_REF + 0.2e-9
         whole = run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n, first_edge=first_edge,
                     vctrl_preset=vctrl, saves=LOOP_SAVES)
@@ -536,12 +540,13 @@ def main():
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
-    step_edge, point["skew"] = transistor_start(env, band, vctrl, args.n, point, STEP_ERROR, vdd)
+    step_edge, point["skew"] = checked_start(env, band, vctrl, args.n, point, STEP_ERROR, vdd)
     fit = settling_fit(search, band, point)
-    settling_stop = FIRST_EDGE + SETTLING_CYCLES * T_REF + 0.2e-9
+    settling_edge, _ = checked_start(env, band, vctrl, args.n, point, SETTLING_ERROR, vdd, fit=fit)
+    settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
     step_stop = step_edge + step_cycles * T_REF + 0.2e-9
     settling, step = parallel([
-        lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=FIRST_EDGE,
+        lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=settling_edge,
                     vctrl_preset=vctrl, saves=LOOP_SAVES, fit=fit, lanes=False),
         lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, first_edge=step_edge,
                     vctrl_preset=vctrl, saves=LOOP_SAVES),

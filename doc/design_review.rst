@@ -33,7 +33,7 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - dz_pfd's reference path carries a copy of the buffer and divider delay; helper and gm pump take
        turns; lock is judged on the 450 ps window.
-     - make loop count_err; pending: logic bench acquisition cases
+     - loop bench count_err at every corner (CI); pending: logic bench acquisition cases
    * - R4
      - A wake phase within 7.8 ps of the detector's null takes 45 to 59 cycles to relock, and exactly at
        the null lock_detect would declare lock 125 ps off.
@@ -46,7 +46,7 @@ yet the table says pending, and signoff/pending carries the same item.
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
      - serious
      - An isolation stage ahead of each sampler; a second spur row from the CK0 edge times.
-     - make loop edge_spur_dbc (run at tt); pending in CI: the split pair of runs
+     - loop bench edge_spur_dbc at every corner, from its all-transistor run (CI)
    * - R6
      - Loss of lock fires in every standby and the search presets vctrl, losing the held voltage.
      - serious
@@ -57,8 +57,9 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - The loop bench measures and prints its own run time; above 30 minutes a corner the split pair of
        runs takes its place in CI.
-     - make loop prints loop_wall_s and wall_s; the README's run-time table. The whole loop takes over
-       two hours a corner, so the split pair is needed and is pending
+     - The loop bench prints the CPU seconds per simulated ns of both its runs and its wall time;
+       make loop prints the whole run's. The README's run-time table gives them with CI's wall time.
+       The whole loop still takes over 30 minutes a corner, so the split pair stands in CI
    * - R8
      - With iso opening the oscillator side too, the ring's input floats in standby.
      - minor
@@ -87,7 +88,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - Acquisition hands over only after outside has been low for 32 cycles (about 6.5 MHz at most).
        The logic bench starts cold from many divider phases and frequency errors.
      - pending: logic and its bench are not built. The first transistor loop run showed the slip from
-       a 21 MHz preset error (doc/notes/loop-preset-offset.md)
+       a 21 MHz preset error (doc/notes/loop-preset-offset.md); the loop bench now presets within 1 MHz
+       by a search on the transistor ring
    * - C2
      - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
        restarts in the same band, outside never stays low, and acquisition has no other exit.
@@ -101,11 +103,12 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - One reset code (3) in every bench and at every corner. The loop bench already uses it. If the
        model shows that one code cannot hold 9 to 13 MHz, an on-chip gain measurement must set it.
-     - make loop (code 3 at every corner); pending: model bench bw_mhz at every corner
+     - loop bench and make loop (code 3 at every corner); pending: model bench bw_mhz at every corner
    * - C4
      - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
        figures come from a behavioural ring would never see sampler kickback.
      - serious
      - In the split pair of runs, spur_dbc, edge_spur_dbc and power_mw come from the ten-cycle
        all-transistor run started in settled lock. Only settling figures come from the behavioural run.
-     - loop bench run time (README); pending: the split pair is not built
+     - loop bench: spur_dbc, edge_spur_dbc, power_mw and the count come from its transistor run,
+       started in lock with a 20 ps step for 40 cycles (CI, every corner)

@@ -12,31 +12,33 @@ simulated ns at every corner, against 13 to 18 s before. Three changes give it:
 - Transient runs use KLU (`.options klu`). Its operating point is also faster. KLU breaks .noise,
   so noise decks keep Sparse.
 
-The deck shrank from 6345 to 2886 equations. The loop bench itself is unchanged and must swap its
-INVx4 lane lines for lane_load and add `klu` to its options to get these figures.
+The deck shrank from 6345 to 2886 equations. The loop bench uses all three.
 
 ## Measurement
 
-Every figure comes from the same 3 ns open-loop profile: vctrl forced to vdd/2, band 12, N = 16,
-ring started, reference edge at 0.5 ns, divider released at 1.0 ns, trap, rshunt 1e10 with the
-bias and ring nodesets, one thread. CPU is ngspice's user time. The transient column leaves out
-the operating point, which a long loop run pays once. Other workers shared the machine.
+Every figure comes from the same 3 ns open-loop profile, made with a copy of the loop bench's deck
+outside the repository: vctrl forced to vdd/2, band 12, N = 16, ring started, reference edge at
+0.5 ns, divider released at 1.0 ns, trap, rshunt 1e10 with the bias and ring nodesets, one thread.
+CPU is ngspice's user time. The transient column leaves out the operating point, which a long loop
+run pays once. Other workers shared the machine. The profiling script was not committed, so the
+loop bench's own figures (transistor_cpu_s_per_ns, and cpu_s_per_ns of make loop) are the ones the
+README quotes.
 
-| corner | change | devices (equations) | total CPU s/ns | transient CPU s/ns | run folder |
-|---|---|---|---|---|---|
-| tt | none | 6345 | 18.0 | 13.4 | /work/runs/speed/prof/base_tt |
-| ss | none | 6345 | 15.8 | 13.0 | /work/runs/speed/prof/base_ss |
-| ff | none | 6345 | 17.0 | 13.5 | /work/runs/speed/prof/base_ff |
-| tt | lane_load only | 5129 | 17.0 | 11.9 | /work/runs/speed/prof/lane_tt |
-| tt | dz_pfd flip-flops only | 4102 | 12.8 | 9.8 | /work/runs/speed/prof/flop_tt |
-| tt | KLU only | 6345 | 11.7 | 10.6 | /work/runs/speed/prof/klu_tt |
-| tt | all three, 2 ps | 2886 | 7.8 | 6.9 | /work/runs/speed/prof/final_tt_2p |
-| ss | all three, 2 ps | 2886 | 7.9 | 7.2 | /work/runs/speed/prof/final_ss_2p |
-| ff | all three, 2 ps | 2886 | 8.1 | 7.1 | /work/runs/speed/prof/final_ff_2p |
-| tt | all three, 3 ps | 2886 | 6.0 | 5.4 | /work/runs/speed/prof/final_tt_3p |
-| ss | all three, 3 ps | 2886 | 5.8 | 5.2 | /work/runs/speed/prof/final_ss_3p |
-| ff | all three, 3 ps | 2886 | stopped at 2.01 ns | | /work/runs/speed/prof/final_ff_3p |
-| tt | all three, 4 ps | 2886 | stopped at 2.03 ns | | /work/runs/speed/prof/all_tt_4p |
+| corner | change | equations | total CPU s/ns | transient CPU s/ns |
+|---|---|---|---|---|
+| tt | none | 6345 | 18.0 | 13.4 |
+| ss | none | 6345 | 15.8 | 13.0 |
+| ff | none | 6345 | 17.0 | 13.5 |
+| tt | lane_load only | 5129 | 17.0 | 11.9 |
+| tt | dz_pfd flip-flops only | 4102 | 12.8 | 9.8 |
+| tt | KLU only | 6345 | 11.7 | 10.6 |
+| tt | all three, 2 ps | 2886 | 7.8 | 6.9 |
+| ss | all three, 2 ps | 2886 | 7.9 | 7.2 |
+| ff | all three, 2 ps | 2886 | 8.1 | 7.1 |
+| tt | all three, 3 ps | 2886 | 6.0 | 5.4 |
+| ss | all three, 3 ps | 2886 | 5.8 | 5.2 |
+| ff | all three, 3 ps | 2886 | stopped at 2.01 ns | |
+| tt | all three, 4 ps | 2886 | stopped at 2.03 ns | |
 
 The earlier figure of 32 s per ns was taken with five other runs on the machine.
 
@@ -53,7 +55,7 @@ keep 2 ps until a 3 ps step has run a whole closed-loop run at every corner.
 From benches/dz_pfd.sp, before (kit flip-flops) and after:
 
 | corner | dead zone (ps) | ref copy centre (ps) | outside late / early (ps) | outside_wide late / early (ps) | power (uW) |
-|---|---|---|---|---|---|
+|---|---|---|---|---|
 | tt before | 103.1 | 108.1 | 150 / 150 | 440 / 440 | 4.65 |
 | tt after | 101.9 | 106.0 | 150 / 130 | 440 / 440 | 2.53 |
 | ss before | 72.6 | 145.1 | 170 / 90 | 440 / 440 | 4.20 |
@@ -66,4 +68,5 @@ The faster flip-flops shorten the reset time, so the dead-zone gate loads went f
 and the far-window loads from 24 to 30 fins to hold the thresholds. The dead zone now varies less
 over the corners than before, because the reset time no longer carries the kit cell's RC.
 
-The operating point still needs rshunt 1e10 (doc/notes/loop-operating-point.md).
+The operating point still needs rshunt 1e10, which the loop bench raises out of the way once the
+transient has started (doc/notes/loop-operating-point.md).
