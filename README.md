@@ -30,48 +30,95 @@ is a pre-layout design on predictive models, simulated in ngspice 45.
 
 Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz) with the single
 reset pulse-width code 3. The run that made each figure is named beside it. Figures not met are
-marked, and each stands in signoff/pending with its reason.
+marked, and each stands in signoff/pending with its reason. The loop figures are those of the loop
+bench, which CI runs at every corner through `signoff run`; the same bench run by `signoff sim
+signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench in CI (`signoff run`), schematic |
-| f_low_ghz (at most 3.5) | 3.288 | 3.284 | 3.275 | ring bench in CI, schematic |
-| f_high_ghz (at least 4.75) | 5.137 | 4.994 | 5.140 | ring bench in CI, schematic |
-| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | 0.584 | ring bench in CI, schematic |
-| preset band, vctrl for 4.0 GHz | 9, 0.291 V | 3, 0.342 V | 12, 0.364 V | ring bench in CI, schematic |
-| Kvco at the preset point (GHz/V) | 1.67 | 1.48 | 1.26 | ring bench in CI, schematic |
-| lock_err_ps (at most 5) | 121, **unmet** (not locked) | not run | not run | make loop, schematic; **pending in CI** |
-| count_err (0) | 1, **unmet** | not run | not run | make loop, schematic; **pending in CI** |
-| spur_dbc (at most -35) | -57.6 (not locked) | not run | not run | make loop, schematic; **pending in CI** |
-| edge_spur_dbc (at most -35) | -57.4 (not locked) | not run | not run | make loop, schematic; **pending in CI** |
-| power_mw (at most 20, tt) | 1.65 | | | make loop, schematic; **pending in CI** |
-| pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, schematic |
+| f_low_ghz (at most 3.5) | 3.288 | 3.284 | 3.275 | ring bench, schematic |
+| f_high_ghz (at least 4.75) | 5.137 | 4.994 | 5.140 | ring bench, schematic |
+| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | 0.584 | ring bench, schematic |
+| lock_err_ps (at most 5) | 1.999 | 2.474 | 2.159 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
+| count_err (0) | 0 | 0 | 0 | loop bench, worse of both runs, schematic |
+| spur_dbc (at most -35) | -67.02 | -72.14 | -63.47 | loop bench, transistor run, schematic |
+| edge_spur_dbc (at most -35) | -62.20 | -64.81 | -60.58 | loop bench, transistor run, schematic |
+| power_mw (at most 20, tt) | 1.643 | (1.298) | (2.234) | loop bench, transistor run, schematic |
+| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
 
-The loop figures come from one run of the loop bench at the typical corner (`signoff sim
-signoff/boxelder.toml loop_full --corner tt`, the command behind `make loop`) with BOXELDER_CYCLES=28, so 28 reference cycles in place of the bench's 60. The loop did not lock: the straight-line preset left the ring 21 MHz fast, beyond the sampling loop's pull-in, and it slipped a cycle every 11 reference cycles (doc/lock_tt.png, doc/notes/loop-preset-offset.md). The spurs come from that unlocked run and from the window-average Kvco of band 8 (1.23 GHz/V), because the run stopped on a table error before its own Kvco runs; the operating point converged only with rshunt 1e10. CI does not
-run it, because it takes over two hours a corner (see below), so every loop row stands in
-signoff/pending until the split pair of runs that the specification allows is built. The ring figures
-are those of the last CI run.
+The loop bench also prints what it found on the way:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | 12, 0.3551 V |
+| preset frequency error (MHz) | 0.716 | 0.590 | -0.329 |
+| Kvco at the preset (GHz/V) | 1.518 | 1.487 | 1.392 |
+| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.07 | 0.195, 4.87 | 0.276, 6.70 |
+| sampler clock edge after the held point (ps) | 11.07 | 16.86 | 7.23 |
+| settling run: first and worst of last 20 errors (ps) | 40.60, 1.47 | 40.75, 2.18 | 40.88, 0.47 |
+| transistor run: first and worst of last 20 errors (ps) | 19.86, 2.00 | 19.03, 2.47 | 19.97, 2.16 |
+| transistor run corrects with the right sign | yes | yes | yes |
+
+`make loop CORNER=tt N=16`, the whole loop on transistors from the same preset with 40 ps of initial
+error for 60 cycles, locked at every corner. The lock, count, spur and power figures are over its
+last 20 cycles:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| first error (ps) | 39.55 | 38.26 | 38.89 |
+| lock_err_ps | 1.651 | 2.682 | 0.790 |
+| count_err | 0 | 0 | 0 |
+| spur_dbc | -70.15 | -72.02 | -77.51 |
+| edge_spur_dbc | -64.07 | -64.54 | -66.60 |
+| power_mw | 1.643 | 1.298 | 2.234 |
+
+doc/lock_tt.png shows vctrl and the phase error of the tt run against reference cycles, drawn by
+`make lock-plot` from that run's table.
+
+## The loop bench
+
+The loop bench (benches/loop.py) runs at each corner in four steps.
+
+1. Preset. Open-loop runs of the whole pll_core with vctrl forced pick the band whose frequency at
+   mid-window is nearest N x 250 MHz, as the band search would, and then find vctrl by false position
+   on the measured points until the ring is within 1 MHz of its target.
+2. Fit. The preset run gives the stage-0 waveform as a Fourier series in the ring's phase, the ring's
+   tuning as the measured points, the divider's delay after the ring crossing, and the sampler's delays.
+3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
+   models fitted at the corner (every other block on transistors) starts from the preset with 40 ps of
+   phase error and runs 64 reference cycles.
+4. Transistor run. The whole pll_core and its sixteen lane loads start in lock at the preset, with a
+   20 ps phase step, and run 40 reference cycles. spur_dbc, edge_spur_dbc, power_mw and the count come
+   from here, so sampler kickback on the real ring is in them.
+
+lock_err_ps and count_err are the worse of the two runs, each over its last 20 cycles. The bench also
+prints whether the transistor run corrected with the right sign (a late held point must lower vctrl),
+the phase error of every cycle of both runs, and each run's CPU seconds per simulated ns.
+
+The sampler phase error is read the way the detector sees it: the time from the upward zero crossing
+of stage 0, as it reaches the switch through the isolation stage, to the point of that slope whose
+value the sampler held. The sampler holds that point about 11 ps before the edge of its buffered
+clock at tt (aperture delay and tracking lag), and the bench prints this skew on its own
+(doc/notes/sampler-aperture-skew.md).
 
 ## Run time
 
-The whole loop on transistors has about 900 devices (about 6300 circuit equations with the kit
-cells' extracted RC) and needs a 2 ps maximum step, because trap stops with "timestep too small" at 3 ps
-and above (doc/notes/kit-gate-current-step.md). Wall times on one thread, each ngspice run on its own
-core with up to five others running beside it:
+Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
+with whatever else the machine runs.
 
-| corner | closed-loop run | source |
-|---|---|---|
-| tt | over 100 minutes for 64 cycles: stopped by the bench's own 100-minute limit before it ended | loop bench at tt |
-| tt | about 58 minutes (ngspice) and 81 minutes for the whole bench for 28 cycles | make loop with BOXELDER_CYCLES=28 (below) |
-| ss | over 66 minutes for 60 cycles: not finished when it was stopped, because at that rate it would have passed the same limit | loop bench at ss |
-| ff | not measured: stops at a 2 ps step at 6 ns; the bench now falls back to 1 ps, about twice as long | loop bench at ff |
+| corner | whole transistor deck (CPU s/ns) | settling run (CPU s/ns) | whole loop, 60 cycles (make loop) | source |
+|---|---|---|---|---|
+| tt | 7.27 | 1.32 | 7.28 CPU s/ns, 30 min for the loop run, 35 min in all | loop bench; make loop CORNER=tt |
+| ss | 6.85 | 1.30 | 6.84 CPU s/ns, 28 min for the loop run, 33 min in all | loop bench; make loop CORNER=ss |
+| ff | 7.64 | 2.59 (2 ps step) | 7.54 CPU s/ns, 31 min for the loop run, 34 min in all | loop bench; make loop CORNER=ff |
 
-Each corner takes well over 30 minutes, so the split pair of runs (a settling run with the behavioural
-ring and divider fitted at the corner, and ten reference cycles on transistors started in lock) must
-stand in CI. It is not built yet. A profile of the tt deck puts 37% of the time in the dz_pfd's four kit
-flip-flops with their extracted RC and 16% in the sixteen lane INVx4 cells. The ring bench takes about
-8.5 minutes a corner with two runs at a time, and the whole CI run took 13 minutes on 8 cores (`bash .ci/run` on a fresh clone, ending SIGNOFF OPEN).
+The whole loop deck has about 2900 circuit equations. It was cut from 13 to 18 s/ns to about
+7 by a dz_pfd on hand-written flip-flops, hand-written lane loads equal to the kit INVx4 input, and
+the KLU solver (doc/notes/loop-run-time.md). It still needs a 2 ps maximum step, because trap stops
+with "timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md). A whole loop run
+of 60 cycles therefore takes over 30 minutes a corner, so CI runs the split pair in its place. The
+loop bench takes 23 to 25 minutes of wall time a corner, with the three corners side by side.
 
 ## Using it
 
@@ -79,17 +126,18 @@ Two commands serve a user:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`; prints the preset band and vctrl, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw and the run's own simulated and wall time. It takes over two hours |
-| `make test` | the README's test command: the unit tests of the measurement code, then `signoff run signoff/boxelder.toml` whole |
+| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`: the preset search, then 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, the cost in CPU s/ns and the wall time. It takes about 35 minutes |
+| `make test` | the README's test command: the unit tests of the measurement code, the pending list, then `signoff run signoff/boxelder.toml` whole |
 
 `make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
 last `make loop CORNER=tt` run.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and judges every
 figure against the locked limits in signoff/boxelder.limits.toml. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
-prints. It also needs ngspice 45 with OSDI, the ASAP7 PDK under $PDK_ROOT, and Python 3 with numpy,
-pytest and matplotlib (requirements.txt). `.ci/run` installs the packages and runs `make test`.
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
+`make test` prints in full. It also needs ngspice 45 with OSDI, the ASAP7 PDK under $PDK_ROOT, and
+Python 3 with numpy, pytest and matplotlib (requirements.txt). `.ci/run` installs the packages and
+runs `make test`.
 
 ## Blocks
 
@@ -107,9 +155,10 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | null_comparator | vdd vss clk inp inn q | StrongARM and latch on the stage-2 copy's sample, high at the stable lock point |
 | gm_pump | vdd vss ref holdp holdn pulse2..0 pump_en ib iout | transconductor, current pulse of coded width after each sample |
 | divider | vdd vss clk divn4..divn0 div_rst div | TSPC 4/5 prescaler and swallow counter, N from 14 to 19 |
-| dz_pfd | vdd vss ref div rst up dn outside outside_wide | tri-state PFD with a delayed reset, reference path delayed by a copy of the buffer and divider delay, dead zone and two windows |
+| dz_pfd | vdd vss ref div rst up dn outside outside_wide | tri-state PFD on hand-written static flip-flops with a delayed reset, reference path delayed by a copy of the buffer and divider delay, dead zone and two windows |
 | fll_pump | vdd vss up dn fll_en ib iout | 3 uA helper pump |
 | loop_filter | vdd vss iout vctrl iso preset vmid | 8.7 kohm and 10 pF in series, 0.2 pF, iso switch on the pump side, preset switch to vmid |
+| lane_load | vss vdd a y | one lane's clock input, the devices of the kit INVx4 with its extracted capacitance lumped; sixteen load the four clocks in the benches |
 | pll_core | all of the above | the whole analog loop with its phase lines, dummy loads and reference buffer |
 
 ## Benches
@@ -117,14 +166,12 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | bench | file | what it measures |
 |---|---|---|
 | ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there |
-| loop_full | benches/loop.py | band and vctrl for N x 250 MHz from open-loop runs of pll_core, then the closed loop on transistors from that preset with 40 ps of initial phase error for 60 reference cycles, then Kvco at the locked point (make loop; not run in CI) |
-| loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks with the same ports, a design aid that CI does not judge |
+| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs (above); the loop rows at every corner in CI |
+| loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
+| loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 
-The sampler phase error is the time from the sampling instant (the sampler's switch opening, the rising
-edge of its buffered reference) back to the nearest upward zero crossing of stage 0 as it reaches the
-switch through the isolation stage. The loop bench takes every figure over the last 20 whole
-reference cycles. The measurement code is in measure/ and its tests in tests/.
+The measurement code is in measure/ and its tests in tests/.
 
 ## Documents
 
