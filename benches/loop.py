@@ -43,7 +43,7 @@ SEARCH_RUNS = 7
 
 # LOOP RUNS
 SETTLING_CYCLES = 64
-SETTLING_ERROR = 40e-12      # first sample this long after the locking zero crossing
+SETTLING_ERROR = 40e-12      # first held point this long after the locking zero crossing
 STEP_CYCLES = 40
 STEP_ERROR = 20e-12
 WHOLE_CYCLES = 60
@@ -120,9 +120,14 @@ def settling_core():
     text = (ROOT / "analog" / "pll_core.sp").read_text()
     text = text.replace(".subckt pll_core ", ".subckt settling_core ", 1)
     for block, model in FITTED.items():
-        text = re.sub(rf"(?m)^(x\S+ .*) {block}\s*$", rf"\1 {model}", text)
+        text, count = re.subn(rf"(?m)^(x\S+ .*) {block}\s*$", rf"\1 {model}", text)
+        if not count:
+            raise BenchError(f"pll_core has no {block} to swap for its fitted model")
     # The divider-input copies only load the transistor buffers, which are not in this core.
-    return re.sub(r"(?m)^xdcp\S* .*\n", "", text)
+    text, count = re.subn(r"(?m)^xdcp\S* .*\n", "", text)
+    if not count:
+        raise BenchError("pll_core has no divider-input copies to drop")
+    return text
 
 
 def series(terms, phase):
