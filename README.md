@@ -117,8 +117,11 @@ The whole loop deck has about 2900 circuit equations. It was cut from 13 to 18 s
 7 by a dz_pfd on hand-written flip-flops, hand-written lane loads equal to the kit INVx4 input, and
 the KLU solver (doc/notes/loop-run-time.md). It still needs a 2 ps maximum step, because trap stops
 with "timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md). A whole loop run
-of 60 cycles therefore takes over 30 minutes a corner, so CI runs the split pair in its place. The
-loop bench takes 23 to 25 minutes of wall time a corner, with the three corners side by side.
+of 60 cycles therefore takes over 30 minutes a corner, so CI runs the split pair in its place. In the
+last run of `bash .ci/run` on a clean clone (8 cores, the three corners and the ring bench side by
+side) the loop bench took 28 to 31 minutes of wall time a corner and the whole run 31 minutes
+(1874 s), just over the 30 minutes that CI aims at, because the loop bench's transistor run alone
+needs about 20.
 
 ## Using it
 
