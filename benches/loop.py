@@ -201,6 +201,7 @@ def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vct
         lines += [f'.include "{ROOT}/analog/ring_vco.sp"', f'.include "{ROOT}/analog/pll_core.sp"']
     else:
         core = "settling_core"
+        # The library's PFD models read these; the settling core keeps the transistor dz_pfd.
         lines += [".param pfd_ref_delay=39p pfd_reset=30p pfd_narrow=100p pfd_wide=450p",
                   f'.include "{ROOT}/benches/behavioural.lib"', fitted_models(fit), settling_core()]
     # KLU serves the transient only; it breaks .noise.
@@ -257,13 +258,13 @@ def ngspice(folder, log_path):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run(env, name, stop, steps, node_sets=NODE_SETS, **settings):
+def run(env, name, stop, steps, **settings):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     cpu = 0.0
     for step in steps:
-        for attempt, node_set in enumerate(node_sets):
+        for attempt, node_set in enumerate(NODE_SETS):
             (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, **settings))
             log_path = folder / f"run_{step}_{attempt}.log"
             code, used = ngspice(folder, log_path)
@@ -278,8 +279,7 @@ def run(env, name, stop, steps, node_sets=NODE_SETS, **settings):
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
-    return {"folder": folder, "step": step, "node_set": attempt, "wall": time.monotonic() - started,
-            "cpu": cpu, "stop": stop}
+    return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": stop}
 
 
 def parallel(jobs):
@@ -404,7 +404,6 @@ def confirm_point(env, search, band, vctrl, vdd):
     if not (ref_edges.size and samples.size and div_edges.size and late.size):
         raise BenchError("the preset run shows no reference edge, sample, divider edge or ring crossing")
     point = {
-        "run": result,
         "frequency": wave["frequency"],
         "iso_delay": float(np.median(delay_after(iso_zeros[iso_zeros > late[0]], late, period))),
         "sample_delay": float(samples[0] - ref_edges[0]),
@@ -435,25 +434,31 @@ def checked_start(env, band, vctrl, n, point, error, vdd, fit=None):
     same core from that guess reads the first sample, and the edge is moved by what is missing.
     Returns the edge and the skew of the clock edge after the held point.
     """
-    edge = FIRST_EDGE + (error + point["skew"] - point["first_error"]) % point["ring_period"]
-    if fit is not None:
-        edge = FIRST_EDGE
+    edge = FIRST_EDGE
+    if fit is None:
+        edge += (error + point["skew"] - point["first_error"]) % point["ring_period"]
     name = f"start_{'settling' if fit else 'transistor'}_{error * 1e12:.0f}ps"
     result = run(env, name, edge + 0.3e-9, SETTLING_STEPS if fit else TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
                  first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=fit is None)
-    table = read_table(result["folder"] / "table.txt")
+    _, held, at_edge = sample_errors(read_table(result["folder"] / "table.txt"), vdd)
+    return edge + error - held[0], at_edge[0] - held[0]
+
+
+def sample_errors(table, vdd):
+    """Sample times, errors from the held value and errors from the clock edge, of sampler 0."""
     t, clock = table.column("time"), table.column(SAMPLE_CLOCK)
     iso = table.column(ISO_P) - table.column(ISO_N)
-    _, held = held_phase_error(t, clock, vdd / 2, iso, table.column(HELD_P) - table.column(HELD_N), "rising")
+    samples, held = held_phase_error(t, clock, vdd / 2, iso, table.column(HELD_P) - table.column(HELD_N), "rising")
     _, at_edge = sampler_phase_error(t, clock, vdd / 2, iso, "rising")
-    return edge + error - held[0], at_edge[0] - held[0]
+    return samples, held, at_edge
 
 
 def settling_fit(search, band, point):
     wave = point["wave"]
     tuning = search.curve(band)
     # The fitted shape's phase counts from a rising zero crossing at stage 0. The ring starts so
-    # that the iso output crosses SETTLING_ERROR before the first sample.
+    # that the iso output crosses SETTLING_ERROR before the first held point; checked_start
+    # then corrects what the fitted ring's own output delay adds.
     first_sample = FIRST_EDGE + point["sample_delay"]
     f_preset = np.interp(point["vctrl"], *zip(*tuning))
     phase0 = (-f_preset * (first_sample - point["skew"] - SETTLING_ERROR - point["iso_delay"])) % 1.0
@@ -472,10 +477,7 @@ def loop_run_figures(result, n, vdd, kvco, cycles):
                "--cycles", str(cycles)]
     figures = loop_figures(parse_arguments(options))
     table = read_table(path)
-    t = table.column("time")
-    clock, iso = table.column(SAMPLE_CLOCK), table.column(ISO_P) - table.column(ISO_N)
-    samples, errors = held_phase_error(t, clock, vdd / 2, iso, table.column(HELD_P) - table.column(HELD_N), "rising")
-    _, at_edge = sampler_phase_error(t, clock, vdd / 2, iso, "rising")
+    samples, errors, at_edge = sample_errors(table, vdd)
     figures["samples"] = samples
     figures["errors_ps"] = errors * 1e12
     # how far the clock edge trails the held point, over the lock window

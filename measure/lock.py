@@ -80,6 +80,16 @@ def sample_skew(time, clock, clock_level, signal, held, settle=50e-12, reach=60e
     return best
 
 
+def held_column(table, held_p, held_n):
+    """The held differential from a table's two named columns, or None when neither is named."""
+    if bool(held_p) != bool(held_n):
+        raise MeasureError("--held-p and --held-n go together")
+    if not held_p:
+        return None
+    positive, negative = table.columns(held_p, held_n)
+    return positive - negative
+
+
 def counts_per_cycle(time, reference, ref_level, clock, clock_level):
     edges = crossings(time, reference, ref_level, "rising")
     if edges.size < 2:

@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.lock import lock_figures
+from measure.lock import held_column, lock_figures
 from measure.power import average_power_mw
 from measure.spur import control_spur_dbc, edge_spur_dbc
 from measure.waveform import read_table
@@ -45,12 +45,7 @@ def loop_figures(arguments):
     sample_clock = None
     if arguments.sample_clock:
         sample_clock = table.column(arguments.sample_clock)
-    held = None
-    if bool(arguments.held_p) != bool(arguments.held_n):
-        raise MeasureError("--held-p and --held-n go together")
-    if arguments.held_p:
-        held_p, held_n = table.columns(arguments.held_p, arguments.held_n)
-        held = held_p - held_n
+    held = held_column(table, arguments.held_p, arguments.held_n)
     if not (arguments.vdd > 0 and arguments.f_ref > 0 and arguments.kvco > 0):
         raise MeasureError("--vdd, --f-ref and --kvco must be positive")
     cmos_level = arguments.vdd / 2

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.edges import crossings
-from measure.lock import held_phase_error, sampler_phase_error
+from measure.lock import held_column, held_phase_error, sampler_phase_error
 from measure.waveform import read_table
 
 matplotlib.use("Agg")
@@ -51,13 +51,11 @@ def plot(arguments):
         raise MeasureError("reference has no whole period")
     count = np.arange(edges.size)
     span = (time >= edges[0]) & (time <= edges[-1])
-    if bool(arguments.held_p) != bool(arguments.held_n):
-        raise MeasureError("--held-p and --held-n go together")
-    if arguments.held_p:
-        held = table.column(arguments.held_p) - table.column(arguments.held_n)
-        samples, errors = held_phase_error(time, sample_clock, level, ring, held, arguments.slope)
-    else:
+    held = held_column(table, arguments.held_p, arguments.held_n)
+    if held is None:
         samples, errors = sampler_phase_error(time, sample_clock, level, ring, arguments.slope)
+    else:
+        samples, errors = held_phase_error(time, sample_clock, level, ring, held, arguments.slope)
     kept = (samples >= edges[0]) & (samples <= edges[-1])
 
     # FIGURE
