@@ -105,7 +105,10 @@ clock at tt (aperture delay and tracking lag), and the bench prints this skew on
 ## Run time
 
 Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
-with whatever else the machine runs.
+with whatever else the machine runs. The first two columns are from the loop bench run by `signoff
+sim` on clean clones, the three corners side by side; in the last CI run below, with the ring bench
+sharing the cores too, the same runs cost 8.0, 7.3 and 8.6 (transistor) and 1.4, 1.4 and 2.8
+(settling) CPU s/ns.
 
 | corner | whole transistor deck (CPU s/ns) | settling run (CPU s/ns) | whole loop, 60 cycles (make loop) | source |
 |---|---|---|---|---|
@@ -119,8 +122,8 @@ the KLU solver (doc/notes/loop-run-time.md). It still needs a 2 ps maximum step,
 with "timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md). A whole loop run
 of 60 cycles therefore takes over 30 minutes a corner, so CI runs the split pair in its place. In the
 last run of `bash .ci/run` on a clean clone (8 cores, the three corners and the ring bench side by
-side) the loop bench took 28 to 31 minutes of wall time a corner and the whole run 31 minutes
-(1874 s), just over the 30 minutes that CI aims at, because the loop bench's transistor run alone
+side) the loop bench took 26 to 29 minutes of wall time a corner and the whole run 29 minutes
+(1743 s), close to the 30 minutes that CI aims at, because the loop bench's transistor run alone
 needs about 20.
 
 ## Using it
