@@ -4,9 +4,9 @@ N ?= 16
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending signoff loop ring behavioural lock-plot check-corner check-n
+.PHONY: test unit pending lint synth signoff loop ring behavioural lock-plot check-corner check-n
 
-test: unit pending signoff
+test: unit pending lint synth signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -18,6 +18,16 @@ pending:
 
 signoff:
 	signoff run $(CONFIG)
+
+# LOGIC
+RTL := $(sort $(wildcard rtl/*.sv))
+
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/lint.vlt $(RTL)
+	iverilog -g2012 -t null $(RTL)
+
+synth:
+	SYNTH_OUT=build/synth yosys -q -c rtl/synth.tcl
 
 # LOOP ON TRANSISTORS
 check-corner:
