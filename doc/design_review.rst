@@ -40,7 +40,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - The ring leaves its forced state through a copy of the sampler's clock path; a null comparator
        on the stage-2 copy qualifies lock.
-     - pending: relock bench, logic bench wake-at-null case
+     - directed Icarus test of a wake at the null, which never declares lock; pending: relock bench,
+       logic bench wake-at-null case around the model
    * - R5
      - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
@@ -51,7 +52,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - Loss of lock fires in every standby and the search presets vctrl, losing the held voltage.
      - serious
      - Standby freezes lock_detect; div_rst also resets dz_pfd; re-arm two comparisons after wake.
-     - pending: logic bench standby cases
+     - directed Icarus tests (tests/test_logic_sequence.py): entry and wake steps, no loss and no
+       preset through standby; pending: logic bench standby cases around the model
    * - R7
      - The transistor loop takes 30 to 50 minutes a corner.
      - serious
@@ -87,16 +89,19 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - Acquisition hands over only after outside has been low for 32 cycles (about 6.5 MHz at most).
        The logic bench starts cold from many divider phases and frequency errors.
-     - pending: logic and its bench are not built. The first transistor loop run showed the slip from
-       a 21 MHz preset error (doc/notes/loop-preset-offset.md); the loop bench now presets within 1 MHz
-       by a search on the transistor ring
+     - directed Icarus test: the handover comes 35 edges after outside last falls (32 quiet samples
+       behind the synchroniser), and 31 quiet cycles are not enough. The first transistor loop run
+       showed the slip from a 21 MHz preset error (doc/notes/loop-preset-offset.md); the loop bench now
+       presets within 1 MHz by a search on the transistor ring. Pending: the cold-start cases around
+       the model
    * - C2
      - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
        restarts in the same band, outside never stays low, and acquisition has no other exit.
      - serious
      - Acquisition gets a time limit longer than its slowest normal run; on expiry the band search
        restarts. The logic bench drifts the ring out of its band.
-     - pending: logic and its bench are not built
+     - directed Icarus test: a limit of 4096 cycles restarts the search. Pending: the drift case
+       around the model, which must also show that the limit outlasts the slowest normal acquisition
    * - C3
      - With a pulse-width code chosen per corner every loop row can pass although a real part powers
        up with one code and cannot tell its corner.

@@ -80,8 +80,9 @@ module band_search #(
     end
   end
 
-  assign chosen_fails = (chosen == 5'd31 && chosen_count < TARGET - MARGIN)
-                     || (chosen == 5'd0  && chosen_count > TARGET + MARGIN);
+  // Only band 0 can fail here. Band 31 is judged in the last binary step, since a slow trial at 31
+  // has no neighbour to count.
+  assign chosen_fails = chosen == 5'd0 && chosen_count > TARGET + MARGIN;
 
   // SEARCH
   always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -45,7 +45,8 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | spur_dbc (at most -35) | -67.02 | -72.14 | -63.47 | loop bench, transistor run, schematic |
 | edge_spur_dbc (at most -35) | -62.20 | -64.81 | -60.58 | loop bench, transistor run, schematic |
 | power_mw (at most 20, tt) | 1.643 | (1.298) | (2.234) | loop bench, transistor run, schematic |
-| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
+| reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
+| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic failures, flow | | | | not built, **pending** |
 
 The loop bench also prints what it found on the way:
 
@@ -133,7 +134,7 @@ Two commands serve a user:
 | command | what it does |
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`: the preset search, then 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, the cost in CPU s/ns and the wall time. It takes about 35 minutes |
-| `make test` | the README's test command: the unit tests of the measurement code, the pending list, then `signoff run signoff/boxelder.toml` whole |
+| `make test` | the README's test command: the unit tests, the pending list, lint and synthesis of the logic, then `signoff run signoff/boxelder.toml` whole |
 
 `make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
 last `make loop CORNER=tt` run.
@@ -142,7 +143,8 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 figure against the locked limits in signoff/boxelder.limits.toml. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
 `make test` prints in full. It also needs ngspice 45 with OSDI, the ASAP7 PDK under $PDK_ROOT, and
-Python 3 with numpy, pytest and matplotlib (requirements.txt). `.ci/run` installs the packages and
+Python 3 with numpy, pytest and matplotlib (requirements.txt). The logic needs Verilator, Icarus
+Verilog and Yosys with read_slang, and the ASAP7 Liberty files of the stock flow under $FLOW_HOME. `.ci/run` installs the packages and
 runs `make test`.
 
 ## Blocks
@@ -175,13 +177,16 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs (above); the loop rows at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
+| logic | benches/logic.py | the Icarus reset test of pll_ctrl (benches/logic/reset_tb.sv): reset_unknown |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 
-The measurement code is in measure/ and its tests in tests/.
+The measurement code is in measure/ and its tests in tests/. The directed Icarus tests of the logic
+(tests/logic/sequence_tb.sv) run under pytest with the rest.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan and the test or run that covers each finding.
 - doc/loop_design.md: loop equations and the chosen filter, pump and gain numbers.
+- doc/logic.md: the control logic, its registers, states, wake steps and synthesis result.
 - doc/notes/: a short note for each design failure met, with its cause and fix.
 - signoff/pending: every figure not met and every part of the specification not built yet.

@@ -1,0 +1,196 @@
+# Control logic
+
+pll_ctrl is the PLL's control logic, written in SystemVerilog in rtl/ and clocked by the 250 MHz
+reference. It starts the loop, finds the band, hands the loop from the frequency helper to the
+sampler, judges lock, and runs standby and wake. Every output is a flop loaded from the next state,
+so the analog blocks never see a decode glitch. The only other clock is the divided ring clock,
+which drives a Gray counter of its own.
+
+| module | file | function |
+|---|---|---|
+| pll_ctrl | rtl/pll_ctrl.sv | top, synchronisers, band in use |
+| regs | rtl/regs.sv | register block on the bus |
+| sequencer | rtl/sequencer.sv | states and output flops |
+| standby | rtl/standby.sv | entry and wake steps |
+| band_search | rtl/band_search.sv | five-step binary search and one extra count |
+| acquisition | rtl/acquisition.sv | helper pump until outside is quiet, with a time limit |
+| lock_detect | rtl/lock_detect.sv | lock, loss of lock, time limit before lock |
+| gray_counter | rtl/gray_counter.sv | divided clock count, clocked by clk_div |
+| synchroniser | rtl/synchroniser.sv | two flops into the reference domain |
+
+## Ports
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference clock, 250 MHz |
+| rst_n | in | 1 | asynchronous assert, released on a reference edge |
+| clk_div | in | 1 | divided ring clock, up to 600 MHz |
+| outside | in | 1 | dz_pfd, error beyond the dead zone, asynchronous |
+| outside_wide | in | 1 | dz_pfd, error beyond about 450 ps, asynchronous |
+| null_q | in | 1 | null comparator, high at the stable lock point, asynchronous |
+| bus_write, bus_addr, bus_wdata | in | 1, 4, 8 | register writes, taken on the clk_ref rising edge |
+| bus_rdata | out | 8 | read data of bus_addr, combinational |
+| band | out | 5 | band code of the ring |
+| divn | out | 5 | divide ratio N |
+| pulse | out | 3 | gm pump pulse-width code |
+| ring_en | out | 1 | ring running (low forces its start state) |
+| div_rst | out | 1 | divider and dz_pfd held in reset |
+| iso | out | 1 | both pumps disconnected from the filter |
+| preset | out | 1 | filter tied to vmid |
+| fll_en | out | 1 | helper pump on |
+| pump_en | out | 1 | gm pump on |
+| locked | out | 1 | lock declared |
+| cal_fail | out | 1 | the band search cannot reach N times 250 MHz |
+
+The loop bench co-simulates the module through d_cosim, so the port list is fixed.
+
+## Registers
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0 | CTRL | bit 0 run, bit 1 standby request, bit 2 band_manual (use BAND and skip the search) | 0 |
+| 1 | DIVN | 4:0 divide ratio N (the divider supports 14 to 19) | 16 |
+| 2 | BAND | 4:0 manual band | 16 |
+| 3 | PULSE | 2:0 gm pump pulse-width code | 3 |
+| 4 | STATUS, read | bit 0 locked, bit 1 cal_fail, bit 2 lock lost (sticky, a write with bit 2 set clears it), bits 7:4 state | |
+| 5 | BAND_USED, read | 4:0 band on the band output | |
+
+Other addresses read 0 and ignore writes. divn and pulse come straight from their registers. The
+band output follows BAND one cycle after a write, except while a searched band is in use (from the
+start of a search until run is cleared, unless band_manual is set). A loss of lock in the same cycle
+as the clearing write keeps the sticky flag set.
+
+## States
+
+| state | STATUS 7:4 | ring_en | div_rst | iso | preset | fll_en | pump_en | leaves when |
+|---|---|---|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 1 | 1 | 0 | 0 | 0 | run is set |
+| BIAS | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 8 cycles have passed |
+| RING | 2 | 1 | 1 | 1 | 0 | 0 | 0 | 4 cycles have passed |
+| SEARCH | 3 | 1 | 0 | 1 | 1 | 0 | 0 | the search ends |
+| ACQUIRE | 4 | 1 | 0 | 0 | 0 | 1 | 0 | outside has been low for 32 cycles, or the limit expires |
+| TRACK | 5 | 1 | 0 | 0 | 0 | 0 | 1 | lock, loss, the limit or standby |
+| LOCKED | 6 | 1 | 0 | 0 | 0 | 0 | 1 | loss or standby |
+| STANDBY | 7 | steps below | | | | | | the wake ends |
+| FAIL | 8 | 1 | 0 | 1 | 0 | 0 | 0 | run is cleared |
+
+The reset state of the outputs is that of IDLE with band = BAND, divn = DIVN and pulse = PULSE, and
+locked and cal_fail low. Clearing run returns to IDLE from any state. preset is high in SEARCH alone.
+
+## Normal operation
+
+Writing run starts the sequence. Counted from the edge that takes the write, ring_en rises at edge
+9 and the search starts at edge 13 with div_rst low and preset high. With band_manual set, RING goes
+straight to ACQUIRE and preset is never asserted.
+
+The search counts divided cycles in windows of 256 reference cycles, after 16 cycles of settling at
+each band, so each trial takes 272 cycles. At the target the divided clock runs at the reference
+frequency, so every window of a band on target holds 256 divided cycles whatever N is (N times 256
+ring cycles). The count is read from the Gray counter through a two-flop synchroniser on each bit.
+This is safe because the Gray register changes one bit per divided cycle, and divided edges are at
+least 1.67 ns apart.
+
+- Five binary steps from band 16 keep a bit when its count is below 256. They end on the highest band
+  that runs slow (c) and its neighbour c + 1.
+- One extra count is made on whichever of c and c + 1 the last step did not count. The band whose
+  count lies nearer 256 is kept, and a tie goes to the lower band.
+- When band 31 still runs slow by more than 8 counts (1/32, inside the half fine range of about
+  4.5%), or band 0 runs fast by more than 8, cal_fail rises. The sequencer then stays in FAIL with the
+  band held, the pumps off and iso high, and nothing else moves until run is cleared.
+
+The search takes 1634 cycles (6.5 us) from the SEARCH state to ACQUIRE, or 1362 cycles when band 31
+runs slow, which needs no extra count.
+
+In ACQUIRE the helper pump runs with the gm pump off. The handover to the gm pump comes only after 32
+consecutive cycles with outside low. With the synchroniser and the sample flop, pump_en rises 35
+edges after outside last falls. A run of 31 quiet cycles followed by one hit starts the count again.
+If the handover does not come within 4096 cycles (16.4 us), the band search restarts. With
+band_manual set the limit restarts acquisition in the same band.
+
+In TRACK and LOCKED lock_detect takes one sample a cycle after an arming delay of 4 cycles.
+
+- Lock is declared after 32 consecutive samples with outside_wide low and null_q high.
+- A loss is 4 samples with outside_wide high among the last 16. Three hits in 16 are kept.
+- A TRACK state that does not reach lock within 512 samples counts as a loss, so a wake at the
+  detector's null (outside_wide low, null_q low) ends in acquisition and never in a false lock.
+- The first loss after a search returns to ACQUIRE. The second restarts the search. A loss from
+  LOCKED sets the sticky flag in STATUS.
+
+## Standby and wake
+
+Standby is entered from TRACK or LOCKED when the standby bit is set. Apart from the warm start below,
+a request made in any other state waits for TRACK. Entry first freezes and clears lock_detect and opens the pumps, then stops the
+ring and holds the divider. Band, divn and pulse keep their values throughout. Counted from the edge
+that takes the write setting standby:
+
+| edge | step |
+|---|---|
+| 1 | pump_en low, iso high, locked low, lock_detect cleared |
+| 2 | ring_en low, div_rst high |
+
+dz_pfd is held in reset with the divider, and lock_detect is already cleared when the divider stops,
+so no loss is seen in standby and the search never presets the held vctrl.
+
+The wake is the same after a standby from lock and after a warm start. Counted from the edge that
+takes the write clearing standby (edge 0):
+
+| edge | step |
+|---|---|
+| 1 | ring_en rises |
+| 2 | div_rst falls (dz_pfd leaves reset), iso falls, pump_en rises |
+| 3 | TRACK, lock_detect enabled |
+| 8 | lock_detect takes its first sample |
+| 40 | earliest locked, with outside_wide low and null_q high throughout |
+
+There is no acquisition in the wake. The sample taken at edge 8 holds dz_pfd's output from the
+cycle after edge 5, because the synchroniser and the sample flop delay it by three edges. The
+comparisons made in the first cycles after the divider restarts (edges 2 to 4) are therefore never
+counted, which is the re-arm two comparisons after the release.
+
+### Warm start
+
+When run is written together with band_manual and standby, the sequencer waits its bias time (BIAS,
+8 cycles) and goes straight to STANDBY at edge 9. No output moves. The ring stays stopped, the
+divider held, iso high, both pumps off, and the band is BAND. Clearing standby then runs the wake
+above.
+
+## Parameters
+
+| module | parameter | value | meaning |
+|---|---|---|---|
+| sequencer | BIAS_CYCLES | 8 | bias settling before the ring starts |
+| sequencer | RING_CYCLES | 4 | ring start before the divider is released |
+| band_search | WINDOW | 256 | reference cycles of one count, and the target count |
+| band_search | SETTLE | 16 | cycles after each band change |
+| acquisition | HANDOVER | 32 | quiet cycles of outside before the handover |
+| acquisition | LIMIT | 4096 | cycles before the search restarts |
+| lock_detect | ARM | 4 | cycles ignored after TRACK is entered |
+| lock_detect | LOCK | 32 | good samples for lock |
+| lock_detect | HISTORY, LOSS | 16, 4 | loss window and its hits |
+| lock_detect | LIMIT | 512 | samples allowed to reach lock |
+| pll_ctrl | COUNT_BITS | 10 | Gray counter width (614 divided cycles a window at 600 MHz) |
+
+The acquisition limit has not been checked against the slowest normal acquisition, because the
+model that would show it is not built yet.
+
+## Timing
+
+The flow must time clk_div as a clock of its own at 600 MHz (the top band of the fast corner with
+N = 14 reaches about 580 MHz) and clk_ref at 250 MHz. The two clocks are asynchronous. The Gray bus
+from gray_counter to the first synchroniser flops needs a maximum delay and skew below one divided
+period (1.67 ns). outside, outside_wide and null_q enter only through synchronisers. rst_n reaches
+the divided domain through its own two-flop release in gray_counter.
+
+## Results
+
+| check | command | result |
+|---|---|---|
+| lint | `make lint` (verilator 5.046 --lint-only -Wall, iverilog 13 -g2012) | clean, one waiver in rtl/lint.vlt for the unused upper bits of bus_wdata |
+| synthesis | `make synth` (yosys 0.69 with read_slang, ASAP7 RVT TT NLDM libraries) | 1000 cells, 154.74 um2, 200 flip-flops (DFFASRHQNx1), no latch |
+| reset test | `signoff sim signoff/boxelder.toml logic` | reset_unknown = 0 (row logic_reset met) |
+| directed tests | `python3 -m pytest tests/test_logic_sequence.py` | wake and entry steps, search at N = 16 and 14, cal_fail at both ends, handover, limits, loss and wake at the null, all as above |
+
+Synthesis reads the libraries from $FLOW_HOME/platforms/asap7/lib/NLDM, because $PDK_ROOT/asap7
+holds no Liberty. Setting ASAP7_CORNER=SS maps on the slow libraries instead. The synthesis run gives
+no timing. The OpenROAD flow, the self-checking bench around the model and the co-simulation in the
+loop have not been run yet.
