@@ -1,4 +1,3 @@
-# Synthesis of pll_ctrl on ASAP7 RVT cells, run as: yosys -c rtl/synth.tcl
 yosys -import
 
 set lib_dir [expr {[info exists ::env(ASAP7_LIB_DIR)] ? $::env(ASAP7_LIB_DIR) : "$::env(FLOW_HOME)/platforms/asap7/lib/NLDM"}]

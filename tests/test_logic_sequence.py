@@ -123,6 +123,15 @@ def wake_log(image):
     return simulate(image, "wake")
 
 
+def test_reset_values(wake_log):
+    expected = {"band": 16, "divn": 16, "pulse": 3, "ring_en": 0, "pump_en": 0, "fll_en": 0, "iso": 1,
+                "preset": 0, "div_rst": 1, "locked": 0, "cal_fail": 0}
+    during_reset = {name: value for name, value, edge in wake_log.changes if edge == 1}
+    assert during_reset == expected
+    release = wake_log.mark("release")
+    assert [change for change in wake_log.changes if 1 < change[2] <= release + 2] == []
+
+
 def test_warm_start_sleeps_without_search(wake_log):
     start = wake_log.mark("warm_start")
     wake = wake_log.mark("wake")
