@@ -1,6 +1,5 @@
-`timescale 1ps / 1ps
-
 // Reset test of pll_ctrl: output bits left unknown by reset.
+`timescale 1ps / 1ps
 module reset_tb;
 
   logic       clk_ref = 1'b0;
