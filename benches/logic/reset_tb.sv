@@ -1,5 +1,6 @@
 // Reset test of pll_ctrl: output bits left unknown by reset.
 `timescale 1ps / 1ps
+
 module reset_tb;
 
   logic       clk_ref = 1'b0;

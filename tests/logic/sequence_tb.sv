@@ -1,5 +1,6 @@
 // Directed sequences of pll_ctrl, logged for tests/test_logic_sequence.py.
 `timescale 1ps / 1fs
+
 module sequence_tb;
 
   logic       clk_ref = 1'b0;
