@@ -4,14 +4,16 @@ N ?= 16
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending lint synth signoff loop ring behavioural lock-plot check-corner check-n
+.PHONY: test unit pending lint synth signoff loop corners ring behavioural lock-plot check-corner check-n
 
-test: unit pending lint synth signoff
+test: unit lint synth
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff prints only the keyed rows, so the whole list is shown first
+# signoff prints only the keyed rows, so the whole list follows its verdict
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -24,6 +26,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/lint.vlt $(RTL)
+	verilator --lint-only -Wall --top-module loop_ctrl rtl/lint.vlt benches/cosim/loop_ctrl.sv $(RTL)
 	iverilog -g2012 -t null $(RTL)
 
 synth:
@@ -38,6 +41,10 @@ check-n:
 
 loop: check-corner check-n
 	BOXELDER_N=$(N) signoff sim $(CONFIG) loop_full --corner $(CORNER)
+
+corners:
+	$(MAKE) loop CORNER=ss
+	$(MAKE) loop CORNER=ff
 
 ring: check-corner
 	signoff sim $(CONFIG) ring --corner $(CORNER)

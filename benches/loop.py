@@ -15,11 +15,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
+from measure.lock import held_phase_error, sample_skew, sampler_phase_error, window_offset  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
 from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
-from measure.waveform import read_table  # noqa: E402
+from measure.waveform import Table, read_table  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -57,6 +57,34 @@ STEP_LOCK_CYCLES = 5         # the same for a transistor run of fewer than 40 cy
 TRANSISTOR_STEPS = ("2p", "1p")
 SETTLING_STEPS = ("5p", "2p")
 
+# LOGIC
+# The transistor and whole runs take their codes and enables from pll_ctrl through d_cosim. The
+# wrapper writes the codes and starts in standby, and the wake input clears standby, so the ring
+# leaves its forced state on a reference edge as after a real standby. The reference edges after
+# that one are moved as one, a phase step that puts the first pumped sample where the run needs it.
+# The step is found by a short start run in which a copy of the wake steps alone (wake_start.sv)
+# drives the same bridges, because pll_ctrl's own power-up takes 60 ns of simulation at full cost.
+LOGIC_WRAPPER = ROOT / "benches" / "cosim" / "loop_ctrl.sv"
+WAKE_COPY = ROOT / "benches" / "cosim" / "wake_start.sv"
+LOGIC_SOURCES = ROOT / "rtl"
+# A reference vertex on the 1 ps output grid stopped trap with a 2.5e-24 s step in decks with
+# XSPICE bridges, so the logic runs' edges sit a fraction of a ps off it.
+PRE_EDGE = 0.50037e-9        # first reference edge of a logic run
+RESET_RELEASE = 1.0e-9
+# The wrapper writes run with standby on edge 4 and pll_ctrl reaches standby 9 edges later; the
+# wake input rises half a cycle after edge 14, so standby is cleared on edge 15 and the ring
+# starts on edge 16. The start run's copy takes wake on edge 1 and starts the ring on edge 2.
+WAKE_EDGE = 14
+WAKE = PRE_EDGE + (WAKE_EDGE + 0.5) * T_REF
+START_WAKE = PRE_EDGE + 0.5 * T_REF
+RING_START_EDGES = {"ctrl": WAKE_EDGE + 2, "copy": 2}
+FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
+START_SPAN = 4               # reference cycles after the wake input that the start run covers
+LOGIC_DELAY = 10e-12         # d_cosim output delay
+BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
+LOGIC_INPUT_LOAD = 2e-15     # F, wire from the analog block to the logic's cells
+NOMINAL_GM = 85e-6           # S, gm_pump at typical; only for the shunt's leak offset
+
 # probe points inside pll_core
 SAMPLE_CLOCK = "v(xcore.xsamp0.refd)"
 ISO_P = "v(xcore.xsamp0.isop)"
@@ -65,6 +93,7 @@ RING_P = "v(xcore.ph0p)"
 RING_N = "v(xcore.ph0n)"
 HELD_P = "v(xcore.hold0p)"
 HELD_N = "v(xcore.hold0n)"
+PFD_REF = "v(xcore.xpfd.ref_d)"
 
 # OPERATING POINT
 # Nets that reach only gates and off devices leave the operating point singular, and only rshunt 1e10
@@ -180,9 +209,103 @@ def fitted_models(fit):
     return "\n".join(lines)
 
 
+# LOGIC
+# pll_ctrl's inputs and outputs in the order of the wrapper's vectors, least significant bit first
+LOGIC_INPUTS = ["ref_pad", "div", "outside", "outside_wide", "null_q", "rst_n", "wake"]
+LOGIC_CODES = [("band", 5), ("divn", 5), ("pulse", 3)]
+LOGIC_ENABLES = ["ring_en", "pump_en", "fll_en", "iso", "preset", "div_rst"]
+LOGIC_INVERTED = {"iso", "div_rst"}    # leave the wrapper active low
+LOGIC_FLAGS = ["lock_flag", "cal_fail"]
+
+
+def verilate(env, name, top, sources):
+    """A Verilator library for d_cosim, built by ngspice's vlnggen in the run folder."""
+    folder = Path(env["SIGNOFF_DIR"]) / f"{name}_build"
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["ngspice", "vlnggen", "--", "--top-module", top, *map(str, sources)]
+    with open(folder / "build.log", "w") as log:
+        code = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    # vlnggen names the library after the first .v file; with .sv sources it is left as .so
+    built = folder / ".so"
+    if code != 0 or not built.exists():
+        raise BenchError(f"{top} did not build: see {folder / 'build.log'}")
+    library = folder / f"{name}.so"
+    built.replace(library)
+    return library
+
+
+def build_logic(env):
+    """pll_ctrl in its wrapper, and the start run's copy of the wake steps."""
+    sources = sorted(LOGIC_SOURCES.glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no RTL in {LOGIC_SOURCES}")
+    return {"ctrl": verilate(env, "loop_ctrl", "loop_ctrl", [LOGIC_WRAPPER, *sources]),
+            "copy": verilate(env, "wake_start", "wake_start", [WAKE_COPY])}
+
+
+def reference_points(first_edge, stop, vdd, rise, jump=None, shift=0.0):
+    """PWL points of the reference: edges from first_edge, those after `jump` moved by `shift`."""
+    points = [(0.0, 0.0)]
+    edge = first_edge
+    while edge < stop:
+        at = edge + (shift if jump is not None and edge > jump else 0.0)
+        points += [(at, 0.0), (at + rise, vdd), (at + T_REF / 2, vdd), (at + T_REF / 2 + rise, 0.0)]
+        edge += T_REF
+    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+
+
+def logic_lines(logic, band, n, vdd):
+    """pll_ctrl, or the start run's copy of its wake steps, with bridges, pin drivers and receivers."""
+    codes = {"band": band, "divn": n, "pulse": PULSE_CODE}
+    # The analog outputs reach the logic through two kit inverters, as they would reach its cells, so
+    # a slow edge (the null comparator's latch resolving) gives the bridge one clean crossing.
+    if logic["kind"] == "ctrl":
+        config = [("vdd_drv" if (codes[name] >> bit) & 1 else "0") for name, width in LOGIC_CODES for bit in range(width)]
+        received = [name for name in LOGIC_INPUTS if name not in ("rst_n", "wake")]
+        inputs = [f"rcv_{name}" if name in received else name for name in LOGIC_INPUTS] + config
+        pins = [f"{name}{bit}" for name, width in LOGIC_CODES for bit in range(width)] + LOGIC_ENABLES
+        flags = LOGIC_FLAGS
+    else:
+        received = ["ref_pad"]
+        inputs = ["rcv_ref_pad", "wake"]
+        pins = ["ring_en", "pump_en", "iso", "div_rst"]
+        flags = []
+    digital_in = [f"d_in{index}" for index in range(len(inputs))]
+    digital_out = [f"d_{pin}" for pin in pins] + [f"d_{flag}" for flag in flags]
+    wake = WAKE if logic["kind"] == "ctrl" else START_WAKE
+    lines = ["* LOGIC",
+             "* d_cosim vectors list their most significant bit first",
+             f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+             f".model logic_ctrl d_cosim(simulation=\"{logic['library']}\" delay={LOGIC_DELAY:.3g})",
+             "* levels inverted for the kit inverters that drive the pins, except where the logic inverts",
+             f".model logic_drive dac_bridge(out_low={vdd:.4g} out_high=0 out_undef={vdd / 2:.4g} "
+             f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g})",
+             f".model logic_level dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+             f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g})",
+             "* the fall at 10 ps is the edge on which Verilator applies the asynchronous reset",
+             f"vreset rst_n 0 PWL(0 {{vdd}} 5p {{vdd}} 10p 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
+             f"vwake wake 0 PWL(0 0 {wake:.6g} 0 {wake + 20e-12:.6g} {{vdd}})",
+             f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
+             f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
+             *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in LOGIC_INVERTED else 'logic_drive'}" for pin in pins]]
+    if flags:
+        lines.append(f"alogic_flag [{' '.join(digital_out[len(pins):])}] [{' '.join(flags)}] logic_level")
+    lines += [f"xdrv_{pin} 0 vdd_drv lvl_{pin} {pin} INVxp67_ASAP7_75t_R" for pin in pins]
+    # Bare receiver nodes stop trap at a 2 ps step (the kit's gate current on fast, light nodes), so
+    # each carries its wire and the logic's input net.
+    for name in received:
+        lines += [f"xrcv_{name}_1 0 vdd_drv {name} rcv_{name}_b INVx1_ASAP7_75t_R",
+                  f"xrcv_{name}_2 0 vdd_drv rcv_{name}_b rcv_{name} INVx1_ASAP7_75t_R",
+                  f"Cw_rcv_{name}_b rcv_{name}_b 0 {{0.15f*wire}}",
+                  f"Cl_rcv_{name} rcv_{name} 0 {{{LOGIC_INPUT_LOAD * 1e15:g}f*wire}}"]
+    return lines, pins
+
+
 # DECK
-def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vctrl_forced=None, saves=(),
-         node_set=NODE_SETS[0], max_step="2p", fit=None, lanes=True):
+def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_preset=None, vctrl_forced=None, saves=(),
+         node_set=NODE_SETS[0], max_step="2p", fit=None, lanes=True, logic=None):
+    """One loop deck. With `logic` (library, jump, shift) pll_ctrl drives the codes and enables and
+    the reference carries the phase step; without it the codes come from kit tie cells."""
     vdd = float(env["SIGNOFF_VDD"])
     rise = 25e-12
     levels = {f"band{i}": b for i, b in zip(range(4, -1, -1), bits(band, 5))}
@@ -190,8 +313,16 @@ def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vct
     levels |= {f"pulse{i}": b for i, b in zip(range(2, -1, -1), bits(PULSE_CODE, 3))}
     levels |= {"pump_en": int(pump_on and vctrl_forced is None), "fll_en": 0, "iso": int(vctrl_forced is not None), "preset": 0}
 
-    def tie(pin):
-        return "tie_hi" if levels[pin] else "tie_lo"
+    driven = {"ring_en", "div_rst"}
+    logic_part = []
+    if logic is not None:
+        logic_part, pins = logic_lines(logic, band, n, vdd)
+        driven = set(pins)
+
+    def pin(name):
+        if name in driven:
+            return name
+        return "tie_hi" if levels[name] else "tie_lo"
 
     lines = [f"* boxelder-quad loop at {env['SIGNOFF_CORNER']}",
              f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -212,20 +343,25 @@ def deck(env, *, band, n, first_edge, stop, pump_on=True, vctrl_preset=None, vct
               "vpll vdd_pll 0 {vdd}",
               "vdrv vdd_drv 0 {vdd}",
               "",
-              "* REFERENCE",
-              f"vref ref_src 0 PULSE(0 {{vdd}} {first_edge:.6g} {rise:.3g} {rise:.3g} {T_REF / 2 - rise:.6g} {T_REF:.6g})",
-              "rref ref_src ref_pad 200",
-              "",
-              "* CODES AND ENABLES",
-              "* static codes from kit tie cells, the two that change from kit inverters",
-              "xtie_hi 0 vdd_drv tie_hi TIEHIx1_ASAP7_75t_R",
-              "xtie_lo 0 vdd_drv tie_lo TIELOx1_ASAP7_75t_R",
-              *edge_driver("ring_en", [(0, 1), (FORCE[0], 1), (FORCE[0] + 20e-12, 0), (FORCE[1], 0), (FORCE[1] + 20e-12, 1)], vdd),
-              *edge_driver("div_rst", [(0, 1), (first_edge + 0.5e-9, 1), (first_edge + 0.5e-9 + 20e-12, 0)], vdd),
-              "",
+              "* REFERENCE"]
+    if logic is None:
+        lines.append(f"vref ref_src 0 PULSE(0 {{vdd}} {first_edge:.6g} {rise:.3g} {rise:.3g} {T_REF / 2 - rise:.6g} {T_REF:.6g})")
+    else:
+        lines.append(f"vref ref_src 0 PWL({reference_points(PRE_EDGE, stop, vdd, rise, logic['jump'], logic['shift'])})")
+    lines += ["rref ref_src ref_pad 200", ""]
+    if len(driven) < len(CODE_PINS) + len(ENABLE_PINS) + 2:
+        lines += ["* STATIC CODES AND ENABLES",
+                  "xtie_hi 0 vdd_drv tie_hi TIEHIx1_ASAP7_75t_R",
+                  "xtie_lo 0 vdd_drv tie_lo TIELOx1_ASAP7_75t_R"]
+    if logic is None:
+        lines += ["* the two that change, from kit inverters",
+                  *edge_driver("ring_en", [(0, 1), (FORCE[0], 1), (FORCE[0] + 20e-12, 0), (FORCE[1], 0), (FORCE[1] + 20e-12, 1)], vdd),
+                  *edge_driver("div_rst", [(0, 1), (first_edge + 0.5e-9, 1), (first_edge + 0.5e-9 + 20e-12, 0)], vdd)]
+    lines += logic_part
+    lines += ["",
               "* PLL",
-              "xcore vdd_pll 0 ref_pad " + " ".join(tie(pin) for pin in CODE_PINS[:10]),
-              "+ " + " ".join(tie(pin) for pin in CODE_PINS[10:]) + " ring_en " + " ".join(tie(pin) for pin in ENABLE_PINS) + " div_rst",
+              "xcore vdd_pll 0 ref_pad " + " ".join(pin(name) for name in CODE_PINS[:10]),
+              "+ " + " ".join(pin(name) for name in CODE_PINS[10:]) + " ring_en " + " ".join(pin(name) for name in ENABLE_PINS) + " div_rst",
               f"+ ck0 ck90 ck180 ck270 vctrl div up dn outside outside_wide null_q {core}"]
     if lanes:
         lines += ["", "* LANE INPUTS"]
@@ -414,34 +550,74 @@ def confirm_point(env, search, band, vctrl, vdd):
     # tracking lag). Errors are read from the held value, so the starts allow for that skew.
     point["skew"], _ = sample_skew(t, table.column(SAMPLE_CLOCK), level, table.column(ISO_P) - table.column(ISO_N),
                                    table.column(HELD_P) - table.column(HELD_N))
-    before = iso_zeros[iso_zeros < samples[0]]
-    if not before.size:
-        raise BenchError("the preset run has no ring crossing before its first sample")
-    point["first_error"] = float(samples[0] - before[-1])
     point["ring_period"] = period
     return point
 
 
 # CLOSED-LOOP RUNS
-LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)"]
+LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)",
+              PFD_REF]
+LOGIC_SAVES = LOOP_SAVES + ["v(lock_flag)"]
 
 
-def checked_start(env, band, vctrl, n, point, error, vdd, fit=None):
-    """First reference edge that puts the first held point `error` after the locking crossing.
+def settling_start(env, band, vctrl, n, error, vdd, fit):
+    """First reference edge that puts the settling run's first held point `error` after the locking crossing.
 
-    The preset run gives a first guess. Its samples can fall anywhere on the ring, where the skew
-    is poorly defined, and a fitted ring adds its own output delay, so a short open-loop run of the
-    same core from that guess reads the first sample, and the edge is moved by what is missing.
-    Returns the edge and the skew of the clock edge after the held point.
+    The fitted ring starts from the phase that settling_fit gives, and its own output delay comes on
+    top, so a short open-loop run of the settling core reads the first sample, and the edge is moved
+    by what is missing.
     """
-    edge = FIRST_EDGE
-    if fit is None:
-        edge += (error + point["skew"] - point["first_error"]) % point["ring_period"]
-    name = f"start_{'settling' if fit else 'transistor'}_{error * 1e12:.0f}ps"
-    result = run(env, name, edge + 0.3e-9, SETTLING_STEPS if fit else TRANSISTOR_STEPS, band=band, n=n, pump_on=False,
-                 first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=fit is None)
-    _, held, at_edge = sample_errors(read_table(result["folder"] / "table.txt"), vdd)
-    return edge + error - held[0], at_edge[0] - held[0]
+    result = run(env, f"start_settling_{error * 1e12:.0f}ps", FIRST_EDGE + 0.3e-9, SETTLING_STEPS, band=band, n=n,
+                 pump_on=False, first_edge=FIRST_EDGE, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
+    _, held, _ = sample_errors(read_table(result["folder"] / "table.txt"), vdd)
+    return FIRST_EDGE + error - held[0]
+
+
+def after(table, start):
+    """The rows of a table from `start` on."""
+    return Table(table.path, table.names, table.data[table.column("time") >= start])
+
+
+LOGIC_START_SAVES = CONFIRM_SAVES + ["v(ring_en)", "v(pump_en)"]
+
+
+def logic_start(env, band, vctrl, n, error, vdd, libraries):
+    """Reference phase step that puts the first pumped held point `error` after the locking crossing.
+
+    In the start run the copy of the wake steps starts the ring on a reference edge through the same
+    bridges, drivers and receivers as pll_ctrl, with an even reference. It gives the first sample after
+    the pump is enabled and its held error. The loop run starts its ring the same way on its own edge,
+    and every edge after that one moves by the difference. Returns the logic settings of the loop run,
+    the time of its first pumped sample and the skew of the clock edge after the held point.
+    """
+    stop = START_WAKE + START_SPAN * T_REF + 0.3e-9      # clear of the falling vertex
+    name = f"start_{error * 1e12:.0f}ps"
+    result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
+                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
+    table = read_table(result["folder"] / "table.txt")
+    t = table.column("time")
+    ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
+    pump_on = crossings(t, table.column("v(pump_en)"), vdd / 2, "rising")
+    edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
+    if not (ring_on.size and pump_on.size) or edges.size < START_SPAN:
+        raise BenchError(f"the start run did not start the ring and enable the pump (see {result['folder']})")
+    ring_edge = RING_START_EDGES["copy"]
+    if not edges[ring_edge] < ring_on[0] < edges[ring_edge + 1]:
+        raise BenchError(f"the start run started its ring after edge {np.searchsorted(edges, ring_on[0]) - 1}, "
+                         f"not edge {ring_edge}")
+    pumped = after(table, pump_on[0] - 1e-9)
+    samples, held, at_edge = sample_errors(pumped, vdd)
+    first = np.flatnonzero(samples > pump_on[0])
+    if not first.size:
+        raise BenchError("no sample after the pump was enabled in the start run")
+    first = first[0]
+    shift = error - held[first]
+
+    # the same edge in the loop run
+    moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
+    settings = {"kind": "ctrl", "library": libraries["ctrl"], "jump": PRE_EDGE + RING_START_EDGES["ctrl"] * T_REF + T_REF / 4,
+                "shift": shift}
+    return settings, samples[first] + moved + shift, at_edge[first] - held[first]
 
 
 def sample_errors(table, vdd):
@@ -457,7 +633,7 @@ def settling_fit(search, band, point):
     wave = point["wave"]
     tuning = search.curve(band)
     # The fitted shape's phase counts from a rising zero crossing at stage 0. The ring starts so
-    # that the iso output crosses SETTLING_ERROR before the first held point; checked_start
+    # that the iso output crosses SETTLING_ERROR before the first held point; settling_start
     # then corrects what the fitted ring's own output delay adds.
     first_sample = FIRST_EDGE + point["sample_delay"]
     f_preset = np.interp(point["vctrl"], *zip(*tuning))
@@ -476,14 +652,39 @@ def loop_run_figures(result, n, vdd, kvco, cycles):
                "--supply", "i(vpll)", "--sample-clock", SAMPLE_CLOCK, "--held-p", HELD_P, "--held-n", HELD_N,
                "--cycles", str(cycles)]
     figures = loop_figures(parse_arguments(options))
-    table = read_table(path)
+    # A logic run's errors count from its first pumped sample.
+    table = after(read_table(path), result.get("start", 0.0))
     samples, errors, at_edge = sample_errors(table, vdd)
     figures["samples"] = samples
     figures["errors_ps"] = errors * 1e12
     # how far the clock edge trails the held point, over the lock window
     figures["skew_ps"] = float(np.mean(at_edge[-cycles:] - errors[-cycles:]) * 1e12)
     figures["vctrl"] = (table.column("time"), table.column("v(vctrl)"))
+    t = table.column("time")
+    if "v(lock_flag)" in [name.lower() for name in table.names]:
+        raised = crossings(t, table.column("v(lock_flag)"), vdd / 2, "rising")
+        figures["lock_flag"] = int(table.column("v(lock_flag)")[-1] > vdd / 2)
+        figures["lock_flag_cycle"] = int(np.searchsorted(samples, raised[0])) if raised.size else None
+    figures["div_offset_ps"] = window_offset(t, table.column("v(div)"), table.column(PFD_REF), vdd / 2, cycles) * 1e12
     return figures
+
+
+def shunt_offset(vctrl, slope):
+    """Static phase offset that the transient rshunt's leak off both filter nodes costs, s.
+
+    In lock the pump must replace the leak each cycle: Gm times the held voltage (slope times the
+    offset) for the pulse width equals the leak over a reference period.
+    """
+    leak = 2 * vctrl / RUN_SHUNT
+    return leak * T_REF / (NOMINAL_GM * (PULSE_CODE + 1) * 50e-12 * slope)
+
+
+def check_first(figures, error, result):
+    """The first pumped sample of a logic run must land where its start run put it."""
+    first = figures["errors_ps"][0] * 1e-12
+    if abs(first - error) > FIRST_TOLERANCE:
+        raise BenchError(f"the first pumped sample in {result['folder']} is {first * 1e12:.1f} ps from the crossing, "
+                         f"not {error * 1e12:.0f} ps: pll_ctrl's wake no longer matches wake_start.sv")
 
 
 def cost(result):
@@ -517,17 +718,22 @@ def main():
     print(f"preset_runs = {search.runs + 1}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"ring_amplitude_v = {point['wave']['amplitude']:.4f}")
-    print(f"detector_slope_mv_per_ps = {slope_at_zero(point['wave']['difference'], point['frequency']) * 1e-9:.3f}")
+    slope = slope_at_zero(point['wave']['difference'], point['frequency'])
+    print(f"detector_slope_mv_per_ps = {slope * 1e-9:.3f}")
     print(f"divider_delay_ps = {point['divider_delay'] * 1e12:.1f}")
     print(f"sample_delay_ps = {point['sample_delay'] * 1e12:.1f}")
+    print(f"rshunt_offset_ps = {shunt_offset(vctrl, slope) * 1e12:.3g}")
+    libraries = build_logic(env)
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
-        first_edge, _ = checked_start(env, band, vctrl, args.n, point, WHOLE_ERROR, vdd)
-        stop = first_edge + cycles * T_REF + 0.2e-9
-        whole = run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n, first_edge=first_edge,
-                    vctrl_preset=vctrl, saves=LOOP_SAVES)
+        logic, first_sample, _ = logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd, libraries)
+        stop = first_sample + cycles * T_REF + 0.2e-9
+        whole = run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl, saves=LOGIC_SAVES,
+                    logic=logic)
+        whole["start"] = first_sample - 1e-9
         figures = loop_run_figures(whole, args.n, vdd, kvco, min(LOCK_CYCLES, cycles - 2))
+        check_first(figures, WHOLE_ERROR, whole)
         print(f"initial_err_ps = {figures['errors_ps'][0]:.2f}")
         print(f"loop_skew_ps = {figures['skew_ps']:.2f}")
         print(f"lock_err_ps = {figures['lock_err_ps']:.3f}")
@@ -535,6 +741,10 @@ def main():
         print(f"spur_dbc = {figures['spur_dbc']:.2f}")
         print(f"edge_spur_dbc = {figures['edge_spur_dbc']:.2f}")
         print(f"power_mw = {figures['power_mw']:.3f}")
+        print(f"lock_flag = {figures['lock_flag']}")
+        print(f"lock_flag_cycle = {figures['lock_flag_cycle']}")
+        print(f"div_offset_ps = {figures['div_offset_ps']:.1f}")
+        print(f"reference_step_ps = {logic['shift'] * 1e12:.1f}")
         print(f"loop_cycles = {cycles}")
         print(f"loop_max_step_ps = {float(whole['step'].rstrip('p')):g}")
         print(f"loop_rshunt_ohm = {RUN_SHUNT:.0e}")
@@ -547,20 +757,22 @@ def main():
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
-    step_edge, point["skew"] = checked_start(env, band, vctrl, args.n, point, STEP_ERROR, vdd)
+    logic, step_sample, point["skew"] = logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)
     fit = settling_fit(search, band, point)
-    settling_edge, _ = checked_start(env, band, vctrl, args.n, point, SETTLING_ERROR, vdd, fit=fit)
+    settling_edge = settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd, fit)
     settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
-    step_stop = step_edge + step_cycles * T_REF + 0.2e-9
+    step_stop = step_sample + step_cycles * T_REF + 0.2e-9
     settling, step = parallel([
         lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=settling_edge,
                     vctrl_preset=vctrl, saves=LOOP_SAVES, fit=fit, lanes=False),
-        lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, first_edge=step_edge,
-                    vctrl_preset=vctrl, saves=LOOP_SAVES),
+        lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl,
+                    saves=LOGIC_SAVES, logic=logic),
     ])
+    step["start"] = step_sample - 1e-9
     settled = loop_run_figures(settling, args.n, vdd, kvco, LOCK_CYCLES)
     step_lock = LOCK_CYCLES if step_cycles >= 40 else STEP_LOCK_CYCLES
     stepped = loop_run_figures(step, args.n, vdd, kvco, step_lock)
+    check_first(stepped, STEP_ERROR, step)
 
     # A sample late on the ring (positive error) must lower vctrl, and the error must shrink.
     errors = stepped["errors_ps"]
@@ -581,6 +793,10 @@ def main():
     print(f"spur_dbc = {stepped['spur_dbc']:.2f}")
     print(f"edge_spur_dbc = {stepped['edge_spur_dbc']:.2f}")
     print(f"power_mw = {stepped['power_mw']:.3f}")
+    print(f"transistor_lock_flag = {stepped['lock_flag']}")
+    print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
+    print(f"transistor_div_offset_ps = {stepped['div_offset_ps']:.1f}")
+    print(f"transistor_reference_step_ps = {logic['shift'] * 1e12:.1f}")
     print(f"settling_cycles = {SETTLING_CYCLES}")
     print(f"transistor_cycles = {step_cycles}")
     print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")

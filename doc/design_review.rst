@@ -117,3 +117,70 @@ yet the table says pending, and signoff/pending carries the same item.
        all-transistor run started in settled lock. Only settling figures come from the behavioural run.
      - loop bench: spur_dbc, edge_spur_dbc, power_mw and the count come from its transistor run,
        started in lock with a 20 ps step for 40 cycles (CI, every corner)
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed in the same way. Its findings L1 to L8 are kept
+below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The whole transistor deck cost about 30 s of CPU a simulated ns, so lock could not be judged in
+       CI. The dz_pfd's four kit flip-flops with their extracted RC took 37% of it and the sixteen lane
+       INVx4 cells 16%.
+     - serious
+     - Hand-written static flip-flops in dz_pfd, lane_load equal to the kit INVx4 input, KLU for the
+       transient (doc/notes/loop-run-time.md). A 3 or 4 ps step still stops trap.
+     - loop bench prints transistor_cpu_s_per_ns at every corner (CI): @L1_FIGURES@
+   * - L2
+     - A straight-line preset left the ring 21 MHz fast and the loop slipped cycles.
+     - serious
+     - The loop bench presets by false position on the transistor ring to within 1 MHz.
+     - loop bench preset_offset_mhz at every corner (CI); make loop CORNER=tt N=16 locks
+   * - L3
+     - Two weak-inversion steering pairs peak the tuning gain at their taps (1.67 GHz/V at the tt
+       preset against 1.23 over the window), so the loop gain moves by a third with vctrl.
+     - serious
+     - @L3_FIX@
+     - @L3_COVER@
+   * - L4
+     - The rshunt of 1e10 that let the operating point converge leaked about 3 ps of static phase
+       offset off the filter.
+     - serious
+     - The operating point is solved at 1e10 and the shunt is raised to 1e20 2 ps into the transient
+       (doc/notes/loop-operating-point.md).
+     - loop bench prints rshunt_offset_ps, the leak's offset from the measured detector slope and the
+       pump's nominal Gm, at every corner (CI): @L4_FIGURES@
+   * - L5
+     - overlap_min was 0.299 at ss (band 0 to 1).
+     - serious
+     - @L5_FIX@
+     - ring bench overlap_min at every corner (CI): @L5_FIGURES@
+   * - L6
+     - f_high was 4.994 GHz at ss, 5% above 4.75, and doubled wire loads slow the ring.
+     - moderate
+     - @L6_FIX@
+     - ring bench at ss with wire = 2, outside CI (README): @L6_FIGURES@
+   * - L7
+     - The d2c_buffer's tail gate sat at vdd, so its delay followed supply and corner while the
+       dz_pfd's reference copy is an inverter chain, and the helper's windows drift off the
+       sampler's lock point.
+     - moderate
+     - The buffer tail is biased from the bias block (vbn_buf).
+     - loop bench prints where div falls in the dz_pfd windows in lock (transistor_div_offset_ps,
+       the dead zone being about 100 ps either side) at every corner (CI): @L7_FIGURES@
+   * - L8
+     - signoff prints only the pending rows with a colon, so the parts not built never showed in
+       CI's log.
+     - process
+     - make test prints signoff/pending whole after `signoff run`.
+     - make test

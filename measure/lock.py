@@ -131,3 +131,21 @@ def lock_figures(time, reference, ref_level, clock, clock_level, ring_p, ring_n,
         "lock_err_ps": float(np.abs(errors[inside]).max() * 1e12),
         "count_err": int(np.abs(counts - n).max()),
     }
+
+
+def window_offset(time, div, reference, level, cycles):
+    """Median time from each of the last `cycles` delayed-reference edges to its nearest div edge.
+
+    The dz_pfd's windows are centred on its delayed reference, so this is where div sits in them
+    (positive when div comes late).
+    """
+    if cycles < 1:
+        raise MeasureError("cycles must be at least 1")
+    references = crossings(time, reference, level, "rising")
+    ticks = crossings(time, div, level, "rising")
+    if references.size < cycles or ticks.size == 0:
+        raise MeasureError(f"{references.size} delayed reference and {ticks.size} div edges, "
+                           f"{cycles} and one or more needed")
+    late = references[-cycles:]
+    nearest = ticks[np.argmin(np.abs(ticks[None, :] - late[:, None]), axis=1)]
+    return float(np.median(nearest - late))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.lock import counts_per_cycle, held_phase_error, lock_figures, sample_skew, sampler_phase_error
+from measure.lock import (counts_per_cycle, held_phase_error, lock_figures, sample_skew, sampler_phase_error,
+                          window_offset)
 from signals import N, RAMP, T_REF, VDD, cmos_vertices, random_grid, zero_crossing_vertices
 
 T0 = T_REF / N
@@ -236,3 +237,30 @@ def test_sample_skew_without_a_sample_fails():
     time, clock, ring, held = held_run(np.zeros(12), 0.0)
     with pytest.raises(MeasureError):
         sample_skew(time, np.zeros_like(clock), VDD / 2, ring, held)
+
+
+def window_run(offsets):
+    edges = FIRST + T_REF * np.arange(len(offsets))
+    ref_t, ref_v = cmos_vertices(edges, T_REF / 2)
+    div_t, div_v = cmos_vertices(edges + np.asarray(offsets), T_REF / 2)
+    time = random_grid(edges[-1] + T_REF, 5e-12, 5, extra=np.concatenate([ref_t, div_t]))
+    return time, np.interp(time, div_t, div_v), np.interp(time, ref_t, ref_v)
+
+
+@pytest.mark.parametrize("offset", [35e-12, -60e-12])
+def test_window_offset_sign(offset):
+    time, div, reference = window_run([offset] * 12)
+    assert window_offset(time, div, reference, VDD / 2, 8) == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_window_offset_takes_the_last_cycles():
+    time, div, reference = window_run([200e-12] * 6 + [10e-12] * 6)
+    assert window_offset(time, div, reference, VDD / 2, 5) == pytest.approx(10e-12, abs=0.5e-12)
+    time, div, reference = window_run([10e-12] * 6 + [200e-12] * 6)
+    assert window_offset(time, div, reference, VDD / 2, 5) == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_window_offset_without_div_fails():
+    time, _, reference = window_run([0.0] * 6)
+    with pytest.raises(MeasureError):
+        window_offset(time, np.zeros_like(time), reference, VDD / 2, 4)

@@ -89,9 +89,23 @@ The loop bench (benches/loop.py) runs at each corner in four steps.
 3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
    models fitted at the corner (every other block on transistors) starts from the preset with 40 ps of
    phase error and runs 64 reference cycles.
-4. Transistor run. The whole pll_core and its sixteen lane loads start in lock at the preset, with a
-   20 ps phase step, and run 40 reference cycles. spur_dbc, edge_spur_dbc, power_mw and the count come
-   from here, so sampler kickback on the real ring is in them.
+4. Transistor run. The whole pll_core and its sixteen lane loads, with pll_ctrl co-simulated
+   through d_cosim and Verilator, start in lock at the preset with a 20 ps phase step and run 40
+   reference cycles. spur_dbc, edge_spur_dbc, power_mw and the count come from here, so sampler
+   kickback on the real ring is in them.
+
+pll_ctrl sets every code and enable of the transistor run and of make loop. A small wrapper
+(benches/cosim/loop_ctrl.sv) writes the registers after reset (run with band_manual and standby, N,
+the preset band and pulse code 3), so the logic powers up, waits its bias time and parks in standby
+with the ring stopped and vctrl held at the preset. A wake input then clears standby, and the logic
+starts the ring on a reference edge, releases the divider and dz_pfd, clears iso and enables the gm
+pump, as after a real standby. Its outputs reach the pins through kit inverters, and the analog
+outputs reach it through two kit inverters each. Every reference edge after the one that starts the
+ring is moved by one phase step, found by a short start run, so that the first pumped sample lands
+20 ps (transistor run) or 40 ps (make loop) after the locking crossing
+(doc/notes/loop-cosim-start.md). The transistor run prints lock_detect's lock flag and the cycle in
+which it rose (the earliest is 40 reference cycles after the wake), and where div falls in the
+dz_pfd's windows.
 
 lock_err_ps and count_err are the worse of the two runs, each over its last 20 cycles. The bench also
 prints whether the transistor run corrected with the right sign (a late held point must lower vctrl),
