@@ -1,10 +1,11 @@
 CONFIG := signoff/boxelder.toml
 CORNER ?= tt
 N ?= 16
+SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending signoff loop ring behavioural lock-plot check-corner check-n
+.PHONY: test unit pending signoff loop ring mismatch behavioural lock-plot check-corner check-n
 
 test: unit pending signoff
 
@@ -28,6 +29,12 @@ check-n:
 
 loop: check-corner check-n
 	BOXELDER_N=$(N) signoff sim $(CONFIG) loop_full --corner $(CORNER)
+
+mismatch: check-corner check-seed
+	BOXELDER_SEED=$(SEED) signoff sim $(CONFIG) mismatch --corner $(CORNER)
+
+check-seed:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED=$(SEED) must be a whole number" >&2; exit 2;; esac
 
 ring: check-corner
 	signoff sim $(CONFIG) ring --corner $(CORNER)
