@@ -24,9 +24,10 @@ SAMPLES = 20
 WORKERS = 3
 
 # The nominal ring holds its spacing to 0.05 deg from 0.6 ns on, and the first reference edge at
-# 2 ns moves it by less than that, so six cycles from 1 ns are taken.
+# 2 ns moves it by less than that, so the window starts at 1 ns. At the preset vctrl a sample can
+# run 25% slow, and 2 ns still holds five cycles there.
 WINDOW_START = 1.0e-9
-STOP = 2.6e-9
+STOP = 3.0e-9
 STEPS = ("1p", "0.5p")       # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
 CHECK_STOP = 20e-12          # the repeat of a sample's draw needs only its device table
 
@@ -52,8 +53,8 @@ def annotate(text, blocks=None):
     """Every MOS device gets delvtrand drawn from a gaussian of sigma vt_sigma_2fin * sqrt(2/nfin).
 
     The draw is in the instance line, so ngspice evaluates it once for every instance of the
-    subcircuit. blocks limits the draw to devices in those subcircuits. Returns the text and the
-    number of device lines changed.
+    subcircuit. blocks limits the draw to devices in those subcircuits, or to those whose names
+    start with a prefix (d2c_buffer.nin). Returns the text and the number of device lines changed.
     """
     out, changed, current = [], 0, None
     for group in statements(text):
@@ -72,7 +73,9 @@ def annotate(text, blocks=None):
             nfin = re.search(r"\bnfin\s*=\s*([0-9.]+)(?:\s|$)", body, re.IGNORECASE)
             if not nfin:
                 raise BenchError(f"device {first.split()[0]} has no plain nfin")
-            if blocks is None or current in blocks:
+            device = first.split()[0].lower()
+            if blocks is None or any(current == block.partition(".")[0] and device.startswith(block.partition(".")[2])
+                                     for block in blocks):
                 code, _, comment = group[-1].partition("$")
                 draw = f"delvtrand={{agauss(0, vt_sigma_2fin*sqrt(2/{nfin[1]}), 1)}}"
                 group = group[:-1] + [f"{code.rstrip()} {draw}" + (f" ${comment}" if comment else "")]
@@ -212,6 +215,7 @@ def figures(result, vdd):
     clocks = table_quadrature(table, vdd / 2, WINDOW_START)
     ring = quadrature(ring_edges(table, WINDOW_START))
     clocks["seed"] = result["seed"]
+    clocks["frequency"] = 1 / clocks["period"]
     clocks["ring_spacing_err_deg"] = ring["spacing_err_deg"]
     clocks["ring_duty_pct"] = ring["duty_pct"]
     return clocks
@@ -248,7 +252,8 @@ def main():
     parser.add_argument("--samples", type=int, default=int(os.environ.get("BOXELDER_SAMPLES", SAMPLES)))
     parser.add_argument("--n", type=int, default=int(os.environ.get("BOXELDER_N", 16)))
     parser.add_argument("--blocks", default=os.environ.get("BOXELDER_MISMATCH_BLOCKS", ""),
-                        help="comma-separated subcircuits that take mismatch (default: every device)")
+                        help="comma-separated subcircuits, or subcircuit.prefix, that take mismatch "
+                             "(default: every device), for finding which devices dominate")
     parser.add_argument("--preset", default=os.environ.get("BOXELDER_PRESET", ""),
                         help="BAND:VCTRL in place of the preset search, for exploratory runs")
     args = parser.parse_args()
@@ -308,6 +313,8 @@ def main():
     first = draws[seeds[0]][0]
     shown = sorted(first)[:3]
 
+    if blocks:
+        print("mismatch_blocks: " + " ".join(sorted(blocks)))
     print(f"vt_sigma_2fin_mv = {sigma * 1e3:.2f}")
     print(f"deck_devices = {len(devices)}")
     print(f"mismatch_devices = {draws[seeds[0]][1]['count']}")
@@ -326,6 +333,8 @@ def main():
     print(f"nominal_quad_err_deg = {max(abs(e) for e in nominal['spacing_err_deg'].values()):.3f}")
     print(f"nominal_duty_min_pct = {min(nominal['duty_pct'].values()):.3f}")
     print(f"nominal_duty_max_pct = {max(nominal['duty_pct'].values()):.3f}")
+    print(f"sample_f_min_ghz = {min(s['frequency'] for s in samples) / 1e9:.4f}")
+    print(f"sample_f_max_ghz = {max(s['frequency'] for s in samples) / 1e9:.4f}")
     print(f"quad_err_deg = {result['quad_err_deg']:.3f}")
     print(f"quad_err_seed = {result['quad_err_seed']}")
     print(f"quad_err_pair: {pair_name(result['quad_err_pair'])}, {result['quad_err_signed_deg']:+.3f} deg")
@@ -346,7 +355,8 @@ def main():
         errors = " ".join(f"{sample['spacing_err_deg'][pair]:+.3f}" for pair in sample["spacing_err_deg"])
         ring = " ".join(f"{sample['ring_spacing_err_deg'][pair]:+.3f}" for pair in sample["ring_spacing_err_deg"])
         duty = " ".join(f"{sample['duty_pct'][clock]:.2f}" for clock in CLOCKS)
-        print(f"seed {sample['seed']}: spacing {errors} deg, ring {ring} deg, duty {duty} %")
+        print(f"seed {sample['seed']}: {sample['frequency'] / 1e9:.3f} GHz, spacing {errors} deg, ring {ring} deg, "
+              f"duty {duty} %")
 
 
 if __name__ == "__main__":

@@ -42,6 +42,9 @@ def test_blocks_limit_the_draw():
     assert changed == 1
     drawn = {name for name, _, draws in flatten(text + TOP) if draws}
     assert drawn == {"n.xa.ntail"}
+    text, changed = annotate(CELLS, blocks={"inv.nn"})
+    assert changed == 1
+    assert {name for name, _, draws in flatten(text + TOP) if draws} == {"n.xa.x1.nn", "n.xa.x2.nn", "n.xb.nn"}
 
 
 @pytest.mark.parametrize("line, message", [
