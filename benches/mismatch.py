@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import resource
@@ -34,7 +35,7 @@ CHECK_STOP = 20e-12          # the repeat of a sample's draw needs only its devi
 RING = {"ck0": ("v(xcore.ph0p)", "v(xcore.ph0n)"), "ck90": ("v(xcore.ph2p)", "v(xcore.ph2n)")}
 SAVES = [f"v({clock})" for clock in CLOCKS] + [node for pair in RING.values() for node in pair]
 PRINTED = ("delvtrand", "nfin")
-SPREAD_LIMITS = (0.8, 1.2)   # normalised sigma of the drawn values over the whole deck
+SPREAD_BOUND = 5             # drawn sigma within this many of its own standard errors of 1
 
 
 # MISMATCH SOURCES
@@ -237,7 +238,7 @@ def draw_check(result, sigma, devices):
     if spread["distinct"] != spread["count"] or spread["zero"]:
         raise BenchError(f"seed {result['seed']}: {spread['count'] - spread['distinct']} repeated and "
                          f"{spread['zero']} zero threshold shifts")
-    if not SPREAD_LIMITS[0] < spread["sigma"] < SPREAD_LIMITS[1]:
+    if spread["count"] > 1 and abs(spread["sigma"] - 1) > SPREAD_BOUND / math.sqrt(2 * (spread["count"] - 1)):
         raise BenchError(f"seed {result['seed']}: drawn shifts have {spread['sigma']:.3f} of their sigma")
     return printed, spread
 
