@@ -25,10 +25,10 @@ SAMPLES = 20
 WORKERS = 3
 
 # The nominal ring holds its spacing to 0.05 deg from 0.6 ns on, and the first reference edge at
-# 2 ns moves it by less than that, so the window starts at 1 ns. At the preset vctrl a sample can
-# run 25% slow, and 2 ns still holds five cycles there.
+# 2 ns moves it by less than that, so the window starts at 1 ns. At the preset vctrl mismatch can
+# slow a sample by 40% or more, and 2.2 ns still holds three whole cycles at 1.8 GHz.
 WINDOW_START = 1.0e-9
-STOP = 3.0e-9
+STOP = 3.2e-9
 STEPS = ("1p", "0.5p")       # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
 CHECK_STOP = 20e-12          # the repeat of a sample's draw needs only its device table
 

@@ -39,9 +39,9 @@ def quadrature(edges):
         raise MeasureError(f"no edges of {', '.join(missing)}")
     for clock in CLOCKS:
         rising, _ = edges[clock]
-        if rising.size < MIN_CYCLES + 2:
+        if rising.size < MIN_CYCLES + 1:
             raise MeasureError(f"{clock} has {rising.size} rising edges in the window, "
-                               f"fewer than {MIN_CYCLES + 2}")
+                               f"fewer than {MIN_CYCLES + 1}")
     period = float(np.mean(np.diff(edges["ck0"][0])))
     for clock in CLOCKS:
         own = float(np.mean(np.diff(edges[clock][0])))
