@@ -222,6 +222,21 @@ def figures(result, vdd):
     return clocks
 
 
+def describe(result, vdd):
+    """What a sample that gives no figures shows: its stage-0 frequency and each clock's edges and swing."""
+    table = read_table(result["folder"] / "table.txt")
+    t = table.column("time")
+    late = t > WINDOW_START
+    rising, _ = ring_edges(table, WINDOW_START)["ck0"]
+    parts = [f"stage 0 at {(rising.size - 1) / (rising[-1] - rising[0]) / 1e9:.3f} GHz" if rising.size > 1
+             else f"stage 0 with {rising.size} rising crossings"]
+    for clock in CLOCKS:
+        signal = table.column(f"v({clock})")
+        edges, _ = clock_edges(t, signal, vdd / 2, WINDOW_START)
+        parts.append(f"{clock} {edges.size} rising edges, {signal[late].min():.3f} to {signal[late].max():.3f} V")
+    return ", ".join(parts)
+
+
 def draw_check(result, sigma, devices):
     """The shifts ngspice used: one of its own for every device that draws, none elsewhere."""
     printed = read_printed(result["log"], [name for name, _, _ in devices], PRINTED)
@@ -303,7 +318,15 @@ def main():
 
     # FIGURES
     nominal = figures(results["nominal"], vdd)
-    samples = [figures(results[seed], vdd) for seed in seeds]
+    samples, failed = [], []
+    for seed in seeds:
+        try:
+            samples.append(figures(results[seed], vdd))
+        except MeasureError as error:
+            failed.append(seed)
+            print(f"seed {seed} gives no figures ({error}): {describe(results[seed], vdd)}")
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(seeds)} samples give no figures (seeds {' '.join(map(str, failed))})")
     result = worst(samples)
     ring_only = worst([{"seed": s["seed"], "spacing_err_deg": s["ring_spacing_err_deg"], "duty_pct": s["ring_duty_pct"]}
                        for s in samples])

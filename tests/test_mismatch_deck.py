@@ -69,3 +69,31 @@ def test_seed_replaced(tmp_path):
     assert seeded_header(header, 17).splitlines()[1].strip() == ".option seed=17"
     header.write_text("* tt\n.param vt_sigma_2fin=0.01\n")
     assert seeded_header(header, 17).rstrip().endswith(".option seed=17")
+
+
+def test_ring_share_from_zero_crossings(tmp_path):
+    import numpy as np
+
+    from measure.quadrature import quadrature
+    from measure.waveform import read_table
+    from mismatch import ring_edges
+    from signals import random_grid, write_table
+
+    # stage 2 lags stage 0 by 92 deg, and stage 0 crosses 1% of its swing high
+    frequency = 4e9
+    time = random_grid(3e-9, 0.5e-12, 7)
+    phase = 2 * np.pi * frequency * time
+    columns = {"time": time,
+               "v(xcore.ph0p)": 0.45 + 0.125 * np.sin(phase) - 0.0025, "v(xcore.ph0n)": 0.45 - 0.125 * np.sin(phase),
+               "v(xcore.ph2p)": 0.45 + 0.125 * np.sin(phase - np.radians(92)),
+               "v(xcore.ph2n)": 0.45 - 0.125 * np.sin(phase - np.radians(92))}
+    table = read_table(write_table(tmp_path / "ring.txt", list(columns), list(columns.values())))
+    result = quadrature(ring_edges(table, 0.5e-9))
+    # 2.5 mV against 0.25 V of differential swing moves both crossings of stage 0 by 0.57 deg
+    late = np.degrees(np.arcsin(0.0025 / 0.25))
+    assert result["spacing_err_deg"][("ck0", "ck90")] == pytest.approx(2.0 - late, abs=0.02)
+    assert result["spacing_err_deg"][("ck90", "ck180")] == pytest.approx(-2.0 - late, abs=0.02)
+    assert result["spacing_err_deg"][("ck180", "ck270")] == pytest.approx(2.0 + late, abs=0.02)
+    shift = 100 * late / 180
+    assert result["duty_pct"]["ck0"] == pytest.approx(50 - shift, abs=0.02)
+    assert result["duty_pct"]["ck180"] == pytest.approx(50 + shift, abs=0.02)
