@@ -5,7 +5,7 @@ SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending signoff loop ring mismatch behavioural lock-plot check-corner check-n
+.PHONY: test unit pending signoff loop ring mismatch behavioural lock-plot check-corner check-n check-seed
 
 test: unit pending signoff
 
@@ -30,14 +30,15 @@ check-n:
 loop: check-corner check-n
 	BOXELDER_N=$(N) signoff sim $(CONFIG) loop_full --corner $(CORNER)
 
+ring: check-corner
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# MISMATCH
 mismatch: check-corner check-seed
 	BOXELDER_SEED=$(SEED) signoff sim $(CONFIG) mismatch --corner $(CORNER)
 
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED=$(SEED) must be a whole number" >&2; exit 2;; esac
-
-ring: check-corner
-	signoff sim $(CONFIG) ring --corner $(CORNER)
 
 # BEHAVIOURAL LOOP
 behavioural:
