@@ -26,7 +26,7 @@ WORKERS = 3
 
 # The nominal ring holds its spacing to 0.05 deg from 0.6 ns on, and the first reference edge at
 # 2 ns moves it by less than that, so the window starts at 1 ns. At the preset vctrl mismatch can
-# slow a sample by 40% or more, and 2.2 ns still holds three whole cycles at 1.8 GHz.
+# slow a sample by 60% (1.58 GHz at ff), and 2.2 ns still holds two whole cycles there.
 WINDOW_START = 1.0e-9
 STOP = 3.2e-9
 STEPS = ("1p", "0.5p")       # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps

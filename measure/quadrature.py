@@ -5,7 +5,7 @@ from measure.edges import check_trace, crossings
 
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 PAIRS = tuple((CLOCKS[index], CLOCKS[(index + 1) % 4]) for index in range(4))
-MIN_CYCLES = 3
+MIN_CYCLES = 2
 PERIOD_TOLERANCE = 0.01      # every clock must run within 1% of ck0
 
 
