@@ -335,7 +335,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - started
     first = draws[seeds[0]][0]
-    shown = sorted(first)[:3]
+    # one device of each of two instances of the same subcircuit, at two levels
+    shown = [name for name in sorted(first) if name.endswith(("xbuf0.nin1", "xbuf90.nin1", "xstage0.nmain1", "xstage1.nmain1"))]
 
     if blocks:
         print("mismatch_blocks: " + " ".join(sorted(blocks)))

@@ -45,7 +45,10 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | spur_dbc (at most -35) | -67.02 | -72.14 | -63.47 | loop bench, transistor run, schematic |
 | edge_spur_dbc (at most -35) | -62.20 | -64.81 | -60.58 | loop bench, transistor run, schematic |
 | power_mw (at most 20, tt) | 1.643 | (1.298) | (2.234) | loop bench, transistor run, schematic |
-| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
+| quad_err_deg (at most 3, ss) | (10.84) | 14.39, **unmet** | FF_QUAD | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
+| duty_min_pct (at least 47.5) | 47.47, **unmet** | 46.27, **unmet** | FF_DMIN | mismatch bench, schematic |
+| duty_max_pct (at most 52.5) | 52.96, **unmet** | 55.08, **unmet** | FF_DMAX | mismatch bench, schematic |
+| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, logic, flow | | | | not built, **pending** |
 
 The loop bench also prints what it found on the way:
 
@@ -102,6 +105,56 @@ value the sampler held. The sampler holds that point about 11 ps before the edge
 clock at tt (aperture delay and tracking lag), and the bench prints this skew on its own
 (doc/notes/sampler-aperture-skew.md).
 
+## The mismatch bench
+
+The mismatch bench (benches/mismatch.py, `make mismatch CORNER=ss SEED=7`) runs the whole pll_core
+open loop, with its sixteen lane loads, exactly as the loop bench's preset search runs it. The preset
+search finds the band and vctrl for 4.0 GHz without mismatch. Then 20 samples run at that band and
+vctrl, sample k with seed SEED + k (SEED is 1 unless set), three ngspice runs at a time on one thread
+each.
+
+The PDK has no mismatch models, so the bench draws a threshold shift (delvtrand) for every MOS device
+of the deck, the kit cells' included, from a gaussian of sigma vt_sigma_2fin x sqrt(2/nfin). The draw
+sits in each device line, so ngspice evaluates it once for every instance. A one-device run confirmed
+that the ASAP7 model takes delvtrand as an instance parameter and that 30 mV moves the threshold by
+30.0 mV (nmos_lvt and pmos_lvt, two fins, read at 100 nA a fin). Positive values lower the threshold's
+magnitude.
+Every sample prints the shift and fin count of each of its 857 devices by name. The bench checks that
+every device has a value of its own and none is zero, that the shifts over their own sigma have a
+sigma near 1, that a repeat of the first seed draws the same values and the next seed other ones.
+
+Each sample runs 3.2 ns at a 1 ps maximum step (1/250 of the output period). From 1 ns on, the
+rising edges of the four clocks at vdd/2 give each adjacent pair's spacing error from 90 degrees,
+averaged over the window's whole cycles, and every clock's duty cycle. The bench prints the worst
+absolute spacing error (quad_err_deg) with its seed and pair, the lowest and highest duty cycle with
+theirs, the sigma of the spacing error, the nominal figures of the same deck without mismatch, and
+the share that shows at the ring's own zero crossings (stages 0 and 2). BOXELDER_MISMATCH_BLOCKS
+limits the draw to named subcircuits or device-name prefixes (d2c_buffer.nin) to find which devices
+dominate. BOXELDER_SAMPLES and BOXELDER_PRESET (band:vctrl, in place of the search) shorten such
+exploratory runs.
+
+Mismatch moves the ring's frequency at the fixed preset vctrl, mostly through the bias block's ring
+current, so each sample is measured at its own frequency, which the bench prints. A locked loop would
+retune the band and vctrl, and the bench does not yet.
+
+`make mismatch CORNER=X` with seeds 1 to 20 gave these figures (schematic). The shares are sigmas
+over the 80 spacings, the ring's share taken from the zero crossings of stages 0 and 2.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | FF_PRESET |
+| nominal spacing error (deg), duty cycle (%) | 0.03, 50.21 to 50.22 | 0.05, 50.22 | FF_NOMINAL |
+| sample frequencies (GHz) | 2.29 to 5.44 | 3.01 to 4.73 | FF_FREQ |
+| spacing error sigma (deg), ring's share | 3.63, 2.35 | 5.54, 2.12 | FF_SIGMA |
+| worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | FF_WORST |
+| lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | FF_LOW |
+| highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | FF_HIGH |
+| CPU s, wall s (bench) | 1287, 528 | 1315, 519 | FF_TIME |
+
+An earlier two-sample run at tt (BOXELDER_SAMPLES=2, 2.6 ns a run) gave seed 1 the same four spacing
+errors to 1 mdeg. The buffers dominate both rows, and the ring's tail mirrors add to them
+(doc/notes/quadrature-mismatch.md).
+
 ## Run time
 
 Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
@@ -133,6 +186,7 @@ Two commands serve a user:
 | command | what it does |
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`: the preset search, then 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, the cost in CPU s/ns and the wall time. It takes about 35 minutes |
+| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
 | `make test` | the README's test command: the unit tests of the measurement code, the pending list, then `signoff run signoff/boxelder.toml` whole |
 
 `make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
@@ -174,6 +228,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there |
 | loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs (above); the loop rows at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
+| mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 

@@ -1,0 +1,62 @@
+# Quadrature and duty under mismatch
+
+The first mismatch bench runs (`make mismatch CORNER=ss`, then tt, seeds 1 to 20, schematic) missed
+every row. At ss the worst spacing error was 14.39 deg (seed 12, ck90 to ck180) against 3 deg, and
+the duty cycle ranged from 46.27% (seed 7, ck90) to 55.08% (seed 6, ck90) against 50 ± 2.5%. The
+spacing error had a sigma of 5.54 deg and the duty cycle 1.61%. Without mismatch the same deck gives
+0.05 deg and 50.22%. At tt the figures were 10.84 deg and 47.47% to 52.96%.
+
+## Where it comes from
+
+We ran the same bench at ss with mismatch on one group of devices at a time, six seeds (1 to 6) at the
+preset band 3 and vctrl 0.3389 V (`signoff sim signoff/boxelder.toml mismatch --corner ss` with
+BOXELDER_MISMATCH_BLOCKS naming the group, BOXELDER_SAMPLES=6 and BOXELDER_PRESET=3:0.3389). The spacing error at the buffered clocks is taken from the
+clock edges, and the ring's own share from the differential zero crossings of stages 0 and 2.
+
+| mismatch on | devices | spacing sigma (deg) | worst (deg) | duty sigma (%) |
+|---|---|---|---|---|
+| every device | 857 | 5.54 | 14.39 | 1.61 |
+| d2c_buffer input pair (Nin, 32 fins) | 16 | 2.02 | 4.90 | range 48.43 to 51.67 |
+| d2c_buffer loads (Npd 6 fins, Npx 4 fins) | 32 | 2.54 | 5.30 | 0.66 |
+| d2c_buffer squaring inverters (Nsn, Nsp, 4 fins) | 32 | 2.08 | 4.48 | 0.88 |
+| d2c_buffer cross-coupled inverters (Nkn, Nkp, 2 fins) | 32 | 0.84 | 1.63 | 0.34 |
+| d2c_buffer drivers (Ndn, Ndp, 8 fins) | 32 | 0.63 | 1.26 | 0.16 |
+| ring_vco (tail mirrors, band DAC, fine steering) | 43 | 1.60 | 3.10 | 0.03 |
+| bias | 11 | 0.04 | 0.06 | range 50.06 to 50.29 |
+
+The buffers dominate, and no single group does. The input pairs alone give 2.0 deg of sigma, which is
+above the 1.1 deg that a worst of 80 spacings within 3 deg allows. The architecture's budget assumed
+a 6 mV/ps slope at the buffer input, but the ring's differential amplitude at ss is 0.195 V, which
+gives 4.9 mV/ps at 4 GHz. The first-stage loads and the squaring inverters each add as much again,
+because their offsets reach the output without the input pair's gain in front of them.
+
+The tail mirrors in ring_vco move each stage's current, and so its swing and common mode as well as its
+delay. Only 0.61 deg of sigma shows at the ring's zero crossings, but 1.60 deg reaches the buffered
+clocks, because the buffers turn a stage's swing into delay. With every device drawn, the zero
+crossings of stages 0 and 2 alone have 2.12 deg of sigma.
+
+Mismatch also moves the frequency at the fixed preset vctrl. Over the 20 samples it ranged from 3.01
+to 4.73 GHz at ss, 2.29 to 5.44 GHz at tt and 1.58 to 6.33 GHz at ff (seed 6 is the slowest at
+every corner). At ss the bias block alone gives 3.20 to 4.47 GHz over seeds 1 to 6 and ring_vco alone
+3.81 to 4.19 GHz, and neither moves the spacing (0.04 deg of sigma from the bias block), so the ring
+current from the bias block sets most of the spread. The bench measures each sample at its own
+frequency, as the preset search's open-loop deck runs it, which puts some samples far outside 3.5 to
+4.75 GHz. A locked loop would move to another band and vctrl, where the stage currents and the swing
+differ, so the figures at those samples are not those of 4.0 GHz.
+
+## What would meet the rows
+
+We did not resize the buffer, because no resize inside d2c_buffer.sp alone reaches the rows:
+
+- The input pair would need about four times its fins (128) to bring its own share to 1 deg. Each
+  ring node then carries about 96 more fins of gate, against about 200 now, which would cost the ring
+  a large part of its range (an estimate, not simulated).
+- The loads, squaring inverters and cross-coupled inverters would each need their offset, referred to
+  the buffer input, cut by three or more, which means larger devices at the same current density and
+  a proportionally larger tail current.
+
+The ring needs a larger differential swing at ss (a larger slope at every buffer input cuts every
+buffer share in proportion) and tail mirrors that match better, with more fins and a longer length for
+a lower gm/ID. The bias block's ring current sets the frequency spread, which the band search must
+cover. The specification's trim loop
+acts on what is left after that, and the quadrature row is judged before it.
