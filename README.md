@@ -45,9 +45,9 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | spur_dbc (at most -35) | -67.02 | -72.14 | -63.47 | loop bench, transistor run, schematic |
 | edge_spur_dbc (at most -35) | -62.20 | -64.81 | -60.58 | loop bench, transistor run, schematic |
 | power_mw (at most 20, tt) | 1.643 | (1.298) | (2.234) | loop bench, transistor run, schematic |
-| quad_err_deg (at most 3, ss) | (10.84) | 14.39, **unmet** | FF_QUAD | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
-| duty_min_pct (at least 47.5) | 47.47, **unmet** | 46.27, **unmet** | FF_DMIN | mismatch bench, schematic |
-| duty_max_pct (at most 52.5) | 52.96, **unmet** | 55.08, **unmet** | FF_DMAX | mismatch bench, schematic |
+| quad_err_deg (at most 3, ss) | (10.84) | 14.39, **unmet** | (10.66) | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
+| duty_min_pct (at least 47.5) | 47.47, **unmet** | 46.27, **unmet** | 47.80 | mismatch bench, schematic |
+| duty_max_pct (at most 52.5) | 52.96, **unmet** | 55.08, **unmet** | 53.05, **unmet** | mismatch bench, schematic |
 | step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, logic, flow | | | | not built, **pending** |
 
 The loop bench also prints what it found on the way:
@@ -117,8 +117,8 @@ The PDK has no mismatch models, so the bench draws a threshold shift (delvtrand)
 of the deck, the kit cells' included, from a gaussian of sigma vt_sigma_2fin x sqrt(2/nfin). The draw
 sits in each device line, so ngspice evaluates it once for every instance. A one-device run confirmed
 that the ASAP7 model takes delvtrand as an instance parameter and that 30 mV moves the threshold by
-30.0 mV (nmos_lvt and pmos_lvt, two fins, read at 100 nA a fin). Positive values lower the threshold's
-magnitude.
+30.0 mV (benches/delvtrand.sp, bench delvtrand, nmos_lvt and pmos_lvt with two fins read at 100 nA a
+fin, at every corner). Positive values lower the threshold's magnitude.
 Every sample prints the shift and fin count of each of its 857 devices by name. The bench checks that
 every device has a value of its own and none is zero, that the shifts over their own sigma have a
 sigma near 1, that a repeat of the first seed draws the same values and the next seed other ones.
@@ -142,14 +142,14 @@ over the 80 spacings, the ring's share taken from the zero crossings of stages 0
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | FF_PRESET |
-| nominal spacing error (deg), duty cycle (%) | 0.03, 50.21 to 50.22 | 0.05, 50.22 | FF_NOMINAL |
-| sample frequencies (GHz) | 2.29 to 5.44 | 3.01 to 4.73 | FF_FREQ |
-| spacing error sigma (deg), ring's share | 3.63, 2.35 | 5.54, 2.12 | FF_SIGMA |
-| worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | FF_WORST |
-| lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | FF_LOW |
-| highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | FF_HIGH |
-| CPU s, wall s (bench) | 1287, 528 | 1315, 519 | FF_TIME |
+| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | 12, 0.3551 V |
+| nominal spacing error (deg), duty cycle (%) | 0.03, 50.21 to 50.22 | 0.05, 50.22 | 0.02, 50.35 to 50.36 |
+| sample frequencies (GHz) | 2.29 to 5.44 | 3.01 to 4.73 | 1.58 to 6.33 |
+| spacing error sigma (deg), ring's share | 3.63, 2.35 | 5.54, 2.12 | 3.54, 2.69 |
+| worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | +10.66, seed 17, ck0 to ck90 |
+| lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | 47.80, seed 7, ck90 |
+| highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | 53.05, seed 12, ck0 |
+| CPU s, wall s (bench) | 1287, 528 | 1315, 519 | 1379, 520 |
 
 An earlier two-sample run at tt (BOXELDER_SAMPLES=2, 2.6 ns a run) gave seed 1 the same four spacing
 errors to 1 mdeg. The buffers dominate both rows, and the ring's tail mirrors add to them
@@ -230,6 +230,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
+| delvtrand | benches/delvtrand.sp | the threshold shift that delvtrand gives one device of each polarity (30 mV asked) |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 
 The measurement code is in measure/ and its tests in tests/.

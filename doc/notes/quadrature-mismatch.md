@@ -1,10 +1,11 @@
 # Quadrature and duty under mismatch
 
-The first mismatch bench runs (`make mismatch CORNER=ss`, then tt, seeds 1 to 20, schematic) missed
-every row. At ss the worst spacing error was 14.39 deg (seed 12, ck90 to ck180) against 3 deg, and
+The mismatch bench runs (`make mismatch CORNER=ss`, then tt and ff, seeds 1 to 20, schematic) missed
+every row but duty_low at ff. At ss the worst spacing error was 14.39 deg (seed 12, ck90 to ck180) against 3 deg, and
 the duty cycle ranged from 46.27% (seed 7, ck90) to 55.08% (seed 6, ck90) against 50 ± 2.5%. The
 spacing error had a sigma of 5.54 deg and the duty cycle 1.61%. Without mismatch the same deck gives
-0.05 deg and 50.22%. At tt the figures were 10.84 deg and 47.47% to 52.96%.
+0.05 deg and 50.22%. At tt the figures were 10.84 deg and 47.47% to 52.96%, and at ff 10.66 deg
+and 47.80% to 53.05%.
 
 ## Where it comes from
 
