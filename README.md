@@ -152,7 +152,7 @@ over the 80 spacings, the ring's share taken from the zero crossings of stages 0
 | CPU s, wall s (bench) | 1287, 528 | 1315, 519 | 1379, 520 |
 
 An earlier two-sample run at tt (BOXELDER_SAMPLES=2, 2.6 ns a run) gave seed 1 the same four spacing
-errors to 1 mdeg. The buffers dominate both rows, and the ring's tail mirrors add to them
+errors to 1 mdeg. The buffers dominate both rows, and the ring's pairs and tail mirrors add to them
 (doc/notes/quadrature-mismatch.md).
 
 ## Run time

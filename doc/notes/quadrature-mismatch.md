@@ -22,6 +22,7 @@ clock edges, and the ring's own share from the differential zero crossings of st
 | d2c_buffer squaring inverters (Nsn, Nsp, 4 fins) | 32 | 2.08 | 4.48 | 0.88 |
 | d2c_buffer cross-coupled inverters (Nkn, Nkp, 2 fins) | 32 | 0.84 | 1.63 | 0.34 |
 | d2c_buffer drivers (Ndn, Ndp, 8 fins) | 32 | 0.63 | 1.26 | 0.16 |
+| ring_stage (main and sub pairs 96 fins, loads 48 and 34 fins) | 32 | 1.76 | 3.37 | 0.63 |
 | ring_vco (tail mirrors, band DAC, fine steering) | 43 | 1.60 | 3.10 | 0.03 |
 | bias | 11 | 0.04 | 0.06 | range 50.06 to 50.29 |
 
@@ -31,7 +32,9 @@ a 6 mV/ps slope at the buffer input, but the ring's differential amplitude at ss
 gives 4.9 mV/ps at 4 GHz. The first-stage loads and the squaring inverters each add as much again,
 because their offsets reach the output without the input pair's gain in front of them.
 
-The tail mirrors in ring_vco move each stage's current, and so its swing and common mode as well as its
+The ring's own pairs and loads give 1.76 deg, mostly at its zero crossings (1.36 deg there), and
+0.63% of duty sigma, since an offset in the next stage moves both crossings of a stage in opposite
+directions. The tail mirrors in ring_vco move each stage's current, and so its swing and common mode as well as its
 delay. Only 0.61 deg of sigma shows at the ring's zero crossings, but 1.60 deg reaches the buffered
 clocks, because the buffers turn a stage's swing into delay. With every device drawn, the zero
 crossings of stages 0 and 2 alone have 2.12 deg of sigma.
@@ -57,7 +60,7 @@ We did not resize the buffer, because no resize inside d2c_buffer.sp alone reach
   a proportionally larger tail current.
 
 The ring needs a larger differential swing at ss (a larger slope at every buffer input cuts every
-buffer share in proportion) and tail mirrors that match better, with more fins and a longer length for
-a lower gm/ID. The bias block's ring current sets the frequency spread, which the band search must
+buffer share in proportion), stage pairs and loads with about three times their fins, and tail
+mirrors that match better, with more fins and a longer length for a lower gm/ID. The bias block's ring current sets the frequency spread, which the band search must
 cover. The specification's trim loop
 acts on what is left after that, and the quadrature row is judged before it.
