@@ -1,9 +1,9 @@
 # Quadrature and duty under mismatch
 
 The mismatch bench runs (`make mismatch CORNER=ss`, then tt and ff, seeds 1 to 20, schematic) missed
-every row but duty_low at ff. At ss the worst spacing error was 14.39 deg (seed 12, ck90 to ck180) against 3 deg, and
-the duty cycle ranged from 46.27% (seed 7, ck90) to 55.08% (seed 6, ck90) against 50 ± 2.5%. The
-spacing error had a sigma of 5.54 deg and the duty cycle 1.61%. Without mismatch the same deck gives
+every row but duty_low at ff. At ss the worst spacing error was 14.39 deg (seed 12, ck90 to ck180)
+against 3 deg, and the duty cycle ranged from 46.27% (seed 7, ck90) to 55.08% (seed 6, ck90) against
+50 ± 2.5%. The spacing error had a sigma of 5.54 deg and the duty cycle 1.61%. Without mismatch the same deck gives
 0.05 deg and 50.22%. At tt the figures were 10.84 deg and 47.47% to 52.96%, and at ff 10.66 deg
 and 47.80% to 53.05%.
 
@@ -11,8 +11,9 @@ and 47.80% to 53.05%.
 
 We ran the same bench at ss with mismatch on one group of devices at a time, six seeds (1 to 6) at the
 preset band 3 and vctrl 0.3389 V (`signoff sim signoff/boxelder.toml mismatch --corner ss` with
-BOXELDER_MISMATCH_BLOCKS naming the group, BOXELDER_SAMPLES=6 and BOXELDER_PRESET=3:0.3389). The spacing error at the buffered clocks is taken from the
-clock edges, and the ring's own share from the differential zero crossings of stages 0 and 2.
+BOXELDER_MISMATCH_BLOCKS naming the group, BOXELDER_SAMPLES=6 and BOXELDER_PRESET=3:0.3389). The
+spacing error at the buffered clocks is taken from the clock edges, and the ring's own share from the
+differential zero crossings of stages 0 and 2.
 
 | mismatch on | devices | spacing sigma (deg) | worst (deg) | duty sigma (%) |
 |---|---|---|---|---|
@@ -34,16 +35,16 @@ because their offsets reach the output without the input pair's gain in front of
 
 The ring's own pairs and loads give 1.76 deg, mostly at its zero crossings (1.36 deg there), and
 0.63% of duty sigma, since an offset in the next stage moves both crossings of a stage in opposite
-directions. The tail mirrors in ring_vco move each stage's current, and so its swing and common mode as well as its
-delay. Only 0.61 deg of sigma shows at the ring's zero crossings, but 1.60 deg reaches the buffered
+directions. The tail mirrors in ring_vco move each stage's current, and so its swing and common mode
+as well as its delay. Only 0.61 deg of sigma shows at the ring's zero crossings, but 1.60 deg reaches the buffered
 clocks, because the buffers turn a stage's swing into delay. With every device drawn, the zero
 crossings of stages 0 and 2 alone have 2.12 deg of sigma.
 
 Mismatch also moves the frequency at the fixed preset vctrl. Over the 20 samples it ranged from 3.01
 to 4.73 GHz at ss, 2.29 to 5.44 GHz at tt and 1.58 to 6.33 GHz at ff (seed 6 is the slowest at
 every corner). At ss the bias block alone gives 3.20 to 4.47 GHz over seeds 1 to 6 and ring_vco alone
-3.81 to 4.19 GHz, and neither moves the spacing (0.04 deg of sigma from the bias block), so the ring
-current from the bias block sets most of the spread. The bench measures each sample at its own
+3.81 to 4.19 GHz, so the ring current from the bias block sets most of the spread. The bias block
+itself hardly moves the spacing (0.04 deg of sigma). The bench measures each sample at its own
 frequency, as the preset search's open-loop deck runs it, which puts some samples far outside 3.5 to
 4.75 GHz. A locked loop would move to another band and vctrl, where the stage currents and the swing
 differ, so the figures at those samples are not those of 4.0 GHz.
@@ -61,6 +62,6 @@ We did not resize the buffer, because no resize inside d2c_buffer.sp alone reach
 
 The ring needs a larger differential swing at ss (a larger slope at every buffer input cuts every
 buffer share in proportion), stage pairs and loads with about three times their fins, and tail
-mirrors that match better, with more fins and a longer length for a lower gm/ID. The bias block's ring current sets the frequency spread, which the band search must
-cover. The specification's trim loop
-acts on what is left after that, and the quadrature row is judged before it.
+mirrors that match better, with more fins and a longer length for a lower gm/ID. The bias block's
+ring current sets the frequency spread, which the band search must cover. The specification's trim
+loop acts on what is left after that, and the quadrature row is judged before it.
