@@ -1,10 +1,11 @@
 CONFIG := signoff/boxelder.toml
 CORNER ?= tt
 N ?= 16
+SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending lint synth signoff loop corners ring behavioural lock-plot check-corner check-n
+.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot check-corner check-n check-seed
 
 test: unit lint synth
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
@@ -48,6 +49,13 @@ corners:
 
 ring: check-corner
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# MISMATCH
+mismatch: check-corner check-seed
+	BOXELDER_SEED=$(SEED) signoff sim $(CONFIG) mismatch --corner $(CORNER)
+
+check-seed:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED=$(SEED) must be a whole number" >&2; exit 2;; esac
 
 # BEHAVIOURAL LOOP
 behavioural:
