@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid
+.subckt bias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf
 
 * BETA MULTIPLIER
 * The core runs close to weak inversion, where I = n*UT*ln(4)/R. A consumer's diode then has
@@ -29,6 +29,12 @@ Nout_samp3 ib_samp3 core_p vdd vdd pmos_lvt l=40n nfin=4
 Nout_pump ib_pump core_p vdd vdd pmos_lvt l=40n nfin=4
 Nout_fll ib_fll core_p vdd vdd pmos_lvt l=40n nfin=4
 
+* BUFFER TAIL GATE
+* One gate voltage for the eight d2c_buffer tails, which mirror this diode 8:1.
+Nout_buf vbn_buf core_p vdd vdd pmos_lvt l=40n nfin=6 $ 15 uA, about 110 uA in each buffer tail
+Nbuf_diode vbn_buf vbn_buf vss vss nmos_lvt l=40n nfin=2 $ same device and density as the tails
+Cdecouple_buf vbn_buf vss {200f*c_spread} $ holds the gate against tail-node kicks at twice the ring frequency
+
 * MID-SUPPLY REFERENCE
 * Kept at 5 kohm so the preset of the 10 pF filter settles in well under 1 us.
 Rmid_top vdd vmid {10k*r_spread}
@@ -38,5 +44,6 @@ Rmid_bot vmid vss {10k*r_spread}
 Cw_core_n core_n vss {0.15f*wire}
 Cw_core_p core_p vss {0.15f*wire}
 Cw_core_r core_r vss {0.15f*wire}
+Cw_vbn_buf vbn_buf vss {2f*wire} $ runs to all eight buffers
 
 .ends bias

@@ -1,9 +1,9 @@
-.subckt d2c_buffer vdd vss inp inn out
+.subckt d2c_buffer vdd vss inp inn out vbn
 
 * INPUT PAIR
 Nin1 dn inp tail vss nmos_lvt l=20n nfin=32   $ 32 fins: 2.5 mV threshold sigma a device, for quadrature
 Nin2 dp inn tail vss nmos_lvt l=20n nfin=32
-Ntail tail vdd vss vss nmos_rvt l=40n nfin=6
+Ntail tail vbn vss vss nmos_lvt l=40n nfin=16 $ 8:1 from the bias diode; 16 fins hold vdssat at or below the 0.22 V across it
 
 * LOADS
 Npd1 dn dn vdd vdd pmos_lvt l=20n nfin=6

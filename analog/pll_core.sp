@@ -19,21 +19,21 @@ Cw_cmp3 cmp3 vss {0.15f*wire}
 Cw_cmpclk cmp_clk vss {0.15f*wire}
 
 * BIAS
-xbias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid bias
+xbias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bias
 
 * OSCILLATOR
 xvco vdd vss band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco
 
 * CLOCK BUFFERS
 * stage 0 and 2 drive the four clocks, stages 1 and 3 equal dummies
-xbuf0 vdd vss ph0p ph0n ck0 d2c_buffer
-xbuf180 vdd vss ph0n ph0p ck180 d2c_buffer
-xbuf90 vdd vss ph2p ph2n ck90 d2c_buffer
-xbuf270 vdd vss ph2n ph2p ck270 d2c_buffer
-xdmy1a vdd vss ph1p ph1n dmy1a d2c_buffer
-xdmy1b vdd vss ph1n ph1p dmy1b d2c_buffer
-xdmy3a vdd vss ph3p ph3n dmy3a d2c_buffer
-xdmy3b vdd vss ph3n ph3p dmy3b d2c_buffer
+xbuf0 vdd vss ph0p ph0n ck0 vbn_buf d2c_buffer
+xbuf180 vdd vss ph0n ph0p ck180 vbn_buf d2c_buffer
+xbuf90 vdd vss ph2p ph2n ck90 vbn_buf d2c_buffer
+xbuf270 vdd vss ph2n ph2p ck270 vbn_buf d2c_buffer
+xdmy1a vdd vss ph1p ph1n dmy1a vbn_buf d2c_buffer
+xdmy1b vdd vss ph1n ph1p dmy1b vbn_buf d2c_buffer
+xdmy3a vdd vss ph3p ph3n dmy3a vbn_buf d2c_buffer
+xdmy3b vdd vss ph3n ph3p dmy3b vbn_buf d2c_buffer
 
 * phase lines
 Cl_ck0 ck0 vss {2f*wire}

@@ -18,7 +18,7 @@
 
 * BIAS
 * A beta multiplier sets its current by 1/R^2, so each output moves with r_spread squared.
-.subckt bhv_bias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid
+.subckt bhv_bias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf
 Iring vdd ib_ring {20u/(r_spread*r_spread)}
 Isamp0 vdd ib_samp0 {10u/(r_spread*r_spread)}
 Isamp1 vdd ib_samp1 {10u/(r_spread*r_spread)}
@@ -27,6 +27,8 @@ Isamp3 vdd ib_samp3 {10u/(r_spread*r_spread)}
 Ipump vdd ib_pump {10u/(r_spread*r_spread)}
 Ifll vdd ib_fll {10u/(r_spread*r_spread)}
 Emid vmid vss vdd vss 0.5
+Rbuf vbn_buf vss 20k                 $ the tail gate, near 0.3 V
+Ibuf vdd vbn_buf {15u/(r_spread*r_spread)}
 .ends bhv_bias
 
 * RING
@@ -72,7 +74,7 @@ Cl_ph3n ph3n vss {2f*wire}
 .ends bhv_ring_vco
 
 * CLOCK BUFFER
-.subckt bhv_d2c_buffer vdd vss inp inn out
+.subckt bhv_d2c_buffer vdd vss inp inn out vbn
 Cinp inp vss 1f
 Cinn inn vss 1f
 Bdrive drive vss V = 0.5*v(vdd)*(1 + tanh((v(inp) - v(inn))/10m))

@@ -3,6 +3,10 @@ d2c_buffer: duty, delay and power from 3.5 to 4.75 GHz
 vdd vdd 0 {vdd}
 vsup vdd vddb 0
 
+* BIAS
+* Unused outputs are left open and sit at vdd.
+xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bias
+
 * RING STAND-IN
 * The ring stage is not written yet, so a sine through 1 kohm stands in for its output.
 vp sp 0 sin({vcm} {vamp} {fin} 0 0 0)
@@ -10,7 +14,7 @@ vn sn 0 sin({vcm} {-vamp} {fin} 0 0 0)
 rp sp inp 1k
 rn sn inn 1k
 
-xdut vddb 0 inp inn out d2c_buffer
+xdut vddb 0 inp inn out vbn_buf d2c_buffer
 
 * PHASE LINE AND FANOUT
 cphase out 0 {2f*wire}
@@ -23,6 +27,14 @@ xdiv 0 vdd out divclk INVx2_ASAP7_75t_R
 .options method=trap
 .control
 set num_threads=1
+
+* TAIL CURRENT
+* The pair is balanced at the operating point, where the tail current is read. The kit devices
+* give no current vector in a transient, and the sweep's vectors must sit in the const plot.
+op
+setplot const
+let itail_ua = 1e6*@n.xdut.ntail[ids]
+
 let vsupply = 0
 let duty_min = 100
 let duty_max = 0
@@ -69,6 +81,7 @@ while k < ncase
     let duty_pct = duty
     let delay_ps = delay
     let power_uw = 1e6*pavg
+    let ibuf_ua = power_uw/vsupply
   end
   let k = k + 1
 end
@@ -78,6 +91,8 @@ echo "duty_min_pct = $&duty_min"
 echo "duty_max_pct = $&duty_max"
 echo "delay_ps = $&delay_ps"
 echo "power_uw = $&power_uw"
+echo "ibuf_ua = $&ibuf_ua"
+echo "itail_ua = $&itail_ua"
 echo "runs = $&runs"
 .endc
 .end

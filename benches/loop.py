@@ -163,7 +163,7 @@ def fitted_models(fit):
                   f"Cph{stage}n ph{stage}n vss {{2f*wire}}"]
     lines += [".ends fit_ring_vco", "",
               "* FITTED BUFFER",
-              ".subckt fit_d2c_buffer vdd vss inp inn out",
+              ".subckt fit_d2c_buffer vdd vss inp inn out vbn",
               "Cinp inp vss 1f",
               "Cinn inn vss 1f",
               "Bdrive drive vss V = 0.5*v(vdd)*(1 + tanh((v(inp) - v(inn))/50m))",

@@ -50,20 +50,20 @@ Rcmp cmpd cmp_clk 10k
 Ccmp cmp_clk vss 3f
 
 * BIAS
-xbias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid bhv_bias
+xbias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bhv_bias
 
 * OSCILLATOR
 xvco vdd vss band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n bhv_ring_vco
 
 * CLOCK BUFFERS
-xbuf0 vdd vss ph0p ph0n ck0 bhv_d2c_buffer
-xbuf180 vdd vss ph0n ph0p ck180 bhv_d2c_buffer
-xbuf90 vdd vss ph2p ph2n ck90 bhv_d2c_buffer
-xbuf270 vdd vss ph2n ph2p ck270 bhv_d2c_buffer
-xdmy1a vdd vss ph1p ph1n dmy1a bhv_d2c_buffer
-xdmy1b vdd vss ph1n ph1p dmy1b bhv_d2c_buffer
-xdmy3a vdd vss ph3p ph3n dmy3a bhv_d2c_buffer
-xdmy3b vdd vss ph3n ph3p dmy3b bhv_d2c_buffer
+xbuf0 vdd vss ph0p ph0n ck0 vbn_buf bhv_d2c_buffer
+xbuf180 vdd vss ph0n ph0p ck180 vbn_buf bhv_d2c_buffer
+xbuf90 vdd vss ph2p ph2n ck90 vbn_buf bhv_d2c_buffer
+xbuf270 vdd vss ph2n ph2p ck270 vbn_buf bhv_d2c_buffer
+xdmy1a vdd vss ph1p ph1n dmy1a vbn_buf bhv_d2c_buffer
+xdmy1b vdd vss ph1n ph1p dmy1b vbn_buf bhv_d2c_buffer
+xdmy3a vdd vss ph3p ph3n dmy3a vbn_buf bhv_d2c_buffer
+xdmy3b vdd vss ph3n ph3p dmy3b vbn_buf bhv_d2c_buffer
 Cl_ck0 ck0 vss {2f*wire}
 Cl_ck90 ck90 vss {2f*wire}
 Cl_ck180 ck180 vss {2f*wire}

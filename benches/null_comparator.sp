@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * BIAS
 * Unused outputs are left open and sit at vdd.
-xbias vdd 0 ib_ring ib_samp ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid_bias bias
+xbias vdd 0 ib_ring ib_samp ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid_bias vbn_buf bias
 
 * REFERENCE AND COMPARATOR CLOCK
 * Same buffer and four-inverter clock delay as in pll_core.

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vring vdd vdd_ring 0
 
 * BIAS
-xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid bias
+xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bias
 Npump ib_pump ib_pump 0 0 nmos_slvt l=20n nfin=2
 Nfll ib_fll ib_fll 0 0 nmos_slvt l=20n nfin=2
 
@@ -52,14 +52,14 @@ xlane2 0 vdd ck lane2 INVx4_ASAP7_75t_R
 xlane3 0 vdd ck lane3 INVx4_ASAP7_75t_R
 xdiv 0 vdd ck div_in INVx2_ASAP7_75t_R
 .ends
-xbuf0a vdd 0 ph0p ph0n ck0a d2c_buffer
-xbuf0b vdd 0 ph0n ph0p ck0b d2c_buffer
-xbuf1a vdd 0 ph1p ph1n ck1a d2c_buffer
-xbuf1b vdd 0 ph1n ph1p ck1b d2c_buffer
-xbuf2a vdd 0 ph2p ph2n ck2a d2c_buffer
-xbuf2b vdd 0 ph2n ph2p ck2b d2c_buffer
-xbuf3a vdd 0 ph3p ph3n ck3a d2c_buffer
-xbuf3b vdd 0 ph3n ph3p ck3b d2c_buffer
+xbuf0a vdd 0 ph0p ph0n ck0a vbn_buf d2c_buffer
+xbuf0b vdd 0 ph0n ph0p ck0b vbn_buf d2c_buffer
+xbuf1a vdd 0 ph1p ph1n ck1a vbn_buf d2c_buffer
+xbuf1b vdd 0 ph1n ph1p ck1b vbn_buf d2c_buffer
+xbuf2a vdd 0 ph2p ph2n ck2a vbn_buf d2c_buffer
+xbuf2b vdd 0 ph2n ph2p ck2b vbn_buf d2c_buffer
+xbuf3a vdd 0 ph3p ph3n ck3a vbn_buf d2c_buffer
+xbuf3b vdd 0 ph3n ph3p ck3b vbn_buf d2c_buffer
 xload0a vdd ck0a clock_load
 xload0b vdd ck0b clock_load
 xload1a vdd ck1a clock_load
