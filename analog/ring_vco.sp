@@ -41,19 +41,28 @@ Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=40n nfin=17
 Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=40n nfin=17
 
 * FINE STEERING
-* Two weak-inversion pairs compare vctrl with taps 60 mV either side of vdd/2. Their sum is close
-* to linear over the window, and in weak inversion the steered share does not depend on the band.
-Rtap_top vdd ref_high {145k*r_spread}
-Rtap_mid ref_high ref_low {60k*r_spread}
-Rtap_bot ref_low vss {145k*r_spread}
-Nfine_src1 fine_cs1 band_sum vdd vdd pmos_lvt l=40n nfin=4 $ a quarter of the band current each
-Nfine_src2 fine_cs2 band_sum vdd vdd pmos_lvt l=40n nfin=4
+* Four weak-inversion pairs compare vctrl with taps spread evenly from 0.32 to 0.68 of vdd, so the
+* sum of their steps rises at a nearly even rate over the window (doc/notes/ring-tuning-gain.md).
+* In weak inversion the steered share does not depend on the band.
+Rtap_top vdd ref4 {112k*r_spread}
+Rtap_43 ref4 ref3 {42k*r_spread}
+Rtap_32 ref3 ref2 {42k*r_spread}
+Rtap_21 ref2 ref1 {42k*r_spread}
+Rtap_bot ref1 vss {112k*r_spread}
+Nfine_src1 fine_cs1 band_sum vdd vdd pmos_lvt l=40n nfin=3 $ 3/16 of the band current each
+Nfine_src2 fine_cs2 band_sum vdd vdd pmos_lvt l=40n nfin=3
+Nfine_src3 fine_cs3 band_sum vdd vdd pmos_lvt l=40n nfin=3
+Nfine_src4 fine_cs4 band_sum vdd vdd pmos_lvt l=40n nfin=4 $ one fin more: above ref4 this source is short of headroom
 Nctrl1 vss vctrl fine_cs1 vdd pmos_slvt l=40n nfin=32 $ 32 fins keep the pair in weak inversion at the top band
-Nref1 fine_sum ref_low fine_cs1 vdd pmos_slvt l=40n nfin=32
+Nref1 fine_sum ref1 fine_cs1 vdd pmos_slvt l=40n nfin=32
 Nctrl2 vss vctrl fine_cs2 vdd pmos_slvt l=40n nfin=32
-Nref2 fine_sum ref_high fine_cs2 vdd pmos_slvt l=40n nfin=32
+Nref2 fine_sum ref2 fine_cs2 vdd pmos_slvt l=40n nfin=32
+Nctrl3 vss vctrl fine_cs3 vdd pmos_slvt l=40n nfin=32
+Nref3 fine_sum ref3 fine_cs3 vdd pmos_slvt l=40n nfin=32
+Nctrl4 vss vctrl fine_cs4 vdd pmos_slvt l=40n nfin=32
+Nref4 fine_sum ref4 fine_cs4 vdd pmos_slvt l=40n nfin=32
 Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=40n nfin=12
-Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=40n nfin=6 $ up to 0.23 band on each sub tail: about 9% of frequency
+Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=40n nfin=6 $ up to 0.41 band on each sub tail, 10 to 15% of frequency over the window
 Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=40n nfin=6
 Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=40n nfin=6
 Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=40n nfin=6
@@ -97,10 +106,14 @@ Cw_dac3 dac3 vss {0.15f*wire}
 Cw_dac4 dac4 vss {0.15f*wire}
 Cw_band_sum band_sum vss {0.15f*wire}
 Cw_tail_bias tail_bias vss {0.15f*wire}
-Cw_ref_high ref_high vss {0.15f*wire}
-Cw_ref_low ref_low vss {0.15f*wire}
+Cw_ref1 ref1 vss {0.15f*wire}
+Cw_ref2 ref2 vss {0.15f*wire}
+Cw_ref3 ref3 vss {0.15f*wire}
+Cw_ref4 ref4 vss {0.15f*wire}
 Cw_fine_cs1 fine_cs1 vss {0.15f*wire}
 Cw_fine_cs2 fine_cs2 vss {0.15f*wire}
+Cw_fine_cs3 fine_cs3 vss {0.15f*wire}
+Cw_fine_cs4 fine_cs4 vss {0.15f*wire}
 Cw_fine_sum fine_sum vss {0.15f*wire}
 
 .ends ring_vco

@@ -12,18 +12,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, edges, waveform  # noqa: E402
-from measure.tuning import preset_point, tuning_figures  # noqa: E402
+from measure import MeasureError, waveform  # noqa: E402
+from measure.oscillation import ring_figures  # noqa: E402
+from measure.tuning import kvco_figures, middle_window, preset_point, tuning_figures  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.2          # control window is 0.2 V to vdd - 0.2 V
 TARGET_GHZ = 4.0
 KVCO_STEP = 0.02             # vctrl either side of the preset point
+KVCO_POINTS = 9              # even steps over the middle 80% of the window at the preset band
 FORCE = (40e-12, 300e-12)    # ring_en low between these times
 SETTLE = 1.1e-9              # edges before this are not used
 STOP = 2.4e-9
 MAX_STEPS = ("2p", "1p")     # a run that trap stops with "timestep too small" is repeated at 1 ps
-WORKERS = 2
+WORKERS = int(os.environ.get("RING_WORKERS", "2"))
 
 # The operating point of the loaded ring does not converge at every band from one starting guess
 # (the failures all name the bias core). A run that fails there is repeated with the next guess.
@@ -63,9 +65,10 @@ def deck(env, band, vctrl, node_set, max_step):
              "",
              "* SUPPLY",
              "vdd vdd 0 {vdd}",
+             "vring vdd vdd_ring 0",
              "",
              "* BIAS",
-             "xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid bias",
+             "xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bias",
              "Npump ib_pump ib_pump 0 0 nmos_slvt l=20n nfin=2",
              "Nfll ib_fll ib_fll 0 0 nmos_slvt l=20n nfin=2",
              "",
@@ -85,7 +88,7 @@ def deck(env, band, vctrl, node_set, max_step):
               "xref 0 vdd ref_src ref INVx2_ASAP7_75t_R",
               "",
               "* RING",
-              "xvco vdd 0 band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco",
+              "xvco vdd_ring 0 band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco",
               "",
               "* SAMPLERS"]
     for stage in range(4):
@@ -94,13 +97,13 @@ def deck(env, band, vctrl, node_set, max_step):
               "* The lane inverters behind each buffer are left out: with them the ring frequency moved",
               "* by 0.002% at band 18 while each run took 2.4 times as long. benches/ring_osc.sp keeps them."]
     for stage in range(4):
-        lines += [f"xbuf{stage}a vdd 0 ph{stage}p ph{stage}n ck{stage}a d2c_buffer",
-                  f"xbuf{stage}b vdd 0 ph{stage}n ph{stage}p ck{stage}b d2c_buffer",
+        lines += [f"xbuf{stage}a vdd 0 ph{stage}p ph{stage}n ck{stage}a vbn_buf d2c_buffer",
+                  f"xbuf{stage}b vdd 0 ph{stage}n ph{stage}p ck{stage}b vbn_buf d2c_buffer",
                   f"cline{stage}a ck{stage}a 0 {{2f*wire}}",
                   f"cline{stage}b ck{stage}b 0 {{2f*wire}}"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {STOP:.4g} 0 {max_step}",
-              "wrdata ring.txt v(ph0p) v(ph0n)",
+              "wrdata ring.txt v(ph0p) v(ph0n) i(vring)",
               "let run_end = time[length(time) - 1]",
               "echo run_end = $&run_end",
               ".endc", ".end", ""]
@@ -129,17 +132,20 @@ def simulate(env, band, vctrl, tag):
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < STOP * 0.999:
         raise BenchError(f"the run in {folder} stopped before {STOP * 1e9:.1f} ns")
-    return frequency_ghz(folder / "ring.txt", band, vctrl), time.monotonic() - started, tries
+    return oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"])), time.monotonic() - started, tries
 
 
-def frequency_ghz(path, band, vctrl):
+def oscillation(path, band, vctrl, vdd):
     table = waveform.read_table(path)
-    t, p, n = table.columns("time", "v(ph0p)", "v(ph0n)")
-    keep = t >= SETTLE
-    rising = edges.crossings(t[keep], p[keep] - n[keep], 0.0, "rising")
-    if len(rising) < 3:
-        raise BenchError(f"no steady oscillation at band {band}, vctrl {vctrl:.3f} V ({len(rising)} edges)")
-    return (len(rising) - 1) / (rising[-1] - rising[0]) / 1e9
+    try:
+        return ring_figures(*table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)"), vdd, SETTLE)
+    except MeasureError as error:
+        raise BenchError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
+
+
+def run_all(env, jobs):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda job: simulate(env, *job), jobs))
 
 
 def main():
@@ -150,11 +156,10 @@ def main():
 
     # BAND SWEEP
     jobs = [(band, vctrl, f"b{band}_{name}") for band in range(BANDS) for vctrl, name in ((bottom, "low"), (top, "high"))]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: simulate(env, *job), jobs))
+    results = run_all(env, jobs)
     table = {}
-    for (band, vctrl, _), (f_ghz, _, _) in zip(jobs, results):
-        table.setdefault(band, {})[vctrl] = f_ghz
+    for (band, vctrl, _), (figures, _, _) in zip(jobs, results):
+        table.setdefault(band, {})[vctrl] = figures["f_ghz"]
     rows = [(band, table[band][bottom], table[band][top]) for band in range(BANDS)]
     print(f"{'band':>4} {'f_low_ghz':>10} {'f_high_ghz':>10} {'fine_pct':>8}", file=sys.stderr)
     for band, low, high in rows:
@@ -163,21 +168,35 @@ def main():
     # PRESET POINT AND GAIN
     band, share = preset_point(rows, TARGET_GHZ)
     vctrl = bottom + share * (top - bottom)
-    steps = [(band, vctrl - KVCO_STEP, "kvco_low"), (band, vctrl + KVCO_STEP, "kvco_high")]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        (f_minus, _, _), (f_plus, _, _) = pool.map(lambda job: simulate(env, *job), steps)
-    kvco = (f_plus - f_minus) / (2 * KVCO_STEP)
+    start, stop = middle_window(bottom, top)
+    sweep = list(np.linspace(start, stop, KVCO_POINTS))
+    jobs = [(band, vctrl, "preset"), (band, vctrl - KVCO_STEP, "kvco_low"), (band, vctrl + KVCO_STEP, "kvco_high")]
+    jobs += [(band, level, f"sweep{index}") for index, level in enumerate(sweep)]
+    gain_results = run_all(env, jobs)
+    preset, minus, plus = (figures for figures, _, _ in gain_results[:3])
+    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results[3:])]
+    gain = kvco_figures(curve, bottom, top)
+    print(f"{'vctrl':>7} {'f_ghz':>8}", file=sys.stderr)
+    for level, f_ghz in curve:
+        print(f"{level:7.4f} {f_ghz:8.4f}", file=sys.stderr)
 
     figures = tuning_figures(rows, low_ghz=3.5, high_ghz=4.75)
     for name in ("uncovered_mhz", "f_low_ghz", "f_high_ghz", "overlap_min"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
-    print(f"kvco_ghz_per_v = {kvco:.4g}")
+    print(f"kvco_ghz_per_v = {(plus['f_ghz'] - minus['f_ghz']) / (2 * KVCO_STEP):.4g}")
+    for name in ("kvco_min", "kvco_mean", "kvco_max"):
+        print(f"{name} = {gain[name]:.4g}")
+    print(f"kvco_spread_pct = {gain['kvco_spread_pct']:.3g}")
+    print(f"amp0_v = {preset['amplitude_v']:.4f}")
+    print(f"slope0_mv_per_ps = {preset['slope_mv_per_ps']:.4g}")
+    print(f"ring_mw = {preset['power_mw']:.4f}")
     print(f"band0_low_ghz = {rows[0][1]:.4f}")
     print(f"band31_high_ghz = {rows[-1][2]:.4f}")
-    print(f"run_s = {np.mean([wall for _, wall, _ in results]):.1f}")
-    print(f"repeated_runs = {sum(tries > 1 for _, _, tries in results)}")
+    every = results + gain_results
+    print(f"run_s = {np.mean([wall for _, wall, _ in every]):.1f}")
+    print(f"repeated_runs = {sum(tries > 1 for _, _, tries in every)}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
 

@@ -112,3 +112,49 @@ def next_vctrl(points, target, low, high):
         (v_a, f_a), (v_b, f_b) = points[-2], points[-1]
     guess = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
     return min(max(guess, low), high)
+
+
+def middle_window(low, high, share=0.8):
+    if not low < high:
+        raise MeasureError(f"empty control window {low} to {high} V")
+    if not 0 < share <= 1:
+        raise MeasureError(f"share {share} of the window is not in (0, 1]")
+    margin = 0.5 * (1 - share) * (high - low)
+    return low + margin, high - margin
+
+
+def kvco_figures(points, low, high, share=0.8):
+    """Gain of one band over the middle share of the control window, in GHz/V.
+
+    points holds (vctrl, frequency in GHz) pairs that must span that middle part. kvco_min and
+    kvco_max are the slopes between neighbouring points, kvco_mean the slope from end to end.
+    """
+    start, stop = middle_window(low, high, share)
+    try:
+        points = sorted((float(v), float(f)) for v, f in points)
+    except (TypeError, ValueError):
+        raise MeasureError(f"tuning points {points!r} are not (vctrl, frequency) pairs") from None
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} tuning points, the gain needs three or more")
+    for v, f in points:
+        if not (math.isfinite(v) and math.isfinite(f) and f > 0):
+            raise MeasureError(f"tuning point ({v}, {f}) is not a valid frequency")
+    tolerance = 1e-6 * (high - low)
+    if points[0][0] > start + tolerance or points[-1][0] < stop - tolerance:
+        raise MeasureError(
+            f"tuning points {points[0][0]:.4f} to {points[-1][0]:.4f} V do not span {start:.4f} to {stop:.4f} V")
+    inside = [(v, f) for v, f in points if start - tolerance <= v <= stop + tolerance]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} tuning points inside {start:.4f} to {stop:.4f} V, the gain needs three")
+
+    # SLOPES
+    slopes = []
+    for (v_a, f_a), (v_b, f_b) in zip(inside, inside[1:]):
+        if not v_b > v_a:
+            raise MeasureError(f"vctrl {v_a:.4f} V is listed twice")
+        slopes.append((f_b - f_a) / (v_b - v_a))
+    mean = (inside[-1][1] - inside[0][1]) / (inside[-1][0] - inside[0][0])
+    if not mean > 0:
+        raise MeasureError(f"the band does not rise with vctrl ({mean:.4g} GHz/V from end to end)")
+    return {"kvco_min": min(slopes), "kvco_max": max(slopes), "kvco_mean": mean,
+            "kvco_spread_pct": 100 * max(mean - min(slopes), max(slopes) - mean) / mean}

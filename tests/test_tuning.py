@@ -1,10 +1,12 @@
 import math
 import random
 
+import numpy as np
+
 import pytest
 
 from measure import MeasureError
-from measure.tuning import next_vctrl, preset_point, tuning_figures
+from measure.tuning import kvco_figures, middle_window, next_vctrl, preset_point, tuning_figures
 
 # Band 3 is narrower than the rest and overlaps band 2 by 50 MHz and band 4 by 100 MHz.
 # Bands 0 and 6 miss 3.5 to 4.75 GHz, and band 6 leaves a gap above band 5.
@@ -162,3 +164,63 @@ def test_search_refuses_a_falling_curve_and_too_few_points():
         next_vctrl([(0.3, 4.0)], 3.95, 0.2, 0.5)
     with pytest.raises(MeasureError):
         next_vctrl([(0.3, 4.0), (0.4, 4.1)], 3.95, 0.5, 0.2)
+
+
+# GAIN OVER THE MIDDLE OF THE WINDOW
+def sweep(function, low=0.2, high=0.5, count=9):
+    start, stop = middle_window(low, high)
+    return [(v, function(v)) for v in np.linspace(start, stop, count)]
+
+
+def test_middle_window():
+    assert middle_window(0.2, 0.5) == (pytest.approx(0.23), pytest.approx(0.47))
+    assert middle_window(0.2, 0.465) == (pytest.approx(0.2265), pytest.approx(0.4385))
+
+
+def test_straight_line_gain():
+    gain = kvco_figures(sweep(lambda v: 3.8 + 1.5 * v), 0.2, 0.5)
+    for name in ("kvco_min", "kvco_mean", "kvco_max"):
+        assert gain[name] == pytest.approx(1.5)
+    assert gain["kvco_spread_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bump_gives_max_and_sag_gives_min(order):
+    # 30 mV steps at 1.6 GHz/V, one step at 2.4 GHz/V and one at 0.8 GHz/V
+    slopes = [1.6, 1.6, 2.4, 1.6, 1.6, 0.8, 1.6, 1.6][::order]
+    points = [(0.23, 4.0)]
+    for slope in slopes:
+        points.append((points[-1][0] + 0.03, points[-1][1] + 0.03 * slope))
+    gain = kvco_figures(points[::order], 0.2, 0.5)
+    assert gain["kvco_max"] == pytest.approx(2.4)
+    assert gain["kvco_min"] == pytest.approx(0.8)
+    assert gain["kvco_mean"] == pytest.approx(1.6)
+    assert gain["kvco_spread_pct"] == pytest.approx(50.0)
+
+
+def test_points_outside_the_middle_are_not_used():
+    def bent(v):
+        return 4.0 + 1.2 * v + (5.0 * (v - 0.47) if v > 0.47 else 0.0)
+    points = sweep(lambda v: 4.0 + 1.2 * v) + [(0.2, bent(0.2)), (0.5, bent(0.5))]
+    gain = kvco_figures(points, 0.2, 0.5)
+    assert gain["kvco_max"] == pytest.approx(1.2)
+    assert gain["kvco_min"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("points, message", [
+    (sweep(lambda v: 4.0 + v)[1:], "do not span"),
+    (sweep(lambda v: 4.0 + v)[:-1], "do not span"),
+    (sweep(lambda v: 4.0 - v), "does not rise"),
+    (sweep(lambda v: 4.0 + v)[:2], "three"),
+    (sweep(lambda v: 4.0 + v) + [(sweep(lambda v: v)[4][0], 4.4)], "listed twice"),
+    (sweep(lambda v: math.nan), "not a valid frequency"),
+    ([(0.23, "4.0 GHz")] + sweep(lambda v: 4.0 + v), "not \\(vctrl, frequency\\) pairs"),
+])
+def test_bad_sweeps_fail(points, message):
+    with pytest.raises(MeasureError, match=message):
+        kvco_figures(points, 0.2, 0.5)
+
+
+def test_empty_window_fails():
+    with pytest.raises(MeasureError, match="empty control window"):
+        kvco_figures(sweep(lambda v: 4.0 + v), 0.5, 0.2)
