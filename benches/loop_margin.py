@@ -1,18 +1,39 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import sys
 
 import numpy as np
 
 F_REF = 250e6
 T_REF = 1 / F_REF
+WINDOW_MHZ = (9.0, 13.0)
+
+# MEASURED GAINS
+# Stage-0 slope at its upward crossing (mV/ps) and Kvco (GHz/V, mean over the middle 80% of the
+# window) at the preset band from the ring bench, Gm (uS, code 3) and the pulse width of every code
+# (ps) from benches/gm_pump.sp, each at the corner with its own r_spread. At a signoff corner these
+# take the place of the nominal numbers.
+MEASURED = {
+    "tt": {"slope": 5.728, "kvco": 1.723, "gm": 87.80,
+           "pulse_ps": (66.98, 114.85, 158.54, 214.57, 269.84, 324.61, 377.60, 431.64)},
+    "ss": {"slope": 4.894, "kvco": 1.678, "gm": 66.44,
+           "pulse_ps": (80.23, 137.56, 185.42, 258.74, 325.31, 395.61, 460.77, 529.79)},
+    "ff": {"slope": 5.559, "kvco": 1.686, "gm": 115.27,
+           "pulse_ps": (55.49, 92.57, 128.66, 169.79, 213.79, 254.29, 295.27, 335.35)},
+}
 
 
-def loop_numbers(args, r_spread, c_spread):
+def loop_numbers(args, r_spread, c_spread, code=None):
+    # args.gm is Gm at the corner's own r_spread; the R and C grid moves it from there
+    if args.slope is not None:
+        slope = args.slope * 1e9
+    else:
+        slope = args.amplitude * 2 * np.pi * args.n * F_REF      # V/s of sampling error
     return {
-        "slope": args.amplitude * 2 * np.pi * args.n * F_REF,      # V/s of sampling error
-        "gm": args.gm / r_spread if args.gm_tracks else args.gm,
-        "pulse": (args.code + 1) * 50e-12,
+        "slope": slope,
+        "gm": args.gm * args.r_spread / r_spread if args.gm_tracks else args.gm,
+        "pulse": args.pulses[args.code if code is None else code],
         "kvco": args.kvco,
         "r": args.r * r_spread,
         "c1": args.c1 * c_spread,
@@ -63,7 +84,8 @@ def settling(p, error, cycles=100, tolerance=5e-12, steps=800):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--amplitude", type=float, default=0.25, help="peak differential ring amplitude, V")
-    parser.add_argument("--gm", type=float, default=85e-6)
+    parser.add_argument("--slope", type=float, help="detector slope in mV/ps, by default from the amplitude")
+    parser.add_argument("--gm", type=float, help="Gm in S at the corner, by default 85 uS scaled by 1/r_spread")
     parser.add_argument("--code", type=int, default=3, choices=range(8))
     parser.add_argument("--kvco", type=float, help="Hz/V, by default the fine range over the control window")
     parser.add_argument("--fine", type=float, default=0.09, help="fine range as a share of the output frequency")
@@ -77,9 +99,26 @@ def main():
     parser.add_argument("--fixed-gm", dest="gm_tracks", action="store_false",
                         help="hold Gm when R moves, as if the pump were not biased from the constant-gm block")
     parser.add_argument("--step-ps", type=float, default=40.0)
+    parser.add_argument("--nominal", action="store_true", help="ignore the gains measured at the corner")
     args = parser.parse_args()
+
+    # INPUTS
+    corner = os.environ.get("SIGNOFF_CORNER")
+    measured = MEASURED.get(corner) if corner and not args.nominal else None
+    if measured:
+        if None in measured.values():
+            sys.exit(f"loop_margin: the gains measured at {corner} are incomplete: {measured}")
+        args.slope = measured["slope"] if args.slope is None else args.slope
+        args.kvco = measured["kvco"] * 1e9 if args.kvco is None else args.kvco
+        args.gm = measured["gm"] * 1e-6 if args.gm is None else args.gm
+        args.pulses = [width * 1e-12 for width in measured["pulse_ps"]]
+    else:
+        args.pulses = [(code + 1) * 50e-12 for code in range(8)]
     if args.kvco is None:
         args.kvco = args.fine * args.n * F_REF / (args.vdd - 0.4)
+    if args.gm is None:
+        args.gm = 85e-6 / args.r_spread
+    print(f"inputs: {'measured at ' + corner if measured else 'nominal'}", file=sys.stderr)
 
     p = loop_numbers(args, args.r_spread, args.c_spread)
     bandwidth, phase_margin = margin(p)
@@ -95,6 +134,15 @@ def main():
     cycles, errors = settling(p, args.step_ps * 1e-12)
     print(f"settle_cycles = {cycles}")
     print(f"overshoot_ps = {-min(errors) * 1e12:.2f}")
+
+    # EVERY PULSE-WIDTH CODE
+    fitting = []
+    for code in range(8):
+        bandwidth, phase_margin = margin(loop_numbers(args, args.r_spread, args.c_spread, code))
+        print(f"bw_code{code}_mhz = {bandwidth / 1e6:.2f}")
+        if WINDOW_MHZ[0] <= bandwidth / 1e6 <= WINDOW_MHZ[1]:
+            fitting.append(str(code))
+    print(f"codes within {WINDOW_MHZ[0]:g} to {WINDOW_MHZ[1]:g} MHz: {' '.join(fitting) or 'none'}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,8 @@ The open loop is the product of these. Between the zero and the pole it falls as
 with fz = 1 / (2 pi R C1) and fp = 1 / (2 pi R Cs). The script benches/loop_margin.py solves the full
 expression for the unity-gain frequency and phase margin, sweeps R and C, and steps a sampled
 time-domain copy of the loop from a 40 ps error. Its defaults are the numbers below. At a signoff
-corner it reads r_spread, c_spread and vdd, and takes Kvco as the fine range over the control window.
+corner it takes the gains measured there (see Measured gains), and with `--nominal` it keeps these
+numbers and reads only r_spread, c_spread and vdd.
 
 ## Chosen numbers
 
@@ -64,8 +65,8 @@ With R and C each anywhere from 0.8 to 1.2 of nominal at typical gain, fc stays 
 11.2 MHz and the phase margin is 63.2 deg or more. If Gm did not track R (the `--fixed-gm` option) fc
 would range over 8.9 to 13.1 MHz with at least 62.4 deg.
 
-Results of `signoff sim signoff/boxelder.toml loop_margin --corner X` at code 3, with A = 0.25 V and
-Kvco from a 9% fine range over each corner's control window:
+Results of `benches/loop_margin.py --nominal` at each corner's spreads and code 3, with A = 0.25 V
+and Kvco from a 9% fine range over each corner's control window:
 
 | corner | Kvco (GHz/V) | R and C | fc (MHz) | PM (deg) | cycles to 5 ps |
 |---|---|---|---|---|---|
@@ -73,7 +74,32 @@ Kvco from a 9% fine range over each corner's control window:
 | ss | 1.36 | x1.2 | 12.17 | 64.6 | 5 |
 | ff | 1.07 | x0.8 | 10.10 | 63.0 | 21 |
 
-The ring amplitude at each corner is not known yet. It enters fc linearly, and the code absorbs it.
+## Measured gains
+
+The ring with four steering pairs has a wider fine range and a higher Kvco than the planned 9%, and
+the gm pump's pulses are longer than (code + 1) x 50 ps. benches/loop_margin.py holds the gains
+measured at each corner and uses them there:
+
+| corner | stage-0 slope (mV/ps) | Kvco mean (GHz/V) | Gm (uS) | pulse at code 2, 3 (ps) | source |
+|---|---|---|---|---|---|
+| tt | 5.728 | 1.723 | 87.8 | 158.5, 214.6 | ring bench, benches/gm_pump.sp |
+| ss | 4.894 | 1.678 | 66.4 | 185.4, 258.7 | ring bench, benches/gm_pump.sp |
+| ff | 5.559 | 1.686 | 115.3 | 128.7, 169.8 | ring bench, benches/gm_pump.sp |
+
+The slope is dV/dt of ph0p - ph0n at its upward zero crossing at the preset band, and Kvco the mean
+over the middle 80% of the window there. Results of `signoff sim signoff/boxelder.toml loop_margin
+--corner X` (code 3) and the same script with `--code 2`:
+
+| corner | fc at code 3 (MHz) | fc at code 2 (MHz) | PM at code 2 (deg) | worst PM at code 2, R and C 0.8 to 1.2 (deg) | cycles to 5 ps at code 2 |
+|---|---|---|---|---|---|
+| tt | 15.66 | 11.71 | 65.5 | 63.3 | 5 |
+| ss | 14.10 | 10.25 | 66.6 | 63.1 | 6 |
+| ff | 12.71 | 9.81 | 62.8 | 62.8 | 21 |
+
+Code 3 puts fc above 13 MHz at tt and ss, and code 2 holds 9 to 13 MHz at every corner, so the
+reset pulse-width code should be 2. The loop bench still runs code 3. The slope is taken on the ring
+node, not through the sampler. If it were 2 pi f A instead (6.26, 4.90 and 6.76 mV/ps), code 2 would
+give 12.8, 10.3 and 11.8 MHz, still inside the window.
 
 ## Pulse-width codes
 
