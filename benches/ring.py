@@ -192,6 +192,7 @@ def main():
     print(f"amp0_v = {preset['amplitude_v']:.4f}")
     print(f"slope0_mv_per_ps = {preset['slope_mv_per_ps']:.4g}")
     print(f"ring_mw = {preset['power_mw']:.4f}")
+    print(f"ring_max_mw = {max(figures['power_mw'] for figures, _, _ in results):.4f}")
     print(f"band0_low_ghz = {rows[0][1]:.4f}")
     print(f"band31_high_ghz = {rows[-1][2]:.4f}")
     every = results + gain_results

@@ -37,27 +37,67 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
 | uncovered_mhz (0) | 0 | 0 | 0 | ring bench, schematic |
-| f_low_ghz (at most 3.5) | 3.288 | 3.284 | 3.275 | ring bench, schematic |
-| f_high_ghz (at least 4.75) | 5.137 | 4.994 | 5.140 | ring bench, schematic |
-| overlap_min (at least 0.3334) | 0.507 | 0.299, **unmet** | 0.584 | ring bench, schematic |
-| lock_err_ps (at most 5) | 1.999 | 2.474 | 2.159 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
+| f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
+| f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
+| overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
+| lock_err_ps (at most 5) | 0.978 | 2.474 | 2.159 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
 | count_err (0) | 0 | 0 | 0 | loop bench, worse of both runs, schematic |
-| spur_dbc (at most -35) | -67.02 | -72.14 | -63.47 | loop bench, transistor run, schematic |
-| edge_spur_dbc (at most -35) | -62.20 | -64.81 | -60.58 | loop bench, transistor run, schematic |
-| power_mw (at most 20, tt) | 1.643 | (1.298) | (2.234) | loop bench, transistor run, schematic |
+| spur_dbc (at most -35) | -70.04 | -72.14 | -63.47 | loop bench, transistor run, schematic |
+| edge_spur_dbc (at most -35) | -62.77 | -64.81 | -60.58 | loop bench, transistor run, schematic |
+| power_mw (at most 20, tt) | 1.624 | (1.298) | (2.234) | loop bench, transistor run, schematic |
 | step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
+
+The ring figures are from the ring with four steering pairs and the biased buffer tail. The loop
+bench was run again on them at tt, still at code 3, and its tt column is from that run. The loop
+figures at ss and ff, and the make loop table below, were measured before those two changes and
+have not been run again.
+
+The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
+between neighbouring points of a 9-point sweep over the middle 80% of the control window (kvco_min,
+kvco_max) and from end to end (kvco_mean). The most ring power of any band (band 31 at the top of the
+window) was read from the band runs' tables, and the bench prints it as ring_max_mw from now on. The
+last column is `signoff sim signoff/boxelder.toml ring --corner ss --at wire=2`, with every wire load
+doubled.
+
+| figure | tt | ss | ff | ss, wire = 2 |
+|---|---|---|---|---|
+| preset band, vctrl | 8, 0.3233 V | 3, 0.2769 V | 10, 0.3835 V | 5, 0.3246 V |
+| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.532, 1.723, 1.805 | 1.514, 1.678, 1.769 | 1.429, 1.686, 1.835 | 1.487, 1.644, 1.740 |
+| largest departure from kvco_mean (%) | 11.1 | 9.8 | 15.3 | 9.5 |
+| Kvco at the preset, 20 mV either side (GHz/V) | 1.798 | 1.690 | 1.679 | 1.739 |
+| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.249, 5.73 | 0.195, 4.89 | 0.269, 5.56 | 0.204, 5.11 |
+| ring power at the preset (mW) | 0.445 | 0.318 | 0.546 | 0.369 |
+| ring power, most of any band (mW) | 0.980 | 0.893 | 1.102 | |
+| fine range of the bands (%) | 11.6 to 13.2 | 9.8 to 11.2 | 13.1 to 14.8 | |
+| band 0 bottom, band 31 top (GHz) | 2.470, 7.334 | 3.328, 7.759 | 2.122, 7.100 | 3.002, 7.072 |
+| uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.178, 5.198, 0.529 |
+
+With the measured slope, Kvco, Gm and pulse widths, benches/loop_margin.py puts the unity-gain
+frequency at 15.7, 14.1 and 12.7 MHz at code 3 and at 11.7, 10.3 and 9.8 MHz at code 2 (tt, ss, ff),
+so the reset pulse-width code must become 2 to hold 9 to 13 MHz at every corner (doc/loop_design.md).
+The loop bench still runs code 3.
+
+benches/d2c_buffer.sp with a 4 GHz sine of 0.13 V at 0.51 V (its last case), the tail read at the
+operating point; before is the tail gate at vdd:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tail current (uA), before | 111.3, 124.2 | 109.5, 84.4 | 116.2, 179.7 |
+| supply current (uA) | 168.7 | 164.3 | 187.1 |
+| delay (ps), before | 36.8, 37.3 | 55.8, 50.5 | 29.2, 28.4 |
+| duty over the five cases (%) | 50.29 to 50.71 | 48.95 to 49.91 | 50.84 to 51.27 |
 
 The loop bench also prints what it found on the way:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | 12, 0.3551 V |
-| preset frequency error (MHz) | 0.716 | 0.590 | -0.329 |
-| Kvco at the preset (GHz/V) | 1.518 | 1.487 | 1.392 |
-| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.07 | 0.195, 4.87 | 0.276, 6.70 |
-| sampler clock edge after the held point (ps) | 11.07 | 16.86 | 7.23 |
-| settling run: first and worst of last 20 errors (ps) | 40.60, 1.47 | 40.75, 2.18 | 40.88, 0.47 |
-| transistor run: first and worst of last 20 errors (ps) | 19.86, 2.00 | 19.03, 2.47 | 19.97, 2.16 |
+| preset band, vctrl | 8, 0.3221 V | 3, 0.3389 V | 12, 0.3551 V |
+| preset frequency error (MHz) | 0.169 | 0.590 | -0.329 |
+| Kvco at the preset (GHz/V) | 1.793 | 1.487 | 1.392 |
+| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.04 | 0.195, 4.87 | 0.276, 6.70 |
+| sampler clock edge after the held point (ps) | 11.09 (open-loop run 11.64) | 16.86 | 7.23 |
+| settling run: first and worst of last 20 errors (ps) | 40.62, 0.66 | 40.75, 2.18 | 40.88, 0.47 |
+| transistor run: first and worst of last 20 errors (ps) | 19.88, 0.98 | 19.03, 2.47 | 19.97, 2.16 |
 | transistor run corrects with the right sign | yes | yes | yes |
 
 `make loop CORNER=tt N=16`, the whole loop on transistors from the same preset with 40 ps of initial
@@ -154,9 +194,9 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | block | ports | function |
 |---|---|---|
 | ring_stage | vdd vss inp inn subp subn outp outn tail_main tail_sub | main pair from the previous stage, sub pair from the node two stages ahead, shared loads |
-| ring_vco | vdd vss band4..band0 vctrl ring_en ib ph0p ph0n .. ph3p ph3n | four stages, band DAC on every tail, vctrl steering a share of the band current into the sub tails, forced start state while ring_en is low |
-| bias | vdd vss ib_ring ib_samp0..3 ib_pump ib_fll vmid | constant-gm beta multiplier with start-up, vmid at vdd/2 |
-| d2c_buffer | vdd vss inp inn out | differential to CMOS, 32-fin input pair; four used, four dummies on stages 1 and 3 |
+| ring_vco | vdd vss band4..band0 vctrl ring_en ib ph0p ph0n .. ph3p ph3n | four stages, band DAC on every tail, vctrl steering a share of the band current into the sub tails through four pairs with spread taps, forced start state while ring_en is low |
+| bias | vdd vss ib_ring ib_samp0..3 ib_pump ib_fll vmid vbn_buf | constant-gm beta multiplier with start-up, vmid at vdd/2, vbn_buf the gate of every buffer tail (an NMOS diode fed from the core) |
+| d2c_buffer | vdd vss inp inn out vbn | differential to CMOS, 32-fin input pair, tail mirrored from vbn_buf; four used, four dummies on stages 1 and 3 |
 | sampler | vdd vss ref inp inn ib holdp holdn | isolation stage and track-and-hold, held at the reference rising edge, with a ballast capacitor so the ring's load is the same in track and hold; one on every stage |
 | null_comparator | vdd vss clk inp inn q | StrongARM and latch on the stage-2 copy's sample, high at the stable lock point |
 | gm_pump | vdd vss ref holdp holdn pulse2..0 pump_en ib iout | transconductor, current pulse of coded width after each sample |
@@ -171,7 +211,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 
 | bench | file | what it measures |
 |---|---|---|
-| ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there |
+| ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there, then a 9-point sweep of the preset band over the middle 80% of the window (kvco_min, kvco_mean, kvco_max), and the stage-0 amplitude, slope and ring power at the preset |
 | loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs (above); the loop rows at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |

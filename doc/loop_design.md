@@ -99,7 +99,9 @@ over the middle 80% of the window there. Results of `signoff sim signoff/boxelde
 Code 3 puts fc above 13 MHz at tt and ss, and code 2 holds 9 to 13 MHz at every corner, so the
 reset pulse-width code should be 2. The loop bench still runs code 3. The slope is taken on the ring
 node, not through the sampler. If it were 2 pi f A instead (6.26, 4.90 and 6.76 mV/ps), code 2 would
-give 12.8, 10.3 and 11.8 MHz, still inside the window.
+give 12.8, 10.3 and 11.8 MHz, still inside the window. The loop bench at tt, run on the same ring at
+code 3, read 6.044 mV/ps from its Fourier fit of stage 0, which gives 12.3 MHz at code 2 and 16.5 MHz
+at code 3. It locked there all the same (README).
 
 ## Pulse-width codes
 
