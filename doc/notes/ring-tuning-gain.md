@@ -24,5 +24,7 @@ common source sits one Vsg above ref4 (about 0.48 V at tt), which leaves its sou
 ## Result
 
 The ring bench prints the gain between neighbouring points of a 9-point sweep over the middle 80%
-of the window at the preset band (kvco_min, kvco_max) and from end to end (kvco_mean). The figures
-of each corner are in the README.
+of the window at the preset band (kvco_min, kvco_max) and from end to end (kvco_mean). At tt, ss and
+ff the gain stays within 15.3% below and 8.8% above its mean (1.72, 1.68 and 1.69 GHz/V), and the
+figures of each corner are in the README. The mean is 40% above the planned 1.2 GHz/V, which moves
+the loop's pulse-width code from 3 to 2 (doc/loop_design.md).
