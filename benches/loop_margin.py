@@ -10,16 +10,16 @@ T_REF = 1 / F_REF
 WINDOW_MHZ = (9.0, 13.0)
 
 # MEASURED GAINS
-# Stage-0 slope at its upward crossing (mV/ps) and Kvco (GHz/V, mean over the middle 80% of the
-# window) at the preset band from the ring bench, Gm (uS, code 3) and the pulse width of every code
-# (ps) from benches/gm_pump.sp, each at the corner with its own r_spread. At a signoff corner these
-# take the place of the nominal numbers.
+# Detector slope (mV/ps) from the loop bench's fit of stage 0 at its preset, Kvco (GHz/V, mean over
+# the middle 80% of the window at the preset band) from the ring bench, Gm (uS, code 3) and the pulse
+# width of every code (ps) from benches/gm_pump.sp, each at the corner with its own r_spread. At a
+# signoff corner these take the place of the nominal numbers.
 MEASURED = {
-    "tt": {"slope": 5.728, "kvco": 1.723, "gm": 87.80,
+    "tt": {"slope": 6.044, "kvco": 1.723, "gm": 87.80,
            "pulse_ps": (66.98, 114.85, 158.54, 214.57, 269.84, 324.61, 377.60, 431.64)},
-    "ss": {"slope": 4.894, "kvco": 1.678, "gm": 66.44,
+    "ss": {"slope": 4.926, "kvco": 1.678, "gm": 66.44,
            "pulse_ps": (80.23, 137.56, 185.42, 258.74, 325.31, 395.61, 460.77, 529.79)},
-    "ff": {"slope": 5.559, "kvco": 1.686, "gm": 115.27,
+    "ff": {"slope": 6.403, "kvco": 1.686, "gm": 115.27,
            "pulse_ps": (55.49, 92.57, 128.66, 169.79, 213.79, 254.29, 295.27, 335.35)},
 }
 

@@ -72,10 +72,10 @@ doubled.
 | band 0 bottom, band 31 top (GHz) | 2.470, 7.334 | 3.328, 7.759 | 2.122, 7.100 | 3.002, 7.072 |
 | uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.178, 5.198, 0.529 |
 
-With the measured slope, Kvco, Gm and pulse widths, benches/loop_margin.py puts the unity-gain
-frequency at 15.7, 14.1 and 12.7 MHz at code 3 and at 11.7, 10.3 and 9.8 MHz at code 2 (tt, ss, ff),
-so the reset pulse-width code must become 2 to hold 9 to 13 MHz at every corner (doc/loop_design.md).
-The loop bench still runs code 3.
+With the measured detector slope, Kvco, Gm and pulse widths, benches/loop_margin.py puts the
+unity-gain frequency at 16.5, 14.2 and 14.5 MHz at code 3 and at 12.3, 10.3 and 11.2 MHz at code 2
+(tt, ss, ff), so the reset pulse-width code must become 2 to hold 9 to 13 MHz at every corner
+(doc/loop_design.md). The loop bench still runs code 3.
 
 benches/d2c_buffer.sp with a 4 GHz sine of 0.13 V at 0.51 V (its last case), the tail read at the
 operating point; before is the tail gate at vdd:

@@ -80,28 +80,28 @@ The ring with four steering pairs has a wider fine range and a higher Kvco than 
 the gm pump's pulses are longer than (code + 1) x 50 ps. benches/loop_margin.py holds the gains
 measured at each corner and uses them there:
 
-| corner | stage-0 slope (mV/ps) | Kvco mean (GHz/V) | Gm (uS) | pulse at code 2, 3 (ps) | source |
-|---|---|---|---|---|---|
-| tt | 5.728 | 1.723 | 87.8 | 158.5, 214.6 | ring bench, benches/gm_pump.sp |
-| ss | 4.894 | 1.678 | 66.4 | 185.4, 258.7 | ring bench, benches/gm_pump.sp |
-| ff | 5.559 | 1.686 | 115.3 | 128.7, 169.8 | ring bench, benches/gm_pump.sp |
+| corner | detector slope (mV/ps) | Kvco mean (GHz/V) | Gm (uS) | pulse at code 2, 3 (ps) |
+|---|---|---|---|---|
+| tt | 6.044 | 1.723 | 87.8 | 158.5, 214.6 |
+| ss | 4.926 | 1.678 | 66.4 | 185.4, 258.7 |
+| ff | 6.403 | 1.686 | 115.3 | 128.7, 169.8 |
 
-The slope is dV/dt of ph0p - ph0n at its upward zero crossing at the preset band, and Kvco the mean
-over the middle 80% of the window there. Results of `signoff sim signoff/boxelder.toml loop_margin
---corner X` (code 3) and the same script with `--code 2`:
+The detector slope is the loop bench's (its Fourier fit of stage 0 at the preset), Kvco the ring
+bench's mean over the middle 80% of the window at the preset band, and Gm and the pulse widths come
+from benches/gm_pump.sp. Results of `signoff sim signoff/boxelder.toml loop_margin --corner X`
+(code 3) and of the same script with `--code 2`:
 
 | corner | fc at code 3 (MHz) | fc at code 2 (MHz) | PM at code 2 (deg) | worst PM at code 2, R and C 0.8 to 1.2 (deg) | cycles to 5 ps at code 2 |
 |---|---|---|---|---|---|
-| tt | 15.66 | 11.71 | 65.5 | 63.3 | 5 |
-| ss | 14.10 | 10.25 | 66.6 | 63.1 | 6 |
-| ff | 12.71 | 9.81 | 62.8 | 62.8 | 21 |
+| tt | 16.49 | 12.33 | 65.2 | 63.2 | 5 |
+| ss | 14.19 | 10.32 | 66.5 | 63.1 | 6 |
+| ff | 14.54 | 11.18 | 63.2 | 63.2 | 18 |
 
-Code 3 puts fc above 13 MHz at tt and ss, and code 2 holds 9 to 13 MHz at every corner, so the
-reset pulse-width code should be 2. The loop bench still runs code 3. The slope is taken on the ring
-node, not through the sampler. If it were 2 pi f A instead (6.26, 4.90 and 6.76 mV/ps), code 2 would
-give 12.8, 10.3 and 11.8 MHz, still inside the window. The loop bench at tt, run on the same ring at
-code 3, read 6.044 mV/ps from its Fourier fit of stage 0, which gives 12.3 MHz at code 2 and 16.5 MHz
-at code 3. It locked there all the same (README).
+Code 3 puts fc above 13 MHz at every corner, and code 2 holds 9 to 13 MHz at every corner, so the
+reset pulse-width code should be 2. The loop bench still runs code 3, and it locked at tt and ss
+with it (README). The ring bench's own slope at the crossing (dV/dt of ph0p - ph0n, 5.73, 4.89 and
+5.56 mV/ps) is lower than the fit's, and with it code 2 gives 11.7, 10.3 and 9.8 MHz, still inside
+the window.
 
 ## Pulse-width codes
 
