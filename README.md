@@ -40,17 +40,17 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
 | f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
 | overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
-| lock_err_ps (at most 5) | 0.978 | 1.217 | 2.159 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
+| lock_err_ps (at most 5) | 0.978 | 1.217 | 1.611 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
 | count_err (0) | 0 | 0 | 0 | loop bench, worse of both runs, schematic |
-| spur_dbc (at most -35) | -70.04 | -74.26 | -63.47 | loop bench, transistor run, schematic |
-| edge_spur_dbc (at most -35) | -62.77 | -65.58 | -60.58 | loop bench, transistor run, schematic |
-| power_mw (at most 20, tt) | 1.624 | (1.475) | (2.234) | loop bench, transistor run, schematic |
+| spur_dbc (at most -35) | -70.04 | -74.26 | -66.61 | loop bench, transistor run, schematic |
+| edge_spur_dbc (at most -35) | -62.77 | -65.58 | -62.04 | loop bench, transistor run, schematic |
+| power_mw (at most 20, tt) | 1.624 | (1.475) | (1.903) | loop bench, transistor run, schematic |
 | step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, mismatch, logic, flow | | | | not built, **pending** |
 
 The ring figures are from the ring with four steering pairs and the biased buffer tail. The loop
-bench was run again on them at tt and ss, still at code 3, and its tt and ss columns are from those
-runs. The loop figures at ff, and the make loop table below, were measured before those two changes
-and have not been run again.
+bench was run again on them at every corner, still at code 3, and its figures are from those runs.
+At ff the settling run started 25.8 ps off where 40 ps was asked. The make loop table below was
+measured before those two changes and has not been run again.
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
 between neighbouring points of a 9-point sweep over the middle 80% of the control window (kvco_min,
@@ -91,13 +91,13 @@ The loop bench also prints what it found on the way:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3221 V | 3, 0.2829 V | 12, 0.3551 V |
-| preset frequency error (MHz) | 0.169 | 0.574 | -0.329 |
-| Kvco at the preset (GHz/V) | 1.793 | 1.750 | 1.392 |
-| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.04 | 0.195, 4.93 | 0.276, 6.70 |
-| sampler clock edge after the held point (ps) | 11.09 (open-loop run 11.64) | 16.93 (16.97) | 7.23 |
-| settling run: first and worst of last 20 errors (ps) | 40.62, 0.66 | 40.77, 1.10 | 40.88, 0.47 |
-| transistor run: first and worst of last 20 errors (ps) | 19.88, 0.98 | 18.98, 1.22 | 19.97, 2.16 |
+| preset band, vctrl | 8, 0.3221 V | 3, 0.2829 V | 10, 0.3739 V |
+| preset frequency error (MHz) | 0.169 | 0.574 | 0.794 |
+| Kvco at the preset (GHz/V) | 1.793 | 1.750 | 1.629 |
+| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.04 | 0.195, 4.93 | 0.269, 6.40 |
+| sampler clock edge after the held point (ps) | 11.09 (open-loop run 11.64) | 16.93 (16.97) | 7.24 (7.21) |
+| settling run: first and worst of last 20 errors (ps) | 40.62, 0.66 | 40.77, 1.10 | 25.83, 0.48 |
+| transistor run: first and worst of last 20 errors (ps) | 19.88, 0.98 | 18.98, 1.22 | 19.95, 1.61 |
 | transistor run corrects with the right sign | yes | yes | yes |
 
 `make loop CORNER=tt N=16`, the whole loop on transistors from the same preset with 40 ps of initial
