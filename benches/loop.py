@@ -23,7 +23,7 @@ from measure.waveform import Table, read_table  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-PULSE_CODE = 3
+PULSE_CODE = 2               # the register default
 WINDOW_MARGIN = 0.2
 
 # ring_en is high for the operating point, which converges far more readily on the balanced ring,

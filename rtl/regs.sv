@@ -36,7 +36,7 @@ module regs (
       band_manual     <= 1'b0;
       divn            <= 5'd16;
       band_code       <= 5'd16;
-      pulse           <= 3'd3;
+      pulse           <= 3'd2;  // 9 to 13 MHz at every corner (benches/loop_margin.py)
     end else if (bus_write) begin
       case (bus_addr)
         ADDR_CTRL:  {band_manual, standby_request, run} <= bus_wdata[2:0];

@@ -124,7 +124,7 @@ def wake_log(image):
 
 
 def test_reset_values(wake_log):
-    expected = {"band": 16, "divn": 16, "pulse": 3, "ring_en": 0, "pump_en": 0, "fll_en": 0, "iso": 1,
+    expected = {"band": 16, "divn": 16, "pulse": 2, "ring_en": 0, "pump_en": 0, "fll_en": 0, "iso": 1,
                 "preset": 0, "div_rst": 1, "locked": 0, "cal_fail": 0}
     during_reset = {name: value for name, value, edge in wake_log.changes if edge == 1}
     assert during_reset == expected

@@ -51,7 +51,7 @@ The loop bench co-simulates the module through d_cosim, so the port list is fixe
 | 0 | CTRL | bit 0 run, bit 1 standby request, bit 2 band_manual (use BAND and skip the search) | 0 |
 | 1 | DIVN | 4:0 divide ratio N (the divider supports 14 to 19) | 16 |
 | 2 | BAND | 4:0 manual band | 16 |
-| 3 | PULSE | 2:0 gm pump pulse-width code | 3 |
+| 3 | PULSE | 2:0 gm pump pulse-width code | 2 |
 | 4 | STATUS, read | bit 0 locked, bit 1 cal_fail, bit 2 lock lost (sticky, a write with bit 2 set clears it), bits 7:4 state | |
 | 5 | BAND_USED, read | 4:0 band on the band output | |
 
