@@ -394,14 +394,21 @@ def ngspice(folder, log_path):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run(env, name, stop, steps, **settings):
+def run(env, name, stop, steps, text=None, **settings):
+    """One deck in its own folder, tried with each node set and then each maximum step in turn.
+
+    `text(node_set, max_step)` gives the deck where it is not the loop deck of `settings`.
+    """
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     cpu = 0.0
     for step in steps:
         for attempt, node_set in enumerate(NODE_SETS):
-            (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, **settings))
+            if text is None:
+                (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, **settings))
+            else:
+                (folder / "deck.sp").write_text(text(node_set, step))
             log_path = folder / f"run_{step}_{attempt}.log"
             code, used = ngspice(folder, log_path)
             cpu += used
@@ -414,8 +421,8 @@ def run(env, name, stop, steps, **settings):
         raise BenchError(f"ngspice failed in {folder}: see {log_path.name}")
     end = re.search(r"run_end = (\S+)", log)
     if not end or float(end[1]) < stop * 0.999:
-        raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
-    return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": stop}
+        raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.2f} ns")
+    return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": stop, "log": log}
 
 
 def parallel(jobs):

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import FIRST_EDGE, NODE_SETS, OP_FAILED, BenchError, Search, deck, environment, ngspice  # noqa: E402
+from loop import FIRST_EDGE, BenchError, Search, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
@@ -176,26 +176,9 @@ def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_se
 def run_sample(env, paths, devices, seed, band, vctrl, n, name, stop=STOP):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.monotonic()
-    cpu = 0.0
-    for step in STEPS:
-        for attempt, node_set in enumerate(NODE_SETS):
-            (folder / "deck.sp").write_text(sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, step))
-            log_path = folder / f"run_{step}_{attempt}.log"
-            code, used = ngspice(folder, log_path)
-            cpu += used
-            log = log_path.read_text(errors="replace")
-            if not OP_FAILED.search(log):
-                break
-        if "Timestep too small" not in log:
-            break
-    if code != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
-        raise BenchError(f"ngspice failed in {folder}: see {log_path.name}")
-    end = re.search(r"run_end = (\S+)", log)
-    if not end or float(end[1]) < stop * 0.999:
-        raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.2f} ns")
-    return {"folder": folder, "step": step, "log": log, "cpu": cpu, "wall": time.monotonic() - started,
-            "seed": seed, "deck": (folder / "deck.sp").read_text()}
+    result = run(env, name, stop, STEPS, text=lambda node_set, step: sample_deck(
+        env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, step))
+    return result | {"seed": seed, "deck": (folder / "deck.sp").read_text()}
 
 
 def ring_edges(table, level_start):

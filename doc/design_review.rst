@@ -81,7 +81,9 @@ yet the table says pending, and signoff/pending carries the same item.
      - Quadrature and duty need about 36 fins per buffer input device.
      - budget note
      - Buffer input pairs of 32 fins or more.
-     - pending: mismatch bench
+     - mismatch bench at every corner (CI): quad_err_deg 14.39 at ss, far above 3, with the buffers'
+       loads and squaring inverters as large as their input pairs and the ring's mirrors close
+       behind (doc/notes/quadrature-mismatch.md); the rows stand in signoff/pending
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
@@ -106,9 +108,12 @@ yet the table says pending, and signoff/pending carries the same item.
      - With a pulse-width code chosen per corner every loop row can pass although a real part powers
        up with one code and cannot tell its corner.
      - serious
-     - One reset code (3) in every bench and at every corner. The loop bench already uses it. If the
-       model shows that one code cannot hold 9 to 13 MHz, an on-chip gain measurement must set it.
-     - loop bench and make loop (code 3 at every corner); pending: model bench bw_mhz at every corner
+     - One reset code in every bench and at every corner, now 2 after the flatter, steeper tuning
+       curve (L3). If the model shows that one code cannot hold 9 to 13 MHz, an on-chip gain
+       measurement must set it.
+     - benches/loop_margin.py from the gains measured at each corner (12.3, 10.3 and 11.2 MHz at
+       code 2); loop bench and make loop run code 2, the register's reset value, at every corner;
+       pending: model bench bw_mhz at every corner
    * - C4
      - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
        figures come from a behavioural ring would never see sampler kickback.
@@ -150,8 +155,14 @@ below with their fixes.
      - Two weak-inversion steering pairs peak the tuning gain at their taps (1.67 GHz/V at the tt
        preset against 1.23 over the window), so the loop gain moves by a third with vctrl.
      - serious
-     - @L3_FIX@
-     - @L3_COVER@
+     - Four weak-inversion steering pairs with taps spread evenly from 0.32 to 0.68 of vdd, the top
+       source a fin larger for headroom (doc/notes/ring-tuning-gain.md). The mean gain is 1.7 GHz/V,
+       so the reset pulse-width code became 2, which puts the unity-gain frequency at 12.3, 10.3 and
+       11.2 MHz (tt, ss, ff) in benches/loop_margin.py, where code 3 gave 16.5, 14.2 and 14.5.
+     - ring bench kvco_min, kvco_mean and kvco_max over the middle 80% of the window at the preset
+       band (CI): 1.532/1.723/1.805, 1.514/1.678/1.769 and 1.429/1.686/1.835 GHz/V at tt, ss and ff,
+       at most 15.3% from the mean; benches/loop_margin.py for the code; pending: the model bench's
+       bw_mhz
    * - L4
      - The rshunt of 1e10 that let the operating point converge leaked about 3 ps of static phase
        offset off the filter.
@@ -163,13 +174,14 @@ below with their fixes.
    * - L5
      - overlap_min was 0.299 at ss (band 0 to 1).
      - serious
-     - @L5_FIX@
-     - ring bench overlap_min at every corner (CI): @L5_FIGURES@
+     - The four steering pairs steer 0.81 of the band current where the two steered 0.5, which widens
+       the fine range past the first DAC step (doc/notes/ring-ss-overlap.md).
+     - ring bench overlap_min at every corner (CI): 0.608, 0.483 and 0.664 at tt, ss and ff
    * - L6
      - f_high was 4.994 GHz at ss, 5% above 4.75, and doubled wire loads slow the ring.
      - moderate
-     - @L6_FIX@
-     - ring bench at ss with wire = 2, outside CI (README): @L6_FIGURES@
+     - The wider fine range reaches further; band 31 tops out well above the range.
+     - ring bench at ss with wire = 2, outside CI (README): f_high 5.198 GHz and overlap_min 0.529 at ss with wire = 2, band 31 up to 7.07 GHz
    * - L7
      - The d2c_buffer's tail gate sat at vdd, so its delay followed supply and corner while the
        dz_pfd's reference copy is an inverter chain, and the helper's windows drift off the

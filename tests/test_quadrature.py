@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.quadrature import CLOCKS, PAIRS, quadrature, table_quadrature, worst
+from measure.quadrature import CLOCKS, PAIRS, table_quadrature, worst
 from measure.waveform import read_table
 from signals import CASES, VDD, cmos_vertices, random_grid, write_table
 

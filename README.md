@@ -240,9 +240,10 @@ Two commands serve a user:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), through `signoff sim`: the preset search, then 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, the cost in CPU s/ns and the wall time. It takes about 35 minutes |
+| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It takes @MAKE_LOOP_TIME@ |
+| `make corners` | make loop at ss, then at ff |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
-| `make test` | the README's test command: the unit tests, the pending list, lint and synthesis of the logic, then `signoff run signoff/boxelder.toml` whole |
+| `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
 `make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
 last `make loop CORNER=tt` run.
@@ -282,8 +283,8 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | bench | file | what it measures |
 |---|---|---|
 | ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there, then a 9-point sweep of the preset band over the middle 80% of the window (kvco_min, kvco_mean, kvco_max), and the stage-0 amplitude, slope and ring power at the preset |
-| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs (above); the loop rows at every corner in CI |
-| loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors for 60 cycles (make loop; not run in CI) |
+| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run (above); the loop rows at every corner in CI |
+| loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
 | logic | benches/logic.py | the Icarus reset test of pll_ctrl (benches/logic/reset_tb.sv): reset_unknown |
