@@ -61,10 +61,11 @@ check-seed:
 behavioural:
 	signoff sim $(CONFIG) loop_behavioural --corner tt
 
-# The lock plot is made from the table of the last make loop run at the typical corner.
+# The lock plot is made from the table of the last make loop run at the typical corner, from the
+# wake on (pll_ctrl's warm start takes the first 58 ns).
 LOOP_TABLE := build/signoff/boxelder.sim.loop_full/spec/loop_full/tt/loop/table.txt
 lock-plot:
-	$(PYTHON) -m measure.plot_lock $(LOOP_TABLE) --out doc/lock_tt.png --vdd 0.7 \
-	  --title "make loop CORNER=tt N=16, schematic" --ref "v(ref_pad)" \
+	$(PYTHON) -m measure.plot_lock $(LOOP_TABLE) --out doc/lock_tt.png --vdd 0.7 --start 58e-9 \
+	  --title "make loop CORNER=tt N=16, schematic, pll_ctrl co-simulated" --ref "v(ref_pad)" \
 	  --ring-p "v(xcore.xsamp0.isop)" --ring-n "v(xcore.xsamp0.ison)" --vctrl "v(vctrl)" \
 	  --sample-clock "v(xcore.xsamp0.refd)" --held-p "v(xcore.hold0p)" --held-n "v(xcore.hold0n)" --slope rising

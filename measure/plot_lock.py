@@ -7,7 +7,7 @@ import numpy as np
 from measure import MeasureError
 from measure.edges import crossings
 from measure.lock import held_column, held_phase_error, sampler_phase_error
-from measure.waveform import read_table
+from measure.waveform import Table, read_table
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -30,11 +30,14 @@ def parse_arguments(argv):
     parser.add_argument("--held-p", help="held sample, positive side; the error is then read from the held value")
     parser.add_argument("--held-n", help="held sample, negative side")
     parser.add_argument("--slope", choices=("rising", "falling"), default="rising")
+    parser.add_argument("--start", type=float, default=0.0, help="time from which the run is drawn, s")
     return parser.parse_args(argv)
 
 
 def plot(arguments):
     table = read_table(arguments.table, arguments.time)
+    time = table.column(arguments.time)
+    table = Table(table.path, table.names, table.data[time >= arguments.start])
     time = table.column(arguments.time)
     reference, vctrl = table.columns(arguments.ref, arguments.vctrl)
     ring = table.column(arguments.ring_p) - table.column(arguments.ring_n)

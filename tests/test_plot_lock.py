@@ -57,3 +57,15 @@ def test_held_sides_go_together(table, tmp_path):
     status = plot_lock.main([table, "--out", str(tmp_path / "held.png"), "--held-p", "v(ph0p)"] + OPTIONS)
     assert status != 0
     assert not (tmp_path / "held.png").exists()
+
+
+def test_start_drops_the_early_rows(table, tmp_path):
+    out = tmp_path / "late.png"
+    assert plot_lock.main([table, "--out", str(out), "--start", "40e-9"] + OPTIONS) == 0
+    assert png_size(out) == (800, 500)
+
+
+def test_start_past_the_run_fails(table, tmp_path, capsys):
+    out = tmp_path / "none.png"
+    assert plot_lock.main([table, "--out", str(out), "--start", "1"] + OPTIONS) != 0
+    assert not out.exists()
