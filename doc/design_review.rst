@@ -81,9 +81,10 @@ yet the table says pending, and signoff/pending carries the same item.
      - Quadrature and duty need about 36 fins per buffer input device.
      - budget note
      - Buffer input pairs of 32 fins or more.
-     - mismatch bench at every corner (CI): quad_err_deg 14.39 at ss, far above 3, with the buffers'
-       loads and squaring inverters as large as their input pairs and the ring's mirrors close
-       behind (doc/notes/quadrature-mismatch.md); the rows stand in signoff/pending
+     - mismatch bench at every corner (CI): quad_err_deg 23.56 at ss, far above 3. The buffers'
+       loads and squaring inverters matter as much as their input pairs, and at ss the tail bias
+       now puts the first stage's common mode below the squaring inverters' threshold
+       (doc/notes/quadrature-mismatch.md); the rows stand in signoff/pending
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
@@ -145,7 +146,8 @@ below with their fixes.
      - serious
      - Hand-written static flip-flops in dz_pfd, lane_load equal to the kit INVx4 input, KLU for the
        transient (doc/notes/loop-run-time.md). A 3 or 4 ps step still stops trap.
-     - loop bench prints transistor_cpu_s_per_ns at every corner (CI): @L1_FIGURES@
+     - loop bench prints transistor_cpu_s_per_ns at every corner (CI): 9.37, 9.00 and 10.05 at tt, ss
+       and ff with pll_ctrl co-simulated, on a shared machine; 10.05 stands in signoff/pending
    * - L2
      - A straight-line preset left the ring 21 MHz fast and the loop slipped cycles.
      - serious
@@ -170,7 +172,8 @@ below with their fixes.
      - The operating point is solved at 1e10 and the shunt is raised to 1e20 2 ps into the transient
        (doc/notes/loop-operating-point.md).
      - loop bench prints rshunt_offset_ps, the leak's offset from the measured detector slope and the
-       pump's nominal Gm, at every corner (CI): @L4_FIGURES@
+       pump's nominal Gm, at every corner (CI): 3.3e-13, 3.6e-13 and 3.7e-13 ps at
+       tt, ss and ff
    * - L5
      - overlap_min was 0.299 at ss (band 0 to 1).
      - serious
@@ -189,7 +192,9 @@ below with their fixes.
      - moderate
      - The buffer tail is biased from the bias block (vbn_buf).
      - loop bench prints where div falls in the dz_pfd windows in lock (transistor_div_offset_ps,
-       the dead zone being about 100 ps either side) at every corner (CI): @L7_FIGURES@
+       the dead zone being about 100 ps either side) at every corner (CI): 247.2, 13.3 and 249.2 ps at tt, ss
+       and ff. The divider restarts one output period late at tt and ff, which stands in
+       signoff/pending
    * - L8
      - signoff prints only the pending rows with a colon, so the parts not built never showed in
        CI's log.

@@ -29,10 +29,12 @@ is a pre-layout design on predictive models, simulated in ngspice 45.
 ## Results
 
 Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz) with the single
-reset pulse-width code 3. The run that made each figure is named beside it. Figures not met are
-marked, and each stands in signoff/pending with its reason. The loop figures are those of the loop
-bench, which CI runs at every corner through `signoff run`; the same bench run by `signoff sim
-signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
+reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
+marked, and each stands in signoff/pending with its reason. The loop and mismatch figures are those
+of `signoff sim signoff/boxelder.toml loop --corner X` and `make mismatch CORNER=X` on clean clones
+of commit 9625761, the three loop corners, make loop and the mismatch bench sharing the 8 cores;
+CI runs the same benches through `signoff run`. The ring figures are from the ring bench on the same
+design (ring tuning commits).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -40,14 +42,14 @@ signoff/boxelder.toml loop --corner X` on a clean clone gave these numbers.
 | f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
 | f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
 | overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
-| lock_err_ps (at most 5) | 0.978 | 1.217 | 1.611 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
+| lock_err_ps (at most 5) | 1.407 | 1.899 | 2.613 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
 | count_err (0) | 0 | 0 | 0 | loop bench, worse of both runs, schematic |
-| spur_dbc (at most -35) | -70.04 | -74.26 | -66.61 | loop bench, transistor run, schematic |
-| edge_spur_dbc (at most -35) | -62.77 | -65.58 | -62.04 | loop bench, transistor run, schematic |
-| power_mw (at most 20, tt) | 1.624 | (1.475) | (1.903) | loop bench, transistor run, schematic |
-| quad_err_deg (at most 3, ss) | (10.84) | 14.39, **unmet** | (10.66) | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
-| duty_min_pct (at least 47.5) | 47.47, **unmet** | 46.27, **unmet** | 47.80 | mismatch bench, schematic |
-| duty_max_pct (at most 52.5) | 52.96, **unmet** | 55.08, **unmet** | 53.05, **unmet** | mismatch bench, schematic |
+| spur_dbc (at most -35) | -67.91 | -72.91 | -63.19 | loop bench, transistor run, schematic |
+| edge_spur_dbc (at most -35) | -62.51 | -65.79 | -59.89 | loop bench, transistor run, schematic |
+| power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, schematic |
+| quad_err_deg (at most 3, ss) | (10.91) | 23.56, **unmet** | (bench stopped) | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
+| duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | mismatch bench, schematic; at ff sample seed 12 finds no operating point |
+| duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | mismatch bench, schematic |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
 | step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, logic, flow | | | | not built, **pending** |
 
@@ -91,22 +93,34 @@ operating point; before is the tail gate at vdd:
 | delay (ps), before | 36.8, 37.3 | 55.8, 50.5 | 29.2, 28.4 |
 | duty over the five cases (%) | 50.29 to 50.71 | 48.95 to 49.91 | 50.84 to 51.27 |
 
-The loop bench also prints what it found on the way:
+The loop bench also prints what it found on the way (same runs):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset band, vctrl | 8, 0.3221 V | 3, 0.2829 V | 10, 0.3739 V |
-| preset frequency error (MHz) | 0.169 | 0.574 | 0.794 |
+| preset frequency error (MHz) | 0.169 | 0.572 | 0.002 |
 | Kvco at the preset (GHz/V) | 1.793 | 1.750 | 1.629 |
 | stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.04 | 0.195, 4.93 | 0.269, 6.40 |
-| sampler clock edge after the held point (ps) | 11.09 (open-loop run 11.64) | 16.93 (16.97) | 7.24 (7.21) |
-| settling run: first and worst of last 20 errors (ps) | 40.62, 0.66 | 40.77, 1.10 | 25.83, 0.48 |
-| transistor run: first and worst of last 20 errors (ps) | 19.88, 0.98 | 18.98, 1.22 | 19.95, 1.61 |
+| sampler clock edge after the held point (ps), transistor run (start run) | 11.09 (11.16) | 16.91 (17.33) | 7.19 (6.79) |
+| settling run: first error and lock_err_ps (ps) | 40.57, 0.982 | 40.83, 1.899 | 25.23, 0.562 |
+| transistor run: first error and lock_err_ps (ps) | 18.27, 1.407 | 18.16, 1.581 | 20.48, 2.613 |
 | transistor run corrects with the right sign | yes | yes | yes |
+| reference phase step that places the first pumped sample (ps) | 13.9 | 13.6 | 8.3 |
+| lock_detect's lock flag, and the cycle it rose in (transistor run) | 1, 38 | 1, 38 | 1, 38 |
+| div after the centre of the dz_pfd windows in lock (ps), transistor run | 247.2 | 13.3 | 249.2 |
+| static offset from the transient rshunt's leak (ps) | 3.3e-13 | 3.6e-13 | 3.7e-13 |
+
+The settling run at ff starts 25 ps from the crossing, not 40, because its start run places the
+fitted ring less exactly at the 2 ps step it needs there. Its lock figure is still over the last 20 of
+64 cycles. In lock, div sits one output period (about 250 ps) after the centre of the dz_pfd windows
+at tt and ff and on the centre at ss: after div_rst the divider restarts on one output edge or the
+next, and which one depends on the corner's delays. With the helper pump off this only narrows the
+margin of the 450 ps window that lock_detect reads, and lock was declared at every corner.
 
 `make loop CORNER=tt N=16`, the whole loop on transistors from the same preset with 40 ps of initial
-error for 60 cycles, locked at every corner. The lock, count, spur and power figures are over its
-last 20 cycles:
+error for 60 cycles, locked at every corner in the last session's runs, which took their codes from
+kit tie cells on the ring with two steering pairs and code 3. The lock, count, spur and power figures
+are over its last 20 cycles:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -213,26 +227,24 @@ errors to 1 mdeg. The buffers dominate both rows, and the ring's pairs and tail 
 ## Run time
 
 Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
-with whatever else the machine runs. The first two columns are from the loop bench run by `signoff
-sim` on clean clones, the three corners side by side; in the last CI run below, with the ring bench
-sharing the cores too, the same runs cost 8.0, 7.3 and 8.6 (transistor) and 1.4, 1.4 and 2.8
-(settling) CPU s/ns.
+with whatever else the machine runs. The figures are the loop bench's own, from the runs above
+(three loop corners, make loop and the mismatch bench on 8 cores, which inflates CPU time too).
 
-| corner | whole transistor deck (CPU s/ns) | settling run (CPU s/ns) | whole loop, 60 cycles (make loop) | source |
+| corner | transistor run, pll_ctrl co-simulated (CPU s/ns) | settling run (CPU s/ns) | transistor run wall (s) | loop bench wall (s) |
 |---|---|---|---|---|
-| tt | 7.27 | 1.32 | 7.28 CPU s/ns, 30 min for the loop run, 35 min in all | loop bench; make loop CORNER=tt |
-| ss | 6.85 | 1.30 | 6.84 CPU s/ns, 28 min for the loop run, 33 min in all | loop bench; make loop CORNER=ss |
-| ff | 7.64 | 2.59 (2 ps step) | 7.54 CPU s/ns, 31 min for the loop run, 34 min in all | loop bench; make loop CORNER=ff |
+| tt | 9.37 | 1.72 | 2250 | 2718 |
+| ss | 9.00 | 1.58 | 2141 | 2820 |
+| ff | 10.05 | 3.26 (2 ps step) | 2408 | 2915 |
 
-The whole loop deck has about 2900 circuit equations. It was cut from 13 to 18 s/ns to about
-7 by a dz_pfd on hand-written flip-flops, hand-written lane loads equal to the kit INVx4 input, and
-the KLU solver (doc/notes/loop-run-time.md). It still needs a 2 ps maximum step, because trap stops
-with "timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md). A whole loop run
-of 60 cycles therefore takes over 30 minutes a corner, so CI runs the split pair in its place. In the
-last run of `bash .ci/run` on a clean clone (8 cores, the three corners and the ring bench side by
-side) the loop bench took 26 to 29 minutes of wall time a corner and the whole run 29 minutes
-(1743 s), close to the 30 minutes that CI aims at, because the loop bench's transistor run alone
-needs about 20.
+Before the logic was co-simulated the same deck cost 7.3, 6.9 and 7.6 CPU s/ns run by itself
+(doc/notes/loop-run-time.md), cut from 13 to 18 by a dz_pfd on hand-written flip-flops, lane loads
+equal to the kit INVx4 input and the KLU solver. The 19 kit inverters that drive the pins, the 10 that
+receive the logic's inputs and the busier machine add the rest; 10.05 at ff is just above the 10 s/ns
+the review set (signoff/pending). The deck still needs a 2 ps maximum step, because trap stops with
+"timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md), and the transistor run
+now also simulates pll_ctrl's 60 ns of warm start before the wake (about 233 ns in all). The loop
+bench therefore takes 45 to 50 minutes a corner on a shared machine, so CI takes well over the 30
+minutes it aims at; the last clean-clone CI run is given below when it has been made.
 
 ## Using it
 
@@ -240,7 +252,7 @@ Two commands serve a user:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It takes @MAKE_LOOP_TIME@ |
+| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It takes about an hour on a shared machine |
 | `make corners` | make loop at ss, then at ff |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |

@@ -65,3 +65,21 @@ buffer share in proportion), stage pairs and loads with about three times their 
 mirrors that match better, with more fins and a longer length for a lower gm/ID. The bias block's
 ring current sets the frequency spread, which the band search must cover. The specification's trim
 loop acts on what is left after that, and the quadrature row is judged before it.
+
+## After the buffer tail bias
+
+The buffer tail was then biased from the bias block (doc/notes/d2c-tail-bias.md), which raised its
+current at ss from 84 to 109 uA. The same bench (`make mismatch`, seeds 1 to 20, on the merged design
+with the ring's four steering pairs) gave a worst spacing error of 23.56 deg at ss (seed 10) and 10.91 deg at tt (seed 16), and duty cycles
+from 41.32% to 52.35% at ss and from 46.90% to 53.00% at tt. The spacing sigma was 7.36 deg at ss,
+of which the buffers gave 6.60 and the ring 1.93, and 3.84 deg at tt (buffers 2.49, ring 2.09). At
+ff the bench stopped at sample seed 12, whose operating point was not found
+(doc/notes/mismatch-operating-point.md).
+
+At ss the larger tail current pulls the first stage's output common mode down to about 0.29 V, below
+the squaring inverters' threshold, so they switch off the middle of the swing. The nominal duty
+cycle fell from 50.2% to 48.8%, and every offset behind the input pair now moves the edges about
+three times as far. The buffers' share of the spacing sigma at ss grew from about 2 to 6.6 deg.
+At tt, where the common mode moved little, the figures stayed close to those above. The
+buffer's first stage needs its output common mode centred on the squaring inverters' threshold at
+every corner, as well as larger devices behind the input pair, before the rows can be met.
