@@ -304,8 +304,8 @@ def logic_lines(logic, band, n, vdd):
 # DECK
 def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_preset=None, vctrl_forced=None, saves=(),
          node_set=NODE_SETS[0], max_step="2p", fit=None, lanes=True, logic=None):
-    """One loop deck. With `logic` (library, jump, shift) pll_ctrl drives the codes and enables and
-    the reference carries the phase step; without it the codes come from kit tie cells."""
+    """One loop deck. With `logic` (kind, library, jump, shift) pll_ctrl, or the start run's copy of its
+    wake steps, drives its pins and the reference carries the phase step; kit tie cells set the rest."""
     vdd = float(env["SIGNOFF_VDD"])
     rise = 25e-12
     levels = {f"band{i}": b for i, b in zip(range(4, -1, -1), bits(band, 5))}

@@ -117,19 +117,23 @@ at tt and ff and on the centre at ss: after div_rst the divider restarts on one 
 next, and which one depends on the corner's delays. With the helper pump off this only narrows the
 margin of the 450 ps window that lock_detect reads, and lock was declared at every corner.
 
-`make loop CORNER=tt N=16`, the whole loop on transistors from the same preset with 40 ps of initial
-error for 60 cycles, locked at every corner in the last session's runs, which took their codes from
-kit tie cells on the ring with two steering pairs and code 3. The lock, count, spur and power figures
-are over its last 20 cycles:
+`make loop CORNER=tt N=16` runs the whole loop on transistors, pll_ctrl co-simulated, from the same
+preset: the warm start and wake, then 60 cycles from 40 ps of phase error. On a clean clone of
+commit 9625761 it locked. The ss and ff columns are from the last session's whole runs, which took
+their codes from kit tie cells on the ring with two steering pairs and code 3; make corners has not
+been run on the present design. The lock, count, spur and power figures are over the last 20 cycles:
 
-| figure | tt | ss | ff |
+| figure | tt | ss (earlier design) | ff (earlier design) |
 |---|---|---|---|
-| first error (ps) | 39.55 | 38.26 | 38.89 |
-| lock_err_ps | 1.651 | 2.682 | 0.790 |
+| first error (ps) | 37.86 | 38.26 | 38.89 |
+| lock_err_ps | 1.152 | 2.682 | 0.790 |
 | count_err | 0 | 0 | 0 |
-| spur_dbc | -70.15 | -72.02 | -77.51 |
-| edge_spur_dbc | -64.07 | -64.54 | -66.60 |
-| power_mw | 1.643 | 1.298 | 2.234 |
+| spur_dbc | -70.28 | -72.02 | -77.51 |
+| edge_spur_dbc | -63.23 | -64.54 | -66.60 |
+| power_mw | 1.623 | 1.298 | 2.234 |
+| lock_detect's flag, cycle it rose in | 1, 38 | | |
+| div after the window centre (ps) | 247 | | |
+| CPU s/ns, wall time | 9.7, 67 min (313 ns simulated, machine shared) | 6.84, 33 min | 7.54, 34 min |
 
 doc/lock_tt.png shows vctrl and the phase error of the tt run against reference cycles, drawn by
 `make lock-plot` from that run's table.
@@ -252,7 +256,7 @@ Two commands serve a user:
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It takes about an hour on a shared machine |
+| `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It took 67 minutes at tt on a shared machine |
 | `make corners` | make loop at ss, then at ff |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
