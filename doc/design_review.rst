@@ -146,8 +146,8 @@ below with their fixes.
      - serious
      - Hand-written static flip-flops in dz_pfd, lane_load equal to the kit INVx4 input, KLU for the
        transient (doc/notes/loop-run-time.md). A 3 or 4 ps step still stops trap.
-     - loop bench prints transistor_cpu_s_per_ns at every corner (CI): 9.37, 9.00 and 10.05 at tt, ss
-       and ff with pll_ctrl co-simulated, on a shared machine; 10.05 stands in signoff/pending
+     - loop bench prints transistor_cpu_s_per_ns at every corner (CI): 9.08, 8.59 and 9.55 at tt, ss
+       and ff with pll_ctrl co-simulated in the last CI run, and 10.05 at ff on a busier machine
    * - L2
      - A straight-line preset left the ring 21 MHz fast and the loop slipped cycles.
      - serious

@@ -231,24 +231,26 @@ errors to 1 mdeg. The buffers dominate both rows, and the ring's pairs and tail 
 ## Run time
 
 Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
-with whatever else the machine runs. The figures are the loop bench's own, from the runs above
-(three loop corners, make loop and the mismatch bench on 8 cores, which inflates CPU time too).
+with whatever else the machine runs. The figures are the loop bench's own. The last `bash .ci/run`
+on a clean clone of commit 16a2a84 (read-only shared/ beside it, empty HOME, 8 cores) passed with
+SIGNOFF OPEN in 3454 s (58 minutes); its loop bench gave:
 
 | corner | transistor run, pll_ctrl co-simulated (CPU s/ns) | settling run (CPU s/ns) | transistor run wall (s) | loop bench wall (s) |
 |---|---|---|---|---|
-| tt | 9.37 | 1.72 | 2250 | 2718 |
-| ss | 9.00 | 1.58 | 2141 | 2820 |
-| ff | 10.05 | 3.26 (2 ps step) | 2408 | 2915 |
+| tt | 9.08 | 1.60 | 2207 | 3016 |
+| ss | 8.59 | 1.61 | 2009 | 2999 |
+| ff | 9.55 | 2.86 (2 ps step) | 2223 | 2866 |
 
-Before the logic was co-simulated the same deck cost 7.3, 6.9 and 7.6 CPU s/ns run by itself
-(doc/notes/loop-run-time.md), cut from 13 to 18 by a dz_pfd on hand-written flip-flops, lane loads
-equal to the kit INVx4 input and the KLU solver. The 19 kit inverters that drive the pins, the 10 that
-receive the logic's inputs and the busier machine add the rest; 10.05 at ff is just above the 10 s/ns
-the review set (signoff/pending). The deck still needs a 2 ps maximum step, because trap stops with
-"timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md), and the transistor run
-now also simulates pll_ctrl's 60 ns of warm start before the wake (about 233 ns in all). The loop
-bench therefore takes 45 to 50 minutes a corner on a shared machine, so CI takes well over the 30
-minutes it aims at; the last clean-clone CI run is given below when it has been made.
+In the runs of commit 9625761 above, with make loop and the mismatch bench also on the cores, the
+same transistor runs cost 9.37, 9.00 and 10.05 CPU s/ns, so the margin to the 10 s/ns that the
+review set is small at ff. Before the logic was co-simulated the deck cost 7.3, 6.9 and 7.6 CPU s/ns
+run by itself (doc/notes/loop-run-time.md), cut from 13 to 18 by a dz_pfd on hand-written
+flip-flops, lane loads equal to the kit INVx4 input and the KLU solver. The 19 kit inverters that
+drive the pins and the 10 that receive the logic's inputs add the rest. The deck still needs a 2 ps
+maximum step, because trap stops with "timestep too small" at 3 ps and above
+(doc/notes/kit-gate-current-step.md), and the transistor run now also simulates pll_ctrl's 60 ns
+of warm start before the wake (about 233 ns in all). The loop bench therefore takes about 50 minutes
+a corner, and CI takes about an hour against the 30 minutes it aims at.
 
 ## Using it
 
