@@ -3,8 +3,12 @@
 The held sample is the ring's differential voltage at the reference edge, so the detector gives
 slope / (2 pi f_out) volts per radian of ring phase. The pump turns it into a charge of gm times the
 pulse width once a reference period, an average current of gm * pulse / T_ref per volt. The filter
-is R in series with C1, with C2 across both. The sampling is taken as a delay of half a reference
-period (the hold) plus the sampler's own delay and half the pulse, where the charge is centred.
+is R in series with C1, with C2 across both.
+
+The pump draws its charge in one short pulse, not over the whole period, so the continuous loop
+takes the delay from the sampling instant to the pulse's centre and no hold term. The exact
+sampled loop (discrete_margin) adds what the continuous one leaves out, the aliased images of the
+loop gain, and is the margin that the model bench reports.
 """
 import numpy as np
 
@@ -22,7 +26,8 @@ def numbers(fit, kvco=None, r_spread=1.0, c_spread=1.0):
         "c2": fit["filter"]["c2"] * c_spread,
         "f_out": fit["n"] * fit["f_ref"],
         "t_ref": t_ref,
-        "delay": t_ref / 2 + fit["sampler"]["delay"] + pulse / 2,
+        "start": fit["pump"]["start"],
+        "delay": fit["pump"]["start"] + pulse / 2,
     }
 
 
@@ -54,3 +59,72 @@ def transfer(f, p):
     since the sampler compares the ring itself) and from the ring's own phase noise."""
     loop = open_loop(f, p)
     return loop / (1 + loop), 1 / (1 + loop)
+
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series, for the few states here."""
+    norm = np.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 30):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def discrete_loop(p):
+    """The sampled loop from one held sample to the next, exactly for a rectangular pump pulse.
+
+    States are the C1 voltage, vctrl and the ring phase in radians. The sample at t_k sets a current
+    that flows for the pulse width from p["start"] after it. Returns the state transition over one
+    reference period, the state that one radian of sampled error adds, and the output row.
+    """
+    r, c1, c2 = p["r"], p["c1"], p["c2"]
+    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                  [1 / (r * c2), -1 / (r * c2), 0.0],
+                  [0.0, 2 * np.pi * p["kvco"], 0.0]])
+    b = np.array([0.0, 1 / c2, 0.0])
+    period = p["t_ref"]
+    start, width = p["start"], p["pulse"]
+    if not 0 <= start and start + width <= period:
+        raise ValueError("the pump pulse must lie inside one reference period after its sample")
+    # time scaled to the period keeps the augmented matrix well conditioned
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a * period
+    augmented[:3, 3] = b * period
+
+    def integral(t):
+        return _expm(augmented * (t / period))[:3, 3]
+
+    transition = _expm(a * period)
+    pumped = integral(period - start) - integral(period - start - width)
+    per_radian = p["gm"] * p["slope"] / (2 * np.pi * p["f_out"])
+    return transition, pumped * per_radian, np.array([0.0, 0.0, 1.0])
+
+
+def discrete_open_loop(f, p):
+    transition, pumped, output = discrete_loop(p)
+    values = []
+    for frequency in np.atleast_1d(np.asarray(f, dtype=float)):
+        z = np.exp(2j * np.pi * frequency * p["t_ref"])
+        values.append(output @ np.linalg.solve(z * np.eye(3) - transition, pumped))
+    return np.array(values)
+
+
+def discrete_margin(p, low=1e4, high=None):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the sampled loop on the unit circle."""
+    high = 0.5 / p["t_ref"] if high is None else high
+    gain = lambda frequency: abs(discrete_open_loop(frequency, p)[0])  # noqa: E731
+    if not gain(low) > 1 > gain(high):
+        raise ValueError(f"no unity-gain crossing of the sampled loop between {low:g} and {high:g} Hz")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if gain(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + float(np.degrees(np.angle(discrete_open_loop(low, p)[0])))

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model import loop_gain  # noqa: E402
+from model.params import FitError, load, save  # noqa: E402
+
+# Every number that the margin formula takes, in the order the bench prints them
+FORMULA = (("slope_v_per_s", "slope"), ("gm_s", "gm"), ("pulse_s", "pulse"), ("kvco_hz_per_v", "kvco"),
+           ("r_ohm", "r"), ("c1_f", "c1"), ("c2_f", "c2"), ("f_out_hz", "f_out"), ("t_ref_s", "t_ref"),
+           ("start_s", "start"), ("delay_s", "delay"))
+
+
+def loop_lines(fit):
+    numbers = loop_gain.numbers(fit)
+    bandwidth, phase_margin = loop_gain.discrete_margin(numbers)
+    continuous_bandwidth, continuous_margin = loop_gain.margin(numbers)
+    lines = [f"pm_deg = {phase_margin:.2f}", f"bw_mhz = {bandwidth / 1e6:.3f}"]
+    lines += [f"{name} = {numbers[key]:.6g}" for name, key in FORMULA]
+    lines += [f"pm_continuous_deg = {continuous_margin:.2f}", f"bw_continuous_mhz = {continuous_bandwidth / 1e6:.3f}"]
+    return lines
+
+
+def fit_lines(fit):
+    ring, sampler, pump, pfd = fit["ring"], fit["sampler"], fit["pump"], fit["pfd"]
+    return [f"band_used = {ring['band_used']}",
+            f"vctrl_v = {ring['vctrl']:.4f}",
+            f"kvco_ghz_per_v = {ring['kvco'] / 1e9:.4f}",
+            f"kvco_max_ghz_per_v = {ring['kvco_max'] / 1e9:.4f}",
+            f"ring_amplitude_v = {ring['amplitude']:.4f}",
+            f"temp_coefficient_ppm_per_k = {ring['temp_coefficient'] * 1e6:.1f}",
+            f"sampler_slope_mv_per_ps = {sampler['slope'] * 1e-9:.3f}",
+            f"sampler_null_ps = {sampler['null'] * 1e12:.2f}",
+            f"sample_delay_ps = {sampler['delay'] * 1e12:.1f}",
+            f"gm_us = {pump['gm'] * 1e6:.2f}",
+            f"pulse_code = {pump['code']}",
+            f"pulse_ps = {pump['pulse'][pump['code']] * 1e12:.1f}",
+            f"pulse_start_ps = {pump['start'] * 1e12:.1f}",
+            f"divider_delay_ps = {fit['divider']['delay'] * 1e12:.1f}",
+            f"dead_zone_ps = {pfd['dead_zone'] * 1e12:.1f}",
+            f"window_ps = {pfd['window'] * 1e12:.1f}",
+            f"window_wide_ps = {pfd['window_wide'] * 1e12:.1f}",
+            f"fll_ua = {fit['fll']['current'] * 1e6:.3f}",
+            f"null_threshold_mv = {fit['null']['threshold'] * 1e3:.3f}",
+            f"filter_leak_pa = {fit['filter']['leak'] * 1e12:.2f}",
+            f"fit_cpu_s = {fit['cost']['cpu_s']:.0f}",
+            f"fit_wall_s = {fit['cost']['wall_s']:.0f}"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fit", type=Path, help="print the figures of a saved fit instead of measuring one")
+    args = parser.parse_args()
+    started = time.monotonic()
+
+    if args.fit:
+        fit = load(args.fit)
+    else:
+        env = fitting.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        fit = fitting.measure(env, folder)
+        save(fit, folder / "fit.json")
+        print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
+
+    print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
+    for line in loop_lines(fit) + fit_lines(fit):
+        print(line)
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fitting.FitRunError, FitError, MeasureError, ValueError, fitting.loop_bench.BenchError,
+            fitting.ring_bench.BenchError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,175 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import fit as fitting
+from model.params import FitError, check, load
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 250e-12
+
+
+# SAMPLER
+def held_table(null, amplitude, points=16, sign=1.0):
+    zeros = np.arange(90) * PERIOD + 1e-9
+    samples = 1e-9 + 2 * PERIOD + np.arange(points) * (4 * PERIOD + PERIOD / points)
+    errors = []
+    for sample in samples:
+        zero = zeros[np.argmin(np.abs(zeros - sample))]
+        errors.append(sample - zero)
+    held = sign * amplitude * np.sin(2 * np.pi * (np.array(errors) - null) / PERIOD)
+    return samples, zeros, held
+
+
+@pytest.mark.parametrize("null", [3e-12, -7e-12])
+def test_sampler_null_and_slope(null):
+    samples, zeros, held = held_table(null, 0.2)
+    table = fitting.sampler_transfer(samples, zeros, held)
+    assert len(table) == 16
+    assert table[0][0] < 0 < table[-1][0]
+    found, slope = fitting.null_and_slope(table, PERIOD)
+    assert found == pytest.approx(null, abs=0.3e-12)
+    assert slope == pytest.approx(0.2 * 2 * np.pi / PERIOD, rel=0.01)
+
+
+def test_sampler_falling_held_value_fails():
+    samples, zeros, held = held_table(25e-12, 0.2, sign=-1.0)
+    table = fitting.sampler_transfer(samples, zeros, held)
+    with pytest.raises(FitError, match="inverted"):
+        fitting.null_and_slope(table, PERIOD)
+
+
+def test_sampler_short_or_repeated_input_fails():
+    samples, zeros, held = held_table(0.0, 0.2)
+    with pytest.raises(FitError):
+        fitting.sampler_transfer(samples[:3], zeros, held[:3])
+    with pytest.raises(FitError):
+        fitting.sampler_transfer([samples[0], samples[0], samples[1], samples[2]], zeros, held[:4])
+    with pytest.raises(FitError):
+        fitting.null_and_slope([[0.0, 0.1], [1e-12, 0.2], [2e-12, 0.3]], PERIOD)
+
+
+# PUMP
+def test_pump_gain_known_answer():
+    gm, pulse = 88e-6, 159e-12
+    held = np.linspace(-0.3, 0.3, 21)
+    # compression away from zero must not reach the small-signal fit
+    charge = -gm * pulse * 0.25 * np.tanh(held / 0.25)
+    assert fitting.pump_gain(list(zip(held, charge)), pulse) == pytest.approx(gm, rel=0.02)
+    assert fitting.pump_gain(list(zip(held, charge)), 2 * pulse) == pytest.approx(gm / 2, rel=0.02)
+
+
+def test_pump_gain_wrong_sense_or_few_points_fails():
+    held = np.linspace(-0.03, 0.03, 7)
+    with pytest.raises(FitError, match="rises"):
+        fitting.pump_gain(list(zip(held, 1e-14 * held)), 159e-12)
+    with pytest.raises(FitError, match="fewer than three"):
+        fitting.pump_gain([(-0.2, 1e-15), (0.0, 0.0), (0.2, -1e-15)], 159e-12)
+
+
+# RING
+@pytest.mark.parametrize("slopes", [(1.5e9, 1.6e9, 1.8e9, 1.7e9), (1.8e9, 1.7e9, 1.6e9, 1.5e9)])
+def test_kvco_max_picks_the_largest_slope(slopes):
+    levels = [0.30, 0.325, 0.35, 0.375, 0.40]
+    frequency = [4e9]
+    for step, slope in zip(np.diff(levels), slopes):
+        frequency.append(frequency[-1] + slope * step)
+    # points outside the reach must not count
+    curve = list(zip(levels, frequency)) + [(0.5, frequency[-1] + 5e9 * 0.1)]
+    assert fitting.kvco_max(curve, 0.35, 0.05) == pytest.approx(1.8e9, rel=1e-6)
+
+
+def test_kvco_max_short_or_falling_curve_fails():
+    with pytest.raises(FitError, match="reach"):
+        fitting.kvco_max([(0.33, 4.0e9), (0.35, 4.03e9), (0.37, 4.06e9)], 0.35, 0.05)
+    with pytest.raises(FitError, match="rise"):
+        fitting.kvco_max([(0.30, 4.0e9), (0.35, 4.1e9), (0.40, 4.05e9)], 0.35, 0.05)
+    with pytest.raises(FitError):
+        fitting.kvco_max([(0.35, 4.0e9)], 0.35, 0.05)
+
+
+def test_band_table_interpolates_a_parabola_exactly():
+    def ends(band):
+        return (2.5e9 + 0.1e9 * band + 1e6 * band ** 2, 2.8e9 + 0.12e9 * band + 1e6 * band ** 2)
+
+    table = fitting.band_table({band: ends(band) for band in (0, 8, 16, 24, 31)})
+    assert len(table) == 32
+    for band in range(32):
+        assert table[band] == pytest.approx(list(ends(band)), rel=1e-9)
+
+
+def test_band_table_needs_both_end_codes_and_rising_bands():
+    with pytest.raises(FitError, match="include 0"):
+        fitting.band_table({8: (3e9, 3.3e9), 16: (4e9, 4.4e9), 31: (6e9, 6.6e9)})
+    with pytest.raises(FitError, match="rise"):
+        fitting.band_table({0: (3e9, 2.9e9), 16: (4e9, 4.4e9), 31: (6e9, 6.6e9)})
+
+
+def test_temperature_step_stays_in_range():
+    assert fitting.temperature_step(25.0) == 55.0
+    assert fitting.temperature_step(-40.0) == -10.0
+    assert fitting.temperature_step(125.0) == 95.0
+
+
+# OTHER BLOCKS
+def test_comparator_threshold_between_levels():
+    levels = [2e-3, -2e-3, 1e-3, -1e-3, 0.5e-3, -0.5e-3, 0.25e-3, -0.25e-3]
+    decisions = [level > 0.6e-3 for level in levels]
+    assert fitting.comparator_threshold(levels, decisions) == pytest.approx(0.75e-3)
+    decisions = [level > -0.8e-3 for level in levels]
+    assert fitting.comparator_threshold(levels, decisions) == pytest.approx(-0.75e-3)
+    with pytest.raises(FitError, match="one decision"):
+        fitting.comparator_threshold(levels, [True] * len(levels))
+    with pytest.raises(FitError, match="decides high"):
+        fitting.comparator_threshold([-1e-3, 0.0, 1e-3], [True, False, True])
+
+
+def test_filter_values_from_the_netlist():
+    text = (Path(fitting.ROOT) / "analog" / "loop_filter.sp").read_text()
+    values = fitting.filter_values(text, 1.2, 0.8)
+    assert values["r"] == pytest.approx(8.7e3 * 1.2)
+    assert values["c1"] == pytest.approx(10e-12 * 0.8)
+    assert values["c2"] == pytest.approx(0.2e-12 * 0.8)
+    with pytest.raises(FitError, match="c2"):
+        fitting.filter_values(text.replace("C2 vctrl", "Cx vctrl"), 1.0, 1.0)
+    with pytest.raises(FitError):
+        fitting.passive_value("8.7 kohm")
+
+
+def test_printed_figures_are_parsed_and_checked():
+    figures = fitting.parse_figures("noise\nheld_0 = 1.5e-3\ncharge_0 = nan\nrun_done = 1\n")
+    assert figures["held_0"] == 1.5e-3
+    with pytest.raises(fitting.FitRunError, match="no held_1"):
+        fitting.need(figures, ["held_0", "held_1"], "deck")
+    with pytest.raises(fitting.FitRunError, match="non-finite"):
+        fitting.need(figures, ["charge_0"], "deck")
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(fitting.FitRunError, match="not run by signoff"):
+        fitting.environment()
+
+
+# FIT FILE
+def test_known_fit_loads():
+    fit = load(CASES / "fit_known.json")
+    assert fit["ring"]["band_used"] == 10
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "bands", "measured"])
+def test_broken_fit_fails(edit):
+    fit = json.loads((CASES / "fit_known.json").read_text())
+    if edit == "drop":
+        del fit["pump"]["start"]
+    elif edit == "garble":
+        fit["sampler"]["slope"] = "6e9"
+    elif edit == "bands":
+        fit["ring"]["bands"] = fit["ring"]["bands"][:31]
+    else:
+        fit["ring"]["bands_measured"] = [31, 0]
+    with pytest.raises(FitError):
+        check(fit)
