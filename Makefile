@@ -5,7 +5,7 @@ SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot check-corner check-n check-seed
+.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot model check-corner check-n check-seed
 
 test: unit lint synth
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
@@ -56,6 +56,21 @@ mismatch: check-corner check-seed
 
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED=$(SEED) must be a whole number" >&2; exit 2;; esac
+
+# MODEL FIT
+# One corner after another, or CORNER=ss alone. Each corner's fit is copied from its run folder,
+# which the next signoff sim empties.
+MODEL_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(CORNERS))
+MODEL_RUN = build/signoff/boxelder.sim.model/spec/model
+
+model:
+	@for corner in $(MODEL_CORNERS); do \
+	  case " $(CORNERS) " in *" $$corner "*) ;; *) echo "CORNER=$$corner is not a corner of this design: use tt, ss or ff" >&2; exit 2;; esac; \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  $(PYTHON) -c "import sys; from model.params import load, save; save(load(sys.argv[1]), sys.argv[2])" \
+	    $(MODEL_RUN)/$$corner/fit.json model/fits/$$corner.json || exit 1; \
+	  echo "model/fits/$$corner.json from $(MODEL_RUN)/$$corner/fit.json"; \
+	done
 
 # BEHAVIOURAL LOOP
 behavioural:

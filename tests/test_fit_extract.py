@@ -173,3 +173,50 @@ def test_broken_fit_fails(edit):
         fit["ring"]["bands_measured"] = [31, 0]
     with pytest.raises(FitError):
         check(fit)
+
+
+# RUN SLOTS
+def test_gate_holds_two_runs_at_once():
+    import threading
+    import time
+
+    gate = fitting.Gate(2)
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def job():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+
+    threads = [threading.Thread(target=gate.run, args=(fitting.BLOCK, job)) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert most[0] == 2
+
+
+def test_gate_lets_the_search_pass_waiting_bands():
+    import threading
+    import time
+
+    gate = fitting.Gate(1)
+    order = []
+    release = threading.Event()
+    first = threading.Thread(target=gate.run, args=(fitting.BLOCK, lambda: release.wait(5)))
+    first.start()
+    time.sleep(0.05)
+    bands = threading.Thread(target=gate.run, args=(fitting.BANDS, lambda: order.append("bands")))
+    bands.start()
+    time.sleep(0.05)
+    search = threading.Thread(target=gate.run, args=(fitting.SEARCH, lambda: order.append("search")))
+    search.start()
+    time.sleep(0.05)
+    release.set()
+    for thread in (first, bands, search):
+        thread.join(5)
+    assert order == ["search", "bands"]

@@ -1,0 +1,114 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "model.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run(*arguments):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, env=env, cwd=ROOT)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done, figures
+
+
+# INDEPENDENT ACCOUNT
+# The sampled loop by its images: one sample a period sets a rectangular current pulse, and the
+# ring's phase is read at the next sample, so L(z) is the sum of the continuous gain over every
+# image of the frequency, divided by the period.
+def image_gain(frequency, p, images=4000):
+    period = p["t_ref_s"]
+    k = np.arange(-images, images + 1)
+    s = 2j * np.pi * (frequency + k / period)
+    start, width = p["start_s"], p["pulse_s"]
+    pulse = (np.exp(-s * start) - np.exp(-s * (start + width))) / s
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) + s * s * r * c1 * c2)
+    detector = p["slope_v_per_s"] / (2 * np.pi * p["f_out_hz"])
+    ring = 2 * np.pi * p["kvco_hz_per_v"] / s
+    return np.sum(detector * p["gm_s"] * pulse * impedance * ring) / period
+
+
+def crossing(gain, low=1e5, high=1e8):
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + np.degrees(np.angle(gain(low)))
+
+
+def continuous_gain(frequency, p):
+    s = 2j * np.pi * frequency
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) + s * s * r * c1 * c2)
+    detector = p["slope_v_per_s"] / (2 * np.pi * p["f_out_hz"])
+    pump = p["gm_s"] * p["pulse_s"] / p["t_ref_s"]
+    return detector * pump * impedance * 2 * np.pi * p["kvco_hz_per_v"] / s * np.exp(-s * p["delay_s"])
+
+
+def test_printed_numbers_give_the_printed_margin():
+    done, figures = run("--fit", str(CASES / "fit_known.json"))
+    assert done.returncode == 0, done.stderr
+    assert "model fitted to schematic block runs" in done.stdout
+    bandwidth, margin = crossing(lambda f: image_gain(f, figures))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=2.0)
+    assert figures["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.05)
+    bandwidth, margin = crossing(lambda f: continuous_gain(f, figures))
+    assert figures["pm_continuous_deg"] == pytest.approx(margin, abs=2.0)
+    assert figures["bw_continuous_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.05)
+    # the delay is the pulse's centre after the sample, with no hold term
+    assert figures["delay_s"] == pytest.approx(60e-12 + 159e-12 / 2)
+
+
+def test_known_fit_figures():
+    done, figures = run("--fit", str(CASES / "fit_known.json"))
+    assert done.returncode == 0, done.stderr
+    # the known fit is the typical corner's gains of benches/loop_margin.py, near 12 MHz
+    assert 11.0 < figures["bw_mhz"] < 13.5
+    assert figures["pm_continuous_deg"] - 6 < figures["pm_deg"] < figures["pm_continuous_deg"]
+    assert figures["kvco_hz_per_v"] == 1.72e9
+    assert figures["pulse_s"] == 159e-12
+
+
+def test_twice_the_gain_moves_the_bandwidth(tmp_path):
+    fit = json.loads((CASES / "fit_known.json").read_text())
+    fit["pump"]["gm"] *= 2
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit))
+    _, base = run("--fit", str(CASES / "fit_known.json"))
+    done, doubled = run("--fit", str(path))
+    assert done.returncode == 0, done.stderr
+    assert doubled["bw_mhz"] > 1.4 * base["bw_mhz"]
+
+
+@pytest.mark.parametrize("edit", ["missing", "garbled", "key"])
+def test_broken_fit_fails(tmp_path, edit):
+    path = tmp_path / "fit.json"
+    if edit == "garbled":
+        path.write_text('{"corner": "tt", ')
+    elif edit == "key":
+        fit = json.loads((CASES / "fit_known.json").read_text())
+        del fit["sampler"]["slope"]
+        path.write_text(json.dumps(fit))
+    done, figures = run("--fit", str(path))
+    assert done.returncode != 0
+    assert "pm_deg" not in figures
+
+
+def test_outside_signoff_fails():
+    done, figures = run()
+    assert done.returncode != 0
+    assert "not run by signoff" in done.stderr
