@@ -711,18 +711,20 @@ def measure(env, folder, n=N_DEFAULT):
     passives = filter_values(subcircuit(netlist, "loop_filter"), r_spread, c_spread)
 
     # The preset search is the longest chain, so the blocks and the band ends fill the other slot.
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
         preset = pool.submit(measure_preset, env, n)
         blocks = pool.submit(lambda: (measure_pump(env, folder, code), measure_pfd(env, folder), measure_null(env, folder)))
         bands = pool.submit(measure_ring_bands, env, low, high)
         search, band, vctrl = preset.result()
 
+        # The transfer run is the longest after the search, so it starts with the tuning runs.
+        transfer = pool.submit(measure_transfer, env, band, vctrl, n, search.at(band, vctrl), vdd)
         tuned = pool.submit(measure_tuning, env, search, band, vctrl, vdd)
         heated = pool.submit(measure_temperature, env, band, vctrl, n)
         fll = pool.submit(measure_fll, env, folder, vctrl)
         leak = pool.submit(measure_leak, env, folder, vctrl, code)
         point = tuned.result()
-        transfer, null, slope = measure_transfer(env, band, vctrl, n, point["frequency"], vdd)
+        transfer, null, slope = transfer.result()
         other_temp, other_frequency = heated.result()
         pump, pfd, comparator = blocks.result()
         measured_bands = bands.result()

@@ -28,7 +28,9 @@ R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's
 
 The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
 first of the two ngspice slots, the block decks the next and the band ends the last. The fit at
-tt took 1017 CPU seconds and 678 s of wall time with two slots, before the gate was added.
+tt took 1017 CPU seconds and 678 s of wall time with two slots before the gate was added, and
+752 s and 493 s at ss with it. Most of it is the whole pll_core deck, about 90 ns of it over the
+search, the tuning points, the transfer and the temperature run.
 
 ## Choices
 
@@ -73,6 +75,10 @@ Model bench runs, figures from the model fitted to schematic block runs.
 | corner | band, vctrl | Kvco max (GHz/V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 8, 0.3221 V | 1.808 | 4.97 | 86.7 | 158.5 | 10.69 | 71.0 | 1017 | 678 |
+| ss | 3, 0.2829 V | 1.769 | 3.56 | 66.1 | 186.1 | 7.97 | 72.4 | 752 | 493 |
+
+The held filter's leak at ss (496 pA into vctrl) comes from the fll_pump's source in standby
+(doc/notes/standby-fll-pump-leak.md). It is in the ss fit as measured.
 
 The held slope is the sampler's output against the sampling error, 0.83 of the ring's own slope at
 tt (6.0 mV/ps), since the isolation stage's gain is below one.
