@@ -59,18 +59,20 @@ check-seed:
 
 # MODEL FIT
 # One corner after another, or CORNER=ss alone. Each corner's fit is copied from its run folder,
-# which the next signoff sim empties.
+# which the next signoff sim empties. signoff sim fails while a row of the bench goes unmeasured
+# (rj_ps until the jitter budget lands), so the fit is still copied when it loads, and the target
+# fails at the end.
 MODEL_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(CORNERS))
 MODEL_RUN = build/signoff/boxelder.sim.model/spec/model
 
 model:
-	@for corner in $(MODEL_CORNERS); do \
+	@status=0; for corner in $(MODEL_CORNERS); do \
 	  case " $(CORNERS) " in *" $$corner "*) ;; *) echo "CORNER=$$corner is not a corner of this design: use tt, ss or ff" >&2; exit 2;; esac; \
-	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner || status=1; \
 	  $(PYTHON) -c "import sys; from model.params import load, save; save(load(sys.argv[1]), sys.argv[2])" \
 	    $(MODEL_RUN)/$$corner/fit.json model/fits/$$corner.json || exit 1; \
 	  echo "model/fits/$$corner.json from $(MODEL_RUN)/$$corner/fit.json"; \
-	done
+	done; exit $$status
 
 # BEHAVIOURAL LOOP
 behavioural:

@@ -72,6 +72,8 @@ def main():
     print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
     for line in loop_lines(fit) + fit_lines(fit):
         print(line)
+    # rj_ps stays unprinted, so the jitter rows fail as unmeasured rather than pass on a stand-in
+    print("rj_ps is not printed: this tree has no jitter budget (budget.estimate)", file=sys.stderr)
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
