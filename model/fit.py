@@ -93,16 +93,12 @@ class FitRunError(Exception):
 
 # ENVIRONMENT
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_R_SPREAD", "SIGNOFF_C_SPREAD", "SIGNOFF_WIRE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise FitRunError(f"not run by signoff: {', '.join(missing)} unset")
-    env = {name: os.environ[name] for name in names}
-    for name, default in (("SIGNOFF_R_SPREAD", None), ("SIGNOFF_C_SPREAD", None), ("SIGNOFF_WIRE", None)):
-        if name not in os.environ:
-            raise FitRunError(f"not run by signoff: {name} unset")
-        env[name] = os.environ[name]
-    return env
+    return {name: os.environ[name] for name in names}
 
 
 def _gate_loop_runs():
@@ -299,7 +295,7 @@ def reference_steps(first_edge, spacing, count, rise, vdd):
     for index in range(count):
         edge = first_edge + index * spacing
         points += [(edge, 0.0), (edge + rise, vdd), (edge + spacing / 2, vdd), (edge + spacing / 2 + rise, 0.0)]
-    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.4g}" for t, v in points)
 
 
 # PUMP

@@ -220,3 +220,12 @@ def test_gate_lets_the_search_pass_waiting_bands():
     for thread in (first, bands, search):
         thread.join(5)
     assert order == ["search", "bands"]
+
+
+def test_reference_steps_place_every_edge():
+    text = fitting.reference_steps(2e-9, 1.015625e-9, 3, 25e-12, 0.7)
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    rising = [times[index] for index in range(1, len(times)) if levels[index - 1] == 0 and levels[index] == 0.7]
+    assert rising == pytest.approx([2e-9 + 25e-12 + k * 1.015625e-9 for k in range(3)], abs=1e-15)
+    assert all(b >= a for a, b in zip(times, times[1:]))
