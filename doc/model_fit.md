@@ -27,10 +27,8 @@ from the model fitted to schematic block runs, and the bench says so on its firs
 R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's spreads.
 
 The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
-first of the two ngspice slots, the block decks the next and the band ends the last. The fit at
-tt took 1017 CPU seconds and 678 s of wall time with two slots before the gate was added, and
-752 s and 493 s at ss with it, and 763 s and 401 s at ff once the transfer run also started
-with the tuning runs. Most of it is the whole pll_core deck, about 90 ns of it over the
+first of the two ngspice slots, the block decks the next and the band ends the last. A corner takes 730 to 770 CPU
+seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 90 ns of it over the
 search, the tuning points, the transfer and the temperature run.
 
 ## Choices
@@ -65,9 +63,9 @@ alone.
 
 | account, tt fit | bandwidth (MHz) | phase margin (deg) |
 |---|---|---|
-| exact sampled loop (pm_deg, bw_mhz) | 10.69 | 71.0 |
-| continuous, delay to the pulse's centre | 10.56 | 73.4 |
-| continuous, half a period plus sampler delay plus half the pulse | 10.56 | 65.7 |
+| exact sampled loop (pm_deg, bw_mhz) | 10.70 | 71.0 |
+| continuous, delay to the pulse's centre | 10.57 | 73.4 |
+| continuous, half a period plus sampler delay plus half the pulse | 10.57 | 65.7 |
 
 ## Results
 
@@ -77,12 +75,13 @@ has no jitter budget, so the jitter rows stay unmeasured.
 
 | corner | band, vctrl | Kvco max (GHz/V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8, 0.3221 V | 1.808 | 4.97 | 86.7 | 158.5 | 10.69 | 71.0 | 1017 | 678 |
+| tt | 8, 0.3221 V | 1.808 | 4.97 | 86.7 | 158.5 | 10.70 | 71.0 | 727 | 385 |
 | ss | 3, 0.2829 V | 1.769 | 3.56 | 66.1 | 186.1 | 7.97 | 72.4 | 752 | 493 |
 | ff | 10, 0.3739 V | 1.836 | 5.09 | 112.8 | 128.3 | 9.73 | 66.6 | 763 | 401 |
 
-The tt run came before the priority gate and the early start of the transfer run, the ss run before
-the early start, and the ff run (make model CORNER=ff) with both.
+The tt and ff rows are from make model CORNER=tt and CORNER=ff with the priority gate and the
+early start of the transfer run, the ss row from signoff sim before the early start. A first tt
+run without the gate gave the same margin (71.0 deg, 10.69 MHz) in 1017 CPU s and 678 s.
 
 The held filter's leak at ss (496 pA into vctrl) comes from the fll_pump's source in standby
 (doc/notes/standby-fll-pump-leak.md). It is in the ss fit as measured.
