@@ -28,7 +28,7 @@ R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's
 
 The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
 first of the two ngspice slots, the block decks the next and the band ends the last. A corner takes 730 to 770 CPU
-seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 90 ns of it over the
+seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 75 ns of it over the
 search, the tuning points, the transfer and the temperature run.
 
 ## Choices
