@@ -51,7 +51,9 @@ design (ring tuning commits).
 | duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | mismatch bench, schematic; at ff sample seed 12 finds no operating point |
 | duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | mismatch bench, schematic |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| step_mismatch_pct, pm_deg, bw_mhz, rj_ps, relock, logic, flow | | | | not built, **pending** |
+| pm_deg (at least 55) | 71.0 | 72.4 | 66.6 | model bench (signoff sim, branch runs before merging), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| bw_mhz (5 to 15) | 10.70 | 7.97 | 9.73 | model bench, as above |
+| step_mismatch_pct, rj_ps, relock, logic, flow | | | | not built, **pending** |
 
 The ring figures are from the ring with four steering pairs and the biased buffer tail. The loop
 bench was run again on them at every corner, still at code 3, and its figures are from those runs.
@@ -260,6 +262,7 @@ Two commands serve a user:
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It took 67 minutes at tt on a shared machine |
 | `make corners` | make loop at ss, then at ff |
+| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes, and copies the fit to model/fits/CORNER.json. About 7 minutes and 750 CPU s a corner. rj_ps is not printed yet, so the jitter rows stay unmeasured |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
