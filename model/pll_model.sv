@@ -62,9 +62,9 @@ module pll_model
   null_comparator compare (.clk (compare_clock), .inp (hold2n), .inn (hold2p), .q (null_q));
 
   // PUMPS AND FILTER
-  // the pump reads the stage-0 sample inverted: a late ring leaves a negative sample, which must raise vctrl
+  // a late ring leaves a negative sample, and the measured pump turns it into charge that raises vctrl
   gm_pump pump (
-    .hold (hold0), .holdp (hold0n), .holdn (hold0p), .pulse, .pump_en, .ready, .current (pump_current)
+    .hold (hold0), .holdp (hold0p), .holdn (hold0n), .pulse, .pump_en, .ready, .current (pump_current)
   );
 
   divider divide (.ck0, .divn, .div_rst, .div);
@@ -76,6 +76,21 @@ module pll_model
   loop_filter filter (
     .pump (pump_current), .helper (helper_current), .iso, .preset, .vctrl, .since, .base, .ramp, .decay
   );
+
+  // RUN LIMIT
+  // A scenario that never reaches its end stops here after cycle_limit reference cycles.
+  int reference_cycles = 0;
+  int cycle_limit = 100000;
+
+  initial void'($value$plusargs("cycle_limit=%d", cycle_limit));
+
+  always @(posedge clk_ref) begin
+    reference_cycles++;
+    if (reference_cycles > cycle_limit) begin
+      $display("limit name=cycle_limit cycles=%0d", cycle_limit);
+      $finish;
+    end
+  end
 
   // ASSERTIONS
   int failures = 0;

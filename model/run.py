@@ -57,14 +57,16 @@ def check_loop(fit):
     if errors[0] > -COVERAGE * quarter or errors[-1] < COVERAGE * quarter:
         raise ModelError(f"fit.sampler.transfer spans {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps, "
                          f"less than a quarter period ({quarter * 1e12:.1f} ps) each side")
-    for key, xs_ys in (("ring.tuning", fit["ring"]["tuning"]), ("sampler.transfer", fit["sampler"]["transfer"]),
-                       ("pump.transfer", fit["pump"]["transfer"])):
+    # The pump's charge into vctrl falls as the held sample rises: an early ring lowers vctrl.
+    for key, xs_ys, sense in (("ring.tuning", fit["ring"]["tuning"], 1), ("sampler.transfer", fit["sampler"]["transfer"], 1),
+                              ("pump.transfer", fit["pump"]["transfer"], -1)):
         xs, ys = zip(*xs_ys)
         centre = 0.5 * (xs[0] + xs[-1]) if key == "ring.tuning" else 0.0
         below = max((i for i, x in enumerate(xs) if x <= centre), default=0)
         above = min(below + 1, len(xs) - 1)
-        if not ys[above] > ys[below]:
-            raise ModelError(f"fit.{key} does not rise through {centre:g}: the loop would have the wrong sign")
+        if not sense * (ys[above] - ys[below]) > 0:
+            way = "rise" if sense > 0 else "fall"
+            raise ModelError(f"fit.{key} does not {way} through {centre:g}: the loop would have the wrong sign")
     widths = fit["pump"]["pulse"]
     if any(w <= 0 for w in widths) or any(b <= a for a, b in zip(widths, widths[1:])):
         raise ModelError("fit.pump.pulse must be positive and rise with the code")
@@ -135,7 +137,7 @@ def write_include(fit, folder):
 
 # OUTPUT
 # Every printed line is TAG key=value ...; name is the only key whose value is a word.
-TAGS = ("setting", "cycle", "assertion", "summary")
+TAGS = ("setting", "cycle", "assertion", "summary", "limit")
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1fs\)$")
 PAIR = re.compile(r"^([a-z_0-9]+)=(\S+)$")
 WORD = re.compile(r"^[a-z_][a-z_0-9]*$")
@@ -177,6 +179,9 @@ def parse(text):
                 raise ModelError(f"unparsed line in model output: {line!r}")
             record[pair[1]] = parse_value(pair[1], pair[2], line)
         tag = words[0]
+        if tag == "limit":
+            raise ModelError(f"the model run stopped at its limit of {record.get('cycles')} reference cycles "
+                             "before the scenario ended")
         if tag == "setting":
             result["setting"].update(record)
         elif tag == "summary":

@@ -10,7 +10,8 @@ The first leaves five known output bits unknown after reset (band[4:2], locked a
 address 5), and the second does not compile.
 
 fit_tt.json is a fit written by hand in the schema of model/params.py, for the tests of the model
-until model/fit.py makes real ones. Its gains are the loop bench's at the typical corner (slope
+that must not depend on a measured fit. Its gains are the loop bench's at the typical corner (slope
 6.0 mV/ps, Kvco 1.72 GHz/V, Gm 88 uS, pulse code 2 of 159 ps) with R 8.7k, C1 10p and C2 0.2p. The
-bands, the sine-shaped sampler curve, the tanh-shaped pump curve (saturating near 60 mV), the
-delays, the leak and the temperature coefficient are chosen values, not measurements.
+bands, the sine-shaped sampler curve, the tanh-shaped pump curve (saturating near 60 mV, its charge falling as the held value rises, as pll_core wires the pump), the
+delays, the leak and the temperature coefficient are chosen values, not measurements. Its preset vctrl is the tuning curve's point at 4.0 GHz, its sampler null the
+held curve's zero nearest 0 ps, and every band counts as measured.
