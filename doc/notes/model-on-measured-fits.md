@@ -1,27 +1,36 @@
-# The model does not run on the measured fits
+# The model did not run on the measured fits
 
-model/run.py refuses model/fits/tt.json, with the message "fit.pump.transfer does not rise through 0".
-The two branches do not use the same sign convention for the pump's curve:
+model/run.py refused model/fits/tt.json with "fit.pump.transfer does not rise through 0", and with
+that check bypassed vvp never printed a cycle. There were two separate faults.
 
-- model/fit.py records pump.transfer as the charge into the filter against the stage-0 sample
-  (holdp - holdn). pll_core's inverted pump inputs are part of that measurement, so the charge
-  falls as the held value rises.
-- model/pll_model.sv swaps the pump's inputs again. check_loop() in model/run.py then expects the
-  curve to rise.
+## Pump sign
 
-We ran model/tb/step_tb.sv on model/fits/tt.json twice, each time with check_loop bypassed in a
-scratch copy: once with the model as committed, and once with the swap removed from a copy of
-pll_model.sv. Neither vvp run finished within 60 s and 120 s of wall time, and neither was given
-longer. A linearised test fit hung in the same way earlier. The cause has not been found. The first
-place to look is the ring's event loop in model/ring_vco.sv, which waits on a fork of a delay and
-its inputs.
+model/fit.py records pump.transfer as the charge into the filter against the stage-0 sample
+(holdp - holdn), with pll_core's inverted pump inputs inside the measurement, so the charge falls as
+the held value rises. model/pll_model.sv swapped the pump's inputs a second time, and check_loop()
+expected the curve to rise. A positive held value means the sample came after the ring's crossing,
+an early ring, which must lower vctrl. With the fit's own curve that is already so.
 
-tests/cases/fit_tt.json, the hand-written test fit, also lacks the keys generated_by and cost that
-model/params.py gained. It no longer loads.
+Fix: pll_model.sv passes the sample as it is, and check_loop() requires the pump's curve to fall
+through zero (and the tuning and sampler curves to rise). tests/test_model_run.py runs a step of
+plus and minus 20 ps on the hand-written fit and checks that vctrl moves the right way.
 
-Fix, not yet made:
-- keep the fit's convention and drop the swap in pll_model.sv, with check_loop() expecting the pump's
-  curve to fall;
-- find the hang and put a count limit on a model run;
-- bring the test fit up to the schema;
-- add the model's own tests.
+## The stalled reference
+
+step_tb.sv places the first pumped sample by stretching one low phase of the reference by a shift
+taken as wrap(...) x T_RING, which is negative half of the time. On tt.json the shift came out at
+-8.2 ps, and Icarus takes a negative real delay as a huge unsigned one, so clk_ref stopped after
+the wake edge. The ring kept running, which looked like a hang (9.6 us simulated in 10 s, no
+sample). The earlier linearised test fit stalled the same way.
+
+Fix: the shift is taken as one whole ring period more, (wrap(...) + 1) x T_RING, between 0.5 and
+1.5 periods, which places the sample at the same phase. The step scenario now runs 48 cycles in
+about 0.6 s of CPU at every corner's fit.
+
+## Run limit
+
+pll_model.sv now counts reference cycles and stops a run at cycle_limit (a plusarg, 100000 by
+default) with a `limit` line, which model/run.py turns into an error, so a scenario that never
+reaches its end fails by count. The hand-written test fit gained the keys generated_by, cost,
+ring.vctrl, ring.bands_measured, ring.kvco_reach, sampler.null and pump.start, and its pump curve
+now falls as pll_core wires the pump.
