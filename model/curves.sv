@@ -12,9 +12,12 @@ package curves;
   endfunction
 
   // RING TUNING
-  // band_used follows the measured curve, every other band the line between its two ends
+  // band_used follows the measured curve, every other band the line between its two ends. The
+  // steering is fully switched at the window's ends, so the ring tunes no further outside it.
   function automatic real tuning(input int band, input real v);
     int i;
+    if (v < RING_V_LOW) v = RING_V_LOW;
+    if (v > RING_V_HIGH) v = RING_V_HIGH;
     if (band != RING_BAND_USED)
       return RING_BAND_LOW[band] + (RING_BAND_HIGH[band] - RING_BAND_LOW[band]) * (v - RING_V_LOW) / (RING_V_HIGH - RING_V_LOW);
     for (i = 1; i < TUNING_POINTS - 1; i++)
@@ -24,6 +27,7 @@ package curves;
 
   function automatic real tuning_slope(input int band, input real v);
     int i;
+    if (v < RING_V_LOW || v > RING_V_HIGH) return 0.0;
     if (band != RING_BAND_USED)
       return (RING_BAND_HIGH[band] - RING_BAND_LOW[band]) / (RING_V_HIGH - RING_V_LOW);
     for (i = 1; i < TUNING_POINTS - 1; i++)

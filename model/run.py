@@ -137,7 +137,7 @@ def write_include(fit, folder):
 
 # OUTPUT
 # Every printed line is TAG key=value ...; name is the only key whose value is a word.
-TAGS = ("setting", "cycle", "assertion", "summary", "limit")
+TAGS = ("setting", "cycle", "assertion", "summary", "limit", "check", "report")
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1fs\)$")
 PAIR = re.compile(r"^([a-z_0-9]+)=(\S+)$")
 WORD = re.compile(r"^[a-z_][a-z_0-9]*$")
@@ -159,7 +159,7 @@ def parse_value(key, text, line):
 
 def parse(text):
     """Settings, cycles, assertions and the summary of a model run; any other line fails."""
-    result = {"setting": {}, "cycle": [], "assertion": [], "summary": None}
+    result = {"setting": {}, "cycle": [], "assertion": [], "check": [], "report": [], "summary": None}
     finished = False
     for line in text.splitlines():
         if not line.strip():

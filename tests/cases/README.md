@@ -15,3 +15,7 @@ that must not depend on a measured fit. Its gains are the loop bench's at the ty
 bands, the sine-shaped sampler curve, the tanh-shaped pump curve (saturating near 60 mV, its charge falling as the held value rises, as pll_core wires the pump), the
 delays, the leak and the temperature coefficient are chosen values, not measurements. Its preset vctrl is the tuning curve's point at 4.0 GHz, its sampler null the
 held curve's zero nearest 0 ps, and every band counts as measured.
+
+logic_case_failed.log and logic_case_garbled.log are model outputs written by hand in the form of
+model/tb/logic_tb.sv, for the tests of the logic bench's counting. The first has one failed check and
+one model assertion, the second a check whose pass value is not a number.
