@@ -33,15 +33,17 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - dz_pfd's reference path carries a copy of the buffer and divider delay; helper and gm pump take
        turns; lock is judged on the 450 ps window.
-     - loop bench count_err at every corner (CI); pending: logic bench acquisition cases
+     - loop bench count_err at every corner (CI); logic bench cold starts at N = 14, 16 and 19 on
+       the model at every fit, all locked at the nearest band, but at ff with N = 19 only after a loss
+       (doc/notes/handover-above-pull-in.md)
    * - R4
      - A wake phase within 7.8 ps of the detector's null takes 45 to 59 cycles to relock, and exactly at
        the null lock_detect would declare lock 125 ps off.
      - serious
      - The ring leaves its forced state through a copy of the sampler's clock path; a null comparator
        on the stage-2 copy qualifies lock.
-     - directed Icarus test of a wake at the null, which never declares lock; pending: relock bench,
-       logic bench wake-at-null case around the model
+     - directed Icarus test of a wake at the null, which never declares lock; logic bench
+       wake_at_null around the model at every fit, no lock at the null; pending: relock bench
    * - R5
      - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
@@ -53,7 +55,7 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - Standby freezes lock_detect; div_rst also resets dz_pfd; re-arm two comparisons after wake.
      - directed Icarus tests (tests/test_logic_sequence.py): entry and wake steps, no loss and no
-       preset through standby; pending: logic bench standby cases around the model
+       preset through standby; logic bench standby and loss cases around the model at every fit
    * - R7
      - The transistor loop takes 30 to 50 minutes a corner.
      - serious
@@ -71,7 +73,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - Temperature drift after calibration can leave the fine range.
      - minor
      - Wider fine range; the model ramps temperature after calibration.
-     - pending: model case
+     - logic bench ramp case around the model: the loop holds 15 to 22 K and then searches again;
+       at ss the search cannot reach 4 GHz at -40 C (doc/notes/temperature-drift-beyond-fine-range.md)
    * - R10
      - The divided clock reaches 580 MHz, not 470 MHz.
      - minor
@@ -95,16 +98,18 @@ yet the table says pending, and signoff/pending carries the same item.
      - directed Icarus test: the handover comes 35 edges after outside last falls (32 quiet samples
        behind the synchroniser), and 31 quiet cycles are not enough. The first transistor loop run
        showed the slip from a 21 MHz preset error (doc/notes/loop-preset-offset.md); the loop bench now
-       presets within 1 MHz by a search on the transistor ring. Pending: the cold-start cases around
-       the model
+       presets within 1 MHz by a search on the transistor ring. The logic bench's handover case
+       around the model hands over after 32 quiet cycles but at up to 9.7 MHz, above the sampler's
+       pull-in, and loses lock once at tt and twice at ff (doc/notes/handover-above-pull-in.md)
    * - C2
      - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
        restarts in the same band, outside never stays low, and acquisition has no other exit.
      - serious
      - Acquisition gets a time limit longer than its slowest normal run; on expiry the band search
        restarts. The logic bench drifts the ring out of its band.
-     - directed Icarus test: a limit of 4096 cycles restarts the search. Pending: the drift case
-       around the model, which must also show that the limit outlasts the slowest normal acquisition
+     - directed Icarus test: a limit of 4096 cycles restarts the search. The logic bench's
+       drift_out case around the model restarts the search and locks again at every fit, and the limit
+       is 6.4 times the slowest normal acquisition seen (639 cycles at ff)
    * - C3
      - With a pulse-width code chosen per corner every loop row can pass although a real part powers
        up with one code and cannot tell its corner.

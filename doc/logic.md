@@ -170,8 +170,8 @@ above.
 | lock_detect | LIMIT | 512 | samples allowed to reach lock |
 | pll_ctrl | COUNT_BITS | 10 | Gray counter width (614 divided cycles a window at 600 MHz) |
 
-The acquisition limit has not been checked against the slowest normal acquisition, because the
-model that would show it is not built yet.
+The acquisition limit is 6.4 times the slowest normal acquisition that the bench around the model
+has seen (639 cycles, below).
 
 ## Timing
 
@@ -181,6 +181,84 @@ from gray_counter to the first synchroniser flops needs a maximum delay and skew
 period (1.67 ns). outside, outside_wide and null_q enter only through synchronisers. rst_n reaches
 the divided domain through its own two-flop release in gray_counter.
 
+## Bench around the model
+
+The logic bench (benches/logic.py, signoff bench logic) runs the Icarus reset test first and then
+the cases below around the real-number model (model/pll_model.sv with this RTL unchanged), on each
+of the fits model/fits/tt.json, ss.json and ff.json at the fit's own temperature unless a case says
+otherwise. Every case is a scenario of model/tb/logic_tb.sv, run through model/run.py. A scenario
+prints one `check name=... pass=0|1` line for each of its checks, and the bench fails if a case
+prints other checks than its list, a line that does not parse, or reaches the model's cycle limit.
+failures counts the failed checks and the model's own assertions over every case and fit. The limit
+check (limit_margin) is made by the bench from the other cases of the same fit.
+
+Cases that need a locked loop but not a search (standby, wake_at_null, loss) start warm, as the
+loop bench does: run with band_manual and standby, the fit's band, vctrl set to the lock voltage,
+then band_manual cleared in standby so that a second loss searches, and a wake. The lock point is
+the fit's sampler.null. lock_error is the worst sampler error from the lock point over 64 cycles
+that follow 64 cycles of lock, and frequency is the ring's cycles over those 64 cycles read from its
+phase, which must be 64 N within half a cycle.
+
+| case | what it does | checks |
+|---|---|---|
+| cold_n14, cold_n16, cold_n19 | reset, run at N, band search with vctrl preset to vmid, acquisition, handover, lock (R3) | band is the nearest at vmid to N x 250 MHz, or its neighbour within one count; lock with one search and no loss; every handover after 32 quiet cycles as the logic sees them; lock_error at most 5 ps; frequency |
+| cal_fail_slow, cal_fail_fast | a copy of the fit with every band scaled so that band 31 runs 10% below, or band 0 10% above, N x 250 MHz at vmid | cal_fail in FAIL at the end band (31 or 0); for 256 cycles afterwards no lock, both pumps off, iso high, no preset, codes unchanged, vctrl moved only by the leak |
+| handover | band_manual at the fit's band from -20, -6, +6 and +20 MHz, the reference shifted by 0.15, 0.65, 0.4 and 0.9 periods once the helper runs (C1) | each locks with no loss; every handover after 32 quiet cycles |
+| drift_out | cold start, then a 40 K ramp in 100 cycles toward the middle of the range as acquisition starts (C2) | the acquisition limit restarts the search; lock again at the nearest band; lock_error; frequency |
+| limit_margin | from the cases above | acquisition limit (4096) above the slowest normal acquisition of the cold starts and handovers |
+| standby | warm start, lock, 10 us of standby (2500 cycles), wake (R6) | lock_detect cleared and disabled, locked low throughout; vctrl within 1 mV of its value before standby plus the leak's droop; relock without acquisition, search or the sticky loss flag; preset never asserted; band, divn and pulse kept; lock_error; frequency |
+| wake_at_null | warm start, lock, standby, a wake with the reference shifted so that the first pumped sample lands half a period from the lock point (R4) | the first sample at the null within 1 ps; no sample with lock declared a quarter period or more from the lock point; lock later; lock_error; frequency |
+| loss | warm start, lock, two reference jumps of 8 ring periods (R6, loss of lock) | the first loss sets the sticky flag and acquires again without a search; the second searches; lock each time; band; lock_error; frequency |
+| ramp | cold start at one end of -40 to 125 C (tt and ff at -40, ss at 125), then a ramp to the other at 0.005 K a cycle while locked and 0.05 K a cycle after the first loss (R9) | band at the start; lock; lock again at the far end at its nearest band; lock_error; frequency; and a report of the drift held |
+
+The jumps of the loss case are whole ring periods, so only dz_pfd sees them. A jump that moves the
+sampler by a quarter period or more would trip the model's lock_at_null assertion in the five
+samples that lock_detect needs to see the loss. The ramp is slower than the gm pump's slew (about
+0.014 K a cycle at ss) while locked. After the first loss it runs ten times faster, because a real
+ramp is far slower than any search and the bench has no time for ten searches a fit.
+
+The model holds the ring's tuning at the control window's ends (model/curves.sv). Before, every band
+extended its line beyond the window without end, so no temperature drift could take the ring out of
+reach and the drift and ramp cases could not be written.
+
+### Results around the model
+
+`signoff sim signoff/boxelder.toml logic` on branch logicbench, model on the committed fits
+(model/fits, measured from schematic block runs by make model). The bench took 437 CPU s.
+failures = 359. Each cell gives the failed checks and the model's assertions.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| cold_n14 | pass | pass | pass |
+| cold_n16 | pass | pass | pass |
+| cold_n19 | pass | pass | lock (a loss after the handover at 9.7 MHz) |
+| cal_fail_slow | pass | pass | pass |
+| cal_fail_fast | pass | pass | pass |
+| handover | attempt_1, locks | 3 lock_at_null | attempt_0, attempt_2, locks |
+| drift_out | pass | pass | pass |
+| limit_margin | pass (569 cycles) | pass (537) | pass (639) |
+| standby | pass | pass | pass |
+| wake_at_null | pass | pass | pass |
+| loss | pass | 7 lock_at_null | pass |
+| ramp | 64 vctrl_window, 35 lock_at_null | relock, lock_error, frequency (cal_fail at -40 C); 89 vctrl_window, 43 lock_at_null | 76 vctrl_window, 33 lock_at_null |
+
+The failed handovers come at 8 to 9.7 MHz of frequency error, above what the sampler loop pulls in
+(doc/notes/handover-above-pull-in.md). The lock_at_null and vctrl_window assertions come from lock
+declared while the loop still rings after a handover, and from lock kept while the ring has run out
+of range in the ramp (doc/notes/lock-declared-off-the-lock-point.md). The ramp holds 15.5 K at tt,
+20.7 K at ss and 22.4 K at ff before lock is lost, and at ss the search cannot reach 4 GHz at -40 C
+(doc/notes/temperature-drift-beyond-fine-range.md).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band at vmid, N = 14, 16, 19 | 5, 8, 13 | 0, 3, 7 | 7, 10, 15 |
+| cycles from the end of the search to lock, N = 16 | 604 | 572 | 291 |
+| worst lock_error over the cases that locked (ps) | 0.83 | 1.87 | 0.66 |
+| largest frequency error at a handover (MHz) | 8.6 | 7.3 | 9.7 |
+| vctrl over 10 us of standby, and the leak's droop (mV) | -0.004, -0.002 | +0.400, +0.406 | -0.010, -0.010 |
+| cycles from wake to lock, standby and wake at the null | 40, 64 | 40, 76 | 40, 59 |
+| drift_out: band before and after, cycles to lock again | 8, 5, 6302 | 3, 7, 6352 | 10, 7, 6424 |
+
 ## Results
 
 | check | command | result |
@@ -188,9 +266,9 @@ the divided domain through its own two-flop release in gray_counter.
 | lint | `make lint` (verilator 5.046 --lint-only -Wall, iverilog 13 -g2012) | clean, one waiver in rtl/lint.vlt for the unused upper bits of bus_wdata |
 | synthesis | `make synth` (yosys 0.69 with read_slang, ASAP7 RVT TT NLDM libraries) | 1000 cells, 154.74 um2, 200 flip-flops (DFFASRHQNx1), no latch |
 | reset test | `signoff sim signoff/boxelder.toml logic` | reset_unknown = 0 (row logic_reset met) |
+| bench around the model | `signoff sim signoff/boxelder.toml logic` | failures = 359 (row logic_bench unmet), above |
 | directed tests | `python3 -m pytest tests/test_logic_sequence.py` | wake and entry steps, search at N = 16 and 14, cal_fail at both ends, handover, limits, loss and wake at the null, all as above |
 
 Synthesis reads the libraries from $FLOW_HOME/platforms/asap7/lib/NLDM, because $PDK_ROOT/asap7
 holds no Liberty. Setting ASAP7_CORNER=SS maps on the slow libraries instead. The synthesis run gives
-no timing. The OpenROAD flow, the self-checking bench around the model and the co-simulation in the
-loop have not been run yet.
+no timing. The OpenROAD flow and the co-simulation in the loop have not been run yet.
