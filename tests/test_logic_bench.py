@@ -175,3 +175,29 @@ def test_standby_case_runs_on_the_tt_fit(tmp_path):
     assert lines[0].startswith("case standby tt: pass, 8 checks, 0 assertions")
     held = next(line for line in lines if line.startswith("  vctrl_held"))
     assert "pass" in held
+
+
+def stand_in(monkeypatch, log):
+    import benches.logic as logic
+
+    def run(fit, testbench, folder, plusargs):
+        result = parse((CASES / log).read_text())
+        result["cpu_s"] = 0.0
+        return result
+
+    monkeypatch.setattr(logic.model_run, "run", run)
+    monkeypatch.setattr(logic, "cases", lambda fit: [("standby", fit, {"scenario": "standby"},
+                                                     ["lock", "detector_cleared", "vctrl_held"])])
+
+
+def test_failed_case_counts_in_the_bench(monkeypatch, tmp_path):
+    stand_in(monkeypatch, "logic_case_failed.log")
+    lines, failures = run_cases(load_fits(FITS, ["tt", "ss"]), tmp_path)
+    assert failures == 4
+    assert lines[0].startswith("case standby tt: FAIL (failed: detector_cleared), 3 checks, 1 assertions")
+
+
+def test_garbled_case_fails_the_bench(monkeypatch, tmp_path):
+    stand_in(monkeypatch, "logic_case_garbled.log")
+    with pytest.raises(BenchError, match="case standby at tt"):
+        run_cases(load_fits(FITS, ["tt"]), tmp_path)

@@ -256,7 +256,7 @@ of range in the ramp (doc/notes/lock-declared-off-the-lock-point.md). The ramp h
 | worst lock_error over the cases that locked (ps) | 0.83 | 1.87 | 0.66 |
 | largest frequency error at a handover (MHz) | 8.6 | 7.3 | 9.7 |
 | vctrl over 10 us of standby, and the leak's droop (mV) | -0.004, -0.002 | +0.400, +0.406 | -0.010, -0.010 |
-| cycles from wake to lock, standby and wake at the null | 40, 64 | 40, 76 | 40, 59 |
+| cycles to lock after the wake (standby) and after the first sample (wake at the null) | 40, 64 | 40, 76 | 40, 59 |
 | drift_out: band before and after, cycles to lock again | 8, 5, 6302 | 3, 7, 6352 | 10, 7, 6424 |
 
 ## Results

@@ -43,6 +43,9 @@ search, the tuning points, the transfer and the temperature run.
   crossing of the isolation stage's output, as in the loop bench, and the held value is read 50 ps
   after the edge. sampler.null is where the held value crosses zero. A transfer whose rising null
   lies more than a quarter period from the crossing is refused, since it means an inverted sense.
+- The model holds every band's tuning at its value at the window's ends (model/curves.sv), since
+  the steering pairs are fully switched there. A loop driven past the window therefore loses the
+  ring's reach, as the logic bench's drift and ramp cases need.
 - The band ends run on the ring bench's deck (ring, samplers, buffers, no lane loads), which the
   ring bench found within 0.002% of the loaded ring.
 
