@@ -94,13 +94,15 @@ yet the table says pending, and signoff/pending carries the same item.
        search can restart without end.
      - serious
      - Acquisition hands over only after outside has been low for 32 cycles (about 6.5 MHz at most).
-       The logic bench starts cold from many divider phases and frequency errors.
-     - directed Icarus test: the handover comes 35 edges after outside last falls (32 quiet samples
-       behind the synchroniser), and 31 quiet cycles are not enough. The first transistor loop run
-       showed the slip from a 21 MHz preset error (doc/notes/loop-preset-offset.md); the loop bench now
-       presets within 1 MHz by a search on the transistor ring. The logic bench's handover case
-       around the model hands over after 32 quiet cycles but at up to 9.7 MHz, above the sampler's
-       pull-in, and loses lock once at tt and twice at ff (doc/notes/handover-above-pull-in.md)
+       The logic bench starts cold from many divider phases and frequency errors. The bench around
+       the model showed 32 cycles admit 8.75 MHz through the measured 140 ps window, so the handover
+       now waits 64 quiet cycles (4.4 MHz) and then a sample with null_q high.
+     - directed Icarus tests: the handover comes 67 edges after outside last falls (64 quiet samples
+       behind the synchroniser), 63 quiet cycles are not enough, and a quiet run at the null waits for
+       null_q. The first transistor loop run showed the slip from a 21 MHz preset error
+       (doc/notes/loop-preset-offset.md); the loop bench now presets within 1 MHz by a search on the
+       transistor ring. The logic bench's cold-start and handover cases around the model hand over
+       at 4.2 MHz at most and lock without a loss at every fit (doc/notes/handover-above-pull-in.md)
    * - C2
      - A part calibrated cold and then warmed can drift out of its band. vctrl rails, acquisition
        restarts in the same band, outside never stays low, and acquisition has no other exit.
@@ -109,7 +111,7 @@ yet the table says pending, and signoff/pending carries the same item.
        restarts. The logic bench drifts the ring out of its band.
      - directed Icarus test: a limit of 4096 cycles restarts the search. The logic bench's
        drift_out case around the model restarts the search and locks again at every fit, and the limit
-       is 6.4 times the slowest normal acquisition seen (639 cycles at ff)
+       is 4.0 times the slowest normal acquisition seen (1012 cycles at ff)
    * - C3
      - With a pulse-width code chosen per corner every loop row can pass although a real part powers
        up with one code and cannot tell its corner.

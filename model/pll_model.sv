@@ -112,7 +112,8 @@ module pll_model
   // lock never held with the sampler a quarter period or more from the lock point
   always @(count0)
     if (locked === 1'b1)
-      assert (error0 < 0.25 * T_RING && error0 > -0.25 * T_RING) else fail("lock_at_null");
+      assert (wrap((error0 - SAMPLER_NULL) / T_RING) < 0.25 && wrap((error0 - SAMPLER_NULL) / T_RING) > -0.25)
+        else fail("lock_at_null");
 
   // while the ring is stopped, no pump current and the filter isolated
   always @(ring_en, iso, pump_current, helper_current)

@@ -100,6 +100,7 @@ def include_text(fit):
              "",
              scalar("SAMPLER_DELAY", sampler["delay"]),
              scalar("SAMPLER_SLOPE", sampler["slope"]),
+             scalar("SAMPLER_NULL", sampler["null"]),
              f"  localparam int SAMPLER_POINTS = {len(sampler['transfer'])};",
              array("SAMPLER_ERROR", [row[0] for row in sampler["transfer"]]),
              array("SAMPLER_HELD", [row[1] for row in sampler["transfer"]]),

@@ -1,12 +1,13 @@
 // Frequency acquisition with the helper pump and its time limit.
 module acquisition #(
-  parameter int HANDOVER = 32,    // consecutive cycles with outside low
+  parameter int HANDOVER = 64,    // consecutive cycles with outside low, 4.4 MHz at most through the 140 ps window
   parameter int LIMIT    = 4096   // reference cycles before the band search restarts
 ) (
   input  logic clk_ref,
   input  logic rst_n,
   input  logic enable,
   input  logic outside,   // synchronised
+  input  logic null_high, // synchronised
   output logic done,
   output logic timeout
 );
@@ -34,7 +35,9 @@ module acquisition #(
         quiet <= '0;
       else if (quiet != QUIET_BITS'(HANDOVER))
         quiet <= quiet + 1'b1;
-      done <= !outside && quiet == QUIET_BITS'(HANDOVER - 1);
+      // The gm pump takes over only on a sample on the lock point's side of the detector, since a
+      // handover near the null with a few MHz left pulls in slowly enough to reach the lock limit.
+      done <= !outside && null_high && quiet >= QUIET_BITS'(HANDOVER - 1);
 
       // time limit, restarted when it fires
       timeout <= timer == TIMER_BITS'(LIMIT - 1);

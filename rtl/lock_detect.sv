@@ -1,9 +1,9 @@
-// Lock and loss-of-lock detection on the wide window.
+// Lock and loss-of-lock detection on the wide window and the null comparator.
 module lock_detect #(
   parameter int ARM     = 4,    // cycles ignored after enable
   parameter int LOCK    = 32,   // consecutive good cycles for lock
   parameter int HISTORY = 16,   // cycles in the loss window
-  parameter int LOSS    = 4,    // wide-window hits in the loss window
+  parameter int LOSS    = 4,    // hits in the loss window
   parameter int LIMIT   = 512   // cycles allowed to reach lock
 ) (
   input  logic clk_ref,
@@ -30,7 +30,9 @@ module lock_detect #(
   logic [TIMER_BITS-1:0] timer;
 
   assign armed        = arm_count == ARM_BITS'(ARM);
-  assign history_next = {history, outside_wide};
+  // Once locked, a sample on the wrong side of the detector also counts, so a ring that has run out
+  // of its fine range is dropped at its first slip rather than after 440 ps of divider drift.
+  assign history_next = {history, outside_wide || (lock && !null_high)};
 
   always_comb begin
     hits = '0;

@@ -129,10 +129,11 @@ module pll_ctrl (
   acquisition acquire (
     .clk_ref,
     .rst_n,
-    .enable  (acquire_enable),
-    .outside (outside_sync),
-    .done    (acquire_done),
-    .timeout (acquire_timeout)
+    .enable    (acquire_enable),
+    .outside   (outside_sync),
+    .null_high (null_sync),
+    .done      (acquire_done),
+    .timeout   (acquire_timeout)
   );
 
   lock_detect detect (

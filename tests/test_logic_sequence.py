@@ -39,7 +39,7 @@ class Log:
                 self.marks.setdefault(words[1], []).append(int(words[2]))
             elif words[0] == "read":
                 self.reads[words[1]] = (int(words[2]), int(words[3]))
-            elif words[0] in ("release", "end", "outside_low", "outside_high", "hits_start"):
+            elif words[0] in ("release", "end", "outside_low", "outside_high", "hits_start", "nulls_start", "null_high"):
                 self.marks.setdefault(words[0], []).append(int(words[1]))
             else:
                 raise AssertionError(f"unexpected line from the testbench: {line!r}")
@@ -211,15 +211,23 @@ def test_end_band_within_margin_is_used(image):
 
 
 # ACQUISITION
-def test_handover_after_32_quiet_cycles(image):
+def test_handover_after_64_quiet_cycles(image):
     log = simulate(image, "acquire")
     first_low, last_low = log.marks["outside_low"]
     handover = log.first("pump_en", 1)
     assert handover > log.mark("outside_high")
-    # 32 quiet samples behind the two-flop synchroniser and the sample flop
-    assert handover - last_low == 35
+    # 64 quiet samples behind the two-flop synchroniser and the sample flop
+    assert handover - last_low == 67
     assert log.first("fll_en", 0, after=first_low) == handover
     assert log.edges("preset", 1) == []
+
+
+def test_handover_waits_for_a_sample_off_the_null(image):
+    log = simulate(image, "acquire_null")
+    handover = log.first("pump_en", 1)
+    # the quiet run ended long before: two synchroniser flops, done, and the state's output flops
+    assert handover - log.mark("null_high") == 4
+    assert log.first("fll_en", 0, after=log.mark("outside_low")) == handover
 
 
 def test_acquisition_limit_restarts_search(image):
@@ -253,3 +261,15 @@ def test_wake_at_null_does_not_lock(image):
     wake = log.mark("wake")
     assert log.edges("locked", 1) == []
     assert log.first("fll_en", 1, after=wake) - wake == 3 + 4 + 512 + 1
+
+
+def test_null_in_lock_counts_toward_loss(image):
+    log = simulate(image, "null_loss")
+    assert log.reads["status_locked"][0] & 0b111 == 0b001
+    assert log.reads["status_after_three"][0] & 0b111 == 0b001
+    nulls = log.mark("nulls_start")
+    lost = log.first("locked", 0, after=nulls)
+    # the fourth null is driven 12 cycles after the first, then the synchroniser and the loss flop
+    assert lost - nulls <= 16
+    assert log.first("fll_en", 1, after=nulls) == lost
+    assert log.reads["status_after_four"][0] & 0b111 == 0b100

@@ -308,7 +308,7 @@ module logic_tb;
     check("lock", reached && searches == 1 && losses == 0,
           $sformatf(" cycles=%0d searches=%0d acquisitions=%0d losses=%0d acquire_cycles=%0d", cycles, searches,
                     acquisitions, losses, acquire_longest));
-    check("handover", handovers >= 1 && quiet_least >= 32,
+    check("handover", handovers >= 1 && quiet_least >= dut.controller.acquire.HANDOVER,
           $sformatf(" handovers=%0d quiet_least=%0d error_hz=%.4e", handovers, quiet_least, handover_error));
     check_lock_end();
   endtask
@@ -372,7 +372,7 @@ module logic_tb;
                reached && losses == losses_before, errors[k], phases[k], cycles, acquire_cycles);
       if (!(reached && losses == losses_before)) checks_failed++;
     end
-    check("handover", handovers >= 4 && quiet_least >= 32,
+    check("handover", handovers >= 4 && quiet_least >= dut.controller.acquire.HANDOVER,
           $sformatf(" handovers=%0d quiet_least=%0d error_hz=%.4e acquire_cycles=%0d", handovers, quiet_least,
                     handover_error, acquire_longest));
     check("locks", failed == 0, $sformatf(" failed=%0d slowest=%0d", failed, slowest));

@@ -130,7 +130,7 @@ module sequence_tb;
     read(4'd5, "band_used");
   endtask
 
-  // Manual band: outside quiet for 31 cycles, one more hit, then quiet.
+  // Manual band: outside quiet for 63 cycles, one more hit, then quiet.
   task automatic acquire;
     outside = 1'b1;
     write(4'd0, 8'b101, "run");
@@ -138,13 +138,29 @@ module sequence_tb;
     @(negedge clk_ref);
     outside = 1'b0;
     $display("outside_low %0d", cycle);
-    wait_cycles(31);
+    wait_cycles(63);
     @(negedge clk_ref);
     outside = 1'b1;
     $display("outside_high %0d", cycle);
     @(negedge clk_ref);
     outside = 1'b0;
     $display("outside_low %0d", cycle);
+    wait_cycles(100);
+  endtask
+
+  // Manual band: outside quiet for 100 cycles with every sample at the null, then off it.
+  task automatic acquire_null;
+    outside = 1'b1;
+    null_q = 1'b0;
+    write(4'd0, 8'b101, "run");
+    wait_cycles(40);
+    @(negedge clk_ref);
+    outside = 1'b0;
+    $display("outside_low %0d", cycle);
+    wait_cycles(100);
+    @(negedge clk_ref);
+    null_q = 1'b1;
+    $display("null_high %0d", cycle);
     wait_cycles(100);
   endtask
 
@@ -182,6 +198,37 @@ module sequence_tb;
     wait_cycles(40);
   endtask
 
+  // Drives null_q low for one cycle, as a sample on the wrong side of the detector does.
+  task automatic null_pulse;
+    @(negedge clk_ref);
+    null_q = 1'b0;
+    @(negedge clk_ref);
+    null_q = 1'b1;
+  endtask
+
+  // Lock from a wake, then three and four samples at the null in 16 cycles.
+  task automatic null_loss;
+    write(4'd2, 8'd21, "band");
+    write(4'd0, 8'b111, "warm_start");
+    wait_cycles(20);
+    write(4'd0, 8'b101, "wake");
+    wait_cycles(60);
+    read(4'd4, "status_locked");
+    repeat (3) begin
+      null_pulse();
+      wait_cycles(3);
+    end
+    wait_cycles(40);
+    read(4'd4, "status_after_three");
+    $display("nulls_start %0d", cycle + 1);
+    repeat (4) begin
+      null_pulse();
+      wait_cycles(3);
+    end
+    wait_cycles(40);
+    read(4'd4, "status_after_four");
+  endtask
+
   // Wake at the detector's null: outside_wide low but null_q low as well.
   task automatic wake_at_null;
     write(4'd0, 8'b111, "warm_start");
@@ -213,8 +260,10 @@ module sequence_tb;
     else if (scenario == "search")        search();
     else if (scenario == "acquire")       acquire();
     else if (scenario == "acquire_limit") acquire_limit();
+    else if (scenario == "acquire_null")  acquire_null();
     else if (scenario == "loss")          loss();
     else if (scenario == "null")          wake_at_null();
+    else if (scenario == "null_loss")     null_loss();
     else                                  $display("error unknown scenario %s", scenario);
 
     $display("end %0d", cycle);

@@ -68,7 +68,7 @@ as the clearing write keeps the sticky flag set.
 | BIAS | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 8 cycles have passed |
 | RING | 2 | 1 | 1 | 1 | 0 | 0 | 0 | 4 cycles have passed |
 | SEARCH | 3 | 1 | 0 | 1 | 1 | 0 | 0 | the search ends |
-| ACQUIRE | 4 | 1 | 0 | 0 | 0 | 1 | 0 | outside has been low for 32 cycles, or the limit expires |
+| ACQUIRE | 4 | 1 | 0 | 0 | 0 | 1 | 0 | outside has been low for 64 cycles and null_q is high, or the limit expires |
 | TRACK | 5 | 1 | 0 | 0 | 0 | 0 | 1 | lock, loss, the limit or standby |
 | LOCKED | 6 | 1 | 0 | 0 | 0 | 0 | 1 | loss or standby |
 | STANDBY | 7 | steps below | | | | | | the wake ends |
@@ -101,16 +101,23 @@ least 1.67 ns apart.
 The search takes 1634 cycles (6.5 us) from the SEARCH state to ACQUIRE, or 1362 cycles when band 31
 runs slow, which needs no extra count.
 
-In ACQUIRE the helper pump runs with the gm pump off. The handover to the gm pump comes only after 32
-consecutive cycles with outside low. With the synchroniser and the sample flop, pump_en rises 35
-edges after outside last falls. A run of 31 quiet cycles followed by one hit starts the count again.
+In ACQUIRE the helper pump runs with the gm pump off. The handover to the gm pump comes only after 64
+consecutive cycles with outside low, and then on the first sample with null_q high. With the
+synchroniser and the sample flop, pump_en rises 67 edges after outside last falls. A run of 63 quiet
+cycles followed by one hit starts the count again. Through the 140 ps window 64 quiet cycles admit at
+most 280 ps / 64 = 4.4 ps a cycle, 4.4 MHz at 4 GHz, where 32 admitted 8.75 MHz and the sampler loop
+slipped from some phases (doc/notes/handover-above-pull-in.md). The sample off the null keeps the
+sampler loop from starting at its unstable point with a few MHz left, from where it pulled in so slowly
+that lock_detect's limit expired.
 If the handover does not come within 4096 cycles (16.4 us), the band search restarts. With
 band_manual set the limit restarts acquisition in the same band.
 
 In TRACK and LOCKED lock_detect takes one sample a cycle after an arming delay of 4 cycles.
 
 - Lock is declared after 32 consecutive samples with outside_wide low and null_q high.
-- A loss is 4 samples with outside_wide high among the last 16. Three hits in 16 are kept.
+- A loss is 4 hits among the last 16 samples. A hit is a sample with outside_wide high, or, once
+  lock is declared, a sample with null_q low. Three hits in 16 are kept. The null hits drop lock at
+  the sampler's first slip, where outside_wide alone waited for 440 ps of divider drift.
 - A TRACK state that does not reach lock within 512 samples counts as a loss, so a wake at the
   detector's null (outside_wide low, null_q low) ends in acquisition and never in a false lock.
 - The first loss after a search returns to ACQUIRE. The second restarts the search. A loss from
@@ -162,7 +169,7 @@ above.
 | sequencer | RING_CYCLES | 4 | ring start before the divider is released |
 | band_search | WINDOW | 256 | reference cycles of one count, and the target count |
 | band_search | SETTLE | 16 | cycles after each band change |
-| acquisition | HANDOVER | 32 | quiet cycles of outside before the handover |
+| acquisition | HANDOVER | 64 | quiet cycles of outside before the handover |
 | acquisition | LIMIT | 4096 | cycles before the search restarts |
 | lock_detect | ARM | 4 | cycles ignored after TRACK is entered |
 | lock_detect | LOCK | 32 | good samples for lock |
@@ -170,8 +177,8 @@ above.
 | lock_detect | LIMIT | 512 | samples allowed to reach lock |
 | pll_ctrl | COUNT_BITS | 10 | Gray counter width (614 divided cycles a window at 600 MHz) |
 
-The acquisition limit is 6.4 times the slowest normal acquisition that the bench around the model
-has seen (639 cycles, below).
+The acquisition limit is 4.0 times the slowest normal acquisition that the bench around the model
+has seen (1012 cycles, below).
 
 ## Timing
 
@@ -184,7 +191,7 @@ the divided domain through its own two-flop release in gray_counter.
 ## Bench around the model
 
 The logic bench (benches/logic.py, signoff bench logic) runs the Icarus reset test first and then
-the cases below around the real-number model (model/pll_model.sv with this RTL unchanged), on each
+the cases below around the real-number model (model/pll_model.sv around this RTL), on each
 of the fits model/fits/tt.json, ss.json and ff.json at the fit's own temperature unless a case says
 otherwise. Every case is a scenario of model/tb/logic_tb.sv, run through model/run.py. A scenario
 prints one `check name=... pass=0|1` line for each of its checks, and the bench fails if a case
@@ -201,9 +208,9 @@ phase, which must be 64 N within half a cycle.
 
 | case | what it does | checks |
 |---|---|---|
-| cold_n14, cold_n16, cold_n19 | reset, run at N, band search with vctrl preset to vmid, acquisition, handover, lock (R3) | band is the nearest at vmid to N x 250 MHz, or its neighbour within one count; lock with one search and no loss; every handover after 32 quiet cycles as the logic sees them; lock_error at most 5 ps; frequency |
+| cold_n14, cold_n16, cold_n19 | reset, run at N, band search with vctrl preset to vmid, acquisition, handover, lock (R3) | band is the nearest at vmid to N x 250 MHz, or its neighbour within one count; lock with one search and no loss; every handover after HANDOVER (64) quiet cycles as the logic sees them; lock_error at most 5 ps; frequency |
 | cal_fail_slow, cal_fail_fast | a copy of the fit with every band scaled so that band 31 runs 10% below, or band 0 10% above, N x 250 MHz at vmid | cal_fail in FAIL at the end band (31 or 0); for 256 cycles afterwards no lock, both pumps off, iso high, no preset, codes unchanged, vctrl moved only by the leak |
-| handover | band_manual at the fit's band from -20, -6, +6 and +20 MHz, the reference shifted by 0.15, 0.65, 0.4 and 0.9 periods once the helper runs (C1) | each locks with no loss; every handover after 32 quiet cycles |
+| handover | band_manual at the fit's band from -20, -6, +6 and +20 MHz, the reference shifted by 0.15, 0.65, 0.4 and 0.9 periods once the helper runs (C1) | each locks with no loss; every handover after HANDOVER (64) quiet cycles |
 | drift_out | cold start, then a 40 K ramp in 100 cycles toward the middle of the range as acquisition starts (C2) | the acquisition limit restarts the search; lock again at the nearest band; lock_error; frequency |
 | limit_margin | from the cases above | acquisition limit (4096) above the slowest normal acquisition of the cold starts and handovers |
 | standby | warm start, lock, 10 us of standby (2500 cycles), wake (R6) | lock_detect cleared and disabled, locked low throughout; vctrl within 1 mV of its value before standby plus the leak's droop; relock without acquisition, search or the sticky loss flag; preset never asserted; band, divn and pulse kept; lock_error; frequency |
@@ -223,41 +230,49 @@ reach and the drift and ramp cases could not be written.
 
 ### Results around the model
 
-`signoff sim signoff/boxelder.toml logic` on branch logicbench, model on the committed fits
-(model/fits, measured from schematic block runs by make model). The bench took 437 CPU s.
-failures = 359. Each cell gives the failed checks and the model's assertions.
+`signoff sim signoff/boxelder.toml logic` on main after the merge of the bench, with HANDOVER = 64,
+the handover on a sample off the null, null hits in the loss window once locked, and lock_at_null
+centred on the lock point. Model on the committed fits (model/fits, measured from schematic block
+runs by make model). The bench took 460 CPU s. failures = 125, all of them in the ramp case. Each
+cell gives the failed checks and the model's assertions.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| cold_n14 | pass | pass | pass |
-| cold_n16 | pass | pass | pass |
-| cold_n19 | pass | pass | lock (a loss after the handover at 9.7 MHz) |
-| cal_fail_slow | pass | pass | pass |
-| cal_fail_fast | pass | pass | pass |
-| handover | attempt_1, locks | 3 lock_at_null | attempt_0, attempt_2, locks |
+| cold_n14, cold_n16, cold_n19 | pass | pass | pass |
+| cal_fail_slow, cal_fail_fast | pass | pass | pass |
+| handover | pass | pass | pass |
 | drift_out | pass | pass | pass |
-| limit_margin | pass (569 cycles) | pass (537) | pass (639) |
+| limit_margin | pass (778 cycles) | pass (665) | pass (1012) |
 | standby | pass | pass | pass |
 | wake_at_null | pass | pass | pass |
-| loss | pass | 7 lock_at_null | pass |
-| ramp | 64 vctrl_window, 35 lock_at_null | relock, lock_error, frequency (cal_fail at -40 C); 89 vctrl_window, 43 lock_at_null | 76 vctrl_window, 33 lock_at_null |
+| loss | pass | pass | pass |
+| ramp | 39 assertions (vctrl_window, lock_at_null) | relock, lock_error, frequency (cal_fail at -40 C); 35 assertions | 48 assertions |
 
-The failed handovers come at 8 to 9.7 MHz of frequency error, above what the sampler loop pulls in
-(doc/notes/handover-above-pull-in.md). The lock_at_null and vctrl_window assertions come from lock
-declared while the loop still rings after a handover, and from lock kept while the ring has run out
-of range in the ramp (doc/notes/lock-declared-off-the-lock-point.md). The ramp holds 15.5 K at tt,
-20.7 K at ss and 22.4 K at ff before lock is lost, and at ss the search cannot reach 4 GHz at -40 C
-(doc/notes/temperature-drift-beyond-fine-range.md).
+The ramp is R9's case and stays a listed failure. The gm loop follows the temperature until vctrl
+reaches the window's end, 15 to 22 K from calibration at 0.37 %/K, and the logic cannot see vctrl,
+so the model's vctrl_window assertion fires for the samples between the end of the window and the
+first slip, which the null hits now catch. After the loss the logic searches again and locks in a
+new band at tt and ff. At ss the fit's linear temperature coefficient, measured over 30 K, makes the
+ring 0.39 of its speed at -40 C, no band reaches 4 GHz, and cal_fail rises
+(doc/notes/temperature-drift-beyond-fine-range.md). A part that must hold lock over a temperature
+ramp needs a vctrl window comparator to step the band before the loss, or a recalibration.
+
+The first run of the bench, with HANDOVER = 32 and neither null change, gave failures = 359: besides
+the ramp, handovers at up to 9.7 MHz slipped and locked only after a second acquisition (handover at
+tt and ff, cold_n19 at ff), and lock_at_null fired at ss where the assertion was centred on the
+crossing 18 ps from the lock point. A second run with HANDOVER = 64 alone left cold_n14 at ff, where
+the handover came near the detector's null with 3.0 MHz left and the pull-in took 516 cycles, past
+lock_detect's limit (doc/notes/handover-above-pull-in.md).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band at vmid, N = 14, 16, 19 | 5, 8, 13 | 0, 3, 7 | 7, 10, 15 |
-| cycles from the end of the search to lock, N = 16 | 604 | 572 | 291 |
-| worst lock_error over the cases that locked (ps) | 0.83 | 1.87 | 0.66 |
-| largest frequency error at a handover (MHz) | 8.6 | 7.3 | 9.7 |
+| cycles to lock in cold_n16, as the case counts them | 813 | 604 | 783 |
+| worst lock_error over the cases that locked (ps) | 0.78 | 1.77 | 0.66 |
+| largest frequency error at a handover (MHz) | 2.4 | 4.2 | 3.4 |
 | vctrl over 10 us of standby, and the leak's droop (mV) | -0.004, -0.002 | +0.400, +0.406 | -0.010, -0.010 |
 | cycles to lock after the wake (standby) and after the first sample (wake at the null) | 40, 64 | 40, 76 | 40, 59 |
-| drift_out: band before and after, cycles to lock again | 8, 5, 6302 | 3, 7, 6352 | 10, 7, 6424 |
+| ramp: temperature at the first loss (C), vctrl held from and to (V) | -24.7, 0.374 to 0.195 | 104.6, 0.283 to 0.469 | -17.8, 0.374 to 0.194 |
 
 ## Results
 

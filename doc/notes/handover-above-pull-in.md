@@ -26,7 +26,11 @@ pulls in from some phases and slips from others, so the design review's bound of
 The loop recovers through a second acquisition in every case, so lock comes about 200 to 300 cycles
 later and lost_once is left set, which sends the next loss straight to a search.
 
-Fix, not made: the handover needs a quiet run that admits less than the pull-in range, for example
-HANDOVER = 64 (4.4 MHz by the arithmetic above) or a narrower window for the handover alone. The
-acquisition limit of 4096 cycles leaves room for either, since the slowest normal acquisition of
-the cold starts and handovers was 639 cycles.
+Fix: HANDOVER is 64, so the quiet run admits at most 280 ps / 64 = 4.4 ps a cycle, 4.4 MHz at
+4 GHz. With that alone, cold_n14 at ff handed over at 3.0 MHz with the sampler 102 ps from its lock
+point, near the detector's null (142.9 ps at 3.5 GHz). The held value is small there, so the
+integrator removed the last 3 to 4 MHz (2.3 mV of vctrl at 1.8 GHz/V) over 516 cycles, and
+lock_detect's 512-cycle limit sent the loop back to acquisition. The handover now also waits for a
+sample with null_q high, which places the sampler on the lock point's side of the detector. In the
+logic bench's run on main the largest handover error was 4.2 MHz and every handover locked without a
+loss (doc/logic.md, Results around the model). The directed Icarus tests check both conditions.

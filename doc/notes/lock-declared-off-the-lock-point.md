@@ -17,7 +17,15 @@ nothing until the divider has slipped 440 ps against the reference and four hits
 come in 16 samples. At tt vctrl_window fired from cycle 5302 to 5353 and the search began at 5367, so
 lock was held for about 65 cycles with vctrl outside the window.
 
-Neither is a fault of the bench, and both count in the logic bench's failures. lock_detect could also
-require outside low (the 140 ps window) or a number of samples with null_q high after the sampler
-error has settled. The assertion and the null comparator should agree on the centre of the lock
-window. Neither change is made here.
+Fixes:
+- lock_at_null now measures the error from the lock point (the fit's sampler.null), wrapped over a
+  period, and fires at a quarter period either side of it, where the null comparator's own
+  qualification ends. Centred on the crossing, the assertion fired 44.5 ps past the lock point at ss
+  and only 80.5 ps before it, an asymmetric check of the wrong point.
+- Once lock is declared, a sample with null_q low counts as a hit in lock_detect's loss window, so a
+  sampler that slips drops lock within its first few slipped samples.
+
+In the logic bench's run on main no assertion fires outside the ramp. In the ramp vctrl_window
+still fires for the samples between vctrl leaving the window and the first slip (39, 35 and 48 over
+the whole ramp at tt, ss and ff, lock_at_null among them), because the logic has no view of vctrl.
+That case stays a listed failure.
