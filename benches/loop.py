@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -18,6 +20,7 @@ from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error, window_offset  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
 from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
+from measure.step_response import first_pumped, held_point_errors, normalised, ring_start, step_mismatch_pct  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import Table, read_table  # noqa: E402
 
@@ -50,6 +53,16 @@ WHOLE_CYCLES = 60
 WHOLE_ERROR = 40e-12
 LOCK_CYCLES = 20             # cycles the lock figures take at the end of a run
 STEP_LOCK_CYCLES = 5         # the same for a transistor run of fewer than 40 cycles
+
+# MODEL
+# The fit runs as a process of its own beside the settling and transistor runs, on the slots that
+# those two leave of PROCESSES, so its runs never hold up the loop's and its CPU time is its own.
+PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 4))   # ngspice runs at once over the whole bench
+LOOP_PROCESSES = 2                                         # the most the loop's own steps run at once
+FIT_SCRIPT = ROOT / "model" / "fit.py"
+STEP_TESTBENCH = ROOT / "model" / "tb" / "step_tb.sv"
+COMPARED_CYCLES = 40
+MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithmetic
 
 # Trap stops with "timestep too small" at 3 ps and above on the transistor decks (the kit's
 # gate-current model, see doc/notes/kit-gate-current-step.md). A run that still stops at 2 ps is
@@ -564,7 +577,7 @@ def confirm_point(env, search, band, vctrl, vdd):
 # CLOSED-LOOP RUNS
 LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(ck0)", "v(vctrl)", "v(div)", "i(vpll)",
               PFD_REF]
-LOGIC_SAVES = LOOP_SAVES + ["v(lock_flag)"]
+LOGIC_SAVES = LOOP_SAVES + ["v(lock_flag)", "v(ring_en)", "v(pump_en)"]
 
 
 def settling_start(env, band, vctrl, n, error, vdd, fit):
@@ -698,6 +711,109 @@ def cost(result):
     return result["cpu"] / (result["stop"] * 1e9)
 
 
+# MODEL ON THE SAME STEP
+def start_fit(env, n, search, band, vctrl, point):
+    """model/fit.py on the loop's own preset, in SIGNOFF_DIR/fit, as a process group of its own."""
+    slots = PROCESSES - LOOP_PROCESSES
+    if slots < 1:
+        raise BenchError(f"BOXELDER_PROCESSES = {PROCESSES} leaves the fit no ngspice slot beside the loop's {LOOP_PROCESSES}")
+    from model.fit import preset_record
+    folder = Path(env["SIGNOFF_DIR"]) / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    preset = folder / "preset.json"
+    preset.write_text(json.dumps(preset_record(n, band, vctrl, search.points, point), indent=1) + "\n")
+    log = open(folder / "fit.log", "w")
+    process = subprocess.Popen([sys.executable, str(FIT_SCRIPT), "--n", str(n), "--preset", str(preset),
+                                "--processes", str(slots)],
+                               env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log, stderr=subprocess.STDOUT,
+                               start_new_session=True)
+    log.close()
+    return {"process": process, "folder": folder, "started": time.monotonic(), "slots": slots}
+
+
+def stop_fit(job):
+    """Ends a fit that is still running, with the ngspice runs it started."""
+    if job is not None and job["process"].poll() is None:
+        os.killpg(job["process"].pid, signal.SIGTERM)
+        job["process"].wait()
+
+
+def finish_fit(job):
+    """Waits for the fit and loads it; CPU seconds are the fit process's and its runs'."""
+    from model.params import FitError, load
+    _, status, usage = os.wait4(job["process"].pid, 0)
+    job["process"].returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - job["started"]
+    if job["process"].returncode != 0:
+        raise BenchError(f"the fit failed: see {job['folder'] / 'fit.log'}")
+    try:
+        fit = load(job["folder"] / "fit.json")
+    except FitError as error:
+        raise BenchError(f"the fit in {job['folder']} does not load: {error}") from None
+    return fit, usage.ru_utime + usage.ru_stime, wall
+
+
+def step_ring_start(table, vdd):
+    """The transistor run's ring start, from the edge that starts the ring to the first iso crossing."""
+    t = table.column("time")
+    return ring_start(t, table.column("v(ref_pad)"), table.column("v(ring_en)"),
+                      table.column(ISO_P) - table.column(ISO_N), vdd / 2)
+
+
+def pumped_errors(table, first_sample, vdd, pulse_start):
+    """Held-point errors of the transistor run from the first sample that the pump acts on.
+
+    pump_en reaches gm_pump's gate between the sample and the start of its pulse, so the sample
+    on the edge that raises pump_en is pumped in full, one cycle before the first sample taken
+    after pump_en (the run's first pumped sample, at first_sample). The model's pump_en rises on
+    the edge itself, so its first pumped sample is that same sample.
+    """
+    table = after(table, first_sample - 1e-9 - T_REF)
+    samples, held, _ = sample_errors(table, vdd)
+    index = first_pumped(samples, table.column("time"), table.column("v(pump_en)"), vdd / 2, pulse_start)
+    if not first_sample - T_REF - 1e-9 < samples[index] < first_sample + 1e-9:
+        raise BenchError(f"the first sample that the pump acts on ({samples[index] * 1e9:.3f} ns) is neither the run's "
+                         f"first pumped sample ({first_sample * 1e9:.3f} ns) nor the one before it")
+    return samples[index:], held[index:]
+
+
+def model_step(fit, errors_ps, started, folder):
+    """The model on the transistor run's step: the same first pumped error, ring start and cycle count.
+
+    Both runs' errors are held-point errors here (measure.step_response.held_point_errors), so the
+    model's first sample is placed at the transistor run's first error plus the sampler null.
+    """
+    from model.params import FitError
+    from model.run import ModelError, run as run_model
+    errors = np.asarray(errors_ps, dtype=float) * 1e-12
+    null = fit["sampler"]["null"]
+    plusargs = {"step": float(errors[0] + null), "ring_start": float(started), "cycles": int(errors.size)}
+    try:
+        result = run_model(fit, STEP_TESTBENCH, folder, plusargs)
+    except (ModelError, FitError) as error:
+        raise BenchError(f"the model's step run failed in {folder}: {error}") from None
+    if result["summary"]["failures"]:
+        raise BenchError(f"the model's step run in {folder} failed {result['summary']['failures']} assertions")
+    model = held_point_errors([cycle["error"] for cycle in result["cycle"]], null)
+    if model.size != errors.size:
+        raise BenchError(f"the model ran {model.size} cycles, the transistor run {errors.size}")
+    if abs(model[0] - errors[0]) > MODEL_FIRST_TOLERANCE:
+        raise BenchError(f"the model's first sample is {model[0] * 1e12:.2f} ps from the crossing, "
+                         f"the transistor run's {errors[0] * 1e12:.2f} ps")
+    return {"errors_ps": model * 1e12, "shift": result["setting"]["shift"], "cpu": result["cpu_s"],
+            "folder": folder}
+
+
+def comparison_rows(transistor_ps, model_ps, cycles):
+    """Per-cycle lines: both errors in ps and each as a share of its own step."""
+    shares = normalised(np.asarray(transistor_ps[:cycles]) * 1e-12), normalised(np.asarray(model_ps[:cycles]) * 1e-12)
+    lines = ["cycle transistor_ps model_ps transistor_share model_share"]
+    for index in range(cycles):
+        lines.append(f"{index} {transistor_ps[index]:.2f} {model_ps[index]:.2f} "
+                     f"{shares[0][index]:.3f} {shares[1][index]:.3f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--n", type=int, default=int(os.environ.get("BOXELDER_N", 16)))
@@ -764,57 +880,89 @@ def main():
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
-    logic, step_sample, point["skew"] = logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)
-    fit = settling_fit(search, band, point)
-    settling_edge = settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd, fit)
-    settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
-    step_stop = step_sample + step_cycles * T_REF + 0.2e-9
-    settling, step = parallel([
-        lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=settling_edge,
-                    vctrl_preset=vctrl, saves=LOOP_SAVES, fit=fit, lanes=False),
-        lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl,
-                    saves=LOGIC_SAVES, logic=logic),
-    ])
-    step["start"] = step_sample - 1e-9
-    settled = loop_run_figures(settling, args.n, vdd, kvco, LOCK_CYCLES)
-    step_lock = LOCK_CYCLES if step_cycles >= 40 else STEP_LOCK_CYCLES
-    stepped = loop_run_figures(step, args.n, vdd, kvco, step_lock)
-    check_first(stepped, STEP_ERROR, step)
+    # The fit's process stops with the bench, whatever ends it.
+    fit_job = start_fit(env, args.n, search, band, vctrl, point)
+    try:
+        logic, step_sample, point["skew"] = logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)
+        fit = settling_fit(search, band, point)
+        settling_edge = settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd, fit)
+        settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
+        step_stop = step_sample + step_cycles * T_REF + 0.2e-9
+        settling, step = parallel([
+            lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=settling_edge,
+                        vctrl_preset=vctrl, saves=LOOP_SAVES, fit=fit, lanes=False),
+            lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl,
+                        saves=LOGIC_SAVES, logic=logic),
+        ])
+        step["start"] = step_sample - 1e-9
+        settled = loop_run_figures(settling, args.n, vdd, kvco, LOCK_CYCLES)
+        step_lock = LOCK_CYCLES if step_cycles >= 40 else STEP_LOCK_CYCLES
+        stepped = loop_run_figures(step, args.n, vdd, kvco, step_lock)
+        check_first(stepped, STEP_ERROR, step)
 
-    # A sample late on the ring (positive error) must lower vctrl, and the error must shrink.
-    errors = stepped["errors_ps"]
-    t, v = stepped["vctrl"]
-    moved = np.interp(stepped["samples"][0] + 3 * T_REF, t, v) - vctrl
-    right_sign = bool(abs(errors[-1]) < abs(errors[0]) and np.sign(moved) == -np.sign(errors[0]))
-    print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
-    print(f"settling_lock_err_ps = {settled['lock_err_ps']:.3f}")
-    print(f"settling_count_err = {settled['count_err']}")
-    print(f"transistor_initial_err_ps = {errors[0]:.2f}")
-    print(f"transistor_lock_err_ps = {stepped['lock_err_ps']:.3f}")
-    print(f"transistor_count_err = {stepped['count_err']}")
-    print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
-    print(f"transistor_skew_ps = {stepped['skew_ps']:.2f}")
-    print(f"transistor_right_sign = {int(right_sign)}")
-    print(f"lock_err_ps = {max(settled['lock_err_ps'], stepped['lock_err_ps']):.3f}")
-    print(f"count_err = {max(settled['count_err'], stepped['count_err'])}")
-    print(f"spur_dbc = {stepped['spur_dbc']:.2f}")
-    print(f"edge_spur_dbc = {stepped['edge_spur_dbc']:.2f}")
-    print(f"power_mw = {stepped['power_mw']:.3f}")
-    print(f"transistor_lock_flag = {stepped['lock_flag']}")
-    print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
-    print(f"transistor_div_offset_ps = {stepped['div_offset_ps']:.1f}")
-    print(f"transistor_reference_step_ps = {logic['shift'] * 1e12:.1f}")
-    print(f"settling_cycles = {SETTLING_CYCLES}")
-    print(f"transistor_cycles = {step_cycles}")
-    print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")
-    print(f"transistor_cpu_s_per_ns = {cost(step):.2f}")
-    print(f"transistor_max_step_ps = {float(step['step'].rstrip('p')):g}")
-    print(f"transient_rshunt_ohm = {RUN_SHUNT:.0e}")
-    print(f"settling_wall_s = {settling['wall']:.0f}")
-    print(f"transistor_wall_s = {step['wall']:.0f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
-    print("settling_errors_ps: " + " ".join(f"{e:.2f}" for e in settled["errors_ps"]))
-    print("transistor_errors_ps: " + " ".join(f"{e:.2f}" for e in errors))
+        # A sample late on the ring (positive error) must lower vctrl, and the error must shrink.
+        errors = stepped["errors_ps"]
+        t, v = stepped["vctrl"]
+        moved = np.interp(stepped["samples"][0] + 3 * T_REF, t, v) - vctrl
+        right_sign = bool(abs(errors[-1]) < abs(errors[0]) and np.sign(moved) == -np.sign(errors[0]))
+        print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
+        print(f"settling_lock_err_ps = {settled['lock_err_ps']:.3f}")
+        print(f"settling_count_err = {settled['count_err']}")
+        print(f"transistor_initial_err_ps = {errors[0]:.2f}")
+        print(f"transistor_lock_err_ps = {stepped['lock_err_ps']:.3f}")
+        print(f"transistor_count_err = {stepped['count_err']}")
+        print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
+        print(f"transistor_skew_ps = {stepped['skew_ps']:.2f}")
+        print(f"transistor_right_sign = {int(right_sign)}")
+        print(f"lock_err_ps = {max(settled['lock_err_ps'], stepped['lock_err_ps']):.3f}")
+        print(f"count_err = {max(settled['count_err'], stepped['count_err'])}")
+        print(f"spur_dbc = {stepped['spur_dbc']:.2f}")
+        print(f"edge_spur_dbc = {stepped['edge_spur_dbc']:.2f}")
+        print(f"power_mw = {stepped['power_mw']:.3f}")
+        print(f"transistor_lock_flag = {stepped['lock_flag']}")
+        print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
+        print(f"transistor_div_offset_ps = {stepped['div_offset_ps']:.1f}")
+        print(f"transistor_reference_step_ps = {logic['shift'] * 1e12:.1f}")
+        print(f"settling_cycles = {SETTLING_CYCLES}")
+        print(f"transistor_cycles = {step_cycles}")
+        print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")
+        print(f"transistor_cpu_s_per_ns = {cost(step):.2f}")
+        print(f"transistor_max_step_ps = {float(step['step'].rstrip('p')):g}")
+        print(f"transient_rshunt_ohm = {RUN_SHUNT:.0e}")
+        print(f"settling_wall_s = {settling['wall']:.0f}")
+        print(f"transistor_wall_s = {step['wall']:.0f}")
+        print("settling_errors_ps: " + " ".join(f"{e:.2f}" for e in settled["errors_ps"]))
+        print("transistor_errors_ps: " + " ".join(f"{e:.2f}" for e in errors), flush=True)
+
+        # MODEL ON THE SAME STEP
+        full = read_table(step["folder"] / "table.txt")
+        started_ring = step_ring_start(full, vdd)
+        model_fit, fit_cpu, fit_wall = finish_fit(fit_job)
+        pumped_samples, pumped = pumped_errors(full, stepped["samples"][0], vdd, model_fit["pump"]["start"])
+        pumped = pumped * 1e12
+        if pumped.size < COMPARED_CYCLES:
+            raise BenchError(f"the transistor run has {pumped.size} pumped cycles, the model comparison takes {COMPARED_CYCLES}")
+        model = model_step(model_fit, pumped, started_ring, Path(env["SIGNOFF_DIR"]) / "model_step")
+        mismatch = step_mismatch_pct(pumped * 1e-12, model["errors_ps"] * 1e-12, COMPARED_CYCLES)
+        print(f"step_mismatch_pct = {mismatch:.2f}")
+        print(f"transistor_pumped_initial_err_ps = {pumped[0]:.2f}")
+        print(f"transistor_pumped_before_first = {int(pumped_samples[0] < stepped['samples'][0] - 1e-9)}")
+        print(f"model_initial_err_ps = {model['errors_ps'][0]:.2f}")
+        print(f"model_sampler_null_ps = {model_fit['sampler']['null'] * 1e12:.2f}")
+        print(f"model_ring_start_ps = {started_ring * 1e12:.2f}")
+        print(f"model_reference_shift_ps = {model['shift'] * 1e12:.2f}")
+        print(f"model_cycles = {model['errors_ps'].size}")
+        print(f"fit_slots = {fit_job['slots']}")
+        print(f"fit_cpu_s = {fit_cpu:.0f}")
+        print(f"fit_wall_s = {fit_wall:.0f}")
+        print(f"model_cpu_s = {model['cpu']:.2f}")
+        print(f"wall_s = {time.monotonic() - started:.0f}")
+        print("model_errors_ps: " + " ".join(f"{e:.2f}" for e in model["errors_ps"]))
+        print("step response over the compared cycles (ps after the locking crossing, share of each run's own step):")
+        for line in comparison_rows(pumped, model["errors_ps"], COMPARED_CYCLES):
+            print(line)
+    finally:
+        stop_fit(fit_job)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
+import argparse
 import concurrent.futures
 import datetime
+import json
 import os
 import re
 import resource
@@ -57,6 +59,7 @@ class Gate:
 
 
 GATE = Gate(PROCESSES)
+GATED_FOLDERS = []
 SEARCH, BLOCK, BANDS = 0, 1, 2
 
 # RING
@@ -102,12 +105,19 @@ def environment():
 
 
 def _gate_loop_runs():
-    """Every ngspice run of the loop bench's helpers waits for a free slot."""
+    """Every ngspice run of the loop bench's helpers waits for a free slot.
+
+    The patch reaches benches/loop.py wherever it is imported, so the loop bench's own runs would
+    queue behind the fit's. Only runs whose folder lies inside the fit's own folder are gated.
+    """
     if getattr(loop_bench.ngspice, "gated", False):
         return
     plain = loop_bench.ngspice
 
     def gated(folder, log_path):
+        where = Path(folder).resolve()
+        if not any(where.is_relative_to(inside) for inside in GATED_FOLDERS):
+            return plain(folder, log_path)
         return GATE.run(SEARCH, lambda: plain(folder, log_path))
 
     gated.gated = True
@@ -571,13 +581,56 @@ def measure_preset(env, n):
     return search, band, vctrl
 
 
-def measure_tuning(env, search, band, vctrl, vdd):
+# PRESET FROM THE LOOP BENCH
+PRESET_POINT = ("frequency", "sample_delay", "divider_delay", "amplitude")
+
+
+def preset_record(n, band, vctrl, points, point):
+    """The loop bench's preset search and preset run as a JSON-ready record for measure()."""
+    return {"n": n, "band": band, "vctrl": vctrl,
+            "points": [[b, v, f] for (b, v), f in sorted(points.items())],
+            "point": {"frequency": point["frequency"], "sample_delay": point["sample_delay"],
+                      "divider_delay": point["divider_delay"], "amplitude": point["wave"]["amplitude"]}}
+
+
+def preset_from(record, env, n):
+    """Search, band, vctrl and preset-run figures from a preset record; a garbled record fails."""
+    if not isinstance(record, dict) or set(record) != {"n", "band", "vctrl", "points", "point"}:
+        raise FitRunError("a preset record holds exactly n, band, vctrl, points and point")
+    if record["n"] != n:
+        raise FitRunError(f"the preset was searched at N = {record['n']}, the fit runs at N = {n}")
+    band, vctrl = record["band"], record["vctrl"]
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 31:
+        raise FitRunError(f"preset band {band!r} is not a band code")
+    search = loop_bench.Search(env, n)
+    for row in record["points"]:
+        if not (isinstance(row, list) and len(row) == 3 and isinstance(row[0], int)
+                and all(isinstance(x, (int, float)) and np.isfinite(x) for x in row[1:]) and row[2] > 0):
+            raise FitRunError(f"preset point {row!r} is not [band, vctrl, frequency]")
+        search.points[(row[0], round(float(row[1]), 6))] = float(row[2])
+    if not isinstance(vctrl, (int, float)) or (band, round(float(vctrl), 6)) not in search.points:
+        raise FitRunError(f"the preset {band}, {vctrl!r} V is not among the searched points")
+    point = record["point"]
+    if not isinstance(point, dict) or set(point) != set(PRESET_POINT):
+        raise FitRunError(f"the preset run's figures must be exactly {', '.join(PRESET_POINT)}")
+    if any(isinstance(point[key], bool) or not isinstance(point[key], (int, float)) or not np.isfinite(point[key])
+           or point[key] <= 0 for key in PRESET_POINT):
+        raise FitRunError("a preset run figure is not a positive number")
+    point = {"frequency": float(point["frequency"]), "sample_delay": float(point["sample_delay"]),
+             "divider_delay": float(point["divider_delay"]), "wave": {"amplitude": float(point["amplitude"])}}
+    return search, band, float(vctrl), point
+
+
+def measure_tuning(env, search, band, vctrl, vdd, preset_point=None):
+    """The Kvco points either side of the preset, and the preset run unless the loop bench gave it."""
     def point(offset):
         level = vctrl + offset
         result = loop_bench.open_loop(env, band, level, search.n, f"kvco_{offset * 1e3:+.0f}mV")
         return level, result["wave"]["frequency"]
 
     def confirm():
+        if preset_point is not None:
+            return preset_point
         return loop_bench.confirm_point(env, search, band, vctrl, vdd)
 
     results = _parallel([confirm] + [lambda offset=offset: point(offset) for offset in KVCO_POINTS])
@@ -690,11 +743,22 @@ def measure_leak(env, folder, vctrl, code):
     return need(figures, ["leak", "vmid"], where)
 
 
-def measure(env, folder, n=N_DEFAULT):
-    """A fit of every block at the signoff corner of `env`, run in `folder`."""
-    folder = Path(folder)
+def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
+    """A fit of every block at the signoff corner of `env`, run in `folder` on `processes` ngspice slots.
+
+    `preset` is a record of preset_record(): the loop bench's search, band, vctrl and preset run,
+    which the fit then takes in place of running its own.
+    """
+    global GATE
+    if isinstance(processes, bool) or not isinstance(processes, int) or processes < 1:
+        raise FitRunError(f"the fit needs one ngspice slot or more, not {processes!r}")
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(env, SIGNOFF_DIR=str(folder))
+    if preset is not None:
+        preset = preset_from(preset, env, n)
+    GATE = Gate(processes)
+    GATED_FOLDERS.append(folder)
     _gate_loop_runs()
     vdd = float(env["SIGNOFF_VDD"])
     low, high = loop_bench.WINDOW_MARGIN, vdd - loop_bench.WINDOW_MARGIN
@@ -708,14 +772,19 @@ def measure(env, folder, n=N_DEFAULT):
 
     # The preset search is the longest chain, so the blocks and the band ends fill the other slot.
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        preset = pool.submit(measure_preset, env, n)
+        if preset is None:
+            searched = pool.submit(measure_preset, env, n)
+            preset_point = None
         blocks = pool.submit(lambda: (measure_pump(env, folder, code), measure_pfd(env, folder), measure_null(env, folder)))
         bands = pool.submit(measure_ring_bands, env, low, high)
-        search, band, vctrl = preset.result()
+        if preset is None:
+            search, band, vctrl = searched.result()
+        else:
+            search, band, vctrl, preset_point = preset
 
         # The transfer run is the longest after the search, so it starts with the tuning runs.
         transfer = pool.submit(measure_transfer, env, band, vctrl, n, search.at(band, vctrl), vdd)
-        tuned = pool.submit(measure_tuning, env, search, band, vctrl, vdd)
+        tuned = pool.submit(measure_tuning, env, search, band, vctrl, vdd, preset_point)
         heated = pool.submit(measure_temperature, env, band, vctrl, n)
         fll = pool.submit(measure_fll, env, folder, vctrl)
         leak = pool.submit(measure_leak, env, folder, vctrl, code)
@@ -755,9 +824,20 @@ def measure(env, folder, n=N_DEFAULT):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="measure every block at the signoff corner into fit.json")
+    parser.add_argument("--n", type=int, default=N_DEFAULT)
+    parser.add_argument("--preset", type=Path, help="the loop bench's preset search (preset_record) as JSON")
+    parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once")
+    args = parser.parse_args()
     try:
         env = environment()
-        fit = measure(env, Path(env["SIGNOFF_DIR"]))
+        preset = None
+        if args.preset is not None:
+            try:
+                preset = json.loads(args.preset.read_text())
+            except (OSError, ValueError) as error:
+                raise FitRunError(f"{args.preset}: {error}") from None
+        fit = measure(env, Path(env["SIGNOFF_DIR"]), args.n, preset, args.processes)
     except (FitRunError, FitError, MeasureError, loop_bench.BenchError, ring_bench.BenchError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

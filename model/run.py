@@ -232,7 +232,8 @@ def run(fit, testbench, folder, plusargs=None, model=MODEL, rtl=RTL):
     testbench = Path(testbench)
     if not testbench.is_file():
         raise ModelError(f"no testbench {testbench}")
-    folder = Path(folder)
+    # vvp runs inside the folder, so the image is named by its absolute path
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     include = write_include(fit, folder)
     image = folder / f"{testbench.stem}.vvp"

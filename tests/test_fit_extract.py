@@ -229,3 +229,69 @@ def test_reference_steps_place_every_edge():
     rising = [times[index] for index in range(1, len(times)) if levels[index - 1] == 0 and levels[index] == 0.7]
     assert rising == pytest.approx([2e-9 + 25e-12 + k * 1.015625e-9 for k in range(3)], abs=1e-15)
     assert all(b >= a for a, b in zip(times, times[1:]))
+
+
+# PRESET FROM THE LOOP BENCH
+ENV = {"SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": "/nonexistent"}
+POINT = {"frequency": 4.0002e9, "sample_delay": 28.2e-12, "divider_delay": 113.2e-12,
+         "wave": {"amplitude": 0.249, "difference": [], "common": []}, "skew": 11e-12}
+POINTS = {(8, 0.35): 4.05e9, (8, 0.322068): 4.0002e9, (8, 0.308276): 3.975e9, (4, 0.35): 3.3e9}
+
+
+def preset():
+    return json.loads(json.dumps(fitting.preset_record(16, 8, 0.322068, POINTS, POINT)))
+
+
+def test_preset_round_trip():
+    search, band, vctrl, point = fitting.preset_from(preset(), ENV, 16)
+    assert (band, vctrl) == (8, 0.322068)
+    assert search.points == POINTS
+    assert search.at(8, 0.322068) == 4.0002e9
+    assert search.curve(8) == sorted((v, f) for (b, v), f in POINTS.items() if b == 8)
+    assert point["sample_delay"] == 28.2e-12 and point["divider_delay"] == 113.2e-12
+    assert point["wave"]["amplitude"] == 0.249
+
+
+@pytest.mark.parametrize("edit", [
+    lambda r: r.pop("point"),
+    lambda r: r.update(extra=1),
+    lambda r: r.update(n=17),
+    lambda r: r.update(band=True),
+    lambda r: r.update(band=40),
+    lambda r: r.update(vctrl=0.33),
+    lambda r: r["points"].append([8, 0.4]),
+    lambda r: r["points"].append([8, 0.4, -1.0]),
+    lambda r: r["points"].append([8.0, 0.4, 4e9]),
+    lambda r: r["point"].pop("amplitude"),
+    lambda r: r["point"].update(sample_delay=float("nan")),
+    lambda r: r["point"].update(divider_delay="113p"),
+])
+def test_garbled_preset_fails(edit):
+    record = preset()
+    edit(record)
+    with pytest.raises(fitting.FitRunError):
+        fitting.preset_from(record, ENV, 16)
+
+
+def test_measure_needs_a_slot(tmp_path):
+    with pytest.raises(fitting.FitRunError, match="slot"):
+        fitting.measure({**ENV, "SIGNOFF_NETLIST": "x"}, tmp_path, processes=0)
+
+
+def test_gate_holds_only_the_fits_own_runs(tmp_path, monkeypatch):
+    ran, gated = [], []
+
+    class Recorder:
+        def run(self, rank, job):
+            gated.append(rank)
+            return job()
+
+    monkeypatch.setattr(fitting.loop_bench, "ngspice", lambda folder, log: ran.append(Path(folder).name) or (0, 0.0))
+    monkeypatch.setattr(fitting, "GATE", Recorder())
+    monkeypatch.setattr(fitting, "GATED_FOLDERS", [(tmp_path / "fit").resolve()])
+    fitting._gate_loop_runs()
+    fitting.loop_bench.ngspice(tmp_path / "fit" / "kvco_+25mV", "log")
+    assert gated == [fitting.SEARCH]
+    fitting.loop_bench.ngspice(tmp_path / "transistor", "log")
+    assert gated == [fitting.SEARCH]
+    assert ran == ["kvco_+25mV", "transistor"]

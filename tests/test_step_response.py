@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.step_response import normalised, step_mismatch_pct
+from measure.step_response import first_pumped, held_point_errors, normalised, ring_start, step_mismatch_pct
 
 CYCLES = np.arange(40)
 
@@ -44,3 +44,89 @@ def test_short_or_garbled_runs_fail():
         step_mismatch_pct(broken, response(20e-12, 0.0))
     with pytest.raises(MeasureError, match="no step"):
         normalised(np.zeros(40))
+
+
+# MODEL ERRORS AS HELD-POINT ERRORS
+def test_held_point_errors_subtract_the_null():
+    converted = held_point_errors([31.9e-12, 20e-12, 11.9e-12], 11.9e-12)
+    assert converted == pytest.approx([20e-12, 8.1e-12, 0.0], abs=1e-18)
+
+
+def test_held_point_errors_garbled_input_fails():
+    with pytest.raises(MeasureError, match="no model errors"):
+        held_point_errors([], 11.9e-12)
+    with pytest.raises(MeasureError, match="not a number"):
+        held_point_errors([1e-12, np.nan], 11.9e-12)
+    with pytest.raises(MeasureError, match="not a number"):
+        held_point_errors([1e-12], np.nan)
+
+
+# RING START
+T_REF = 4e-9
+T_RING = 250e-12
+
+
+def start_record(edge, enable, start, first_cycle=0.8):
+    """A reference edge at `edge`, ring_en rising at `enable`, and a ring whose steady crossings
+    fall at edge + start + k T_RING, its first cycle after ring_en shortened to first_cycle."""
+    time = np.arange(0.0, enable + 4e-9, 0.25e-12)
+    # edges of 25 ps centred on their times
+    reference = 0.7 * np.clip((time - edge) / 25e-12 + 0.5, 0, 1) * np.clip((edge + T_REF / 2 - time) / 25e-12 + 0.5, 0, 1)
+    ring_en = 0.7 * np.clip((time - enable) / 25e-12 + 0.5, 0, 1)
+    phase = (time - edge - start) / T_RING
+    # the forced state: flat until ring_en, then one short cycle into the steady phase
+    released = time >= enable
+    steady_from = np.ceil((enable - edge - start) / T_RING) + 1
+    short = released & (phase < steady_from)
+    signal = np.sin(2 * np.pi * phase)
+    signal[~released] = -0.1
+    signal[short] = np.sin(2 * np.pi * phase[short] / first_cycle)
+    return time, reference, ring_en, signal
+
+
+@pytest.mark.parametrize("start", [10e-12, 180e-12])
+def test_ring_start_known_answer(start):
+    record = start_record(1e-9, 1.03e-9, start)
+    assert ring_start(*record, 0.35) == pytest.approx(start, abs=0.05e-12)
+
+
+def test_ring_start_without_ring_en_or_crossings_fails():
+    time, reference, ring_en, signal = start_record(1e-9, 1.03e-9, 10e-12)
+    with pytest.raises(MeasureError, match="ring_en never rises"):
+        ring_start(time, reference, np.zeros_like(ring_en), signal, 0.35)
+    with pytest.raises(MeasureError, match="three needed"):
+        ring_start(time, reference, ring_en, np.full_like(signal, -0.1), 0.35)
+    with pytest.raises(MeasureError, match="no reference edge"):
+        ring_start(time, np.zeros_like(reference), ring_en, signal, 0.35)
+
+
+# FIRST PUMPED SAMPLE
+SAMPLES = 0.5e-9 + 28e-12 + np.arange(6) * T_REF
+
+
+def pump_record(rise):
+    time = np.arange(0.0, 25e-9, 1e-12)
+    return time, np.where(time >= rise, 0.7, 0.0)
+
+
+def test_first_pumped_known_answer_either_side_of_the_pulse_start():
+    # pump_en rises on edge 2 (at 8.5 ns) 37 ps after it: after the sample, before its pulse
+    time, pump_en = pump_record(8.537e-9)
+    assert first_pumped(SAMPLES, time, pump_en, 0.35, 14e-12) == 2
+    # 50 ps after the edge: after the pulse has started, so the next sample is the first
+    time, pump_en = pump_record(8.550e-9)
+    assert first_pumped(SAMPLES, time, pump_en, 0.35, 14e-12) == 3
+
+
+def test_first_pumped_garbled_input_fails():
+    time, pump_en = pump_record(8.537e-9)
+    with pytest.raises(MeasureError, match="no sample's pulse"):
+        first_pumped(SAMPLES, time, np.zeros_like(pump_en), 0.35, 14e-12)
+    with pytest.raises(MeasureError, match="do not match"):
+        first_pumped(SAMPLES, time[:-1], pump_en, 0.35, 14e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        first_pumped(SAMPLES + 10e-9, time, pump_en, 0.35, 14e-12)
+    broken = pump_en.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError, match="not a number"):
+        first_pumped(SAMPLES, time, broken, 0.35, 14e-12)
