@@ -50,3 +50,47 @@ def test_model_runs_in_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = run(FIT, loop.STEP_TESTBENCH, "relative", {"cycles": 3})
     assert len(result["cycle"]) == 3
+
+
+# FIT PROCESS
+class FakeSearch:
+    points = {(8, 0.35): 4.05e9, (8, 0.322068): 4.0002e9}
+
+
+POINT = {"frequency": 4.0002e9, "sample_delay": 28.2e-12, "divider_delay": 113.2e-12, "wave": {"amplitude": 0.249}}
+
+
+def fake_fit(tmp_path, monkeypatch, body):
+    script = tmp_path / "fake_fit.py"
+    script.write_text(body)
+    monkeypatch.setattr(loop, "FIT_SCRIPT", script)
+    return loop.start_fit({"SIGNOFF_DIR": str(tmp_path)}, 16, FakeSearch(), 8, 0.322068, POINT)
+
+
+def test_fit_process_takes_the_preset_and_its_slots(tmp_path, monkeypatch):
+    body = ("import json, os, shutil, sys\n"
+            "folder = os.environ['SIGNOFF_DIR']\n"
+            "preset = json.load(open(sys.argv[sys.argv.index('--preset') + 1]))\n"
+            "assert preset['band'] == 8 and sys.argv[sys.argv.index('--processes') + 1] == '2'\n"
+            f"shutil.copy('{FIT}', os.path.join(folder, 'fit.json'))\n")
+    job = fake_fit(tmp_path, monkeypatch, body)
+    assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 2
+    fit, cpu, wall = loop.finish_fit(job)
+    assert fit["corner"] == load(FIT)["corner"]
+    assert cpu > 0 and wall > 0
+    loop.stop_fit(job)
+
+
+def test_failed_or_stopped_fit_process_fails(tmp_path, monkeypatch):
+    job = fake_fit(tmp_path, monkeypatch, "import sys\nsys.exit(1)\n")
+    with pytest.raises(loop.BenchError, match="fit failed"):
+        loop.finish_fit(job)
+    job = fake_fit(tmp_path, monkeypatch, "import time\ntime.sleep(30)\n")
+    loop.stop_fit(job)
+    assert job["process"].returncode is not None
+
+
+def test_no_slot_left_for_the_fit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "PROCESSES", 2)
+    with pytest.raises(loop.BenchError, match="no ngspice slot"):
+        loop.start_fit({"SIGNOFF_DIR": str(tmp_path)}, 16, FakeSearch(), 8, 0.322068, POINT)
