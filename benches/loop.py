@@ -728,7 +728,7 @@ def start_fit(env, n, search, band, vctrl, point):
                                env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log, stderr=subprocess.STDOUT,
                                start_new_session=True)
     log.close()
-    return {"process": process, "folder": folder, "started": time.monotonic(), "slots": slots}
+    return {"process": process, "folder": folder, "slots": slots}
 
 
 def stop_fit(job):
@@ -739,22 +739,24 @@ def stop_fit(job):
 
 
 def finish_fit(job):
-    """Waits for the fit and loads it; CPU seconds are the fit process's and its runs'."""
+    """Waits for the fit and loads it; CPU seconds are the fit process's and its runs'.
+
+    The wall time is the fit's own, since the bench collects it only after the transistor run.
+    """
     from model.params import FitError, load
     _, status, usage = os.wait4(job["process"].pid, 0)
     job["process"].returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - job["started"]
     if job["process"].returncode != 0:
         raise BenchError(f"the fit failed: see {job['folder'] / 'fit.log'}")
     try:
         fit = load(job["folder"] / "fit.json")
     except FitError as error:
         raise BenchError(f"the fit in {job['folder']} does not load: {error}") from None
-    return fit, usage.ru_utime + usage.ru_stime, wall
+    return fit, usage.ru_utime + usage.ru_stime, fit["cost"]["wall_s"]
 
 
 def step_ring_start(table, vdd):
-    """The transistor run's ring start, from the edge that starts the ring to the first iso crossing."""
+    """The transistor run's ring start, from the edge that starts the ring to its locking crossing at full swing."""
     t = table.column("time")
     return ring_start(t, table.column("v(ref_pad)"), table.column("v(ring_en)"),
                       table.column(ISO_P) - table.column(ISO_N), vdd / 2)

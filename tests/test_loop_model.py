@@ -77,7 +77,8 @@ def test_fit_process_takes_the_preset_and_its_slots(tmp_path, monkeypatch):
     assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 2
     fit, cpu, wall = loop.finish_fit(job)
     assert fit["corner"] == load(FIT)["corner"]
-    assert cpu > 0 and wall > 0
+    assert cpu > 0
+    assert wall == load(FIT)["cost"]["wall_s"]
     loop.stop_fit(job)
 
 

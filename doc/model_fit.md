@@ -27,7 +27,9 @@ from the model fitted to schematic block runs, and the bench says so on its firs
 R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's spreads.
 
 The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
-first of the two ngspice slots, the block decks the next and the band ends the last. A corner takes 730 to 770 CPU
+first of the two ngspice slots, the block decks the next and the band ends the last. The gate
+patches the loop bench's ngspice call, but it holds only runs whose folder lies inside the fit's own
+folder, so a loop bench that imports the fit never queues its own runs behind it. A corner takes 730 to 770 CPU
 seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 75 ns of it over the
 search, the tuning points, the transfer and the temperature run.
 
@@ -94,3 +96,63 @@ at 55 C, both runs on the same deck with the bias block). The bare kit devices a
 the bias block's tail current must rise faster with temperature than the devices slow down. We
 have not separated the two. The ring bench's lower preset band at the hot slow corner (3 against 8
 at tt) agrees in sign.
+
+## Agreement with the transistor loop
+
+The loop bench compares the model with its transistor run on the same phase step, and prints the
+largest difference of the two responses over 40 reference cycles as step_mismatch_pct (each response
+taken as a share of its own step, measure/step_response.py).
+
+The bench measures the fit in the same run. Once its preset search and preset run are done, it
+starts model/fit.py as a process of its own in the run folder's fit/, handing it the searched points,
+the band, vctrl and the preset run's delays and amplitude, so the fit runs neither the search nor
+the preset run again. The fit runs beside the settling and transistor runs on the ngspice slots
+that they leave: BOXELDER_PROCESSES (4 unless set) less the loop's own 2. Its CPU time is read from
+the process when it ends, so it does not mix with the loop's runs. After the transistor run the
+model runs model/tb/step_tb.sv on that fit (model/run.py).
+
+Three things have to match before the responses can be compared.
+
+- The quantity. The transistor run reads the phase error at the held point, the point of the
+  isolation stage's slope whose value the sampler held. The model counts from the sampling
+  instant, which lies a fixed skew after the held point. The held value is zero at sampler.null,
+  so the skew is the null, and the bench takes the model's error less sampler.null (11.94 ps at tt,
+  against the 11.09 ps skew the transistor run itself measures).
+- The first pumped sample. pump_en reaches gm_pump through the bridge and a kit inverter about
+  38 ps after the reference edge, after that edge's sample (28 ps) but before its pulse starts
+  (42 ps). The sample on the edge that raises pump_en is therefore pumped in full, one cycle before
+  the sample that the bench checks against its 20 ps target. In the model pump_en rises on the edge
+  itself, so its first pumped sample is the same one. The comparison starts there in both runs,
+  and the model's first sample is placed at that sample's error. The bench decides the sample from
+  pump_en at the pulse start (pump.start after the sample) in the transistor run's table.
+- The ring start and the cycle count. The ring leaves its forced state with one short cycle, so
+  the bench fits a line through its crossings from 1 to 3 ns after ring_en and carries it back to
+  the edge that started the ring (about 10.7 ps at tt). The model runs as many cycles as the
+  transistor run has pumped samples.
+
+| figure, tt | early run | final run |
+|---|---|---|
+| step_mismatch_pct | 3.43 | 3.43 |
+| first pumped error, transistor and model (ps) | 21.14, 21.14 | 21.14, 21.14 |
+| undershoot, transistor and model (share of the step) | -0.041, -0.069 | -0.041, -0.069 |
+| fit CPU s, wall s (ngspice slots) | 466, 236 (2) | 532, 532 (1) |
+| model run CPU s | 0.19 | 0.23 |
+| settling and transistor runs CPU s, bench wall s | 369 and 1771, 2207 | 343 and 1636, 2024 |
+
+The early run is `signoff sim signoff/boxelder.toml loop --corner tt` on the tree before this
+comparison (schematic, its transistor run as in the README). Its model column is the model on a
+fit that model/fit.py measured separately from that run's own preset with two slots, compared with
+the saved table; pump_en was not saved in that run, so its rise was taken from the start run
+(37.6 ps after the edge). The final run is the same command on this branch with
+BOXELDER_PROCESSES=3, so the fit had one slot. Its transistor run repeated the early one to the
+printed digit, and the fit ended about 20 minutes before it, so the fit added no wall time. That
+run printed fit_wall_s = 1801, the time until the bench collected the fit; the bench now prints
+the fit's own wall time from fit.json (532 s). Both compare the model fitted to schematic block
+runs with the schematic.
+
+The model corrects a little faster than the transistors over the first cycles (0.845 of the step
+left after one cycle against 0.868) and undershoots further, so the largest difference falls near
+cycle 4. Neither alignment above hides a disagreement. On the early run's data the model placed at
+the bench's own first pumped sample, one cycle late, gives 3.54%, and the same without the
+held-point conversion (the model's step then 6.3 ps from its lock point instead of 18.3 ps) gives
+6.82%.
