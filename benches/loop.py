@@ -57,7 +57,7 @@ STEP_LOCK_CYCLES = 5         # the same for a transistor run of fewer than 40 cy
 # MODEL
 # The fit runs as a process of its own beside the settling and transistor runs, on the slots that
 # those two leave of PROCESSES, so its runs never hold up the loop's and its CPU time is its own.
-PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 4))   # ngspice runs at once over the whole bench
+PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 3))   # ngspice runs at once over the whole bench
 LOOP_PROCESSES = 2                                         # the most the loop's own steps run at once
 FIT_SCRIPT = ROOT / "model" / "fit.py"
 STEP_TESTBENCH = ROOT / "model" / "tb" / "step_tb.sv"

@@ -74,7 +74,7 @@ def test_fit_process_takes_the_preset_and_its_slots(tmp_path, monkeypatch):
             "assert preset['band'] == 8 and sys.argv[sys.argv.index('--processes') + 1] == '2'\n"
             f"shutil.copy('{FIT}', os.path.join(folder, 'fit.json'))\n")
     job = fake_fit(tmp_path, monkeypatch, body)
-    assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 2
+    assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 1
     fit, cpu, wall = loop.finish_fit(job)
     assert fit["corner"] == load(FIT)["corner"]
     assert cpu > 0

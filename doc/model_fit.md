@@ -110,7 +110,7 @@ The bench measures the fit in the same run. Once its preset search and preset ru
 starts model/fit.py as a process of its own in the run folder's fit/, handing it the searched points,
 the band, vctrl and the preset run's delays and amplitude, so the fit runs neither the search nor
 the preset run again. The fit runs beside the settling and transistor runs on the ngspice slots
-that they leave: BOXELDER_PROCESSES (4 unless set) less the loop's own 2. Its CPU time is read from
+that they leave: BOXELDER_PROCESSES (3 unless set, so the fit has one slot) less the loop's own 2. Its CPU time is read from
 the process when it ends, so it does not mix with the loop's runs. After the transistor run the
 model runs model/tb/step_tb.sv on that fit (model/run.py).
 
