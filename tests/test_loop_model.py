@@ -71,7 +71,7 @@ def test_fit_process_takes_the_preset_and_its_slots(tmp_path, monkeypatch):
     body = ("import json, os, shutil, sys\n"
             "folder = os.environ['SIGNOFF_DIR']\n"
             "preset = json.load(open(sys.argv[sys.argv.index('--preset') + 1]))\n"
-            "assert preset['band'] == 8 and sys.argv[sys.argv.index('--processes') + 1] == '2'\n"
+            "assert preset['band'] == 8 and sys.argv[sys.argv.index('--processes') + 1] == '1'\n"
             f"shutil.copy('{FIT}', os.path.join(folder, 'fit.json'))\n")
     job = fake_fit(tmp_path, monkeypatch, body)
     assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 1
