@@ -5,7 +5,7 @@ SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot model check-corner check-n check-seed
+.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot model relock check-corner check-n check-seed
 
 test: unit lint synth
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
@@ -73,6 +73,12 @@ model:
 	    $(MODEL_RUN)/$$corner/fit.json model/fits/$$corner.json || exit 1; \
 	  echo "model/fits/$$corner.json from $(MODEL_RUN)/$$corner/fit.json"; \
 	done; exit $$status
+
+# RELOCK
+# Standby, wake and relock in the model at both ends of the temperature range and at 25 C, each
+# run measuring its own leakage, tuning and wake phase on transistors first.
+relock: check-corner
+	signoff sim $(CONFIG) relock --corner $(CORNER) --at temp=-40,25,125
 
 # BEHAVIOURAL LOOP
 behavioural:

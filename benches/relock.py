@@ -1,0 +1,574 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import datetime
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
+from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, wake_phases,  # noqa: E402
+                            window_error, worst)
+from measure.ringfit import delay_after, ring_waveform  # noqa: E402
+from measure.tuning import next_vctrl  # noqa: E402
+from measure.waveform import read_table  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model import run as model_run  # noqa: E402
+from model.params import FitError, check, save  # noqa: E402
+
+loop_bench = fitting.loop_bench
+ring_bench = fitting.ring_bench
+
+N = 16
+F_REF = loop_bench.F_REF
+T_REF = 1 / F_REF
+TARGET = N * F_REF
+PULSE_CODE = loop_bench.PULSE_CODE
+
+# TUNING
+PROBE_BANDS = (4, 12)
+NOMINAL_KVCO = 1.7e9         # Hz/V, only for the first step inside the band
+TUNE_TOLERANCE = 1.0e6       # Hz, as the loop bench's preset
+SIDE_STEP = 0.015            # V, the point added where the search left one side of vctrl empty
+TUNE_RUNS = 12               # ring runs allowed for band and vctrl together
+
+# WAKE RUN
+# The copy of the wake steps takes wake on the first edge and starts the ring on the next. The ring
+# is still forced between the two, so they are only WAKE_GAP apart. The edges after the ring's start
+# keep the reference period up to the first pumped sample, two edges later. The sampler transfer
+# follows on edges two ring periods plus a twelfth apart, since at one period the ring's crossings
+# moved by up to 15 ps.
+WAKE_AT = 0.1e-9
+WAKE_GAP = 1.0e-9
+RING_EDGE = 1
+REGULAR_EDGES = 4            # the first pumped sample is on the last of these
+TRANSFER_POINTS = 12
+TRANSFER_CYCLES = 2
+WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)"]
+
+# MODEL RUN
+PHASES = 16
+STANDBY = 10e-6
+CYCLES = 100                 # reference edges from wake that each phase runs
+TOLERANCE = 5e-12
+WINDOW = (40, 80)
+TESTBENCH = ROOT / "model" / "tb" / "relock_tb.sv"
+MODEL_WORKERS = 2
+
+
+class RelockError(Exception):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# BIAS
+def measure_vmid(env, folder):
+    body = "\n".join(["vdd vdd 0 {vdd}",
+                      "xbias vdd 0 ib_ring ib_s0 ib_s1 ib_s2 ib_s3 ib_pump ib_fll vmid vbn_buf bias",
+                      "Nring ib_ring ib_ring 0 0 nmos_lvt l=40n nfin=8",
+                      ".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
+                      ".options rshunt=1e10",
+                      ".control", "set num_threads=1", "op", "echo vmid = $&v(vmid)", "echo run_done = 1", ".endc"])
+    figures, where = fitting.run_deck(folder, "vmid", fitting.block_deck(env, "bias: vmid", body))
+    return fitting.need(figures, ["vmid"], where)[0]
+
+
+# TUNING
+class Tuning:
+    """Band and vctrl that calibration and lock would leave, from ring bench runs at the corner."""
+
+    def __init__(self, env, vmid, low, high):
+        self.env = env
+        self.vmid = vmid
+        self.low, self.high = low, high
+        self.points = {}
+        self.runs = 0
+        self.cpu = 0.0
+
+    def measure(self, pairs):
+        jobs = [(band, round(vctrl, 6)) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]
+        self.runs += len(jobs)
+        if self.runs > TUNE_RUNS:
+            raise RelockError(f"band and vctrl took more than {TUNE_RUNS} ring runs")
+
+        def one(band, vctrl):
+            tag = f"b{band}_{vctrl * 1e3:.1f}mV"
+            figures, _, _ = fitting.GATE.run(fitting.SEARCH, lambda: ring_bench.simulate(self.env, band, vctrl, tag))
+            return band, vctrl, figures["f_ghz"] * 1e9
+
+        with concurrent.futures.ThreadPoolExecutor(max(1, len(jobs))) as pool:
+            for band, vctrl, frequency in pool.map(lambda job: one(*job), jobs):
+                self.points[(band, vctrl)] = frequency
+
+    def at_vmid(self):
+        return [(band, f) for (band, v), f in self.points.items() if v == round(self.vmid, 6)]
+
+    def band(self):
+        self.measure([(band, self.vmid) for band in PROBE_BANDS])
+        while True:
+            chosen = calibration_band(self.at_vmid(), TARGET)
+            if chosen is not None:
+                return chosen
+            guess = band_guess(self.at_vmid(), TARGET)
+            measured = {band for band, _ in self.at_vmid()}
+            # the pair around the target, so the choice between c and c + 1 is made on measured counts
+            wanted = [band for band in (guess, guess + 1 if self.frequency(guess) < TARGET else guess - 1)
+                      if 0 <= band <= 31 and band not in measured] if guess in measured else [guess]
+            if not wanted:
+                raise RelockError(f"no band pair brackets {TARGET / 1e9:.3f} GHz at vmid")
+            self.measure([(band, self.vmid) for band in wanted])
+
+    def frequency(self, band, vctrl=None):
+        return self.points[(band, round(self.vmid if vctrl is None else vctrl, 6))]
+
+    def curve(self, band):
+        return sorted((v, f) for (b, v), f in self.points.items() if b == band)
+
+    def vctrl(self, band):
+        first = self.vmid + (TARGET - self.frequency(band)) / NOMINAL_KVCO
+        self.measure([(band, min(max(first, self.low), self.high))])
+        while True:
+            closest = min(self.curve(band), key=lambda point: abs(point[1] - TARGET))
+            if abs(closest[1] - TARGET) <= TUNE_TOLERANCE:
+                break
+            guess = next_vctrl(self.curve(band), TARGET, self.low, self.high)
+            if (band, round(guess, 6)) in self.points:
+                raise RelockError(f"band {band} gets no closer than {(closest[1] - TARGET) / 1e6:.2f} MHz to "
+                                  f"{TARGET / 1e9:.3f} GHz inside the window")
+            self.measure([(band, guess)])
+        vctrl = closest[0]
+
+        # one point either side for the slope
+        sides = [v for v, _ in self.curve(band)]
+        missing = []
+        if not any(vctrl - 2 * SIDE_STEP <= v < vctrl for v in sides):
+            missing.append(vctrl - SIDE_STEP)
+        if not any(vctrl < v <= vctrl + 2 * SIDE_STEP for v in sides):
+            missing.append(vctrl + SIDE_STEP)
+        self.measure([(band, v) for v in missing])
+        return vctrl
+
+
+def band_ends(curve, low, high):
+    """The measured tuning line extended to both window ends."""
+    (v_a, f_a), (v_b, f_b) = curve[0], curve[1]
+    (v_c, f_c), (v_d, f_d) = curve[-2], curve[-1]
+    bottom = f_a + (low - v_a) * (f_b - f_a) / (v_b - v_a)
+    top = f_c + (high - v_c) * (f_d - f_c) / (v_d - v_c)
+    return bottom, top
+
+
+# WAKE RUN
+def reference_edges(first_edge, ring_start_gap, regular, transfer_spacing, count):
+    """Edges of the wake run: the edge that takes wake, the ring's start edge `ring_start_gap` later,
+    then edges one reference period apart, then the transfer's edges."""
+    edges = [first_edge] + [first_edge + ring_start_gap + index * T_REF for index in range(regular - 1)]
+    edges += [edges[-1] + (index + 1) * transfer_spacing for index in range(count)]
+    return edges
+
+
+def reference_pwl(edges, rise, vdd):
+    """PWL points of a reference with these rising edges, high for half the time to the next edge."""
+    points = [(0.0, 0.0)]
+    for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + T_REF]):
+        if not following > edge + 2 * rise:
+            raise RelockError("reference edges closer than two rise times")
+        high = min(T_REF, following - edge) / 2
+        points += [(edge, 0.0), (edge + rise, vdd), (edge + high, vdd), (edge + high + rise, 0.0)]
+    return " ".join(f"{t:.9g} {v:.4g}" for t, v in points)
+
+
+def wake_deck(env, band, vctrl, library, node_set, max_step, stop, reference):
+    vdd = float(env["SIGNOFF_VDD"])
+    logic = {"kind": "copy", "library": library, "jump": None, "shift": 0.0}
+    logic_part, _ = loop_bench.logic_lines(logic, band, N, vdd)
+    text = "\n".join(logic_part)
+    text, count = re.subn(r"(?m)^vwake wake 0 PWL\(.*\)$",
+                          f"vwake wake 0 PWL(0 0 {WAKE_AT:.6g} 0 {WAKE_AT + 20e-12:.6g} {{vdd}})", text)
+    if count != 1:
+        raise RelockError("the loop bench's logic lines have no single wake source to move")
+    ties = {1: "tie_hi", 0: "tie_lo"}
+    band_pins = " ".join(ties[bit] for bit in loop_bench.bits(band, 5))
+    divn_pins = " ".join(ties[bit] for bit in loop_bench.bits(N, 5))
+    pulse_pins = " ".join(ties[bit] for bit in loop_bench.bits(PULSE_CODE, 3))
+    lines = [f"* relock wake at {env['SIGNOFF_CORNER']}, band {band}, vctrl {vctrl:.4f} V",
+             f'.include "{env["SIGNOFF_HEADER"]}"',
+             f'.include "{env["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/analog/ring_vco.sp"',
+             f".options method=trap klu rshunt={loop_bench.OP_SHUNT:.0e}",
+             node_set,
+             "",
+             "* SUPPLIES",
+             "vpll vdd 0 {vdd}",
+             "vdrv vdd_drv 0 {vdd}",
+             "xtie_hi 0 vdd_drv tie_hi TIEHIx1_ASAP7_75t_R",
+             "xtie_lo 0 vdd_drv tie_lo TIELOx1_ASAP7_75t_R",
+             "",
+             "* REFERENCE, AS INTO PLL_CORE",
+             f"vref ref_src 0 PWL({reference})",
+             "rref ref_src ref_pad 200",
+             "xref1 0 vdd ref_pad refb INVx2_ASAP7_75t_R",
+             "xref2 0 vdd refb ref INVx4_ASAP7_75t_R",
+             "Cw_refb refb 0 {0.15f*wire}",
+             "Cw_ref ref 0 {0.15f*wire}",
+             "xcmp1 0 vdd ref cmp1 INVx1_ASAP7_75t_R",
+             "xcmp2 0 vdd cmp1 cmp2 INVx1_ASAP7_75t_R",
+             "xcmp3 0 vdd cmp2 cmp3 INVx1_ASAP7_75t_R",
+             "xcmp4 0 vdd cmp3 cmp_clk INVx1_ASAP7_75t_R",
+             "Cw_cmp1 cmp1 0 {0.15f*wire}",
+             "Cw_cmp2 cmp2 0 {0.15f*wire}",
+             "Cw_cmp3 cmp3 0 {0.15f*wire}",
+             "Cw_cmpclk cmp_clk 0 {0.15f*wire}",
+             "",
+             "* BIAS",
+             "xbias vdd 0 ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vbn_buf bias",
+             "Nfll ib_fll ib_fll 0 0 nmos_slvt l=20n nfin=2",
+             "",
+             "* RING, HELD AT THE LOCK VOLTAGE",
+             f"vctrl vctrl 0 {vctrl:.6f}",
+             f"xvco vdd 0 {band_pins} vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco",
+             "",
+             "* SAMPLERS, NULL COMPARATOR AND PUMP",
+             *[f"xsamp{stage} vdd 0 ref ph{stage}p ph{stage}n ib_samp{stage} hold{stage}p hold{stage}n sampler"
+               for stage in range(4)],
+             "Cw_hold1p hold1p 0 {0.15f*wire}",
+             "Cw_hold1n hold1n 0 {0.15f*wire}",
+             "Cw_hold3p hold3p 0 {0.15f*wire}",
+             "Cw_hold3n hold3n 0 {0.15f*wire}",
+             "xnull vdd 0 cmp_clk hold2n hold2p null_q null_comparator",
+             "xnull_load 0 vdd null_q null_b INVx1_ASAP7_75t_R",
+             "* the pump's output is held at vctrl, as the filter would hold it",
+             f"xgm vdd 0 ref hold0n hold0p {pulse_pins} pump_en ib_pump pump gm_pump",
+             f"vpump pump 0 {vctrl:.6f}",
+             "",
+             "* CLOCK BUFFERS AND DIVIDER, AS IN PLL_CORE WITHOUT THE LANE INPUTS",
+             "xbuf0 vdd 0 ph0p ph0n ck0 vbn_buf d2c_buffer",
+             "xbuf180 vdd 0 ph0n ph0p ck180 vbn_buf d2c_buffer",
+             "xbuf90 vdd 0 ph2p ph2n ck90 vbn_buf d2c_buffer",
+             "xbuf270 vdd 0 ph2n ph2p ck270 vbn_buf d2c_buffer",
+             "xdmy1a vdd 0 ph1p ph1n dmy1a vbn_buf d2c_buffer",
+             "xdmy1b vdd 0 ph1n ph1p dmy1b vbn_buf d2c_buffer",
+             "xdmy3a vdd 0 ph3p ph3n dmy3a vbn_buf d2c_buffer",
+             "xdmy3b vdd 0 ph3n ph3p dmy3b vbn_buf d2c_buffer",
+             *[f"Cl_{name} {name} 0 {{2f*wire}}" for name in ("ck0", "ck90", "ck180", "ck270", "dmy1a", "dmy1b", "dmy3a", "dmy3b")],
+             *[f"xdcp{name} 0 vdd {name} dcp{name} INVx2_ASAP7_75t_R" for name in ("ck90", "ck180", "ck270", "dmy1a", "dmy1b", "dmy3a", "dmy3b")],
+             f"xdiv vdd 0 ck0 {divn_pins} div_rst div divider",
+             "Cw_div div 0 {0.15f*wire}",
+             "",
+             text,
+             "",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"stop when time > {loop_bench.SHUNT_RELEASE:.3g}",
+             f"tran 1p {stop:.6g} 0 {max_step}",
+             f"option rshunt={loop_bench.RUN_SHUNT:.0e}",
+             "delete all",
+             "resume",
+             "wrdata table.txt " + " ".join(WAKE_SAVES),
+             "let run_end = time[length(time) - 1]",
+             "echo run_end = $&run_end",
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+NODE_SETS = {loop_bench.NODE_SETS[0]: ".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 "
+                                      + " ".join(f"v(ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn"),
+             loop_bench.NODE_SETS[1]: ".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35"}
+
+
+def measure_wake(env, band, vctrl, library):
+    """First pumped sample after the ring leaves its forced state, then the sampler transfer, on transistors."""
+    vdd = float(env["SIGNOFF_VDD"])
+    f_guess = TARGET
+    period = 1 / f_guess
+    first_edge = loop_bench.PRE_EDGE
+    spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
+    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS)
+    reference = reference_pwl(edges, 25e-12, vdd)
+    stop = edges[-1] + 0.3e-9
+
+    def text(node_set, max_step):
+        return wake_deck(env, band, vctrl, library, NODE_SETS[node_set], max_step, stop, reference)
+
+    result = loop_bench.run(env, "wake", stop, loop_bench.TRANSISTOR_STEPS, text=text)
+    figures = wake_figures(read_table(result["folder"] / "table.txt"), vdd, result["folder"])
+    return figures | {"cpu": result["cpu"], "stop": stop, "step": result["step"]}
+
+
+def wake_figures(table, vdd, where):
+    t = table.column("time")
+    level = vdd / 2
+    ring_on = crossings(t, table.column("v(ring_en)"), level, "rising")
+    pump_on = crossings(t, table.column("v(pump_en)"), level, "rising")
+    ref_edges = crossings(t, table.column("v(ref_pad)"), level, "rising")
+    clock = table.column("v(xsamp0.refd)")
+    iso = table.column("v(xsamp0.isop)") - table.column("v(xsamp0.ison)")
+    held = table.column("v(hold0p)") - table.column("v(hold0n)")
+    if not (ring_on.size and pump_on.size) or ref_edges.size < REGULAR_EDGES:
+        raise RelockError(f"the wake run did not start the ring and enable the pump (see {where})")
+    if not ref_edges[RING_EDGE] < ring_on[0] < ref_edges[RING_EDGE + 1]:
+        raise RelockError(f"the wake run started its ring after edge {np.searchsorted(ref_edges, ring_on[0]) - 1}, "
+                          f"not edge {RING_EDGE}")
+
+    # RING AFTER ITS START
+    running = ring_on[0] + 0.8e-9
+    regular_end = ref_edges[REGULAR_EDGES - 1]
+    wave = ring_waveform(t, table.column("v(ph0p)"), table.column("v(ph0n)"), running)
+    frequency = wave["frequency"]
+    period = 1 / frequency
+
+    # FIRST PUMPED SAMPLE
+    samples, held_errors = held_phase_error(t, clock, level, iso, held, "rising")
+    at_samples, edge_errors = sampler_phase_error(t, clock, level, iso, "rising")
+    if samples.size != at_samples.size or np.any(samples != at_samples):
+        raise RelockError("the held and edge errors were read on different samples")
+    pumped = np.flatnonzero((samples > pump_on[0]) & (samples < regular_end + 0.2e-9))
+    if not pumped.size:
+        raise RelockError(f"no sample after the pump was enabled among the regular edges (see {where})")
+    first = pumped[0]
+
+    # The search leaves the ring up to TUNE_TOLERANCE off, which moves the first sample by that share
+    # of the time since the ring started. The error is taken back to the target frequency.
+    ring_zeros = crossings(t, table.column("v(ph0p)") - table.column("v(ph0n)"), 0.0, "rising")
+    early = ring_zeros[(ring_zeros > running) & (ring_zeros < samples[first])]
+    if early.size < 8:
+        raise RelockError(f"{early.size} ring crossings before the first pumped sample, 8 needed")
+    start_frequency = (early.size - 1) / (early[-1] - early[0])
+    correction = (samples[first] - ring_on[0]) * (TARGET - start_frequency) / TARGET
+    first_edge_index = int(np.argmin(np.abs(ref_edges - samples[first])))
+    if ref_edges[first_edge_index] > samples[first]:
+        first_edge_index -= 1
+
+    # SAMPLER TRANSFER
+    sample_times = crossings(t, clock, level, "rising")
+    after = sample_times[sample_times > ring_on[0] + 0.8e-9]
+    zeros = crossings(t, iso, 0.0, "rising")
+    zeros = zeros[zeros > ring_on[0] + 0.5e-9]
+    held_at = np.interp(after + fitting.HELD_SETTLE, t, held)
+    transfer = fitting.sampler_transfer(after, zeros, held_at)
+    null, slope = fitting.null_and_slope(transfer, period)
+
+    # DELAYS
+    delay = float(samples[first] - ref_edges[first_edge_index])
+    ring_zeros = ring_zeros[ring_zeros > running]
+    div_edges = crossings(t, table.column("v(div)"), level, "rising")
+    div_edges = div_edges[div_edges > pump_on[0]]
+    if not div_edges.size:
+        raise RelockError(f"the divider gave no edge after its release (see {where})")
+    divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
+    skew, _ = sample_skew(t, clock, level, iso, held)
+    return {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
+            "correction": float(correction), "start_frequency": float(start_frequency),
+            "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first - 1]),
+            "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
+            "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
+
+
+# FIT
+def measure(env, folder):
+    folder = Path(folder)
+    env = dict(env, SIGNOFF_DIR=str(folder))
+    fitting._gate_loop_runs()
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    low, high = loop_bench.WINDOW_MARGIN, vdd - loop_bench.WINDOW_MARGIN
+    r_spread, c_spread = float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"])
+    passives = fitting.filter_values(fitting.subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "loop_filter"),
+                                     r_spread, c_spread)
+    costs = {}
+
+    def timed(name, job):
+        # CPU of a thread's children is shared, so each part reads it from its own runs where it can
+        started = time.monotonic()
+        value = job()
+        costs[name] = time.monotonic() - started
+        return value
+
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        logic = pool.submit(loop_bench.verilate, env, "wake_start", "wake_start", [loop_bench.WAKE_COPY])
+        blocks = pool.submit(lambda: (fitting.measure_pump(env, folder, PULSE_CODE), fitting.measure_pfd(env, folder),
+                                      fitting.measure_null(env, folder)))
+        vmid = measure_vmid(env, folder)
+        tuning = Tuning(env, vmid, low, high)
+        band = tuning.band()
+        vctrl = tuning.vctrl(band)
+        leak = pool.submit(fitting.measure_leak, env, folder, vctrl, PULSE_CODE)
+        fll = pool.submit(fitting.measure_fll, env, folder, vctrl)
+        wake = measure_wake(env, band, vctrl, logic.result())
+        leak_current, standby_vmid = leak.result()
+        pump, pfd, comparator = blocks.result()
+        fll = fll.result()
+
+    curve = tuning.curve(band)
+    slope = local_slope(curve, vctrl)
+    reach = max(vctrl - curve[0][0], curve[-1][0] - vctrl)
+    steepest = max((f_b - f_a) / (v_b - v_a) for (v_a, f_a), (v_b, f_b) in zip(curve, curve[1:]))
+    bottom, top = band_ends(curve, low, high)
+    fit = {
+        "generated_by": "",
+        "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp, "r_spread": r_spread, "c_spread": c_spread,
+        "wire": float(env["SIGNOFF_WIRE"]), "f_ref": F_REF, "n": N,
+        # Only band_used is measured: every band repeats its line, and the relock testbench fails a run that
+        # leaves band_used. The run is at the fit's own temperature, so no drift is measured.
+        "ring": {"v_low": low, "v_high": high, "bands": [[bottom, top]] * 32, "bands_measured": [band],
+                 "band_used": band, "vctrl": vctrl, "tuning": [[v, f] for v, f in curve], "kvco": slope,
+                 "kvco_max": steepest, "kvco_reach": reach,
+                 "amplitude": wake["amplitude"], "temp_coefficient": 0.0},
+        "sampler": {"delay": wake["delay"], "slope": wake["slope"], "null": wake["null"], "transfer": wake["transfer"]},
+        "pump": pump,
+        "filter": {**passives, "leak": leak_current, "vmid": standby_vmid},
+        "divider": {"delay": wake["divider_delay"]},
+        "pfd": pfd,
+        "fll": fll,
+        "null": comparator,
+        "cost": {"wall_s": 0.0, "cpu_s": 0.0},
+    }
+    fit["generated_by"] = (f"benches/relock.py through signoff sim at {fit['corner']}, {temp:g} C, "
+                           f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; "
+                           "band_used only, no temperature drift")
+    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "wall": costs}
+
+
+# MODEL
+def lock_point(fit):
+    """Error at which one pump pulse carries no charge, near the sampler's null."""
+    transfer = np.array(fit["sampler"]["transfer"])
+    pump = np.array(fit["pump"]["transfer"])
+    null = fit["sampler"]["null"]
+    errors = np.linspace(null - 30e-12, null + 30e-12, 6001)
+    charge = np.interp(np.interp(errors, transfer[:, 0], transfer[:, 1]), pump[:, 0], pump[:, 1])
+    turns = np.flatnonzero(np.diff(np.sign(charge)) != 0)
+    if not turns.size:
+        raise RelockError("the pump's charge does not change sign within 30 ps of the sampler's null")
+    index = turns[np.argmin(np.abs(errors[turns] - null))]
+    return float(errors[index] - charge[index] * (errors[index + 1] - errors[index]) / (charge[index + 1] - charge[index]))
+
+
+def phase_figures(result, limit):
+    """Settle edge and window error of one wake phase from its model output, errors from the lock point."""
+    setting = result["setting"]
+    for key in ("lock_point", "standby_time", "entry_vctrl", "wake_vctrl"):
+        if key not in setting:
+            raise RelockError(f"the model run printed no {key}")
+    if setting["standby_time"] < STANDBY:
+        raise RelockError(f"the model's standby lasted {setting['standby_time'] * 1e6:.3f} us, under {STANDBY * 1e6:g} us")
+    records = result["cycle"]
+    if not records:
+        raise RelockError("the model run printed no cycle after wake")
+    edges = [record["edge"] for record in records]
+    errors = [record["error"] - setting["lock_point"] for record in records]
+    if edges[-1] < limit:
+        raise RelockError(f"the model run ended on edge {edges[-1]}, before {limit}")
+    failed = len(result["assertion"]) > 0
+    settled = limit if failed else settle_edge(edges, errors, TOLERANCE, limit)
+    locked = [record["edge"] for record in records if record["locked"] == 1]
+    return {"cycles": settled, "err": window_error(edges, errors, *WINDOW), "first": errors[0],
+            "assertions": [record["name"] for record in result["assertion"]],
+            "lock_edge": locked[0] if locked else limit,
+            "droop": setting["entry_vctrl"] - setting["wake_vctrl"], "lock_point": setting["lock_point"]}
+
+
+def run_model(fit, folder, wake_error):
+    period = 1 / TARGET
+    phases = wake_phases(wake_error, period, PHASES)
+    start = lock_point(fit)
+
+    def one(index_phase):
+        index, phase = index_phase
+        result = model_run.run(fit, TESTBENCH, Path(folder) / f"phase_{index:02d}",
+                               {"wake": phase, "lock_error": start, "standby": STANDBY, "cycles": CYCLES,
+                                "temperature": fit["temp"]})
+        return phase, phase_figures(result, CYCLES)
+
+    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
+        results = list(pool.map(one, enumerate(phases)))
+    return start, results
+
+
+def main():
+    started = time.monotonic()
+    cpu_start = cpu_seconds()
+    env = fitting.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    fit, found = measure(env, folder)
+    save(fit, folder / "fit.json")
+    cpu_measured = cpu_seconds() - cpu_start
+    wake = found["wake"]
+
+    start, results = run_model(fit, folder / "model", wake["first_edge_error"])
+    cpu_model = cpu_seconds() - cpu_start - cpu_measured
+    cycles, cycles_at = worst([figures["cycles"] for _, figures in results])
+    error, error_at = worst([figures["err"] for _, figures in results])
+    lock_edge, _ = worst([figures["lock_edge"] for _, figures in results])
+    droops = [figures["droop"] for _, figures in results]
+    failed = [index for index, (_, figures) in enumerate(results) if figures["assertions"]]
+    leak = fit["filter"]["leak"]
+    capacitance = fit["filter"]["c1"] + fit["filter"]["c2"]
+
+    print(f"figures from the model with leakage, tuning and wake phase measured on the schematic at "
+          f"{fit['corner']}, {fit['temp']:g} C")
+    print(f"cycles = {int(cycles)}")
+    print(f"err_ps = {error * 1e12:.3f}")
+    print(f"cycles_wake_ps = {(results[cycles_at][0] - start) * 1e12:.2f}")
+    print(f"err_wake_ps = {(results[error_at][0] - start) * 1e12:.2f}")
+    print(f"leak_pa = {leak * 1e12:.2f}")
+    print(f"droop_mv = {leak * STANDBY / capacitance * 1e3:.4f}")
+    print(f"model_droop_mv = {max(droops, key=abs) * 1e3:.4f}")
+    print(f"wake_err_ps = {(wake['first_edge_error'] - start) * 1e12:.2f}")
+    print(f"wake_held_err_ps = {wake['first_held_error'] * 1e12:.2f}")
+    print(f"wake_edge = {wake['first_edge']}")
+    print(f"wake_pump_late_ps = {wake['pump_late'] * 1e12:.1f}")
+    print(f"lock_point_ps = {start * 1e12:.2f}")
+    print(f"sampler_null_ps = {fit['sampler']['null'] * 1e12:.2f}")
+    print(f"sampler_slope_mv_per_ps = {fit['sampler']['slope'] * 1e-9:.3f}")
+    print(f"sample_skew_ps = {wake['skew'] * 1e12:.2f}")
+    print(f"sample_delay_ps = {fit['sampler']['delay'] * 1e12:.1f}")
+    print(f"band = {fit['ring']['band_used']}")
+    print(f"vmid_v = {found['vmid']:.4f}")
+    print(f"vctrl_v = {fit['ring']['vctrl']:.4f}")
+    print(f"kvco_ghz_per_v = {fit['ring']['kvco'] / 1e9:.4f}")
+    print(f"wake_run_mhz_off = {(wake['start_frequency'] - TARGET) / 1e6:.3f}")
+    print(f"wake_correction_ps = {wake['correction'] * 1e12:.2f}")
+    print(f"ring_runs = {found['tuning'].runs}")
+    print(f"gm_us = {fit['pump']['gm'] * 1e6:.2f}")
+    print(f"divider_delay_ps = {fit['divider']['delay'] * 1e12:.1f}")
+    print(f"null_threshold_mv = {fit['null']['threshold'] * 1e3:.3f}")
+    print(f"lock_flag_edge_max = {int(lock_edge)}")
+    print(f"failed_phases = {len(failed)}")
+    print(f"wake_run_cpu_s = {wake['cpu']:.1f}")
+    print(f"wake_run_ns = {wake['stop'] * 1e9:.2f}")
+    print(f"measure_cpu_s = {cpu_measured:.1f}")
+    print(f"model_cpu_s = {cpu_model:.1f}")
+    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+    for index, (phase, figures) in enumerate(results):
+        print(f"phase {index:2d}: wake {(phase - start) * 1e12:7.2f} ps, first {figures['first'] * 1e12:7.2f} ps, "
+              f"settled on edge {figures['cycles']:3d}, err {figures['err'] * 1e12:6.3f} ps, locked on edge "
+              f"{figures['lock_edge']:3d}{', assertions ' + ' '.join(figures['assertions']) if figures['assertions'] else ''}",
+              file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RelockError, FitError, MeasureError, model_run.ModelError, fitting.FitRunError, loop_bench.BenchError,
+            ring_bench.BenchError) as error:
+        print(f"relock bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def calibration_band(points, target):
+    """Band that the band search leaves, from (band, frequency at vmid) pairs.
+
+    The search ends on the highest band that runs slow (c) and c + 1, and keeps the one whose count
+    lies nearer the target, the lower on a tie. Returns None while the measured bands bracket no
+    such pair.
+    """
+    measured = {}
+    for band, frequency in points:
+        if isinstance(band, bool) or int(band) != band or not 0 <= band <= 31:
+            raise MeasureError(f"{band!r} is not a band code")
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"band {band} has no valid frequency ({frequency})")
+        measured[int(band)] = float(frequency)
+    codes = sorted(measured)
+    if any(measured[b] <= measured[a] for a, b in zip(codes, codes[1:])):
+        raise MeasureError("the measured bands do not rise with the code")
+    slow = [band for band in codes if measured[band] < target]
+    if not slow:
+        return 0 if 0 in measured else None
+    low = slow[-1]
+    if low == 31:
+        return 31
+    if low + 1 not in measured:
+        return None
+    high = low + 1
+    return low if target - measured[low] <= measured[high] - target else high
+
+
+def band_guess(points, target):
+    """Next band to measure: the line through the two measured bands nearest the target."""
+    if len(points) < 2:
+        raise MeasureError("the band guess needs two measured bands")
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (b_a, f_a), (b_b, f_b) = sorted(nearest)
+    if not (b_b > b_a and f_b > f_a):
+        raise MeasureError("the measured bands do not rise with the code")
+    return int(min(31, max(0, round(b_a + (target - f_a) * (b_b - b_a) / (f_b - f_a)))))
+
+
+def local_slope(points, centre):
+    """Slope (Hz/V) between the nearest measured points either side of `centre`."""
+    points = sorted((float(v), float(f)) for v, f in points)
+    below = [point for point in points if point[0] < centre]
+    above = [point for point in points if point[0] > centre]
+    if not (below and above):
+        raise MeasureError(f"no measured point on each side of {centre:.4f} V")
+    (v_a, f_a), (v_b, f_b) = below[-1], above[0]
+    slope = (f_b - f_a) / (v_b - v_a)
+    if not slope > 0:
+        raise MeasureError(f"the tuning falls between {v_a:.4f} and {v_b:.4f} V")
+    return slope
+
+
+def wake_phases(centre, period, count=16, reach=0.125):
+    """`count` wake errors spread evenly over centre plus and minus `reach` of a period, ends included."""
+    if count < 2 or not period > 0:
+        raise MeasureError("the wake phases need two phases or more and a positive period")
+    return [float(value) for value in np.linspace(centre - reach * period, centre + reach * period, count)]
+
+
+def settle_edge(edges, errors, tolerance, limit):
+    """Edge from which every later sample stays within `tolerance` of zero.
+
+    edges count reference edges from wake, one pumped sample each, rising. A run whose last sample
+    lies outside, or that holds no sample, never settled and gives `limit`.
+    """
+    edges, errors = _series(edges, errors)
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if not outside.size:
+        return int(edges[0])
+    last = outside[-1]
+    if last == edges.size - 1:
+        return int(limit)
+    return int(edges[last + 1])
+
+
+def window_error(edges, errors, first, last):
+    """Largest error magnitude of the samples on edges first to last, both included."""
+    edges, errors = _series(edges, errors)
+    inside = (edges >= first) & (edges <= last)
+    expected = last - first + 1
+    if inside.sum() != expected:
+        raise MeasureError(f"{int(inside.sum())} samples on edges {first} to {last}, {expected} expected")
+    return float(np.abs(errors[inside]).max())
+
+
+def worst(values):
+    """Largest value and the index of its first occurrence."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to pick the worst from")
+    index = int(np.argmax(values))
+    return values[index], index
+
+
+def _series(edges, errors):
+    edges = np.asarray(edges)
+    errors = np.asarray(errors, dtype=float)
+    if edges.ndim != 1 or edges.shape != errors.shape or not edges.size:
+        raise MeasureError("edges and errors must be equal, non-empty lists")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error is not finite")
+    if np.any(edges != np.round(edges)) or np.any(np.diff(edges) != 1):
+        raise MeasureError("the samples are not on consecutive reference edges")
+    return edges.astype(int), errors

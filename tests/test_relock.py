@@ -1,0 +1,205 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import relock  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, wake_phases,  # noqa: E402
+                            window_error, worst)
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+
+
+# SETTLE EDGE
+def decaying(start_edge=2, last_edge=100, first=40 * PS, cycles=6.0):
+    edges = np.arange(start_edge, last_edge + 1)
+    return edges, first * np.exp(-(edges - start_edge) / cycles)
+
+
+def test_settle_edge_known_answer():
+    # 40 ps decaying by e every 6 cycles falls under 5 ps after 6 ln 8 = 12.5 cycles: edge 15
+    edges, errors = decaying()
+    assert settle_edge(edges, errors, 5 * PS, 100) == 15
+
+
+def test_settle_edge_sign_does_not_matter():
+    edges, errors = decaying()
+    assert settle_edge(edges, -errors, 5 * PS, 100) == 15
+
+
+def test_settle_edge_counts_a_late_excursion():
+    edges, errors = decaying()
+    errors[edges == 60] = -6 * PS
+    assert settle_edge(edges, errors, 5 * PS, 100) == 61
+
+
+def test_settle_edge_never_settled_is_the_limit():
+    edges, errors = decaying()
+    errors[-1] = 5.5 * PS
+    assert settle_edge(edges, errors, 5 * PS, 100) == 100
+
+
+def test_settle_edge_within_from_the_start():
+    edges = np.arange(2, 101)
+    assert settle_edge(edges, np.full(edges.size, 1 * PS), 5 * PS, 100) == 2
+
+
+@pytest.mark.parametrize("edges, errors", [([], []), ([2, 3, 5], [0.0, 0.0, 0.0]), ([2, 3], [0.0, np.nan]),
+                                            ([2, 3], [0.0])])
+def test_settle_edge_garbled_series_fails(edges, errors):
+    with pytest.raises(MeasureError):
+        settle_edge(edges, errors, 5 * PS, 100)
+
+
+# WINDOW ERROR
+def test_window_error_known_answer_and_bounds():
+    edges = np.arange(2, 101)
+    errors = np.zeros(edges.size)
+    errors[edges == 40] = -3 * PS
+    errors[edges == 80] = 2 * PS
+    errors[edges == 39] = 9 * PS
+    errors[edges == 81] = 9 * PS
+    assert window_error(edges, errors, 40, 80) == pytest.approx(3 * PS)
+
+
+def test_window_error_short_run_fails():
+    edges = np.arange(2, 60)
+    with pytest.raises(MeasureError):
+        window_error(edges, np.zeros(edges.size), 40, 80)
+
+
+# WORST PICK
+def test_worst_both_orders():
+    assert worst([3.0, 7.0, 5.0]) == (7.0, 1)
+    assert worst([5.0, 7.0, 3.0][::-1]) == (7.0, 1)
+    assert worst([7.0, 3.0]) == (7.0, 0)
+    assert worst([3.0, 7.0]) == (7.0, 1)
+
+
+def test_worst_garbled_fails():
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, float("nan")])
+
+
+# WAKE PHASES
+def test_wake_phases_span_an_eighth_either_side():
+    period = 250 * PS
+    phases = wake_phases(10 * PS, period)
+    assert len(phases) == 16
+    assert phases[0] == pytest.approx(10 * PS - 31.25 * PS)
+    assert phases[-1] == pytest.approx(10 * PS + 31.25 * PS)
+    assert np.diff(phases) == pytest.approx(np.full(15, 62.5 * PS / 15))
+
+
+# CALIBRATION BAND
+def test_calibration_band_picks_the_nearer_of_the_bracket():
+    target = 4.0e9
+    assert calibration_band([(3, 3.95e9), (4, 4.10e9)], target) == 3
+    assert calibration_band([(4, 4.10e9), (3, 3.95e9)], target) == 3
+    assert calibration_band([(3, 3.85e9), (4, 4.02e9)], target) == 4
+
+
+def test_calibration_band_tie_takes_the_lower():
+    assert calibration_band([(3, 3.9e9), (4, 4.1e9)], 4.0e9) == 3
+
+
+def test_calibration_band_needs_the_bracket():
+    assert calibration_band([(4, 3.7e9), (12, 4.9e9)], 4.0e9) is None
+    assert calibration_band([(0, 4.2e9), (4, 4.6e9)], 4.0e9) == 0
+    assert calibration_band([(24, 3.1e9), (31, 3.5e9)], 4.0e9) == 31
+
+
+def test_calibration_band_garbled_fails():
+    with pytest.raises(MeasureError):
+        calibration_band([(3, 4.1e9), (4, 3.9e9)], 4.0e9)
+    with pytest.raises(MeasureError):
+        calibration_band([(40, 4.1e9)], 4.0e9)
+    with pytest.raises(MeasureError):
+        calibration_band([(3, float("nan"))], 4.0e9)
+
+
+def test_band_guess_interpolates():
+    assert band_guess([(4, 3.6e9), (12, 4.4e9)], 4.0e9) == 8
+    assert band_guess([(12, 4.4e9), (4, 3.6e9)], 4.0e9) == 8
+
+
+def test_local_slope_takes_the_neighbours():
+    points = [(0.25, 3.90e9), (0.28, 3.95e9), (0.30, 4.00e9), (0.32, 4.04e9), (0.40, 4.40e9)]
+    assert local_slope(points, 0.30) == pytest.approx((4.04e9 - 3.95e9) / 0.04)
+    with pytest.raises(MeasureError):
+        local_slope(points, 0.45)
+
+
+# MODEL OUTPUT OF ONE PHASE
+def model_result(errors, lock_point=10 * PS, assertions=(), first_edge=2, locked_from=40):
+    edges = range(first_edge, first_edge + len(errors))
+    cycles = [{"index": index, "edge": edge, "error": lock_point + error, "locked": int(edge >= locked_from)}
+              for index, (edge, error) in enumerate(zip(edges, errors))]
+    return {"setting": {"lock_point": lock_point, "standby_time": 10.0002e-6, "entry_vctrl": 0.3, "wake_vctrl": 0.3004},
+            "cycle": cycles, "assertion": [{"name": name} for name in assertions]}
+
+
+def test_phase_figures_known_answer():
+    _, errors = decaying()
+    figures = relock.phase_figures(model_result(list(errors)), 100)
+    assert figures["cycles"] == 15
+    assert figures["err"] == pytest.approx(40 * PS * np.exp(-38 / 6.0))
+    assert figures["first"] == pytest.approx(40 * PS)
+    assert figures["lock_edge"] == 40
+    assert figures["droop"] == pytest.approx(-0.4e-3)
+
+
+def test_phase_figures_an_assertion_is_a_failure_at_the_limit():
+    _, errors = decaying()
+    figures = relock.phase_figures(model_result(list(errors), assertions=["lock_at_null"]), 100)
+    assert figures["cycles"] == 100
+    assert figures["assertions"] == ["lock_at_null"]
+
+
+def test_phase_figures_short_or_incomplete_runs_fail():
+    _, errors = decaying()
+    with pytest.raises(relock.RelockError):
+        relock.phase_figures(model_result(list(errors[:60])), 100)
+    result = model_result(list(errors))
+    del result["setting"]["lock_point"]
+    with pytest.raises(relock.RelockError):
+        relock.phase_figures(result, 100)
+    result = model_result(list(errors))
+    result["setting"]["standby_time"] = 9.9e-6
+    with pytest.raises(relock.RelockError):
+        relock.phase_figures(result, 100)
+
+
+# LOCK POINT
+def test_lock_point_of_the_hand_written_fit():
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    point = relock.lock_point(fit)
+    transfer = np.array(fit["sampler"]["transfer"])
+    pump = np.array(fit["pump"]["transfer"])
+    held = np.interp(point, transfer[:, 0], transfer[:, 1])
+    assert abs(np.interp(held, pump[:, 0], pump[:, 1])) < 1e-3 * np.abs(pump[:, 1]).max()
+    assert abs(point - fit["sampler"]["null"]) < 30 * PS
+
+
+# REFERENCE OF THE WAKE RUN
+def test_reference_edges_regular_then_transfer():
+    period = 1 / 4e9
+    spacing = 2 * period + period / 12
+    edges = relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12)
+    assert edges[1] - edges[0] == pytest.approx(1e-9)
+    assert np.diff(edges[1:4]) == pytest.approx(np.full(2, relock.T_REF))
+    assert np.diff(edges[3:]) == pytest.approx(np.full(12, spacing))
+    text = relock.reference_pwl(edges, 25e-12, 0.7)
+    times = [float(value) for value in text.split()[0::2]]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    with pytest.raises(relock.RelockError):
+        relock.reference_pwl([1e-9, 1.03e-9], 25e-12, 0.7)
