@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, wake_phases,  # noqa: E402
-                            window_error, worst)
+from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
+                            wake_phases, window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -53,7 +53,7 @@ REGULAR_EDGES = 4            # the first pumped sample is on the last of these
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)"]
 
 # MODEL RUN
 PHASES = 16
@@ -351,10 +351,21 @@ def wake_figures(table, vdd, where):
     if early.size < 8:
         raise RelockError(f"{early.size} ring crossings before the first pumped sample, 8 needed")
     start_frequency = (early.size - 1) / (early[-1] - early[0])
-    correction = (samples[first] - ring_on[0]) * (TARGET - start_frequency) / TARGET
+    correction = start_correction(samples[first] - ring_on[0], start_frequency, TARGET)
     first_edge_index = int(np.argmin(np.abs(ref_edges - samples[first])))
     if ref_edges[first_edge_index] > samples[first]:
         first_edge_index -= 1
+
+    # pump_en can rise inside the pulse of the sample before, which is then cut short
+    pulse = table.column("v(xgm.pulse)")
+
+    def pulse_width(sample):
+        inside = (t >= sample) & (t <= sample + 1e-9)
+        return float(np.sum(np.diff(t[inside]) * (pulse[inside][1:] > level)))
+
+    early_pulse, first_pulse = pulse_width(samples[first - 1]), pulse_width(samples[first])
+    if not first_pulse > 0:
+        raise RelockError(f"the first pumped sample of the wake run gave no pump pulse (see {where})")
 
     # SAMPLER TRANSFER
     sample_times = crossings(t, clock, level, "rising")
@@ -377,6 +388,7 @@ def wake_figures(table, vdd, where):
     return {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first - 1]),
+            "early_pulse": early_pulse, "first_pulse": first_pulse,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
             "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
 
@@ -535,6 +547,8 @@ def main():
     print(f"wake_held_err_ps = {wake['first_held_error'] * 1e12:.2f}")
     print(f"wake_edge = {wake['first_edge']}")
     print(f"wake_pump_late_ps = {wake['pump_late'] * 1e12:.1f}")
+    print(f"wake_early_pulse_ps = {wake['early_pulse'] * 1e12:.1f}")
+    print(f"wake_first_pulse_ps = {wake['first_pulse'] * 1e12:.1f}")
     print(f"lock_point_ps = {start * 1e12:.2f}")
     print(f"sampler_null_ps = {fit['sampler']['null'] * 1e12:.2f}")
     print(f"sampler_slope_mv_per_ps = {fit['sampler']['slope'] * 1e-9:.3f}")

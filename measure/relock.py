@@ -59,6 +59,16 @@ def local_slope(points, centre):
     return slope
 
 
+def start_correction(elapsed, frequency, target):
+    """Change of a sample's error had the ring run at `target` in place of `frequency` for `elapsed`.
+
+    A slow ring crosses late, so its sample reads early and the correction is positive.
+    """
+    if not (frequency > 0 and target > 0 and elapsed >= 0):
+        raise MeasureError("the start correction needs positive frequencies and elapsed time")
+    return elapsed * (target - frequency) / target
+
+
 def wake_phases(centre, period, count=16, reach=0.125):
     """`count` wake errors spread evenly over centre plus and minus `reach` of a period, ends included."""
     if count < 2 or not period > 0:

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, wake_phases,  # noqa: E402
-                            window_error, worst)
+from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
+                            wake_phases, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -98,6 +98,15 @@ def test_wake_phases_span_an_eighth_either_side():
     assert phases[0] == pytest.approx(10 * PS - 31.25 * PS)
     assert phases[-1] == pytest.approx(10 * PS + 31.25 * PS)
     assert np.diff(phases) == pytest.approx(np.full(15, 62.5 * PS / 15))
+
+
+# START CORRECTION
+def test_start_correction_known_answer():
+    # 1 MHz slow for 8 ns at 4 GHz: 8e-3 of a cycle, 2 ps, and the sample reads that much early
+    assert start_correction(8e-9, 3.999e9, 4.0e9) == pytest.approx(2 * PS)
+    assert start_correction(8e-9, 4.001e9, 4.0e9) == pytest.approx(-2 * PS)
+    with pytest.raises(MeasureError):
+        start_correction(8e-9, 0.0, 4.0e9)
 
 
 # CALIBRATION BAND
