@@ -76,9 +76,10 @@ model:
 
 # RELOCK
 # Standby, wake and relock in the model at both ends of the temperature range and at 25 C, each
-# run measuring its own leakage, tuning and wake phase on transistors first.
+# run measuring its own leakage, tuning and wake phase on transistors first. One run at a time,
+# since each already runs two ngspice processes.
 relock: check-corner
-	signoff sim $(CONFIG) relock --corner $(CORNER) --at temp=-40,25,125
+	signoff sim -j 1 $(CONFIG) relock --corner $(CORNER) --at temp=-40,25,125
 
 # BEHAVIOURAL LOOP
 behavioural:

@@ -43,13 +43,13 @@ TUNE_RUNS = 12               # ring runs allowed for band and vctrl together
 # WAKE RUN
 # The copy of the wake steps takes wake on the first edge and starts the ring on the next. The ring
 # is still forced between the two, so they are only WAKE_GAP apart. The edges after the ring's start
-# keep the reference period up to the first pumped sample, two edges later. The sampler transfer
+# keep the reference period up to the first pumped sample, on the next edge. The sampler transfer
 # follows on edges two ring periods plus a twelfth apart, since at one period the ring's crossings
 # moved by up to 15 ps.
 WAKE_AT = 0.1e-9
 WAKE_GAP = 1.0e-9
 RING_EDGE = 1
-REGULAR_EDGES = 4            # the first pumped sample is on the last of these
+REGULAR_EDGES = 3            # the first pumped sample is on the last of these
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
@@ -191,7 +191,7 @@ def reference_pwl(edges, rise, vdd):
     return " ".join(f"{t:.9g} {v:.4g}" for t, v in points)
 
 
-def wake_deck(env, band, vctrl, library, node_set, max_step, stop, reference):
+def wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, reference):
     vdd = float(env["SIGNOFF_VDD"])
     logic = {"kind": "copy", "library": library, "jump": None, "shift": 0.0}
     logic_part, _ = loop_bench.logic_lines(logic, band, N, vdd)
@@ -208,7 +208,7 @@ def wake_deck(env, band, vctrl, library, node_set, max_step, stop, reference):
              f'.include "{env["SIGNOFF_HEADER"]}"',
              f'.include "{env["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/analog/ring_vco.sp"',
-             f".options method=trap klu rshunt={loop_bench.OP_SHUNT:.0e}",
+             f".options method=trap klu rshunt={shunt:.0e}",
              node_set,
              "",
              "* SUPPLIES",
@@ -288,9 +288,36 @@ def wake_deck(env, band, vctrl, library, node_set, max_step, stop, reference):
     return "\n".join(lines)
 
 
-NODE_SETS = {loop_bench.NODE_SETS[0]: ".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 "
-                                      + " ".join(f"v(ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn"),
-             loop_bench.NODE_SETS[1]: ".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35"}
+# The forced ring's operating point fails with the loop deck's guesses at -40 C, so a run that fails
+# there is repeated with the next guess and shunt, as the ring bench does.
+BIAS_GUESS = "v(xbias.core_n)=0.33 v(xbias.core_p)=0.35"
+RING_GUESS = " ".join(f"v(ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
+OPERATING_POINTS = ((f".nodeset {BIAS_GUESS} {RING_GUESS}", 1e10), (f".nodeset {BIAS_GUESS}", 1e10),
+                    (f".nodeset {BIAS_GUESS} {RING_GUESS}", 1e9), ("", 1e9), (f".nodeset {RING_GUESS}", 1e9))
+
+
+def run_wake_deck(env, text, stop):
+    """The wake deck tried with each operating-point guess and then each maximum step in turn."""
+    folder = Path(env["SIGNOFF_DIR"]) / "wake"
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = 0.0
+    for step in loop_bench.TRANSISTOR_STEPS:
+        for attempt, (node_set, shunt) in enumerate(OPERATING_POINTS):
+            (folder / "deck.sp").write_text(text(node_set, shunt, step))
+            log_path = folder / f"run_{step}_{attempt}.log"
+            code, used = loop_bench.ngspice(folder, log_path)
+            cpu += used
+            log = log_path.read_text(errors="replace")
+            if not loop_bench.OP_FAILED.search(log):
+                break
+        if "Timestep too small" not in log:
+            break
+    if code != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
+        raise RelockError(f"ngspice failed in {folder}: see {log_path.name}")
+    end = re.search(r"run_end = (\S+)", log)
+    if not end or float(end[1]) < stop * 0.999:
+        raise RelockError(f"the run in {folder} stopped before {stop * 1e9:.2f} ns")
+    return {"folder": folder, "step": step, "cpu": cpu, "attempts": attempt + 1}
 
 
 def measure_wake(env, band, vctrl, library):
@@ -304,12 +331,12 @@ def measure_wake(env, band, vctrl, library):
     reference = reference_pwl(edges, 25e-12, vdd)
     stop = edges[-1] + 0.3e-9
 
-    def text(node_set, max_step):
-        return wake_deck(env, band, vctrl, library, NODE_SETS[node_set], max_step, stop, reference)
+    def text(node_set, shunt, max_step):
+        return wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, reference)
 
-    result = loop_bench.run(env, "wake", stop, loop_bench.TRANSISTOR_STEPS, text=text)
+    result = run_wake_deck(env, text, stop)
     figures = wake_figures(read_table(result["folder"] / "table.txt"), vdd, result["folder"])
-    return figures | {"cpu": result["cpu"], "stop": stop, "step": result["step"]}
+    return figures | {"cpu": result["cpu"], "stop": stop, "step": result["step"], "attempts": result["attempts"]}
 
 
 def wake_figures(table, vdd, where):
@@ -339,10 +366,28 @@ def wake_figures(table, vdd, where):
     at_samples, edge_errors = sampler_phase_error(t, clock, level, iso, "rising")
     if samples.size != at_samples.size or np.any(samples != at_samples):
         raise RelockError("the held and edge errors were read on different samples")
-    pumped = np.flatnonzero((samples > pump_on[0]) & (samples < regular_end + 0.2e-9))
-    if not pumped.size:
-        raise RelockError(f"no sample after the pump was enabled among the regular edges (see {where})")
+    # pump_en rises a little after the sampling edge that follows the ring's start, and gates the
+    # pump pulse, which starts later still. The first pumped sample is the first whose pulse lasts
+    # half of a full pulse (the first transfer edge's) or more.
+    pulse = table.column("v(xgm.pulse)")
+
+    def pulse_width(index):
+        end = min(samples[index] + 1e-9, samples[index + 1] if index + 1 < samples.size else t[-1])
+        inside = (t >= samples[index]) & (t <= end)
+        return float(np.sum(np.diff(t[inside]) * (pulse[inside][1:] > level)))
+
+    candidates = np.flatnonzero((samples > ring_on[0]) & (samples < regular_end + 0.2e-9))
+    if not candidates.size or candidates[-1] + 1 >= samples.size:
+        raise RelockError(f"no sample on a regular edge after the ring's start, or none after it (see {where})")
+    widths = [pulse_width(index) for index in candidates]
+    full = pulse_width(candidates[-1] + 1)
+    if not full > 10e-12:
+        raise RelockError(f"the pump gave no pulse on the first transfer edge of the wake run (see {where})")
+    pumped = [index for index, width in zip(candidates, widths) if width >= 0.5 * full]
+    if not pumped:
+        raise RelockError(f"no sample on a regular edge after the ring's start was pumped (see {where})")
     first = pumped[0]
+    first_pulse = widths[list(candidates).index(first)]
 
     # The search leaves the ring up to TUNE_TOLERANCE off, which moves the first sample by that share
     # of the time since the ring started. The error is taken back to the target frequency.
@@ -355,17 +400,6 @@ def wake_figures(table, vdd, where):
     first_edge_index = int(np.argmin(np.abs(ref_edges - samples[first])))
     if ref_edges[first_edge_index] > samples[first]:
         first_edge_index -= 1
-
-    # pump_en can rise inside the pulse of the sample before, which is then cut short
-    pulse = table.column("v(xgm.pulse)")
-
-    def pulse_width(sample):
-        inside = (t >= sample) & (t <= sample + 1e-9)
-        return float(np.sum(np.diff(t[inside]) * (pulse[inside][1:] > level)))
-
-    early_pulse, first_pulse = pulse_width(samples[first - 1]), pulse_width(samples[first])
-    if not first_pulse > 0:
-        raise RelockError(f"the first pumped sample of the wake run gave no pump pulse (see {where})")
 
     # SAMPLER TRANSFER
     sample_times = crossings(t, clock, level, "rising")
@@ -387,8 +421,8 @@ def wake_figures(table, vdd, where):
     skew, _ = sample_skew(t, clock, level, iso, held)
     return {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
-            "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first - 1]),
-            "early_pulse": early_pulse, "first_pulse": first_pulse,
+            "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
+            "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
             "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
 
@@ -547,8 +581,8 @@ def main():
     print(f"wake_held_err_ps = {wake['first_held_error'] * 1e12:.2f}")
     print(f"wake_edge = {wake['first_edge']}")
     print(f"wake_pump_late_ps = {wake['pump_late'] * 1e12:.1f}")
-    print(f"wake_early_pulse_ps = {wake['early_pulse'] * 1e12:.1f}")
     print(f"wake_first_pulse_ps = {wake['first_pulse'] * 1e12:.1f}")
+    print(f"wake_full_pulse_ps = {wake['full_pulse'] * 1e12:.1f}")
     print(f"lock_point_ps = {start * 1e12:.2f}")
     print(f"sampler_null_ps = {fit['sampler']['null'] * 1e12:.2f}")
     print(f"sampler_slope_mv_per_ps = {fit['sampler']['slope'] * 1e-9:.3f}")
@@ -567,6 +601,7 @@ def main():
     print(f"lock_flag_edge_max = {int(lock_edge)}")
     print(f"failed_phases = {len(failed)}")
     print(f"wake_run_cpu_s = {wake['cpu']:.1f}")
+    print(f"wake_run_attempts = {wake['attempts']}")
     print(f"wake_run_ns = {wake['stop'] * 1e9:.2f}")
     print(f"measure_cpu_s = {cpu_measured:.1f}")
     print(f"model_cpu_s = {cpu_model:.1f}")
