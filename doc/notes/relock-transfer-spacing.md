@@ -14,4 +14,7 @@ mV/ps, which no sampler gives.
 
 The edges are now two ring periods plus a twelfth apart (521 ps), as the model bench's transfer
 already keeps four periods between edges. Twelve points still put three within an eighth of a
-period of the null, which the slope fit needs, and the run is 16 ns long in place of 21 ns.
+period of the null, which the slope fit needs. At ss and 125 C the steps are then 20.8 ps (250 ps /
+12) within 0.4 ps, except three beside the crossing (19.1, 26.1 and 17.8 ps), where a sample's own
+switch charge moves the crossing nearest to it. The model bench's transfer shows the same near its
+crossing.
