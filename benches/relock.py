@@ -86,6 +86,38 @@ def measure_vmid(env, folder):
     return fitting.need(figures, ["vmid"], where)[0]
 
 
+# LEAKAGE
+# The ring's input stays on the filter in standby, so its gates leak into the held vctrl as well.
+# model/fit.py's leakage deck leaves the ring out, so the ring is added to a copy of its body.
+RING_LEAK_GUESSES = ("", ".nodeset " + " ".join(f"v(ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn"))
+
+
+def ring_leak_body(env, vctrl, code, band, guess):
+    body = fitting.leak_body(env, vctrl, code)
+    if body.count(".control") != 1 or "vctrl_f" not in body or "ib_ring" not in body:
+        raise RelockError("model/fit.py's leakage deck no longer has the nodes the ring is added to")
+    ties = {1: "tie_hi", 0: "tie_lo"}
+    ring = [f'.include "{ROOT}/analog/ring_vco.sp"', guess,
+            "* ring stopped by ring_en, its input on the held filter",
+            f"xvco vdd 0 {' '.join(ties[bit] for bit in loop_bench.bits(band, 5))} vctrl_f tie_lo ib_ring "
+            "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco"]
+    return body.replace(".control", "\n".join(ring) + "\n.control", 1)
+
+
+def measure_ring_leak(env, folder, vctrl, code, band):
+    failure = None
+    for guess in RING_LEAK_GUESSES:
+        text = fitting.block_deck(env, "loop_filter and ring input: held leakage in standby",
+                                  ring_leak_body(env, vctrl, code, band, guess))
+        try:
+            figures, where = fitting.run_deck(folder, "filter_ring_leak", text, stop=fitting.LEAK_TIME)
+        except fitting.FitRunError as error:
+            failure = error
+            continue
+        return fitting.need(figures, ["leak", "vmid"], where)
+    raise failure
+
+
 # TUNING
 class Tuning:
     """Band and vctrl that calibration and lock would leave, from ring bench runs at the corner."""
@@ -438,14 +470,6 @@ def measure(env, folder):
     r_spread, c_spread = float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"])
     passives = fitting.filter_values(fitting.subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "loop_filter"),
                                      r_spread, c_spread)
-    costs = {}
-
-    def timed(name, job):
-        # CPU of a thread's children is shared, so each part reads it from its own runs where it can
-        started = time.monotonic()
-        value = job()
-        costs[name] = time.monotonic() - started
-        return value
 
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         logic = pool.submit(loop_bench.verilate, env, "wake_start", "wake_start", [loop_bench.WAKE_COPY])
@@ -455,10 +479,12 @@ def measure(env, folder):
         tuning = Tuning(env, vmid, low, high)
         band = tuning.band()
         vctrl = tuning.vctrl(band)
-        leak = pool.submit(fitting.measure_leak, env, folder, vctrl, PULSE_CODE)
+        leak = pool.submit(measure_ring_leak, env, folder, vctrl, PULSE_CODE, band)
+        filter_leak = pool.submit(fitting.measure_leak, env, folder, vctrl, PULSE_CODE)
         fll = pool.submit(fitting.measure_fll, env, folder, vctrl)
         wake = measure_wake(env, band, vctrl, logic.result())
         leak_current, standby_vmid = leak.result()
+        filter_leak_current, _ = filter_leak.result()
         pump, pfd, comparator = blocks.result()
         fll = fll.result()
 
@@ -489,7 +515,7 @@ def measure(env, folder):
     fit["generated_by"] = (f"benches/relock.py through signoff sim at {fit['corner']}, {temp:g} C, "
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; "
                            "band_used only, no temperature drift")
-    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "wall": costs}
+    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current}
 
 
 # MODEL
@@ -575,6 +601,7 @@ def main():
     print(f"cycles_wake_ps = {(results[cycles_at][0] - start) * 1e12:.2f}")
     print(f"err_wake_ps = {(results[error_at][0] - start) * 1e12:.2f}")
     print(f"leak_pa = {leak * 1e12:.2f}")
+    print(f"filter_leak_pa = {found['filter_leak'] * 1e12:.2f}")
     print(f"droop_mv = {leak * STANDBY / capacitance * 1e3:.4f}")
     print(f"model_droop_mv = {max(droops, key=abs) * 1e3:.4f}")
     print(f"wake_err_ps = {(wake['first_edge_error'] - start) * 1e12:.2f}")
