@@ -212,3 +212,13 @@ def test_reference_edges_regular_then_transfer():
     assert all(b >= a for a, b in zip(times, times[1:]))
     with pytest.raises(relock.RelockError):
         relock.reference_pwl([1e-9, 1.03e-9], 25e-12, 0.7)
+
+
+# LEAKAGE DECK
+def test_ring_leak_body_puts_the_stopped_ring_on_the_held_node():
+    body = relock.ring_leak_body({}, 0.3, 2, 3, "")
+    ring = [line for line in body.splitlines() if line.startswith("xvco ")]
+    assert ring == ["xvco vdd 0 tie_lo tie_lo tie_lo tie_hi tie_hi vctrl_f tie_lo ib_ring "
+                    "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco"]
+    assert body.index("xvco ") < body.index(".control")
+    assert "vprobe vctrl vctrl_f 0" in body

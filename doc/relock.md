@@ -11,7 +11,8 @@ The relock bench (benches/relock.py, signoff bench relock) does this in one run 
 temperature it is given. It measures the leakage, the ring's tuning near 4.0 GHz and the wake
 phase on transistors, writes a fit from them, and runs standby, wake and relock in the model at 16
 wake phases. The relock figures therefore come from the model, with transistor-measured leakage,
-tuning and wake phase. `make relock CORNER=ss` runs it at -40, 25 and 125 C, one run after another.
+tuning and wake phase. The filter stays on the ring's input in standby, so the ring's gates count in
+the leakage. `make relock CORNER=ss` runs it at -40, 25 and 125 C, one run after another.
 
 ## Transistor runs
 
@@ -23,7 +24,8 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | vmid | bias block, operating point | the voltage the band search presets |
 | band | benches/ring.py's deck (2.4 ns a run) at vmid, two probe bands and then the pair around 4.0 GHz | the band the search keeps: of the highest band that runs slow and the one above, the nearer to 4.0 GHz |
 | vctrl and slope | the same deck on that band, by secant to within 1 MHz of 4.0 GHz, and a point 15 mV to the side where none lies within 30 mV | the lock voltage, the tuning curve and its slope there |
-| leakage | model/fit.py measure_leak: loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage | filter.leak and vmid in standby |
+| leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
+| filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude |
 | blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
 
@@ -57,17 +59,17 @@ eighth of a ring period (31.25 ps), ends included, two at a time.
 |---|---|
 | cycles | worst over the phases of the edge, counted from the edge that takes the write clearing standby, from which every later sample stays within 5 ps of the lock point; a phase whose last sample lies outside, or that fails an assertion, counts 100 |
 | err_ps | worst over the phases of the largest error from edge 40 to edge 80 |
-| cycles_wake_ps, err_wake_ps | the wake phase of each worst, from the lock point |
+| cycles_wake_ps, err_wake_ps | the wake phase of each worst, from the pump's zero-charge point (lock_point_ps) |
 | leak_pa, droop_mv | the measured leak, and leak times 10 us over C1 plus C2 |
 | model_droop_mv | vctrl at standby entry less vctrl at wake in the model |
-| wake_err_ps | the transistor first-sample error, from the model's lock point |
+| wake_err_ps | the transistor first-sample error, from the same point |
 | wake_held_err_ps | the same read from the held value, as the loop bench reads errors |
 | cpu_s | CPU seconds of the whole run, ngspice, Verilator, Icarus and vvp together |
 
 The counts start at the wake write, two edges before the first pumped sample, as the 40 cycles of
-the specification do. The bench prints the pump's zero-charge point as lock_point_ps and places the
-wake phases from it, while each error is taken from the model's own lock point. On the committed ss
-fit the two agreed within 0.01 ps (16.90 ps). The assertions of pll_model (lock_at_null among them)
+the specification do. The bench prints the pump's zero-charge point as lock_point_ps and quotes wake
+phases from it, while each error in the figures is taken from the model's own lock point. On the
+committed ss fit the two agreed within 0.01 ps (16.90 ps). The assertions of pll_model (lock_at_null among them)
 run in every phase.
 
 ## Results
@@ -75,46 +77,51 @@ run in every phase.
 Results from the model, with leakage, tuning and wake phase measured on the schematic.
 
 `make relock CORNER=ss` (signoff sim -j 1 at temp = -40, 25 and 125, one run after another, on the
-branch's commit before this document). Errors are from the lock point. Positive droop raises vctrl.
+branch's commit that adds the ring's input to the leakage deck). Errors are from the lock point, and
+a positive droop raises vctrl.
 
-| ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak (pA) | droop over 10 us (mV) | first-sample error (ps) | CPU s | wall s |
+| ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | droop over 10 us (mV) | first-sample error (ps) | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | 8 | 0.919 | 30.68, -31.82 | -2.05 | -0.0017 | -0.57 | 265.3 | 132 |
-| 25 C | 9 | 1.445 | -32.53, -32.53 | -1.89 | -0.0015 | -1.28 | 224.1 | 119 |
-| 125 C | 14 | 2.728 | 38.22, -24.28 | 496.19 | 0.4054 | 6.97 | 219.7 | 114 |
+| -40 C | 8 | 0.926 | 30.68, -31.82 | 3.70, -2.05 | 0.0030 | -0.57 | 246.5 | 122 |
+| 25 C | 9 | 1.453 | -32.53, -32.53 | 2.68, -1.89 | 0.0022 | -1.28 | 215.6 | 112 |
+| 125 C | 14 | 2.739 | 38.22, -24.28 | 500.83, 496.19 | 0.4092 | 6.97 | 228.4 | 121 |
 
 Both rows are met at every temperature, and no phase failed an assertion or left band_used. Lock
 was declared on edge 40 in every phase. The same runs also measured:
 
-| ss at | band, vctrl | Kvco (GHz/V) | first-sample error from the held value (ps) | sampler null, lock point (ps) | held slope (mV/ps) | Gm (uS) | ring runs | wake run CPU s (12.05 ns) |
+| ss at | band, vctrl | Kvco (GHz/V) | first-sample error from the held value (ps) | sampler null, zero-charge point (ps) | held slope (mV/ps) | Gm (uS) | ring runs | wake run CPU s (12.05 ns) |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | 19, 0.3081 V | 1.881 | -0.73 | 17.68, 17.52 | 4.03 | 65.6 | 6 | 77.9 (third guess) |
-| 25 C | 11, 0.3679 V | 1.761 | -1.68 | 17.45, 16.94 | 5.26 | 66.3 | 6 | 53.4 |
-| 125 C | 3, 0.2826 V | 1.727 | 6.71 | 18.10, 17.04 | 3.62 | 66.1 | 7 | 48.5 |
+| -40 C | 19, 0.3081 V | 1.881 | -0.73 | 17.68, 17.52 | 4.03 | 65.6 | 6 | 74.4 (third guess) |
+| 25 C | 11, 0.3679 V | 1.761 | -1.68 | 17.45, 16.94 | 5.26 | 66.3 | 6 | 52.8 |
+| 125 C | 3, 0.2826 V | 1.727 | 6.71 | 18.10, 17.04 | 3.62 | 66.1 | 7 | 50.7 |
 
-The wake lands within 7 ps of the lock point at every temperature, far from the detector's null half
+The wake lands within 7 ps of the zero-charge point at every temperature, far from the detector's null half
 a period away, so the sweep of plus and minus 31 ps never comes near it. The slowest phase at 125 C
 is the one that wakes 38 ps late. err_ps is set by the phase that wakes 24 ps early, whose error
 decays with the filter zero's time constant (R C1 = 125 ns at ss, 31 reference cycles) and is still
 2.7 ps at edge 40.
 
-The leak at 125 C is the fll_pump's source (doc/notes/standby-fll-pump-leak.md), and it raises
-vctrl by 496 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at 1.73 GHz/V. That note
+The stopped ring's input adds 4.6 to 5.8 pA to the held node at every temperature. An earlier make
+relock CORNER=ss run on the commit before, without the ring in the leakage deck, gave the same
+cycles (8, 9, 14) and err_ps of 0.919, 1.445 and 2.728 ps.
+
+The leak at 125 C is almost all the fll_pump's source (doc/notes/standby-fll-pump-leak.md), and it
+raises vctrl by 501 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at 1.73 GHz/V. That note
 gives 0.4 V, which is a thousand times too large. In the model the droop moves every first sample
 about 0.75 ps later than the phase asked (the phase lines of the run's log).
 
 ## Cost
 
-A run costs 220 to 265 CPU s (709 s for the three temperatures at ss) against the 100 s a run that
-the 5-minute share a corner allows, so the bench is over its share by a factor of about 2.4. A
+A run costs 216 to 247 CPU s (690 s for the three temperatures at ss) against the 100 s a run that
+the 5-minute share a corner allows, so the bench is over its share by a factor of about 2.3. A
 probe run at ss and 125 C timed the block decks one by one: dz_pfd 66 s, gm_pump 55 s, null
 comparator 15 s, leakage 1.1 s, fll_pump 0.1 s, and one ring run 7 s. The wake run (12.05 ns, about
-4 CPU s a ns) takes 49 to 78 s, the six or seven ring runs about 40 s, and the model's 16 phases 12
-to 16 s. The probe script was not committed.
+4 CPU s a ns) takes 51 to 74 s, the six or seven ring runs about 40 s, the two leakage decks a few
+seconds (not timed apart), and the model's 16 phases 13 to 14 s. The probe script was not committed.
 
 The dz_pfd and gm_pump decks of model/fit.py are almost half of it. In the relock scenario the PFD
 acts only through outside_wide, and the pump only at code 2, so shorter decks for those two (fewer
-window points, fewer held levels, code 2 alone) would bring the run near 150 s. Those decks are
+window points, fewer held levels, code 2 alone) would save part of their 121 s. Those decks are
 model/fit.py's, and we have not made shorter ones.
 
 ## What is not covered
@@ -125,6 +132,6 @@ model/fit.py's, and we have not made shorter ones.
 - The divider delay is measured without the lane inputs on CK0. At ss and 125 C the wake run reads
   141.1 ps where the model bench's fit (whole pll_core with lanes) reads 165.9 ps. It acts in the
   model only through dz_pfd's 440 ps window.
-- On transistors the first pumped pulse is cut short by a few percent, because pump_en rises after
-  the sampling edge. The model pumps a full pulse.
+- On transistors the first pumped pulse is cut short by 1 to 5% (170 of 172 ps at 125 C, 247.6 of
+  260.4 ps at -40 C), because pump_en rises after the sampling edge. The model pumps a full pulse.
 - tt and ff have not been run.
