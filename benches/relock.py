@@ -128,7 +128,6 @@ class Tuning:
         self.low, self.high = low, high
         self.points = {}
         self.runs = 0
-        self.cpu = 0.0
 
     def measure(self, pairs):
         jobs = [(band, round(vctrl, 6)) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]

@@ -40,8 +40,13 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - The ring leaves its forced state through a copy of the sampler's clock path; a null comparator
        on the stage-2 copy qualifies lock.
-     - directed Icarus test of a wake at the null, which never declares lock; pending: relock bench,
-       logic bench wake-at-null case around the model
+     - directed Icarus test of a wake at the null, which never declares lock; relock bench
+       (doc/relock.md): 16 wake phases over plus and minus T/8 around the wake phase measured on
+       transistors, lock_at_null checked in every phase, make relock CORNER=ss at -40, 25 and 125 C,
+       tt and ff at their own temperature alone. pll_core has no copy of the sampler's clock path
+       at the ring's start (ring_en comes from pll_ctrl through a kit inverter), and the wake lands
+       within 17 ps of the lock point all the same. Pending: logic bench wake-at-null case around
+       the model
    * - R5
      - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
@@ -66,7 +71,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - With iso opening the oscillator side too, the ring's input floats in standby.
      - minor
      - iso opens only the pump side.
-     - loop_filter as drawn; pending: relock bench leakage at 125 C
+     - loop_filter as drawn; relock bench leakage with the stopped ring on the held node, 500.8 pA
+       at ss and 125 C, of which 4.6 pA is the ring's input (doc/relock.md)
    * - R9
      - Temperature drift after calibration can leave the fine range.
      - minor

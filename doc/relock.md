@@ -110,6 +110,21 @@ raises vctrl by 501 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at
 gives 0.4 V, which is a thousand times too large. In the model the droop moves every first sample
 about 0.75 ps later than the phase asked (the phase lines of the run's log).
 
+Two single runs at the other corners, each at its own corner temperature
+(`signoff sim signoff/boxelder.toml relock --corner tt --at temp=25`, then ff at -40, with --out
+folders of their own, on the same commit):
+
+| corner at | cycles | err_ps | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | first-sample error (ps) | band, vctrl | CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 23 | 2.255 | 39.99, 39.99 | 4.92, -2.03 | 8.74 | 8, 0.3217 V | 218.3 | 112 |
+| ff, -40 C | 36 | 3.013 | 47.39, 47.39 | -4.59, -8.07 | 16.14 | 10, 0.3735 V | 230.2 | 116 |
+
+Both rows are met there too, but at ff and -40 C the margin is small. The wake lands 16 ps late
+there, so the late end of the sweep is 47 ps after the zero-charge point, and that phase takes 36
+of the 40 cycles, where the early end (-15 ps) takes 7. A wake that lands later still, through
+mismatch or supply, would take longer. How far the wake phase moves with mismatch and supply has
+not been measured.
+
 ## Cost
 
 A run costs 216 to 247 CPU s (690 s for the three temperatures at ss) against the 100 s a run that
@@ -134,4 +149,4 @@ model/fit.py's, and we have not made shorter ones.
   model only through dz_pfd's 440 ps window.
 - On transistors the first pumped pulse is cut short by 1 to 5% (170 of 172 ps at 125 C, 247.6 of
   260.4 ps at -40 C), because pump_en rises after the sampling edge. The model pumps a full pulse.
-- tt and ff have not been run.
+- tt and ff have been run at their own corner temperature alone (above), not at the other two.
