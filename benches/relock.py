@@ -59,6 +59,9 @@ WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)"
 PHASES = 16
 STANDBY = 10e-6
 CYCLES = 100                 # reference edges from wake that each phase runs
+# A model that never locks before standby would otherwise run to pll_model's default limit. The
+# scenario needs about 2750 reference cycles (10 us of standby is 2500).
+CYCLE_LIMIT = 4000
 TOLERANCE = 5e-12
 WINDOW = (40, 80)
 TESTBENCH = ROOT / "model" / "tb" / "relock_tb.sv"
@@ -565,7 +568,7 @@ def run_model(fit, folder, wake_error):
         index, phase = index_phase
         result = model_run.run(fit, TESTBENCH, Path(folder) / f"phase_{index:02d}",
                                {"wake": phase, "lock_error": start, "standby": STANDBY, "cycles": CYCLES,
-                                "temperature": fit["temp"]})
+                                "temperature": fit["temp"], "cycle_limit": CYCLE_LIMIT})
         return phase, phase_figures(result, CYCLES)
 
     with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:

@@ -222,3 +222,30 @@ def test_ring_leak_body_puts_the_stopped_ring_on_the_held_node():
                     "ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco"]
     assert body.index("xvco ") < body.index(".control")
     assert "vprobe vctrl vctrl_f 0" in body
+
+
+# RELOCK TESTBENCH ON THE HAND-WRITTEN FIT
+def test_relock_testbench_known_answers(tmp_path):
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    point = relock.lock_point(fit)
+    result = relock.model_run.run(fit, relock.TESTBENCH, tmp_path,
+                                  {"wake": point + 20 * PS, "lock_error": point, "cycles": 100,
+                                   "cycle_limit": relock.CYCLE_LIMIT, "temperature": fit["temp"]})
+    setting = result["setting"]
+    assert setting["standby_time"] >= 10e-6
+    assert setting["standby_time"] < 10e-6 + 2 * relock.T_REF
+    # 10 pA for 10 us on 10.2 pF raises vctrl by 9.8 uV
+    droop = fit["filter"]["leak"] * setting["standby_time"] / (fit["filter"]["c1"] + fit["filter"]["c2"])
+    assert setting["wake_vctrl"] - setting["entry_vctrl"] == pytest.approx(droop, rel=0.02)
+    first = result["cycle"][0]
+    assert first["edge"] == 2
+    assert first["error"] - point == pytest.approx(20 * PS, abs=0.1 * PS)
+    figures = relock.phase_figures(result, 100)
+    assert 2 < figures["cycles"] <= 40
+    assert not figures["assertions"]
+
+
+def test_relock_testbench_stops_at_its_limit(tmp_path):
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    with pytest.raises(relock.model_run.ModelError):
+        relock.model_run.run(fit, relock.TESTBENCH, tmp_path, {"wake": 0.0, "cycle_limit": 1000})
