@@ -53,7 +53,8 @@ model/tb/relock_tb.sv runs one wake phase through model/run.py:
 - one line a pumped sample up to 100 reference edges after the write clearing standby.
 
 The bench runs the 16 phases spread evenly over the measured first-sample error plus and minus an
-eighth of a ring period (31.25 ps), ends included, two at a time.
+eighth of a ring period (31.25 ps), ends included, two at a time. Each phase is stopped at 4000 reference cycles,
+about 1250 more than the scenario needs, and a phase stopped there fails the bench.
 
 | figure | meaning |
 |---|---|
