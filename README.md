@@ -308,7 +308,8 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
-| logic | benches/logic.py | the Icarus reset test of pll_ctrl (benches/logic/reset_tb.sv): reset_unknown |
+| logic | benches/logic.py | the Icarus reset test of pll_ctrl (benches/logic/reset_tb.sv): reset_unknown; then the self-checking cases around the model on model/fits/{tt,ss,ff}.json (cold start and search at N = 14, 16, 19, calibration failure at both ends, handover, drift out of band, standby, wake at the null, loss of lock, temperature ramp): failures |
+| relock | benches/relock.py | at each corner and at -40, 25 and 125 C: vmid, the calibrated band and vctrl for 4.0 GHz, the held filter's leakage with the stopped ring on it, and the first sample at wake, on transistors; then 10 us of standby and wake in the model at 16 wake phases over plus and minus T/8: cycles, err_ps |
 | delvtrand | benches/delvtrand.sp | the threshold shift that delvtrand gives one device of each polarity (30 mV asked) |
 | block decks | benches/BLOCK.sp | one short deck for each block, run with `signoff sim` while designing |
 
@@ -319,6 +320,9 @@ The measurement code is in measure/ and its tests in tests/. The directed Icarus
 
 - doc/design_review.rst: the review of the plan and the test or run that covers each finding.
 - doc/loop_design.md: loop equations and the chosen filter, pump and gain numbers.
-- doc/logic.md: the control logic, its registers, states, wake steps and synthesis result.
+- doc/logic.md: the control logic, its registers, states, wake steps, synthesis result and its bench around the model.
+- doc/model.md: the real-number model, its blocks, assertions and output.
+- doc/model_fit.md: how every block is measured into a fit, and the model's agreement with the transistor loop.
+- doc/relock.md: the relock bench.
 - doc/notes/: a short note for each design failure met, with its cause and fix.
 - signoff/pending: every figure not met and every part of the specification not built yet.
