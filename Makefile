@@ -5,7 +5,7 @@ SEED ?= 1
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot model check-corner check-n check-seed
+.PHONY: test unit pending lint synth signoff loop corners ring mismatch behavioural lock-plot model budget check-corner check-n check-seed
 
 test: unit lint synth
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
@@ -86,3 +86,12 @@ lock-plot:
 	  --title "make loop CORNER=tt N=16, schematic, pll_ctrl co-simulated" --ref "v(ref_pad)" \
 	  --ring-p "v(xcore.xsamp0.isop)" --ring-n "v(xcore.xsamp0.ison)" --vctrl "v(vctrl)" \
 	  --sample-clock "v(xcore.xsamp0.refd)" --held-p "v(xcore.hold0p)" --held-n "v(xcore.hold0n)" --slope rising
+
+# JITTER BUDGET
+# The model bench runs the budget on the fit it measures and leaves the phase noise table in its run
+# folder. The plot is drawn even when signoff sim fails on a row, and the target then fails.
+budget: check-corner
+	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	$(PYTHON) -m budget.plot $(MODEL_RUN)/$(CORNER)/phase_noise.txt --out doc/phase_noise_$(CORNER).png \
+	  --title "Phase noise estimate at 4.0 GHz, $(CORNER): make budget CORNER=$(CORNER) (model bench), schematic block runs and the model" || exit 1; \
+	echo "doc/phase_noise_$(CORNER).png from $(MODEL_RUN)/$(CORNER)/phase_noise.txt"; exit $$status

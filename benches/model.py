@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from budget import estimate as budget  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from model import loop_gain  # noqa: E402
 from model.params import FitError, load, save  # noqa: E402
@@ -70,10 +71,23 @@ def main():
         print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
 
     print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
-    for line in loop_lines(fit) + fit_lines(fit):
+    for line in loop_lines(fit):
         print(line)
-    # rj_ps stays unprinted, so the jitter rows fail as unmeasured rather than pass on a stand-in
-    print("rj_ps is not printed: this tree has no jitter budget (budget.estimate)", file=sys.stderr)
+
+    # The budget runs its own ring, sampler and pump decks at the corner on the fit just measured,
+    # so a saved fit gives the margin alone and no rj_ps.
+    if args.fit:
+        print("rj_ps is not printed for a saved fit: the jitter budget runs only on a fit measured in the same run",
+              file=sys.stderr)
+    else:
+        result = budget.estimate(env, fit, folder)
+        for line in budget.lines(result):
+            print(line)
+        for line in budget.notes(result):
+            print(line, file=sys.stderr)
+        print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
+    for line in fit_lines(fit):
+        print(line)
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
@@ -81,6 +95,6 @@ if __name__ == "__main__":
     try:
         main()
     except (fitting.FitRunError, FitError, MeasureError, ValueError, fitting.loop_bench.BenchError,
-            fitting.ring_bench.BenchError) as error:
+            fitting.ring_bench.BenchError, budget.BudgetRunError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

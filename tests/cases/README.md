@@ -15,3 +15,9 @@ that must not depend on a measured fit. Its gains are the loop bench's at the ty
 bands, the sine-shaped sampler curve, the tanh-shaped pump curve (saturating near 60 mV, its charge falling as the held value rises, as pll_core wires the pump), the
 delays, the leak and the temperature coefficient are chosen values, not measurements. Its preset vctrl is the tuning curve's point at 4.0 GHz, its sampler null the
 held curve's zero nearest 0 ps, and every band counts as measured.
+
+budget_held_noise.txt is written by hand in the layout of ngspice's wrdata of a noise plot with
+per-device vectors (a device's total, its flicker part, a repeated generator name), for the reader
+of the held runs in budget/decks.py. The _garbled, _missing (no row at 1 MHz) and _no_total variants
+must fail. budget_spectrum.txt is a one-column noise spectrum of 1e-24 + 1e-19 / f, written by a
+one-line script.
