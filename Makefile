@@ -93,5 +93,5 @@ lock-plot:
 budget: check-corner
 	@status=0; signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
 	$(PYTHON) -m budget.plot $(MODEL_RUN)/$(CORNER)/phase_noise.txt --out doc/phase_noise_$(CORNER).png \
-	  --title "Phase noise estimate at 4.0 GHz, $(CORNER): make budget CORNER=$(CORNER) (model bench), schematic block runs and the model" || exit 1; \
+	  --title "Phase noise estimate at 4.0 GHz, $(CORNER) (model bench: schematic block runs and the model)" || exit 1; \
 	echo "doc/phase_noise_$(CORNER).png from $(MODEL_RUN)/$(CORNER)/phase_noise.txt"; exit $$status

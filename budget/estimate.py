@@ -125,7 +125,6 @@ def sensitivity(plan, times, free, kicked, doubled):
     coefficients = isf.fourier_fit(phases[main], per_charge[main], HARMONICS)
     complement_model = isf.evaluate(coefficients, (phases[~main] + 0.5) % 1.0)
     scale = np.sqrt(np.mean(isf.evaluate(coefficients, np.linspace(0, 1, 64, endpoint=False)) ** 2))
-    first = [number for number in range(LINEAR_KICKS)]
 
     # node capacitance from the step each main kick leaves on ph0p
     v_free = free.column("v(ph0p)")
@@ -144,7 +143,7 @@ def sensitivity(plan, times, free, kicked, doubled):
         "period": period, "phases": phases, "main": main, "steps": steps, "per_charge": per_charge,
         "coefficients": coefficients,
         "settle": float(np.abs(residues).max() / np.abs(steps).max()),
-        "linearity": isf.linearity(steps[first], steps_doubled[first], LINEAR_RATIO),
+        "linearity": isf.linearity(steps[:LINEAR_KICKS], steps_doubled[:LINEAR_KICKS], LINEAR_RATIO),
         "symmetry": float(np.sqrt(np.mean((per_charge[~main] - complement_model) ** 2)) / scale),
         "node_capacitance": node_capacitance, "amplitude": amplitude, "q_max": q_max,
         "gamma_rms": float(scale * q_max),

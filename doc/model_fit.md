@@ -70,8 +70,9 @@ alone.
 ## Results
 
 Model bench runs (signoff sim signoff/boxelder.toml model at each corner, fits in model/fits/),
-figures from the model fitted to schematic block runs. rj_ps is not printed yet, because this tree
-has no jitter budget, so the jitter rows stay unmeasured.
+figures from the model fitted to schematic block runs. The rows below were measured before the
+bench ran the jitter budget, which now follows the fit in the same run and adds its own CPU seconds
+(doc/budget.md).
 
 | corner | band, vctrl | Kvco max (GHz/V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|---|
