@@ -28,6 +28,7 @@ KICK_SPACING = 4             # cycles from one kick to the next
 # The ring has settled from its forced start well before the first kick. Trap stops with a
 # 2.5e-24 s step when a pulse vertex falls on the 1 ps output grid, so every kick sits 0.37 ps off it.
 FIRST_KICK = 1.60037e-9
+SETTLED = 1.0e-9             # crossings and amplitude are read from here on
 KICK_CHARGE = 0.05e-15       # C, a few percent of the node's q_max
 LINEAR_KICKS = 6             # the first main kicks repeated at twice the charge
 LINEAR_RATIO = 2.0
@@ -103,9 +104,9 @@ def sensitivity(plan, times, free, kicked, doubled):
     """Phase step per charge (rad/C) of every kick, with the checks on settling, linearity and symmetry."""
     t_free = free.column("time")
     x_free = free.column("v(ph0p)") - free.column("v(ph0n)")
-    zeros_free = isf.rising_zeros(t_free, x_free, 0.8 * FIRST_KICK)
-    zeros_kicked = isf.rising_zeros(kicked.column("time"), kicked.column("v(ph0p)") - kicked.column("v(ph0n)"), 0.8 * FIRST_KICK)
-    zeros_doubled = isf.rising_zeros(doubled.column("time"), doubled.column("v(ph0p)") - doubled.column("v(ph0n)"), 0.8 * FIRST_KICK)
+    zeros_free = isf.rising_zeros(t_free, x_free, SETTLED)
+    zeros_kicked = isf.rising_zeros(kicked.column("time"), kicked.column("v(ph0p)") - kicked.column("v(ph0n)"), SETTLED)
+    zeros_doubled = isf.rising_zeros(doubled.column("time"), doubled.column("v(ph0p)") - doubled.column("v(ph0n)"), SETTLED)
     period = float(np.median(np.diff(zeros_free)))
 
     # each kick's crossing and phase in the kick-free run
@@ -135,7 +136,7 @@ def sensitivity(plan, times, free, kicked, doubled):
             end = t + KICK_WIDTH / 2
             jump = np.interp(end, t_kicked, v_kicked) - np.interp(end, t_free, v_free)
             capacitance.append(KICK_CHARGE / jump)
-    settled = t_free > 0.8 * FIRST_KICK
+    settled = t_free > SETTLED
     amplitude = 0.5 * (v_free[settled].max() - v_free[settled].min())
     node_capacitance = float(np.median(capacitance))
     q_max = node_capacitance * amplitude
