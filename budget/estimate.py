@@ -77,8 +77,8 @@ def kick_runs(env, fit, folder):
     period = 1 / (fit["n"] * fit["f_ref"])
     plan = isf.kick_plan(MAIN_KICKS, COMPLEMENT_KICKS, KICK_SPACING, 0)
     times = [FIRST_KICK + (slot + phase) * period for _, slot, phase in plan]
-    stop = times[-1] + (KICK_SPACING + 1) * period
-    linear_stop = times[LINEAR_KICKS] + (KICK_SPACING + 1) * period
+    stop = times[-1] + (KICK_SPACING + 2) * period
+    linear_stop = times[LINEAR_KICKS] + (KICK_SPACING + 2) * period
 
     def points(node, charge, count):
         chosen = [(t, charge if kick[0] == node and number < count else 0.0)

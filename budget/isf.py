@@ -54,7 +54,8 @@ def phase_shifts(free_zeros, kicked_zeros, plan, period):
     spacing = np.diff(indices)
     if len(plan) < 2 or (spacing < 3).any():
         raise KickError("the kicks must be three cycles apart or more")
-    last = indices[-1] + int(spacing[-1])
+    # the last kick is read as far on as the widest spacing, since its own gap may be a cycle short
+    last = indices[-1] + int(spacing.max())
     if min(len(free_zeros), len(kicked_zeros)) <= last:
         raise KickError(f"the runs have {min(len(free_zeros), len(kicked_zeros))} crossings, {last + 1} needed")
     shift = kicked_zeros[:last + 1] - free_zeros[:last + 1]

@@ -110,3 +110,15 @@ def test_bad_input_fails(case):
             isf.phase_shifts(free, kicked, plan, PERIOD)
         else:
             isf.fourier_fit(np.linspace(0, 1, 12), np.full(12, np.nan), 3)
+
+
+def test_a_last_kick_late_in_its_cycle_is_read_after_it_settles():
+    # the last kick sits at 0.95 of a cycle, so the first crossing after it moves only half way
+    plan = [("main", 4, 0.1), ("main", 8, 0.2), ("main", 11, 0.95)]
+    free = np.arange(30) * PERIOD
+    kicked = free.copy()
+    kicked[12] += 0.5e-12
+    kicked[13:] += 1e-12
+    steps, residues = isf.phase_shifts(free, kicked, plan, PERIOD)
+    assert steps[2] == pytest.approx(-2 * np.pi * 1e-12 / PERIOD)
+    assert residues[2] == pytest.approx(0.0)
