@@ -14,7 +14,9 @@ import ring as ring_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NODES = [f"ph{stage}{side}" for stage in range(4) for side in "pn"]
-FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
+# A singular-matrix warning that gmin stepping then clears is no failure (the off start device's
+# inner node at -40 C); an operating point that stays singular ends in OP_FAILED.
+FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)")
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|gmin stepping failed", re.I)
 
 
