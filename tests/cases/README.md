@@ -19,3 +19,9 @@ held curve's zero nearest 0 ps, and every band counts as measured.
 logic_case_failed.log and logic_case_garbled.log are model outputs written by hand in the form of
 model/tb/logic_tb.sv, for the tests of the logic bench's counting. The first has one failed check and
 one model assertion, the second a check whose pass value is not a number.
+
+budget_held_noise.txt is written by hand in the layout of ngspice's wrdata of a noise plot with
+per-device vectors (a device's total, its flicker part, a repeated generator name), for the reader
+of the held runs in budget/decks.py. The _garbled, _missing (no row at 1 MHz) and _no_total variants
+must fail. budget_spectrum.txt is a one-column noise spectrum of 1e-24 + 1e-19 / f, written by a
+one-line script.
