@@ -51,9 +51,14 @@ design (ring tuning commits).
 | duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | mismatch bench, schematic; at ff sample seed 12 finds no operating point |
 | duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | mismatch bench, schematic |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 71.0 | 72.4 | 66.6 | model bench (signoff sim, branch runs before merging), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
-| bw_mhz (5 to 15) | 10.70 | 7.97 | 9.73 | model bench, as above |
-| step_mismatch_pct, rj_ps, relock, logic, flow | | | | not built, **pending** |
+| pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| bw_mhz (5 to 15) | 10.697 | 7.523 | 9.727 | model bench, as above |
+| rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
+| step_mismatch_pct (at most 20) | 3.43 | 3.60 | 5.35 | loop bench (signoff sim, tt on the agree branch at a6e3a85, ss and ff on clean clones of b2f4818), model on a fit measured in the same run against the transistor run's 20 ps step |
+| relock cycles (at most 40) | 23 (25 C); 55 at 125 C, **unmet** | 8, 9, 14 (-40, 25, 125 C) | 36 (-40 C) | relock bench (make relock CORNER=ss on the relock branch at 9685672; tt and ff by signoff sim at one temperature, tt at 125 C on main at 86d96da), model with leakage, tuning and wake phase from the schematic |
+| relock err_ps (at most 5) | 2.255 (25 C); 7.461 at 125 C, **unmet** | 0.926, 1.453, 2.739 | 3.013 (-40 C) | relock bench, as above |
+| failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
+| flow rows | | | | not built, **pending** |
 
 The ring figures are from the ring with four steering pairs and the biased buffer tail. The loop
 bench was run again on them at every corner, still at code 3, and its figures are from those runs.
@@ -156,6 +161,11 @@ The loop bench (benches/loop.py) runs at each corner in four steps.
    through d_cosim and Verilator, start in lock at the preset with a 20 ps phase step and run 40
    reference cycles. spur_dbc, edge_spur_dbc, power_mw and the count come from here, so sampler
    kickback on the real ring is in them.
+5. Model. Beside those two runs, model/fit.py measures every block at the corner from the same
+   preset on one ngspice slot (about 500 CPU s), and the model runs the transistor run's step on
+   that fit. step_mismatch_pct is the largest difference of the two responses over 40 cycles, each
+   as a share of its own step, with the model's error taken at the held point as the transistor
+   run's is (doc/model_fit.md).
 
 pll_ctrl sets every code and enable of the transistor run and of make loop. A small wrapper
 (benches/cosim/loop_ctrl.sv) writes the registers after reset (run with band_manual and standby, N,
@@ -254,6 +264,21 @@ maximum step, because trap stops with "timestep too small" at 3 ps and above
 of warm start before the wake (about 233 ns in all). The loop bench therefore takes about 50 minutes
 a corner, and CI takes about an hour against the 30 minutes it aims at.
 
+The benches added with the model cost, one ngspice thread a run:
+
+| bench | CPU s a run | runs in CI | CPU s in CI | run that measured it |
+|---|---|---|---|---|
+| loop, transistor run (CPU s/ns) | 1636 to 1833 wall s at 6.9 to 7.6 | 3 | | loop bench at tt (agree branch) and on clean clones of b2f4818 at ss and ff |
+| loop, fit beside it | 457 to 532 | 3 | about 1500 | the same runs |
+| model, with the jitter budget | 940 to 1040 (budget 198 to 231 of it) | 3 | about 3000 | model bench on the budget branch |
+| relock | 216 to 247 | 9 | about 2100 | make relock CORNER=ss and single runs |
+| logic, model cases | 460 | 1 | 460 | logic bench on main |
+
+The relock bench is over its share of 100 CPU s a run (the dz_pfd and gm_pump decks of model/fit.py
+take 121 s of it), and with the fits in the loop bench CI's whole CPU time stands well above the 200
+CPU minutes that a 2-core machine allows. Cutting it is part of the matching and repair work that
+follows, and CI's measured time on this machine is in the closing record of each run.
+
 ## Using it
 
 Two commands serve a user:
@@ -262,7 +287,9 @@ Two commands serve a user:
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It took 67 minutes at tt on a shared machine |
 | `make corners` | make loop at ss, then at ff |
-| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes, and copies the fit to model/fits/CORNER.json. About 7 minutes and 750 CPU s a corner. rj_ps is not printed yet, so the jitter rows stay unmeasured |
+| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 9 minutes and 950 CPU s a corner |
+| `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
+| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 230 CPU s a temperature |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
@@ -304,7 +331,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | bench | file | what it measures |
 |---|---|---|
 | ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there, then a 9-point sweep of the preset band over the middle 80% of the window (kvco_min, kvco_mean, kvco_max), and the stage-0 amplitude, slope and ring power at the preset |
-| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run (above); the loop rows at every corner in CI |
+| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from a fit made in the same run (above); the loop rows and model_agreement at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |
