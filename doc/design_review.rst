@@ -21,7 +21,9 @@ yet the table says pending, and signoff/pending carries the same item.
        R and C at 0.8 leave at most 54.5 degrees, and 13.5 MHz at ss gives 48 degrees.
      - serious
      - Zero near fc/6, pole near 8 fc, bandwidth held at 9 to 13 MHz.
-     - pending: model bench (pm_deg, bw_mhz) and make crossings
+     - model bench at every corner (CI): 71.0, 72.3 and 66.6 degrees at 10.7, 7.5 and 9.7 MHz (tt,
+       ss, ff), exact sampled loop at the largest Kvco near the preset with the corner's R and C;
+       pending: make crossings with passives against transistors
    * - R2
      - 32 linear bands with a 5% fine range overlap by only 15 to 29% at the corners.
      - serious
@@ -80,7 +82,9 @@ yet the table says pending, and signoff/pending carries the same item.
      - minor
      - Wider fine range; the model ramps temperature after calibration.
      - logic bench ramp case around the model: the loop holds 15 to 22 K and then searches again;
-       at ss the search cannot reach 4 GHz at -40 C (doc/notes/temperature-drift-beyond-fine-range.md)
+       at ss the search cannot reach 4 GHz at -40 C (doc/notes/temperature-drift-beyond-fine-range.md).
+       The same drift lands calibration at tt and 125 C on band 0, where the relock bench misses
+       40 cycles (doc/notes/relock-hot-typical.md). Listed in signoff/pending
    * - R10
      - The divided clock reaches 580 MHz, not 470 MHz.
      - minor
@@ -127,7 +131,8 @@ yet the table says pending, and signoff/pending carries the same item.
        measurement must set it.
      - benches/loop_margin.py from the gains measured at each corner (12.3, 10.3 and 11.2 MHz at
        code 2); loop bench and make loop run code 2, the register's reset value, at every corner;
-       pending: model bench bw_mhz at every corner
+       model bench bw_mhz at code 2: 10.7, 7.5 and 9.7 MHz, so ss falls below 9 MHz (pending
+       review-C3), and the relock bench's gains at tt and 125 C put it near 5.5 MHz
    * - C4
      - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
        figures come from a behavioural ring would never see sampler kickback.
