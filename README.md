@@ -55,8 +55,8 @@ design (ring tuning commits).
 | bw_mhz (5 to 15) | 10.697 | 7.523 | 9.727 | model bench, as above |
 | rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
 | step_mismatch_pct (at most 20) | 3.43 | 3.60 | 5.35 | loop bench (signoff sim, tt on the agree branch at a6e3a85, ss and ff on clean clones of b2f4818), model on a fit measured in the same run against the transistor run's 20 ps step |
-| relock cycles (at most 40) | 23 (25 C); 55 at 125 C, **unmet** | 8, 9, 14 (-40, 25, 125 C) | 36 (-40 C) | relock bench (make relock CORNER=ss on the relock branch at 9685672; tt and ff by signoff sim at one temperature, tt at 125 C on main at 86d96da), model with leakage, tuning and wake phase from the schematic |
-| relock err_ps (at most 5) | 2.255 (25 C); 7.461 at 125 C, **unmet** | 0.926, 1.453, 2.739 | 3.013 (-40 C) | relock bench, as above |
+| relock cycles (at most 40) | 10, 23, 55 at -40, 25, 125 C, **unmet** | 8, 9, 14 | 36, 41, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench in the clean-clone CI run of 131c45d, model with leakage, tuning and wake phase from the schematic |
+| relock err_ps (at most 5) | 1.671, 2.255, 7.461, **unmet** | 0.926, 1.453, 2.739 | 3.013, 5.445, none at 125 C, **unmet** | relock bench, as above |
 | failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
@@ -276,8 +276,9 @@ The benches added with the model cost, one ngspice thread a run:
 
 The relock bench is over its share of 100 CPU s a run (the dz_pfd and gm_pump decks of model/fit.py
 take 121 s of it), and with the fits in the loop bench CI's whole CPU time stands well above the 200
-CPU minutes that a 2-core machine allows. Cutting it is part of the matching and repair work that
-follows, and CI's measured time on this machine is in the closing record of each run.
+CPU minutes that a 2-core machine allows: `bash .ci/run` on a clean clone of 131c45d (read-only
+shared/ beside it, empty HOME, 8 cores) passed with SIGNOFF OPEN in 69.7 minutes and 395 CPU minutes
+(user time). Cutting it is part of the matching and repair work that follows.
 
 ## Using it
 
