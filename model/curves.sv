@@ -11,6 +11,13 @@ package curves;
     return cycles - $floor(cycles + 0.5);
   endfunction
 
+  // REFERENCE SHIFT
+  // Delay of the reference that moves a sample from nominal to target on a ring of this period. A
+  // delay cannot be negative (Icarus takes it as a huge one), so it is a whole period less what it gains.
+  function automatic real reference_shift(input real target, input real nominal, input real period);
+    return (wrap((target - nominal) / period) + 1.0) * period;
+  endfunction
+
   // RING TUNING
   // band_used follows the measured curve, every other band the line between its two ends. The
   // steering is fully switched at the window's ends, so the ring tunes no further outside it.

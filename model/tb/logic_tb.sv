@@ -293,9 +293,9 @@ module logic_tb;
   task automatic wake_at(input real error);
     real nominal;
     // The ring restarts at the ring_en edge and the first pumped sample comes one period later, so
-    // the shift is a whole ring period less what it gains (see step_tb).
+    // the shift is a whole ring period less what it gains.
     nominal = wrap(SAMPLER_DELAY / ring_period()) * ring_period();
-    shift_reference((wrap((error - nominal) / ring_period()) + 1.0) * ring_period(), 1);
+    shift_reference(reference_shift(error, nominal, ring_period()), 1);
     write(CTRL, RUN);
   endtask
 

@@ -52,12 +52,11 @@ module relock_tb;
   endtask
 
   // Shift that puts the first pumped sample `target` after the locking crossing, for a ring that
-  // restarts on its edge and runs N cycles a reference period. A delay cannot be negative, so the
-  // shift is a whole period less what it gains.
+  // restarts on its edge and runs N cycles a reference period.
   function automatic real shift_for(input real target);
     real nominal;
     nominal = wrap((SAMPLER_DELAY - dut.ring.start) / T_RING) * T_RING;
-    return (wrap((target - nominal) / T_RING) + 1.0) * T_RING;
+    return reference_shift(target, nominal, T_RING);
   endfunction
 
   // Wake: the write clearing standby is taken on edge wake_edge, and every sample after the

@@ -71,8 +71,7 @@ module step_tb;
     lock_vctrl = lock_voltage(RING_BAND_USED, temperature, N * F_REF);
     dut.filter.start(lock_vctrl);
     nominal = wrap((SAMPLER_DELAY - ring_start) / T_RING) * T_RING;
-    // A delay cannot be negative, so the shift is taken as a whole period less what it gains.
-    shift = (wrap((step - nominal) / T_RING) + 1.0) * T_RING;
+    shift = reference_shift(step, nominal, T_RING);
     shift_armed = 1'b1;
     $display("setting step=%.6e temperature=%.6e lock_vctrl=%.9e shift=%.6e ring_start=%.6e cycles=%0d",
              step, temperature, lock_vctrl, shift, ring_start, cycles);
