@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -224,6 +225,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--only", nargs="+", help="run these cases alone (no failures figure is printed)")
     arguments = parser.parse_args()
+    started = time.monotonic()
 
     try:
         sources = [Path(source) for source in arguments.sources] if arguments.sources else rtl_sources(arguments.rtl)
@@ -258,6 +260,7 @@ def main():
     if not arguments.only and arguments.corners == list(CORNERS):
         print(f"failures = {failures}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
 if __name__ == "__main__":
