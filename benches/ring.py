@@ -20,7 +20,6 @@ from measure.tuning import kvco_figures, middle_window, preset_point, tuning_fig
 BANDS = 32
 WINDOW_MARGIN = 0.2          # control window is 0.2 V to vdd - 0.2 V
 TARGET_GHZ = 4.0
-KVCO_STEP = 0.02             # vctrl either side of the preset point
 KVCO_POINTS = 9              # even steps over the middle 80% of the window at the preset band
 FORCE = (40e-12, 300e-12)    # ring_en low between these times
 SETTLE = 0.9e-9              # edges before this are not used
@@ -33,7 +32,7 @@ SHIFT_GUESS = 0.011          # threshold shift on the input mirror for 12%, a fi
 SHIFT_TRIES = 5
 CURRENT_BAND = 8
 RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
-MAX_STEPS = ("2p", "1p")     # a run that trap stops with "timestep too small" is repeated at 1 ps
+MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
 WORKERS = int(os.environ.get("RING_WORKERS", "2"))
 
 # The operating point of the loaded ring does not converge at every band from one starting guess
@@ -46,6 +45,10 @@ NODE_SETS = (".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
 
 
 class BenchError(Exception):
+    pass
+
+
+class TooFewCycles(BenchError):
     pass
 
 
@@ -172,7 +175,15 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
         return {name: float(value) for name, value in values.items()}, time.monotonic() - started, tries
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
-    return oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), settle), time.monotonic() - started, tries
+    try:
+        figures = oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), settle)
+    except TooFewCycles:
+        # a band below about 3 GHz gives under three cycles in the short window
+        if long_run:
+            raise
+        figures, _, more = simulate(env, band, vctrl, tag, shift, analysis, long_run=True)
+        tries += more
+    return figures, time.monotonic() - started, tries
 
 
 def oscillation(path, band, vctrl, vdd, settle=SETTLE):
@@ -180,6 +191,8 @@ def oscillation(path, band, vctrl, vdd, settle=SETTLE):
     try:
         return ring_figures(*table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)"), vdd, settle)
     except MeasureError as error:
+        if "rising crossings" in str(error):
+            raise TooFewCycles(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
         raise BenchError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
 
 
@@ -189,13 +202,15 @@ def run_all(env, jobs):
 
 
 # BANDS
-def band_table(env, window, bands, shift, tag, runs, cache=None):
-    """Both window ends of the given bands, extended one band at a time until the lowest band
-    run lies wholly below LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is
-    the top band), so no band left out could reach the range."""
+def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
+    """Both window ends of the given bands, extended until the lowest band run lies wholly below
+    LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is the top band), so no band
+    left out could reach the range. With a stride of 2 every other band is run, and the bands
+    between are filled in wherever those leave part of the range uncovered."""
     bottom, top = window
     table = {}
-    wanted = set(bands)
+    first = min(bands)
+    wanted = {band for band in bands if (band - first) % stride == 0}
     while True:
         for band in wanted - table.keys():
             if cache and band in cache:
@@ -208,11 +223,19 @@ def band_table(env, window, bands, shift, tag, runs, cache=None):
         for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
             table.setdefault(band, {})[vctrl] = figures
         lowest, highest = min(table), max(table)
-        wanted = set(range(lowest, highest + 1))
+        wanted = set(table) | set(range(lowest, highest + 1, stride))
         if lowest > 0 and table[lowest][top]["f_ghz"] >= LOW_GHZ:
-            wanted.add(lowest - 1)
+            wanted.add(max(lowest - stride, 0))
         if highest < BANDS - 1 and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
-            wanted.add(highest + 1)
+            wanted.add(min(highest + stride, BANDS - 1))
+        if wanted <= table.keys() and stride > 1:
+            rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
+            try:
+                covered = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)["uncovered_mhz"] == 0
+            except MeasureError:
+                covered = False
+            if not covered:
+                wanted = set(range(lowest, highest + 1))
         if wanted <= table.keys():
             break
     rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
@@ -273,30 +296,27 @@ def main():
         shifts[name] = find_shift(env, middle, nominal, ratio, f"current_{name}", runs)
 
     # BAND SWEEP, NOMINAL CURRENT
-    # Both end bands always run; they give the ring's whole reach. The bands between are guessed
-    # from them and the guess is extended until the range is bracketed.
-    jobs = [(band, vctrl, f"nominal_b{band}_{name}", 0.0, "tran", True) for band in (0, BANDS - 1)
-            for vctrl, name in ((bottom, "low"), (top, "high"))]
+    # The ends of the whole reach (band 0 at the bottom of the window, the top band at its top)
+    # always run. The bands between are guessed from them, taking frequency as a power of the
+    # band current, and the guess is extended until the range is bracketed.
+    jobs = [(0, bottom, "nominal_b0_low", 0.0, "tran", True), (BANDS - 1, top, f"nominal_b{BANDS - 1}_high", 0.0, "tran", True)]
     results = run_all(env, jobs)
     runs.extend(results)
-    cache = {}
-    for (band, vctrl, *_), (figures, _, _) in zip(jobs, results):
-        cache.setdefault(band, {})[vctrl] = figures
-    low_0, high_0 = cache[0][bottom]["f_ghz"], cache[0][top]["f_ghz"]
-    low_31, high_31 = cache[BANDS - 1][bottom]["f_ghz"], cache[BANDS - 1][top]["f_ghz"]
-    exponent = np.log((low_31 + high_31) / (low_0 + high_0)) / np.log((9 + BANDS - 1) / 9)
+    low_0, high_31 = (figures["f_ghz"] for figures, _, _ in results)
+    exponent = np.log(high_31 / low_0) / np.log((8.5 + BANDS - 1) / 8.5)
     guess = [band for band in range(BANDS)
-             if 0.5 * (high_0 + low_0) * ((9 + band) / 9) ** exponent * 1.08 >= LOW_GHZ
-             and 0.5 * (high_0 + low_0) * ((9 + band) / 9) ** exponent * 0.92 <= HIGH_GHZ]
-    rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs, cache)
+             if low_0 * ((8.5 + band) / 8.5) ** exponent * 1.15 >= LOW_GHZ
+             and low_0 * ((8.5 + band) / 8.5) ** exponent <= HIGH_GHZ]
+    rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs)
     print_rows("nominal ring current", rows)
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # BAND SWEEP, SHIFTED CURRENT
+    # Only coverage is asked here, so every other band runs where that covers the range.
     shifted = {}
     for name, (shift, ratio) in shifts.items():
         start = predicted_bands(rows, CURRENT_SHIFT) or [rows[0][0]]
-        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs)
+        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=2)
         print_rows(f"ring current x {ratio:.4f}", shifted_rows)
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
@@ -305,13 +325,16 @@ def main():
     vctrl = bottom + share * (top - bottom)
     start, stop = middle_window(bottom, top)
     sweep = list(np.linspace(start, stop, KVCO_POINTS))
-    jobs = [(band, vctrl, "preset"), (band, vctrl - KVCO_STEP, "kvco_low"), (band, vctrl + KVCO_STEP, "kvco_high")]
-    jobs += [(band, level, f"sweep{index}") for index, level in enumerate(sweep)]
+    jobs = [(band, vctrl, "preset")] + [(band, level, f"sweep{index}") for index, level in enumerate(sweep)]
     gain_results = run_all(env, jobs)
     runs.extend(gain_results)
-    preset, minus, plus = (figures for figures, _, _ in gain_results[:3])
-    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results[3:])]
+    preset = gain_results[0][0]
+    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results[1:])]
     gain = kvco_figures(curve, bottom, top)
+    # gain at the preset: the sweep's two points either side of it, with the preset run between
+    around = sorted(curve + [(vctrl, preset["f_ghz"])])
+    index = around.index((vctrl, preset["f_ghz"]))
+    (v_a, f_a), (v_b, f_b) = around[max(index - 1, 0)], around[min(index + 1, len(around) - 1)]
     print(f"{'vctrl':>7} {'f_ghz':>8}", file=sys.stderr)
     for level, f_ghz in curve:
         print(f"{level:7.4f} {f_ghz:8.4f}", file=sys.stderr)
@@ -329,7 +352,7 @@ def main():
         print(f"ib_shift_mv_{label} = {1e3 * shift:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
-    print(f"kvco_ghz_per_v = {(plus['f_ghz'] - minus['f_ghz']) / (2 * KVCO_STEP):.4g}")
+    print(f"kvco_ghz_per_v = {(f_b - f_a) / (v_b - v_a):.4g}")
     for name in ("kvco_min", "kvco_mean", "kvco_max"):
         print(f"{name} = {gain[name]:.4g}")
     print(f"kvco_spread_pct = {gain['kvco_spread_pct']:.3g}")
