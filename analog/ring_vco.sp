@@ -14,10 +14,10 @@ xstage3 vdd vss ph2p ph2n ph1p ph1n ph3p ph3n tail3_main tail3_sub ring_stage
 Nib ib ib vss vss nmos_lvt l=1u nfin=256 $ 128 uA from bias at 0.5 uA per fin, 0.88 mV sigma
 
 * BAND DAC
-* The band current is 8.5 + code units of 10 uA. Switches sit at the sources, sized with
+* The band current is 8 + code units of 10 uA. Switches sit at the sources, sized with
 * their mirror so every bit sees the same drop.
-Noffset band_sum ib dac_off vss nmos_lvt l=1u nfin=170 $ 8.5 units put band 0 near 3.1 GHz at ss, below 3.5 GHz with 12% more current
-Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=34 $ always on, matches the bit switches
+Noffset band_sum ib dac_off vss nmos_lvt l=1u nfin=160 $ 8 units put band 0 near 3.1 GHz at ss, below 3.5 GHz with 12% more current
+Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=32 $ always on, matches the bit switches
 Nbit0 band_sum ib dac0 vss nmos_lvt l=1u nfin=20 $ 20 fins a unit of 10 uA
 Nsw0 dac0 band0 vss vss nmos_lvt l=20n nfin=4
 Nbit1 band_sum ib dac1 vss nmos_lvt l=1u nfin=40
@@ -30,17 +30,17 @@ Nbit4 band_sum ib dac4 vss nmos_lvt l=1u nfin=320
 Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=64
 
 * BAND CURRENT TO THE TAILS
-Nband_p band_sum band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 85 to 395 uA, 0.26 uA per fin at band 8 keeps the fine sources' headroom
+Nband_p band_sum band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 80 to 390 uA, 0.25 uA per fin at band 8 keeps the fine sources' headroom
 Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 1:1
 Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=160 $ 1.06 uA per fin at band 8, 1.1 mV sigma
-Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1040 $ 6.5 band: 0.59 to 2.6 mA
-Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=500n nfin=1040
-Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=500n nfin=1040
-Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=500n nfin=1040
-Ntail0_sub tail0_sub tail_bias vss vss nmos_lvt l=500n nfin=340 $ 0.33 of the main tail at the bottom of the window
-Ntail1_sub tail1_sub tail_bias vss vss nmos_lvt l=500n nfin=340
-Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=500n nfin=340
-Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=500n nfin=340
+Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 9.75 band: 0.83 to 3.9 mA
+Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=500n nfin=1560
+Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=500n nfin=1560
+Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=500n nfin=1560
+Ntail0_sub tail0_sub tail_bias vss vss nmos_lvt l=500n nfin=510 $ 0.33 of the main tail at the bottom of the window
+Ntail1_sub tail1_sub tail_bias vss vss nmos_lvt l=500n nfin=510
+Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=500n nfin=510
+Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=500n nfin=510
 
 * FINE STEERING
 * Four weak-inversion pairs compare vctrl with taps spread evenly from 0.32 to 0.68 of vdd, so the
@@ -64,22 +64,22 @@ Nref3 fine_sum ref3 fine_cs3 vdd pmos_slvt l=40n nfin=128
 Nctrl4 vss vctrl fine_cs4 vdd pmos_slvt l=40n nfin=128
 Nref4 fine_sum ref4 fine_cs4 vdd pmos_slvt l=40n nfin=128
 Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=200n nfin=384 $ 0.25 uA per fin at band 8: fine_sum stays low enough to leave the reference devices their drop
-Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=200n nfin=480 $ up to 1.0 band on each sub tail, 10 to 15% of frequency over the window
-Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=200n nfin=480
-Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=480
-Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=480
+Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ up to 1.5 band on each sub tail, 10 to 15% of frequency over the window
+Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=200n nfin=720
+Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=720
+Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720
 
 * START STATE
 * While ring_en is low ph0n is held at vdd against stage 0, so the ring restarts from the same
 * phase every time. Off copies on the other seven outputs keep the loading symmetric.
-Nstart ph0n ring_en vdd vdd pmos_slvt l=20n nfin=160 $ holds ph0n near vdd against 4 mA at the top band
-Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=160
-Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=160
+Nstart ph0n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph0n near vdd against 6 mA at the top band
+Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 
 * PHASE LINES
 Cph0p ph0p vss {2f*wire}

@@ -303,10 +303,10 @@ def main():
     results = run_all(env, jobs)
     runs.extend(results)
     low_0, high_31 = (figures["f_ghz"] for figures, _, _ in results)
-    exponent = np.log(high_31 / low_0) / np.log((8.5 + BANDS - 1) / 8.5)
+    exponent = np.log(high_31 / low_0) / np.log((8 + BANDS - 1) / 8)
     guess = [band for band in range(BANDS)
-             if low_0 * ((8.5 + band) / 8.5) ** exponent * 1.15 >= LOW_GHZ
-             and low_0 * ((8.5 + band) / 8.5) ** exponent <= HIGH_GHZ]
+             if low_0 * ((8 + band) / 8) ** exponent * 1.15 >= LOW_GHZ
+             and low_0 * ((8 + band) / 8) ** exponent <= HIGH_GHZ]
     rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs)
     print_rows("nominal ring current", rows)
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
@@ -343,7 +343,7 @@ def main():
     for name in ("uncovered_mhz", "f_low_ghz", "f_high_ghz", "overlap_min"):
         print(f"{name} = {figures[name]:.6g}")
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
-        for figure in ("uncovered_mhz", "f_low_ghz", "f_high_ghz", "overlap_min"):
+        for figure in ("uncovered_mhz", "f_low_ghz", "f_high_ghz"):
             print(f"{figure}_{label} = {shifted[name][figure]:.6g}")
     print(f"ring_ma = {1e3 * nominal:.4f}")
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
