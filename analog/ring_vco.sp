@@ -32,8 +32,8 @@ Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=64
 * BAND CURRENT TO THE TAILS
 Nband_p band_sum band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 80 to 390 uA, 0.25 uA per fin at band 8 keeps the fine sources' headroom
 Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 1:1
-Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=160 $ 1.06 uA per fin at band 8, 1.1 mV sigma
-Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 9.75 band: 0.83 to 3.9 mA
+Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=160 $ 1.0 uA per fin at band 8, 1.1 mV sigma
+Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 9.75 band: 0.78 to 3.8 mA
 Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=500n nfin=1560
 Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=500n nfin=1560
 Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=500n nfin=1560
@@ -63,7 +63,7 @@ Nctrl3 vss vctrl fine_cs3 vdd pmos_slvt l=40n nfin=128
 Nref3 fine_sum ref3 fine_cs3 vdd pmos_slvt l=40n nfin=128
 Nctrl4 vss vctrl fine_cs4 vdd pmos_slvt l=40n nfin=128
 Nref4 fine_sum ref4 fine_cs4 vdd pmos_slvt l=40n nfin=128
-Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=200n nfin=384 $ 0.25 uA per fin at band 8: fine_sum stays low enough to leave the reference devices their drop
+Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=200n nfin=384 $ at most 0.34 uA per fin at band 8, so fine_sum leaves the reference devices their drop (doc/notes/ring-fine-headroom.md)
 Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ up to 1.5 band on each sub tail, 10 to 15% of frequency over the window
 Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=200n nfin=720
 Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=720

@@ -31,6 +31,7 @@ SHIFT_TOLERANCE = 0.003      # accepted error of the drawn current ratio
 SHIFT_GUESS = 0.011          # threshold shift on the input mirror for 12%, a first guess (V)
 SHIFT_TRIES = 5
 CURRENT_BAND = 8
+FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
 RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
 WORKERS = int(os.environ.get("RING_WORKERS", "2"))
@@ -245,9 +246,12 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
     return rows, table
 
 
-def predicted_bands(rows, margin):
-    """Bands whose window, widened by margin either way, meets the range."""
-    return [band for band, low, high in rows if high * (1 + margin) >= LOW_GHZ and low * (1 - margin) <= HIGH_GHZ]
+def predicted_bands(rows, ratio):
+    """Bands whose window, moved as frequency moves with ring current (about its 0.7 power),
+    meets the range, with 1% to spare either way."""
+    scale = ratio ** FREQUENCY_EXPONENT
+    return [band for band, low, high in rows
+            if high * scale * 1.01 >= LOW_GHZ and low * scale * 0.99 <= HIGH_GHZ]
 
 
 def print_rows(title, rows):
@@ -315,7 +319,7 @@ def main():
     # Only coverage is asked here, so every other band runs where that covers the range.
     shifted = {}
     for name, (shift, ratio) in shifts.items():
-        start = predicted_bands(rows, CURRENT_SHIFT) or [rows[0][0]]
+        start = predicted_bands(rows, ratio) or [rows[0][0]]
         shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=2)
         print_rows(f"ring current x {ratio:.4f}", shifted_rows)
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)

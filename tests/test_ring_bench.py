@@ -62,10 +62,12 @@ def test_band_table_refuses_a_band_below_its_neighbour(monkeypatch):
         ring.band_table(None, WINDOW, [4, 5, 6], 0.0, "test", [])
 
 
-def test_predicted_bands_widen_by_margin():
-    rows = [(0, 3.0, 3.3), (1, 3.2, 3.45), (2, 4.9, 5.4)]
-    assert ring.predicted_bands(rows, 0.0) == []
-    assert ring.predicted_bands(rows, 0.05) == [1, 2]
+def test_predicted_bands_move_with_the_current():
+    rows = [(0, 3.0, 3.3), (1, 3.2, 3.45), (2, 4.9, 5.4), (3, 5.1, 5.7)]
+    # 12% more current moves frequency by 1.12 ** 0.7 = 1.083: band 1 reaches, band 2 does not, and 12% less brings band 3 down to 4.66 GHz
+    assert ring.predicted_bands(rows, 1.0) == []
+    assert ring.predicted_bands(rows, 1.12) == [0, 1]
+    assert ring.predicted_bands(rows, 0.88) == [2, 3]
 
 
 # CURRENT SHIFT
