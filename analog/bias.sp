@@ -36,8 +36,8 @@ Cdecouple_buf vbn_buf vss {200f*c_spread} $ holds the gate against tail-node kic
 
 * RING BETA MULTIPLIER
 * The ring current has a core of its own, large and long enough that its mismatch moves the ring
-* current by under 2%. With K = 8 in near weak inversion, dI/I = dV/(n*UT*ln 8), about dV/62 mV
-* at tt, where dV is the core's input-referred offset (doc/notes/ring-matching.md).
+* current by 1.2 to 2% (ss to ff). With K = 8 near weak inversion, dI/I = dV/(n*UT*ln 8), about
+* dV/62 mV at tt, where dV is the core's input-referred offset (doc/notes/ring-matching.md).
 Nring_core1 ring_core_n ring_core_n vss vss nmos_lvt l=40n nfin=256 $ 0.5 uA per fin, 0.88 mV sigma
 Nring_core2 ring_core_p ring_core_n ring_core_r vss nmos_lvt l=40n nfin=2048 $ K = 8, 0.31 mV sigma
 Rring_core ring_core_r vss {500*r_spread}
