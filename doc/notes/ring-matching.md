@@ -120,17 +120,21 @@ Six samples (seeds 1 to 6), mismatch on bias, ring_vco and ring_stage only:
 | ss, k = 10 (commit 4b1105b) | 3, 0.3574 V | 3.964 to 4.056 | 0.93 | 0.948, 0.772 | 1.949 | 48.05 to 50.77 | 373 |
 | ss, loads of ring_stage only (4b1105b) | 3, 0.3574 V | 3.983 to 4.006 | | 0.637, 0.524 | 1.569 | | 317 |
 | ss, k = 15 (8fc5ad3) | 3, 0.3753 V | 3.970 to 4.061 | 0.93 | 0.788, 0.647 | 1.585 | 48.13 to 50.76 | 323 |
+| ss, bias and ring_vco only, k = 15 (ea0a147) | 3, 0.3753 V | 3.963 to 4.065 | 0.91 | 0.138, 0.084 | 0.275 | 48.63 to 50.72 | 334 |
+| tt, k = 15 (ea0a147) | 7, 0.3519 V | 3.903 to 4.100 | 2.08 | 0.866, 0.720 | 2.314 | 49.20 to 52.52 | 358 |
 | ff, k = 15 (8fc5ad3) | 9, 0.3953 V | 3.881 to 4.167 | 2.99 | 1.006, 0.872 | 2.771 | 49.58 to 54.54 | 409 |
 
-Nominal frequencies at the presets were 3.9956, 3.9987 and 3.9920 GHz. Taking frequency as the 0.65
-power of current at ss and the 0.73 power at ff, the frequency spread estimates a ring-current sigma
-of 1.4% at ss and 4.1% at ff, against 2.1% and 3.7% from the arithmetic. Six samples give a sigma only
+Nominal frequencies at the presets were 3.9956 and 3.9987 GHz at ss, 3.9895 GHz at tt and
+3.9920 GHz at ff. Taking frequency as the 0.65 power of current at ss, the 0.70 power at tt and the
+0.73 power at ff, the frequency spread estimates a ring-current sigma of 1.4%, 3.0% and 4.1% at ss,
+tt and ff, against 2.1%, 2.8% and 3.7% from the arithmetic. Six samples give a sigma only
 to within a factor of about two, and the stage devices add to the frequency spread, so ff sits at the
 4% budget rather than clearly within it. On the first design the bias block alone spread the samples
 from 3.20 to 4.47 GHz at ss.
 
 At ff seed 6 raises all four duty cycles together to 54.3 to 54.5%, above the 52.5% row, while its
-spacing errors stay under 0.5 deg. A shift common to every buffer points at the shared buffer tail
+spacing errors stay under 0.5 deg. The same seed gives 52.3 to 52.5% at tt and 50.7% at ss, and the
+run with bias and ring_vco alone shows the same common shift (seeds 1 and 6 at ss). A shift common to every buffer points at the shared buffer tail
 gate in the bias block (Nbuf_diode has two fins). That section belongs to the buffer, and we did not
 split the bias block's devices further.
 
@@ -139,8 +143,10 @@ split the bias block's devices further.
 The ring's share of the spacing sigma at ss is 0.79 deg against its 0.5 deg budget. Going from k = 10
 to 15 cut it from 0.948 to 0.788 deg, as sqrt(10/15) = 0.82 predicts. Scaling alone would need
 k = 15 x (0.788 / 0.5)^2 = 37, about 12 mW of ring power at tt, twice the 6 mW that the ring may take.
-The loads alone gave 0.637 of the 0.948 deg at k = 10, which is 45% of the variance, so they are the
-next thing to change. A longer load runs at a lower gm/ID for the same fins and offset, which lowers
+The tail mirrors, band DAC, steering and bias together now give only
+0.138 deg (the first cut's ring_vco gave 1.60 deg), so the stage pairs and loads set the ring's
+share. The loads alone gave 0.637 of the 0.948 deg at k = 10, which is 45% of the variance, so they
+are the next thing to change. A longer load runs at a lower gm/ID for the same fins and offset, which lowers
 its input-referred offset without more current, but it loads every ring node with more gate and we
 have not simulated it.
 
