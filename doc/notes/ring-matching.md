@@ -134,9 +134,9 @@ from 3.20 to 4.47 GHz at ss.
 
 At ff seed 6 raises all four duty cycles together to 54.3 to 54.5%, above the 52.5% row, while its
 spacing errors stay under 0.5 deg. The same seed gives 52.3 to 52.5% at tt and 50.7% at ss, and the
-run with bias and ring_vco alone shows the same common shift (seeds 1 and 6 at ss). A shift common to every buffer points at the shared buffer tail
-gate in the bias block (Nbuf_diode has two fins). That section belongs to the buffer, and we did not
-split the bias block's devices further.
+run with bias and ring_vco alone shows the same common shift (seeds 1 and 6 at ss). A shift common
+to every buffer points at the shared buffer tail gate in the bias block (Nbuf_diode has two fins).
+That section belongs to the buffer, and we did not split the bias block's devices further.
 
 ## Spacing budget not met
 
