@@ -1,0 +1,34 @@
+.subckt d2c_dummy vdd vss inp inn
+.param ccouple=8f rfeed=20meg
+
+* INPUT COUPLING
+Cc_p inp ap {ccouple*c_spread}
+Cc_n inn an {ccouple*c_spread}
+
+* SELF-BIASED INVERTERS
+Nn1p bp ap vss vss nmos_lvt l=20n nfin=12
+Np1p bp ap vdd vdd pmos_lvt l=20n nfin=16
+Nln1p bp bp vss vss nmos_lvt l=20n nfin=3
+Nlp1p bp bp vdd vdd pmos_lvt l=20n nfin=4
+Rf_p bp ap {rfeed*r_spread}
+Nn1n bn an vss vss nmos_lvt l=20n nfin=12
+Np1n bn an vdd vdd pmos_lvt l=20n nfin=16
+Nln1n bn bn vss vss nmos_lvt l=20n nfin=3
+Nlp1n bn bn vdd vdd pmos_lvt l=20n nfin=4
+Rf_n bn an {rfeed*r_spread}
+
+* SQUARING GATE LOAD
+* Gates of the buffer's squaring inverters with the outputs left unloaded, so the first stage
+* swings, and loads the ring through its Miller capacitance, exactly as in the buffer.
+Nn2p cp bp vss vss nmos_lvt l=20n nfin=8
+Np2p cp bp vdd vdd pmos_lvt l=20n nfin=10
+Nn2n cn bn vss vss nmos_lvt l=20n nfin=8
+Np2n cn bn vdd vdd pmos_lvt l=20n nfin=10
+
+Cw_ap ap vss {0.15f*wire}
+Cw_an an vss {0.15f*wire}
+Cw_bp bp vss {0.15f*wire}
+Cw_bn bn vss {0.15f*wire}
+Cw_cp cp vss {0.15f*wire}
+Cw_cn cn vss {0.15f*wire}
+.ends d2c_dummy
