@@ -32,10 +32,10 @@ Nkn2 cn cp vss vss nmos_lvt l=20n nfin=8
 Nkp2 cn cp vdd vdd pmos_lvt l=20n nfin=10
 
 * DRIVERS
-Ndn1 out cn vss vss nmos_lvt l=20n nfin=9
-Ndp1 out cn vdd vdd pmos_lvt l=20n nfin=10
-Ndn2 outb cp vss vss nmos_lvt l=20n nfin=9  $ keeps cp loaded like cn
-Ndp2 outb cp vdd vdd pmos_lvt l=20n nfin=10
+Ndn1 out cn vss vss nmos_lvt l=20n nfin=18
+Ndp1 out cn vdd vdd pmos_lvt l=20n nfin=20
+Ndn2 outb cp vss vss nmos_lvt l=20n nfin=18  $ keeps cp loaded like cn
+Ndp2 outb cp vdd vdd pmos_lvt l=20n nfin=20
 
 Cw_ap ap vss {0.15f*wire}
 Cw_an an vss {0.15f*wire}
