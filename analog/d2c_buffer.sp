@@ -1,5 +1,5 @@
 .subckt d2c_buffer vdd vss inp inn out vbn
-.param ccouple=8f rfeed=20meg
+.param ccouple=12f rfeed=20meg
 
 * INPUT COUPLING
 Cc_p inp ap {ccouple*c_spread}
@@ -10,32 +10,46 @@ Cc_n inn an {ccouple*c_spread}
 * sides switch at the centre of their input swing whatever the ring's common mode.
 Nn1p bp ap vss vss nmos_lvt l=20n nfin=12
 Np1p bp ap vdd vdd pmos_lvt l=20n nfin=16
-Nln1p bp bp vss vss nmos_lvt l=20n nfin=3
-Nlp1p bp bp vdd vdd pmos_lvt l=20n nfin=4
+Nln1p bp bp vss vss nmos_lvt l=20n nfin=2
+Nlp1p bp bp vdd vdd pmos_lvt l=20n nfin=2
 Rf_p bp ap {rfeed*r_spread}
 Nn1n bn an vss vss nmos_lvt l=20n nfin=12
 Np1n bn an vdd vdd pmos_lvt l=20n nfin=16
-Nln1n bn bn vss vss nmos_lvt l=20n nfin=3
-Nlp1n bn bn vdd vdd pmos_lvt l=20n nfin=4
+Nln1n bn bn vss vss nmos_lvt l=20n nfin=2
+Nlp1n bn bn vdd vdd pmos_lvt l=20n nfin=2
 Rf_n bn an {rfeed*r_spread}
 
-* SQUARING
-Nn2p cp bp vss vss nmos_lvt l=20n nfin=8
-Np2p cp bp vdd vdd pmos_lvt l=20n nfin=10
-Nn2n cn bn vss vss nmos_lvt l=20n nfin=8
-Np2n cn bn vdd vdd pmos_lvt l=20n nfin=10
+* DIFFERENTIAL STAGE
+* Diode loads and weaker cross-coupled inverters give the two sides a differential gain near 4 and a
+* common-mode gain near 1, which strips the even harmonics of the ring's single-ended waveform.
+Nn2p cp bp vss vss nmos_lvt l=20n nfin=16
+Np2p cp bp vdd vdd pmos_lvt l=20n nfin=20
+Nn2n cn bn vss vss nmos_lvt l=20n nfin=16
+Np2n cn bn vdd vdd pmos_lvt l=20n nfin=20
+Nldn2p cp cp vss vss nmos_lvt l=20n nfin=6
+Nldp2p cp cp vdd vdd pmos_lvt l=20n nfin=8
+Nldn2n cn cn vss vss nmos_lvt l=20n nfin=6
+Nldp2n cn cn vdd vdd pmos_lvt l=20n nfin=8
+Nkn2p cp cn vss vss nmos_lvt l=20n nfin=4   $ 0.7 of the diode: gain without latching
+Nkp2p cp cn vdd vdd pmos_lvt l=20n nfin=6
+Nkn2n cn cp vss vss nmos_lvt l=20n nfin=4
+Nkp2n cn cp vdd vdd pmos_lvt l=20n nfin=6
 
-* CROSS COUPLING
-Nkn1 cp cn vss vss nmos_lvt l=20n nfin=8
-Nkp1 cp cn vdd vdd pmos_lvt l=20n nfin=10
-Nkn2 cn cp vss vss nmos_lvt l=20n nfin=8
-Nkp2 cn cp vdd vdd pmos_lvt l=20n nfin=10
+* SQUARING
+Nn3p dp cp vss vss nmos_lvt l=20n nfin=16
+Np3p dp cp vdd vdd pmos_lvt l=20n nfin=20
+Nn3n dn cn vss vss nmos_lvt l=20n nfin=16
+Np3n dn cn vdd vdd pmos_lvt l=20n nfin=20
+Nkn3p dp dn vss vss nmos_lvt l=20n nfin=16
+Nkp3p dp dn vdd vdd pmos_lvt l=20n nfin=20
+Nkn3n dn dp vss vss nmos_lvt l=20n nfin=16
+Nkp3n dn dp vdd vdd pmos_lvt l=20n nfin=20
 
 * DRIVERS
-Ndn1 out cn vss vss nmos_lvt l=20n nfin=18
-Ndp1 out cn vdd vdd pmos_lvt l=20n nfin=20
-Ndn2 outb cp vss vss nmos_lvt l=20n nfin=18  $ keeps cp loaded like cn
-Ndp2 outb cp vdd vdd pmos_lvt l=20n nfin=20
+Ndn1 out dp vss vss nmos_lvt l=20n nfin=17
+Ndp1 out dp vdd vdd pmos_lvt l=20n nfin=20
+Ndn2 outb dn vss vss nmos_lvt l=20n nfin=17  $ keeps dn loaded like dp
+Ndp2 outb dn vdd vdd pmos_lvt l=20n nfin=20
 
 Cw_ap ap vss {0.15f*wire}
 Cw_an an vss {0.15f*wire}
@@ -43,5 +57,7 @@ Cw_bp bp vss {0.15f*wire}
 Cw_bn bn vss {0.15f*wire}
 Cw_cp cp vss {0.15f*wire}
 Cw_cn cn vss {0.15f*wire}
+Cw_dp dp vss {0.15f*wire}
+Cw_dn dn vss {0.15f*wire}
 Cl_outb outb vss {2f*wire}
 .ends d2c_buffer
