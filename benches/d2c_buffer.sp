@@ -136,7 +136,10 @@ let start_spacing_deg = 0
 * the steady state within the run. The average current through them is zero in the steady state
 * whatever their value, so the duty is the design's. At the slow corner two more runs move the
 * common mode 50 mV down and up.
-compose shifts values 0 0 -0.05 0.05
+* compose would read "0 -0.05" as a difference, so the shifts are set one by one.
+let shifts = vector(4)*0
+let shifts[2] = -0.05
+let shifts[3] = 0.05
 compose windows values 1n 4n 4n 4n
 let nruns = 4
 if vsupply > 0.68
