@@ -5,9 +5,11 @@
 Cc_p inp ap {ccouple*c_spread}
 Cc_n inn an {ccouple*c_spread}
 
-* SELF-BIASED INVERTERS
-* Each feedback resistor holds its inverter's input at that inverter's own trip point, so both
-* sides switch at the centre of their input swing whatever the ring's common mode.
+* FIRST STAGE
+* Each feedback resistor holds its stage's input at that stage's own trip point, so the ring's
+* common mode never reaches it and its threshold offset is divided by its gain. The diode loads keep
+* the gain near 5, linear through the crossing, so the two outputs keep the ring's differential
+* crossing. The resistor is large because the coupling charges through it while the ring is forced.
 Nn1p bp ap vss vss nmos_lvt l=20n nfin=12
 Np1p bp ap vdd vdd pmos_lvt l=20n nfin=16
 Nln1p bp bp vss vss nmos_lvt l=20n nfin=2

@@ -5,7 +5,7 @@
 Cc_p inp ap {ccouple*c_spread}
 Cc_n inn an {ccouple*c_spread}
 
-* SELF-BIASED INVERTERS
+* FIRST STAGE
 Nn1p bp ap vss vss nmos_lvt l=20n nfin=12
 Np1p bp ap vdd vdd pmos_lvt l=20n nfin=16
 Nln1p bp bp vss vss nmos_lvt l=20n nfin=2
