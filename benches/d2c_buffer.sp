@@ -1,4 +1,4 @@
-d2c_buffer: duty, delay and power of the clock buffers on the ring at 4 GHz
+d2c_buffer: duty, delay and power of the clock buffers on the ring near 4 GHz
 * Band and vctrl put the ring near 4.0 GHz at each corner, told apart by supply: tt 8 and 0.3233 V,
 * ss 3 and 0.2769 V, ff 10 and 0.3835 V (ring bench presets).
 .param band = {vdd < 0.68 ? 3 : (vdd > 0.72 ? 10 : 8)}
@@ -132,7 +132,7 @@ let start_spacing_deg = 0
 
 * RUNS
 * Run 0 is the design from the ring's start, judged from 1 ns as the mismatch bench judges it. The
-* feedback resistors' time constant is about 40 ns, so the later runs take them at 200 kohm to reach
+* feedback resistors' time constant is about 50 ns, so the later runs take them at 200 kohm to reach
 * the steady state within the run. The average current through them is zero in the steady state
 * whatever their value, so the duty is the design's. At the slow corner two more runs move the
 * common mode 50 mV down and up.
