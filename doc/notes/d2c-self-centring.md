@@ -45,7 +45,9 @@ run before the last resize (half the squaring fins) they gave 0.76 deg of spacin
 
 `BOXELDER_MISMATCH_BLOCKS=d2c_buffer BOXELDER_SAMPLES=6 BOXELDER_PRESET=3:0.3389 signoff sim
 signoff/boxelder.toml mismatch --corner ss`, schematic, seeds 1 to 6, mismatch on the four buffers'
-devices only. The preset is the old one, so the samples ran at 4.12 to 4.17 GHz. The last row is the
+devices only. The old preset ran the samples at 4.12 to 4.17 GHz, so the last row repeats the run
+without BOXELDER_PRESET, whose search chose band 2 where the old buffer needed band 3 (221 of its
+599 CPU s). Its nominal run gives 0.14 deg and 50.03 to 50.13% of duty. The last row is the
 committed design, commit c951fed (3100bee changed only the bench).
 
 | design | buffer spacing sigma (deg) | worst spacing (deg) | duty range (%) | duty sigma (%) | CPU s |
@@ -55,6 +57,7 @@ committed design, commit c951fed (3100bee changed only the bench).
 | linear first stage, differential stage 8/10 | 1.73 | 3.89 | 49.20 to 50.92 | 0.51 | 348 |
 | same, squaring and drivers only | 0.76 | 1.32 | 49.38 to 50.49 | 0.29 | 374 |
 | committed: stages doubled, Cc 12 fF | 0.98 | 1.84 | 49.64 to 50.49 | 0.26 | 310 |
+| committed, preset searched (band 2, 0.3850 V, 4.000 GHz) | 0.99 | 1.87 | 49.62 to 50.50 | 0.27 | 599 |
 
 The committed buffer meets the duty share (0.26% against 0.7%) but not the spacing share (0.98 deg
 against 0.55 deg). The measured front end is about 1.3 times the arithmetic, since the gain at 4 GHz
