@@ -47,21 +47,22 @@ run before the last resize (half the squaring fins) they gave 0.76 deg of spacin
 signoff/boxelder.toml mismatch --corner ss`, schematic, seeds 1 to 6, mismatch on the four buffers'
 devices only. The old preset ran the samples at 4.12 to 4.17 GHz, so the last row repeats the run
 without BOXELDER_PRESET, whose search chose band 2 where the old buffer needed band 3 (221 of its
-599 CPU s). Its nominal run gives 0.14 deg and 50.03 to 50.13% of duty. The last row is the
-committed design, commit c951fed (3100bee changed only the bench).
+599 CPU s). Its nominal run gives 0.14 deg and 50.03 to 50.13% of duty. The last two rows are
+the committed design, commit c951fed (3100bee changed only the bench).
 
 | design | buffer spacing sigma (deg) | worst spacing (deg) | duty range (%) | duty sigma (%) | CPU s |
 |---|---|---|---|---|---|
 | before this work (quadrature note, every device) | 6.6 | 23.56 | 41.32 to 52.35 | | |
-| single-ended self-biased inverters, Cc 8 fF | 2.96 | 6.40 | 47.71 to 50.72 | 0.82 | 356 |
-| linear first stage, differential stage 8/10 | 1.73 | 3.89 | 49.20 to 50.92 | 0.51 | 348 |
+| linear first stage (loads 3/4), squaring 8/10 with equal cross-coupling, Cc 8 fF | 2.96 | 6.40 | 47.71 to 50.72 | 0.82 | 356 |
+| the same with a differential stage 8/10 before the squaring | 1.73 | 3.89 | 49.20 to 50.92 | 0.51 | 348 |
 | same, squaring and drivers only | 0.76 | 1.32 | 49.38 to 50.49 | 0.29 | 374 |
-| committed: stages doubled, Cc 12 fF | 0.98 | 1.84 | 49.64 to 50.49 | 0.26 | 310 |
+| committed: first-stage loads 2/2, later stages doubled, Cc 12 fF | 0.98 | 1.84 | 49.64 to 50.49 | 0.26 | 310 |
 | committed, preset searched (band 2, 0.3850 V, 4.000 GHz) | 0.99 | 1.87 | 49.62 to 50.50 | 0.27 | 599 |
 
 The committed buffer meets the duty share (0.26% against 0.7%) but not the spacing share (0.98 deg
-against 0.55 deg). The measured front end is about 1.3 times the arithmetic, since the gain at 4 GHz
-is below the gain at DC. Raising the ring's amplitude at ss from 0.182 V toward 0.3 V divides the
+against 0.55 deg). If the squaring stage and drivers now give about 0.76/sqrt(2) = 0.54 deg (not
+measured), the front end gives about 0.82 deg, 1.5 times the arithmetic, since the gain at 4 GHz is
+below the gain at DC. Raising the ring's amplitude at ss from 0.182 V toward 0.3 V divides the
 front end's share by about 1.6, which would bring the total to roughly 0.75 deg. The squaring stage's
 delay mismatch then dominates, and halving it again costs about 0.1 mW a buffer.
 
