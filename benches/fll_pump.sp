@@ -23,10 +23,16 @@ xdut vddp 0 up dn fll_en ib iout fll_pump
 * held at a fixed voltage so the pump current reads straight off the source
 vout iout 0 {vout}
 
+* STANDBY OPERATING POINT
+* With every input low, sink_mid and nand_mid float between off devices, and at -40 C the operating
+* point needs them set and a shunt. The shunt puts a floor of about 12 pA on the currents read.
+.options rshunt=1e11
+.nodeset v(xdut.sink_mid)=0.1 v(xdut.nand_mid)=0.05
+
 .control
 set num_threads=1
 * up dn enable vout
-compose cases values 1 0 1 0.2  1 0 1 0.5  0 1 1 0.2  0 1 1 0.5  0 0 1 0.35  1 1 0 0.2  1 1 0 0.5
+compose cases values 1 0 1 0.2  1 0 1 0.5  0 1 1 0.2  0 1 1 0.5  0 0 1 0.35  1 1 0 0.2  1 1 0 0.5  0 0 0 0.35
 let ncase = length(cases)/4
 let k = 0
 set worst_off = 0
@@ -65,6 +71,11 @@ while k < ncase
     set idle = "$&iua"
     set power = "$&puw"
   end
+  if k = 7
+    let standby_na = 1e3*iua
+    set standby = "$&standby_na"
+    set standby_power = "$&puw"
+  end
   if k > 4
     let off = abs(iua)
     if off > $worst_off
@@ -80,5 +91,7 @@ echo "dn_ua_high = $dn_high"
 echo "idle_ua = $idle"
 echo "disabled_ua = $worst_off"
 echo "power_uw = $power"
+echo "standby_source_na = $standby"
+echo "standby_power_uw = $standby_power"
 .endc
 .end
