@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import datetime
+import os
 import re
 import resource
 import sys
@@ -16,7 +17,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
 from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            wake_phases, window_error, worst)
+                            wake_kick, wake_phases, window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -55,6 +56,16 @@ TRANSFER_CYCLES = 2
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
               "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)"]
 
+# KICK AT WAKE
+# Two copies of the pump side of pll_core share one run: one closes iso after the specification's
+# standby, the other after a standby long enough for the pump node to settle at 125 C (about 40 us
+# at ss).
+KICK_STANDBYS = (10e-6, 100e-6)
+KICK_WINDOW = 2e-9           # s after iso falls, about one R C2
+KICK_LEAD = 0.1e-9           # s before iso falls, ahead of its driver's input edge
+KICK_TAIL = 5e-9             # s simulated after the last iso edge
+KICK_STEP = 50e-9            # s, largest step
+
 # MODEL RUN
 PHASES = 16
 STANDBY = 10e-6
@@ -70,6 +81,16 @@ MODEL_WORKERS = 2
 
 class RelockError(Exception):
     pass
+
+
+def spice_slots():
+    """ngspice runs at once, from BOXELDER_SPICE_PROCESSES (model/fit.py's default when unset)."""
+    text = os.environ.get("BOXELDER_SPICE_PROCESSES", "")
+    if not text:
+        return fitting.PROCESSES
+    if not text.isdigit() or int(text) < 1:
+        raise RelockError(f"BOXELDER_SPICE_PROCESSES={text!r} is not a whole number of 1 or more")
+    return int(text)
 
 
 def cpu_seconds():
@@ -119,6 +140,80 @@ def measure_ring_leak(env, folder, vctrl, code, band):
             continue
         return fitting.need(figures, ["leak", "vmid"], where)
     raise failure
+
+
+def kick_body(env, vctrl, code):
+    """Loop filter, gm_pump, fll_pump, sampler and bias as in pll_core, held in standby from vctrl and
+    woken by a kit inverter on iso, once for each of KICK_STANDBYS."""
+    vdd = float(env["SIGNOFF_VDD"])
+    ties = {1: "tie_hi", 0: "tie_lo"}
+    codes = " ".join(ties[(code >> bit) & 1] for bit in (2, 1, 0))
+    stop = max(KICK_STANDBYS) + KICK_TAIL
+    lines = ["* The standby currents are a few pA, so gmin and abstol are lowered, and the shunt that the",
+             "* operating point needs at -40 C is raised out of the way once the transient has started.",
+             "* Gear, since trap rang on the pump node as iso closed, at steps far above its time constant.",
+             f".options method=gear abstol=1e-15 gmin=1e-15 rshunt={loop_bench.OP_SHUNT:.0e}",
+             "vdd vdd 0 {vdd}",
+             "xtie_hi 0 vdd tie_hi TIEHIx1_ASAP7_75t_R",
+             "xtie_lo 0 vdd tie_lo TIELOx1_ASAP7_75t_R",
+             "* samplers hold a ring at its common mode, since the ring is stopped",
+             "vring ring 0 0.51"]
+    saves = []
+    for index, standby in enumerate(KICK_STANDBYS):
+        name = f"_{index}"
+        lines += ["",
+                  f"* STANDBY OF {standby * 1e6:g} US",
+                  f".nodeset v(xbias{name}.core_n)=0.33 v(xbias{name}.core_p)=0.35",
+                  f"xbias{name} vdd 0 ib_ring{name} ib_samp{name} ib_s1{name} ib_s2{name} ib_s3{name} ib_pump{name} "
+                  f"ib_fll{name} vmid{name} vbn_buf{name} bias",
+                  f"Nring{name} ib_ring{name} ib_ring{name} 0 0 nmos_lvt l=40n nfin=8",
+                  f"xs{name} vdd 0 tie_lo ring ring ib_samp{name} holdp{name} holdn{name} sampler",
+                  f"xgm{name} vdd 0 tie_lo holdn{name} holdp{name} {codes} tie_lo ib_pump{name} pump{name} gm_pump",
+                  f"xfll{name} vdd 0 tie_lo tie_lo tie_lo ib_fll{name} pump{name} fll_pump",
+                  f"Cw_pump{name} pump{name} 0 {{0.15f*wire}}",
+                  f"viso{name} iso_in{name} 0 PWL(0 0 {standby:.9g} 0 {standby + 20e-12:.9g} {vdd:.4g})",
+                  f"xiso{name} 0 vdd iso_in{name} iso{name} INVxp67_ASAP7_75t_R",
+                  f"Cw_iso{name} iso{name} 0 {{0.15f*wire}}",
+                  f"xfilt{name} vdd 0 pump{name} vctrl{name} iso{name} tie_lo vmid{name} loop_filter",
+                  "* the pump node starts at vctrl, as when iso is set",
+                  f".ic v(vctrl{name})={vctrl:.6g} v(xfilt{name}.zero)={vctrl:.6g} v(pump{name})={vctrl:.6g}"]
+        saves += [f"v(vctrl{name})", f"v(pump{name})", f"v(iso{name})"]
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "stop when time > 20n",
+              f"tran 10n {stop:.9g} 0 {KICK_STEP:.3g}",
+              f"option rshunt={loop_bench.RUN_SHUNT:.0e}",
+              "delete all",
+              "resume",
+              "wrdata kick.txt " + " ".join(saves),
+              "let run_end = time[length(time) - 1]", "echo run_end = $&run_end", "echo run_done = 1",
+              ".endc"]
+    return "\n".join(lines), stop
+
+
+def kick_figures(table, vdd):
+    """For each standby: the kick, and the pump node less vctrl and its drift over the last tenth
+    before iso falls."""
+    t = table.column("time")
+    found = []
+    for index, standby in enumerate(KICK_STANDBYS):
+        vctrl, pump, iso = table.columns(f"v(vctrl_{index})", f"v(pump_{index})", f"v(iso_{index})")
+        kick = wake_kick(t, vctrl, iso, vdd / 2, KICK_WINDOW, KICK_LEAD)
+        close = crossings(t, iso, vdd / 2, "falling")[0] - KICK_LEAD
+        offset = np.interp(close, t, pump - vctrl)
+        drift = (np.interp(close, t, pump) - np.interp(close - standby / 10, t, pump)) / (standby / 10)
+        found.append({"standby": standby, "kick": kick, "offset": float(offset), "drift": float(drift)})
+    return found
+
+
+def measure_kick(env, folder, vctrl, code):
+    body, stop = kick_body(env, vctrl, code)
+    text = fitting.block_deck(env, "pump node charge at wake: kick on vctrl as iso closes", body)
+    _, where = fitting.run_deck(folder, "wake_kick", text, stop=stop)
+    return kick_figures(read_table(where / "kick.txt"), float(env["SIGNOFF_VDD"]))
 
 
 # TUNING
@@ -339,7 +434,7 @@ def run_wake_deck(env, text, stop):
         for attempt, (node_set, shunt) in enumerate(OPERATING_POINTS):
             (folder / "deck.sp").write_text(text(node_set, shunt, step))
             log_path = folder / f"run_{step}_{attempt}.log"
-            code, used = loop_bench.ngspice(folder, log_path)
+            code, used = fitting.GATE.run(fitting.SEARCH, lambda: loop_bench.ngspice(folder, log_path))
             cpu += used
             log = log_path.read_text(errors="replace")
             if not loop_bench.OP_FAILED.search(log):
@@ -483,12 +578,14 @@ def measure(env, folder):
         vctrl = tuning.vctrl(band)
         leak = pool.submit(measure_ring_leak, env, folder, vctrl, PULSE_CODE, band)
         filter_leak = pool.submit(fitting.measure_leak, env, folder, vctrl, PULSE_CODE)
+        kick = pool.submit(measure_kick, env, folder, vctrl, PULSE_CODE)
         fll = pool.submit(fitting.measure_fll, env, folder, vctrl)
         wake = measure_wake(env, band, vctrl, logic.result())
         leak_current, standby_vmid = leak.result()
         filter_leak_current, _ = filter_leak.result()
         pump, pfd, comparator = blocks.result()
         fll = fll.result()
+        kick = kick.result()
 
     curve = tuning.curve(band)
     slope = local_slope(curve, vctrl)
@@ -517,7 +614,7 @@ def measure(env, folder):
     fit["generated_by"] = (f"benches/relock.py through signoff sim at {fit['corner']}, {temp:g} C, "
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; "
                            "band_used only, no temperature drift")
-    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current}
+    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current, "kick": kick}
 
 
 # MODEL
@@ -559,7 +656,7 @@ def phase_figures(result, limit):
             "droop": setting["entry_vctrl"] - setting["wake_vctrl"], "lock_point": setting["lock_point"]}
 
 
-def run_model(fit, folder, wake_error):
+def run_model(fit, folder, wake_error, kick):
     period = 1 / TARGET
     phases = wake_phases(wake_error, period, PHASES)
     start = lock_point(fit)
@@ -568,7 +665,7 @@ def run_model(fit, folder, wake_error):
         index, phase = index_phase
         result = model_run.run(fit, TESTBENCH, Path(folder) / f"phase_{index:02d}",
                                {"wake": phase, "lock_error": start, "standby": STANDBY, "cycles": CYCLES,
-                                "temperature": fit["temp"], "cycle_limit": CYCLE_LIMIT})
+                                "temperature": fit["temp"], "cycle_limit": CYCLE_LIMIT, "kick": kick})
         return phase, phase_figures(result, CYCLES)
 
     with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
@@ -576,17 +673,54 @@ def run_model(fit, folder, wake_error):
     return start, results
 
 
+def print_kick(kicks):
+    settled = kicks[-1]
+    print(f"wake_kick_mv = {settled['kick'] * 1e3:.4f}")
+    print(f"wake_kick_standby_us = {settled['standby'] * 1e6:g}")
+    for entry in kicks:
+        tag = f"{entry['standby'] * 1e6:g}us"
+        print(f"wake_kick_{tag}_mv = {entry['kick'] * 1e3:.4f}")
+        print(f"pump_node_{tag}_mv = {entry['offset'] * 1e3:.3f}")
+        print(f"pump_drift_{tag}_mv_per_us = {entry['drift'] * 1e-3:.4f}")
+
+
+def kick_only(env, folder, started, cpu_start):
+    """The filter leak and the kick at vmid alone, where no band reaches the target."""
+    env = dict(env, SIGNOFF_DIR=str(folder))
+    vmid = measure_vmid(env, folder)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        leak = pool.submit(fitting.measure_leak, env, folder, vmid, PULSE_CODE)
+        kick = pool.submit(measure_kick, env, folder, vmid, PULSE_CODE)
+        filter_leak, _ = leak.result()
+        kicks = kick.result()
+    print(f"kick and filter leak alone, on the schematic at {env['SIGNOFF_CORNER']}, {float(env['SIGNOFF_TEMP']):g} C, "
+          f"vctrl at vmid; no relock figures")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"filter_leak_pa = {filter_leak * 1e12:.2f}")
+    print_kick(kicks)
+    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
 def main():
     started = time.monotonic()
     cpu_start = cpu_seconds()
     env = fitting.environment()
     folder = Path(env["SIGNOFF_DIR"])
+    fitting.GATE = fitting.Gate(spice_slots())
+    if os.environ.get("BOXELDER_RELOCK_PART", "") == "kick":
+        kick_only(env, folder, started, cpu_start)
+        return
+    if os.environ.get("BOXELDER_RELOCK_PART", ""):
+        raise RelockError(f"BOXELDER_RELOCK_PART={os.environ['BOXELDER_RELOCK_PART']!r}: only kick is known")
     fit, found = measure(env, folder)
     save(fit, folder / "fit.json")
     cpu_measured = cpu_seconds() - cpu_start
     wake = found["wake"]
 
-    start, results = run_model(fit, folder / "model", wake["first_edge_error"])
+    # the model wakes with the larger of the two kicks
+    kick = max((entry["kick"] for entry in found["kick"]), key=abs)
+    start, results = run_model(fit, folder / "model", wake["first_edge_error"], kick)
     cpu_model = cpu_seconds() - cpu_start - cpu_measured
     cycles, cycles_at = worst([figures["cycles"] for _, figures in results])
     error, error_at = worst([figures["err"] for _, figures in results])
@@ -605,6 +739,8 @@ def main():
     print(f"leak_pa = {leak * 1e12:.2f}")
     print(f"filter_leak_pa = {found['filter_leak'] * 1e12:.2f}")
     print(f"droop_mv = {leak * STANDBY / capacitance * 1e3:.4f}")
+    print_kick(found["kick"])
+    print(f"model_kick_mv = {kick * 1e3:.4f}")
     print(f"model_droop_mv = {max(droops, key=abs) * 1e3:.4f}")
     print(f"wake_err_ps = {(wake['first_edge_error'] - start) * 1e12:.2f}")
     print(f"wake_held_err_ps = {wake['first_held_error'] * 1e12:.2f}")

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.edges import check_trace, crossings
 
 
 def calibration_band(points, target):
@@ -123,3 +124,31 @@ def _series(edges, errors):
     if np.any(edges != np.round(edges)) or np.any(np.diff(edges) != 1):
         raise MeasureError("the samples are not on consecutive reference edges")
     return edges.astype(int), errors
+
+
+def wake_kick(time, vctrl, iso, level, window, lead):
+    """Step of vctrl when iso falls: the signed extreme of vctrl within `window` after the iso edge,
+    from its value `lead` before that edge.
+
+    The iso driver's input edge couples onto vctrl before iso crosses `level`, so the value to step
+    from is read ahead of the edge. iso must fall exactly once, with trace either side.
+    """
+    time, vctrl = check_trace(time, vctrl)
+    _, iso = check_trace(time, iso)
+    if not (window > 0 and lead > 0):
+        raise MeasureError("the kick window and lead must be positive")
+    edges = crossings(time, iso, level, "falling")
+    if edges.size != 1:
+        raise MeasureError(f"iso fell {edges.size} times, once expected")
+    start = edges[0]
+    if time[-1] < start + window:
+        raise MeasureError(f"the trace ends {(time[-1] - start) * 1e9:.3g} ns after iso fell, "
+                           f"{window * 1e9:.3g} ns needed")
+    if time[0] > start - lead:
+        raise MeasureError(f"the trace starts less than {lead * 1e12:.3g} ps before iso fell")
+    before = float(np.interp(start - lead, time, vctrl))
+    inside = (time > start - lead) & (time <= start + window)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three samples inside the kick window")
+    departure = vctrl[inside] - before
+    return float(departure[np.argmax(np.abs(departure))])

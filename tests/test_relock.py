@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            wake_phases, window_error, worst)
+                            wake_kick, wake_phases, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -249,3 +249,92 @@ def test_relock_testbench_stops_at_its_limit(tmp_path):
     fit = json.loads((CASES / "fit_tt.json").read_text())
     with pytest.raises(relock.model_run.ModelError):
         relock.model_run.run(fit, relock.TESTBENCH, tmp_path, {"wake": 0.0, "cycle_limit": 1000})
+
+
+# WAKE KICK
+def kick_trace(steps, close=5e-9, tau=1.4e-9, stop=12e-9):
+    """vctrl at 0.3 V with a step of each (amplitude, start) decaying with tau, and iso falling at close."""
+    t = np.arange(0, stop, 5 * PS)
+    vctrl = np.full(t.size, 0.3)
+    for amplitude, start in steps:
+        after = t >= start
+        vctrl[after] += amplitude * np.exp(-(t[after] - start) / tau)
+    iso = np.interp(t, [0, close - 10 * PS, close + 10 * PS, stop], [0.7, 0.7, 0.0, 0.0])
+    return t, vctrl, iso
+
+
+@pytest.mark.parametrize("amplitude", [0.4e-3, -0.4e-3])
+def test_wake_kick_known_step_either_sign(amplitude):
+    t, vctrl, iso = kick_trace([(amplitude, 5.02e-9)])
+    kick = wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9)
+    assert kick == pytest.approx(amplitude, rel=0.02)
+
+
+def test_wake_kick_reads_from_ahead_of_the_edge():
+    # the driver's input edge moves vctrl 30 uV just before iso crosses, and the kick counts from before it
+    t, vctrl, iso = kick_trace([(30e-6, 4.96e-9), (-0.2e-3, 5.02e-9)], tau=1e-6)
+    assert wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9) == pytest.approx(-0.17e-3, rel=0.02)
+
+
+def test_wake_kick_ignores_what_follows_its_window():
+    t, vctrl, iso = kick_trace([(0.2e-3, 5.02e-9), (-1e-3, 9e-9)])
+    assert wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9) == pytest.approx(0.2e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.2e-3, -0.5e-3, -0.5e-3), (-0.2e-3, 0.5e-3, 0.5e-3)])
+def test_wake_kick_takes_the_larger_excursion_in_both_orders(first, second, expected):
+    t, vctrl, iso = kick_trace([(first, 5.02e-9), (second - first * np.exp(-0.5), 5.72e-9)])
+    assert wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9) == pytest.approx(expected, rel=0.05)
+
+
+def test_wake_kick_without_a_single_iso_edge_fails():
+    t, vctrl, iso = kick_trace([(0.2e-3, 5.02e-9)])
+    with pytest.raises(MeasureError):
+        wake_kick(t, vctrl, np.full(t.size, 0.7), 0.35, 2e-9, 0.1e-9)
+    twice = np.where((t > 8e-9) & (t < 9e-9), 0.7, iso)
+    with pytest.raises(MeasureError):
+        wake_kick(t, vctrl, twice, 0.35, 2e-9, 0.1e-9)
+
+
+def test_wake_kick_short_or_garbled_trace_fails():
+    t, vctrl, iso = kick_trace([(0.2e-3, 5.02e-9)], stop=6e-9)
+    with pytest.raises(MeasureError):
+        wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9)
+    t, vctrl, iso = kick_trace([(0.2e-3, 5.02e-9)])
+    vctrl[100] = np.nan
+    with pytest.raises(MeasureError):
+        wake_kick(t, vctrl, iso, 0.35, 2e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        wake_kick(t[:-1], vctrl[1:], iso[1:], 0.35, 2e-9, 0.1e-9)
+
+
+def test_kick_figures_missing_trace_fails():
+    table = relock.read_table(CASES / "kick_missing.txt")
+    with pytest.raises(MeasureError):
+        relock.kick_figures(table, 0.7)
+
+
+def test_kick_body_has_one_copy_for_each_standby():
+    body, stop = relock.kick_body({"SIGNOFF_VDD": "0.7"}, 0.3, 2)
+    assert stop == pytest.approx(max(relock.KICK_STANDBYS) + relock.KICK_TAIL)
+    for index, standby in enumerate(relock.KICK_STANDBYS):
+        assert f"xfll_{index} vdd 0 tie_lo tie_lo tie_lo ib_fll_{index} pump_{index} fll_pump" in body
+        assert f"xfilt_{index} vdd 0 pump_{index} vctrl_{index} iso_{index} tie_lo vmid_{index} loop_filter" in body
+        assert f"viso_{index} iso_in_{index} 0 PWL(0 0 {standby:.9g} 0 {standby + 20e-12:.9g} 0.7)" in body
+        assert f".ic v(vctrl_{index})=0.3 v(xfilt_{index}.zero)=0.3 v(pump_{index})=0.3" in body
+    assert "xgm_0 vdd 0 tie_lo holdn_0 holdp_0 tie_lo tie_hi tie_lo tie_lo ib_pump_0 pump_0 gm_pump" in body
+
+
+def test_relock_testbench_takes_the_kick_at_wake(tmp_path):
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    point = relock.lock_point(fit)
+    settings = {"wake": point, "lock_error": point, "cycles": 10, "cycle_limit": relock.CYCLE_LIMIT,
+                "temperature": fit["temp"]}
+    plain = relock.model_run.run(fit, relock.TESTBENCH, tmp_path / "plain", settings)
+    kicked = relock.model_run.run(fit, relock.TESTBENCH, tmp_path / "kicked", settings | {"kick": 5e-3})
+    assert kicked["setting"]["kick"] == pytest.approx(5e-3)
+    assert kicked["setting"]["wake_vctrl"] == pytest.approx(plain["setting"]["wake_vctrl"], abs=1e-9)
+    # at the first pumped sample the step has spread onto C1 in part: between 5 mV x C2 / C and 5 mV
+    rise = kicked["cycle"][0]["vctrl"] - plain["cycle"][0]["vctrl"]
+    share = fit["filter"]["c2"] / (fit["filter"]["c1"] + fit["filter"]["c2"])
+    assert 5e-3 * share < rise < 5e-3

@@ -11,6 +11,7 @@ module relock_tb;
   real wake = 0.0;         // s, first pumped sample after wake, from the locking crossing
   real lock_error = 0.0;   // s, first pumped sample of the warm start
   real standby = 10e-6;    // s with iso set
+  real kick = 0.0;         // V, step of vctrl as iso closes at wake
   real temperature;        // C, the fit's own by default
   int  settle = 48;        // reference cycles in lock before standby is requested
   int  cycles = 100;       // reference cycles from the wake edge
@@ -86,6 +87,7 @@ module relock_tb;
     void'($value$plusargs("wake=%f", wake));
     void'($value$plusargs("lock_error=%f", lock_error));
     void'($value$plusargs("standby=%f", standby));
+    void'($value$plusargs("kick=%f", kick));
     void'($value$plusargs("temperature=%f", temperature));
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("cycles=%d", cycles));
@@ -126,8 +128,16 @@ module relock_tb;
     wait (dut.iso === 1'b0);
     iso_end = $realtime;
     wake_vctrl = dut.vctrl_now();
-    $display("setting first_lock_edge=%0d lock_point=%.6e standby_time=%.6e entry_vctrl=%.9e wake_vctrl=%.9e shift=%.6e",
-             lock_edge, lock_point, iso_end - iso_start, entry_vctrl, wake_vctrl, shift);
+    // The charge that the pump node gathered in standby lands on C2 as iso closes, as measured on
+    // transistors, and then spreads through R onto C1.
+    if (kick != 0.0) begin
+      dut.filter.settle($realtime);
+      dut.filter.charge += FILTER_C2 * kick;
+      dut.filter.across += kick;
+      dut.filter.publish;
+    end
+    $display("setting first_lock_edge=%0d lock_point=%.6e standby_time=%.6e entry_vctrl=%.9e wake_vctrl=%.9e shift=%.6e kick=%.6e",
+             lock_edge, lock_point, iso_end - iso_start, entry_vctrl, wake_vctrl, shift, kick);
 
     // RELOCK
     // one line a pumped sample, the first on the edge after the ring starts

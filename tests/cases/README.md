@@ -25,3 +25,6 @@ per-device vectors (a device's total, its flicker part, a repeated generator nam
 of the held runs in budget/decks.py. The _garbled, _missing (no row at 1 MHz) and _no_total variants
 must fail. budget_spectrum.txt is a one-column noise spectrum of 1e-24 + 1e-19 / f, written by a
 one-line script.
+
+kick_missing.txt is a wake-kick table written by hand in the layout of benches/relock.py's kick.txt,
+with the second copy's vctrl column left out, so reading it must fail.
