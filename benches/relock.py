@@ -54,7 +54,7 @@ REGULAR_EDGES = 3            # the first pumped sample is on the last of these
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
 
 # KICK AT WAKE
 # Two copies of the pump side of pll_core share one run: one closes iso after the specification's
@@ -548,12 +548,34 @@ def wake_figures(table, vdd, where):
         raise RelockError(f"the divider gave no edge after its release (see {where})")
     divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
     skew, _ = sample_skew(t, clock, level, iso, held)
-    return {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
+    release = divider_release(t, table.column("v(ref_pad)"), table.column("v(div_rst)"), table.column("v(ck0)"),
+                              table.column("v(div)"), level, ring_on[0])
+    return release | {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
             "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
+
+
+def divider_release(t, reference, div_rst, ck0, div, level, after):
+    """Where div_rst falls after `after`, from the reference edge before it, and the first ck0 and div
+    rising edges after it."""
+    falls = crossings(t, div_rst, level, "falling")
+    falls = falls[falls > after]
+    if falls.size != 1:
+        raise RelockError(f"div_rst fell {falls.size} times after the ring started, once expected")
+    release = falls[0]
+    edges = crossings(t, reference, level, "rising")
+    edges = edges[edges < release]
+    clocks = crossings(t, ck0, level, "rising")
+    clocks = clocks[clocks > release]
+    divs = crossings(t, div, level, "rising")
+    divs = divs[divs > release]
+    if not (edges.size and clocks.size and divs.size):
+        raise RelockError("no reference edge before div_rst's release, or no ck0 or div edge after it")
+    return {"release": float(release - edges[-1]), "release_ck0": float(clocks[0] - release),
+            "release_div": float(divs[0] - edges[-1])}
 
 
 # FIT
@@ -673,6 +695,13 @@ def run_model(fit, folder, wake_error, kick):
     return start, results
 
 
+def print_release(wake):
+    print(f"div_release_ps = {wake['release'] * 1e12:.1f}")
+    print(f"div_release_to_ck0_ps = {wake['release_ck0'] * 1e12:.1f}")
+    print(f"div_first_edge_ps = {wake['release_div'] * 1e12:.1f}")
+    print(f"div_first_edge_periods = {wake['release_div'] * TARGET:.3f}")
+
+
 def print_kick(kicks):
     settled = kicks[-1]
     print(f"wake_kick_mv = {settled['kick'] * 1e3:.4f}")
@@ -702,6 +731,26 @@ def kick_only(env, folder, started, cpu_start):
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
+def wake_only(env, folder, started, cpu_start):
+    """Band, vctrl and the wake run alone, for the divider's release."""
+    env = dict(env, SIGNOFF_DIR=str(folder))
+    vdd = float(env["SIGNOFF_VDD"])
+    library = loop_bench.verilate(env, "wake_start", "wake_start", [loop_bench.WAKE_COPY])
+    vmid = measure_vmid(env, folder)
+    tuning = Tuning(env, vmid, loop_bench.WINDOW_MARGIN, vdd - loop_bench.WINDOW_MARGIN)
+    band = tuning.band()
+    vctrl = tuning.vctrl(band)
+    wake = measure_wake(env, band, vctrl, library)
+    print(f"wake run alone, on the schematic at {env['SIGNOFF_CORNER']}, {float(env['SIGNOFF_TEMP']):g} C; no relock figures")
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"wake_edge_error_ps = {wake['first_edge_error'] * 1e12:.2f}")
+    print_release(wake)
+    print(f"wake_run_cpu_s = {wake['cpu']:.1f}")
+    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
 def main():
     started = time.monotonic()
     cpu_start = cpu_seconds()
@@ -711,8 +760,11 @@ def main():
     if os.environ.get("BOXELDER_RELOCK_PART", "") == "kick":
         kick_only(env, folder, started, cpu_start)
         return
+    if os.environ.get("BOXELDER_RELOCK_PART", "") == "wake":
+        wake_only(env, folder, started, cpu_start)
+        return
     if os.environ.get("BOXELDER_RELOCK_PART", ""):
-        raise RelockError(f"BOXELDER_RELOCK_PART={os.environ['BOXELDER_RELOCK_PART']!r}: only kick is known")
+        raise RelockError(f"BOXELDER_RELOCK_PART={os.environ['BOXELDER_RELOCK_PART']!r}: only kick and wake are known")
     fit, found = measure(env, folder)
     save(fit, folder / "fit.json")
     cpu_measured = cpu_seconds() - cpu_start
@@ -762,6 +814,7 @@ def main():
     print(f"ring_runs = {found['tuning'].runs}")
     print(f"gm_us = {fit['pump']['gm'] * 1e6:.2f}")
     print(f"divider_delay_ps = {fit['divider']['delay'] * 1e12:.1f}")
+    print_release(wake)
     print(f"null_threshold_mv = {fit['null']['threshold'] * 1e3:.3f}")
     print(f"lock_flag_edge_max = {int(lock_edge)}")
     print(f"failed_phases = {len(failed)}")

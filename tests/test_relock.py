@@ -338,3 +338,42 @@ def test_relock_testbench_takes_the_kick_at_wake(tmp_path):
     rise = kicked["cycle"][0]["vctrl"] - plain["cycle"][0]["vctrl"]
     share = fit["filter"]["c2"] / (fit["filter"]["c1"] + fit["filter"]["c2"])
     assert 5e-3 * share < rise < 5e-3
+
+
+# DIVIDER RELEASE IN THE WAKE RUN
+def square(t, rises, width, vdd=0.7, edge=10 * PS):
+    """High for `width` after each rising edge, with linear edges."""
+    wave = np.zeros(t.size)
+    for rise in rises:
+        wave = np.maximum(wave, np.interp(t, [rise - edge / 2, rise + edge / 2, rise + width - edge / 2,
+                                              rise + width + edge / 2], [0, vdd, vdd, 0], left=0, right=0))
+    return wave
+
+
+def release_traces(release=1.0463e-9, first_div=1.3452e-9):
+    t = np.arange(0, 3e-9, 1 * PS)
+    reference = square(t, [0.2e-9, 1.0e-9], 0.4e-9)
+    div_rst = np.interp(t, [0, release - 5 * PS, release + 5 * PS, 3e-9], [0.7, 0.7, 0, 0])
+    ck0 = square(t, 0.027e-9 + 0.25e-9 * np.arange(12), 0.125e-9)
+    div = square(t, [first_div], 0.5e-9)
+    return t, reference, div_rst, ck0, div
+
+
+def test_divider_release_known_answer():
+    t, reference, div_rst, ck0, div = release_traces()
+    found = relock.divider_release(t, reference, div_rst, ck0, div, 0.35, 0.5e-9)
+    assert found["release"] == pytest.approx(46.3 * PS, abs=0.2 * PS)
+    # ck0 rises at 1.027 and 1.277 ns, so the next edge after the release is 230.7 ps on
+    assert found["release_ck0"] == pytest.approx(230.7 * PS, abs=0.2 * PS)
+    assert found["release_div"] == pytest.approx(345.2 * PS, abs=0.2 * PS)
+
+
+def test_divider_release_needs_one_release_and_the_edges_after_it():
+    t, reference, div_rst, ck0, div = release_traces()
+    with pytest.raises(relock.RelockError):
+        relock.divider_release(t, reference, np.full(t.size, 0.7), ck0, div, 0.35, 0.5e-9)
+    again = np.where((t > 2e-9) & (t < 2.2e-9), 0.7, div_rst)
+    with pytest.raises(relock.RelockError):
+        relock.divider_release(t, reference, again, ck0, div, 0.35, 0.5e-9)
+    with pytest.raises(relock.RelockError):
+        relock.divider_release(t, reference, div_rst, ck0, np.zeros(t.size), 0.35, 0.5e-9)

@@ -26,8 +26,16 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | vctrl and slope | the same deck on that band, by secant to within 1 MHz of 4.0 GHz, and a point 15 mV to the side where none lies within 30 mV | the lock voltage, the tuning curve and its slope there |
 | leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
+| kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
 | wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude |
 | blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
+
+The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
+0.1 ns before the edge, since the iso driver's input edge already couples onto vctrl
+(measure/relock.py wake_kick). The deck runs Gear, because trap rang on the pump node as iso closed
+at steps far above its time constant. The second copy's 100 us let the pump node settle at 125 C
+(about 40 us at ss). At -40 and 25 C it is still moving by fA-scale currents after 100 us, so the bench
+prints its drift over the last tenth of each standby.
 
 In the wake run the copy takes wake on the first reference edge and starts the ring 1 ns later.
 The next edge, one reference period on, carries the first pumped sample. It is found from the pump's
@@ -40,6 +48,20 @@ The fit measures band_used alone. Every entry of ring.bands repeats its line, an
 fails a run that leaves band_used, which band_manual prevents. The model runs at the fit's own
 temperature, so ring.temp_coefficient is written as 0 and never acts.
 
+## Running it
+
+`make relock CORNER=ss` runs the bench at -40, 25 and 125 C, one run after another. Inside a run
+at most two ngspice processes run at once (model/fit.py's slot count), the wake run included.
+BOXELDER_SPICE_PROCESSES sets another count, for example 1 on a shared machine. Two partial runs
+serve as design aids and print no relock figures, so signoff reports those rows unmeasured:
+
+| BOXELDER_RELOCK_PART | runs | about |
+|---|---|---|
+| kick | vmid, the filter leakage and the kick deck at vctrl = vmid | 5 CPU s |
+| wake | vmid, band and vctrl, and the wake run | 100 to 160 CPU s |
+
+The kick part also serves where no band reaches 4.0 GHz (ff at 125 C).
+
 ## Model scenario
 
 model/tb/relock_tb.sv runs one wake phase through model/run.py:
@@ -49,7 +71,9 @@ model/tb/relock_tb.sv runs one wake phase through model/run.py:
 - lock, then 48 more samples, whose last 8 give the lock point;
 - standby requested, iso held for 10 us (the run prints the time and fails below 10 us), with
   filter.leak moving vctrl;
-- wake with the reference shifted so that the first pumped sample lands at the wake phase;
+- wake with the reference shifted so that the first pumped sample lands at the wake phase, and the
+  measured kick added to vctrl as iso closes (the larger of the two standby lengths' kicks, as a
+  charge of kick x C2 on vctrl that then spreads through R onto C1);
 - one line a pumped sample up to 100 reference edges after the write clearing standby.
 
 The bench runs the 16 phases spread evenly over the measured first-sample error plus and minus an
@@ -62,10 +86,15 @@ about 1250 more than the scenario needs, and a phase stopped there fails the ben
 | err_ps | worst over the phases of the largest error from edge 40 to edge 80 |
 | cycles_wake_ps, err_wake_ps | the wake phase of each worst, from the pump's zero-charge point (lock_point_ps) |
 | leak_pa, droop_mv | the measured leak, and leak times 10 us over C1 plus C2 |
+| filter_leak_pa | the leak without the ring's input |
+| wake_kick_mv | the kick at wake after 100 us of standby (wake_kick_10us_mv and _100us_mv for both, with pump_node_*_mv and pump_drift_*_mv_per_us) |
+| model_kick_mv | the kick the model wakes with |
+| div_release_ps, div_release_to_ck0_ps | in the wake run, div_rst's fall after the reference edge that releases it, and the next ck0 rising edge after that fall |
+| div_first_edge_ps, div_first_edge_periods | the first div rising edge after the same reference edge |
 | model_droop_mv | vctrl at standby entry less vctrl at wake in the model |
 | wake_err_ps | the transistor first-sample error, from the same point |
 | wake_held_err_ps | the same read from the held value, as the loop bench reads errors |
-| cpu_s | CPU seconds of the whole run, ngspice, Verilator, Icarus and vvp together |
+| cpu_s, wall_s | CPU seconds of the whole run (ngspice, Verilator, Icarus and vvp together) and its wall seconds |
 
 The counts start at the wake write, two edges before the first pumped sample, as the 40 cycles of
 the specification do. The bench prints the pump's zero-charge point as lock_point_ps and quotes wake
@@ -151,3 +180,7 @@ model/fit.py's, and we have not made shorter ones.
 - On transistors the first pumped pulse is cut short by 1 to 5% (170 of 172 ps at 125 C, 247.6 of
   260.4 ps at -40 C), because pump_en rises after the sampling edge. The model pumps a full pulse.
 - tt and ff have been run at their own corner temperature alone (above), not at the other two.
+- The kick deck holds the reference low, as the leakage deck does, where in standby the reference
+  keeps running into the samplers and the gm_pump. The stopped ring's input is not on its vctrl.
+- At -40 and 25 C the pump node is still drifting after 100 us of standby (0.02 to 0.54 mV/us at
+  vmid), so a longer standby can give a larger kick there than the one measured.
