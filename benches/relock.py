@@ -542,14 +542,16 @@ def wake_figures(table, vdd, where):
     # DELAYS
     delay = float(samples[first] - ref_edges[first_edge_index])
     ring_zeros = ring_zeros[ring_zeros > running]
-    div_edges = crossings(t, table.column("v(div)"), level, "rising")
-    div_edges = div_edges[div_edges > pump_on[0]]
-    if not div_edges.size:
-        raise RelockError(f"the divider gave no edge after its release (see {where})")
-    divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
-    skew, _ = sample_skew(t, clock, level, iso, held)
     release = divider_release(t, table.column("v(ref_pad)"), table.column("v(div_rst)"), table.column("v(ck0)"),
                               table.column("v(div)"), level, ring_on[0])
+    # The first div edge follows the divider's own reset release, not a counted ck0 edge.
+    div_edges = crossings(t, table.column("v(div)"), level, "rising")
+    div_edges = div_edges[div_edges > release["at"]][1:]
+    if not div_edges.size:
+        raise RelockError(f"the divider gave no counted edge after its release (see {where})")
+    divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
+    release["release_grid"] = float(div_edges[0] - release["at"] + release["release"] - T_REF)
+    skew, _ = sample_skew(t, clock, level, iso, held)
     return release | {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
@@ -574,7 +576,7 @@ def divider_release(t, reference, div_rst, ck0, div, level, after):
     divs = divs[divs > release]
     if not (edges.size and clocks.size and divs.size):
         raise RelockError("no reference edge before div_rst's release, or no ck0 or div edge after it")
-    return {"release": float(release - edges[-1]), "release_ck0": float(clocks[0] - release),
+    return {"at": float(release), "release": float(release - edges[-1]), "release_ck0": float(clocks[0] - release),
             "release_div": float(divs[0] - edges[-1])}
 
 
@@ -700,6 +702,8 @@ def print_release(wake):
     print(f"div_release_to_ck0_ps = {wake['release_ck0'] * 1e12:.1f}")
     print(f"div_first_edge_ps = {wake['release_div'] * 1e12:.1f}")
     print(f"div_first_edge_periods = {wake['release_div'] * TARGET:.3f}")
+    print(f"div_grid_ps = {wake['release_grid'] * 1e12:.1f}")
+    print(f"div_grid_periods = {wake['release_grid'] * TARGET:.3f}")
 
 
 def print_kick(kicks):

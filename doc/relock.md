@@ -90,7 +90,8 @@ about 1250 more than the scenario needs, and a phase stopped there fails the ben
 | wake_kick_mv | the kick at wake after 100 us of standby (wake_kick_10us_mv and _100us_mv for both, with pump_node_*_mv and pump_drift_*_mv_per_us) |
 | model_kick_mv | the kick the model wakes with |
 | div_release_ps, div_release_to_ck0_ps | in the wake run, div_rst's fall after the reference edge that releases it, and the next ck0 rising edge after that fall |
-| div_first_edge_ps, div_first_edge_periods | the first div rising edge after the same reference edge |
+| div_first_edge_ps, div_first_edge_periods | the first div rising edge after the same reference edge, which follows the divider's own reset release |
+| div_grid_ps, div_grid_periods | the first counted div edge less one reference period, from the same reference edge: where div lands against the next reference edge |
 | model_droop_mv | vctrl at standby entry less vctrl at wake in the model |
 | wake_err_ps | the transistor first-sample error, from the same point |
 | wake_held_err_ps | the same read from the held value, as the loop bench reads errors |
