@@ -105,11 +105,40 @@ run in every phase.
 
 ## Results
 
-Results from the model, with leakage, tuning and wake phase measured on the schematic.
+Results from the model, with leakage, tuning, kick and wake phase measured on the schematic.
+
+`BOXELDER_SPICE_PROCESSES=1 make relock CORNER=ss` on commit a04c59b, with the fll_pump's standby
+cut and the retimed divider reset. Errors are from the lock point, and a positive droop or kick
+raises vctrl.
+
+| ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | droop over 10 us (mV) | kick after 10 us, 100 us (mV) | first-sample error (ps) | CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | 8 | 0.997 | 30.70, -31.80 | 3.59, -2.05 | 0.0029 | -0.067, -0.147 | -0.55 | 273.7 | 261 |
+| 25 C | 9 | 1.452 | -32.53, -32.53 | 0.25, -4.30 | 0.0002 | -0.187, -0.318 | -1.28 | 263.0 | 247 |
+| 125 C | 12 | 2.623 | 38.25, 38.25 | 2.51, -1.93 | 0.0020 | -0.068, -0.068 | 7.00 | 254.2 | 238 |
+
+Both rows are met at every temperature, no phase failed an assertion or left band_used, and lock
+was declared on edge 40 in every phase. The make target took 795 CPU s and 747 s of wall time, one
+ngspice process at a time. The same runs also measured:
+
+| ss at | band, vctrl | Kvco (GHz/V) | pump node less vctrl after 10 us, 100 us (mV) | sampler null, zero-charge point (ps) | held slope (mV/ps) | Gm (uS) | ring runs | wake run CPU s | div grid after the releasing reference edge (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | 19, 0.3081 V | 1.881 | -54.4, -120.2 | 17.69, 17.49 | 4.01 | 65.6 | 6 | 74.8 | 111.2 |
+| 25 C | 11, 0.3679 V | 1.761 | -97.2, -191.1 | 17.45, 16.94 | 5.26 | 66.3 | 6 | 69.9 | 122.4 |
+| 125 C | 3, 0.2826 V | 1.727 | 3.7, 10.0 | 18.10, 17.04 | 3.63 | 66.1 | 7 | 57.1 | 142.7 |
+
+At 125 C the leak falls from 500.83 to 2.51 pA with the fll_pump's standby cut, the droop from
+0.41 to 0.002 mV, and the slowest phase (38 ps late) settles on edge 12 where it took 14. At -40 and
+25 C the cycles are those of the earlier run and err_ps is within 0.08 ps. The kick stays under 0.32 mV, and by
+the arithmetic of doc/notes/standby-fll-pump-leak.md moves the ring by about 0.2 ps. The div grid
+is 0.45 to 0.57 output periods after the releasing reference edge, the edge at the release, as at
+tt and ff in doc/notes/divider-reset-release-phase.md.
+
+### Before the repairs
 
 `make relock CORNER=ss` (signoff sim -j 1 at temp = -40, 25 and 125, one run after another, on the
-branch's commit that adds the ring's input to the leakage deck). Errors are from the lock point, and
-a positive droop raises vctrl.
+commit that added the ring's input to the leakage deck, before the fll_pump and divider repairs).
+Errors are from the lock point, and a positive droop raises vctrl.
 
 | ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | droop over 10 us (mV) | first-sample error (ps) | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|
@@ -136,14 +165,14 @@ The stopped ring's input adds 4.6 to 5.8 pA to the held node at every temperatur
 relock CORNER=ss run on the commit before, without the ring in the leakage deck, gave the same
 cycles (8, 9, 14) and err_ps of 0.919, 1.445 and 2.728 ps.
 
-The leak at 125 C is almost all the fll_pump's source (doc/notes/standby-fll-pump-leak.md), and it
-raises vctrl by 501 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at 1.73 GHz/V. That note
-gives 0.4 V, which is a thousand times too large. In the model the droop moves every first sample
-about 0.75 ps later than the phase asked (the phase lines of the run's log).
+The leak at 125 C was almost all the fll_pump's source (doc/notes/standby-fll-pump-leak.md), and it
+raised vctrl by 501 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at 1.73 GHz/V. In the
+model that droop moved every first sample about 0.75 ps later than the phase asked (the phase lines
+of the run's log).
 
 Two single runs at the other corners, each at its own corner temperature
 (`signoff sim signoff/boxelder.toml relock --corner tt --at temp=25`, then ff at -40, with --out
-folders of their own, on the same commit):
+folders of their own, on the same commit before the repairs; not run since):
 
 | corner at | cycles | err_ps | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | first-sample error (ps) | band, vctrl | CPU s | wall s |
 |---|---|---|---|---|---|---|---|---|
@@ -158,17 +187,29 @@ not been measured.
 
 ## Cost
 
-A run costs 216 to 247 CPU s (690 s for the three temperatures at ss) against the 100 s a run that
-the 5-minute share a corner allows, so the bench is over its share by a factor of about 2.3. A
-probe run at ss and 125 C timed the block decks one by one: dz_pfd 66 s, gm_pump 55 s, null
-comparator 15 s, leakage 1.1 s, fll_pump 0.1 s, and one ring run 7 s. The wake run (12.05 ns, about
-4 CPU s a ns) takes 51 to 74 s, the six or seven ring runs about 40 s, the two leakage decks a few
-seconds (not timed apart), and the model's 16 phases 13 to 14 s. The probe script was not committed.
+A run costs 254 to 274 CPU s in the make relock CORNER=ss run above (216 to 247 s before the
+repairs, with the machine less loaded), against the 100 s a run that the 5-minute share a corner
+allows. The bench prints measure_cpu_s (the transistor runs, 239 to 260 s), model_cpu_s (the 16
+phases, 13 to 15 s), cpu_s and wall_s. Of the transistor runs, the wake run took 57 to 75 s, the
+kick deck about 5 s, and the six or seven ring runs about 7 s each. An earlier probe run at ss and
+125 C timed the block decks one by one: dz_pfd 66 s, gm_pump 55 s, null comparator 15 s, leakage
+1.1 s, fll_pump 0.1 s. The probe script was not committed.
 
-The dz_pfd and gm_pump decks of model/fit.py are almost half of it. In the relock scenario the PFD
-acts only through outside_wide, and the pump only at code 2, so shorter decks for those two (fewer
-window points, fewer held levels, code 2 alone) would save part of their 121 s. Those decks are
-model/fit.py's, and we have not made shorter ones.
+The bench is still over its share by a factor of about 2.6. Nothing in benches/relock.py was cut:
+the ring runs, the wake run and the 16 phases carry figures that the relock rows rest on, and the
+shorter variants we could think of (fewer transfer edges in the wake run, fewer tuning points)
+would change them without a run to show by how much. The dz_pfd, gm_pump and null comparator decks
+are model/fit.py's (measure_pfd, measure_pump and measure_null, called as they stand), and they are
+about half of the cost. In the relock scenario the model uses the PFD's window_wide and offset for
+lock_detect and its dead zone and window only during the warm start, and the pump only at code 2,
+but the fit's schema needs every entry, so a saving must come from cheaper decks there:
+
+- measure_pump runs 15 held levels (60 ns) and then 8 separate 3 ns transients, each with its own
+  operating point, for the pulse widths. The widths could be read in the level transient by
+  stepping the code pins on later reference edges.
+- measure_pfd runs the 30 comparisons of benches/dz_pfd.sp (46.2 ns at a 2 ps step). The dead zone
+  takes four of them; the window thresholds take 26 at 30 ps spacing, of which only the steps next
+  to each threshold decide it.
 
 ## What is not covered
 
