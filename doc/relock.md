@@ -208,8 +208,8 @@ but the fit's schema needs every entry, so a saving must come from cheaper decks
   operating point, for the pulse widths. The widths could be read in the level transient by
   stepping the code pins on later reference edges.
 - measure_pfd runs the 30 comparisons of benches/dz_pfd.sp (46.2 ns at a 2 ps step). The dead zone
-  takes four of them; the window thresholds take 26 at 30 ps spacing, of which only the steps next
-  to each threshold decide it.
+  takes four of them; the window thresholds take 26 at 20 to 30 ps spacing, of which only the steps
+  next to each threshold decide it.
 
 ## What is not covered
 
@@ -222,6 +222,10 @@ but the fit's schema needs every entry, so a saving must come from cheaper decks
 - On transistors the first pumped pulse is cut short by 1 to 5% (170 of 172 ps at 125 C, 247.6 of
   260.4 ps at -40 C), because pump_en rises after the sampling edge. The model pumps a full pulse.
 - tt and ff have been run at their own corner temperature alone (above), not at the other two.
+- model/divider.sv still restarts on the first CK0 edge after div_rst falls. The transistor
+  divider now samples the release on the next CK0 falling edge and keeps the grid of the rising
+  edge before it (doc/notes/divider-reset-release-phase.md), and the loop bench's behavioural
+  divider (benches/behavioural.lib) is the old rule too.
 - The kick deck holds the reference low, as the leakage deck does, where in standby the reference
   keeps running into the samplers and the gm_pump. The stopped ring's input is not on its vctrl.
 - At -40 and 25 C the pump node is still drifting after 100 us of standby (0.02 to 0.54 mV/us at
