@@ -134,6 +134,18 @@ the arithmetic of doc/notes/standby-fll-pump-leak.md moves the ring by about 0.2
 is 0.45 to 0.57 output periods after the releasing reference edge, the edge at the release, as at
 tt and ff in doc/notes/divider-reset-release-phase.md.
 
+Single runs at the other corners, each at its own corner temperature, on the same commit
+(`BOXELDER_SPICE_PROCESSES=1 signoff sim signoff/boxelder.toml relock --corner tt --at temp=25`,
+then ff at -40, with --out folders of their own):
+
+| corner at | cycles | err_ps | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | kick after 10 us, 100 us (mV) | first-sample error (ps) | div grid (ps) | CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 24 | 2.252 | 39.99, 39.99 | 3.30, -3.47 | -0.103, -0.198 | 8.74 | 94.7 | 250.4 | 236 |
+| ff, -40 C | 36 | 2.986 | 47.39, 47.39 | -4.61, -7.96 | -0.267, -0.514 | 16.14 | 68.2 | 267.1 | 250 |
+
+Against the runs before the repairs (below), tt takes one cycle more (24 against 23) in its latest
+phase, and ff keeps 36 cycles, with err_ps within 0.03 ps. The margin at ff and -40 C is still small.
+
 ### Before the repairs
 
 `make relock CORNER=ss` (signoff sim -j 1 at temp = -40, 25 and 125, one run after another, on the
