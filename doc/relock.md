@@ -8,10 +8,10 @@ reference edge from its forced state, and the sample on the next edge is the fir
 leakage bench, in the model.
 
 The relock bench (benches/relock.py, signoff bench relock) does this in one run at the corner and
-temperature it is given. It measures the leakage, the ring's tuning near 4.0 GHz and the wake
-phase on transistors, writes a fit from them, and runs standby, wake and relock in the model at 16
-wake phases. The relock figures therefore come from the model, with transistor-measured leakage,
-tuning and wake phase. The filter stays on the ring's input in standby, so the ring's gates count in
+temperature it is given. It measures the leakage, the kick on vctrl as iso closes at wake, the
+ring's tuning near 4.0 GHz and the wake phase on transistors, writes a fit from them, and runs
+standby, wake and relock in the model at 16 wake phases. The relock figures therefore come from the
+model, with transistor-measured leakage, kick, tuning and wake phase. The filter stays on the ring's input in standby, so the ring's gates count in
 the leakage. `make relock CORNER=ss` runs it at -40, 25 and 125 C, one run after another.
 
 ## Transistor runs
@@ -27,7 +27,7 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
-| wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude |
+| wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
 | blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
 
 The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
