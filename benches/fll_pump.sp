@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vsup vdd vddp 0
 
 * BIAS STAND-IN
-* bias.sp is not written yet, so a PMOS mirror of an ideal 10 uA feeds ib
+* a PMOS mirror of an ideal 10 uA feeds ib in place of the bias block's ib_fll output
 iref bref 0 10u
 Nbr bref bref vdd vdd pmos_rvt l=40n nfin=10
 Nbo ib bref vdd vdd pmos_rvt l=40n nfin=10
