@@ -144,18 +144,27 @@ Bout vdd iout I = fll_i*max(v(ib), 0)/0.4*(u(v(up) - 0.5*v(vdd)) - u(v(dn) - 0.5
 .ends bhv_fll_pump
 
 * DIVIDER
-* Counts 0 to N-1 and wraps. div is high for counts 0 to 7 once the count has passed 8 after reset, so the
-* first rising edge comes N clock edges after div_rst falls.
+* Counts 0 to N-1 and wraps, div high for counts 0 to 7. div_rst is taken on the clk falling edge and
+* the count restarts there one edge after its wrap with div high, so the first div edge follows that
+* release and the grid is that of the rising edge before it, as in the transistor divider.
 .subckt bhv_divider vdd vss clk divn4 divn3 divn2 divn1 divn0 div_rst div
 Cclk clk vss 1.2f                    $ one INVx2 input
 aadc [clk div_rst divn4 divn3 divn2 divn1 divn0] [dclk drst n4 n3 n2 n1 n0] bhv_adc
 
+* RESET RELEASE
+* The internal reset asserts with div_rst at once and releases on the falling edge after it, half a
+* period from the rising edge near which the logic releases div_rst.
+aclk_n dclk dclk_n bhv_inv
+acatch drst dclk_n drst null caught null bhv_dff
+arun [drst caught] running bhv_nor
+aheld running held bhv_inv
+
 * COUNT
-aq0 d0 dclk null drst q0 q0b bhv_dff
-aq1 d1 dclk null drst q1 null bhv_dff
-aq2 d2 dclk null drst q2 null bhv_dff
-aq3 d3 dclk null drst q3 null bhv_dff
-aq4 d4 dclk null drst q4 null bhv_dff
+aq0 d0 dclk null held q0 q0b bhv_dff
+aq1 d1 dclk null held q1 null bhv_dff
+aq2 d2 dclk null held q2 null bhv_dff
+aq3 d3 dclk null held q3 null bhv_dff
+aq4 d4 dclk null held q4 null bhv_dff
 
 * COUNT PLUS ONE
 as1 [q1 q0] s1 bhv_xor
@@ -181,10 +190,8 @@ ad3 [s3 keep] d3 bhv_and
 ad4 [s4 keep] d4 bhv_and
 
 * OUTPUT
-aone one bhv_high
-aarm one q3 null drst armed null bhv_dff
 alow [q3 q4] low bhv_nor
-aout [low armed] dout bhv_and
+aout [low running] dout bhv_and
 adac [dout] [div] bhv_dac
 .ends bhv_divider
 

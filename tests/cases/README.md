@@ -28,3 +28,10 @@ one-line script.
 
 kick_missing.txt is a wake-kick table written by hand in the layout of benches/relock.py's kick.txt,
 with the second copy's vctrl column left out, so reading it must fail.
+
+divider_tb.sv drives the model divider (model/divider.sv) alone with a 4 GHz CK0, a div_rst release
+and a ratio change, and prints every div edge, for tests/test_divider_model.py. bhv_divider.sp runs
+bhv_divider of benches/behavioural.lib, wrapped as the loop bench's fitted divider, from a clock
+through 1 kohm with div_rst released 2 ps before, 4 ps after and 60 ps either side of a clk rising
+edge and once after its falling edge. tests/test_bhv_divider.py runs it in ngspice and compares the
+edges with the transistor divider's figures at tt.
