@@ -15,11 +15,15 @@ standby, relock and long runs, where the transistor loop costs about 9 CPU s per
 | sampler | held value = sampler.transfer(error), error = phase of the stage at the sampling instant over the instantaneous frequency, wrapped into half a period either side; stage 0 feeds the pump, stage 2 the null comparator | sampler.delay, sampler.transfer |
 | gm_pump | one pulse of width pulse[code] from each sampling instant, carrying pump.transfer(held) scaled by the width | pump.transfer, pump.pulse, pump.code |
 | loop_filter | R in series with C1, C2 across both, solved exactly between events: vctrl(t) = base + ramp (t - t0) + decay exp(-(t - t0) / tau), tau = R C1 C2 / (C1 + C2); iso leaves only filter.leak on vctrl, preset ties it to vmid | filter.r, c1, c2, leak, vmid |
-| divider | divide-by-N of ck0 rising edges, restarted by div_rst, output after divider.delay | divider.delay |
+| divider | divide-by-N of ck0 rising edges; div_rst resets it at once and is released on the next ck0 falling edge, which gives the first div edge, and the grid counts N rising edges from the one before that falling edge; every change of div comes divider.delay after its cause | divider.delay |
 | dz_pfd | tri-state PFD on the reference delayed by pfd.offset, an output shown only after it has led by the dead zone, outside and outside_wide from the last comparison | pfd.* |
 | fll_pump | fll.current while up or dn, with fll_en | fll.current |
 | null_comparator | q = held (stage 2, inverted) above null.threshold, clocked 20 ps after the stage-2 sample | null.threshold |
 | bias | ready 20 ns after power-up | |
+
+The divider restarts as the transistor divider does (doc/notes/divider-models-restart-edge.md), so a
+release anywhere within half a period of a ck0 rising edge keeps that edge's grid. Its first edge
+after a release is 8.8 to 20.1 ps earlier than on transistors, because the fit holds one delay.
 
 The ring's phase is the single state of the oscillator. The sampler reads it between the ring's own
 events from the frequency and its slope at the last event, so a sample costs no integration step.
