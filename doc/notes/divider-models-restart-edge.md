@@ -52,6 +52,31 @@ The same deck on the old library (0.65 CPU s) put the first div edge on the grid
 periods) for the releases before the edge, one period early, and at 4095.1 ps for those after it and
 for the release after the falling edge, where the transistor divider is at 4345.1 ps.
 
+The model scenarios were run on the committed fits (model/fits) with the old and the new
+model/divider.sv, through model/run.py: step_tb (48 cycles), relock_tb at 4 wake phases over plus
+and minus T/8 with no kick, and every case of benches/logic.py (run_cases). The step and relock
+outputs are identical, cycle for cycle. Every logic case keeps its verdict (125 failures before and
+after, all in the three ramp cases), and acquisition lengths move by a few cycles (up to 205 cycles
+in the loss case at tt and 189 in drift_out at ff), because the FLL helper sees the new first edge
+and grid while the ring is off frequency. The whole set took 508 CPU s before and 493 CPU s after.
+
+## First comparison after a wake
+
+In lock the release comes about 16 ps before a model CK0 rising edge, so the grid does not move, but
+the first div edge now comes half a period later than before. In the step scenario (model, committed
+fits) the first dz_pfd comparison after the wake now finds div this late against the delayed
+reference:
+
+| corner | before (ps) | after (ps) | pfd.window (ps) |
+|---|---|---|---|
+| tt | 15.5 | 140.5 | 140 |
+| ss | 39.9 | 164.9 | 140 |
+| ff | 7.9 | 133.0 | 130 |
+
+outside is therefore set for that one comparison at every corner, and outside_wide (440 ps) is not.
+The transistor divider's first edge comes 8.8 to 20.1 ps later still, so it does the same. The
+comparisons after it are back on the grid (17.4 and 19.3 ps at tt).
+
 ## Limits of the models
 
 The first div edge of the transistor divider comes later after the falling edge than a grid edge
