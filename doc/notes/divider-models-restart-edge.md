@@ -52,6 +52,10 @@ The same deck on the old library (0.65 CPU s) put the first div edge on the grid
 periods) for the releases before the edge, one period early, and at 4095.1 ps for those after it and
 for the release after the falling edge, where the transistor divider is at 4345.1 ps.
 
+`signoff sim signoff/boxelder.toml loop_behavioural --corner tt` (the behavioural loop, a design aid)
+printed the same figures with the old and the new library (lock_err_ps 1.6, count_err 0, the last div
+edge at 274.05 ns), in 42.6 and 46.7 CPU s.
+
 The model scenarios were run on the committed fits (model/fits) with the old and the new
 model/divider.sv, through model/run.py: step_tb (48 cycles), relock_tb at 4 wake phases over plus
 and minus T/8 with no kick, and every case of benches/logic.py (run_cases). The step and relock
@@ -62,7 +66,7 @@ and grid while the ring is off frequency. The whole set took 508 CPU s before an
 
 ## First comparison after a wake
 
-In lock the release comes about 16 ps before a model CK0 rising edge, so the grid does not move, but
+In the step scenario the release comes 10 ps before a model CK0 rising edge, so the grid does not move, but
 the first div edge now comes half a period later than before. In the step scenario (model, committed
 fits) the first dz_pfd comparison after the wake now finds div this late against the delayed
 reference:
