@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -19,6 +21,29 @@ FORMULA = (("slope_v_per_s", "slope"), ("gm_s", "gm"), ("pulse_s", "pulse"), ("k
            ("start_s", "start"), ("delay_s", "delay"))
 
 
+def processes():
+    text = os.environ.get("BOXELDER_PROCESSES", str(fitting.PROCESSES))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"BOXELDER_PROCESSES = {text!r} is not a count of ngspice runs")
+    return int(text)
+
+
+def cost_lines(fit_steps, budget_steps, total_cpu, total_wall):
+    """CPU and wall seconds of every step, then of the whole bench."""
+    lines = []
+    for prefix, steps in (("fit", fit_steps), ("budget", budget_steps)):
+        for step, entry in steps.items():
+            lines.append(f"cpu_s_{prefix}_{step} = {entry['cpu_s']:.1f}")
+            lines.append(f"wall_s_{prefix}_{step} = {entry['wall_s']:.1f}")
+    lines += [f"cpu_s = {total_cpu:.0f}", f"wall_s = {total_wall:.0f}"]
+    return lines
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def loop_lines(fit):
     numbers = loop_gain.numbers(fit)
     bandwidth, phase_margin = loop_gain.discrete_margin(numbers)
@@ -26,6 +51,8 @@ def loop_lines(fit):
     lines = [f"pm_deg = {phase_margin:.2f}", f"bw_mhz = {bandwidth / 1e6:.3f}"]
     lines += [f"{name} = {numbers[key]:.6g}" for name, key in FORMULA]
     lines += [f"pm_continuous_deg = {continuous_margin:.2f}", f"bw_continuous_mhz = {continuous_bandwidth / 1e6:.3f}"]
+    for code, (bandwidth, phase_margin) in enumerate(loop_gain.code_margins(fit)):
+        lines += [f"bw_code{code}_mhz = {bandwidth / 1e6:.3f}", f"pm_code{code}_deg = {phase_margin:.2f}"]
     return lines
 
 
@@ -61,12 +88,16 @@ def main():
     args = parser.parse_args()
     started = time.monotonic()
 
+    fit_steps, budget_steps = {}, {}
     if args.fit:
         fit = load(args.fit)
     else:
         env = fitting.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        fit = fitting.measure(env, folder)
+        slots = processes()
+        budget.PROCESSES = slots
+        fit = fitting.measure(env, folder, processes=slots)
+        fit_steps = {step: dict(entry) for step, entry in fitting.COSTS.items()}
         save(fit, folder / "fit.json")
         print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
 
@@ -81,6 +112,7 @@ def main():
               file=sys.stderr)
     else:
         result = budget.estimate(env, fit, folder)
+        budget_steps = result["steps"]
         for line in budget.lines(result):
             print(line)
         for line in budget.notes(result):
@@ -88,7 +120,8 @@ def main():
         print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
     for line in fit_lines(fit):
         print(line)
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    for line in cost_lines(fit_steps, budget_steps, children_cpu(), time.monotonic() - started):
+        print(line)
 
 
 if __name__ == "__main__":

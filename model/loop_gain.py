@@ -13,9 +13,14 @@ loop gain, and is the margin that the model bench reports.
 import numpy as np
 
 
-def numbers(fit, kvco=None, r_spread=1.0, c_spread=1.0):
+def numbers(fit, kvco=None, r_spread=1.0, c_spread=1.0, code=None):
+    """Every number of the loop gain from one fit, at the fit's pulse-width code unless `code` is given."""
     t_ref = 1 / fit["f_ref"]
-    pulse = fit["pump"]["pulse"][fit["pump"]["code"]]
+    pulses = fit["pump"]["pulse"]
+    code = fit["pump"]["code"] if code is None else code
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < len(pulses):
+        raise ValueError(f"pulse-width code {code!r} is not one of the fit's {len(pulses)} codes")
+    pulse = pulses[code]
     return {
         "slope": fit["sampler"]["slope"],
         "gm": fit["pump"]["gm"],
@@ -128,3 +133,8 @@ def discrete_margin(p, low=1e4, high=None):
         else:
             high = middle
     return low, 180 + float(np.degrees(np.angle(discrete_open_loop(low, p)[0])))
+
+
+def code_margins(fit):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the sampled loop at every pulse-width code."""
+    return [discrete_margin(numbers(fit, code=code)) for code in range(len(fit["pump"]["pulse"]))]

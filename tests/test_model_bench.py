@@ -112,3 +112,11 @@ def test_outside_signoff_fails():
     done, figures = run()
     assert done.returncode != 0
     assert "not run by signoff" in done.stderr
+
+
+def test_every_code_is_printed_from_the_same_fit():
+    done, figures = run("--fit", str(CASES / "fit_known.json"))
+    assert done.returncode == 0, done.stderr
+    assert figures["bw_code2_mhz"] == figures["bw_mhz"]
+    assert figures["pm_code2_deg"] == figures["pm_deg"]
+    assert figures["bw_code0_mhz"] < figures["bw_code2_mhz"] < figures["bw_code7_mhz"]
