@@ -307,8 +307,17 @@ def estimate(env, fit, folder):
         raise BudgetRunError(f"the fit is from {fit['corner']}, the run at {env['SIGNOFF_CORNER']}")
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The stages run one after another, so the children's CPU between them is each stage's own.
+    steps = {}
+    mark = [started, _children_cpu()]
+
+    def stage(name):
+        now, cpu = time.monotonic(), _children_cpu()
+        steps[name] = {"cpu_s": cpu - mark[1], "wall_s": now - mark[0]}
+        mark[:] = [now, cpu]
 
     plan, times, free, kicked, doubled = kick_runs(env, fit, folder / "budget")
+    stage("kicks")
     ring = sensitivity(plan, times, free, kicked, doubled)
     if ring["settle"] > SETTLE_LIMIT:
         raise BudgetRunError(f"a kick's phase still moves {100 * ring['settle']:.1f}% of the largest step a cycle before the next kick")
@@ -320,7 +329,9 @@ def estimate(env, fit, folder):
     points = bias_points(ring["free"], ring["zeros_free"], ring["period"])
     common = 0.5 * (points[0]["ph0p"] + points[0]["ph0n"])
     held = held_runs(env, fit, folder / "budget", points, 1 / ring["period"])
+    stage("held")
     detector = detector_runs(env, fit, folder / "budget", common)
+    stage("detector")
     noise = ring_noise(held, ring["coefficients"])
     result = combine(fit, noise, detector)
     write_table(folder / "phase_noise.txt", result["table"])
@@ -328,8 +339,13 @@ def estimate(env, fit, folder):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.update(ring=ring, noise=noise, detector=detector,
                   cpu_s=(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-                  wall_s=time.monotonic() - started, corner=fit["corner"])
+                  wall_s=time.monotonic() - started, corner=fit["corner"], steps=steps)
     return result
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def lines(result):

@@ -62,6 +62,42 @@ GATE = Gate(PROCESSES)
 GATED_FOLDERS = []
 SEARCH, BLOCK, BANDS = 0, 1, 2
 
+# COST
+# CPU seconds of every ngspice run, by the step its folder belongs to. The band ends run inside
+# benches/ring.py, which does not report a run's CPU, so they take what is left of the children's total.
+STEPS = (("tune_", "search"), ("kvco_", "tuning"), ("preset", "tuning"), ("temp_", "temperature"),
+         ("sampler_transfer", "transfer"), ("pump", "pump"), ("dz_pfd", "pfd"), ("null_comparator", "null"),
+         ("fll_pump", "fll"), ("filter_leak", "leak"), ("bands", "bands"))
+COSTS = {}
+COST_LOCK = threading.Lock()
+
+
+def step_of(folder):
+    name = Path(folder).name
+    for prefix, step in STEPS:
+        if name.startswith(prefix):
+            return step
+    return "other"
+
+
+def account(folder, cpu, wall):
+    with COST_LOCK:
+        entry = COSTS.setdefault(step_of(folder), {"cpu_s": 0.0, "wall_s": 0.0, "runs": 0})
+        entry["cpu_s"] += cpu
+        entry["wall_s"] += wall
+        entry["runs"] += 1
+
+
+def ngspice_run(where):
+    """ngspice -b deck.sp in `where` on one thread; the exit code, the log and the run's CPU seconds."""
+    started = time.monotonic()
+    with open(Path(where) / "run.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=where, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    account(where, cpu, time.monotonic() - started)
+    return os.waitstatus_to_exitcode(status), (Path(where) / "run.log").read_text(errors="replace"), cpu
+
 # RING
 BAND_PROBES = (0, 8, 16, 24, 31)
 KVCO_REACH = 0.05            # V either side of the preset that the loop and the relock droop use
@@ -118,7 +154,14 @@ def _gate_loop_runs():
         where = Path(folder).resolve()
         if not any(where.is_relative_to(inside) for inside in GATED_FOLDERS):
             return plain(folder, log_path)
-        return GATE.run(SEARCH, lambda: plain(folder, log_path))
+
+        def job():
+            started = time.monotonic()
+            code, cpu = plain(folder, log_path)
+            account(where, cpu, time.monotonic() - started)
+            return code, cpu
+
+        return GATE.run(SEARCH, job)
 
     gated.gated = True
     loop_bench.ngspice = gated
@@ -144,10 +187,8 @@ def run_deck(folder, name, text, stop=None):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / "deck.sp").write_text(text)
-    done = GATE.run(BLOCK, lambda: subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, capture_output=True, text=True))
-    log = done.stdout + done.stderr
-    (where / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
+    code, log, _ = GATE.run(BLOCK, lambda: ngspice_run(where))
+    if code != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
         raise FitRunError(f"ngspice failed in {where}: see run.log")
     figures = parse_figures(log)
     if "run_done" not in figures:
@@ -563,7 +604,8 @@ def _parallel(jobs):
 
 def measure_ring_bands(env, low, high):
     def one(band, vctrl, tag):
-        figures, _, _ = GATE.run(BANDS, lambda: ring_bench.simulate(env, band, vctrl, tag))
+        figures, wall, _ = GATE.run(BANDS, lambda: ring_bench.simulate(env, band, vctrl, tag))
+        account("bands", 0.0, wall)
         return figures["f_ghz"] * 1e9
 
     jobs = [lambda band=band, vctrl=vctrl, end=end: (band, end, one(band, vctrl, f"b{band}_{end}"))
@@ -766,6 +808,7 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
     r_spread, c_spread = float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"])
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    COSTS.clear()
 
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     passives = filter_values(subcircuit(netlist, "loop_filter"), r_spread, c_spread)
@@ -818,6 +861,9 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit["cost"] = {"wall_s": time.monotonic() - started,
                    "cpu_s": (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)}
+    if "bands" in COSTS:
+        counted = sum(entry["cpu_s"] for step, entry in COSTS.items() if step != "bands")
+        COSTS["bands"]["cpu_s"] = max(0.0, fit["cost"]["cpu_s"] - counted)
     fit["generated_by"] = (f"model/fit.py through signoff sim at {fit['corner']}, "
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC")
     return check(fit)

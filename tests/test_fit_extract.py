@@ -295,3 +295,20 @@ def test_gate_holds_only_the_fits_own_runs(tmp_path, monkeypatch):
     fitting.loop_bench.ngspice(tmp_path / "transistor", "log")
     assert gated == [fitting.SEARCH]
     assert ran == ["kvco_+25mV", "transistor"]
+
+
+@pytest.mark.parametrize("folder, step", [("tune_b8_350.0mV", "search"), ("kvco_+25mV", "tuning"), ("preset", "tuning"),
+                                          ("temp_55C", "temperature"), ("sampler_transfer", "transfer"),
+                                          ("pump", "pump"), ("filter_leak", "leak"), ("ring_b8_low", "other")])
+def test_runs_are_counted_by_their_step(folder, step):
+    assert fitting.step_of(Path("/tmp/fit") / folder) == step
+
+
+def test_cost_adds_up_by_step():
+    fitting.COSTS.clear()
+    fitting.account("/tmp/fit/tune_b4_350.0mV", 10.0, 12.0)
+    fitting.account("/tmp/fit/tune_b12_350.0mV", 5.5, 6.0)
+    fitting.account("/tmp/fit/pump", 2.0, 2.5)
+    assert fitting.COSTS["search"] == {"cpu_s": 15.5, "wall_s": 18.0, "runs": 2}
+    assert fitting.COSTS["pump"]["runs"] == 1
+    fitting.COSTS.clear()

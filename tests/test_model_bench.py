@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import os
 import subprocess
@@ -10,6 +11,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "model.py"
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bench_module():
+    # benches/model.py shares its name with the model package, so it is loaded from its path
+    spec = importlib.util.spec_from_file_location("model_bench", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run(*arguments):
@@ -120,3 +129,22 @@ def test_every_code_is_printed_from_the_same_fit():
     assert figures["bw_code2_mhz"] == figures["bw_mhz"]
     assert figures["pm_code2_deg"] == figures["pm_deg"]
     assert figures["bw_code0_mhz"] < figures["bw_code2_mhz"] < figures["bw_code7_mhz"]
+
+
+def test_cost_lines_by_step():
+    bench = bench_module()
+    lines = bench.cost_lines({"search": {"cpu_s": 120.04, "wall_s": 130.0, "runs": 7}},
+                             {"kicks": {"cpu_s": 60.0, "wall_s": 61.0}}, 600.4, 700.6)
+    assert lines == ["cpu_s_fit_search = 120.0", "wall_s_fit_search = 130.0", "cpu_s_budget_kicks = 60.0",
+                     "wall_s_budget_kicks = 61.0", "cpu_s = 600", "wall_s = 701"]
+
+
+@pytest.mark.parametrize("value, good", [("1", True), ("3", True), ("0", False), ("two", False), ("-1", False)])
+def test_processes_from_the_environment(monkeypatch, value, good):
+    bench = bench_module()
+    monkeypatch.setenv("BOXELDER_PROCESSES", value)
+    if good:
+        assert bench.processes() == int(value)
+    else:
+        with pytest.raises(ValueError):
+            bench.processes()
