@@ -82,9 +82,27 @@ def fit_lines(fit):
             f"fit_wall_s = {fit['cost']['wall_s']:.0f}"]
 
 
+def gain_lines(fit):
+    ring, sampler, pump = fit["ring"], fit["sampler"], fit["pump"]
+    return [f"band_used = {ring['band_used']}",
+            f"vctrl_v = {ring['vctrl']:.4f}",
+            f"kvco_ghz_per_v = {ring['kvco'] / 1e9:.4f}",
+            f"kvco_max_ghz_per_v = {ring['kvco_max'] / 1e9:.4f}",
+            f"ring_amplitude_v = {ring['amplitude']:.4f}",
+            f"sampler_slope_mv_per_ps = {sampler['slope'] * 1e-9:.3f}",
+            f"sampler_null_ps = {sampler['null'] * 1e12:.2f}",
+            f"gm_us = {pump['gm'] * 1e6:.2f}",
+            f"pulse_code = {pump['code']}",
+            f"pulse_ps = {pump['pulse'][pump['code']] * 1e12:.1f}",
+            f"pulse_start_ps = {pump['start'] * 1e12:.1f}"]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fit", type=Path, help="print the figures of a saved fit instead of measuring one")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--fit", type=Path, help="print the figures of a saved fit instead of measuring one")
+    source.add_argument("--loop-gain", action="store_true",
+                        help="measure only what the loop gain takes and print its figures, with no fit saved and no rj_ps")
     args = parser.parse_args()
     started = time.monotonic()
 
@@ -96,10 +114,13 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         slots = processes()
         budget.PROCESSES = slots
-        fit = fitting.measure(env, folder, processes=slots)
+        if args.loop_gain:
+            fit = fitting.measure_loop_gain(env, folder, processes=slots)
+        else:
+            fit = fitting.measure(env, folder, processes=slots)
+            save(fit, folder / "fit.json")
+            print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
         fit_steps = {step: dict(entry) for step, entry in fitting.COSTS.items()}
-        save(fit, folder / "fit.json")
-        print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
 
     print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
     for line in loop_lines(fit):
@@ -107,8 +128,8 @@ def main():
 
     # The budget runs its own ring, sampler and pump decks at the corner on the fit just measured,
     # so a saved fit gives the margin alone and no rj_ps.
-    if args.fit:
-        print("rj_ps is not printed for a saved fit: the jitter budget runs only on a fit measured in the same run",
+    if args.fit or args.loop_gain:
+        print("rj_ps is not printed: the jitter budget runs only on a whole fit measured in the same run",
               file=sys.stderr)
     else:
         result = budget.estimate(env, fit, folder)
@@ -118,7 +139,7 @@ def main():
         for line in budget.notes(result):
             print(line, file=sys.stderr)
         print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
-    for line in fit_lines(fit):
+    for line in gain_lines(fit) if args.loop_gain else fit_lines(fit):
         print(line)
     for line in cost_lines(fit_steps, budget_steps, children_cpu(), time.monotonic() - started):
         print(line)

@@ -63,11 +63,10 @@ GATED_FOLDERS = []
 SEARCH, BLOCK, BANDS = 0, 1, 2
 
 # COST
-# CPU seconds of every ngspice run, by the step its folder belongs to. The band ends run inside
-# benches/ring.py, which does not report a run's CPU, so they take what is left of the children's total.
-STEPS = (("tune_", "search"), ("kvco_", "tuning"), ("preset", "tuning"), ("temp_", "temperature"),
-         ("sampler_transfer", "transfer"), ("pump", "pump"), ("dz_pfd", "pfd"), ("null_comparator", "null"),
-         ("fll_pump", "fll"), ("filter_leak", "leak"), ("bands", "bands"))
+# CPU seconds of every ngspice run, by the step its folder belongs to
+STEPS = (("search_", "search"), ("kvco_", "tuning"), ("temp_", "temperature"), ("sampler_transfer", "transfer"),
+         ("pump", "pump"), ("dz_pfd", "pfd"), ("null_comparator", "null"), ("fll_pump", "fll"),
+         ("filter_leak", "leak"), ("bands_", "bands"))
 COSTS = {}
 COST_LOCK = threading.Lock()
 
@@ -107,10 +106,16 @@ TEMP_RANGE = (-40.0, 125.0)
 
 # SAMPLER
 TRANSFER_POINTS = 16         # sample instants over one ring period
-TRANSFER_CYCLES = 4          # ring periods between reference edges
+TRANSFER_CYCLES = 2          # ring periods between reference edges
 HELD_SETTLE = 50e-12         # held value read this long after the sampling edge, as the loop bench does
 HELD_READ = 100e-12          # the same after the source edge in the block decks
 NULL_REACH = 1 / 8           # of a period either side of the null for the slope fit
+
+# BLOCK DECKS
+# The pump and null comparator decks step their reference every 2 ns, not every 4 ns: each held
+# level is tracked, held and pumped well inside one 2 ns cycle (the longest pulse, code 7 at ss, is
+# 530 ps), so the figures do not move and the runs take half as long.
+BLOCK_PERIOD = 2e-9
 
 # PUMP
 PUMP_LEVELS_MV = (0, 10, -10, 30, -30, 60, -60, 100, -100, 150, -150, 200, -200, 300, -300)
@@ -381,32 +386,48 @@ def comparator_threshold(levels, decisions):
 REFERENCE_SOURCE = re.compile(r"(?m)^vref ref_src 0 PULSE\(.*\)$")
 
 
+def stand_in(levels, first_edge, period):
+    """PWL points of a ring stand-in that holds one level a cycle, changed 0.5 ns before each edge
+    while the sampler tracks."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        change = first_edge + index * period - 0.5e-9
+        points += [(change, levels[index - 1]), (change + 0.1e-9, levels[index])]
+    return points
+
+
 def pump_body(env, code):
+    """Charge against held level at `code`, then one edge at each code for its pulse width, in one run."""
     vdd = float(env["SIGNOFF_VDD"])
-    period = 1 / F_REF
+    period = BLOCK_PERIOD
+    first = 1e-9
     levels = [level * 1e-3 for level in PUMP_LEVELS_MV]
-    # The ring stand-in holds one differential level a reference cycle, changed while the sampler tracks.
-    pwl_p, pwl_n = [], []
-    for index, level in enumerate(levels):
-        start = 0.0 if index == 0 else 1e-9 + index * period - 0.5e-9
-        pwl_p += [f"{start:.6g} {{vcm+{level / 2:.6g}}}", f"{start + 0.1e-9:.6g} {{vcm+{level / 2:.6g}}}"]
-        pwl_n += [f"{start:.6g} {{vcm-{level / 2:.6g}}}", f"{start + 0.1e-9:.6g} {{vcm-{level / 2:.6g}}}"]
-    stop = 1e-9 + len(levels) * period - 0.6e-9
+    codes = list(range(8))
+    ring = stand_in(levels + [0.0] * len(codes), first, period)
+    pwl_p = " ".join(f"{t:.6g} {{vcm+{level / 2:.6g}}}" for t, level in ring)
+    pwl_n = " ".join(f"{t:.6g} {{vcm-{level / 2:.6g}}}" for t, level in ring)
+
+    def bit_source(bit):
+        values = [code] * len(levels) + codes
+        points = stand_in([(1 - ((value >> bit) & 1)) * vdd for value in values], first, period)
+        return f"vcode{bit} code{bit}_b 0 pwl({' '.join(f'{t:.6g} {v:.4g}' for t, v in points)})"
+
+    stop = first + (len(levels) + len(codes) - 1) * period + 1.6e-9
     lines = ["* At -40 C the operating point needs a shunt on every node.",
              ".options method=trap rshunt=1e10",
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 ib_ring ib_samp ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid_bias vbn_buf bias",
              "",
              "* REFERENCE",
-             f"vref ref_src 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+             f"vref ref_src 0 pulse(0 {{vdd}} {first:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
              "rref ref_src ref_in 200",
              "xref1 0 vdd ref_in ref_b INVx2_ASAP7_75t_R",
              "xref2 0 vdd ref_b ref INVx4_ASAP7_75t_R",
              "",
              "* RING STAND-IN",
              ".param vcm=0.51",
-             f"vin_p sp 0 pwl({' '.join(pwl_p)})",
-             f"vin_n sn 0 pwl({' '.join(pwl_n)})",
+             f"vin_p sp 0 pwl({pwl_p})",
+             f"vin_n sn 0 pwl({pwl_n})",
              "rring_p sp inp 1k",
              "rring_n sn inn 1k",
              "cring_p inp 0 8f",
@@ -414,9 +435,7 @@ def pump_body(env, code):
              "xs vdd 0 ref inp inn ib_samp holdp holdn sampler",
              "",
              "* CODE AND ENABLE",
-             "vcode2 code2_b 0 dc 0",
-             "vcode1 code1_b 0 dc 0",
-             "vcode0 code0_b 0 dc 0",
+             *[bit_source(bit) for bit in (2, 1, 0)],
              "xcode2 0 vdd code2_b pulse2 INVx1_ASAP7_75t_R",
              "xcode1 0 vdd code1_b pulse1 INVx1_ASAP7_75t_R",
              "xcode0 0 vdd code0_b pulse0 INVx1_ASAP7_75t_R",
@@ -435,19 +454,13 @@ def pump_body(env, code):
              "",
              ".control",
              "set num_threads=1",
-             f"let half = {vdd / 2:.4g}"]
-
-    def code_levels(value):
-        return [(1 - ((value >> bit) & 1)) * vdd for bit in range(3)]
-
-    level0, level1, level2 = code_levels(code)
-    lines += [f"alter vcode0 dc = {level0:.4g}", f"alter vcode1 dc = {level1:.4g}", f"alter vcode2 dc = {level2:.4g}",
-              f"tran 1p {stop:.6g} 0 2p",
-              "let vh = v(holdp) - v(holdn)"]
+             f"let half = {vdd / 2:.4g}",
+             f"tran 1p {stop:.6g} 0 2p",
+             "let vh = v(holdp) - v(holdn)"]
     for index in range(len(levels)):
-        edge = 1e-9 + index * period
+        edge = first + index * period
         lines += [f"meas tran h{index} find vh at={edge + HELD_READ:.6g}",
-                  f"meas tran q{index} integ i(vprobe) from={edge - 0.5e-9:.6g} to={edge + 1.5e-9:.6g}",
+                  f"meas tran q{index} integ i(vprobe) from={edge - period / 4:.6g} to={edge + 3 * period / 4:.6g}",
                   f"echo held_{index} = $&h{index}",
                   f"echo charge_{index} = $&q{index}"]
     # the sampling instant and the pulse of the default code, on the first edge
@@ -455,16 +468,14 @@ def pump_body(env, code):
               "meas tran t_on when v(xgm.pulse)=$&half rise=1",
               "echo sample_time = $&t_sample",
               "echo pulse_on = $&t_on"]
-    for value in range(8):
-        level0, level1, level2 = code_levels(value)
-        lines += [f"alter vcode0 dc = {level0:.4g}", f"alter vcode1 dc = {level1:.4g}", f"alter vcode2 dc = {level2:.4g}",
-                  "tran 1p 3n 0 2p",
-                  "meas tran t_on when v(xgm.pulse)=$&half rise=1",
-                  "meas tran t_off when v(xgm.pulse)=$&half fall=1",
-                  "let width = t_off - t_on",
+    for value in codes:
+        edge = first + (len(levels) + value) * period
+        lines += [f"meas tran on{value} when v(xgm.pulse)=$&half rise=1 td={edge - 0.5e-9:.6g}",
+                  f"meas tran off{value} when v(xgm.pulse)=$&half fall=1 td={edge - 0.5e-9:.6g}",
+                  f"let width = off{value} - on{value}",
                   f"echo pulse_{value} = $&width"]
     lines += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end", "echo run_done = 1", ".endc"]
-    return "\n".join(lines), len(levels)
+    return "\n".join(lines), len(levels), stop
 
 
 def pfd_body():
@@ -504,14 +515,11 @@ def fll_body(env, vout):
 
 def null_body(env):
     vdd = float(env["SIGNOFF_VDD"])
-    period = 1 / F_REF
+    period = BLOCK_PERIOD
     levels = [level * 1e-3 for level in NULL_LEVELS_MV]
-    pwl_p, pwl_n = [], []
-    for index, level in enumerate(levels):
-        start = 0.0 if index == 0 else 1e-9 + index * period - 0.5e-9
-        for at in (start, start + 0.1e-9):
-            pwl_p.append(f"{at:.6g} {{vcm+{level / 2:.6g}}}")
-            pwl_n.append(f"{at:.6g} {{vcm-{level / 2:.6g}}}")
+    ring = stand_in(levels, 1e-9, period)
+    pwl_p = [f"{t:.6g} {{vcm+{level / 2:.6g}}}" for t, level in ring]
+    pwl_n = [f"{t:.6g} {{vcm-{level / 2:.6g}}}" for t, level in ring]
     stop = 1e-9 + len(levels) * period
     lines = [".options method=trap rshunt=1e10",
              "vdd vdd 0 {vdd}",
@@ -597,16 +605,86 @@ def leak_body(env, vctrl, code):
 
 # MEASUREMENT
 def _parallel(jobs):
+    if not jobs:
+        return []
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
 
+# RING BENCH DECK
+RING_FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)")
+RING_OP_FAILED = "operating point could not be simulated"
+
+
+def ring_frequency(env, band, vctrl, name, rank):
+    """benches/ring.py's run (ring, bias, samplers and buffers) through the gate.
+
+    ring.py does not report a run's CPU, so the run is charged what the children used meanwhile,
+    which is exact while the gate holds one slot.
+    """
+    def job():
+        started, before = time.monotonic(), children_cpu()
+        figures, _, _ = ring_bench.simulate(env, band, vctrl, name)
+        account(name, children_cpu() - before, time.monotonic() - started)
+        return figures["f_ghz"] * 1e9
+
+    return GATE.run(rank, job)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ring_at_temperature(env, band, vctrl, temp):
+    """benches/ring.py's deck with a .temp line after the netlist, which takes the place of the
+    header's temperature, tried with each of its node sets and steps as the ring bench does."""
+    folder = Path(env["SIGNOFF_DIR"]) / f"temp_{temp:g}C"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = f'.include "{env["SIGNOFF_NETLIST"]}"'
+    for node_set in ring_bench.NODE_SETS:
+        for max_step in ring_bench.MAX_STEPS:
+            text = ring_bench.deck(env, band, vctrl, node_set, max_step)
+            if netlist not in text:
+                raise FitRunError("the ring deck no longer includes the netlist where the temperature line goes")
+            (folder / "deck.sp").write_text(text.replace(netlist, f"{netlist}\n.temp {temp:g}", 1))
+            code, log, _ = ngspice_run(folder)
+            if RING_OP_FAILED in log or "timestep too small" not in log.lower():
+                break
+        if RING_OP_FAILED not in log:
+            break
+    if code != 0 or RING_FAILED.search(log):
+        raise FitRunError(f"ngspice failed in {folder}: see run.log")
+    end = re.search(r"run_end = (\S+)", log)
+    if not end or float(end[1]) < ring_bench.STOP * 0.999:
+        raise FitRunError(f"the run in {folder} stopped before {ring_bench.STOP * 1e9:.1f} ns")
+    if not re.search(rf"TEMP = {temp:.6f}", log):
+        raise FitRunError(f"the run in {folder} did not report {temp:g} C")
+    return ring_bench.oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]))["f_ghz"] * 1e9
+
+
+class RingSearch(loop_bench.Search):
+    """The loop bench's preset search, run on the ring bench's deck.
+
+    A run there costs about a sixth of a loop deck run. At tt it puts the ring 0.39 to 0.44 MHz
+    (about 100 ppm) above the loaded pll_core, with Kvco within 0.05% of it.
+    """
+
+    def measure(self, pairs):
+        jobs = [(band, vctrl) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]
+        self.runs += len(jobs)
+        if self.runs > loop_bench.SEARCH_RUNS + 3:
+            raise loop_bench.BenchError(f"the preset search passed {loop_bench.SEARCH_RUNS + 3} runs")
+        found = _parallel([lambda band=band, vctrl=vctrl: ring_frequency(self.env, band, vctrl, f"search_b{band}_{vctrl * 1e3:.1f}mV", SEARCH)
+                           for band, vctrl in jobs])
+        for (band, vctrl), frequency in zip(jobs, found):
+            self.points[(band, round(vctrl, 6))] = frequency
+
+
 def measure_ring_bands(env, low, high):
     def one(band, vctrl, tag):
-        figures, wall, _ = GATE.run(BANDS, lambda: ring_bench.simulate(env, band, vctrl, tag))
-        account("bands", 0.0, wall)
-        return figures["f_ghz"] * 1e9
+        return ring_frequency(env, band, vctrl, f"bands_{tag}", BANDS)
 
     jobs = [lambda band=band, vctrl=vctrl, end=end: (band, end, one(band, vctrl, f"b{band}_{end}"))
             for band in BAND_PROBES for vctrl, end in ((low, "low"), (high, "high"))]
@@ -617,7 +695,7 @@ def measure_ring_bands(env, low, high):
 
 
 def measure_preset(env, n):
-    search = loop_bench.Search(env, n)
+    search = RingSearch(env, n)
     band = search.band()
     vctrl = search.vctrl(band)
     return search, band, vctrl
@@ -663,46 +741,55 @@ def preset_from(record, env, n):
     return search, band, float(vctrl), point
 
 
-def measure_tuning(env, search, band, vctrl, vdd, preset_point=None):
-    """The Kvco points either side of the preset, and the preset run unless the loop bench gave it."""
-    def point(offset):
-        level = vctrl + offset
-        result = loop_bench.open_loop(env, band, level, search.n, f"kvco_{offset * 1e3:+.0f}mV")
-        return level, result["wave"]["frequency"]
+def measure_tuning(env, search, band, vctrl, preset_point=None):
+    """The Kvco points either side of the preset on the ring bench's deck, added to the search's curve.
 
-    def confirm():
-        if preset_point is not None:
-            return preset_point
-        return loop_bench.confirm_point(env, search, band, vctrl, vdd)
+    A search on the loop deck (the loop bench's, given with its preset run) sits about 0.4 MHz below
+    the ring bench's deck, so the points then move by the difference at the preset, which one more
+    run measures. Returns the preset run's figures as given, or None, and the ring deck's frequency
+    at the preset.
+    """
+    jobs = [lambda offset=offset: ring_frequency(env, band, vctrl + offset, f"kvco_{offset * 1e3:+.0f}mV", BLOCK)
+            for offset in KVCO_POINTS]
+    own = preset_point is None
+    if not own:
+        jobs.append(lambda: ring_frequency(env, band, vctrl, "kvco_preset", BLOCK))
+    results = _parallel(jobs)
+    ring_preset = search.at(band, vctrl) if own else results[-1]
+    shift = search.at(band, vctrl) - ring_preset
+    for offset, frequency in zip(KVCO_POINTS, results):
+        search.points[(band, round(vctrl + offset, 6))] = frequency + shift
+    return preset_point, ring_preset
 
-    results = _parallel([confirm] + [lambda offset=offset: point(offset) for offset in KVCO_POINTS])
-    point_figures = results[0]
-    for level, frequency in results[1:]:
-        search.points[(band, round(level, 6))] = frequency
-    return point_figures
+
+def measure_temperature(env, band, vctrl):
+    """The ring bench's deck at the preset, TEMP_STEP toward the middle of the range."""
+    other = temperature_step(float(env["SIGNOFF_TEMP"]))
+    return other, GATE.run(BLOCK, lambda: ring_at_temperature(env, band, vctrl, other))
 
 
-def measure_temperature(env, band, vctrl, n):
-    temp = float(env["SIGNOFF_TEMP"])
-    other = temperature_step(temp)
+def transfer_point(t, reference, sample_clock, ring_p, ring_n, div, vdd):
+    """The preset run's figures from the transfer run: sampler and divider delays and the ring's amplitude.
 
-    def text(node_set, max_step):
-        deck = loop_bench.deck(env, band=band, n=n, stop=loop_bench.TUNE_STOP, pump_on=False, vctrl_forced=vctrl,
-                               saves=loop_bench.TUNE_SAVES, node_set=node_set, max_step=max_step)
-        netlist = f'.include "{env["SIGNOFF_NETLIST"]}"'
-        if netlist not in deck:
-            raise FitRunError("the loop deck no longer includes the netlist where the temperature line goes")
-        # The header sets the corner's temperature; a later .temp line takes its place.
-        return deck.replace(netlist, f"{netlist}\n.temp {other:g}", 1)
-
-    result = loop_bench.run(env, f"temp_{other:g}C", loop_bench.TUNE_STOP, loop_bench.TRANSISTOR_STEPS, text=text)
-    table = read_table(result["folder"] / "table.txt")
-    log = result["log"]
-    if not re.search(rf"TEMP = {other:.6f}", log):
-        raise FitRunError(f"the run at {other:g} C did not report that temperature (see {result['folder']})")
-    wave = loop_bench.ring_waveform(table.column("time"), table.column(loop_bench.RING_P), table.column(loop_bench.RING_N),
-                                    loop_bench.FIT_START)
-    return other, wave["frequency"]
+    The sampler's delay is its first clock edge after the first reference edge. The divider's is the
+    median of its edges after the ring's rising crossings.
+    """
+    level = vdd / 2
+    edges = crossings(t, reference, level, "rising")
+    samples = crossings(t, sample_clock, level, "rising")
+    divided = crossings(t, div, level, "rising")
+    wave = loop_bench.ring_waveform(t, ring_p, ring_n, loop_bench.FIT_START)
+    zeros = crossings(t, ring_p - ring_n, 0.0, "rising")
+    zeros = zeros[zeros > loop_bench.FIT_START]
+    if not (edges.size and zeros.size):
+        raise FitRunError("the transfer run shows no reference edge or ring crossing")
+    samples = samples[samples > edges[0]]
+    divided = divided[divided > zeros[0]]
+    if not (samples.size and divided.size):
+        raise FitRunError("the transfer run shows no sample or divider edge after its first reference edge")
+    return {"frequency": wave["frequency"], "sample_delay": float(samples[0] - edges[0]),
+            "divider_delay": float(np.median(loop_bench.delay_after(divided, zeros, 1 / wave["frequency"]))),
+            "wave": {"amplitude": wave["amplitude"]}}
 
 
 def measure_transfer(env, band, vctrl, n, frequency, vdd):
@@ -710,7 +797,8 @@ def measure_transfer(env, band, vctrl, n, frequency, vdd):
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
     first = loop_bench.FIRST_EDGE
     stop = first + TRANSFER_POINTS * spacing + 0.3e-9
-    saves = [loop_bench.SAMPLE_CLOCK, loop_bench.HELD_P, loop_bench.HELD_N, loop_bench.ISO_P, loop_bench.ISO_N]
+    saves = [loop_bench.SAMPLE_CLOCK, loop_bench.HELD_P, loop_bench.HELD_N, loop_bench.ISO_P, loop_bench.ISO_N,
+             "v(ref_pad)", loop_bench.RING_P, loop_bench.RING_N, "v(div)"]
     steps = reference_steps(first, spacing, TRANSFER_POINTS, 25e-12, vdd)
 
     def text(node_set, max_step):
@@ -732,12 +820,17 @@ def measure_transfer(env, band, vctrl, n, frequency, vdd):
     held_at = np.interp(samples + HELD_SETTLE, t, held)
     transfer = sampler_transfer(samples, zeros, held_at)
     null, slope = null_and_slope(transfer, period)
-    return transfer, null, slope
+    try:
+        point = transfer_point(t, table.column("v(ref_pad)"), table.column(loop_bench.SAMPLE_CLOCK),
+                               table.column(loop_bench.RING_P), table.column(loop_bench.RING_N), table.column("v(div)"), vdd)
+    except MeasureError as error:
+        raise FitRunError(f"the transfer run in {result['folder']}: {error}") from None
+    return transfer, null, slope, point
 
 
 def measure_pump(env, folder, code):
-    body, count = pump_body(env, code)
-    figures, where = run_deck(folder, "pump", block_deck(env, "gm_pump: charge against held voltage and pulse widths", body), stop=3e-9)
+    body, count, stop = pump_body(env, code)
+    figures, where = run_deck(folder, "pump", block_deck(env, "gm_pump: charge against held voltage and pulse widths", body), stop=stop)
     held = need(figures, [f"held_{index}" for index in range(count)], where)
     charge = need(figures, [f"charge_{index}" for index in range(count)], where)
     pulses = need(figures, [f"pulse_{value}" for value in range(8)], where)
@@ -773,7 +866,7 @@ def measure_fll(env, folder, vctrl):
 
 def measure_null(env, folder):
     body, count, vdd = null_body(env)
-    stop = 1e-9 + count / F_REF
+    stop = 1e-9 + count * BLOCK_PERIOD
     figures, where = run_deck(folder, "null_comparator", block_deck(env, "null_comparator: threshold", body), stop=stop)
     held = need(figures, [f"held_{index}" for index in range(count)], where)
     decisions = need(figures, [f"decision_{index}" for index in range(count)], where)
@@ -785,35 +878,65 @@ def measure_leak(env, folder, vctrl, code):
     return need(figures, ["leak", "vmid"], where)
 
 
-def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
-    """A fit of every block at the signoff corner of `env`, run in `folder` on `processes` ngspice slots.
-
-    `preset` is a record of preset_record(): the loop bench's search, band, vctrl and preset run,
-    which the fit then takes in place of running its own.
-    """
+def _start(env, folder, processes):
+    """The fit's folder, its gate of `processes` ngspice slots, vdd and the filter's R and C."""
     global GATE
     if isinstance(processes, bool) or not isinstance(processes, int) or processes < 1:
         raise FitRunError(f"the fit needs one ngspice slot or more, not {processes!r}")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(env, SIGNOFF_DIR=str(folder))
-    if preset is not None:
-        preset = preset_from(preset, env, n)
     GATE = Gate(processes)
     GATED_FOLDERS.append(folder)
     _gate_loop_runs()
-    vdd = float(env["SIGNOFF_VDD"])
+    COSTS.clear()
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    passives = filter_values(subcircuit(netlist, "loop_filter"), float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"]))
+    return env, folder, float(env["SIGNOFF_VDD"]), passives
+
+
+def measure_loop_gain(env, folder, n=N_DEFAULT, processes=PROCESSES):
+    """Only what model/loop_gain.py takes: the preset search and Kvco points on the ring bench's deck,
+    the sampler's transfer and the pump, in about a third of a whole fit's CPU time.
+
+    The result holds the keys of a fit that loop_gain.numbers() reads and no others, so
+    model/params.check() refuses it and no model run can take it.
+    """
+    env, folder, vdd, passives = _start(env, folder, processes)
+    started, cpu_before = time.monotonic(), children_cpu()
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        pumped = pool.submit(measure_pump, env, folder, loop_bench.PULSE_CODE)
+        search, band, vctrl = measure_preset(env, n)
+        transfer = pool.submit(measure_transfer, env, band, vctrl, n, search.at(band, vctrl), vdd)
+        measure_tuning(env, search, band, vctrl)
+        _, null, slope, point = transfer.result()
+        pump = pumped.result()
+    curve = search.curve(band)
+    return {"corner": env["SIGNOFF_CORNER"], "f_ref": F_REF, "n": n,
+            "ring": {"band_used": band, "vctrl": vctrl, "kvco": search.kvco(band, vctrl),
+                     "kvco_max": kvco_max(curve, vctrl, KVCO_REACH), "amplitude": point["wave"]["amplitude"]},
+            "sampler": {"slope": slope, "null": null, "delay": point["sample_delay"]},
+            "pump": {key: pump[key] for key in ("gm", "code", "pulse", "start")},
+            "filter": passives,
+            "cost": {"wall_s": time.monotonic() - started, "cpu_s": children_cpu() - cpu_before},
+            "generated_by": f"model/fit.py, loop gain only, through signoff sim at {env['SIGNOFF_CORNER']}"}
+
+
+def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
+    """A fit of every block at the signoff corner of `env`, run in `folder` on `processes` ngspice slots.
+
+    `preset` is a record of preset_record(): the loop bench's search, band, vctrl and preset run,
+    which the fit then takes in place of running its own.
+    """
+    env, folder, vdd, passives = _start(env, folder, processes)
+    if preset is not None:
+        preset = preset_from(preset, env, n)
     low, high = loop_bench.WINDOW_MARGIN, vdd - loop_bench.WINDOW_MARGIN
     code = loop_bench.PULSE_CODE
     r_spread, c_spread = float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"])
-    started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    COSTS.clear()
+    started, cpu_before = time.monotonic(), children_cpu()
 
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    passives = filter_values(subcircuit(netlist, "loop_filter"), r_spread, c_spread)
-
-    # The preset search is the longest chain, so the blocks and the band ends fill the other slot.
+    # The search's runs rank first, then the transfer run, the longest of all, as soon as the preset is known.
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
         if preset is None:
             searched = pool.submit(measure_preset, env, n)
@@ -825,21 +948,21 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
         else:
             search, band, vctrl, preset_point = preset
 
-        # The transfer run is the longest after the search, so it starts with the tuning runs.
         transfer = pool.submit(measure_transfer, env, band, vctrl, n, search.at(band, vctrl), vdd)
-        tuned = pool.submit(measure_tuning, env, search, band, vctrl, vdd, preset_point)
-        heated = pool.submit(measure_temperature, env, band, vctrl, n)
+        tuned = pool.submit(measure_tuning, env, search, band, vctrl, preset_point)
+        heated = pool.submit(measure_temperature, env, band, vctrl)
         fll = pool.submit(measure_fll, env, folder, vctrl)
         leak = pool.submit(measure_leak, env, folder, vctrl, code)
-        point = tuned.result()
-        transfer, null, slope = transfer.result()
+        given, ring_preset = tuned.result()
+        transfer, null, slope, point = transfer.result()
+        if given is not None:
+            point = given
         other_temp, other_frequency = heated.result()
         pump, pfd, comparator = blocks.result()
         measured_bands = bands.result()
         fll, (leak, vmid) = fll.result(), leak.result()
 
     curve = search.curve(band)
-    f_preset = search.at(band, vctrl)
     temp = float(env["SIGNOFF_TEMP"])
     fit = {
         "generated_by": "",
@@ -849,7 +972,7 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
                  "band_used": band, "vctrl": vctrl, "tuning": [[v, f] for v, f in curve],
                  "kvco": search.kvco(band, vctrl), "kvco_max": kvco_max(curve, vctrl, KVCO_REACH),
                  "kvco_reach": KVCO_REACH, "amplitude": point["wave"]["amplitude"],
-                 "temp_coefficient": (other_frequency - f_preset) / f_preset / (other_temp - temp)},
+                 "temp_coefficient": (other_frequency - ring_preset) / ring_preset / (other_temp - temp)},
         "sampler": {"delay": point["sample_delay"], "slope": slope, "null": null, "transfer": transfer},
         "pump": pump,
         "filter": {**passives, "leak": leak, "vmid": vmid},
@@ -858,12 +981,7 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
         "fll": fll,
         "null": comparator,
     }
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fit["cost"] = {"wall_s": time.monotonic() - started,
-                   "cpu_s": (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)}
-    if "bands" in COSTS:
-        counted = sum(entry["cpu_s"] for step, entry in COSTS.items() if step != "bands")
-        COSTS["bands"]["cpu_s"] = max(0.0, fit["cost"]["cpu_s"] - counted)
+    fit["cost"] = {"wall_s": time.monotonic() - started, "cpu_s": children_cpu() - cpu_before}
     fit["generated_by"] = (f"model/fit.py through signoff sim at {fit['corner']}, "
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC")
     return check(fit)

@@ -297,18 +297,54 @@ def test_gate_holds_only_the_fits_own_runs(tmp_path, monkeypatch):
     assert ran == ["kvco_+25mV", "transistor"]
 
 
-@pytest.mark.parametrize("folder, step", [("tune_b8_350.0mV", "search"), ("kvco_+25mV", "tuning"), ("preset", "tuning"),
+@pytest.mark.parametrize("folder, step", [("kvco_+25mV", "tuning"), ("kvco_preset", "tuning"),
                                           ("temp_55C", "temperature"), ("sampler_transfer", "transfer"),
-                                          ("pump", "pump"), ("filter_leak", "leak"), ("ring_b8_low", "other")])
+                                          ("pump", "pump"), ("filter_leak", "leak"), ("bands_b8_low", "bands"),
+                                          ("search_b8_322.1mV", "search"), ("ring_b8_low", "other")])
 def test_runs_are_counted_by_their_step(folder, step):
     assert fitting.step_of(Path("/tmp/fit") / folder) == step
 
 
 def test_cost_adds_up_by_step():
     fitting.COSTS.clear()
-    fitting.account("/tmp/fit/tune_b4_350.0mV", 10.0, 12.0)
-    fitting.account("/tmp/fit/tune_b12_350.0mV", 5.5, 6.0)
+    fitting.account("/tmp/fit/search_b4_350.0mV", 10.0, 12.0)
+    fitting.account("/tmp/fit/search_b12_350.0mV", 5.5, 6.0)
     fitting.account("/tmp/fit/pump", 2.0, 2.5)
     assert fitting.COSTS["search"] == {"cpu_s": 15.5, "wall_s": 18.0, "runs": 2}
     assert fitting.COSTS["pump"]["runs"] == 1
     fitting.COSTS.clear()
+
+
+# THE PRESET FIGURES FROM THE TRANSFER RUN
+def transfer_traces(sample_delay, divider_delay, amplitude=0.2):
+    t = np.arange(0, 8e-9, 0.5e-12)
+    period = 250e-12
+    phase = 2 * np.pi * t / period
+    ring_p, ring_n = 0.5 + amplitude / 2 * np.sin(phase), 0.5 - amplitude / 2 * np.sin(phase)
+    def square(edges, high):
+        wave = np.zeros_like(t)
+        for edge in edges:
+            wave[(t >= edge) & (t < edge + high)] = 0.7
+        return wave
+    edges = 2e-9 + np.arange(5) * 1.1e-9
+    reference = square(edges, 0.5e-9)
+    clock = square(edges + sample_delay, 0.5e-9)
+    div = square(1.5e-9 + divider_delay + np.arange(4) * 16 * period, 2e-9)
+    return t, reference, clock, ring_p, ring_n, div
+
+
+@pytest.mark.parametrize("sample_delay, divider_delay", [(28e-12, 61e-12), (41e-12, 17e-12)])
+def test_transfer_point_known_delays(sample_delay, divider_delay):
+    point = fitting.transfer_point(*transfer_traces(sample_delay, divider_delay), 0.7)
+    assert point["sample_delay"] == pytest.approx(sample_delay, abs=1.5e-12)
+    assert point["divider_delay"] == pytest.approx(divider_delay, abs=1.5e-12)
+    assert point["wave"]["amplitude"] == pytest.approx(0.2, rel=1e-3)
+    assert point["frequency"] == pytest.approx(4e9, rel=1e-4)
+
+
+def test_transfer_point_without_edges_fails():
+    t, reference, clock, ring_p, ring_n, div = transfer_traces(28e-12, 61e-12)
+    with pytest.raises(fitting.FitRunError):
+        fitting.transfer_point(t, np.zeros_like(t), clock, ring_p, ring_n, div, 0.7)
+    with pytest.raises(fitting.FitRunError):
+        fitting.transfer_point(t, reference, clock, ring_p, ring_n, np.zeros_like(t), 0.7)

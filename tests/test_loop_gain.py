@@ -107,3 +107,16 @@ def test_loop_margin_needs_a_fit_or_a_corner():
     done, figures = run()
     assert done.returncode != 0
     assert not figures
+
+
+def test_partial_fit_serves_the_loop_gain_alone():
+    from model.params import FitError, check
+    full = known_fit()
+    partial = {"corner": "tt", "f_ref": full["f_ref"], "n": full["n"],
+               "ring": {key: full["ring"][key] for key in ("band_used", "vctrl", "kvco", "kvco_max", "amplitude")},
+               "sampler": {key: full["sampler"][key] for key in ("slope", "null", "delay")},
+               "pump": {key: full["pump"][key] for key in ("gm", "code", "pulse", "start")},
+               "filter": {key: full["filter"][key] for key in ("r", "c1", "c2")}}
+    assert loop_gain.numbers(partial) == loop_gain.numbers(full)
+    with pytest.raises(FitError):
+        check(partial)

@@ -148,3 +148,16 @@ def test_processes_from_the_environment(monkeypatch, value, good):
     else:
         with pytest.raises(ValueError):
             bench.processes()
+
+
+def test_loop_gain_and_saved_fit_exclude_each_other():
+    done, figures = run("--fit", str(CASES / "fit_known.json"), "--loop-gain")
+    assert done.returncode != 0
+    assert not figures
+
+
+def test_loop_gain_outside_signoff_fails():
+    done, figures = run("--loop-gain")
+    assert done.returncode != 0
+    assert "not run by signoff" in done.stderr
+    assert "pm_deg" not in figures
