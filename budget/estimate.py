@@ -22,8 +22,8 @@ from model.params import FitError, load  # noqa: E402
 PROCESSES = 2
 
 # KICKS
-MAIN_KICKS = 16              # on ph0p, evenly over a cycle; 13 are enough for six harmonics
-COMPLEMENT_KICKS = 4         # on ph0n, to check the differential symmetry
+MAIN_KICKS = 20              # on ph0p, evenly over a cycle
+COMPLEMENT_KICKS = 5         # on ph0n, to check the differential symmetry
 KICK_SPACING = 4             # cycles from one kick to the next
 # The ring has settled from its forced start well before the first kick. Trap stops with a
 # 2.5e-24 s step when a pulse vertex falls on the 1 ps output grid, so every kick sits 0.37 ps off it.
