@@ -12,26 +12,42 @@ from the model fitted to schematic block runs, and the bench says so on its firs
 
 | key | run | deck |
 |---|---|---|
-| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | preset search of benches/loop.py (Search), whole pll_core open loop with vctrl forced | loop bench deck, 4 ns a point |
+| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | the loop bench's preset search (Search in benches/loop.py), run on the ring bench's deck | benches/ring.py's deck, 2.4 ns a point |
 | ring.kvco_max | four more points at the preset plus and minus 25 and 50 mV | the same |
-| ring.amplitude, sampler.delay, divider.delay | confirm_point of benches/loop.py at the preset | the same, 7 ns |
-| ring.temp_coefficient | one tuning run at the preset with a .temp line 30 K toward the middle of the range | the same, 4 ns |
-| ring.bands | bands 0, 8, 16, 24 and 31 at both window ends, the rest interpolated | benches/ring.py's deck, 2.4 ns |
-| sampler.transfer, null, slope | 16 reference edges 4 ring periods plus 1/16 period apart, so one period of offsets is covered | loop bench deck, reference replaced |
-| pump.transfer, gm, pulse, start | 15 held levels from -300 to 300 mV at code 2, then every code | gm_pump with bias, sampler and filter (after benches/gm_pump.sp) |
+| ring.temp_coefficient | one run at the preset with a .temp line 30 K toward the middle of the range | the same |
+| ring.bands | bands 0, 8, 16, 24 and 31 at both window ends, the rest interpolated | the same |
+| sampler.transfer, null, slope | 16 reference edges 2 ring periods plus 1/16 period apart, so one period of offsets is covered | loop bench deck, vctrl forced, reference replaced |
+| ring.amplitude, sampler.delay, divider.delay | the same transfer run: the ring's swing, the sampler clock after the first reference edge, the divider after the ring's crossings | the same |
+| pump.transfer, gm, pulse, start | 15 held levels from -300 to 300 mV at code 2, then one edge at every code, in one run on a 2 ns reference | gm_pump with bias, sampler and filter (after benches/gm_pump.sp) |
 | pfd.* | benches/dz_pfd.sp as it stands | dz_pfd with fll_pump |
 | fll.current | up and down at the preset vctrl, from the bias block | fll_pump |
-| null.threshold | eight held levels from -2 to 2 mV, alternating in sign | sampler and null_comparator (after benches/null_comparator.sp) |
+| null.threshold | eight held levels from -2 to 2 mV, alternating in sign, on a 2 ns reference | sampler and null_comparator (after benches/null_comparator.sp) |
 | filter.leak, vmid | 10 us of standby with iso set, both pumps off and vctrl held at the preset | loop_filter, gm_pump, fll_pump, bias |
 
 R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's spreads.
 
-The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
-first of the two ngspice slots, the block decks the next and the band ends the last. The gate
-patches the loop bench's ngspice call, but it holds only runs whose folder lies inside the fit's own
-folder, so a loop bench that imports the fit never queues its own runs behind it. A corner takes 730 to 770 CPU
-seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 75 ns of it over the
-search, the tuning points, the transfer and the temperature run.
+When the loop bench hands the fit its own search and preset run (both on the loop deck), the fit
+takes ring.vctrl, ring.tuning, ring.amplitude and the delays from them. The Kvco points still run
+on the ring bench's deck, with one more run at the preset, and move by the difference of the two
+decks there, so the curve stays one curve.
+
+The ring bench's deck leaves out the lane loads, the divider, the PFD and the pump, and costs
+about 7 s of CPU a run against about 47 s for the loop deck. At tt it runs the ring 0.39 to 0.44 MHz
+(about 100 ppm) faster than the loaded pll_core at band 8 and the same vctrl, and its Kvco over
+the preset plus and minus 50 mV is within 0.05% of the loop deck's. The preset that the fit finds
+therefore sits about 0.2 mV below the loop bench's, well inside the 1 MHz that the preset search
+allows.
+
+The gate in model/fit.py holds every ngspice run of the fit to the slots it is given (two unless
+BOXELDER_PROCESSES says otherwise for the model bench). A waiting search run goes first, then the
+transfer and block decks, then the band ends. The gate patches the loop bench's ngspice call, but
+it holds only runs whose folder lies inside the fit's own folder, so a loop bench that imports the
+fit never queues its own runs behind it. Every run's CPU seconds are counted by its step, and the
+model bench prints them (doc/notes/model-bench-share.md).
+
+`benches/model.py --loop-gain` (signoff bench model_loop) measures only the search, the Kvco
+points, the transfer and the pump, and prints pm_deg, bw_mhz and every code's bandwidth from
+them. It saves no fit and gives no rj_ps, so it serves design work and no row.
 
 ## Choices
 
