@@ -348,3 +348,41 @@ def test_transfer_point_without_edges_fails():
         fitting.transfer_point(t, np.zeros_like(t), clock, ring_p, ring_n, div, 0.7)
     with pytest.raises(fitting.FitRunError):
         fitting.transfer_point(t, reference, clock, ring_p, ring_n, np.zeros_like(t), 0.7)
+
+
+# KVCO POINTS ON THE RING DECK
+class FakeSearch:
+    def __init__(self, points):
+        self.points = dict(points)
+
+    def at(self, band, vctrl):
+        return self.points[(band, round(vctrl, 6))]
+
+
+def ring_deck(offset_hz):
+    # a straight tuning line of 1.8 GHz/V, the ring deck offset_hz above the loop deck
+    def frequency(env, band, vctrl, name, rank):
+        return 4.0e9 + 1.8e9 * (vctrl - 0.3) + offset_hz
+    return frequency
+
+
+@pytest.mark.parametrize("offset", [0.4e6, -0.7e6])
+def test_kvco_points_follow_a_loop_deck_search(monkeypatch, offset):
+    monkeypatch.setattr(fitting, "ring_frequency", ring_deck(offset))
+    search = FakeSearch({(8, 0.3): 4.0e9})
+    given, ring_preset = fitting.measure_tuning({}, search, 8, 0.3, preset_point={"given": 1})
+    assert given == {"given": 1}
+    assert ring_preset == pytest.approx(4.0e9 + offset)
+    # every point lands on the loop deck's line, so the slope between any two is the line's
+    for (band, vctrl), frequency in search.points.items():
+        assert frequency == pytest.approx(4.0e9 + 1.8e9 * (vctrl - 0.3), abs=1.0)
+    assert fitting.kvco_max(sorted((v, f) for (_, v), f in search.points.items()), 0.3, 0.05) == pytest.approx(1.8e9, rel=1e-6)
+
+
+def test_kvco_points_of_an_own_search_are_not_moved(monkeypatch):
+    monkeypatch.setattr(fitting, "ring_frequency", ring_deck(0.4e6))
+    search = FakeSearch({(8, 0.3): 4.0e9 + 0.4e6})
+    given, ring_preset = fitting.measure_tuning({}, search, 8, 0.3)
+    assert given is None
+    assert ring_preset == 4.0e9 + 0.4e6
+    assert search.points[(8, 0.35)] == pytest.approx(4.0e9 + 1.8e9 * 0.05 + 0.4e6)
