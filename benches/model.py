@@ -125,6 +125,9 @@ def main():
     print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
     for line in loop_lines(fit):
         print(line)
+    # The fit's costs go out before the budget runs, so a budget that stops still leaves them.
+    for line in cost_lines(fit_steps, {}, children_cpu(), time.monotonic() - started)[:-2]:
+        print(line)
 
     # The budget runs its own ring, sampler and pump decks at the corner on the fit just measured,
     # so a saved fit gives the margin alone and no rj_ps.
@@ -141,7 +144,7 @@ def main():
         print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
     for line in gain_lines(fit) if args.loop_gain else fit_lines(fit):
         print(line)
-    for line in cost_lines(fit_steps, budget_steps, children_cpu(), time.monotonic() - started):
+    for line in cost_lines({}, budget_steps, children_cpu(), time.monotonic() - started):
         print(line)
 
 

@@ -90,26 +90,23 @@ alone.
 
 ## Results
 
-Model bench runs (signoff sim signoff/boxelder.toml model at each corner, fits in model/fits/),
-figures from the model fitted to schematic block runs. The rows below were measured before the
-bench ran the jitter budget, which now follows the fit in the same run and adds its own CPU seconds
-(doc/budget.md).
+Model bench runs on this branch after main's ring, buffer and repairs (merge 03c2455, pulse
+capacitors of a489d23), `BOXELDER_PROCESSES=1 signoff sim signoff/boxelder.toml model --corner X`,
+one ngspice run at a time. Figures from the model fitted to schematic block runs. In these runs the
+jitter budget stopped after the fit (its kicks were too small for the resized ring, doc/budget.md),
+so the CPU seconds are the fit's own from fit.json.
 
-| corner | band, vctrl | Kvco max (GHz/V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | CPU s | wall s |
+| corner | band, vctrl | Kvco max (GHz/V) | ring amplitude (V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | fit CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8, 0.3221 V | 1.808 | 4.97 | 86.7 | 158.5 | 10.70 | 71.0 | 727 | 385 |
-| ss | 3, 0.2829 V | 1.769 | 3.56 | 66.1 | 186.1 | 7.97 | 72.4 | 752 | 493 |
-| ff | 10, 0.3739 V | 1.836 | 5.09 | 112.8 | 128.3 | 9.73 | 66.6 | 763 | 401 |
+| tt | 7, 0.3536 V | 2.088 | 0.290 | 6.50 | 85.7 | 128.3 | 12.86 | 70.8 | 377 |
+| ss | 3, 0.3742 V | 1.859 | 0.236 | 4.78 | 65.7 | 151.0 | 9.05 | 72.3 | 298 |
+| ff | 9, 0.3956 V | 2.226 | 0.305 | 7.11 | 110.6 | 104.2 | 12.93 | 68.0 | 395 |
 
-The tt and ff rows are from make model CORNER=tt and CORNER=ff with the priority gate and the
-early start of the transfer run, the ss row from signoff sim before the early start. A first tt
-run without the gate gave the same margin (71.0 deg, 10.69 MHz) in 1017 CPU s and 678 s.
-
-The held filter's leak at ss (496 pA into vctrl) comes from the fll_pump's source in standby
-(doc/notes/standby-fll-pump-leak.md). It is in the ss fit as measured.
-
-The held slope is the sampler's output against the sampling error, 0.83 of the ring's own slope at
-tt (6.0 mV/ps), since the isolation stage's gain is below one.
+The held slope is the sampler's output against the sampling error, 0.89 of the ring's own slope at
+tt, 0.81 at ss and 0.93 at ff (doc/notes/reset-code-bandwidth.md). It is fitted by a cubic through
+the four or five transfer points within an eighth of a period of the null, and that fit moved by 1%
+at tt and 3.5% at ss between two runs of one design whose samples fell a few ps apart
+(doc/notes/model-bench-share.md).
 
 At tt the ring runs 0.37% faster for each kelvin at fixed band and vctrl (4.00 GHz at 25 C, 4.44 GHz
 at 55 C, both runs on the same deck with the bias block). The bare kit devices are slower hot, so

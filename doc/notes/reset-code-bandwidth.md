@@ -40,36 +40,66 @@ isolation stage adds a little. The ring's resizing for matching raises that swin
 
 ## The design after the ring and buffer resizing
 
-The ring at fifteen times the first cut (with the buffer's new AC-coupled stage and its dummy) runs
-a larger swing at every corner and a larger Kvco. Before the merge we ran the loop-gain part of the
-model bench (`signoff sim signoff/boxelder.toml model_loop`) on a scratch merge of this branch with
-the ring, buffer and repairs branches as they stood at 00:20 UTC (schematic):
+The ring at fifteen times the first cut and the buffer with its linear first stage and its own
+dummy (main at b0ec18e, merged into this branch as 03c2455) run a larger swing at every corner and
+a larger Kvco. The loop-gain part of the model bench (`BOXELDER_PROCESSES=1 signoff sim
+signoff/boxelder.toml model_loop --corner X` on 03c2455 with the first repair below, pulse
+capacitors at 0.76, schematic) gave:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ring amplitude (V) | 0.290 | 0.236 | 0.305 |
-| S (mV/ps) | 6.38 | 5.02 | 6.80 |
-| Kvco (GHz/V) | 2.081 | 1.856 | 2.247 |
-| bw_mhz at code 2, old pulse widths | 15.49 | 11.61 | 15.30 |
+| S (mV/ps) | 6.50 | 4.78 | 7.11 |
+| held slope over the ring's own slope | 0.89 | 0.81 | 0.93 |
+| Kvco (GHz/V) | 2.088 | 1.859 | 2.226 |
+| bw_mhz at code 2 | 12.78 | 8.99 | 12.85 |
+| CPU s of the run | 209 | 189 | 203 |
 
-The spread from ss to tt is 1.33, inside the 1.44 of the window, but every corner moved up by about
-45% and tt and ff sat above 13 MHz (and tt above the specification's 15).
+Before that repair, on a scratch merge of the ring, buffer and repairs branches as they stood at
+00:20 UTC (an earlier buffer), code 2 gave 15.49, 11.61 and 15.30 MHz, so tt and ff sat above 13 MHz
+and tt above the specification's 15.
+
+The spread from ss to the fastest corner is now 1.43, against 1.44 for the window. At ss the ring's
+swing is 0.81 of tt's and Kvco 0.89 of tt's, and the isolation stage passes 0.81 of the ring's slope
+against 0.89 at tt. The sampler's own deck (benches/sampler.sp, a 4 GHz sine of 0.25 V at 0.51 V,
+run by hand with the corner's models) shows the same loss in the stage itself: iso_gain_slope is
+0.896 at tt and 0.696 at ss, and hold_gain 0.818 and 0.641. At the slow, hot, low-supply corner the
+diode loads leave the input pair little drain headroom, and its gain falls.
 
 ## Repair
 
-We scaled the pulse-width ramp's four capacitors by 0.76 (Cramp 1.67 fF, the code capacitors 2.51,
-5.02 and 10.04 fF) in analog/gm_pump.sp. Every code's width falls by the same share at every corner
-(code 2: 127.4, 149.9 and 103.5 ps at tt, ss and ff, 0.80 of the old widths; fit's pump deck at
-each corner), so code 2's bandwidth moves to the geometric middle of 9 and 13 MHz (10.8 MHz) over the
-spread: the crossing goes with the pulse width to the power 0.98, so 0.80 of the width puts 15.49
-and 11.61 MHz at 12.5 and 9.4 MHz. The steps between codes keep their ratios, so the trim range
-of the register is unchanged in proportion.
+The bandwidth is re-centred by the pulse widths. We scaled the ramp's four capacitors by 0.767 of
+their first values (Cramp 1.69 fF, the code capacitors 2.53, 5.06 and 10.12 fF) in
+analog/gm_pump.sp. Every code's width falls by the same share at every corner (0.76 of the
+capacitors gave 127.4, 149.9 and 103.5 ps at code 2 at tt, ss and ff, 0.80 of the old widths, in the
+fit's pump deck), and the crossing goes with the width to the power 0.98, so code 2's bandwidth
+moves to the geometric middle of 9 and 13 MHz (10.8 MHz) over the spread. The steps between codes
+keep their ratios.
 
-This is the cheapest repair that holds the window, and it leaves the spread as it is. A ramp whose
-current does not rise with temperature, or a Gm that tracks the ring's swing, would narrow the
-spread, and neither was built. The margin left is about 4% at ss and at tt, about as large as the
-scatter of the held slope's fit between runs at ss (doc/notes/model-bench-share.md).
+This is the cheapest repair that holds the window, and it leaves the spread as it is, so the margin
+is small. We tried two changes of gm_pump on its own deck to narrow it, and neither helped enough:
+twice the input pair's fins moved Gm times R at ss from 0.920 to 0.934 of tt's, and twice the bias
+diode's fins moved it to 0.933 while it halved the ramp current. A flatter isolation-stage gain
+(more drain headroom for its input pair at ss) is the repair that the figures point to, and it was
+not built.
 
 ## Result
 
-RESULT_TABLE
+`BOXELDER_PROCESSES=1 signoff sim signoff/boxelder.toml model --corner X` on this branch after the
+merge (commit a489d23), exact sampled loop at the largest Kvco within 50 mV of the preset, model
+fitted to schematic block runs:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pulse width at code 2 (ps) | 128.3 | 151.0 | 104.2 |
+| bw_mhz at code 2 | 12.86 | 9.05 | 12.93 |
+| pm_deg at code 2 | 70.8 | 72.3 | 68.0 |
+| bw_mhz at codes 1 and 3 | 9.51 and 17.00 | 6.85 and 12.27 | 9.59 and 16.62 |
+| fit CPU s | 377 | 298 | 395 |
+
+Code 2 holds 9 to 13 MHz at every corner and every phase margin is above 55 degrees, but only by
+0.6% at ss and 0.5% at ff. That is smaller than the 1 to 4% by which the held slope's fit moves
+between runs of one design, so the result does not yet settle C3. In these runs the jitter budget
+stopped after the fit (doc/notes/budget-kick-charge.md), so the benches exited non-zero and signoff
+recorded no row. What is left is a flatter isolation-stage gain at ss, which would give the spread
+room inside the window.
