@@ -30,6 +30,8 @@ with their line loads, benches/ring.py) run at the fit's band_used and vctrl wit
 step. A triangular current pulse of 4 ps base carries each kick into ph0p (20 kicks, one every four
 ring cycles, at phases spread evenly over the cycle) or into ph0n (5 kicks between them). The first
 run has no charge, the second 0.05 fC a kick, and the third repeats the first six kicks at 0.1 fC.
+On the ring resized for matching these runs stop the bench (doc/notes/budget-kick-charge.md), and
+the results below are from the first ring.
 
 Each kick's phase step is read from the rising zero crossings of v(ph0p) - v(ph0n) against the
 kick-free run, from the crossing one cycle before the kick to the crossing one cycle before the next
