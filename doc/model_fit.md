@@ -36,7 +36,9 @@ about 7 s of CPU a run against about 47 s for the loop deck. At tt it runs the r
 (about 100 ppm) faster than the loaded pll_core at band 8 and the same vctrl, and its Kvco over
 the preset plus and minus 50 mV is within 0.05% of the loop deck's. The preset that the fit finds
 therefore sits about 0.2 mV below the loop bench's, well inside the 1 MHz that the preset search
-allows.
+allows. These comparisons were made on the first ring. The ring resized for matching keeps
+moving for about 15 ns after its start and settles 54 MHz below what a 1.9 ns run reads at tt
+(doc/notes/budget-kick-charge.md), so its preset and tuning points carry that error, on either deck.
 
 The gate in model/fit.py holds every ngspice run of the fit to the slots it is given (two unless
 BOXELDER_PROCESSES says otherwise for the model bench). A waiting search run goes first, then the

@@ -102,4 +102,7 @@ Code 2 holds 9 to 13 MHz at every corner and every phase margin is above 55 degr
 between runs of one design, so the result does not yet settle C3. In these runs the jitter budget
 stopped after the fit (doc/notes/budget-kick-charge.md), so the benches exited non-zero and signoff
 recorded no row. What is left is a flatter isolation-stage gain at ss, which would give the spread
-room inside the window.
+room inside the window. Note also that every figure here is taken at a preset read from the ring
+bench's 1.9 ns runs, and the resized ring settles 54 MHz lower over about 15 ns
+(doc/notes/budget-kick-charge.md), so Kvco and the held slope at the settled preset were not
+measured.
