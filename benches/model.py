@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -19,6 +21,29 @@ FORMULA = (("slope_v_per_s", "slope"), ("gm_s", "gm"), ("pulse_s", "pulse"), ("k
            ("start_s", "start"), ("delay_s", "delay"))
 
 
+def processes():
+    text = os.environ.get("BOXELDER_PROCESSES", str(fitting.PROCESSES))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"BOXELDER_PROCESSES = {text!r} is not a count of ngspice runs")
+    return int(text)
+
+
+def cost_lines(fit_steps, budget_steps, total_cpu, total_wall):
+    """CPU and wall seconds of every step, then of the whole bench."""
+    lines = []
+    for prefix, steps in (("fit", fit_steps), ("budget", budget_steps)):
+        for step, entry in steps.items():
+            lines.append(f"cpu_s_{prefix}_{step} = {entry['cpu_s']:.1f}")
+            lines.append(f"wall_s_{prefix}_{step} = {entry['wall_s']:.1f}")
+    lines += [f"cpu_s = {total_cpu:.0f}", f"wall_s = {total_wall:.0f}"]
+    return lines
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def loop_lines(fit):
     numbers = loop_gain.numbers(fit)
     bandwidth, phase_margin = loop_gain.discrete_margin(numbers)
@@ -26,6 +51,8 @@ def loop_lines(fit):
     lines = [f"pm_deg = {phase_margin:.2f}", f"bw_mhz = {bandwidth / 1e6:.3f}"]
     lines += [f"{name} = {numbers[key]:.6g}" for name, key in FORMULA]
     lines += [f"pm_continuous_deg = {continuous_margin:.2f}", f"bw_continuous_mhz = {continuous_bandwidth / 1e6:.3f}"]
+    for code, (bandwidth, phase_margin) in enumerate(loop_gain.code_margins(fit)):
+        lines += [f"bw_code{code}_mhz = {bandwidth / 1e6:.3f}", f"pm_code{code}_deg = {phase_margin:.2f}"]
     return lines
 
 
@@ -55,40 +82,70 @@ def fit_lines(fit):
             f"fit_wall_s = {fit['cost']['wall_s']:.0f}"]
 
 
+def gain_lines(fit):
+    ring, sampler, pump = fit["ring"], fit["sampler"], fit["pump"]
+    return [f"band_used = {ring['band_used']}",
+            f"vctrl_v = {ring['vctrl']:.4f}",
+            f"kvco_ghz_per_v = {ring['kvco'] / 1e9:.4f}",
+            f"kvco_max_ghz_per_v = {ring['kvco_max'] / 1e9:.4f}",
+            f"ring_amplitude_v = {ring['amplitude']:.4f}",
+            f"sampler_slope_mv_per_ps = {sampler['slope'] * 1e-9:.3f}",
+            f"sampler_null_ps = {sampler['null'] * 1e12:.2f}",
+            f"gm_us = {pump['gm'] * 1e6:.2f}",
+            f"pulse_code = {pump['code']}",
+            f"pulse_ps = {pump['pulse'][pump['code']] * 1e12:.1f}",
+            f"pulse_start_ps = {pump['start'] * 1e12:.1f}"]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fit", type=Path, help="print the figures of a saved fit instead of measuring one")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--fit", type=Path, help="print the figures of a saved fit instead of measuring one")
+    source.add_argument("--loop-gain", action="store_true",
+                        help="measure only what the loop gain takes and print its figures, with no fit saved and no rj_ps")
     args = parser.parse_args()
     started = time.monotonic()
 
+    fit_steps, budget_steps = {}, {}
     if args.fit:
         fit = load(args.fit)
     else:
         env = fitting.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        fit = fitting.measure(env, folder)
-        save(fit, folder / "fit.json")
-        print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
+        slots = processes()
+        budget.PROCESSES = slots
+        if args.loop_gain:
+            fit = fitting.measure_loop_gain(env, folder, processes=slots)
+        else:
+            fit = fitting.measure(env, folder, processes=slots)
+            save(fit, folder / "fit.json")
+            print(f"fit saved to {folder / 'fit.json'}", file=sys.stderr)
+        fit_steps = {step: dict(entry) for step, entry in fitting.COSTS.items()}
 
     print(f"figures from the model fitted to schematic block runs at {fit['corner']} ({fit['generated_by']})")
     for line in loop_lines(fit):
         print(line)
+    # The fit's costs go out before the budget runs, so a budget that stops still leaves them.
+    for line in cost_lines(fit_steps, {}, children_cpu(), time.monotonic() - started)[:-2]:
+        print(line)
 
     # The budget runs its own ring, sampler and pump decks at the corner on the fit just measured,
     # so a saved fit gives the margin alone and no rj_ps.
-    if args.fit:
-        print("rj_ps is not printed for a saved fit: the jitter budget runs only on a fit measured in the same run",
+    if args.fit or args.loop_gain:
+        print("rj_ps is not printed: the jitter budget runs only on a whole fit measured in the same run",
               file=sys.stderr)
     else:
         result = budget.estimate(env, fit, folder)
+        budget_steps = result["steps"]
         for line in budget.lines(result):
             print(line)
         for line in budget.notes(result):
             print(line, file=sys.stderr)
         print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
-    for line in fit_lines(fit):
+    for line in gain_lines(fit) if args.loop_gain else fit_lines(fit):
         print(line)
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    for line in cost_lines({}, budget_steps, children_cpu(), time.monotonic() - started):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -295,3 +295,94 @@ def test_gate_holds_only_the_fits_own_runs(tmp_path, monkeypatch):
     fitting.loop_bench.ngspice(tmp_path / "transistor", "log")
     assert gated == [fitting.SEARCH]
     assert ran == ["kvco_+25mV", "transistor"]
+
+
+@pytest.mark.parametrize("folder, step", [("kvco_+25mV", "tuning"), ("kvco_preset", "tuning"),
+                                          ("temp_55C", "temperature"), ("sampler_transfer", "transfer"),
+                                          ("pump", "pump"), ("filter_leak", "leak"), ("bands_b8_low", "bands"),
+                                          ("search_b8_322.1mV", "search"), ("ring_b8_low", "other")])
+def test_runs_are_counted_by_their_step(folder, step):
+    assert fitting.step_of(Path("/tmp/fit") / folder) == step
+
+
+def test_cost_adds_up_by_step():
+    fitting.COSTS.clear()
+    fitting.account("/tmp/fit/search_b4_350.0mV", 10.0, 12.0)
+    fitting.account("/tmp/fit/search_b12_350.0mV", 5.5, 6.0)
+    fitting.account("/tmp/fit/pump", 2.0, 2.5)
+    assert fitting.COSTS["search"] == {"cpu_s": 15.5, "wall_s": 18.0, "runs": 2}
+    assert fitting.COSTS["pump"]["runs"] == 1
+    fitting.COSTS.clear()
+
+
+# THE PRESET FIGURES FROM THE TRANSFER RUN
+def transfer_traces(sample_delay, divider_delay, amplitude=0.2):
+    t = np.arange(0, 8e-9, 0.5e-12)
+    period = 250e-12
+    phase = 2 * np.pi * t / period
+    ring_p, ring_n = 0.5 + amplitude / 2 * np.sin(phase), 0.5 - amplitude / 2 * np.sin(phase)
+    def square(edges, high):
+        wave = np.zeros_like(t)
+        for edge in edges:
+            wave[(t >= edge) & (t < edge + high)] = 0.7
+        return wave
+    edges = 2e-9 + np.arange(5) * 1.1e-9
+    reference = square(edges, 0.5e-9)
+    clock = square(edges + sample_delay, 0.5e-9)
+    div = square(1.5e-9 + divider_delay + np.arange(4) * 16 * period, 2e-9)
+    return t, reference, clock, ring_p, ring_n, div
+
+
+@pytest.mark.parametrize("sample_delay, divider_delay", [(28e-12, 61e-12), (41e-12, 17e-12)])
+def test_transfer_point_known_delays(sample_delay, divider_delay):
+    point = fitting.transfer_point(*transfer_traces(sample_delay, divider_delay), 0.7)
+    assert point["sample_delay"] == pytest.approx(sample_delay, abs=1.5e-12)
+    assert point["divider_delay"] == pytest.approx(divider_delay, abs=1.5e-12)
+    assert point["wave"]["amplitude"] == pytest.approx(0.2, rel=1e-3)
+    assert point["frequency"] == pytest.approx(4e9, rel=1e-4)
+
+
+def test_transfer_point_without_edges_fails():
+    t, reference, clock, ring_p, ring_n, div = transfer_traces(28e-12, 61e-12)
+    with pytest.raises(fitting.FitRunError):
+        fitting.transfer_point(t, np.zeros_like(t), clock, ring_p, ring_n, div, 0.7)
+    with pytest.raises(fitting.FitRunError):
+        fitting.transfer_point(t, reference, clock, ring_p, ring_n, np.zeros_like(t), 0.7)
+
+
+# KVCO POINTS ON THE RING DECK
+class FakeSearch:
+    def __init__(self, points):
+        self.points = dict(points)
+
+    def at(self, band, vctrl):
+        return self.points[(band, round(vctrl, 6))]
+
+
+def ring_deck(offset_hz):
+    # a straight tuning line of 1.8 GHz/V, the ring deck offset_hz above the loop deck
+    def frequency(env, band, vctrl, name, rank):
+        return 4.0e9 + 1.8e9 * (vctrl - 0.3) + offset_hz
+    return frequency
+
+
+@pytest.mark.parametrize("offset", [0.4e6, -0.7e6])
+def test_kvco_points_follow_a_loop_deck_search(monkeypatch, offset):
+    monkeypatch.setattr(fitting, "ring_frequency", ring_deck(offset))
+    search = FakeSearch({(8, 0.3): 4.0e9})
+    given, ring_preset = fitting.measure_tuning({}, search, 8, 0.3, preset_point={"given": 1})
+    assert given == {"given": 1}
+    assert ring_preset == pytest.approx(4.0e9 + offset)
+    # every point lands on the loop deck's line, so the slope between any two is the line's
+    for (band, vctrl), frequency in search.points.items():
+        assert frequency == pytest.approx(4.0e9 + 1.8e9 * (vctrl - 0.3), abs=1.0)
+    assert fitting.kvco_max(sorted((v, f) for (_, v), f in search.points.items()), 0.3, 0.05) == pytest.approx(1.8e9, rel=1e-6)
+
+
+def test_kvco_points_of_an_own_search_are_not_moved(monkeypatch):
+    monkeypatch.setattr(fitting, "ring_frequency", ring_deck(0.4e6))
+    search = FakeSearch({(8, 0.3): 4.0e9 + 0.4e6})
+    given, ring_preset = fitting.measure_tuning({}, search, 8, 0.3)
+    assert given is None
+    assert ring_preset == 4.0e9 + 0.4e6
+    assert search.points[(8, 0.35)] == pytest.approx(4.0e9 + 1.8e9 * 0.05 + 0.4e6)

@@ -12,26 +12,44 @@ from the model fitted to schematic block runs, and the bench says so on its firs
 
 | key | run | deck |
 |---|---|---|
-| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | preset search of benches/loop.py (Search), whole pll_core open loop with vctrl forced | loop bench deck, 4 ns a point |
+| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | the loop bench's preset search (Search in benches/loop.py), run on the ring bench's deck | benches/ring.py's deck, 2.4 ns a point |
 | ring.kvco_max | four more points at the preset plus and minus 25 and 50 mV | the same |
-| ring.amplitude, sampler.delay, divider.delay | confirm_point of benches/loop.py at the preset | the same, 7 ns |
-| ring.temp_coefficient | one tuning run at the preset with a .temp line 30 K toward the middle of the range | the same, 4 ns |
-| ring.bands | bands 0, 8, 16, 24 and 31 at both window ends, the rest interpolated | benches/ring.py's deck, 2.4 ns |
-| sampler.transfer, null, slope | 16 reference edges 4 ring periods plus 1/16 period apart, so one period of offsets is covered | loop bench deck, reference replaced |
-| pump.transfer, gm, pulse, start | 15 held levels from -300 to 300 mV at code 2, then every code | gm_pump with bias, sampler and filter (after benches/gm_pump.sp) |
+| ring.temp_coefficient | one run at the preset with a .temp line 30 K toward the middle of the range | the same |
+| ring.bands | bands 0, 8, 16, 24 and 31 at both window ends, the rest interpolated | the same |
+| sampler.transfer, null, slope | 16 reference edges 2 ring periods plus 1/16 period apart, so one period of offsets is covered | loop bench deck, vctrl forced, reference replaced |
+| ring.amplitude, sampler.delay, divider.delay | the same transfer run: the ring's swing, the sampler clock after the first reference edge, the divider after the ring's crossings | the same |
+| pump.transfer, gm, pulse, start | 15 held levels from -300 to 300 mV at code 2, then one edge at every code, in one run on a 2 ns reference | gm_pump with bias, sampler and filter (after benches/gm_pump.sp) |
 | pfd.* | benches/dz_pfd.sp as it stands | dz_pfd with fll_pump |
 | fll.current | up and down at the preset vctrl, from the bias block | fll_pump |
-| null.threshold | eight held levels from -2 to 2 mV, alternating in sign | sampler and null_comparator (after benches/null_comparator.sp) |
+| null.threshold | eight held levels from -2 to 2 mV, alternating in sign, on a 2 ns reference | sampler and null_comparator (after benches/null_comparator.sp) |
 | filter.leak, vmid | 10 us of standby with iso set, both pumps off and vctrl held at the preset | loop_filter, gm_pump, fll_pump, bias |
 
 R, C1 and C2 are read from loop_filter in the netlist and scaled by the corner's spreads.
 
-The search is the longest chain of runs, so a priority gate in model/fit.py gives its runs the
-first of the two ngspice slots, the block decks the next and the band ends the last. The gate
-patches the loop bench's ngspice call, but it holds only runs whose folder lies inside the fit's own
-folder, so a loop bench that imports the fit never queues its own runs behind it. A corner takes 730 to 770 CPU
-seconds and 6.5 to 8 minutes of wall time with two slots (the results below). Most of it is the whole pll_core deck, about 75 ns of it over the
-search, the tuning points, the transfer and the temperature run.
+When the loop bench hands the fit its own search and preset run (both on the loop deck), the fit
+takes ring.vctrl, ring.tuning, ring.amplitude and the delays from them. The Kvco points still run
+on the ring bench's deck, with one more run at the preset, and move by the difference of the two
+decks there, so the curve stays one curve.
+
+The ring bench's deck leaves out the lane loads, the divider, the PFD and the pump, and costs
+about 7 s of CPU a run against about 47 s for the loop deck. At tt it runs the ring 0.39 to 0.44 MHz
+(about 100 ppm) faster than the loaded pll_core at band 8 and the same vctrl, and its Kvco over
+the preset plus and minus 50 mV is within 0.05% of the loop deck's. The preset that the fit finds
+therefore sits about 0.2 mV below the loop bench's, well inside the 1 MHz that the preset search
+allows. These comparisons were made on the first ring. The ring resized for matching keeps
+moving for about 15 ns after its start and settles 54 MHz below what a 1.9 ns run reads at tt
+(doc/notes/budget-kick-charge.md), so its preset and tuning points carry that error, on either deck.
+
+The gate in model/fit.py holds every ngspice run of the fit to the slots it is given (two unless
+BOXELDER_PROCESSES says otherwise for the model bench). A waiting search run goes first, then the
+transfer and block decks, then the band ends. The gate patches the loop bench's ngspice call, but
+it holds only runs whose folder lies inside the fit's own folder, so a loop bench that imports the
+fit never queues its own runs behind it. Every run's CPU seconds are counted by its step, and the
+model bench prints them (doc/notes/model-bench-share.md).
+
+`benches/model.py --loop-gain` (signoff bench model_loop) measures only the search, the Kvco
+points, the transfer and the pump, and prints pm_deg, bw_mhz and every code's bandwidth from
+them. It saves no fit and gives no rj_ps, so it serves design work and no row.
 
 ## Choices
 
@@ -74,26 +92,23 @@ alone.
 
 ## Results
 
-Model bench runs (signoff sim signoff/boxelder.toml model at each corner, fits in model/fits/),
-figures from the model fitted to schematic block runs. The rows below were measured before the
-bench ran the jitter budget, which now follows the fit in the same run and adds its own CPU seconds
-(doc/budget.md).
+Model bench runs on this branch after main's ring, buffer and repairs (merge 03c2455, pulse
+capacitors of a489d23), `BOXELDER_PROCESSES=1 signoff sim signoff/boxelder.toml model --corner X`,
+one ngspice run at a time. Figures from the model fitted to schematic block runs. In these runs the
+jitter budget stopped after the fit (its kicks were too small for the resized ring, doc/budget.md),
+so the CPU seconds are the fit's own from fit.json.
 
-| corner | band, vctrl | Kvco max (GHz/V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | CPU s | wall s |
+| corner | band, vctrl | Kvco max (GHz/V) | ring amplitude (V) | held slope (mV/ps) | Gm (uS) | pulse (ps) | bw_mhz | pm_deg | fit CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8, 0.3221 V | 1.808 | 4.97 | 86.7 | 158.5 | 10.70 | 71.0 | 727 | 385 |
-| ss | 3, 0.2829 V | 1.769 | 3.56 | 66.1 | 186.1 | 7.97 | 72.4 | 752 | 493 |
-| ff | 10, 0.3739 V | 1.836 | 5.09 | 112.8 | 128.3 | 9.73 | 66.6 | 763 | 401 |
+| tt | 7, 0.3536 V | 2.088 | 0.290 | 6.50 | 85.7 | 128.3 | 12.86 | 70.8 | 377 |
+| ss | 3, 0.3742 V | 1.859 | 0.236 | 4.78 | 65.7 | 151.0 | 9.05 | 72.3 | 298 |
+| ff | 9, 0.3956 V | 2.226 | 0.305 | 7.11 | 110.6 | 104.2 | 12.93 | 68.0 | 395 |
 
-The tt and ff rows are from make model CORNER=tt and CORNER=ff with the priority gate and the
-early start of the transfer run, the ss row from signoff sim before the early start. A first tt
-run without the gate gave the same margin (71.0 deg, 10.69 MHz) in 1017 CPU s and 678 s.
-
-The held filter's leak at ss (496 pA into vctrl) comes from the fll_pump's source in standby
-(doc/notes/standby-fll-pump-leak.md). It is in the ss fit as measured.
-
-The held slope is the sampler's output against the sampling error, 0.83 of the ring's own slope at
-tt (6.0 mV/ps), since the isolation stage's gain is below one.
+The held slope is the sampler's output against the sampling error, 0.89 of the ring's own slope at
+tt, 0.81 at ss and 0.93 at ff (doc/notes/reset-code-bandwidth.md). It is fitted by a cubic through
+the four or five transfer points within an eighth of a period of the null, and that fit moved by 1%
+at tt and 3.5% at ss between two runs of one design whose samples fell a few ps apart
+(doc/notes/model-bench-share.md).
 
 At tt the ring runs 0.37% faster for each kelvin at fixed band and vctrl (4.00 GHz at 25 C, 4.44 GHz
 at 55 C, both runs on the same deck with the bias block). The bare kit devices are slower hot, so
