@@ -109,8 +109,6 @@ measured.
 
 ## On main
 
-The resized ring and buffer did not land yet (the ring drifts for about 15 ns after its start, and
-the coupled buffer needs its settle switch, doc/notes/loop-bench-share.md and the ring and wake
-branches), so main keeps the ring of the first cut and the pulse capacitors at their first values.
+The resized ring and buffer did not land yet (doc/notes/matching-redesign-held.md), so main keeps the ring of the first cut and the pulse capacitors at their first values.
 There code 2 gives 10.67, 7.67 and 9.67 MHz at tt, ss and ff (the first table), and ss stays below
 9 MHz. The capacitors at 0.767 belong with the resized ring and land with it.
