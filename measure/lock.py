@@ -48,6 +48,17 @@ def held_phase_error(time, clock, clock_level, signal, held, slope, settle=50e-1
         if points.size:
             errors.append(points[np.argmin(np.abs(points - zero))] - zero)
             continue
+
+        # The sampler's own kick bends the slope down from the sampling instant, so a point held
+        # high on the slope can sit above all that the slope reaches before the kick. Such a value is
+        # read on the slope one ring period earlier, which no sample disturbs.
+        earlier = zeros[zeros < zero - period / 2]
+        if earlier.size and earlier[-1] > zero - 1.5 * period:
+            inside = (time > earlier[-1] - period / 4) & (time < earlier[-1] + period / 4)
+            points = crossings(time[inside], signal[inside], level, slope)
+            if points.size:
+                errors.append(points[np.argmin(np.abs(points - earlier[-1]))] - earlier[-1])
+                continue
         rising_high = (level > 0) == (slope == "rising")
         errors.append(period / 4 if rising_high else -period / 4)
     return samples, np.array(errors)

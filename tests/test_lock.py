@@ -204,6 +204,30 @@ def test_held_value_beyond_the_slope_takes_its_end():
     assert measured * 1e12 == pytest.approx(np.full(12, -T0 / 4 * 1e12), abs=0.5)
 
 
+def kicked_run(error, onset):
+    """held_run with a kick that pulls the ring 10% of its swing toward zero from `onset` after
+    each clock edge for 20 ps, as the sampler's hold kicks the isolation stage."""
+    errors = np.full(12, error)
+    time, clock, ring, held = held_run(errors, 0.0)
+    for edge in FIRST + T_REF * np.arange(12):
+        kicked = (time > edge + onset) & (time < edge + onset + 20e-12)
+        ring[kicked] -= 0.025 * np.sign(ring[kicked])
+    return errors, time, clock, ring, held
+
+
+def test_held_point_high_on_a_kicked_slope_is_read_one_period_earlier():
+    # Near the top of the slope the held value lies above all the kicked slope reaches.
+    errors, time, clock, ring, held = kicked_run(45e-12, -2e-12)
+    _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+    assert measured * 1e12 == pytest.approx(errors * 1e12, abs=0.1)
+
+
+def test_held_point_before_a_kick_is_read_on_its_own_slope():
+    errors, time, clock, ring, held = kicked_run(-45e-12, 4e-12)
+    _, measured = held_phase_error(time, clock, VDD / 2, ring, held, "rising")
+    assert measured * 1e12 == pytest.approx(errors * 1e12, abs=0.1)
+
+
 def test_held_trace_that_is_garbled_fails():
     time, clock, ring, held = held_run(np.zeros(12), 0.0)
     with pytest.raises(MeasureError):
