@@ -5,8 +5,10 @@ import json
 import os
 import re
 import signal
+import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -20,7 +22,8 @@ from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error, window_offset  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
 from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
-from measure.step_response import first_pumped, held_point_errors, normalised, ring_start, step_mismatch_pct  # noqa: E402
+from measure.step_response import (first_pumped, held_point_errors, normalised, ring_start, start_offset,  # noqa: E402
+                                   step_mismatch_pct)
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import Table, read_table  # noqa: E402
 
@@ -45,23 +48,31 @@ PRESET_TOLERANCE = 1.0e6     # Hz; the sampling loop pulls in a few MHz at most
 SEARCH_RUNS = 7
 
 # LOOP RUNS
-SETTLING_CYCLES = 64
-SETTLING_ERROR = 40e-12      # first held point this long after the locking zero crossing
-STEP_CYCLES = 40
+# The settling run covers the cycles the fitted loop takes to settle from 40 ps (12 at ss, the
+# slowest corner) and the lock window after them. The transistor run covers ten reference cycles from
+# its first pumped sample, and its count, spur, power and div figures read the last of them.
+SETTLING_CYCLES = 34
+SETTLING_ERROR = 40e-12      # first held point this long after the locking crossing
+SETTLING_START_TOLERANCE = 4e-12
+PLACEMENT_TOLERANCE = 0.5e-12
+PLACEMENT_RUNS = 4           # short runs of the settling core at most, to place its first sample
+STEP_CYCLES = 10
 STEP_ERROR = 20e-12
+STEP_WINDOW = 8              # last cycles of the transistor run that its count, spur, power and div figures read
 WHOLE_CYCLES = 60
 WHOLE_ERROR = 40e-12
 LOCK_CYCLES = 20             # cycles the lock figures take at the end of a run
-STEP_LOCK_CYCLES = 5         # the same for a transistor run of fewer than 40 cycles
+STEP_LOCK_CYCLES = 5         # the same for a whole run of fewer than 40 cycles
 
 # MODEL
-# The fit runs as a process of its own beside the settling and transistor runs, on the slots that
-# those two leave of PROCESSES, so its runs never hold up the loop's and its CPU time is its own.
+# The fit runs as a process of its own on the slots that the loop's runs leave of PROCESSES. With
+# three slots it starts beside the start runs; with two it follows the settling run in that run's
+# slot, so the bench never runs more than PROCESSES ngspice runs at once.
 PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 3))   # ngspice runs at once over the whole bench
 LOOP_PROCESSES = 2                                         # the most the loop's own steps run at once
 FIT_SCRIPT = ROOT / "model" / "fit.py"
 STEP_TESTBENCH = ROOT / "model" / "tb" / "step_tb.sv"
-COMPARED_CYCLES = 40
+COMPARED_CYCLES = STEP_CYCLES
 MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithmetic
 
 # Trap stops with "timestep too small" at 3 ps and above on the transistor decks (the kit's
@@ -76,23 +87,25 @@ SETTLING_STEPS = ("5p", "2p")
 # leaves its forced state on a reference edge as after a real standby. The reference edges after
 # that one are moved as one, a phase step that puts the first pumped sample where the run needs it.
 # The step is found by a short start run in which a copy of the wake steps alone (wake_start.sv)
-# drives the same bridges, because pll_ctrl's own power-up takes 60 ns of simulation at full cost.
+# drives the same bridges, pin drivers and receivers.
 LOGIC_WRAPPER = ROOT / "benches" / "cosim" / "loop_ctrl.sv"
 WAKE_COPY = ROOT / "benches" / "cosim" / "wake_start.sv"
 LOGIC_SOURCES = ROOT / "rtl"
 # A reference vertex on the 1 ps output grid stopped trap with a 2.5e-24 s step in decks with
 # XSPICE bridges, so the logic runs' edges sit a fraction of a ps off it.
 PRE_EDGE = 0.50037e-9        # first reference edge of a logic run
-RESET_RELEASE = 1.0e-9
-# The wrapper writes run with standby on edge 4 and pll_ctrl reaches standby 9 edges later; the
-# wake input rises half a cycle after edge 14, so standby is cleared on edge 15 and the ring
-# starts on edge 16. The start run's copy takes wake on edge 1 and starts the ring on edge 2.
-WAKE_EDGE = 14
-WAKE = PRE_EDGE + (WAKE_EDGE + 0.5) * T_REF
-START_WAKE = PRE_EDGE + 0.5 * T_REF
-RING_START_EDGES = {"ctrl": WAKE_EDGE + 2, "copy": 2}
+RESET_RELEASE = 40e-12
+# pll_ctrl's register writes, bias wait and standby entry run on a burst of warm-start clock edges
+# (loop_ctrl.sv) that ends before the first reference edge. Both logic runs take the wake input on
+# edge 0, start the ring on edge 1 and enable the pump on edge 2.
+WARM_TICKS = 16
+WARM_FIRST = 60.37e-12
+WARM_PERIOD = 20e-12
+WAKE = 0.44e-9
+START_WAKE = WAKE
+RING_START_EDGES = {"ctrl": 1, "copy": 1}
 FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
-START_SPAN = 4               # reference cycles after the wake input that the start run covers
+START_SPAN = 3               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
 LOGIC_INPUT_LOAD = 2e-15     # F, wire from the analog block to the logic's cells
@@ -224,7 +237,7 @@ def fitted_models(fit):
 
 # LOGIC
 # pll_ctrl's inputs and outputs in the order of the wrapper's vectors, least significant bit first
-LOGIC_INPUTS = ["ref_pad", "div", "outside", "outside_wide", "null_q", "rst_n", "wake"]
+LOGIC_INPUTS = ["ref_pad", "div", "outside", "outside_wide", "null_q", "rst_n", "wake", "warm_tick"]
 LOGIC_CODES = [("band", 5), ("divn", 5), ("pulse", 3)]
 LOGIC_ENABLES = ["ring_en", "pump_en", "fll_en", "iso", "preset", "div_rst"]
 LOGIC_INVERTED = {"iso", "div_rst"}    # leave the wrapper active low
@@ -267,6 +280,17 @@ def reference_points(first_edge, stop, vdd, rise, jump=None, shift=0.0):
     return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
 
 
+def warm_points():
+    """PWL points of the warm-start clock: WARM_TICKS pulses of 5 ps edges, all before the first reference edge."""
+    points = [(0.0, 0.0)]
+    for tick in range(WARM_TICKS):
+        at = WARM_FIRST + tick * WARM_PERIOD
+        points += [(at, 0.0), (at + 5e-12, "{vdd}"), (at + WARM_PERIOD / 2, "{vdd}"), (at + WARM_PERIOD / 2 + 5e-12, 0.0)]
+    if points[-1][0] >= WAKE:
+        raise BenchError("the warm-start clock runs into the wake")
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
 def logic_lines(logic, band, n, vdd):
     """pll_ctrl, or the start run's copy of its wake steps, with bridges, pin drivers and receivers."""
     codes = {"band": band, "divn": n, "pulse": PULSE_CODE}
@@ -274,7 +298,7 @@ def logic_lines(logic, band, n, vdd):
     # a slow edge (the null comparator's latch resolving) gives the bridge one clean crossing.
     if logic["kind"] == "ctrl":
         config = [("vdd_drv" if (codes[name] >> bit) & 1 else "0") for name, width in LOGIC_CODES for bit in range(width)]
-        received = [name for name in LOGIC_INPUTS if name not in ("rst_n", "wake")]
+        received = [name for name in LOGIC_INPUTS if name not in ("rst_n", "wake", "warm_tick")]
         inputs = [f"rcv_{name}" if name in received else name for name in LOGIC_INPUTS] + config
         pins = [f"{name}{bit}" for name, width in LOGIC_CODES for bit in range(width)] + LOGIC_ENABLES
         flags = LOGIC_FLAGS
@@ -298,6 +322,7 @@ def logic_lines(logic, band, n, vdd):
              "* the fall at 10 ps is the edge on which Verilator applies the asynchronous reset",
              f"vreset rst_n 0 PWL(0 {{vdd}} 5p {{vdd}} 10p 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
              f"vwake wake 0 PWL(0 0 {wake:.6g} 0 {wake + 20e-12:.6g} {{vdd}})",
+             *([f"vwarm warm_tick 0 PWL({warm_points()})"] if logic["kind"] == "ctrl" else []),
              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
              f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
              *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in LOGIC_INVERTED else 'logic_drive'}" for pin in pins]]
@@ -385,7 +410,7 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
         lines += ["", "* OPEN LOOP", f"vforce vctrl 0 {vctrl_forced:.6g}"]
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"stop when time > {SHUNT_RELEASE:.3g}",
               f"tran 1p {stop:.6g} 0 {max_step}",
               f"option rshunt={RUN_SHUNT:.0e}",
@@ -395,6 +420,45 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
         lines.append("wrdata table.txt " + " ".join(saves))
     lines += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# COST
+# CPU seconds of every ngspice run of the bench by its folder name, and the wall time of each step
+LEDGER = []
+LEDGER_LOCK = threading.Lock()
+STEPS = (("tune_", "search"), ("preset", "preset run"), ("start_settling_", "settling placement"),
+         ("start_", "start run"), ("settling", "settling run"), ("transistor", "transistor run"), ("loop", "whole run"))
+
+
+def step_of(name):
+    """The step a run belongs to; runs of other scripts through run() (the fit's) count as other."""
+    for prefix, step in STEPS:
+        if name.startswith(prefix):
+            return step
+    return "other"
+
+
+def account(name, cpu):
+    with LEDGER_LOCK:
+        LEDGER.append((step_of(name), cpu))
+
+
+def cpu_by_step(ledger):
+    """CPU seconds of the ledger's runs summed by step, in the order of STEPS."""
+    totals = {}
+    for step, cpu in ledger:
+        if not (isinstance(cpu, (int, float)) and np.isfinite(cpu) and cpu >= 0):
+            raise BenchError(f"the {step} ledger holds a CPU time of {cpu!r}")
+        totals[step] = totals.get(step, 0.0) + cpu
+    order = [step for _, step in STEPS] + ["other"]
+    return {step: totals[step] for step in sorted(totals, key=order.index)}
+
+
+def process_cpu():
+    """CPU seconds of the bench and of every child it has waited for, its ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # RUN
@@ -425,6 +489,7 @@ def run(env, name, stop, steps, text=None, **settings):
             log_path = folder / f"run_{step}_{attempt}.log"
             code, used = ngspice(folder, log_path)
             cpu += used
+            account(name, used)
             log = log_path.read_text(errors="replace")
             if not OP_FAILED.search(log):
                 break
@@ -580,17 +645,59 @@ LOOP_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, 
 LOGIC_SAVES = LOOP_SAVES + ["v(lock_flag)", "v(ring_en)", "v(pump_en)"]
 
 
-def settling_start(env, band, vctrl, n, error, vdd, fit):
+def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
     """First reference edge that puts the settling run's first held point `error` after the locking crossing.
 
     The fitted ring starts from the phase that settling_fit gives, and its own output delay comes on
-    top, so a short open-loop run of the settling core reads the first sample, and the edge is moved
-    by what is missing.
+    top, so short open-loop runs of the settling core read the first sample until it lands within
+    PLACEMENT_TOLERANCE. Returns the edge and every try as (edge, held error, clock-edge error).
     """
-    result = run(env, f"start_settling_{error * 1e12:.0f}ps", FIRST_EDGE + 0.3e-9, SETTLING_STEPS, band=band, n=n,
-                 pump_on=False, first_edge=FIRST_EDGE, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
-    _, held, _ = sample_errors(read_table(result["folder"] / "table.txt"), vdd)
-    return FIRST_EDGE + error - held[0]
+    edge = FIRST_EDGE
+    tries = []
+    for attempt in range(PLACEMENT_RUNS):
+        result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, SETTLING_STEPS, band=band,
+                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
+        table = read_table(result["folder"] / "table.txt")
+        _, held, at_edge = sample_errors(table, vdd)
+        if not held.size:
+            raise BenchError(f"the settling core took no sample in {result['folder']}")
+        tries.append((edge, float(held[0]), float(at_edge[0])))
+        if abs(held[0] - error) <= PLACEMENT_TOLERANCE:
+            return edge, tries
+        edge = next_edge(tries, error, skew, quarter_period(table))
+    raise BenchError(f"{PLACEMENT_RUNS} runs of the settling core put its first held point "
+                     + ", ".join(f"{held * 1e12:.2f}" for _, held, _ in tries)
+                     + f" ps after the crossing, not within {PLACEMENT_TOLERANCE * 1e12:.1f} ps of {error * 1e12:.0f} ps")
+
+
+def quarter_period(table):
+    t = table.column("time")
+    zeros = crossings(t, table.column(ISO_P) - table.column(ISO_N), 0.0, "rising")
+    if zeros.size < 2:
+        raise BenchError(f"the isolation output in {table.path} has no whole period")
+    return float(np.median(np.diff(zeros))) / 4
+
+
+def next_edge(tries, error, skew, quarter):
+    """The next first reference edge of the settling placement, from its tries (edge, held, at_edge).
+
+    The held error reads a point of the slope and stops at a quarter period either side of the
+    crossing, where the slope ends, and it bends toward that end. A try held at an end is therefore
+    moved by its clock-edge error less the sampler's skew, which follows the edge one for one. Two
+    tries inside the slope give a secant, and a single one a step of its own error.
+    """
+    values = [value for row in tries for value in row] + [error, skew, quarter]
+    if not tries or not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values) or quarter <= 0:
+        raise BenchError(f"the settling placement cannot go on from {tries!r}")
+    edge, held, at_edge = tries[-1]
+    if abs(held) >= quarter * (1 - 1e-6):
+        return edge + error + skew - at_edge
+    inside = [row for row in tries[:-1] if abs(row[1]) < quarter * (1 - 1e-6) and row[0] != edge]
+    if inside:
+        slope = (held - inside[-1][1]) / (edge - inside[-1][0])
+        if 0.3 < slope < 3:
+            return edge + (error - held) / slope
+    return edge + error - held
 
 
 def after(table, start):
@@ -610,7 +717,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     and every edge after that one moves by the difference. Returns the logic settings of the loop run,
     the time of its first pumped sample and the skew of the clock edge after the held point.
     """
-    stop = START_WAKE + START_SPAN * T_REF + 0.3e-9      # clear of the falling vertex
+    stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
                  logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
@@ -619,7 +726,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
     pump_on = crossings(t, table.column("v(pump_en)"), vdd / 2, "rising")
     edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
-    if not (ring_on.size and pump_on.size) or edges.size < START_SPAN:
+    if not (ring_on.size and pump_on.size) or edges.size < START_SPAN + 1:
         raise BenchError(f"the start run did not start the ring and enable the pump (see {result['folder']})")
     ring_edge = RING_START_EDGES["copy"]
     if not edges[ring_edge] < ring_on[0] < edges[ring_edge + 1]:
@@ -712,11 +819,19 @@ def cost(result):
 
 
 # MODEL ON THE SAME STEP
-def start_fit(env, n, search, band, vctrl, point):
+def fit_slots():
+    """The fit's ngspice slots, and whether it starts beside the start runs or after the settling run."""
+    if PROCESSES > LOOP_PROCESSES:
+        return PROCESSES - LOOP_PROCESSES, True
+    if PROCESSES == LOOP_PROCESSES:
+        return 1, False
+    raise BenchError(f"BOXELDER_PROCESSES = {PROCESSES} leaves the fit no ngspice slot; the loop's runs take {LOOP_PROCESSES}")
+
+
+def start_fit(env, n, search, band, vctrl, point, slots=None):
     """model/fit.py on the loop's own preset, in SIGNOFF_DIR/fit, as a process group of its own."""
-    slots = PROCESSES - LOOP_PROCESSES
-    if slots < 1:
-        raise BenchError(f"BOXELDER_PROCESSES = {PROCESSES} leaves the fit no ngspice slot beside the loop's {LOOP_PROCESSES}")
+    if slots is None:
+        slots, _ = fit_slots()
     from model.fit import preset_record
     folder = Path(env["SIGNOFF_DIR"]) / "fit"
     folder.mkdir(parents=True, exist_ok=True)
@@ -816,6 +931,55 @@ def comparison_rows(transistor_ps, model_ps, cycles):
     return lines
 
 
+def check_ring_edge(table, vdd, edge, where):
+    """The logic must start the ring between reference edges `edge` and `edge` + 1."""
+    t = table.column("time")
+    ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
+    edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
+    if not ring_on.size or edges.size < edge + 2:
+        raise BenchError(f"the ring never started in {where}")
+    if not edges[edge] < ring_on[0] < edges[edge + 1]:
+        raise BenchError(f"the ring in {where} started after edge {np.searchsorted(edges, ring_on[0]) - 1}, not edge {edge}")
+
+
+def settled_cycle(errors_ps, share=0.1):
+    """First cycle from which every error stays within `share` of the first."""
+    errors = np.abs(np.asarray(errors_ps, dtype=float))
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise BenchError("a settling response needs two or more finite errors")
+    outside = np.flatnonzero(errors > share * errors[0])
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+class Clock:
+    """Wall time of each step of the bench; steps that run side by side each keep their own."""
+
+    def __init__(self):
+        self.walls = {}
+        self.lock = threading.Lock()
+
+    def time(self, step, job):
+        started = time.monotonic()
+        try:
+            return job()
+        finally:
+            with self.lock:
+                self.walls[step] = self.walls.get(step, 0.0) + time.monotonic() - started
+
+
+def print_costs(clock, extra_cpu, started, cpu_before):
+    """CPU and wall seconds of every step, then of the whole bench."""
+    steps = cpu_by_step(LEDGER) | extra_cpu
+    for step, cpu in steps.items():
+        name = step.replace(" ", "_")
+        print(f"{name}_cpu_s = {cpu:.0f}")
+        if step in clock.walls:
+            print(f"{name}_wall_s = {clock.walls[step]:.0f}")
+    print(f"bench_cpu_s = {process_cpu() - cpu_before:.0f}")
+    print(f"bench_cpu_min = {(process_cpu() - cpu_before) / 60:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--n", type=int, default=int(os.environ.get("BOXELDER_N", 16)))
@@ -829,12 +993,13 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
+    cpu_before = process_cpu()
+    clock = Clock()
 
     # PRESET
     search = Search(env, args.n)
-    band = search.band()
-    vctrl = search.vctrl(band)
-    point = confirm_point(env, search, band, vctrl, vdd)
+    band, vctrl = clock.time("search", lambda: (lambda b: (b, search.vctrl(b)))(search.band()))
+    point = clock.time("preset run", lambda: confirm_point(env, search, band, vctrl, vdd))
     point["vctrl"] = vctrl
     kvco = search.kvco(band, vctrl)
     print(f"preset_band = {band}")
@@ -847,16 +1012,20 @@ def main():
     print(f"detector_slope_mv_per_ps = {slope * 1e-9:.3f}")
     print(f"divider_delay_ps = {point['divider_delay'] * 1e12:.1f}")
     print(f"sample_delay_ps = {point['sample_delay'] * 1e12:.1f}")
-    print(f"rshunt_offset_ps = {shunt_offset(vctrl, slope) * 1e12:.3g}")
-    libraries = build_logic(env)
+    print(f"rshunt_offset_ps = {shunt_offset(vctrl, slope) * 1e12:.3g}", flush=True)
+    before = process_cpu()
+    libraries = clock.time("logic build", lambda: build_logic(env))
+    extra_cpu = {"logic build": process_cpu() - before}
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
-        logic, first_sample, _ = logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd, libraries)
+        logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
+                                                                             libraries))
         stop = first_sample + cycles * T_REF + 0.2e-9
-        whole = run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl, saves=LOGIC_SAVES,
-                    logic=logic)
+        whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
+                                                    vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
         whole["start"] = first_sample - 1e-9
+        check_ring_edge(read_table(whole["folder"] / "table.txt"), vdd, RING_START_EDGES["ctrl"], whole["folder"])
         figures = loop_run_figures(whole, args.n, vdd, kvco, min(LOCK_CYCLES, cycles - 2))
         check_first(figures, WHOLE_ERROR, whole)
         print(f"initial_err_ps = {figures['errors_ps'][0]:.2f}")
@@ -867,7 +1036,8 @@ def main():
         print(f"edge_spur_dbc = {figures['edge_spur_dbc']:.2f}")
         print(f"power_mw = {figures['power_mw']:.3f}")
         print(f"lock_flag = {figures['lock_flag']}")
-        print(f"lock_flag_cycle = {figures['lock_flag_cycle']}")
+        if figures["lock_flag_cycle"] is not None:
+            print(f"lock_flag_cycle = {figures['lock_flag_cycle']}")
         print(f"div_offset_ps = {figures['div_offset_ps']:.1f}")
         print(f"reference_step_ps = {logic['shift'] * 1e12:.1f}")
         print(f"loop_cycles = {cycles}")
@@ -876,30 +1046,61 @@ def main():
         print(f"sim_time_ns = {stop * 1e9:.1f}")
         print(f"cpu_s_per_ns = {cost(whole):.2f}")
         print(f"loop_wall_s = {whole['wall']:.0f}")
-        print(f"wall_s = {time.monotonic() - started:.0f}")
         print("errors_ps: " + " ".join(f"{e:.2f}" for e in figures["errors_ps"]))
+        print_costs(clock, extra_cpu, started, cpu_before)
         return
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
+    slots, early = fit_slots()
+    jobs = {}
     # The fit's process stops with the bench, whatever ends it.
-    fit_job = start_fit(env, args.n, search, band, vctrl, point)
     try:
-        logic, step_sample, point["skew"] = logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)
+        if early:
+            jobs["fit"] = start_fit(env, args.n, search, band, vctrl, point, slots)
+
+        # STARTS
+        # The settling core's first guess takes the preset run's sampler skew.
         fit = settling_fit(search, band, point)
-        settling_edge = settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd, fit)
+        (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
+            lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)),
+            lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
+                                                                            fit, point["skew"])),
+        ])
+
+        # LOOP RUNS
         settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
         step_stop = step_sample + step_cycles * T_REF + 0.2e-9
+
+        def settling_slot():
+            result = clock.time("settling run", lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band,
+                                                            n=args.n, first_edge=settling_edge, vctrl_preset=vctrl,
+                                                            saves=LOOP_SAVES, fit=fit, lanes=False))
+            if not early:
+                jobs["fit"] = start_fit(env, args.n, search, band, vctrl, point, slots)
+                jobs["fitted"] = finish_fit(jobs["fit"])
+            return result
+
         settling, step = parallel([
-            lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band, n=args.n, first_edge=settling_edge,
-                        vctrl_preset=vctrl, saves=LOOP_SAVES, fit=fit, lanes=False),
-            lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band, n=args.n, vctrl_preset=vctrl,
-                        saves=LOGIC_SAVES, logic=logic),
+            settling_slot,
+            lambda: clock.time("transistor run", lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band,
+                                                             n=args.n, vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic)),
         ])
-        step["start"] = step_sample - 1e-9
+
+        # SETTLING RUN
         settled = loop_run_figures(settling, args.n, vdd, kvco, LOCK_CYCLES)
-        step_lock = LOCK_CYCLES if step_cycles >= 40 else STEP_LOCK_CYCLES
-        stepped = loop_run_figures(step, args.n, vdd, kvco, step_lock)
+        start_error = settled["errors_ps"][0] - SETTLING_ERROR * 1e12
+        print("settling_placement_ps: " + " ".join(f"{held * 1e12:.2f}" for _, held, _ in tries))
+        print(f"settling_placement_runs = {len(tries)}")
+        print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
+        print(f"settling_start_err_ps = {start_error:.2f}", flush=True)
+        start_offset(settled["errors_ps"] * 1e-12, SETTLING_ERROR, SETTLING_START_TOLERANCE, "settling run")
+
+        # TRANSISTOR RUN
+        step["start"] = step_sample - 1e-9
+        table = read_table(step["folder"] / "table.txt")
+        check_ring_edge(table, vdd, RING_START_EDGES["ctrl"], step["folder"])
+        stepped = loop_run_figures(step, args.n, vdd, kvco, min(STEP_WINDOW, step_cycles))
         check_first(stepped, STEP_ERROR, step)
 
         # A sample late on the ring (positive error) must lower vctrl, and the error must shrink.
@@ -907,46 +1108,55 @@ def main():
         t, v = stepped["vctrl"]
         moved = np.interp(stepped["samples"][0] + 3 * T_REF, t, v) - vctrl
         right_sign = bool(abs(errors[-1]) < abs(errors[0]) and np.sign(moved) == -np.sign(errors[0]))
-        print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
         print(f"settling_lock_err_ps = {settled['lock_err_ps']:.3f}")
         print(f"settling_count_err = {settled['count_err']}")
+        print(f"settling_settled_cycle = {settled_cycle(settled['errors_ps'])}")
         print(f"transistor_initial_err_ps = {errors[0]:.2f}")
-        print(f"transistor_lock_err_ps = {stepped['lock_err_ps']:.3f}")
+        print(f"transistor_last_err_ps = {stepped['lock_err_ps']:.3f}")
         print(f"transistor_count_err = {stepped['count_err']}")
-        print(f"sample_skew_ps = {point['skew'] * 1e12:.2f}")
+        print(f"sample_skew_ps = {step_skew * 1e12:.2f}")
+        print(f"preset_sample_skew_ps = {point['skew'] * 1e12:.2f}")
         print(f"transistor_skew_ps = {stepped['skew_ps']:.2f}")
         print(f"transistor_right_sign = {int(right_sign)}")
-        print(f"lock_err_ps = {max(settled['lock_err_ps'], stepped['lock_err_ps']):.3f}")
+        # The transistor run is still settling from its step in its last cycles, so the lock figure is
+        # the settling run's; the transistor run gives the count, the sign and its last error beside it.
+        print(f"lock_err_ps = {settled['lock_err_ps']:.3f}")
         print(f"count_err = {max(settled['count_err'], stepped['count_err'])}")
         print(f"spur_dbc = {stepped['spur_dbc']:.2f}")
         print(f"edge_spur_dbc = {stepped['edge_spur_dbc']:.2f}")
         print(f"power_mw = {stepped['power_mw']:.3f}")
         print(f"transistor_lock_flag = {stepped['lock_flag']}")
-        print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
+        if stepped["lock_flag_cycle"] is not None:
+            print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
         print(f"transistor_div_offset_ps = {stepped['div_offset_ps']:.1f}")
         print(f"transistor_reference_step_ps = {logic['shift'] * 1e12:.1f}")
         print(f"settling_cycles = {SETTLING_CYCLES}")
+        print(f"settling_lock_cycles = {LOCK_CYCLES}")
         print(f"transistor_cycles = {step_cycles}")
+        print(f"transistor_window_cycles = {min(STEP_WINDOW, step_cycles)}")
+        print(f"settling_sim_ns = {settling_stop * 1e9:.1f}")
+        print(f"transistor_sim_ns = {step_stop * 1e9:.1f}")
         print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")
         print(f"transistor_cpu_s_per_ns = {cost(step):.2f}")
+        print(f"settling_max_step_ps = {float(settling['step'].rstrip('p')):g}")
         print(f"transistor_max_step_ps = {float(step['step'].rstrip('p')):g}")
         print(f"transient_rshunt_ohm = {RUN_SHUNT:.0e}")
-        print(f"settling_wall_s = {settling['wall']:.0f}")
-        print(f"transistor_wall_s = {step['wall']:.0f}")
         print("settling_errors_ps: " + " ".join(f"{e:.2f}" for e in settled["errors_ps"]))
         print("transistor_errors_ps: " + " ".join(f"{e:.2f}" for e in errors), flush=True)
 
         # MODEL ON THE SAME STEP
-        full = read_table(step["folder"] / "table.txt")
-        started_ring = step_ring_start(full, vdd)
-        model_fit, fit_cpu, fit_wall = finish_fit(fit_job)
-        pumped_samples, pumped = pumped_errors(full, stepped["samples"][0], vdd, model_fit["pump"]["start"])
+        started_ring = step_ring_start(table, vdd)
+        model_fit, fit_cpu, fit_wall = jobs["fitted"] if "fitted" in jobs else finish_fit(jobs["fit"])
+        pumped_samples, pumped = pumped_errors(table, stepped["samples"][0], vdd, model_fit["pump"]["start"])
         pumped = pumped * 1e12
-        if pumped.size < COMPARED_CYCLES:
-            raise BenchError(f"the transistor run has {pumped.size} pumped cycles, the model comparison takes {COMPARED_CYCLES}")
+        compared = min(COMPARED_CYCLES, step_cycles)
+        if pumped.size < compared:
+            raise BenchError(f"the transistor run has {pumped.size} pumped cycles, the model comparison takes {compared}")
+        pumped = pumped[:compared]
         model = model_step(model_fit, pumped, started_ring, Path(env["SIGNOFF_DIR"]) / "model_step")
-        mismatch = step_mismatch_pct(pumped * 1e-12, model["errors_ps"] * 1e-12, COMPARED_CYCLES)
+        mismatch = step_mismatch_pct(pumped * 1e-12, model["errors_ps"] * 1e-12, compared)
         print(f"step_mismatch_pct = {mismatch:.2f}")
+        print(f"step_mismatch_cycles = {compared}")
         print(f"transistor_pumped_initial_err_ps = {pumped[0]:.2f}")
         print(f"transistor_pumped_before_first = {int(pumped_samples[0] < stepped['samples'][0] - 1e-9)}")
         print(f"model_initial_err_ps = {model['errors_ps'][0]:.2f}")
@@ -954,17 +1164,15 @@ def main():
         print(f"model_ring_start_ps = {started_ring * 1e12:.2f}")
         print(f"model_reference_shift_ps = {model['shift'] * 1e12:.2f}")
         print(f"model_cycles = {model['errors_ps'].size}")
-        print(f"fit_slots = {fit_job['slots']}")
-        print(f"fit_cpu_s = {fit_cpu:.0f}")
+        print(f"fit_slots = {slots}")
         print(f"fit_wall_s = {fit_wall:.0f}")
-        print(f"model_cpu_s = {model['cpu']:.2f}")
-        print(f"wall_s = {time.monotonic() - started:.0f}")
         print("model_errors_ps: " + " ".join(f"{e:.2f}" for e in model["errors_ps"]))
         print("step response over the compared cycles (ps after the locking crossing, share of each run's own step):")
-        for line in comparison_rows(pumped, model["errors_ps"], COMPARED_CYCLES):
+        for line in comparison_rows(pumped, model["errors_ps"], compared):
             print(line)
+        print_costs(clock, extra_cpu | {"fit": fit_cpu, "model": model["cpu"]}, started, cpu_before)
     finally:
-        stop_fit(fit_job)
+        stop_fit(jobs.get("fit"))
 
 
 if __name__ == "__main__":

@@ -95,3 +95,21 @@ def first_pumped(samples, time, pump_en, level, start):
     if not enabled.size:
         raise MeasureError("no sample's pulse finds pump_en high")
     return int(enabled[0])
+
+
+def start_offset(errors, asked, tolerance, name="run"):
+    """How far a run's first phase error lies from the step it asked for, in s.
+
+    A settling figure from a smaller or larger step than the one it names is no settling figure,
+    so an offset beyond `tolerance` either way fails with the error the run started at.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not errors.size:
+        raise MeasureError(f"the {name} has no phase error to start from")
+    if not (np.isfinite(errors[0]) and np.isfinite(asked) and np.isfinite(tolerance)) or tolerance <= 0:
+        raise MeasureError(f"the {name}'s first error, the step it asked or the tolerance is not a number")
+    offset = float(errors[0] - asked)
+    if abs(offset) > tolerance:
+        raise MeasureError(f"the {name} started {errors[0] * 1e12:.2f} ps after the crossing, {offset * 1e12:+.2f} ps "
+                           f"from the {asked * 1e12:.0f} ps it asked, beyond {tolerance * 1e12:.0f} ps")
+    return offset

@@ -91,7 +91,13 @@ def test_failed_or_stopped_fit_process_fails(tmp_path, monkeypatch):
     assert job["process"].returncode is not None
 
 
+@pytest.mark.parametrize("processes, slots", [(4, (2, True)), (3, (1, True)), (2, (1, False))])
+def test_fit_slots_beside_or_after_the_settling_run(processes, slots, monkeypatch):
+    monkeypatch.setattr(loop, "PROCESSES", processes)
+    assert loop.fit_slots() == slots
+
+
 def test_no_slot_left_for_the_fit_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "PROCESSES", 2)
+    monkeypatch.setattr(loop, "PROCESSES", 1)
     with pytest.raises(loop.BenchError, match="no ngspice slot"):
         loop.start_fit({"SIGNOFF_DIR": str(tmp_path)}, 16, FakeSearch(), 8, 0.322068, POINT)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.step_response import first_pumped, held_point_errors, normalised, ring_start, step_mismatch_pct
+from measure.step_response import first_pumped, held_point_errors, normalised, ring_start, start_offset, step_mismatch_pct
 
 CYCLES = np.arange(40)
 
@@ -130,3 +130,25 @@ def test_first_pumped_garbled_input_fails():
     broken[5] = np.nan
     with pytest.raises(MeasureError, match="not a number"):
         first_pumped(SAMPLES, time, broken, 0.35, 14e-12)
+
+
+# START OFFSET
+@pytest.mark.parametrize("first, offset", [(40.57e-12, 0.57e-12), (36.5e-12, -3.5e-12), (43.9e-12, 3.9e-12)])
+def test_start_offset_known_answer_either_side(first, offset):
+    errors = np.array([first, 30e-12, 20e-12])
+    assert start_offset(errors, 40e-12, 4e-12) == pytest.approx(offset, abs=1e-18)
+
+
+@pytest.mark.parametrize("first", [25.23e-12, 44.2e-12, -40e-12, 20e-12])
+def test_start_offset_beyond_the_tolerance_fails_with_the_start_error(first):
+    # 25.23 ps is where the fast corner's settling run started before the placement was repeated;
+    # -40 ps is the right size with the wrong sign, and 20 ps half the step
+    with pytest.raises(MeasureError, match=f"started {first * 1e12:.2f} ps"):
+        start_offset(np.array([first, 10e-12]), 40e-12, 4e-12, "settling run")
+
+
+@pytest.mark.parametrize("errors, tolerance", [([], 4e-12), ([[40e-12]], 4e-12), ([np.nan, 1e-12], 4e-12),
+                                               ([40e-12], np.nan), ([40e-12], 0.0), ([40e-12], -4e-12)])
+def test_start_offset_garbled_input_fails(errors, tolerance):
+    with pytest.raises(MeasureError):
+        start_offset(np.array(errors, dtype=float), 40e-12, tolerance)
