@@ -48,10 +48,12 @@ PRESET_TOLERANCE = 1.0e6     # Hz; the sampling loop pulls in a few MHz at most
 SEARCH_RUNS = 7
 
 # LOOP RUNS
-# The settling run covers the cycles the fitted loop takes to settle from 40 ps (12 at ss, the
-# slowest corner) and the lock window after them. The transistor run covers ten reference cycles from
-# its first pumped sample, and its count, spur, power and div figures read the last of them.
-SETTLING_CYCLES = 34
+# The settling run covers the cycles the fitted loop takes to settle within a tenth of its 40 ps
+# step (25 at ff, where it undershoots by 4.8 ps), a few more, and the lock window after them. The
+# transistor run covers ten reference cycles from its first pumped sample, and its count, spur,
+# power and div figures read the last of them.
+SETTLING_CYCLES = 48
+SETTLED_SHARE = 0.1
 SETTLING_ERROR = 40e-12      # first held point this long after the locking crossing
 SETTLING_START_TOLERANCE = 4e-12
 PLACEMENT_TOLERANCE = 0.5e-12
@@ -77,9 +79,10 @@ MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithme
 
 # Trap stops with "timestep too small" at 3 ps and above on the transistor decks (the kit's
 # gate-current model, see doc/notes/kit-gate-current-step.md). A run that still stops at 2 ps is
-# repeated at 1 ps. The settling run has no transistor edge at the ring frequency.
+# repeated at 1 ps. The settling run has no transistor edge at the ring frequency. At ff it stops at
+# 5 ps within 7 ns, and 3 ps costs 2.0 CPU s/ns there against 3.1 at 2 ps.
 TRANSISTOR_STEPS = ("2p", "1p")
-SETTLING_STEPS = ("5p", "2p")
+SETTLING_STEPS = ("5p", "3p", "2p")
 
 # LOGIC
 # The transistor and whole runs take their codes and enables from pll_ctrl through d_cosim. The
@@ -1094,7 +1097,12 @@ def main():
         print(f"settling_placement_runs = {len(tries)}")
         print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
         print(f"settling_start_err_ps = {start_error:.2f}", flush=True)
-        start_offset(settled["errors_ps"] * 1e-12, SETTLING_ERROR, SETTLING_START_TOLERANCE, "settling run")
+        # Every figure is printed before a failed check stops the bench.
+        problems = []
+        try:
+            start_offset(settled["errors_ps"] * 1e-12, SETTLING_ERROR, SETTLING_START_TOLERANCE, "settling run")
+        except MeasureError as error:
+            problems.append(str(error))
 
         # TRANSISTOR RUN
         step["start"] = step_sample - 1e-9
@@ -1110,7 +1118,12 @@ def main():
         right_sign = bool(abs(errors[-1]) < abs(errors[0]) and np.sign(moved) == -np.sign(errors[0]))
         print(f"settling_lock_err_ps = {settled['lock_err_ps']:.3f}")
         print(f"settling_count_err = {settled['count_err']}")
-        print(f"settling_settled_cycle = {settled_cycle(settled['errors_ps'])}")
+        settled_at = settled_cycle(settled["errors_ps"], SETTLED_SHARE)
+        print(f"settling_settled_cycle = {settled_at}")
+        # A lock window that opens before the run has settled would judge the settling, not the lock.
+        if settled_at > SETTLING_CYCLES - LOCK_CYCLES:
+            problems.append(f"the settling run stays outside a tenth of its step until cycle {settled_at}, after its "
+                            f"lock window opened at cycle {SETTLING_CYCLES - LOCK_CYCLES}")
         print(f"transistor_initial_err_ps = {errors[0]:.2f}")
         print(f"transistor_last_err_ps = {stepped['lock_err_ps']:.3f}")
         print(f"transistor_count_err = {stepped['count_err']}")
@@ -1171,6 +1184,8 @@ def main():
         for line in comparison_rows(pumped, model["errors_ps"], compared):
             print(line)
         print_costs(clock, extra_cpu | {"fit": fit_cpu, "model": model["cpu"]}, started, cpu_before)
+        if problems:
+            raise BenchError("; ".join(problems))
     finally:
         stop_fit(jobs.get("fit"))
 
