@@ -36,3 +36,11 @@ short start run in which a copy of the wake steps alone (benches/cosim/wake_star
 bridges, pin drivers and receivers. It costs about 150 s of CPU in place of about 700. The loop run
 fails if its first pumped sample lands more than 5 ps from the target, which would mean that the
 copy no longer matches pll_ctrl's wake.
+
+The warm start itself now takes 0.4 ns. The wrapper clocks pll_ctrl from the reference or from a
+burst of 16 warm_tick edges (20 ps apart) that ends before the first reference edge, and its
+register writes, the bias wait of 8 cycles and the entry into standby run on those edges. The analog
+side sits at its operating point meanwhile, with the ring stopped and the filter held, so it has
+nothing to wait for. Both logic runs then take the wake on reference edge 0, start the ring on edge 1
+and enable the pump on edge 2, so the start run and the loop run share one timeline
+(doc/notes/loop-bench-share.md).
