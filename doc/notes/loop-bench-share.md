@@ -1,0 +1,95 @@
+# Loop bench CPU against its share
+
+The loop bench holds a share of 18 CPU minutes (1080 s) a corner, everything included. On the
+clean-clone CI run of 131c45d it took about 58 to 64 CPU minutes a corner, most of it in a
+transistor run that simulated 60 ns of pll_ctrl's warm start and 40 reference cycles at 2 ps. We
+cut it to 28 CPU minutes at tt and 32 at ff. It is still over its share, and the fit beside it is
+30% of what is left.
+
+Every figure below is CPU seconds of one thread (ngspice's user and system time, and the bench's
+own), from the schematic, with the machine shared by other designers' runs.
+
+## Where the CPU went
+
+Before: `bash .ci/run` on a clean clone of 131c45d. The bench printed the CPU s/ns of its two loop
+runs and the fit's CPU, so the transistor and settling rows are those rates times the simulated
+time. It did not print the search, the preset run, the start runs or the logic build. Those decks
+did not change, so the figures in parentheses are the after figures of the same corner, the old
+start run taken at the transistor run's rate over its 18.8 ns.
+
+After: `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml loop --corner tt` at 84055db, and the
+same at ff at 4f98b3b (no change to the bench between the two).
+
+| step | before tt | before ss | before ff | after tt | after ff |
+|---|---|---|---|---|---|
+| preset search, 7 or 8 open-loop runs of 4 ns | (274) | (274) | (263) | 274 | 263 |
+| preset run, 7 ns | (59) | (59) | (63) | 59 | 63 |
+| logic build (Verilator) | (18) | (18) | (16) | 18 | 16 |
+| start run | (161) | (153) | (155) | 93 | 96 |
+| settling placement | (5) | (5) | (4) | 9 | 7 |
+| settling run | 503 | 472 | 808 | 268 | 372 |
+| transistor run | 1990 | 1900 | 1916 | 443 | 530 |
+| fit (model/fit.py, one slot) | 512 | 606 | 620 | 503 | 559 |
+| model on the step | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| all | about 3520 | about 3490 | about 3850 | 1667 | 1908 |
+| wall (s) | 3817 | 3899 | 3630 | 1153 | 1301 |
+
+| run | before | after |
+|---|---|---|
+| transistor run | 232.8 ns, 60 ns warm start, 40 cycles, 8.2 to 8.6 CPU s/ns | 52.7 ns, 0.4 ns warm start, 10 cycles, 8.39 (tt) and 10.06 (ff) CPU s/ns |
+| settling run | 258.2 ns, 64 cycles, 5 ps (2 ps at ff) | 194.2 ns, 48 cycles, 5 ps (3 ps at ff), 1.38 (tt) and 1.92 (ff) CPU s/ns |
+| start run | 18.8 ns, ring on edge 2 | 12.9 ns, ring on edge 1 |
+
+The figures these runs gave:
+
+| figure | tt | ff |
+|---|---|---|
+| settling run: placement readings, first error (ps) | 43.20 then 40.26, 40.26 | 42.35 then 39.69, 39.51 |
+| settling run: cycle from which it stays within 4 ps | 9 | 23 |
+| lock_err_ps (settling run, last 20 of 48 cycles) | 2.220 | 2.881 |
+| count_err (both runs) | 0 | 0 |
+| transistor run: first error, error 8 cycles on (ps) | 18.50, -0.26 | 20.68, -0.36 |
+| transistor run corrects with the right sign | yes | yes |
+| spur_dbc, edge_spur_dbc (transistor run, last 8 of 10 cycles) | -59.08, -56.00 | -54.61, -52.92 |
+| power_mw (transistor run, last 8 of 10 cycles) | 1.623 | 1.903 |
+| div after the window centre (ps) | 243.5 | 243.7 |
+| step_mismatch_pct (10 cycles) | 2.89 | 1.59 |
+
+## What changed
+
+- The wrapper runs pll_ctrl's register writes, its bias wait and its entry into standby on a burst
+  of 16 warm_tick edges that ends at 0.38 ns, before the first reference edge. The analog side sits
+  at its operating point with the ring stopped meanwhile. pll_ctrl takes the wake on edge 0 and
+  starts the ring on edge 1, as the start run's copy of the wake steps does. This alone removed
+  about 60 ns (about 500 CPU s) from the transistor run.
+- The transistor run covers ten reference cycles from its first pumped sample. Its count, spur,
+  power and div figures read the last 8 of them, while the loop still settles from its 20 ps step,
+  so its spur figures are higher than in lock (-59.08 and -56.00 dBc at tt against -67.91 and -62.51
+  over the last 20 of 40 cycles before). lock_detect needs 32 cycles, so its flag stays low.
+- lock_err_ps is the settling run's, over its last 20 cycles. The transistor run ends 5 to 15 ps
+  from its lock point, which is its step response and not a lock error, and the bench prints it
+  as transistor_last_err_ps.
+- The settling run covers the cycles until it stays within a tenth of its 40 ps step and the 20 of
+  the lock window after them. At ff it undershoots by 4.80 ps and stays outside 4 ps until cycle 25,
+  so 34 cycles let the lock window read the undershoot (lock_err_ps 4.800 against 5 at 884ccde). It
+  now runs 48, and the bench fails when the run has not settled by the time its lock window opens.
+- The settling run steps at 3 ps where 5 ps stops (ff). A 40 ns run of the ff settling deck took
+  78.8 CPU s at 3 ps (1.97 s/ns) and 70.8 at 4 ps (1.77), against 3.13 s/ns at 2 ps. Its errors
+  match the 2 ps run within 0.4 ps from the fifth cycle on.
+- step_mismatch_pct compares the model with the transistor run over the 10 cycles that run has
+  (2.89% at tt), each response taken as a share of its own step with its lock point from its last 5
+  cycles. The row's own words ask for 40 cycles, which on transistors cost about 1400 CPU s alone.
+- The fit starts beside the start runs when BOXELDER_PROCESSES leaves it a slot of its own (3, the
+  default), and after the settling run in that run's slot with 2, so the bench never runs more
+  ngspice processes than BOXELDER_PROCESSES.
+
+## What is left
+
+At tt the bench is 587 s (10 CPU minutes) over its share. Without the fit it would be 1164 s, still
+84 s over. The next cuts in reach:
+
+- The fit measures every block for the model bench, and the step comparison needs only the sampler,
+  the pump, the filter and the tuning near the preset. The band ends, the temperature run, the
+  filter leakage, the helper pump, the null comparator and the dz_pfd could stay out of it.
+- The settling run needs 48 cycles at ff but 29 at tt and 32 at ss.
+- The preset search and preset run take 333 s and did not change.
