@@ -3,7 +3,7 @@
 The loop bench holds a share of 18 CPU minutes (1080 s) a corner, everything included. On the
 clean-clone CI run of 131c45d it took about 58 to 64 CPU minutes a corner, most of it in a
 transistor run that simulated 60 ns of pll_ctrl's warm start and 40 reference cycles at 2 ps. We
-cut it to 28 CPU minutes at tt and 32 at ff. It is still over its share, and the fit beside it is
+cut it to 28, 29 and 32 CPU minutes at tt, ss and ff. It is still over its share, and the fit beside it is
 30% of what is left.
 
 Every figure below is CPU seconds of one thread (ngspice's user and system time, and the bench's
@@ -18,42 +18,43 @@ did not change, so the figures in parentheses are the after figures of the same 
 start run taken at the transistor run's rate over its 18.8 ns.
 
 After: `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml loop --corner tt` at 84055db, and the
-same at ff at 4f98b3b (no change to the bench between the two).
+same at ff at 4f98b3b and at ss at dc90375 (no change to the bench between the three), all on the
+ring and buffers of 131c45d.
 
-| step | before tt | before ss | before ff | after tt | after ff |
-|---|---|---|---|---|---|
-| preset search, 7 or 8 open-loop runs of 4 ns | (274) | (274) | (263) | 274 | 263 |
-| preset run, 7 ns | (59) | (59) | (63) | 59 | 63 |
-| logic build (Verilator) | (18) | (18) | (16) | 18 | 16 |
-| start run | (161) | (153) | (155) | 93 | 96 |
-| settling placement | (5) | (5) | (4) | 9 | 7 |
-| settling run | 503 | 472 | 808 | 268 | 372 |
-| transistor run | 1990 | 1900 | 1916 | 443 | 530 |
-| fit (model/fit.py, one slot) | 512 | 606 | 620 | 503 | 559 |
-| model on the step | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| all | about 3520 | about 3490 | about 3850 | 1667 | 1908 |
-| wall (s) | 3817 | 3899 | 3630 | 1153 | 1301 |
+| step | before tt | before ss | before ff | after tt | after ss | after ff |
+|---|---|---|---|---|---|---|
+| preset search, 7 or 8 open-loop runs of 4 ns | (274) | (258) | (263) | 274 | 258 | 263 |
+| preset run, 7 ns (1 ps at ss) | (59) | (146) | (63) | 59 | 146 | 63 |
+| logic build (Verilator) | (18) | (17) | (16) | 18 | 17 | 16 |
+| start run | (161) | (153) | (155) | 93 | 89 | 96 |
+| settling placement | (5) | (4) | (4) | 9 | 12 | 7 |
+| settling run | 503 | 472 | 808 | 268 | 271 | 372 |
+| transistor run | 1990 | 1900 | 1916 | 443 | 428 | 530 |
+| fit (model/fit.py, one slot) | 512 | 606 | 620 | 503 | 509 | 559 |
+| model on the step | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| all | about 3520 | about 3560 | about 3850 | 1667 | 1732 | 1908 |
+| wall (s) | 3817 | 3899 | 3630 | 1153 | 1233 | 1301 |
 
 | run | before | after |
 |---|---|---|
-| transistor run | 232.8 ns, 60 ns warm start, 40 cycles, 8.2 to 8.6 CPU s/ns | 52.7 ns, 0.4 ns warm start, 10 cycles, 8.39 (tt) and 10.06 (ff) CPU s/ns |
-| settling run | 258.2 ns, 64 cycles, 5 ps (2 ps at ff) | 194.2 ns, 48 cycles, 5 ps (3 ps at ff), 1.38 (tt) and 1.92 (ff) CPU s/ns |
+| transistor run | 232.8 ns, 60 ns warm start, 40 cycles, 8.2 to 8.6 CPU s/ns | 52.7 ns, 0.4 ns warm start, 10 cycles, 8.39, 8.11 and 10.06 CPU s/ns (tt, ss, ff) |
+| settling run | 258.2 ns, 64 cycles, 5 ps (2 ps at ff) | 194.2 ns, 48 cycles, 5 ps (3 ps at ff), 1.38, 1.39 and 1.92 CPU s/ns |
 | start run | 18.8 ns, ring on edge 2 | 12.9 ns, ring on edge 1 |
 
 The figures these runs gave:
 
-| figure | tt | ff |
-|---|---|---|
-| settling run: placement readings, first error (ps) | 43.20 then 40.26, 40.26 | 42.35 then 39.69, 39.51 |
-| settling run: cycle from which it stays within 4 ps | 9 | 23 |
-| lock_err_ps (settling run, last 20 of 48 cycles) | 2.220 | 2.881 |
-| count_err (both runs) | 0 | 0 |
-| transistor run: first error, error 8 cycles on (ps) | 18.50, -0.26 | 20.68, -0.36 |
-| transistor run corrects with the right sign | yes | yes |
-| spur_dbc, edge_spur_dbc (transistor run, last 8 of 10 cycles) | -59.08, -56.00 | -54.61, -52.92 |
-| power_mw (transistor run, last 8 of 10 cycles) | 1.623 | 1.903 |
-| div after the window centre (ps) | 243.5 | 243.7 |
-| step_mismatch_pct (10 cycles) | 2.89 | 1.59 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: placement readings, first error (ps) | 43.20, 40.26; 40.26 | 25.24, 38.66, 39.96; 39.98 | 42.35, 39.69; 39.51 |
+| settling run: cycle from which it stays within 4 ps | 9 | 12 | 23 |
+| lock_err_ps (settling run, last 20 of 48 cycles) | 2.220 | 3.170 | 2.881 |
+| count_err (both runs) | 0 | 0 | 0 |
+| transistor run: first error, error 8 cycles on (ps) | 18.50, -0.26 | 18.20, 3.00 | 20.68, -0.36 |
+| transistor run corrects with the right sign | yes | yes | yes |
+| spur_dbc, edge_spur_dbc (transistor run, last 8 of 10 cycles) | -59.08, -56.00 | -59.37, -59.67 | -54.61, -52.92 |
+| power_mw (transistor run, last 8 of 10 cycles) | 1.623 | 1.474 | 1.903 |
+| div after the window centre (ps) | 243.5 | 7.1 | 243.7 |
+| step_mismatch_pct (10 cycles) | 2.89 | 4.37 | 1.59 |
 
 ## What changed
 
