@@ -1192,6 +1192,11 @@ def main():
         print_costs(clock, extra_cpu | {"fit": fit_cpu, "model": model["cpu"]}, started, cpu_before)
         if problems:
             raise BenchError("; ".join(problems))
+    except (BenchError, MeasureError):
+        # A failed bench still prints what its runs cost up to the failure.
+        stop_fit(jobs.get("fit"))
+        print_costs(clock, extra_cpu, started, cpu_before)
+        raise
     finally:
         stop_fit(jobs.get("fit"))
 
