@@ -1190,12 +1190,14 @@ def main():
         for line in comparison_rows(pumped, model["errors_ps"], compared):
             print(line)
         print_costs(clock, extra_cpu | {"fit": fit_cpu, "model": model["cpu"]}, started, cpu_before)
+        jobs["costs_printed"] = True
         if problems:
             raise BenchError("; ".join(problems))
     except (BenchError, MeasureError):
         # A failed bench still prints what its runs cost up to the failure.
         stop_fit(jobs.get("fit"))
-        print_costs(clock, extra_cpu, started, cpu_before)
+        if not jobs.get("costs_printed"):
+            print_costs(clock, extra_cpu, started, cpu_before)
         raise
     finally:
         stop_fit(jobs.get("fit"))
