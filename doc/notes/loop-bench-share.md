@@ -94,3 +94,19 @@ At tt the bench is 587 s (10 CPU minutes) over its share. Without the fit it wou
   filter leakage, the helper pump, the null comparator and the dz_pfd could stay out of it.
 - The settling run needs 48 cycles at ff but 29 at tt and 32 at ss.
 - The preset search and preset run take 333 s and did not change.
+
+## On the ring and buffers of main
+
+`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml loop --corner ss` at 276c40a (main merged)
+stopped with "23 edges cover fewer than 8 reference cycles", so it printed no loop row and no CPU
+by step (the bench now prints them when it fails). What it showed:
+
+- preset_offset_mhz = -5.049. The new ring still slows after its start: the preset run measured
+  4.00492, 3.99711, 3.99167 and 3.98819 GHz over 1.2 to 2.5, 2.5 to 4, 4 to 5.5 and 5.5 to 7 ns,
+  and the search's 4 ns runs see only the first part.
+- The settling placement read 36.22 and 39.66 ps, and the settling run started at 39.65 ps. Read
+  from its table after the bench stopped, its last 20 of 48 cycles stay within 3.41 ps.
+- In the transistor run CK0 had no edge from 4.94 to 47.19 ns while the ring ran (192 crossings).
+  The buffer's coupling capacitors charge fully in the forced state of the operating point, which
+  is the long-standby case of the buffer's own notes (about 12 reference cycles without CK0 edges),
+  and ten cycles cannot show the count.
