@@ -57,6 +57,17 @@ mismatch: check-corner check-seed
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED=$(SEED) must be a whole number" >&2; exit 2;; esac
 
+# Mismatch on one device group at a time (GROUPS in measure/shares.py), six samples each at the
+# retuned 4.0 GHz point. The run prints no row figures, so signoff sim reports the rows unmeasured
+# and the target stands on the table that the bench leaves instead.
+SHARES_TABLE = build/signoff/boxelder.sim.mismatch/spec/mismatch/$(CORNER)/shares.md
+.PHONY: mismatch-shares
+mismatch-shares: check-corner check-seed
+	@rm -f $(SHARES_TABLE); BOXELDER_SHARES=1 BOXELDER_SEED=$(SEED) signoff sim $(CONFIG) mismatch --corner $(CORNER); \
+	test -s $(SHARES_TABLE) || { echo "mismatch-shares: no table in $(SHARES_TABLE)" >&2; exit 1; }; \
+	echo "$(SHARES_TABLE):"; cat $(SHARES_TABLE); \
+	if grep -q failed $(SHARES_TABLE); then echo "mismatch-shares: a sample was not retuned" >&2; exit 1; fi
+
 # MODEL FIT
 # One corner after another, or CORNER=ss alone. Each corner's fit is copied from its run folder,
 # which the next signoff sim empties. signoff sim fails while a row of the bench goes unmeasured

@@ -15,22 +15,38 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import FIRST_EDGE, BenchError, Search, deck, environment, run  # noqa: E402
+from loop import FIRST_EDGE, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
+from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, on_band, predict, ring_frequency  # noqa: E402
+from measure.shares import group_figures, members, shares_table  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 SAMPLES = 20
-WORKERS = 3
+SHARE_SAMPLES = 6
+WORKERS = int(os.environ.get("BOXELDER_PROCESSES", 3))
+F_REF = 250e6
 
-# The nominal ring holds its spacing to 0.05 deg from 0.6 ns on, and the first reference edge at
-# 2 ns moves it by less than that, so the window starts at 1 ns. At the preset vctrl mismatch can
-# slow a sample by 60% (1.58 GHz at ff), and 2.2 ns still holds two whole cycles there.
-WINDOW_START = 1.0e-9
-STOP = 3.2e-9
-STEPS = ("1p", "0.5p")       # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
-CHECK_STOP = 20e-12          # the repeat of a sample's draw needs only its device table
+# RUN LENGTHS
+# The operating point is taken in the ring's start state, so the ring is released at 40 ps. It holds
+# its frequency to 2 MHz, its spacing to 0.01 deg and its duty cycle to 0.01% from 0.48 ns after
+# release, so every window starts there. A frequency run holds two whole periods at 4 GHz, and a
+# confirming run two whole cycles of every clock. Both stop well before the first reference edge
+# at 2 ns. A sample too slow for two crossings in the frequency window is run again to the long stop.
+RELEASE = 40e-12
+WINDOW_START = RELEASE + 0.48e-9
+FREQUENCY_STOP = WINDOW_START + 0.5e-9
+FREQUENCY_STEPS = ("2p", "1p")
+LONG_STOP = WINDOW_START + 2.0e-9
+CONFIRM_STOP = WINDOW_START + 0.8e-9
+CONFIRM_STEPS = ("1p", "0.5p")   # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
+
+# NOMINAL CURVE
+WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
+PROBE_BANDS = (4, 12)
+BAND_ROUNDS = 4                  # nominal middles measured while walking to the preset band
+RETUNE_ROUNDS = 3                # rounds of band middles measured for the samples' predictions
 
 RING = {"ck0": ("v(xcore.ph0p)", "v(xcore.ph0n)"), "ck90": ("v(xcore.ph2p)", "v(xcore.ph2n)")}
 SAVES = [f"v({clock})" for clock in CLOCKS] + [node for pair in RING.values() for node in pair]
@@ -50,13 +66,37 @@ def statements(text):
     return groups
 
 
+def block_chooser(blocks):
+    """Devices in the named subcircuits, or in subcircuit.prefix (d2c_buffer.nin); None takes all."""
+    if blocks is None:
+        return lambda subcircuit, device: True
+    return lambda subcircuit, device: any(subcircuit == block.partition(".")[0]
+                                          and device.startswith(block.partition(".")[2]) for block in blocks)
+
+
+def devices_by_subcircuit(text):
+    """(subcircuit, device) for every MOS device line inside a subcircuit definition."""
+    found, current = [], None
+    for group in statements(text):
+        fields = group[0].split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            current = fields[1].lower()
+        elif head == ".ends":
+            current = None
+        elif head[:1] == "n" and current:
+            found.append((current, head))
+    return found
+
+
 def annotate(text, blocks=None):
     """Every MOS device gets delvtrand drawn from a gaussian of sigma vt_sigma_2fin * sqrt(2/nfin).
 
     The draw is in the instance line, so ngspice evaluates it once for every instance of the
-    subcircuit. blocks limits the draw to devices in those subcircuits, or to those whose names
-    start with a prefix (d2c_buffer.nin). Returns the text and the number of device lines changed.
+    subcircuit. blocks limits the draw: a set for block_chooser, or a function of the subcircuit
+    and device names. Returns the text and the number of device lines changed.
     """
+    chosen = blocks if callable(blocks) else block_chooser(blocks)
     out, changed, current = [], 0, None
     for group in statements(text):
         first = group[0].strip()
@@ -75,8 +115,7 @@ def annotate(text, blocks=None):
             if not nfin:
                 raise BenchError(f"device {first.split()[0]} has no plain nfin")
             device = first.split()[0].lower()
-            if blocks is None or any(current == block.partition(".")[0] and device.startswith(block.partition(".")[2])
-                                     for block in blocks):
+            if chosen(current, device):
                 code, _, comment = group[-1].partition("$")
                 draw = f"delvtrand={{agauss(0, vt_sigma_2fin*sqrt(2/{nfin[1]}), 1)}}"
                 group = group[:-1] + [f"{code.rstrip()} {draw}" + (f" ${comment}" if comment else "")]
@@ -157,28 +196,88 @@ def sources(env, folder, blocks=None):
 
 
 # SAMPLE RUN
-def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step):
+def forced_start(text, release=RELEASE):
+    """The deck with ring_en held low from the start and released at release, so the operating
+    point is the ring's start state and not its balanced point.
+
+    At the balanced point every stage and buffer sits at its own unstable equilibrium. At ff one
+    sample's draw left Newton no path there (doc/notes/mismatch-operating-point.md), while the
+    start state converged. The loop deck holds that state from 60 to 300 ps, which the start state
+    at the operating point makes unnecessary, so the release edge moves to release.
+    """
+    found = re.findall(r"(?m)^vlvl_ring_en lvl_ring_en 0 PWL\(([^)]*)\)$", text)
+    if len(found) != 1:
+        raise BenchError("the loop deck does not drive ring_en from one PWL source")
+    values = [float(value) for value in found[0].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    high = [index for index, (_, level) in enumerate(points) if level > 0]
+    if (points[0][1] != 0 or not high or high != list(range(high[0], high[-1] + 1)) or high[-1] + 2 != len(points)
+            or points[-1][1] != 0):
+        raise BenchError(f"ring_en's drive {found[0]} does not start enabled, force the start state once and release it")
+    level, edge = points[high[-1]][1], points[-1][0] - points[high[-1]][0]
+    line = f"vlvl_ring_en lvl_ring_en 0 PWL(0 {level:.6g} {release:.6g} {level:.6g} {release + edge:.6g} 0)"
+    return text.replace(f"vlvl_ring_en lvl_ring_en 0 PWL({found[0]})", line, 1)
+
+
+def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves=SAVES):
     """The preset search's open-loop deck with the mismatch sources in place of the nominal ones."""
     header = folder / "header.spice"
     header.write_text(seeded_header(env["SIGNOFF_HEADER"], seed))
     settings = dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(paths["netlist"]))
     text = deck(settings, band=band, n=n, first_edge=FIRST_EDGE, stop=stop, pump_on=False, vctrl_forced=vctrl,
-                saves=SAVES, node_set=node_set, max_step=max_step)
+                saves=saves, node_set=node_set, max_step=max_step)
     for key in ("ring_vco", "pll_core"):
         nominal = f'.include "{ROOT}/analog/{key}.sp"'
         if text.count(nominal) != 1:
             raise BenchError(f"the loop deck does not include {key}.sp once")
         text = text.replace(nominal, f'.include "{paths[key]}"')
     printed = "\n".join(f"print @{name}[{parameter}]" for name, _, _ in devices for parameter in PRINTED)
-    return text.replace("\n.endc", f"\n{printed}\n.endc", 1)
+    return forced_start(text).replace("\n.endc", f"\n{printed}\n.endc", 1)
 
 
-def run_sample(env, paths, devices, seed, band, vctrl, n, name, stop=STOP):
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    result = run(env, name, stop, STEPS, text=lambda node_set, step: sample_deck(
-        env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, step))
-    return result | {"seed": seed, "deck": (folder / "deck.sp").read_text()}
+class Runs:
+    """Open-loop runs of the nominal deck (seed None) or of one mismatch draw, with their cost."""
+
+    def __init__(self, env, n, workers):
+        self.env, self.n, self.workers = env, n, workers
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.cost = {}
+
+    def parallel(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
+            return list(pool.map(lambda job: job(), jobs))
+
+    def one(self, kind, draw, seed, band, vctrl, name, stop, steps, saves):
+        folder = Path(self.env["SIGNOFF_DIR"]) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        paths, devices = draw
+        result = run(self.env, name, stop, steps, text=lambda node_set, step: sample_deck(
+            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves))
+        spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
+        spent[0] += 1
+        spent[1] += result["cpu"]
+        spent[2] += stop
+        return result | {"seed": seed, "band": band, "vctrl": vctrl}
+
+    def frequency(self, draw, seed, band, vctrl, name):
+        """Stage-0 frequency from a short run, repeated to the long stop for a very slow sample."""
+        for stop in (FREQUENCY_STOP, LONG_STOP):
+            result = self.one("frequency", draw, seed, band, vctrl, f"{name}_{stop * 1e12:.0f}ps", stop, FREQUENCY_STEPS,
+                              list(RING["ck0"]))
+            table = read_table(result["folder"] / "table.txt")
+            try:
+                difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
+                return result | {"frequency": ring_frequency(table.column("time"), difference, WINDOW_START)}
+            except MeasureError as error:
+                if stop == LONG_STOP:
+                    raise MeasureError(f"{name}: {error}") from None
+        raise AssertionError("unreachable")
+
+    def confirm(self, draw, seed, band, vctrl, name):
+        result = self.one("confirm", draw, seed, band, vctrl, name, CONFIRM_STOP, CONFIRM_STEPS, SAVES)
+        table = read_table(result["folder"] / "table.txt")
+        difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
+        return result | {"frequency": ring_frequency(table.column("time"), difference, WINDOW_START)}
 
 
 def ring_edges(table, level_start):
@@ -199,7 +298,7 @@ def figures(result, vdd):
     clocks = table_quadrature(table, vdd / 2, WINDOW_START)
     ring = quadrature(ring_edges(table, WINDOW_START))
     clocks["seed"] = result["seed"]
-    clocks["frequency"] = 1 / clocks["period"]
+    clocks["frequency"] = result["frequency"]
     clocks["ring_spacing_err_deg"] = ring["spacing_err_deg"]
     clocks["ring_duty_pct"] = ring["duty_pct"]
     return clocks
@@ -210,9 +309,7 @@ def describe(result, vdd):
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     late = t > WINDOW_START
-    rising, _ = ring_edges(table, WINDOW_START)["ck0"]
-    parts = [f"stage 0 at {(rising.size - 1) / (rising[-1] - rising[0]) / 1e9:.3f} GHz" if rising.size > 1
-             else f"stage 0 with {rising.size} rising crossings"]
+    parts = []
     for clock in CLOCKS:
         signal = table.column(f"v({clock})")
         edges, _ = clock_edges(t, signal, vdd / 2, WINDOW_START)
@@ -245,131 +342,335 @@ def pair_name(pair):
     return f"{pair[0]} to {pair[1]}"
 
 
+# NOMINAL CURVE
+def window(vdd):
+    return WINDOW_MARGIN, 0.5 * vdd, vdd - WINDOW_MARGIN
+
+
+class Nominal:
+    """The tuning curve without mismatch, measured point by point in this run."""
+
+    def __init__(self, runs, draw):
+        self.runs, self.draw = runs, draw
+        self.low, self.middle, self.high = window(runs.vdd)
+        self.points = {}
+        self.band = None
+
+    def measure(self, pairs):
+        pairs = [(band, vctrl) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]
+        jobs = [lambda band=band, vctrl=vctrl: self.runs.frequency(self.draw, None, band, vctrl,
+                                                                   f"nominal_b{band}_{vctrl * 1e3:.1f}mV")
+                for band, vctrl in pairs]
+        for result in self.runs.parallel(jobs):
+            self.points[(result["band"], round(result["vctrl"], 6))] = result["frequency"]
+
+    def curve(self):
+        return Curve(self.points, self.band, self.low, self.middle, self.high)
+
+    def preset(self, target):
+        """Band nearest the target at the middle of the window, walked to as the band search would,
+        then SHAPE_POINTS + 1 points over its window, and the vctrl for the target on them."""
+        self.measure([(band, self.middle) for band in PROBE_BANDS])
+        for _ in range(BAND_ROUNDS):
+            band, measured = self.curve().nearest_band(target)
+            if measured:
+                break
+            self.measure([(band, self.middle)])
+        else:
+            raise BenchError(f"the nominal walk to {target / 1e9:.3f} GHz did not settle on a band in {BAND_ROUNDS} rounds")
+        self.band = band
+        self.measure([(band, vctrl) for vctrl in np.linspace(self.low, self.high, SHAPE_POINTS + 1)])
+        vctrl = self.curve().vctrl_for(band, target)
+        if vctrl is None:
+            raise BenchError(f"nominal band {band} does not reach {target / 1e9:.3f} GHz inside the control window")
+        return band, vctrl
+
+
+# RETUNING
+def retune(runs, nominal, preset, draw, seeds, target, prefix):
+    """Every sample brought to the target as the locked loop would run it.
+
+    The frequency run at the nominal preset gives the sample's ratio to the nominal curve, and its
+    band comes from that curve times the ratio. A sample whose band moves gets a second frequency
+    run there, because the band DAC's mismatch does not carry across codes. Its vctrl comes from the
+    ratio on its own band, and one confirming run there is accepted within TOLERANCE. Returns
+    {seed: record}, a record with failed set where the sample is not accepted.
+    """
+    band0, vctrl0 = preset
+    nominal_at_preset = nominal.curve().frequency(band0, vctrl0)
+
+    def first(seed):
+        record = {"seed": seed}
+        try:
+            record["first"] = runs.frequency(draw, seed, band0, vctrl0, f"{prefix}frequency_seed{seed}")
+            record["ratio"] = record["first"]["frequency"] / nominal_at_preset
+        except (BenchError, MeasureError) as error:
+            record["failed"] = f"frequency run at band {band0}, {vctrl0:.4f} V: {error}"
+        return seed, record
+
+    records = dict(runs.parallel([lambda seed=seed: first(seed) for seed in seeds]))
+
+    # BAND MIDDLES THE PREDICTIONS NEED
+    for _ in range(RETUNE_ROUNDS):
+        curve = nominal.curve()
+        predictions = {seed: predict(curve, record["ratio"], target) for seed, record in records.items() if "ratio" in record}
+        missing = sorted({p["missing"] for p in predictions.values() if p["missing"] is not None})
+        if not missing:
+            break
+        nominal.measure([(band, nominal.middle) for band in missing])
+    else:
+        raise BenchError(f"band middles for the predictions were still missing after {RETUNE_ROUNDS} rounds")
+    for seed, prediction in predictions.items():
+        record = records[seed]
+        if prediction["band"] is None:
+            record["failed"] = (f"no band brings it to {target / 1e9:.3f} GHz inside the control window "
+                                f"({record['first']['frequency'] / 1e9:.4f} GHz at band {band0}, {vctrl0:.4f} V)")
+        else:
+            record["band"], record["vctrl"] = prediction["band"], prediction["vctrl"]
+
+    # SECOND FREQUENCY RUN ON A NEW BAND
+    def again(seed):
+        record = records[seed]
+        try:
+            record["second"] = runs.frequency(draw, seed, record["band"], record["vctrl"], f"{prefix}band_seed{seed}")
+        except (BenchError, MeasureError) as error:
+            record["failed"] = f"frequency run at band {record['band']}, {record['vctrl']:.4f} V: {error}"
+            return
+        curve = nominal.curve()
+        record["ratio"] = record["second"]["frequency"] / curve.frequency(record["band"], record["vctrl"])
+        vctrl = on_band(curve, record["band"], record["ratio"], target)
+        if vctrl is not None:
+            record["vctrl"] = vctrl
+            return
+        prediction = predict(curve, record["ratio"], target)
+        if prediction["band"] is None or prediction["missing"] is not None:
+            record["failed"] = (f"band {record['band']} gives {record['second']['frequency'] / 1e9:.4f} GHz at "
+                                f"{record['vctrl']:.4f} V, and no measured band brings it to {target / 1e9:.3f} GHz "
+                                "inside the control window")
+        else:
+            record["band"], record["vctrl"] = prediction["band"], prediction["vctrl"]
+
+    runs.parallel([lambda seed=seed: again(seed) for seed, record in records.items()
+                   if "failed" not in record and record["band"] != band0])
+
+    # CONFIRMING RUNS
+    def second(seed):
+        record = records[seed]
+        try:
+            result = runs.confirm(draw, seed, record["band"], record["vctrl"], f"{prefix}sample_seed{seed}")
+        except (BenchError, MeasureError) as error:
+            record["failed"] = f"confirming run at band {record['band']}, {record['vctrl']:.4f} V: {error}"
+            return
+        record.update(result)
+        record["error"] = record["frequency"] - target
+        if not accepted(record["frequency"], target):
+            record["failed"] = (f"confirming run gives {record['frequency'] / 1e9:.4f} GHz, "
+                                f"{record['error'] / 1e6:+.1f} MHz from the target")
+
+    runs.parallel([lambda seed=seed: second(seed) for seed in seeds if "failed" not in records[seed]])
+    return records
+
+
+def measured(records, vdd, sigma, devices):
+    """Figures of every accepted sample; the draw of each is checked on both of its runs."""
+    samples = []
+    for seed, record in records.items():
+        if "log" not in record:
+            continue
+        record["printed"], record["spread"] = draw_check(record, sigma, devices)
+        if read_printed(record["first"]["log"], [name for name, _, _ in devices], PRINTED) != record["printed"]:
+            raise BenchError(f"seed {seed} draws other shifts in its frequency and confirming runs")
+        if "failed" in record:
+            continue
+        try:
+            record["figures"] = figures(record, vdd)
+            samples.append(record["figures"])
+        except MeasureError as error:
+            record["failed"] = f"no figures ({error}): {describe(record, vdd)}"
+    return samples
+
+
+def sample_line(record):
+    parts = [f"seed {record['seed']}:"]
+    if "band" in record and "vctrl" in record and record.get("band") is not None:
+        parts.append(f"band {record['band']}, vctrl {record['vctrl']:.4f} V,")
+    if "first" in record:
+        parts.append(f"{record['first']['frequency'] / 1e9:.4f} GHz at the preset,")
+    if "second" in record:
+        parts.append(f"{record['second']['frequency'] / 1e9:.4f} GHz on the new band,")
+    if "error" in record:
+        parts.append(f"{record['frequency'] / 1e9:.4f} GHz ({record['error'] / 1e6:+.2f} MHz),")
+    if "figures" in record:
+        sample = record["figures"]
+        errors = " ".join(f"{sample['spacing_err_deg'][pair]:+.3f}" for pair in sample["spacing_err_deg"])
+        ring = " ".join(f"{sample['ring_spacing_err_deg'][pair]:+.3f}" for pair in sample["ring_spacing_err_deg"])
+        duty = " ".join(f"{sample['duty_pct'][clock]:.2f}" for clock in CLOCKS)
+        parts.append(f"spacing {errors} deg, ring {ring} deg, duty {duty} %")
+    if "failed" in record:
+        parts.append(f"FAILED, {record['failed']}")
+    return " ".join(parts).rstrip(",")
+
+
+def cost_lines(runs):
+    lines = []
+    for kind, (count, cpu, simulated) in runs.cost.items():
+        lines.append(f"{kind}_runs = {count}")
+        lines.append(f"{kind}_cpu_s = {cpu:.0f}")
+        lines.append(f"{kind}_cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
+    return lines
+
+
+# SHARES
+def shares(env, runs, nominal, preset, target, seeds, sigma, top):
+    """The retuned samples with mismatch on one device group at a time."""
+    netlist_text = "\n".join(path.read_text() for path in (Path(env["SIGNOFF_NETLIST"]), ROOT / "analog" / "ring_vco.sp",
+                                                          ROOT / "analog" / "pll_core.sp"))
+    rows = []
+    for group, pairs in members(devices_by_subcircuit(netlist_text)).items():
+        chosen = set(pairs)
+        label = re.sub(r"\W+", "_", group)
+        paths, _ = sources(env, Path(env["SIGNOFF_DIR"]) / f"mismatch_{label}",
+                           lambda subcircuit, device: (subcircuit, device) in chosen)
+        devices = flatten("\n".join(paths[key].read_text() for key in ("netlist", "ring_vco", "pll_core")) + "\n" + top)
+        records = retune(runs, nominal, preset, (paths, devices), seeds, target, f"{label}_")
+        samples = measured(records, runs.vdd, sigma, devices)
+        for record in records.values():
+            print(f"{group}, " + sample_line(record))
+        failed = sum("failed" in record for record in records.values())
+        count = sum(drawn for _, _, drawn in devices)
+        rows.append((group, count, len(samples), failed, group_figures(samples) if len(samples) > 1 else None))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seed", type=int, default=int(os.environ.get("BOXELDER_SEED", 1)))
-    parser.add_argument("--samples", type=int, default=int(os.environ.get("BOXELDER_SAMPLES", SAMPLES)))
+    parser.add_argument("--samples", type=int, default=int(os.environ.get("BOXELDER_SAMPLES", 0)) or None)
     parser.add_argument("--n", type=int, default=int(os.environ.get("BOXELDER_N", 16)))
     parser.add_argument("--blocks", default=os.environ.get("BOXELDER_MISMATCH_BLOCKS", ""),
                         help="comma-separated subcircuits, or subcircuit.prefix, that take mismatch "
                              "(default: every device), for finding which devices dominate")
-    parser.add_argument("--preset", default=os.environ.get("BOXELDER_PRESET", ""),
-                        help="BAND:VCTRL in place of the preset search, for exploratory runs")
+    parser.add_argument("--shares", action="store_true", default=bool(os.environ.get("BOXELDER_SHARES")),
+                        help="mismatch on one device group at a time (measure/shares.py), SHARE_SAMPLES each")
     args = parser.parse_args()
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     sigma = corner_sigma(env["SIGNOFF_HEADER"])
     blocks = {name.strip().lower() for name in args.blocks.split(",") if name.strip()} or None
+    target = args.n * F_REF
     started = time.monotonic()
-
-    # PRESET WITHOUT MISMATCH
-    if args.preset:
-        band, vctrl = int(args.preset.split(":")[0]), float(args.preset.split(":")[1])
-    else:
-        search = Search(env, args.n)
-        band = search.band()
-        vctrl = search.vctrl(band)
-        print(f"preset_runs = {search.runs}")
-    search_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl = {vctrl:.4f}")
-    print(f"preset_wall_s = {time.monotonic() - started:.0f}")
-
-    # SAMPLES
-    paths, changed = sources(env, Path(env["SIGNOFF_DIR"]) / "mismatch", blocks)
-    seeds = [args.seed + k for k in range(args.samples)]
+    runs = Runs(env, args.n, WORKERS)
     nominal_paths = {"netlist": Path(env["SIGNOFF_NETLIST"]), "ring_vco": ROOT / "analog" / "ring_vco.sp",
                      "pll_core": ROOT / "analog" / "pll_core.sp"}
-    top = deck(env, band=band, n=args.n, first_edge=FIRST_EDGE, stop=STOP, pump_on=False, vctrl_forced=vctrl)
+    top = deck(env, band=0, n=args.n, first_edge=FIRST_EDGE, stop=CONFIRM_STOP, pump_on=False, vctrl_forced=0.0)
+    paths, changed = sources(env, Path(env["SIGNOFF_DIR"]) / "mismatch", blocks)
     devices = flatten("\n".join(paths[key].read_text() for key in ("netlist", "ring_vco", "pll_core")) + "\n" + top)
-    nominal_devices = [(name, nfin, False) for name, nfin, _ in devices]
-    jobs = [lambda: ("nominal", run_sample(env, nominal_paths, nominal_devices, args.seed, band, vctrl, args.n, "nominal"))]
-    jobs += [lambda seed=seed: (seed, run_sample(env, paths, devices, seed, band, vctrl, args.n, f"sample_seed{seed}"))
-             for seed in seeds]
-    jobs.append(lambda: ("repeat", run_sample(env, paths, devices, seeds[0], band, vctrl, args.n,
-                                              f"repeat_seed{seeds[0]}", stop=CHECK_STOP)))
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(pool.map(lambda job: job(), jobs))
+    nominal_draw = (nominal_paths, [(name, nfin, False) for name, nfin, _ in devices])
 
-    # DRAWS
-    draws = {seed: draw_check(results[seed], sigma, devices) for seed in seeds}
-    draw_check(results["nominal"], sigma, nominal_devices)
-    if read_printed(results["repeat"]["log"], [name for name, _, _ in devices], PRINTED) != draws[seeds[0]][0]:
-        raise BenchError(f"seed {seeds[0]} does not repeat its threshold shifts")
-    if len(seeds) > 1 and draws[seeds[0]][0] == draws[seeds[1]][0]:
-        raise BenchError(f"seeds {seeds[0]} and {seeds[1]} draw the same shifts")
+    # NOMINAL CURVE AND PRESET
+    nominal = Nominal(runs, nominal_draw)
+    band0, vctrl0 = nominal.preset(target)
+    nominal_run = runs.confirm(nominal_draw, None, band0, vctrl0, "nominal")
+    draw_check(nominal_run, sigma, nominal_draw[1])
+    nominal_figures = figures(nominal_run, vdd)
+    print(f"preset_band = {band0}")
+    print(f"preset_vctrl = {vctrl0:.4f}")
+    print(f"nominal_error_mhz = {(nominal_run['frequency'] - target) / 1e6:.3f}")
+    if not accepted(nominal_run["frequency"], target):
+        raise BenchError(f"the nominal curve puts band {band0} at {vctrl0:.4f} V, where the confirming run gives "
+                         f"{nominal_run['frequency'] / 1e9:.4f} GHz")
+    print(f"nominal_wall_s = {time.monotonic() - started:.0f}")
 
-    # FIGURES
-    nominal = figures(results["nominal"], vdd)
-    samples, failed = [], []
-    for seed in seeds:
-        try:
-            samples.append(figures(results[seed], vdd))
-        except MeasureError as error:
-            failed.append(seed)
-            print(f"seed {seed} gives no figures ({error}): {describe(results[seed], vdd)}")
-    if failed:
-        raise BenchError(f"{len(failed)} of {len(seeds)} samples give no figures (seeds {' '.join(map(str, failed))})")
-    result = worst(samples)
-    ring_only = worst([{"seed": s["seed"], "spacing_err_deg": s["ring_spacing_err_deg"], "duty_pct": s["ring_duty_pct"]}
-                       for s in samples])
-    buffer_part = [s["spacing_err_deg"][pair] - s["ring_spacing_err_deg"][pair]
-                   for s in samples for pair in s["spacing_err_deg"]]
+    # SHARES
+    if args.shares:
+        seeds = [args.seed + k for k in range(args.samples or SHARE_SAMPLES)]
+        rows = shares(env, runs, nominal, (band0, vctrl0), target, seeds, sigma, top)
+        table = shares_table(rows)
+        (Path(env["SIGNOFF_DIR"]) / "shares.md").write_text(table)
+        print(table, end="")
+        for line in cost_lines(runs):
+            print(line)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+        print(f"wall_s = {time.monotonic() - started:.0f}")
+        return 0
+
+    # SAMPLES
+    seeds = [args.seed + k for k in range(args.samples or SAMPLES)]
+    records = retune(runs, nominal, (band0, vctrl0), (paths, devices), seeds, target, "")
+    samples = measured(records, vdd, sigma, devices)
+    checked = [records[seed]["printed"] for seed in seeds if "printed" in records[seed]]
+    if len(checked) > 1 and checked[0] == checked[1]:
+        raise BenchError("two seeds draw the same shifts")
+    spreads = [records[seed]["spread"] for seed in seeds if "spread" in records[seed]]
+    failed = [seed for seed in seeds if "failed" in records[seed]]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - started
-    first = draws[seeds[0]][0]
-    # one device of each of two instances of the same subcircuit, at two levels
-    shown = [name for name in sorted(first) if name.endswith(("xbuf0.nin1", "xbuf90.nin1", "xstage0.nmain1", "xstage1.nmain1"))]
 
     if blocks:
         print("mismatch_blocks: " + " ".join(sorted(blocks)))
     print(f"vt_sigma_2fin_mv = {sigma * 1e3:.2f}")
     print(f"deck_devices = {len(devices)}")
-    print(f"mismatch_devices = {draws[seeds[0]][1]['count']}")
+    if spreads:
+        print(f"mismatch_devices = {spreads[0]['count']}")
+        print(f"delvt_norm_sigma_min = {min(s['sigma'] for s in spreads):.3f}")
+        print(f"delvt_norm_sigma_max = {max(s['sigma'] for s in spreads):.3f}")
     print(f"mismatch_device_lines = {changed}")
-    print(f"delvt_norm_sigma_min = {min(d[1]['sigma'] for d in draws.values()):.3f}")
-    print(f"delvt_norm_sigma_max = {max(d[1]['sigma'] for d in draws.values()):.3f}")
-    for name in shown:
-        print(f"seed {seeds[0]} {name}: delvtrand {first[name]['delvtrand'] * 1e3:.3f} mV, nfin {first[name]['nfin']:g}")
-    print(f"repeat_seed = {seeds[0]}")
-    print("repeat_same_draw = 1")
-    print(f"samples = {len(samples)}")
+    print(f"retune_tolerance_mhz = {TOLERANCE / 1e6:g}")
+    print(f"samples = {len(seeds)}")
     print(f"first_seed = {seeds[0]}")
-    print(f"window_cycles = {min(s['cycles'] for s in samples)}")
-    print(f"max_step_ps = {max(float(results[seed]['step'].rstrip('p')) for seed in seeds):g}")
-    print(f"nominal_frequency_ghz = {1e-9 / nominal['period']:.4f}")
-    print(f"nominal_quad_err_deg = {max(abs(e) for e in nominal['spacing_err_deg'].values()):.3f}")
-    print(f"nominal_duty_min_pct = {min(nominal['duty_pct'].values()):.3f}")
-    print(f"nominal_duty_max_pct = {max(nominal['duty_pct'].values()):.3f}")
-    print(f"sample_f_min_ghz = {min(s['frequency'] for s in samples) / 1e9:.4f}")
-    print(f"sample_f_max_ghz = {max(s['frequency'] for s in samples) / 1e9:.4f}")
-    print(f"quad_err_deg = {result['quad_err_deg']:.3f}")
-    print(f"quad_err_seed = {result['quad_err_seed']}")
-    print(f"quad_err_pair: {pair_name(result['quad_err_pair'])}, {result['quad_err_signed_deg']:+.3f} deg")
-    print(f"spacing_sigma_deg = {result['spacing_sigma_deg']:.3f}")
-    print(f"ring_spacing_sigma_deg = {ring_only['spacing_sigma_deg']:.3f}")
-    print(f"buffer_spacing_sigma_deg = {np.std(buffer_part, ddof=1):.3f}")
-    print(f"ring_quad_err_deg = {ring_only['quad_err_deg']:.3f}")
-    print(f"duty_min_pct = {result['duty_min_pct']:.3f}")
-    print(f"duty_min_seed = {result['duty_min_seed']}")
-    print(f"duty_min_clock: {result['duty_min_clock']}")
-    print(f"duty_max_pct = {result['duty_max_pct']:.3f}")
-    print(f"duty_max_seed = {result['duty_max_seed']}")
-    print(f"duty_max_clock: {result['duty_max_clock']}")
+    print(f"accepted_samples = {len(samples)}")
+    print(f"failed_samples = {len(failed)}")
+    print(f"nominal_frequency_ghz = {nominal_run['frequency'] / 1e9:.4f}")
+    print(f"nominal_quad_err_deg = {max(abs(e) for e in nominal_figures['spacing_err_deg'].values()):.3f}")
+    print(f"nominal_duty_min_pct = {min(nominal_figures['duty_pct'].values()):.3f}")
+    print(f"nominal_duty_max_pct = {max(nominal_figures['duty_pct'].values()):.3f}")
+    at_preset = [records[seed]["first"]["frequency"] for seed in seeds if "first" in records[seed]]
+    if at_preset:
+        print(f"preset_f_min_ghz = {min(at_preset) / 1e9:.4f}")
+        print(f"preset_f_max_ghz = {max(at_preset) / 1e9:.4f}")
+    print(f"band_moves = {sum('second' in records[seed] for seed in seeds)}")
+    errors = [abs(records[seed]["error"]) for seed in seeds if "error" in records[seed]]
+    if errors:
+        print(f"retune_error_max_mhz = {max(errors) / 1e6:.2f}")
+    if samples:
+        # The rows are printed under their own names only when every sample was accepted, because
+        # a worst over fewer samples could pass a row that a missing sample would miss.
+        prefix = "" if not failed else "accepted_"
+        result = worst(samples)
+        ring_only = worst([{"seed": s["seed"], "spacing_err_deg": s["ring_spacing_err_deg"], "duty_pct": s["ring_duty_pct"]}
+                           for s in samples])
+        buffer_part = [s["spacing_err_deg"][pair] - s["ring_spacing_err_deg"][pair] for s in samples for pair in s["spacing_err_deg"]]
+        print(f"{prefix}quad_err_deg = {result['quad_err_deg']:.3f}")
+        print(f"quad_err_seed = {result['quad_err_seed']}")
+        print(f"quad_err_pair: {pair_name(result['quad_err_pair'])}, {result['quad_err_signed_deg']:+.3f} deg")
+        print(f"spacing_sigma_deg = {result['spacing_sigma_deg']:.3f}")
+        print(f"ring_spacing_sigma_deg = {ring_only['spacing_sigma_deg']:.3f}")
+        if len(buffer_part) > 1:
+            print(f"buffer_spacing_sigma_deg = {np.std(buffer_part, ddof=1):.3f}")
+        print(f"ring_quad_err_deg = {ring_only['quad_err_deg']:.3f}")
+        print(f"{prefix}duty_min_pct = {result['duty_min_pct']:.3f}")
+        print(f"duty_min_seed = {result['duty_min_seed']}")
+        print(f"duty_min_clock: {result['duty_min_clock']}")
+        print(f"{prefix}duty_max_pct = {result['duty_max_pct']:.3f}")
+        print(f"duty_max_seed = {result['duty_max_seed']}")
+        print(f"duty_max_clock: {result['duty_max_clock']}")
+    for line in cost_lines(runs):
+        print(line)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
-    print(f"search_cpu_s = {search_cpu.ru_utime + search_cpu.ru_stime:.0f}")
     print(f"wall_s = {wall:.0f}")
-    for sample in samples:
-        errors = " ".join(f"{sample['spacing_err_deg'][pair]:+.3f}" for pair in sample["spacing_err_deg"])
-        ring = " ".join(f"{sample['ring_spacing_err_deg'][pair]:+.3f}" for pair in sample["ring_spacing_err_deg"])
-        duty = " ".join(f"{sample['duty_pct'][clock]:.2f}" for clock in CLOCKS)
-        print(f"seed {sample['seed']}: {sample['frequency'] / 1e9:.3f} GHz, spacing {errors} deg, ring {ring} deg, "
-              f"duty {duty} %")
+    for seed in seeds:
+        print(sample_line(records[seed]))
+    if failed:
+        print(f"mismatch bench: {len(failed)} of {len(seeds)} samples not measured at {target / 1e9:.3f} GHz "
+              f"(seeds {' '.join(map(str, failed))}), so the rows are not met", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, MeasureError) as error:
         print(f"mismatch bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,180 @@
+import math
+
+from scipy.interpolate import CubicSpline
+
+from measure import MeasureError
+from measure.edges import crossings
+
+TOLERANCE = 20e6             # Hz, 0.5% at 4.0 GHz
+MIN_PERIODS = 1
+SHAPE_POINTS = 4           # a cubic through four points holds 3 MHz on the measured curve
+
+
+def ring_frequency(time, difference, start):
+    """Mean frequency over the whole periods of rising zero crossings after start."""
+    rising = crossings(time, difference, 0.0, "rising")
+    rising = rising[rising > start]
+    if rising.size < MIN_PERIODS + 1:
+        raise MeasureError(f"{rising.size} rising crossings after {start * 1e9:.3f} ns, "
+                           f"fewer than {MIN_PERIODS + 1}")
+    return float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
+def finite(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} {value!r} is not finite")
+    return value
+
+
+def accepted(frequency, target, tolerance=TOLERANCE):
+    """Whether a confirming run lands within tolerance of the target."""
+    frequency = finite(frequency, "frequency")
+    target = finite(target, "target")
+    if frequency <= 0 or target <= 0:
+        raise MeasureError(f"frequency {frequency:g} Hz or target {target:g} Hz is not positive")
+    return abs(frequency - target) <= tolerance
+
+
+class Curve:
+    """The nominal tuning curve: frequency against band and vctrl, from open-loop points without
+    mismatch.
+
+    A band measured at SHAPE_POINTS or more control voltages is read on a cubic spline through its
+    own points. A band measured only at the middle of the window takes the shape of the preset
+    band, scaled to its own middle, because the steered share of the band current does not depend
+    on the band.
+    """
+
+    def __init__(self, points, preset_band, low, middle, high):
+        if not low < middle < high:
+            raise MeasureError(f"control window {low} < {middle} < {high} is out of order")
+        self.low, self.middle, self.high = float(low), float(middle), float(high)
+        self.preset_band = preset_band
+        self.splines = {}
+        self.bands = {}
+        for (band, vctrl), frequency in points.items():
+            if isinstance(band, bool) or int(band) != band or not 0 <= band <= 31:
+                raise MeasureError(f"band {band!r} is not a code from 0 to 31")
+            vctrl = finite(vctrl, "vctrl")
+            frequency = finite(frequency, "frequency")
+            if frequency <= 0:
+                raise MeasureError(f"band {band} at {vctrl:.4f} V has frequency {frequency:g} Hz")
+            self.bands.setdefault(int(band), []).append((vctrl, frequency))
+        for band, curve in self.bands.items():
+            curve.sort()
+            for (v_a, f_a), (v_b, f_b) in zip(curve, curve[1:]):
+                if not (v_b > v_a and f_b > f_a):
+                    raise MeasureError(f"band {band} does not rise from {v_a:.4f} V to {v_b:.4f} V")
+
+    def middle_of(self, band):
+        for vctrl, frequency in self.bands.get(band, []):
+            if abs(vctrl - self.middle) < 1e-6:
+                return frequency
+        return None
+
+    def middles(self):
+        return {band: f for band in self.bands if (f := self.middle_of(band)) is not None}
+
+    def spline(self, band):
+        if band not in self.splines:
+            curve = self.bands.get(band, [])
+            if len(curve) < SHAPE_POINTS:
+                raise MeasureError(f"band {band} has {len(curve)} measured points, fewer than {SHAPE_POINTS}")
+            self.splines[band] = CubicSpline(*zip(*curve))
+        return self.splines[band]
+
+    def frequency(self, band, vctrl):
+        if len(self.bands.get(band, [])) >= SHAPE_POINTS:
+            return float(self.spline(band)(vctrl))
+        middle = self.middle_of(band)
+        if middle is None:
+            raise MeasureError(f"band {band} is not measured at the middle of the window")
+        shape = self.spline(self.preset_band)
+        return float(middle * shape(vctrl) / shape(self.middle))
+
+    def vctrl_for(self, band, target):
+        """Control voltage of band for the target, or None where the window does not reach it."""
+        below = self.frequency(band, self.low) - target
+        above = self.frequency(band, self.high) - target
+        if below > 0 or above < 0:
+            return None
+        low, high = self.low, self.high
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.frequency(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def estimated_middle(self, band):
+        """Middle frequency of any band: measured, else a line through the nearest measured bands."""
+        middles = self.middles()
+        if band in middles:
+            return middles[band]
+        known = sorted(middles)
+        if len(known) < 2:
+            raise MeasureError("two bands must be measured at the middle to estimate a third")
+        lower = [b for b in known if b < band]
+        upper = [b for b in known if b > band]
+        if lower and upper:
+            a, b = lower[-1], upper[0]
+        elif upper:
+            a, b = upper[0], upper[1]
+        else:
+            a, b = lower[-2], lower[-1]
+        return middles[a] + (band - a) * (middles[b] - middles[a]) / (b - a)
+
+    def nearest_band(self, target):
+        """The band whose middle lies nearest the target, as the band search leaves it, and whether
+        that middle is measured."""
+        band = min(range(32), key=lambda b: (abs(self.estimated_middle(b) - target), b))
+        return band, band in self.middles()
+
+
+def predict(curve, ratio, target):
+    """Band and vctrl that bring a sample to the target, with its tuning taken as the nominal
+    curve times ratio (its frequency over the nominal one at the same band and vctrl).
+
+    Returns a dict with band, vctrl and the nominal frequency wanted there. Where a band must be
+    measured first, missing names it and band is None; where neither the band nearest at the
+    middle nor its neighbour towards the target reaches it inside the control window, band and
+    missing are both None.
+    """
+    ratio = finite(ratio, "frequency ratio")
+    target = finite(target, "target")
+    if ratio <= 0 or target <= 0:
+        raise MeasureError(f"ratio {ratio:g} or target {target:g} Hz is not positive")
+    wanted = target / ratio
+    result = {"band": None, "vctrl": None, "wanted": wanted, "missing": None}
+    band, measured = curve.nearest_band(wanted)
+    for attempt in range(2):
+        if not measured:
+            return result | {"missing": band}
+        vctrl = curve.vctrl_for(band, wanted)
+        if vctrl is not None:
+            return result | {"band": band, "vctrl": vctrl}
+        if attempt:
+            break
+        band += 1 if wanted > curve.frequency(band, curve.high) else -1
+        if not 0 <= band <= 31:
+            break
+        measured = band in curve.middles()
+    return result
+
+
+def on_band(curve, band, ratio, target):
+    """vctrl that brings a sample measured on this band to the target, or None outside the window.
+
+    Within one band only the steering moves, so the sample's ratio to the nominal curve carries over
+    from the vctrl it was measured at; across bands it does not, because the band DAC's own
+    mismatch gives every code its own current error.
+    """
+    ratio = finite(ratio, "frequency ratio")
+    if ratio <= 0:
+        raise MeasureError(f"ratio {ratio:g} is not positive")
+    return curve.vctrl_for(band, finite(target, "target") / ratio)
