@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -19,7 +20,7 @@ from loop import FIRST_EDGE, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
-from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, on_band, predict, ring_frequency  # noqa: E402
+from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, own_vctrl, predict, ring_frequency  # noqa: E402
 from measure.shares import group_figures, members, shares_table  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
@@ -47,6 +48,8 @@ WINDOW_MARGIN = 0.2              # V, the control window's distance from either 
 PROBE_BANDS = (4, 12)
 BAND_ROUNDS = 4                  # nominal middles measured while walking to the preset band
 RETUNE_ROUNDS = 3                # rounds of band middles measured for the samples' predictions
+NEAR = 40e6                      # Hz; a sample's own point this close carries its ratio to the target
+SAMPLE_RUNS = 3                  # frequency runs of one sample after its first
 
 RING = {"ck0": ("v(xcore.ph0p)", "v(xcore.ph0n)"), "ck90": ("v(xcore.ph2p)", "v(xcore.ph2n)")}
 SAVES = [f"v({clock})" for clock in CLOCKS] + [node for pair in RING.values() for node in pair]
@@ -391,10 +394,11 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
     """Every sample brought to the target as the locked loop would run it.
 
     The frequency run at the nominal preset gives the sample's ratio to the nominal curve, and its
-    band comes from that curve times the ratio. A sample whose band moves gets a second frequency
-    run there, because the band DAC's mismatch does not carry across codes. Its vctrl comes from the
-    ratio on its own band, and one confirming run there is accepted within TOLERANCE. Returns
-    {seed: record}, a record with failed set where the sample is not accepted.
+    band comes from that curve times the ratio. A sample whose band moves gets a frequency run
+    there, because the band DAC's mismatch does not carry across codes. Its vctrl comes from the
+    ratio at its own point where that lies within NEAR of the target, and otherwise from one more
+    run and the line through its own two points. One confirming run there is accepted within
+    TOLERANCE. Returns {seed: record}, a record with failed set where the sample is not accepted.
     """
     band0, vctrl0 = preset
     nominal_at_preset = nominal.curve().frequency(band0, vctrl0)
@@ -428,30 +432,52 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
         else:
             record["band"], record["vctrl"] = prediction["band"], prediction["vctrl"]
 
-    # SECOND FREQUENCY RUN ON A NEW BAND
-    def again(seed):
+    # FREQUENCY RUNS ON THE SAMPLE'S OWN BAND
+    def settle(seed):
         record = records[seed]
-        try:
-            record["second"] = runs.frequency(draw, seed, record["band"], record["vctrl"], f"{prefix}band_seed{seed}")
-        except (BenchError, MeasureError) as error:
-            record["failed"] = f"frequency run at band {record['band']}, {record['vctrl']:.4f} V: {error}"
-            return
-        curve = nominal.curve()
-        record["ratio"] = record["second"]["frequency"] / curve.frequency(record["band"], record["vctrl"])
-        vctrl = on_band(curve, record["band"], record["ratio"], target)
-        if vctrl is not None:
-            record["vctrl"] = vctrl
-            return
-        prediction = predict(curve, record["ratio"], target)
-        if prediction["band"] is None or prediction["missing"] is not None:
-            record["failed"] = (f"band {record['band']} gives {record['second']['frequency'] / 1e9:.4f} GHz at "
-                                f"{record['vctrl']:.4f} V, and no measured band brings it to {target / 1e9:.3f} GHz "
-                                "inside the control window")
-        else:
-            record["band"], record["vctrl"] = prediction["band"], prediction["vctrl"]
+        band, vctrl = record["band"], record["vctrl"]
+        own = {band0: [(vctrl0, record["first"]["frequency"])]}
+        record["runs"] = []
+        for _ in range(SAMPLE_RUNS + 1):
+            points = own.get(band, [])
+            if points:
+                try:
+                    with lock:
+                        curve = nominal.curve()
+                        landed = own_vctrl(curve, band, points, target)
+                except MeasureError as error:
+                    record["failed"] = f"band {band}: {error}"
+                    return
+                nearest = min(points, key=lambda point: abs(point[1] - target))
+                with lock:
+                    if landed is None:
+                        prediction = predict(curve, nearest[1] / curve.frequency(band, nearest[0]), target)
+                        if prediction["missing"] is not None:
+                            nominal.measure([(prediction["missing"], nominal.middle)])
+                            prediction = predict(nominal.curve(), nearest[1] / curve.frequency(band, nearest[0]), target)
+                if landed is None:
+                    if prediction["band"] is None or prediction["band"] == band or prediction["missing"] is not None:
+                        record["failed"] = (f"band {band} gives {nearest[1] / 1e9:.4f} GHz at {nearest[0]:.4f} V, and no "
+                                            f"band brings it to {target / 1e9:.3f} GHz inside the control window")
+                        return
+                    band, vctrl = prediction["band"], prediction["vctrl"]
+                else:
+                    vctrl = landed
+                    if abs(nearest[1] - target) <= NEAR or len(points) > 1:
+                        break
+            if len(record["runs"]) == SAMPLE_RUNS:
+                break
+            try:
+                result = runs.frequency(draw, seed, band, vctrl, f"{prefix}band{band}_{len(record['runs']) + 1}_seed{seed}")
+            except (BenchError, MeasureError) as error:
+                record["failed"] = f"frequency run at band {band}, {vctrl:.4f} V: {error}"
+                return
+            record["runs"].append(result)
+            own.setdefault(band, []).append((vctrl, result["frequency"]))
+        record["band"], record["vctrl"] = band, vctrl
 
-    runs.parallel([lambda seed=seed: again(seed) for seed, record in records.items()
-                   if "failed" not in record and record["band"] != band0])
+    lock = threading.Lock()
+    runs.parallel([lambda seed=seed: settle(seed) for seed, record in records.items() if "failed" not in record])
 
     # CONFIRMING RUNS
     def second(seed):
@@ -496,8 +522,8 @@ def sample_line(record):
         parts.append(f"band {record['band']}, vctrl {record['vctrl']:.4f} V,")
     if "first" in record:
         parts.append(f"{record['first']['frequency'] / 1e9:.4f} GHz at the preset,")
-    if "second" in record:
-        parts.append(f"{record['second']['frequency'] / 1e9:.4f} GHz on the new band,")
+    for result in record.get("runs", []):
+        parts.append(f"{result['frequency'] / 1e9:.4f} GHz at band {result['band']}, {result['vctrl']:.4f} V,")
     if "error" in record:
         parts.append(f"{record['frequency'] / 1e9:.4f} GHz ({record['error'] / 1e6:+.2f} MHz),")
     if "figures" in record:
@@ -629,7 +655,7 @@ def main():
     if at_preset:
         print(f"preset_f_min_ghz = {min(at_preset) / 1e9:.4f}")
         print(f"preset_f_max_ghz = {max(at_preset) / 1e9:.4f}")
-    print(f"band_moves = {sum('second' in records[seed] for seed in seeds)}")
+    print(f"band_moves = {sum(records[seed].get('band', band0) != band0 for seed in seeds)}")
     errors = [abs(records[seed]["error"]) for seed in seeds if "error" in records[seed]]
     if errors:
         print(f"retune_error_max_mhz = {max(errors) / 1e6:.2f}")

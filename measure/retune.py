@@ -167,14 +167,24 @@ def predict(curve, ratio, target):
     return result
 
 
-def on_band(curve, band, ratio, target):
-    """vctrl that brings a sample measured on this band to the target, or None outside the window.
+def own_vctrl(curve, band, points, target):
+    """vctrl that brings a sample to the target from its own measured points on this band, or None
+    where the control window does not reach it.
 
-    Within one band only the steering moves, so the sample's ratio to the nominal curve carries over
-    from the vctrl it was measured at; across bands it does not, because the band DAC's own
-    mismatch gives every code its own current error.
+    With one point the sample's ratio to the nominal curve there carries over along the band, since
+    within one band only the steering moves. With two or more the line through the two nearest the
+    target is used, which holds where the sample's own steering gain differs from the nominal one.
     """
-    ratio = finite(ratio, "frequency ratio")
-    if ratio <= 0:
-        raise MeasureError(f"ratio {ratio:g} is not positive")
-    return curve.vctrl_for(band, finite(target, "target") / ratio)
+    if not points:
+        raise MeasureError(f"no measured point of the sample on band {band}")
+    points = sorted(((finite(v, "vctrl"), finite(f, "frequency")) for v, f in points), key=lambda p: abs(p[1] - target))
+    if len(points) == 1:
+        vctrl, frequency = points[0]
+        if frequency <= 0:
+            raise MeasureError(f"frequency {frequency:g} Hz is not positive")
+        return curve.vctrl_for(band, target * curve.frequency(band, vctrl) / frequency)
+    (v_a, f_a), (v_b, f_b) = sorted(points[:2])
+    if not (v_b > v_a and f_b > f_a):
+        raise MeasureError(f"the sample does not rise from {v_a:.4f} V to {v_b:.4f} V on band {band}")
+    vctrl = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
+    return vctrl if curve.low <= vctrl <= curve.high else None

@@ -9,8 +9,8 @@ from mismatch import BenchError, Nominal, retune, sample_line  # noqa: E402
 
 TARGET = 4.0e9
 VDD = 0.7
-RATIO = {1: 1.0, 2: 1.05, 3: 0.4, 4: 0.97, 5: 1.003}
-BAND_ERROR = {2: 0.01}         # the band DAC's own error on the band a sample moves to
+RATIO = {1: 1.0, 2: 1.05, 3: 0.4, 4: 0.97, 5: 1.003, 6: 1.05}
+BAND_ERROR = {2: 0.03, 6: 0.005}   # the band DAC's own error on the band a sample moves to
 CONFIRM_OFFSET = {4: 30e6}     # a confirming run that lands 30 MHz off
 
 
@@ -48,14 +48,16 @@ def test_retune_decides_every_sample():
     assert nominal_frequency(band, vctrl) == pytest.approx(TARGET, abs=0.5e6)
     records = retune(runs, nominal, (band, vctrl), None, sorted(RATIO), TARGET, "")
 
-    # same band: no second run, accepted
+    # same band and within NEAR at the preset: no more frequency runs, accepted
     for seed in (1, 5):
-        assert "failed" not in records[seed] and "second" not in records[seed]
+        assert "failed" not in records[seed] and records[seed]["runs"] == []
         assert records[seed]["band"] == 6
         assert abs(records[seed]["error"]) < 1e6
-    # a fast sample moves down a band, where the DAC's own 1% the first run could not see is
-    # taken up by the second run on that band
-    assert records[2]["band"] == 5 and "second" in records[2] and "failed" not in records[2]
+    # a fast sample moves down a band, where the DAC's own 0.5% lands within NEAR: one run there
+    assert records[6]["band"] == 5 and len(records[6]["runs"]) == 1 and "failed" not in records[6]
+    assert abs(records[6]["error"]) < 1e6
+    # with 3% the first run on the new band is too far for its ratio, so one more and the line
+    assert records[2]["band"] == 5 and len(records[2]["runs"]) == 2 and "failed" not in records[2]
     assert abs(records[2]["error"]) < 1e6
     # no band reaches a sample at 0.4 of nominal
     assert records[3]["failed"].startswith("no band brings it to 4.000 GHz")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.retune import Curve, accepted, on_band, predict, ring_frequency
+from measure.retune import Curve, accepted, own_vctrl, predict, ring_frequency
 
 TARGET = 4.0e9
 LOW, MIDDLE, HIGH = 0.2, 0.35, 0.5
@@ -142,11 +142,25 @@ def test_ring_frequency_needs_two_crossings():
 
 
 @pytest.mark.parametrize("ratio", [1.02, 0.98])
-def test_ratio_on_its_own_band(ratio):
+def test_one_own_point_carries_its_ratio(ratio):
     curve = nominal()
-    vctrl = on_band(curve, PRESET, ratio, TARGET)
+    point = (0.30, ratio * middle_of(PRESET) * shape(0.30))
+    vctrl = own_vctrl(curve, PRESET, [point], TARGET)
     assert ratio * middle_of(PRESET) * shape(vctrl) == pytest.approx(TARGET, rel=1e-9)
     assert (vctrl < curve.vctrl_for(PRESET, TARGET)) == (ratio > 1)
-    assert on_band(curve, PRESET, 1.2, TARGET) is None
+    assert own_vctrl(curve, PRESET, [(0.30, 1.2 * middle_of(PRESET) * shape(0.30))], TARGET) is None
     with pytest.raises(MeasureError):
-        on_band(curve, PRESET, float("inf"), TARGET)
+        own_vctrl(curve, PRESET, [(0.30, float("inf"))], TARGET)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_own_points_give_the_line(order):
+    # the sample's own gain is 3 GHz/V, far from the nominal curve's, so the line must be used
+    points = [(0.30, 3.85e9), (0.36, 4.03e9), (0.45, 4.40e9)][::order]
+    vctrl = own_vctrl(nominal(), PRESET, points, TARGET)
+    assert vctrl == pytest.approx(0.30 + 0.15e9 / 3.0e9, abs=1e-9)
+    assert own_vctrl(nominal(), PRESET, [(0.45, 4.80e9), (0.5, 4.9e9)], TARGET) is None
+    with pytest.raises(MeasureError, match="does not rise"):
+        own_vctrl(nominal(), PRESET, [(0.30, 4.05e9), (0.36, 3.95e9)], TARGET)
+    with pytest.raises(MeasureError, match="no measured point"):
+        own_vctrl(nominal(), PRESET, [], TARGET)
