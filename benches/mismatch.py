@@ -20,7 +20,7 @@ from loop import FIRST_EDGE, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
-from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, own_vctrl, predict, ring_frequency  # noqa: E402
+from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, own_band, own_vctrl, predict, ring_frequency  # noqa: E402
 from measure.shares import group_figures, members, shares_table  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
@@ -49,7 +49,7 @@ PROBE_BANDS = (4, 12)
 BAND_ROUNDS = 4                  # nominal middles measured while walking to the preset band
 RETUNE_ROUNDS = 3                # rounds of band middles measured for the samples' predictions
 NEAR = 40e6                      # Hz; a sample's own point this close carries its ratio to the target
-SAMPLE_RUNS = 3                  # frequency runs of one sample after its first
+SAMPLE_RUNS = 4                  # frequency runs of one sample after its first
 
 RING = {"ck0": ("v(xcore.ph0p)", "v(xcore.ph0n)"), "ck90": ("v(xcore.ph2p)", "v(xcore.ph2n)")}
 SAVES = [f"v({clock})" for clock in CLOCKS] + [node for pair in RING.values() for node in pair]
@@ -443,27 +443,27 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
             if points:
                 try:
                     with lock:
-                        curve = nominal.curve()
-                        landed = own_vctrl(curve, band, points, target)
+                        landed = own_vctrl(nominal.curve(), band, points, target)
+                        if landed is None:
+                            band, ratio, known = own_band(nominal.curve(), own, target)
+                            if band is not None and not known:
+                                nominal.measure([(band, nominal.middle)])
+                            if band is not None:
+                                vctrl = nominal.curve().vctrl_for(band, target / ratio)
+                                if vctrl is None:
+                                    high = target / ratio > nominal.curve().frequency(band, nominal.high)
+                                    vctrl = nominal.high if high else nominal.low
                 except MeasureError as error:
                     record["failed"] = f"band {band}: {error}"
                     return
-                nearest = min(points, key=lambda point: abs(point[1] - target))
-                with lock:
-                    if landed is None:
-                        prediction = predict(curve, nearest[1] / curve.frequency(band, nearest[0]), target)
-                        if prediction["missing"] is not None:
-                            nominal.measure([(prediction["missing"], nominal.middle)])
-                            prediction = predict(nominal.curve(), nearest[1] / curve.frequency(band, nearest[0]), target)
-                if landed is None:
-                    if prediction["band"] is None or prediction["band"] == band or prediction["missing"] is not None:
-                        record["failed"] = (f"band {band} gives {nearest[1] / 1e9:.4f} GHz at {nearest[0]:.4f} V, and no "
-                                            f"band brings it to {target / 1e9:.3f} GHz inside the control window")
-                        return
-                    band, vctrl = prediction["band"], prediction["vctrl"]
-                else:
+                if landed is None and band is None:
+                    nearest = min((point for points in own.values() for point in points), key=lambda p: abs(p[1] - target))
+                    record["failed"] = (f"no band brings it to {target / 1e9:.3f} GHz inside the control window "
+                                        f"(nearest {nearest[1] / 1e9:.4f} GHz, at {nearest[0]:.4f} V)")
+                    return
+                if landed is not None:
                     vctrl = landed
-                    if abs(nearest[1] - target) <= NEAR or len(points) > 1:
+                    if min(abs(f - target) for _, f in points) <= NEAR or len(points) > 1:
                         break
             if len(record["runs"]) == SAMPLE_RUNS:
                 break

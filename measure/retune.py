@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 from scipy.interpolate import CubicSpline
 
 from measure import MeasureError
@@ -188,3 +189,33 @@ def own_vctrl(curve, band, points, target):
         raise MeasureError(f"the sample does not rise from {v_a:.4f} V to {v_b:.4f} V on band {band}")
     vctrl = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
     return vctrl if curve.low <= vctrl <= curve.high else None
+
+
+def own_band(curve, own, target):
+    """Band for a sample from its own points on the bands it was run on, {band: [(vctrl, frequency)]}.
+
+    The sample's ratio to the nominal curve is taken at its point nearest the target on each of
+    those bands, interpolated in band code between them and held beyond them, because the band
+    DAC's mismatch gives every code its own error. Of the bands that the control window can still
+    bring to the target, the one whose middle, so scaled, lies nearest it is returned with its
+    ratio and whether its nominal middle is measured; None where no band is left.
+    """
+    if not own:
+        raise MeasureError("no measured point of the sample")
+    ratios, unreachable = {}, set()
+    for band, points in own.items():
+        points = [(finite(v, "vctrl"), finite(f, "frequency")) for v, f in points]
+        vctrl, frequency = min(points, key=lambda point: abs(point[1] - target))
+        ratios[band] = frequency / curve.frequency(band, vctrl)
+        if own_vctrl(curve, band, points, target) is None:
+            unreachable.add(band)
+    known = sorted(ratios)
+
+    def ratio_at(band):
+        return float(np.interp(band, known, [ratios[b] for b in known]))
+
+    candidates = [band for band in range(32) if band not in unreachable]
+    if not candidates:
+        return None, None, False
+    band = min(candidates, key=lambda b: (abs(ratio_at(b) * curve.estimated_middle(b) - target), b))
+    return band, ratio_at(band), band in curve.middles()

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.retune import Curve, accepted, own_vctrl, predict, ring_frequency
+from measure.retune import Curve, accepted, own_band, own_vctrl, predict, ring_frequency
 
 TARGET = 4.0e9
 LOW, MIDDLE, HIGH = 0.2, 0.35, 0.5
@@ -164,3 +164,27 @@ def test_two_own_points_give_the_line(order):
         own_vctrl(nominal(), PRESET, [(0.30, 4.05e9), (0.36, 3.95e9)], TARGET)
     with pytest.raises(MeasureError, match="no measured point"):
         own_vctrl(nominal(), PRESET, [], TARGET)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_own_band_between_the_sample_own_bands(order):
+    # the sample runs 10% slow on bands 5 and 6 and 10% fast on band 8 (its DAC's own errors),
+    # so band 7, between them, is nearest 4.0 GHz and 5, 6 and 8 cannot reach it
+    curve = nominal(bands=range(0, 32))
+    own = {5: [(0.35, 0.90 * middle_of(5))], 6: [(0.35, 0.90 * middle_of(6))], 8: [(0.35, 1.10 * middle_of(8))]}
+    own = dict(list(own.items())[::order])
+    band, ratio, measured = own_band(curve, own, TARGET)
+    assert (band, measured) == (7, True)
+    assert ratio == pytest.approx(1.0)
+    slow = {6: [(0.35, 0.5 * middle_of(6))]}
+    assert own_band(curve, slow, TARGET)[0] == 31
+
+
+def test_own_band_none_left():
+    curve = nominal(bands=range(0, 32))
+    own = {band: [(HIGH, 0.3 * middle_of(band) * shape(HIGH))] for band in range(32)}
+    assert own_band(curve, own, TARGET) == (None, None, False)
+    with pytest.raises(MeasureError, match="no measured point"):
+        own_band(curve, {}, TARGET)
+    with pytest.raises(MeasureError, match="not a number"):
+        own_band(curve, {6: [(0.35, "fast")]}, TARGET)

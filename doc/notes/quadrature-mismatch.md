@@ -83,3 +83,39 @@ three times as far. The buffers' share of the spacing sigma at ss grew from abou
 At tt, where the common mode moved little, the figures stayed close to those above. The
 buffer's first stage needs its output common mode centred on the squaring inverters' threshold at
 every corner, as well as larger devices behind the input pair, before the rows can be met.
+
+## Retuned to 4.0 GHz
+
+The bench used to run every sample at the nominal preset band and vctrl, where mismatch put the
+samples of the first design anywhere from 1.58 to 6.33 GHz at ff. It now brings every sample to
+4.0 GHz as the locked loop would run it, and judges it there.
+
+- The nominal tuning curve is measured first, without mismatch, in the same run. Bands 4 and 12 are
+  run at the middle of the control window (0.2 V to vdd - 0.2 V), the band nearest 4.0 GHz there is
+  walked to as the band search would, and that preset band is run at five points over the window.
+  A cubic spline through those points holds the curve to 3 MHz, where a quadratic through three
+  points was 12 MHz off at tt. A band measured only at the middle takes the preset band's shape,
+  scaled to its own middle.
+- Every sample is first run at the nominal preset. Its frequency over the nominal curve's there is
+  its ratio, and its band is the one whose middle, scaled by the ratio, lies nearest 4.0 GHz.
+- A sample whose band moves is run again on that band, because the ratio does not carry across
+  codes. With one sample ratio, three samples at tt (design before the redesign) missed by -66, +45
+  and -86 MHz after moving two to four bands. The band DAC's own mismatch gives every code its own
+  current error: seed 1's bits, at about 10 /V of gm/ID, account for -1.7% of its -1.66% miss.
+- The vctrl comes from the sample's ratio at its own point on its band where that point lies within
+  40 MHz of the target, and otherwise from one more run and the line through its own two points.
+  At ff on the first design the ratio of a point 2 to 8% off gave confirming runs up to 257 MHz
+  off, because the sample's steering gain differs from the nominal one, while points within 1.5%
+  gave 5 MHz or less.
+- One confirming run then accepts the sample within 20 MHz of 4.0 GHz (0.5%), and the spacing and
+  duty cycle are measured in that run. A sample that no band brings to 4.0 GHz inside the window,
+  or whose confirming run misses 20 MHz, is printed as failed with its frequencies, and the bench
+  exits non-zero after printing every other sample's figures, so signoff counts the rows as
+  missed. The figures over the accepted samples are then printed under accepted_ names.
+
+The runs now take their operating point in the ring's start state and release the ring at 40 ps
+(doc/notes/mismatch-operating-point.md). Frequency, spacing and duty cycle hold from 0.48 ns after
+release, so every window starts at 0.52 ns. A frequency run stops at 1.02 ns at a 2 ps maximum step
+(two periods at 4 GHz), and a confirming run at 1.32 ns at 1 ps (two whole cycles of every clock).
+Both stop before the first reference edge at 2 ns. A sample with fewer than two crossings in the
+frequency window is run again to 2.52 ns.
