@@ -1,9 +1,24 @@
+import sys
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from measure.quadrature import CLOCKS, PAIRS
-from measure.shares import GROUPS, group_figures, group_of, members, shares_table
+from measure.shares import GROUPS, check_groups, group_figures, group_of, members, shares_table
+from signals import ROOT_FOLDER
+
+# the groups of the first buffer design, so the tests do not follow the design's device names
+TABLE = (
+    ("d2c_buffer input pair", "d2c_buffer", ("nin",)),
+    ("d2c_buffer loads", "d2c_buffer", ("npd", "npx")),
+    ("d2c_buffer squaring inverters", "d2c_buffer", ("nsn", "nsp")),
+    ("d2c_buffer cross-coupled inverters", "d2c_buffer", ("nkn", "nkp")),
+    ("d2c_buffer drivers", "d2c_buffer", ("ndn", "ndp")),
+    ("ring_stage", "ring_stage", None),
+    ("ring_vco", "ring_vco", None),
+    ("bias", "bias", None),
+)
 
 BUFFER = [("d2c_buffer", name) for name in ("nin1", "nin2", "ntail", "npd1", "npx2", "nsn1", "nsp2", "nkn1", "nkp2",
                                              "ndn1", "ndp2")]
@@ -23,12 +38,16 @@ OTHERS = [("ring_stage", "nmain1"), ("ring_vco", "nib"), ("bias", "ncore1"), ("s
     ("sampler", "nin1", None),
 ])
 def test_group_of(subcircuit, device, group):
-    assert group_of(subcircuit, device) == group
+    assert group_of(subcircuit, device, TABLE) == group
+
+
+def test_design_groups_are_consistent():
+    check_groups(GROUPS)
 
 
 def test_members_in_table_order_with_other_devices_last():
-    found = members(BUFFER + OTHERS)
-    assert list(found) == [name for name, _, _ in GROUPS] + ["d2c_buffer other devices"]
+    found = members(BUFFER + OTHERS, TABLE)
+    assert list(found) == [name for name, _, _ in TABLE] + ["d2c_buffer other devices"]
     assert found["d2c_buffer input pair"] == [("d2c_buffer", "nin1"), ("d2c_buffer", "nin2")]
     assert found["d2c_buffer other devices"] == [("d2c_buffer", "ntail")]
     assert sum(len(pairs) for pairs in found.values()) == len(BUFFER) + len(OTHERS) - 1
@@ -36,18 +55,18 @@ def test_members_in_table_order_with_other_devices_last():
 
 def test_renamed_buffer_device_leaves_a_group_empty():
     renamed = [(owner, "ninput1" if name == "nin1" else name) for owner, name in BUFFER if name != "nin2"]
-    found = members(renamed + OTHERS)
+    found = members(renamed + OTHERS, TABLE)
     assert found["d2c_buffer input pair"] == [("d2c_buffer", "ninput1")]
     with pytest.raises(MeasureError, match="no device falls in d2c_buffer input pair"):
-        members([pair for pair in BUFFER if not pair[1].startswith("nin")] + OTHERS)
+        members([pair for pair in BUFFER if not pair[1].startswith("nin")] + OTHERS, TABLE)
 
 
 def test_overlapping_groups_fail():
-    groups = GROUPS + (("d2c_buffer first stage", "d2c_buffer", ("ni",)),)
+    groups = TABLE + (("d2c_buffer first stage", "d2c_buffer", ("ni",)),)
     with pytest.raises(MeasureError, match="falls in d2c_buffer input pair and d2c_buffer first stage"):
         group_of("d2c_buffer", "nin1", groups)
     with pytest.raises(MeasureError, match="taken whole and in parts"):
-        group_of("bias", "ncore1", GROUPS + (("bias core", "bias", ("ncore",)),))
+        group_of("bias", "ncore1", TABLE + (("bias core", "bias", ("ncore",)),))
 
 
 def sample(errors, duties):
@@ -91,3 +110,12 @@ def test_shares_table_refuses_garbled_rows():
                "duty_max_pct": 51.0}
     with pytest.raises(MeasureError, match="not a finite number"):
         shares_table([("bias", 13, 6, 0, figures)])
+
+
+def test_design_groups_take_devices_of_the_design():
+    sys.path.insert(0, str(ROOT_FOLDER / "benches"))
+    from mismatch import devices_by_subcircuit
+
+    text = "\n".join(path.read_text() for path in sorted((ROOT_FOLDER / "analog").glob("*.sp")))
+    found = members(devices_by_subcircuit(text))
+    assert all(found[name] for name, _, _ in GROUPS)
