@@ -245,6 +245,7 @@ class Runs:
         self.env, self.n, self.workers = env, n, workers
         self.vdd = float(env["SIGNOFF_VDD"])
         self.cost = {}
+        self.lock = threading.Lock()
 
     def parallel(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
@@ -256,10 +257,11 @@ class Runs:
         paths, devices = draw
         result = run(self.env, name, stop, steps, text=lambda node_set, step: sample_deck(
             self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves))
-        spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
-        spent[0] += 1
-        spent[1] += result["cpu"]
-        spent[2] += stop
+        with self.lock:
+            spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
+            spent[0] += 1
+            spent[1] += result["cpu"]
+            spent[2] += stop
         return result | {"seed": seed, "band": band, "vctrl": vctrl}
 
     def frequency(self, draw, seed, band, vctrl, name):
@@ -268,13 +270,12 @@ class Runs:
             result = self.one("frequency", draw, seed, band, vctrl, f"{name}_{stop * 1e12:.0f}ps", stop, FREQUENCY_STEPS,
                               list(RING["ck0"]))
             table = read_table(result["folder"] / "table.txt")
+            difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
             try:
-                difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
                 return result | {"frequency": ring_frequency(table.column("time"), difference, WINDOW_START)}
             except MeasureError as error:
-                if stop == LONG_STOP:
-                    raise MeasureError(f"{name}: {error}") from None
-        raise AssertionError("unreachable")
+                failure = error
+        raise MeasureError(f"{name}: {failure}")
 
     def confirm(self, draw, seed, band, vctrl, name):
         result = self.one("confirm", draw, seed, band, vctrl, name, CONFIRM_STOP, CONFIRM_STEPS, SAVES)
@@ -397,8 +398,10 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
     band comes from that curve times the ratio. A sample whose band moves gets a frequency run
     there, because the band DAC's mismatch does not carry across codes. Its vctrl comes from the
     ratio at its own point where that lies within NEAR of the target, and otherwise from one more
-    run and the line through its own two points. One confirming run there is accepted within
-    TOLERANCE. Returns {seed: record}, a record with failed set where the sample is not accepted.
+    run and the line through its own two points. Where the window cannot reach the target on that
+    band, the next band comes from the sample's own ratios on the bands it ran on (own_band). At
+    most SAMPLE_RUNS frequency runs follow the first, and one confirming run is then accepted
+    within TOLERANCE. Returns {seed: record}, a record with failed set where it is not accepted.
     """
     band0, vctrl0 = preset
     nominal_at_preset = nominal.curve().frequency(band0, vctrl0)
