@@ -19,8 +19,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop import FIRST_EDGE, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
+from measure.edges import crossings  # noqa: E402
 from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
-from measure.retune import SHAPE_POINTS, TOLERANCE, Curve, accepted, own_band, own_vctrl, predict, ring_frequency  # noqa: E402
+from measure.retune import (SHAPE_POINTS, TOLERANCE, Curve, accepted, own_band, own_vctrl, predict, ring_frequency,  # noqa: E402
+                            settled_frequency, window_frequency)  # noqa: E402
 from measure.shares import group_figures, members, shares_table  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
@@ -30,18 +32,22 @@ WORKERS = int(os.environ.get("BOXELDER_PROCESSES", 3))
 F_REF = 250e6
 
 # RUN LENGTHS
-# The operating point is taken in the ring's start state, so the ring is released at 40 ps. It holds
-# its frequency to 2 MHz, its spacing to 0.01 deg and its duty cycle to 0.01% from 0.48 ns after
-# release, so every window starts there. A frequency run holds two whole periods at 4 GHz, and a
-# confirming run two whole cycles of every clock. Both stop well before the first reference edge
-# at 2 ns. A sample too slow for two crossings in the frequency window is run again to the long stop.
-RELEASE = 40e-12
-WINDOW_START = RELEASE + 0.48e-9
-FREQUENCY_STOP = WINDOW_START + 0.5e-9
+# The ring is released at 0.32 ns. Spacing and duty cycle hold to 0.1 deg and 0.05% from 0.8 ns on,
+# so every window starts there. The frequency does not: the gates of the long ring mirrors settle
+# with a time constant near 3 ns after the start, and at ss the ring runs 38 MHz above its settled
+# frequency over 0.8 to 1.3 ns. One long nominal run at the preset (the drift run) measures that
+# offset for each window, and the targets of the short runs carry it. Every run but the drift run
+# stops before the first reference edge at 2 ns; the drift run moves that edge past its end.
+# A frequency run holds two whole periods at 4 GHz, and a confirming run two whole cycles of every
+# clock. A sample too slow for two crossings in the frequency window is run again to the long stop.
+WINDOW_START = 0.8e-9
+FREQUENCY_STOP = 1.3e-9
 FREQUENCY_STEPS = ("2p", "1p")
-LONG_STOP = WINDOW_START + 2.0e-9
-CONFIRM_STOP = WINDOW_START + 0.8e-9
+LONG_STOP = 3.3e-9
+CONFIRM_STOP = 1.6e-9
 CONFIRM_STEPS = ("1p", "0.5p")   # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
+DRIFT_STOP = 8.0e-9
+SETTLE_START = 1.5e-9            # the fit of the settling frequency takes the periods from here
 
 # NOMINAL CURVE
 WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
@@ -199,35 +205,13 @@ def sources(env, folder, blocks=None):
 
 
 # SAMPLE RUN
-def forced_start(text, release=RELEASE):
-    """The deck with ring_en held low from the start and released at release, so the operating
-    point is the ring's start state and not its balanced point.
-
-    At the balanced point every stage and buffer sits at its own unstable equilibrium. At ff one
-    sample's draw left Newton no path there (doc/notes/mismatch-operating-point.md), while the
-    start state converged. The loop deck holds that state from 60 to 300 ps, which the start state
-    at the operating point makes unnecessary, so the release edge moves to release.
-    """
-    found = re.findall(r"(?m)^vlvl_ring_en lvl_ring_en 0 PWL\(([^)]*)\)$", text)
-    if len(found) != 1:
-        raise BenchError("the loop deck does not drive ring_en from one PWL source")
-    values = [float(value) for value in found[0].split()]
-    points = list(zip(values[0::2], values[1::2]))
-    high = [index for index, (_, level) in enumerate(points) if level > 0]
-    if (points[0][1] != 0 or not high or high != list(range(high[0], high[-1] + 1)) or high[-1] + 2 != len(points)
-            or points[-1][1] != 0):
-        raise BenchError(f"ring_en's drive {found[0]} does not start enabled, force the start state once and release it")
-    level, edge = points[high[-1]][1], points[-1][0] - points[high[-1]][0]
-    line = f"vlvl_ring_en lvl_ring_en 0 PWL(0 {level:.6g} {release:.6g} {level:.6g} {release + edge:.6g} 0)"
-    return text.replace(f"vlvl_ring_en lvl_ring_en 0 PWL({found[0]})", line, 1)
-
-
-def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves=SAVES):
+def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves=SAVES,
+                first_edge=FIRST_EDGE):
     """The preset search's open-loop deck with the mismatch sources in place of the nominal ones."""
     header = folder / "header.spice"
     header.write_text(seeded_header(env["SIGNOFF_HEADER"], seed))
     settings = dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(paths["netlist"]))
-    text = deck(settings, band=band, n=n, first_edge=FIRST_EDGE, stop=stop, pump_on=False, vctrl_forced=vctrl,
+    text = deck(settings, band=band, n=n, first_edge=first_edge, stop=stop, pump_on=False, vctrl_forced=vctrl,
                 saves=saves, node_set=node_set, max_step=max_step)
     for key in ("ring_vco", "pll_core"):
         nominal = f'.include "{ROOT}/analog/{key}.sp"'
@@ -235,7 +219,7 @@ def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_se
             raise BenchError(f"the loop deck does not include {key}.sp once")
         text = text.replace(nominal, f'.include "{paths[key]}"')
     printed = "\n".join(f"print @{name}[{parameter}]" for name, _, _ in devices for parameter in PRINTED)
-    return forced_start(text).replace("\n.endc", f"\n{printed}\n.endc", 1)
+    return text.replace("\n.endc", f"\n{printed}\n.endc", 1)
 
 
 class Runs:
@@ -251,12 +235,12 @@ class Runs:
         with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
             return list(pool.map(lambda job: job(), jobs))
 
-    def one(self, kind, draw, seed, band, vctrl, name, stop, steps, saves):
+    def one(self, kind, draw, seed, band, vctrl, name, stop, steps, saves, first_edge=FIRST_EDGE):
         folder = Path(self.env["SIGNOFF_DIR"]) / name
         folder.mkdir(parents=True, exist_ok=True)
         paths, devices = draw
         result = run(self.env, name, stop, steps, text=lambda node_set, step: sample_deck(
-            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves))
+            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, first_edge))
         with self.lock:
             spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
             spent[0] += 1
@@ -276,6 +260,14 @@ class Runs:
             except MeasureError as error:
                 failure = error
         raise MeasureError(f"{name}: {failure}")
+
+    def drift(self, draw, band, vctrl):
+        """Rising zero crossings of stage 0 over a long run with no reference edge."""
+        result = self.one("drift", draw, None, band, vctrl, "drift", DRIFT_STOP, FREQUENCY_STEPS, list(RING["ck0"]),
+                          first_edge=DRIFT_STOP + 1e-9)
+        table = read_table(result["folder"] / "table.txt")
+        difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
+        return crossings(table.column("time"), difference, 0.0, "rising")
 
     def confirm(self, draw, seed, band, vctrl, name):
         result = self.one("confirm", draw, seed, band, vctrl, name, CONFIRM_STOP, CONFIRM_STEPS, SAVES)
@@ -391,7 +383,7 @@ class Nominal:
 
 
 # RETUNING
-def retune(runs, nominal, preset, draw, seeds, target, prefix):
+def retune(runs, nominal, preset, draw, seeds, target, settled_target, prefix):
     """Every sample brought to the target as the locked loop would run it.
 
     The frequency run at the nominal preset gives the sample's ratio to the nominal curve, and its
@@ -401,7 +393,9 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
     run and the line through its own two points. Where the window cannot reach the target on that
     band, the next band comes from the sample's own ratios on the bands it ran on (own_band). At
     most SAMPLE_RUNS frequency runs follow the first, and one confirming run is then accepted
-    within TOLERANCE. Returns {seed: record}, a record with failed set where it is not accepted.
+    within TOLERANCE. target is what the frequency runs aim at and settled_target what the
+    confirming run must land on, each the settled target plus its window's drift. Returns
+    {seed: record}, a record with failed set where it is not accepted.
     """
     band0, vctrl0 = preset
     nominal_at_preset = nominal.curve().frequency(band0, vctrl0)
@@ -491,8 +485,8 @@ def retune(runs, nominal, preset, draw, seeds, target, prefix):
             record["failed"] = f"confirming run at band {record['band']}, {record['vctrl']:.4f} V: {error}"
             return
         record.update(result)
-        record["error"] = record["frequency"] - target
-        if not accepted(record["frequency"], target):
+        record["error"] = record["frequency"] - settled_target
+        if not accepted(record["frequency"], settled_target):
             record["failed"] = (f"confirming run gives {record['frequency'] / 1e9:.4f} GHz, "
                                 f"{record['error'] / 1e6:+.1f} MHz from the target")
 
@@ -550,7 +544,7 @@ def cost_lines(runs):
 
 
 # SHARES
-def shares(env, runs, nominal, preset, target, seeds, sigma, top):
+def shares(env, runs, nominal, preset, target, settled_target, seeds, sigma, top):
     """The retuned samples with mismatch on one device group at a time."""
     netlist_text = "\n".join(path.read_text() for path in (Path(env["SIGNOFF_NETLIST"]), ROOT / "analog" / "ring_vco.sp",
                                                           ROOT / "analog" / "pll_core.sp"))
@@ -561,7 +555,7 @@ def shares(env, runs, nominal, preset, target, seeds, sigma, top):
         paths, _ = sources(env, Path(env["SIGNOFF_DIR"]) / f"mismatch_{label}",
                            lambda subcircuit, device: (subcircuit, device) in chosen)
         devices = flatten("\n".join(paths[key].read_text() for key in ("netlist", "ring_vco", "pll_core")) + "\n" + top)
-        records = retune(runs, nominal, preset, (paths, devices), seeds, target, f"{label}_")
+        records = retune(runs, nominal, preset, (paths, devices), seeds, target, settled_target, f"{label}_")
         samples = measured(records, runs.vdd, sigma, devices)
         for record in records.values():
             print(f"{group}, " + sample_line(record))
@@ -598,22 +592,36 @@ def main():
 
     # NOMINAL CURVE AND PRESET
     nominal = Nominal(runs, nominal_draw)
-    band0, vctrl0 = nominal.preset(target)
+    band0, vctrl_first = nominal.preset(target)
+
+    # DRIFT OF THE SHORT WINDOWS
+    rising = runs.drift(nominal_draw, band0, vctrl_first)
+    settled, amplitude, tau = settled_frequency(rising, SETTLE_START)
+    short_target = target * window_frequency(rising, WINDOW_START, FREQUENCY_STOP) / settled
+    settled_target = target * window_frequency(rising, WINDOW_START, CONFIRM_STOP) / settled
+    vctrl0 = nominal.curve().vctrl_for(band0, short_target)
+    if vctrl0 is None:
+        raise BenchError(f"nominal band {band0} does not reach {short_target / 1e9:.4f} GHz inside the control window")
+    print(f"drift_settled_ghz = {settled / 1e9:.4f}")
+    print(f"drift_tau_ns = {tau * 1e9:.2f}")
+    print(f"drift_frequency_window_mhz = {(short_target - target) / 1e6:.2f}")
+    print(f"drift_confirm_window_mhz = {(settled_target - target) / 1e6:.2f}")
+
     nominal_run = runs.confirm(nominal_draw, None, band0, vctrl0, "nominal")
     draw_check(nominal_run, sigma, nominal_draw[1])
     nominal_figures = figures(nominal_run, vdd)
     print(f"preset_band = {band0}")
     print(f"preset_vctrl = {vctrl0:.4f}")
-    print(f"nominal_error_mhz = {(nominal_run['frequency'] - target) / 1e6:.3f}")
-    if not accepted(nominal_run["frequency"], target):
+    print(f"nominal_error_mhz = {(nominal_run['frequency'] - settled_target) / 1e6:.3f}")
+    if not accepted(nominal_run["frequency"], settled_target):
         raise BenchError(f"the nominal curve puts band {band0} at {vctrl0:.4f} V, where the confirming run gives "
-                         f"{nominal_run['frequency'] / 1e9:.4f} GHz")
+                         f"{nominal_run['frequency'] / 1e9:.4f} GHz against {settled_target / 1e9:.4f} GHz")
     print(f"nominal_wall_s = {time.monotonic() - started:.0f}")
 
     # SHARES
     if args.shares:
         seeds = [args.seed + k for k in range(args.samples or SHARE_SAMPLES)]
-        rows = shares(env, runs, nominal, (band0, vctrl0), target, seeds, sigma, top)
+        rows = shares(env, runs, nominal, (band0, vctrl0), short_target, settled_target, seeds, sigma, top)
         table = shares_table(rows)
         (Path(env["SIGNOFF_DIR"]) / "shares.md").write_text(table)
         print(table, end="")
@@ -626,7 +634,7 @@ def main():
 
     # SAMPLES
     seeds = [args.seed + k for k in range(args.samples or SAMPLES)]
-    records = retune(runs, nominal, (band0, vctrl0), (paths, devices), seeds, target, "")
+    records = retune(runs, nominal, (band0, vctrl0), (paths, devices), seeds, short_target, settled_target, "")
     samples = measured(records, vdd, sigma, devices)
     checked = [records[seed]["printed"] for seed in seeds if "printed" in records[seed]]
     if len(checked) > 1 and checked[0] == checked[1]:

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import curve_fit
 
 from measure import MeasureError
 from measure.edges import crossings
@@ -219,3 +220,44 @@ def own_band(curve, own, target):
         return None, None, False
     band = min(candidates, key=lambda b: (abs(ratio_at(b) * curve.estimated_middle(b) - target), b))
     return band, ratio_at(band), band in curve.middles()
+
+
+def period_frequencies(rising):
+    rising = np.asarray(rising, dtype=float)
+    return 0.5 * (rising[1:] + rising[:-1]), 1.0 / np.diff(rising)
+
+
+def window_frequency(rising, start, stop):
+    """Mean frequency over the whole periods of rising crossings from start to stop."""
+    rising = np.asarray(rising, dtype=float)
+    inside = rising[(rising > start) & (rising <= stop)]
+    if inside.size < MIN_PERIODS + 1:
+        raise MeasureError(f"{inside.size} rising crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+SETTLE_PERIODS = 8
+
+
+def settled_frequency(rising, start):
+    """Frequency a ring settles to while its mirror gates settle: f(t) = f_settled + A exp(-t / tau)
+    fitted to the frequencies of the whole periods after start. Returns (f_settled, A, tau)."""
+    times, frequencies = period_frequencies(np.asarray(rising, dtype=float)[np.asarray(rising) > start])
+    if frequencies.size < SETTLE_PERIODS:
+        raise MeasureError(f"{frequencies.size} whole periods after {start * 1e9:.3f} ns, fewer than {SETTLE_PERIODS}")
+    if not np.isfinite(frequencies).all():
+        raise MeasureError("a period is not finite")
+    span = times[-1] - times[0]
+    origin = times[0]
+
+    def model(t, settled, amplitude, tau):
+        return settled + amplitude * np.exp(-(t - origin) / tau)
+
+    guess = (frequencies[-1], frequencies[0] - frequencies[-1], span / 3)
+    try:
+        (settled, amplitude, tau), _ = curve_fit(model, times, frequencies, p0=guess, maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"no settling fit: {error}") from None
+    if not (0 < tau < 10 * span and np.isfinite(settled)):
+        raise MeasureError(f"settling fit gives tau {tau * 1e9:.3g} ns over {span * 1e9:.3g} ns of periods")
+    return float(settled), float(amplitude), float(tau)

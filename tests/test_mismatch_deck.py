@@ -99,30 +99,6 @@ def test_ring_share_from_zero_crossings(tmp_path):
     assert result["duty_pct"]["ck180"] == pytest.approx(50 + shift, abs=0.02)
 
 
-def test_forced_start_holds_the_start_state_from_zero():
-    from mismatch import forced_start
-
-    deck = ("* deck\nvlvl_ring_en lvl_ring_en 0 PWL(0 0 4e-11 0 6e-11 0.7 3e-10 0.7 3.2e-10 0)\n"
-            "xdrv_ring_en 0 vdd_drv lvl_ring_en ring_en INVxp67_ASAP7_75t_R\n")
-    text = forced_start(deck)
-    assert "vlvl_ring_en lvl_ring_en 0 PWL(0 0.7 4e-11 0.7 6e-11 0)\n" in text
-    assert text.count("PWL(") == 1
-
-
-@pytest.mark.parametrize("line", [
-    "vlvl_ring_en lvl_ring_en 0 PWL(0 0.7 3e-10 0.7 3.2e-10 0)",
-    "vlvl_ring_en lvl_ring_en 0 PWL(0 0 1e-9 0)",
-    "vlvl_ring_en lvl_ring_en 0 PWL(0 0 4e-11 0 6e-11 0.7 3e-10 0.7)",
-    "vlvl_ring_en lvl_ring_en 0 PWL(0 0 4e-11 0.7 6e-11 0 3e-10 0.7 3.2e-10 0)",
-    "vlvl_ring_en lvl_ring_en 0 0.7",
-])
-def test_forced_start_refuses_another_drive(line):
-    from mismatch import forced_start
-
-    with pytest.raises(BenchError, match="ring_en"):
-        forced_start(f"* deck\n{line}\n")
-
-
 def test_devices_by_subcircuit():
     from mismatch import devices_by_subcircuit
 

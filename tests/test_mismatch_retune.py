@@ -46,7 +46,7 @@ def test_retune_decides_every_sample():
     band, vctrl = nominal.preset(TARGET)
     assert band == 6
     assert nominal_frequency(band, vctrl) == pytest.approx(TARGET, abs=0.5e6)
-    records = retune(runs, nominal, (band, vctrl), None, sorted(RATIO), TARGET, "")
+    records = retune(runs, nominal, (band, vctrl), None, sorted(RATIO), TARGET, TARGET, "")
 
     # same band and within NEAR at the preset: no more frequency runs, accepted
     for seed in (1, 5):
@@ -77,7 +77,7 @@ def test_failed_frequency_run_is_a_failed_sample():
     band, vctrl = nominal.preset(TARGET)
     RATIO[9] = 0.2
     try:
-        records = retune(runs, nominal, (band, vctrl), None, [1, 9], TARGET, "")
+        records = retune(runs, nominal, (band, vctrl), None, [1, 9], TARGET, TARGET, "")
     finally:
         del RATIO[9]
     assert records[9]["failed"].startswith("frequency run at band 6")

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.retune import Curve, accepted, own_band, own_vctrl, predict, ring_frequency
+from measure.retune import (Curve, accepted, own_band, own_vctrl, predict, ring_frequency, settled_frequency,
+                            window_frequency)
 
 TARGET = 4.0e9
 LOW, MIDDLE, HIGH = 0.2, 0.35, 0.5
@@ -188,3 +189,36 @@ def test_own_band_none_left():
         own_band(curve, {}, TARGET)
     with pytest.raises(MeasureError, match="not a number"):
         own_band(curve, {6: [(0.35, "fast")]}, TARGET)
+
+
+def drifting_edges(settled=4.04e9, amplitude=40e6, tau=3e-9, stop=8e-9):
+    edges, t = [0.3e-9], 0.3e-9
+    while t < stop:
+        t += 1 / (settled + amplitude * np.exp(-(t - 0.3e-9) / tau))
+        edges.append(t)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("amplitude", [40e6, -40e6])
+def test_settled_frequency_known_answer(amplitude):
+    settled, fitted, tau = settled_frequency(drifting_edges(amplitude=amplitude), 1.5e-9)
+    assert settled == pytest.approx(4.04e9, abs=0.5e6)
+    assert tau == pytest.approx(3e-9, rel=0.05)
+    assert np.sign(fitted) == np.sign(amplitude)
+
+
+def test_window_frequency_of_a_drifting_ring():
+    edges = drifting_edges()
+    early = window_frequency(edges, 0.8e-9, 1.3e-9)
+    late = window_frequency(edges, 0.8e-9, 1.6e-9)
+    assert early > late > 4.04e9
+    assert early - 4.04e9 == pytest.approx(40e6 * np.exp(-0.75e-9 / 3e-9), rel=0.15)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        window_frequency(edges, 0.8e-9, 0.9e-9)
+
+
+def test_settling_needs_periods_and_a_sane_fit():
+    with pytest.raises(MeasureError, match="whole periods"):
+        settled_frequency(drifting_edges(stop=2e-9), 1.5e-9)
+    with pytest.raises(MeasureError):
+        settled_frequency(np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9]), 0.5e-9)
