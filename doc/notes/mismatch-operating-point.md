@@ -31,15 +31,15 @@ devices of the ring and one dummy fail. It is Newton's path to an unstable equil
 corner of highest gain (ff, -40 C), not a fault of a device, and the circuit itself never rests at
 that point.
 
-## Fix
+## A start-state operating point, then withdrawn
 
-The mismatch bench now takes the operating point in the ring's start state: ring_en is held low from
-time 0 (the start device holds ph0n at vdd), which the loop deck otherwise reaches at 60 ps. With
-that state at the operating point the 240 ps of forced hold that follows serves nothing, so the
-release edge moves from 300 ps to 40 ps and every run is 0.26 ns shorter. Seed 12's draw at ff then
-converged in about 2 CPU s and ran at 3.051 GHz at band 10, 0.3835 V (no mismatch bench, a single
-1.6 ns run).
+Taking the operating point in the ring's start state (ring_en held low from time 0) converged for
+seed 12's draw at ff in about 2 CPU s, and the bench ran all 20 samples at ff that way on the first
+design. The buffer that followed couples the ring through 12 fF into a stage biased by a 20 Mohm
+feedback resistor (doc/notes/d2c-coupling-start.md). An operating point in the start state charges
+those capacitors to the forced levels, which then decay with a time constant near 240 ns: the
+nominal deck at ss left ck0 high through the whole 1.6 ns run while ck90 switched. At the ring's
+balanced point the coupling charges to the ring's own common mode instead, so the bench is back on
+the loop deck's start (balanced operating point, start state from 60 to 300 ps).
 
-The nominal deck at tt with this start holds its frequency to 0.2 MHz and its spacing to 0.01 deg
-from 0.48 ns after release, as the old start did, so every window starts at 0.52 ns. The loop bench
-itself keeps its own start, since it has no mismatch.
+A sample whose operating point is not found is printed as failed and counts against the rows.

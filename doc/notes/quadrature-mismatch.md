@@ -113,9 +113,10 @@ samples of the first design anywhere from 1.58 to 6.33 GHz at ff. It now brings 
   exits non-zero after printing every other sample's figures, so signoff counts the rows as
   missed. The figures over the accepted samples are then printed under accepted_ names.
 
-The runs now take their operating point in the ring's start state and release the ring at 40 ps
-(doc/notes/mismatch-operating-point.md). Frequency, spacing and duty cycle hold from 0.48 ns after
-release, so every window starts at 0.52 ns. A frequency run stops at 1.02 ns at a 2 ps maximum step
-(two periods at 4 GHz), and a confirming run at 1.32 ns at 1 ps (two whole cycles of every clock).
-Both stop before the first reference edge at 2 ns. A sample with fewer than two crossings in the
-frequency window is run again to 2.52 ns.
+Every run starts as the loop deck does (balanced operating point, start state from 60 to 300 ps).
+Spacing and duty cycle hold from 0.8 ns on, so every window starts there. A frequency run stops at
+1.3 ns at a 2 ps maximum step (two periods at 4 GHz), and a confirming run at 1.6 ns at 1 ps (two
+whole cycles of every clock). Both stop before the first reference edge at 2 ns. A sample with fewer
+than two crossings in the frequency window is run again to 3.3 ns. The resized ring's frequency
+still drifts over these windows, so one 8 ns nominal run at the preset measures each window's
+offset from the settled frequency, and the targets carry it (doc/notes/mismatch-frequency-drift.md).
