@@ -120,3 +120,13 @@ whole cycles of every clock). Both stop before the first reference edge at 2 ns.
 than two crossings in the frequency window is run again to 3.3 ns. The resized ring's frequency
 still drifts over these windows, so one 8 ns nominal run at the preset measures each window's
 offset from the settled frequency, and the targets carry it (doc/notes/mismatch-frequency-drift.md).
+
+On the first design at ff (`BOXELDER_PROCESSES=1 signoff sim signoff/boxelder.toml mismatch --corner ff`
+at commit 9d9a9af, schematic, start-state operating point and windows from 0.52 ns, no drift run) the
+samples ran from 1.824 to 5.201 GHz at the preset, and 18 of 20 moved band. Seeds 6 and 19 (1.824
+and 2.033 GHz) reach 4.0 GHz on no band. Of the other 18, 17 were accepted with confirming runs
+within 14.1 MHz (12 within 3 MHz). Seed 9 alternated between bands 14, 16 and 13 until its runs ran
+out, and its confirming run missed by 479 MHz. Band 14 gave 3.755 GHz at 0.3766 V and band 16 gave
+4.446 GHz at 0.3838 V, so band 15 lay between them. A new band now takes the ratio interpolated
+from the sample's own bands (own_band), which the unit tests cover and that run did not have. The run took 1383 CPU s: 76 frequency runs at
+12.1 CPU s/ns and 19 confirming runs at 16.4 CPU s/ns.
