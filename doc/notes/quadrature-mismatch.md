@@ -130,3 +130,59 @@ out, and its confirming run missed by 479 MHz. Band 14 gave 3.755 GHz at 0.3766 
 4.446 GHz at 0.3838 V, so band 15 lay between them. A new band now takes the ratio interpolated
 from the sample's own bands (own_band), which the unit tests cover and that run did not have. The run took 1383 CPU s: 76 frequency runs at
 12.1 CPU s/ns and 19 confirming runs at 16.4 CPU s/ns.
+
+## Retuned bench on the resized ring and coupled buffer
+
+`BOXELDER_PROCESSES=1 make mismatch CORNER=ss` on the merge of main into this branch (commit d85a46e
+with the notes after it, schematic, seeds 1 to 20) accepted every sample. The nominal preset is band
+3 at 0.3866 V. The drift run settled at 3.9632 GHz with a time constant of 3.30 ns at the first
+preset vctrl, and put the frequency window 36.52 MHz and the confirming window 30.55 MHz above the
+settled frequency, so the confirming runs aim at 4.0306 GHz.
+
+| figure | ss |
+|---|---|
+| samples at the preset (GHz) | 3.9886 to 4.1313 |
+| samples that moved band, largest confirming error (MHz) | 10, 2.05 |
+| quad_err_deg | 3.048 (seed 20, ck0 to ck90, -3.048), **misses 3** |
+| spacing sigma, ring's share, buffers' share (deg) | 0.908, 0.622, 0.784 |
+| duty_min_pct, duty_max_pct | 49.458 (seed 20, ck0), 50.777 (seed 14, ck90) |
+| nominal spacing error (deg), duty cycle (%) | 0.246, 50.01 to 50.11 |
+| runs and CPU s: frequency, drift, confirming | 42 runs, 650 s (11.91 s/ns); 1, 69 s (8.58 s/ns); 21, 603 s (17.95 s/ns) |
+| CPU s, wall s (bench, one ngspice run at a time) | 1322, 1323 |
+
+The quadrature row misses by 0.048 deg, on one of 80 spacings, and the duty rows are met with 2 points
+of margin. The spacing sigma of 0.908 deg is above the 0.77 deg of the matching budget. Each sample
+(runs is the number of frequency runs after the first, and the error is against 4.0306 GHz):
+
+| seed | band | vctrl (V) | GHz at the preset | runs | GHz confirmed | error (MHz) | spacing errors (deg) | duty (%) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | 0.3761 | 4.0561 | 0 | 4.0306 | +0.09 | +0.07 +1.32 -1.49 +0.06 | 49.46 to 50.38 |
+| 2 | 4 | 0.2966 | 4.0083 | 1 | 4.0310 | +0.49 | -0.03 +1.41 -1.57 +0.14 | 49.71 to 50.34 |
+| 3 | 4 | 0.3146 | 3.9886 | 1 | 4.0314 | +0.84 | -1.30 +0.75 +1.00 -0.47 | 49.82 to 50.54 |
+| 4 | 4 | 0.3106 | 3.9929 | 1 | 4.0311 | +0.60 | -0.64 +1.92 -0.82 -0.51 | 49.63 to 50.23 |
+| 5 | 3 | 0.3625 | 4.0825 | 1 | 4.0310 | +0.46 | +0.65 -0.60 +0.75 -0.85 | 49.96 to 50.36 |
+| 6 | 4 | 0.3065 | 3.9908 | 1 | 4.0316 | +1.09 | +0.70 -0.71 -0.03 +0.02 | 49.89 to 50.33 |
+| 7 | 4 | 0.3079 | 3.9915 | 1 | 4.0316 | +1.03 | +1.43 -0.03 -0.01 -1.41 | 49.64 to 50.42 |
+| 8 | 3 | 0.3676 | 4.0724 | 0 | 4.0308 | +0.25 | +0.04 +0.08 +0.14 -0.30 | 49.90 to 50.26 |
+| 9 | 4 | 0.2872 | 4.0055 | 1 | 4.0321 | +1.58 | -0.01 +0.88 -0.54 -0.35 | 49.79 to 50.30 |
+| 10 | 3 | 0.3375 | 4.1313 | 1 | 4.0312 | +0.64 | +0.34 +0.20 -0.36 -0.22 | 49.99 to 50.19 |
+| 11 | 3 | 0.3610 | 4.0832 | 1 | 4.0314 | +0.82 | +0.65 -1.55 +0.58 +0.28 | 49.54 to 50.44 |
+| 12 | 3 | 0.3691 | 4.0694 | 0 | 4.0310 | +0.40 | -0.25 -1.28 +1.10 +0.39 | 49.96 to 50.49 |
+| 13 | 3 | 0.3573 | 4.0932 | 1 | 4.0310 | +0.46 | +0.44 -0.97 +1.42 -0.94 | 49.80 to 50.35 |
+| 14 | 4 | 0.2922 | 4.0410 | 1 | 4.0312 | +0.67 | -1.52 +1.64 -0.53 +0.40 | 49.76 to 50.78 |
+| 15 | 4 | 0.3072 | 4.0188 | 1 | 4.0320 | +1.44 | -0.28 -0.11 -0.26 +0.63 | 49.69 to 50.13 |
+| 16 | 3 | 0.3578 | 4.0904 | 1 | 4.0310 | +0.45 | -0.66 +0.37 +0.45 -0.20 | 49.65 to 50.10 |
+| 17 | 3 | 0.3659 | 4.0755 | 0 | 4.0326 | +2.05 | -0.52 -0.82 -0.53 +1.82 | 49.59 to 50.55 |
+| 18 | 4 | 0.3122 | 3.9916 | 1 | 4.0317 | +1.14 | +0.36 +0.35 +0.80 -1.54 | 49.51 to 50.30 |
+| 19 | 3 | 0.3752 | 4.0578 | 0 | 4.0310 | +0.40 | -0.93 -0.04 -0.17 +1.09 | 49.55 to 50.29 |
+| 20 | 4 | 0.2949 | 4.0361 | 1 | 4.0318 | +1.23 | -3.05 +1.12 +1.10 +0.80 | 49.46 to 50.76 |
+
+### Cost
+
+The bench took 1322 CPU s against its share of 900 (15 CPU minutes), with its runs one at a time
+while other benches shared the machine. A confirming run cost 28.7 CPU s (1.6 ns at 1 ps) and a
+frequency run 15.5 CPU s (1.3 ns at 2 ps). The nominal curve took 8 frequency runs, the drift run
+69 s, and the samples 34 frequency runs and 20 confirming runs. At tt on the first design, a
+confirming run at a 2 ps step cost 14.5 against 22.3 CPU s and moved the spacing errors by at most
+0.06 deg and the duty cycle by 0.02% (nominal and seeds 1 and 2, single runs), which would bring the
+bench near 1000 CPU s. We kept 1 ps, because the quadrature row is missed by less than that.
