@@ -181,8 +181,8 @@ of margin. The spacing sigma of 0.908 deg is above the 0.77 deg of the matching 
 
 The bench took 1322 CPU s against its share of 900 (15 CPU minutes), with its runs one at a time
 while other benches shared the machine. A confirming run cost 28.7 CPU s (1.6 ns at 1 ps) and a
-frequency run 15.5 CPU s (1.3 ns at 2 ps). The nominal curve took 8 frequency runs, the drift run
-69 s, and the samples 34 frequency runs and 20 confirming runs. At tt on the first design, a
+frequency run 15.5 CPU s (1.3 ns at 2 ps). The nominal curve took 7 frequency runs, the drift run
+69 s, the nominal confirming run one, and the samples 35 frequency runs and 20 confirming runs. At tt on the first design, a
 confirming run at a 2 ps step cost 14.5 against 22.3 CPU s and moved the spacing errors by at most
 0.06 deg and the duty cycle by 0.02% (nominal and seeds 1 and 2, single runs), which would bring the
 bench near 1000 CPU s. We kept 1 ps, because the quadrature row is missed by less than that.
