@@ -43,3 +43,7 @@ balanced point the coupling charges to the ring's own common mode instead, so th
 the loop deck's start (balanced operating point, start state from 60 to 300 ps).
 
 A sample whose operating point is not found is printed as failed and counts against the rows.
+
+On the resized ring and coupled buffer, seed 12's draw at ff converged at the first attempt with the
+loop deck's start, at bands 6, 8, 10 and 12 with vctrl at the middle of the window (single 50 ps
+runs of the bench's deck, 8.8 to 9.5 CPU s each). The whole bench at ff on that design has not run.

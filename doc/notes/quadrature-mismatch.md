@@ -94,14 +94,15 @@ samples of the first design anywhere from 1.58 to 6.33 GHz at ff. It now brings 
   run at the middle of the control window (0.2 V to vdd - 0.2 V), the band nearest 4.0 GHz there is
   walked to as the band search would, and that preset band is run at five points over the window.
   A cubic spline through those points holds the curve to 3 MHz, where a quadratic through three
-  points was 12 MHz off at tt. A band measured only at the middle takes the preset band's shape,
+  points was 12 MHz off (first design at tt, seven single runs over the window). A band measured only at the middle takes the preset band's shape,
   scaled to its own middle.
 - Every sample is first run at the nominal preset. Its frequency over the nominal curve's there is
   its ratio, and its band is the one whose middle, scaled by the ratio, lies nearest 4.0 GHz.
 - A sample whose band moves is run again on that band, because the ratio does not carry across
   codes. With one sample ratio, three samples at tt (design before the redesign) missed by -66, +45
   and -86 MHz after moving two to four bands. The band DAC's own mismatch gives every code its own
-  current error: seed 1's bits, at about 10 /V of gm/ID, account for -1.7% of its -1.66% miss.
+  current error. A hand estimate from seed 1's drawn shifts, taking 10 /V of gm/ID for the DAC
+  mirrors, puts -1.7% of its -1.66% miss on the bits that changed.
 - The vctrl comes from the sample's ratio at its own point on its band where that point lies within
   40 MHz of the target, and otherwise from one more run and the line through its own two points.
   At ff on the first design the ratio of a point 2 to 8% off gave confirming runs up to 257 MHz
