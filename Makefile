@@ -59,7 +59,8 @@ check-seed:
 
 # Mismatch on one device group at a time (GROUPS in measure/shares.py), six samples each at the
 # retuned 4.0 GHz point. The run prints no row figures, so signoff sim reports the rows unmeasured
-# and the target stands on the table that the bench leaves instead.
+# and the target stands on the table that the bench leaves instead. It runs in the mismatch bench's
+# own folder, which signoff sim empties first.
 SHARES_TABLE = build/signoff/boxelder.sim.mismatch/spec/mismatch/$(CORNER)/shares.md
 .PHONY: mismatch-shares
 mismatch-shares: check-corner check-seed
