@@ -363,10 +363,8 @@ class Nominal:
     def curve(self):
         return Curve(self.points, self.band, self.low, self.middle, self.high)
 
-    def preset(self, target):
-        """Band nearest the target at the middle of the window, walked to as the band search would,
-        then SHAPE_POINTS + 1 points over its window, and the vctrl for the target on them."""
-        self.measure([(band, self.middle) for band in PROBE_BANDS])
+    def settle_band(self, target):
+        """The band nearest the target at the middle, with its window measured at SHAPE_POINTS + 1 points."""
         for _ in range(BAND_ROUNDS):
             band, measured = self.curve().nearest_band(target)
             if measured:
@@ -376,6 +374,13 @@ class Nominal:
             raise BenchError(f"the nominal walk to {target / 1e9:.3f} GHz did not settle on a band in {BAND_ROUNDS} rounds")
         self.band = band
         self.measure([(band, vctrl) for vctrl in np.linspace(self.low, self.high, SHAPE_POINTS + 1)])
+        return band
+
+    def preset(self, target):
+        """Band nearest the target at the middle of the window, walked to as the band search would,
+        then SHAPE_POINTS + 1 points over its window, and the vctrl for the target on them."""
+        self.measure([(band, self.middle) for band in PROBE_BANDS])
+        band = self.settle_band(target)
         vctrl = self.curve().vctrl_for(band, target)
         if vctrl is None:
             raise BenchError(f"nominal band {band} does not reach {target / 1e9:.3f} GHz inside the control window")
@@ -562,6 +567,7 @@ def shares(env, runs, nominal, preset, target, settled_target, seeds, sigma, top
         failed = sum("failed" in record for record in records.values())
         count = sum(drawn for _, _, drawn in devices)
         rows.append((group, count, len(samples), failed, group_figures(samples) if len(samples) > 1 else None))
+        (Path(env["SIGNOFF_DIR"]) / "shares_so_far.md").write_text(shares_table(rows))
     return rows
 
 
@@ -599,6 +605,9 @@ def main():
     settled, amplitude, tau = settled_frequency(rising, SETTLE_START)
     short_target = target * window_frequency(rising, WINDOW_START, FREQUENCY_STOP) / settled
     settled_target = target * window_frequency(rising, WINDOW_START, CONFIRM_STOP) / settled
+    # The walk compared short-window middles with the settled target; the band search sees both
+    # settled, so the band is chosen again against the short-window target.
+    band0 = nominal.settle_band(short_target)
     vctrl0 = nominal.curve().vctrl_for(band0, short_target)
     if vctrl0 is None:
         raise BenchError(f"nominal band {band0} does not reach {short_target / 1e9:.4f} GHz inside the control window")
