@@ -151,6 +151,11 @@ settled frequency, so the confirming runs aim at 4.0306 GHz.
 | runs and CPU s: frequency, drift, confirming | 42 runs, 650 s (11.91 s/ns); 1, 69 s (8.58 s/ns); 21, 603 s (17.95 s/ns) |
 | CPU s, wall s (bench, one ngspice run at a time) | 1322, 1323 |
 
+Half the samples moved from band 3 to band 4, because the walk had compared the short-window
+middles with the settled 4.0 GHz while the predictions compare them with the drifted target. The
+bench now chooses the preset band again against the drifted target after the drift run (commit
+after this run), which saves those samples a frequency run.
+
 The quadrature row misses by 0.048 deg, on one of 80 spacings, and the duty rows are met with 2 points
 of margin. The spacing sigma of 0.908 deg is above the 0.77 deg of the matching budget. Each sample
 (runs is the number of frequency runs after the first, and the error is against 4.0306 GHz):
