@@ -192,3 +192,26 @@ frequency run 15.5 CPU s (1.3 ns at 2 ps). The nominal curve took 7 frequency ru
 confirming run at a 2 ps step cost 14.5 against 22.3 CPU s and moved the spacing errors by at most
 0.06 deg and the duty cycle by 0.02% (nominal and seeds 1 and 2, single runs), which would bring the
 bench near 1000 CPU s. We kept 1 ps, because the quadrature row is missed by less than that.
+
+### Shares by device group
+
+`BOXELDER_PROCESSES=2 make mismatch-shares CORNER=ss` (commit after the ss run above, schematic,
+seeds 1 to 6 for every group, preset band 4 at 0.2868 V) retuned every sample, each confirming run
+within 1.21 MHz. It took 1955 CPU s and 1040 s of wall time, two ngspice runs at a time.
+
+| mismatch on | devices | samples | spacing sigma (deg) | worst (deg) | duty sigma (%) | duty range (%) |
+|---|---|---|---|---|---|---|
+| d2c_buffer first stage | 32 | 6 | 0.40 | -0.79 | 0.15 | 49.79 to 50.32 |
+| d2c_buffer differential stage | 48 | 6 | 0.47 | +1.14 | 0.19 | 49.76 to 50.42 |
+| d2c_buffer squaring stage | 32 | 6 | 0.38 | -0.76 | 0.11 | 49.88 to 50.24 |
+| d2c_buffer drivers | 16 | 6 | 0.21 | -0.47 | 0.05 | 49.94 to 50.16 |
+| d2c_dummy | 80 | 6 | 0.14 | -0.21 | 0.03 | 50.03 to 50.11 |
+| ring_stage | 32 | 6 | 0.34 | -0.79 | 0.11 | 49.86 to 50.28 |
+| ring_vco | 49 | 6 | 0.19 | -0.44 | 0.03 | 50.02 to 50.11 |
+| bias | 17 | 6 | 0.14 | -0.24 | 0.03 | 50.01 to 50.11 |
+
+The buffer's four groups give 0.75 deg root sum square and the ring's stages and ring_vco 0.39, so
+no single group dominates now, and the root sum square of all eight (0.87 deg) agrees with the 0.908
+deg of the whole draw. The dummies and the bias block, which the plan budgets at 0.2 deg together,
+give 0.20. The shares of six samples have a sampling error of about 15% of each sigma. tt and ff
+were not run on this design.
