@@ -97,3 +97,9 @@ def test_ring_share_from_zero_crossings(tmp_path):
     shift = 100 * late / 180
     assert result["duty_pct"]["ck0"] == pytest.approx(50 - shift, abs=0.02)
     assert result["duty_pct"]["ck180"] == pytest.approx(50 + shift, abs=0.02)
+
+
+def test_devices_by_subcircuit():
+    from mismatch import devices_by_subcircuit
+
+    assert devices_by_subcircuit(CELLS + TOP) == [("inv", "nn"), ("inv", "np"), ("pair", "ntail")]
