@@ -98,6 +98,34 @@ yet the table says pending, and signoff/pending carries the same item.
        loads and squaring inverters matter as much as their input pairs, and at ss the tail bias
        now puts the first stage's common mode below the squaring inverters' threshold
        (doc/notes/quadrature-mismatch.md); the rows stand in signoff/pending
+   * - R14
+     - The 4-fin beta multiplier and its mirrors moved the ring from 1.58 to 6.33 GHz over 20
+       samples at ff; at 60% slow band 31 tops out near 2.8 GHz, so no band brings the sample to
+       4.0 GHz.
+     - serious
+     - Ring current sigma within 4%; the bands cover 3.5 to 4.75 GHz with the ring current 12%
+       either side at every corner; a sample that no band retunes is a printed failure.
+     - branch ring: a beta multiplier of its own for the ring, long mirrors, ring current sigma
+       1.4, 3.0 and 4.1% at ss, tt and ff from six samples, coverage at nominal and 12% either side
+       at every corner (ring bench). It waits on its branch (doc/notes/matching-redesign-held.md),
+       so main's ring still spreads and the mismatch bench prints the samples no band reaches as
+       failures; pending
+   * - R15
+     - A preset search for every sample costs about 300 CPU s, 20 samples over 120 CPU minutes a
+       corner, and the first shares already filled 240 CPU minutes.
+     - serious
+     - Each sample retuned by prediction from the nominal curve scaled by its own frequency and one
+       confirming run within 20 MHz; CPU shares a corner restated; every bench prints its wall and
+       CPU time.
+     - mismatch bench (measure/retune.py): 20 of 20 samples within 2.05 MHz at ss on the merged
+       ring and buffer, 1322 CPU s; every bench prints its CPU and wall seconds, and the README
+       gives the bench times of the last CI run
+   * - R16
+     - The power counted four buffers, not eight.
+     - serious
+     - Eight buffers within 4 mW; dummies with the input load alone.
+     - branch buffer: eight buffers 3.85 mW at tt (d2c_buffer bench), a d2c_dummy of its first two
+       stages; loop bench power_mw at every corner on main
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
@@ -129,10 +157,11 @@ yet the table says pending, and signoff/pending carries the same item.
      - One reset code in every bench and at every corner, now 2 after the flatter, steeper tuning
        curve (L3). If the model shows that one code cannot hold 9 to 13 MHz, an on-chip gain
        measurement must set it.
-     - benches/loop_margin.py from the gains measured at each corner (12.3, 10.3 and 11.2 MHz at
-       code 2); loop bench and make loop run code 2, the register's reset value, at every corner;
-       model bench bw_mhz at code 2: 10.7, 7.5 and 9.7 MHz, so ss falls below 9 MHz (pending
-       review-C3), and the relock bench's gains at tt and 125 C put it near 5.5 MHz
+     - model bench bw_mhz at code 2, the one computation of the loop gain (model/loop_gain.py on
+       the fit the bench measures): 10.67, 7.67 and 9.67 MHz at tt, ss and ff, so ss falls below
+       9 MHz (pending review-C3). Pulse capacitors at 0.767 give 12.86, 9.05 and 12.93 MHz on the
+       ring and buffer sized for matching (doc/notes/reset-code-bandwidth.md), and land with them.
+       loop bench and make loop run code 2, the register's reset value, at every corner
    * - C4
      - The whole transistor loop runs longer than 30 minutes a corner, and a fallback whose spur
        figures come from a behavioural ring would never see sampler kickback.
@@ -140,7 +169,8 @@ yet the table says pending, and signoff/pending carries the same item.
      - In the split pair of runs, spur_dbc, edge_spur_dbc and power_mw come from the ten-cycle
        all-transistor run started in settled lock. Only settling figures come from the behavioural run.
      - loop bench: spur_dbc, edge_spur_dbc, power_mw and the count come from its transistor run,
-       started in lock with a 20 ps step for 40 cycles (CI, every corner)
+       started in lock with a 20 ps step for ten reference cycles, the last eight of which they
+       read (CI, every corner)
 
 Review of the first loop
 ------------------------
@@ -219,3 +249,89 @@ below with their fixes.
      - process
      - make test prints signoff/pending whole after `signoff run`.
      - make test
+
+Reading of the corners landing
+------------------------------
+
+The landing that first ran every corner was read in the same way. Its findings Q1 to Q8 are kept
+below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - Quadrature 23.56 deg at ss against 3, duty 41.32 to 53.00% against 47.5 to 52.5.
+     - serious
+     - Buffer with AC-coupled self-biased first stages and its own dummy, ring and bias sized for
+       matching (branches buffer, ring and wake).
+     - mismatch bench on the merged ring and buffer at ss: 3.048 deg (seed 20, ck0 to ck90), duty
+       49.46 to 50.78%, spacing sigma 0.908 deg (ring 0.622, buffers 0.784; shares table in
+       doc/notes/quadrature-mismatch.md). Held off main (doc/notes/matching-redesign-held.md), so
+       CI still measures the first design; the rows stand in signoff/pending
+   * - Q2
+     - Samples judged away from 4 GHz, 1.58 to 6.33 GHz at ff at the fixed preset.
+     - serious
+     - Every sample retuned to 4.0 GHz and confirmed within 20 MHz (R15).
+     - mismatch bench prints every sample's band, vctrl and frequency error (CI, every corner)
+   * - Q3
+     - A sample without an operating point stopped the whole corner.
+     - serious
+     - Such a sample is printed as a failure, the others are still measured, and the bench exits 1.
+       Seed 12 at ff had its operating point taken at the ring's balanced, unstable equilibrium,
+       where Newton found no path (doc/notes/mismatch-operating-point.md). Taking it in the
+       ring's start state fixed it on the first design, but the coupled buffer stores that state,
+       so the bench keeps the loop deck's start, with which seed 12 converges on the merged design.
+     - mismatch bench at ff (CI); the first design's seed 12 remains a printed failure there
+   * - Q4
+     - In standby the fll_pump's source charged its output node to 0.63 V, 496 pA into the held
+       filter at ss and 125 C, and a kick on vctrl when iso closes. The note's droop was wrong by a
+       thousand (496 pA x 10 us / 12.2 pF = 0.41 mV, not 0.4 V).
+     - moderate
+     - Both mirrors of fll_pump turned off at their gates and clamped to the far rail while fll_en
+       is low (doc/notes/standby-fll-pump-leak.md, corrected).
+     - relock bench prints filter_leak_pa and wake_kick_mv at every corner and temperature (CI):
+       the leak at 125 C fell from 486 to 590 pA to -3.8 to -9.3 pA, and the kick after 100 us is
+       -0.07 to -0.51 mV, which the model's wake takes
+   * - Q5
+     - Two bandwidths for one design: benches/loop_margin.py took the ring's slope from a typed
+       table where the pump sees the held slope, 10.3 MHz at ss against the model bench's 7.5.
+     - moderate
+     - One computation of the loop gain, model/loop_gain.py on a fit measured in the same run;
+       loop_margin is a thin caller of it and the typed table is gone.
+     - tests/test_loop_gain.py; model bench prints every code's bandwidth and phase margin (CI)
+   * - Q6
+     - L7: after div_rst the divider restarted on one CK0 edge or the next by corner, so div sat
+       one output period after the window centre at tt and ff.
+     - moderate
+     - The divider takes div_rst on a CK0 falling edge and holds the state one edge later, so its
+       release no longer races a rising edge (doc/notes/divider-reset-release-phase.md). Its two
+       models follow the same rule (doc/notes/divider-models-restart-edge.md).
+     - divider bench: the same edge at tt, ss and ff at wire = 1 and 2, first grid edge 16.38,
+       16.49 and 16.30 periods after the releasing reference edge; tests of both models; loop
+       bench transistor_div_offset_ps at every corner (CI)
+   * - Q7
+     - CI took 57 minutes and 290 CPU minutes on 3cd7f88 (395 on 131c45d), where a 2-core
+       machine allows about 200.
+     - serious
+     - Each bench prints its wall and CPU time and is cut toward its share: the loop bench's
+       transistor run covers ten reference cycles after a warm start of 0.4 ns instead of 60 ns,
+       the settling run 48 cycles, and the fit is cheaper (doc/notes/loop-bench-share.md,
+       doc/notes/model-bench-share.md).
+     - README bench times from the last CI run. The loop bench (about 28 to 32 CPU minutes a
+       corner against 18), the relock bench (about 250 CPU s a run against 100) and the mismatch
+       bench (about 22 CPU minutes against 15) are still over their shares (pending)
+   * - Q8
+     - The settling run at ff started 25.8 ps off where 40 ps was asked: the start run read its held
+       point on a slope the sampler's kick had bent, and clamped.
+     - moderate
+     - Held values above the kicked slope are read one ring period earlier; the placement repeats
+       until the first held point is within 0.5 ps, and the bench fails beyond 4 ps
+       (doc/notes/settling-start-placement.md).
+     - loop bench settling_start_err_ps at every corner (CI): +0.26, -0.02 and -0.49 ps at tt, ss
+       and ff on the loop branch
