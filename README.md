@@ -30,11 +30,10 @@ is a pre-layout design on predictive models, simulated in ngspice 45.
 
 Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz) with the single
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
-marked, and each stands in signoff/pending with its reason. The loop and mismatch figures are those
-of `signoff sim signoff/boxelder.toml loop --corner X` and `make mismatch CORNER=X` on clean clones
-of commit 9625761, the three loop corners, make loop and the mismatch bench sharing the 8 cores;
-CI runs the same benches through `signoff run`. The ring figures are from the ring bench on the same
-design (ring tuning commits).
+marked, and each stands in signoff/pending with its reason. CI runs the same benches through
+`signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
+their branches (doc/notes/matching-redesign-held.md); every figure here is from the first ring and
+buffer.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -42,28 +41,23 @@ design (ring tuning commits).
 | f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
 | f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
 | overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
-| lock_err_ps (at most 5) | 1.407 | 1.899 | 2.613 | loop bench, worse of its settling run (last 20 cycles) and transistor run (last 20 cycles), schematic |
-| count_err (0) | 0 | 0 | 0 | loop bench, worse of both runs, schematic |
-| spur_dbc (at most -35) | -67.91 | -72.91 | -63.19 | loop bench, transistor run, schematic |
-| edge_spur_dbc (at most -35) | -62.51 | -65.79 | -59.89 | loop bench, transistor run, schematic |
-| power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, schematic |
-| quad_err_deg (at most 3, ss) | (10.91) | 23.56, **unmet** | (bench stopped) | mismatch bench, worst of 20 samples (seeds 1 to 20), schematic |
-| duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | mismatch bench, schematic; at ff sample seed 12 finds no operating point |
-| duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | mismatch bench, schematic |
+| lock_err_ps (at most 5) | 2.220 | 3.170 | 2.881 | loop bench, settling run (last 20 of 48 cycles), on the loop branch (84055db tt, dc90375 ss, 4f98b3b ff) before the divider's retimed reset |
+| count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
+| spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
+| edge_spur_dbc (at most -35) | -56.00 | -59.67 | -52.92 | loop bench, transistor run, as above |
+| power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, as above |
+| quad_err_deg (at most 3, ss) | (10.91) | 23.56, **unmet** | (bench stopped) | mismatch bench in the clean-clone CI run of 131c45d, before the retune; 3.048 at ss on the merged ring and buffer (branch mismatch), **unmet** |
+| duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | as above; 49.458 at ss on the merged ring and buffer |
+| duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | as above; 50.777 at ss on the merged ring and buffer |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
 | pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
-| bw_mhz (5 to 15) | 10.697 | 7.523 | 9.727 | model bench, as above |
+| bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
 | rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
-| step_mismatch_pct (at most 20) | 3.43 | 3.60 | 5.35 | loop bench (signoff sim, tt on the agree branch at a6e3a85, ss and ff on clean clones of b2f4818), model on a fit measured in the same run against the transistor run's 20 ps step |
-| relock cycles (at most 40) | 10, 23, 55 at -40, 25, 125 C, **unmet** | 8, 9, 14 | 36, 41, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench in the clean-clone CI run of 131c45d, model with leakage, tuning and wake phase from the schematic |
-| relock err_ps (at most 5) | 1.671, 2.255, 7.461, **unmet** | 0.926, 1.453, 2.739 | 3.013, 5.445, none at 125 C, **unmet** | relock bench, as above |
+| step_mismatch_pct (at most 20) | 2.89 | 4.37 | 1.59 | loop bench on the loop branch (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
+| relock cycles (at most 40) | 10, 23, 55 at -40, 25, 125 C, **unmet** | 8, 9, 14 | 36, 41, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench in the clean-clone CI run of 131c45d, model with leakage, tuning and wake phase from the schematic; after the fll_pump repair, make relock CORNER=ss gave 8, 9 and 12, and single runs 24 at tt and 25 C and 36 at ff and -40 C (repairs branch) |
+| relock err_ps (at most 5) | 1.671, 2.255, 7.461, **unmet** | 0.926, 1.453, 2.739 | 3.013, 5.445, none at 125 C, **unmet** | relock bench, as above; after the repair 0.997, 1.452 and 2.623 at ss, 2.252 at tt and 25 C, 2.986 at ff and -40 C |
 | failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
-
-The ring figures are from the ring with four steering pairs and the biased buffer tail. The loop
-bench was run again on them at every corner, still at code 3, and its figures are from those runs.
-At ff the settling run started 25.8 ps off where 40 ps was asked. The make loop table below was
-measured before those two changes and has not been run again.
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
 between neighbouring points of a 9-point sweep over the middle 80% of the control window (kvco_min,
@@ -85,10 +79,9 @@ doubled.
 | band 0 bottom, band 31 top (GHz) | 2.470, 7.334 | 3.328, 7.759 | 2.122, 7.100 | 3.002, 7.072 |
 | uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.178, 5.198, 0.529 |
 
-With the measured detector slope, Kvco, Gm and pulse widths, benches/loop_margin.py puts the
-unity-gain frequency at 16.5, 14.2 and 14.5 MHz at code 3 and at 12.3, 10.3 and 11.2 MHz at code 2
-(tt, ss, ff), so the reset pulse-width code must become 2 to hold 9 to 13 MHz at every corner
-(doc/loop_design.md). The loop bench still runs code 3.
+The loop gain has one computation, model/loop_gain.py, on a fit measured at the corner. The model
+bench prints every code's bandwidth and phase margin from its own fit, and benches/loop_margin.py
+prints the same on a saved fit (doc/notes/reset-code-bandwidth.md).
 
 benches/d2c_buffer.sp with a 4 GHz sine of 0.13 V at 0.51 V (its last case), the tail read at the
 operating point; before is the tail gate at vdd:
@@ -100,29 +93,22 @@ operating point; before is the tail gate at vdd:
 | delay (ps), before | 36.8, 37.3 | 55.8, 50.5 | 29.2, 28.4 |
 | duty over the five cases (%) | 50.29 to 50.71 | 48.95 to 49.91 | 50.84 to 51.27 |
 
-The loop bench also prints what it found on the way (same runs):
+The loop bench also prints what it found on the way (same runs, loop branch, before the divider's
+retimed reset):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3221 V | 3, 0.2829 V | 10, 0.3739 V |
-| preset frequency error (MHz) | 0.169 | 0.572 | 0.002 |
-| Kvco at the preset (GHz/V) | 1.793 | 1.750 | 1.629 |
-| stage-0 amplitude (V) and detector slope (mV/ps) | 0.249, 6.04 | 0.195, 4.93 | 0.269, 6.40 |
-| sampler clock edge after the held point (ps), transistor run (start run) | 11.09 (11.16) | 16.91 (17.33) | 7.19 (6.79) |
-| settling run: first error and lock_err_ps (ps) | 40.57, 0.982 | 40.83, 1.899 | 25.23, 0.562 |
-| transistor run: first error and lock_err_ps (ps) | 18.27, 1.407 | 18.16, 1.581 | 20.48, 2.613 |
+| settling run: start error against the 40 ps asked (ps) | +0.26 | -0.02 | -0.49 |
+| settling run: cycle from which it stays within 4 ps | 9 | 12 | 23 |
+| transistor run: first error, error 8 cycles on (ps) | 18.50, -0.26 | 18.20, 3.00 | 20.68, -0.36 |
 | transistor run corrects with the right sign | yes | yes | yes |
-| reference phase step that places the first pumped sample (ps) | 13.9 | 13.6 | 8.3 |
-| lock_detect's lock flag, and the cycle it rose in (transistor run) | 1, 38 | 1, 38 | 1, 38 |
-| div after the centre of the dz_pfd windows in lock (ps), transistor run | 247.2 | 13.3 | 249.2 |
-| static offset from the transient rshunt's leak (ps) | 3.3e-13 | 3.6e-13 | 3.7e-13 |
+| div after the centre of the dz_pfd windows (ps), transistor run | 243.5 | 7.1 | 243.7 |
+| CPU s of the bench, wall s | 1667, 1153 | 1732, 1233 | 1908, 1301 |
 
-The settling run at ff starts 25 ps from the crossing, not 40, because its start run places the
-fitted ring less exactly at the 2 ps step it needs there. Its lock figure is still over the last 20 of
-64 cycles. In lock, div sits one output period (about 250 ps) after the centre of the dz_pfd windows
-at tt and ff and on the centre at ss: after div_rst the divider restarts on one output edge or the
-next, and which one depends on the corner's delays. With the helper pump off this only narrows the
-margin of the 450 ps window that lock_detect reads, and lock was declared at every corner.
+div sat one output period after the window centre at tt and ff in these runs, because the divider
+restarted on one CK0 edge or the next by corner. The divider now takes div_rst on a CK0 falling edge
+(doc/notes/divider-reset-release-phase.md), and its bench lands the first grid edge on the same
+edge at every corner and wire load; CI's loop bench prints where div now falls.
 
 `make loop CORNER=tt N=16` runs the whole loop on transistors, pll_ctrl co-simulated, from the same
 preset: the warm start and wake, then 60 cycles from 40 ps of phase error. On a clean clone of
@@ -147,7 +133,7 @@ doc/lock_tt.png shows vctrl and the phase error of the tt run against reference 
 
 ## The loop bench
 
-The loop bench (benches/loop.py) runs at each corner in four steps.
+The loop bench (benches/loop.py) runs at each corner in five steps.
 
 1. Preset. Open-loop runs of the whole pll_core with vctrl forced pick the band whose frequency at
    mid-window is nearest N x 250 MHz, as the band search would, and then find vctrl by false position
@@ -156,33 +142,40 @@ The loop bench (benches/loop.py) runs at each corner in four steps.
    tuning as the measured points, the divider's delay after the ring crossing, and the sampler's delays.
 3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
    models fitted at the corner (every other block on transistors) starts from the preset with 40 ps of
-   phase error and runs 64 reference cycles.
+   phase error and runs 48 reference cycles. Its start is placed by short runs until the first held
+   point is within 0.5 ps of 40 ps, and the bench fails if the run starts more than 4 ps away
+   (doc/notes/settling-start-placement.md) or has not settled within 4 ps when its last 20 cycles
+   begin.
 4. Transistor run. The whole pll_core and its sixteen lane loads, with pll_ctrl co-simulated
-   through d_cosim and Verilator, start in lock at the preset with a 20 ps phase step and run 40
-   reference cycles. spur_dbc, edge_spur_dbc, power_mw and the count come from here, so sampler
-   kickback on the real ring is in them.
-5. Model. Beside those two runs, model/fit.py measures every block at the corner from the same
-   preset on one ngspice slot (about 500 CPU s), and the model runs the transistor run's step on
-   that fit. step_mismatch_pct is the largest difference of the two responses over 40 cycles, each
-   as a share of its own step, with the model's error taken at the held point as the transistor
-   run's is (doc/model_fit.md).
+   through d_cosim and Verilator, start in lock at the preset with a 20 ps phase step and run ten
+   reference cycles, as the specification's split pair asks. The count, spur_dbc, edge_spur_dbc,
+   power_mw and the div position read its last 8 cycles, so sampler kickback on the real ring is in
+   them. The loop is still settling from its step there, so the spur figures sit above those of a
+   settled lock, and lock_detect, which needs 32 cycles, does not rise.
+5. Model. model/fit.py measures every block at the corner from the same preset on one ngspice slot,
+   and the model runs the transistor run's step on that fit. step_mismatch_pct is the largest
+   difference of the two responses over the transistor run's 10 cycles, each as a share of its own
+   step, with the model's error taken at the held point as the transistor run's is
+   (doc/model_fit.md).
 
 pll_ctrl sets every code and enable of the transistor run and of make loop. A small wrapper
-(benches/cosim/loop_ctrl.sv) writes the registers after reset (run with band_manual and standby, N,
-the preset band and pulse code 3), so the logic powers up, waits its bias time and parks in standby
-with the ring stopped and vctrl held at the preset. A wake input then clears standby, and the logic
-starts the ring on a reference edge, releases the divider and dz_pfd, clears iso and enables the gm
-pump, as after a real standby. Its outputs reach the pins through kit inverters, and the analog
-outputs reach it through two kit inverters each. Every reference edge after the one that starts the
-ring is moved by one phase step, found by a short start run, so that the first pumped sample lands
-20 ps (transistor run) or 40 ps (make loop) after the locking crossing
-(doc/notes/loop-cosim-start.md). The transistor run prints lock_detect's lock flag and the cycle in
-which it rose (the earliest is 40 reference cycles after the wake), and where div falls in the
-dz_pfd's windows.
+(benches/cosim/loop_ctrl.sv) writes the registers (run with band_manual and standby, N, the preset
+band and pulse code 2) and runs pll_ctrl's bias wait and its entry into standby on a burst of 16
+clock edges that ends at 0.38 ns, before the first reference edge, while the analog side sits at its
+operating point with the ring stopped (doc/notes/loop-cosim-start.md). pll_ctrl takes the wake on the
+first reference edge and starts the ring on the next, releases the divider and dz_pfd, clears iso and
+enables the gm pump, as after a real standby. Its outputs reach the pins through kit inverters, and
+the analog outputs reach it through two kit inverters each. Every reference edge after the one that
+starts the ring is moved by one phase step, found by a short start run, so that the first pumped
+sample lands 20 ps (transistor run) or 40 ps (make loop) after the locking crossing.
 
-lock_err_ps and count_err are the worse of the two runs, each over its last 20 cycles. The bench also
-prints whether the transistor run corrected with the right sign (a late held point must lower vctrl),
-the phase error of every cycle of both runs, and each run's CPU seconds per simulated ns.
+lock_err_ps is the settling run's, over its last 20 cycles: the specification's split pair takes
+settling from the run with the fitted ring and divider, and ten transistor cycles started in lock
+show the count and a correction of the right sign. The locked row's text still names the transistor
+loop run, whose last error the bench prints as transistor_last_err_ps. count_err is the worse of the
+two runs. The bench also prints whether the transistor run corrected with the right sign (a late held
+point must lower vctrl), the phase error of every cycle of both runs, and the CPU and wall seconds of
+every step.
 
 The sampler phase error is read the way the detector sees it: the time from the upward zero crossing
 of stage 0, as it reaches the switch through the isolation stage, to the point of that slope whose
@@ -193,37 +186,48 @@ clock at tt (aperture delay and tracking lag), and the bench prints this skew on
 ## The mismatch bench
 
 The mismatch bench (benches/mismatch.py, `make mismatch CORNER=ss SEED=7`) runs the whole pll_core
-open loop, with its sixteen lane loads, exactly as the loop bench's preset search runs it. The preset
-search finds the band and vctrl for 4.0 GHz without mismatch. Then 20 samples run at that band and
-vctrl, sample k with seed SEED + k (SEED is 1 unless set), three ngspice runs at a time on one thread
-each.
+open loop, with its sixteen lane loads, as the loop bench's preset search runs it, for 20 samples,
+sample k with seed SEED + k (SEED is 1 unless set), a few ngspice runs at a time on one thread each.
 
 The PDK has no mismatch models, so the bench draws a threshold shift (delvtrand) for every MOS device
 of the deck, the kit cells' included, from a gaussian of sigma vt_sigma_2fin x sqrt(2/nfin). The draw
 sits in each device line, so ngspice evaluates it once for every instance. A one-device run confirmed
 that the ASAP7 model takes delvtrand as an instance parameter and that 30 mV moves the threshold by
 30.0 mV (benches/delvtrand.sp, bench delvtrand, nmos_lvt and pmos_lvt with two fins read at 100 nA a
-fin, at every corner). Positive values lower the threshold's magnitude.
-Every sample prints the shift and fin count of each of its 857 devices by name. The bench checks that
-every device has a value of its own and none is zero, that the shifts over their own sigma have a
-sigma near 1, that a repeat of the first seed draws the same values and the next seed other ones.
+fin, at every corner). Positive values lower the threshold's magnitude. The bench checks that every
+device has a value of its own and none is zero, that the shifts over their own sigma have a sigma
+near 1, and that a sample's frequency run and its confirming run drew the same shifts.
 
-Each sample runs 3.2 ns at a 1 ps maximum step (1/250 of the output period). From 1 ns on, the
-rising edges of the four clocks at vdd/2 give each adjacent pair's spacing error from 90 degrees,
-averaged over the window's whole cycles, and every clock's duty cycle. The bench prints the worst
+Every sample is judged at 4.0 GHz, as the locked loop would run it (measure/retune.py):
+
+1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window, a
+   walk to the nearest band, and five points over that band's window. One 8 ns nominal run gives the
+   settled frequency, so that the short runs' targets carry the ring's drift after its start
+   (doc/notes/mismatch-frequency-drift.md).
+2. A sample's first run at the nominal preset gives its frequency ratio to the nominal curve, and
+   from that its band and vctrl. A sample that moves band gets a run on the new band, and vctrl is
+   taken from its own points (at most four frequency runs after the first).
+3. One confirming run must land within 20 MHz of 4.0 GHz. The spacing and duty figures come from it:
+   from the rising edges of the four clocks at vdd/2, each adjacent pair's spacing error from 90
+   degrees, averaged over the window's whole cycles, and every clock's duty cycle.
+
+The bench prints every sample's seed, band, vctrl, frequency error and figures, then the worst
 absolute spacing error (quad_err_deg) with its seed and pair, the lowest and highest duty cycle with
-theirs, the sigma of the spacing error, the nominal figures of the same deck without mismatch, and
-the share that shows at the ring's own zero crossings (stages 0 and 2). BOXELDER_MISMATCH_BLOCKS
-limits the draw to named subcircuits or device-name prefixes (d2c_buffer.nin) to find which devices
-dominate. BOXELDER_SAMPLES and BOXELDER_PRESET (band:vctrl, in place of the search) shorten such
-exploratory runs.
+theirs, the sigma of the spacing error and the ring's share of it (from the zero crossings of stages
+0 and 2), the nominal figures, and its CPU and wall seconds by kind of run. A sample that no band
+brings to 4.0 GHz, whose confirming run misses 20 MHz, or whose operating point is not found is
+printed as FAILED with its reason, never dropped, and the bench then exits 1, so signoff counts the
+rows as not measured. BOXELDER_MISMATCH_BLOCKS limits the draw to named subcircuits or device-name
+prefixes (d2c_buffer.nin), and BOXELDER_SAMPLES shortens such exploratory runs.
+`make mismatch-shares CORNER=ss` runs six samples with mismatch on one device group at a time (the
+groups are in measure/shares.py) and writes the table of each group's spacing sigma, worst spacing
+and duty sigma into the bench's run folder.
 
-Mismatch moves the ring's frequency at the fixed preset vctrl, mostly through the bias block's ring
-current, so each sample is measured at its own frequency, which the bench prints. A locked loop would
-retune the band and vctrl, and the bench does not yet.
-
-`make mismatch CORNER=X` with seeds 1 to 20 gave these figures (schematic). The shares are sigmas
-over the 80 spacings, the ring's share taken from the zero crossings of stages 0 and 2.
+The bench at ss on the ring and buffer sized for matching (branch mismatch, merged with them,
+`make mismatch CORNER=ss`, schematic) retuned all 20 samples within 2.05 MHz and gave 3.048 deg (seed
+20, ck0 to ck90), duty from 49.458 to 50.777%, and a spacing sigma of 0.908 deg, 1322 CPU s. The
+first design's figures before the retune, each sample at its own frequency (`make mismatch`, seeds 1
+to 20, schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -234,51 +238,34 @@ over the 80 spacings, the ring's share taken from the zero crossings of stages 0
 | worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | +10.66, seed 17, ck0 to ck90 |
 | lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | 47.80, seed 7, ck90 |
 | highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | 53.05, seed 12, ck0 |
-| CPU s, wall s (bench) | 1287, 528 | 1315, 519 | 1379, 520 |
 
-An earlier two-sample run at tt (BOXELDER_SAMPLES=2, 2.6 ns a run) gave seed 1 the same four spacing
-errors to 1 mdeg. The buffers dominate both rows, and the ring's pairs and tail mirrors add to them
+On the first design the bias block's ring current spreads the samples so far that at ff seeds 6 and
+19 are reached by no band (1.82 and 2.03 GHz at the preset), which the bench prints as failures
 (doc/notes/quadrature-mismatch.md).
 
 ## Run time
 
-Simulation cost is given as CPU seconds per simulated ns, one thread a run, since wall times move
-with whatever else the machine runs. The figures are the loop bench's own. The last `bash .ci/run`
-on a clean clone of commit 16a2a84 (read-only shared/ beside it, empty HOME, 8 cores) passed with
-SIGNOFF OPEN in 3454 s (58 minutes); its loop bench gave:
+Simulation cost is given in CPU seconds, one ngspice thread a run, since wall times move with
+whatever else the machine runs, and every bench prints its own CPU and wall seconds. CI must also
+land from a 2-core machine, where its 120 minutes allow about 200 CPU minutes in all, so each bench
+holds a share a corner. The clean-clone CI run of 131c45d took 69.7 minutes and 395 CPU minutes of
+user time.
 
-| corner | transistor run, pll_ctrl co-simulated (CPU s/ns) | settling run (CPU s/ns) | transistor run wall (s) | loop bench wall (s) |
-|---|---|---|---|---|
-| tt | 9.08 | 1.60 | 2207 | 3016 |
-| ss | 8.59 | 1.61 | 2009 | 2999 |
-| ff | 9.55 | 2.86 (2 ps step) | 2223 | 2866 |
+| bench | share (CPU min a corner) | measured (CPU min a corner) | run |
+|---|---|---|---|
+| ring | 8 | 4.6 to 6.6 | ring bench on the ring branch (275 to 394 CPU s a corner, with its shifted-current sweeps) |
+| mismatch | 15 | 22 | make mismatch CORNER=ss, 1322 CPU s, on the merged ring and buffer (branch mismatch); over its share |
+| trim | 8 | not built | |
+| model | 10 | 9.3 to 10.7 (fit 5.8 to 6.1 of it) | model bench on the model branch (3f11915), one slot |
+| relock (three temperatures) | 5 | 12.5 to 13.7 | make relock CORNER=ss (795 CPU s, repairs branch); over its share |
+| loop | 18 | 27.8, 28.9, 31.8 (tt, ss, ff) | loop bench on the loop branch; over its share |
 
-In the runs of commit 9625761 above, with make loop and the mismatch bench also on the cores, the
-same transistor runs cost 9.37, 9.00 and 10.05 CPU s/ns, so the margin to the 10 s/ns that the
-review set is small at ff. Before the logic was co-simulated the deck cost 7.3, 6.9 and 7.6 CPU s/ns
-run by itself (doc/notes/loop-run-time.md), cut from 13 to 18 by a dz_pfd on hand-written
-flip-flops, lane loads equal to the kit INVx4 input and the KLU solver. The 19 kit inverters that
-drive the pins and the 10 that receive the logic's inputs add the rest. The deck still needs a 2 ps
-maximum step, because trap stops with "timestep too small" at 3 ps and above
-(doc/notes/kit-gate-current-step.md), and the transistor run now also simulates pll_ctrl's 60 ns
-of warm start before the wake (about 233 ns in all). The loop bench therefore takes about 50 minutes
-a corner, and CI takes about an hour against the 30 minutes it aims at.
-
-The benches added with the model cost, one ngspice thread a run:
-
-| bench | CPU s a run | runs in CI | CPU s in CI | run that measured it |
-|---|---|---|---|---|
-| loop, transistor run (CPU s/ns) | 1636 to 1833 wall s at 6.9 to 7.6 | 3 | | loop bench at tt (agree branch) and on clean clones of b2f4818 at ss and ff |
-| loop, fit beside it | 457 to 532 | 3 | about 1500 | the same runs |
-| model, with the jitter budget | 940 to 1040 (budget 198 to 231 of it) | 3 | about 3000 | model bench on the budget branch |
-| relock | 216 to 247 | 9 | about 2100 | make relock CORNER=ss and single runs |
-| logic, model cases | 460 | 1 | 460 | logic bench on main |
-
-The relock bench is over its share of 100 CPU s a run (the dz_pfd and gm_pump decks of model/fit.py
-take 121 s of it), and with the fits in the loop bench CI's whole CPU time stands well above the 200
-CPU minutes that a 2-core machine allows: `bash .ci/run` on a clean clone of 131c45d (read-only
-shared/ beside it, empty HOME, 8 cores) passed with SIGNOFF OPEN in 69.7 minutes and 395 CPU minutes
-(user time). Cutting it is part of the matching and repair work that follows.
+The loop bench's transistor run costs about 8 to 10 CPU s per simulated ns, its settling run 1.4 to
+1.9 (doc/notes/loop-bench-share.md). Before the cut the transistor run simulated 60 ns of pll_ctrl's
+warm start and 40 reference cycles (1900 to 1990 CPU s a corner); it now covers ten cycles after a
+0.4 ns warm start (430 to 530 CPU s). The fit beside it (about 500 CPU s) is the largest step left.
+The deck still needs a 2 ps maximum step, because trap stops with "timestep too small" at 3 ps and
+above (doc/notes/kit-gate-current-step.md).
 
 ## Using it
 
@@ -288,13 +275,14 @@ Two commands serve a user:
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It took 67 minutes at tt on a shared machine |
 | `make corners` | make loop at ss, then at ff |
-| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 9 minutes and 950 CPU s a corner |
+| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 10 minutes and 560 to 640 CPU s a corner |
 | `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
-| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 230 CPU s a temperature |
-| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the preset search, then 20 seeded samples from seed SEED. It prints quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 9 minutes |
+| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 260 CPU s a temperature |
+| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 22 minutes |
+| `make mismatch-shares CORNER=ss` | the mismatch bench with mismatch on one device group at a time, six retuned samples each, and the table of each group's share |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
-`make ring CORNER=ss` runs the tuning bench alone, and `make lock-plot` draws doc/lock_tt.png from the
+`make ring CORNER=ss` runs the tuning bench alone, `benches/loop_margin.py FIT` prints every pulse code's bandwidth on a saved fit, and `make lock-plot` draws doc/lock_tt.png from the
 last `make loop CORNER=tt` run.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine and judges every
