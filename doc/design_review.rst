@@ -241,8 +241,8 @@ below with their fixes.
      - The buffer tail is biased from the bias block (vbn_buf).
      - loop bench prints where div falls in the dz_pfd windows in lock (transistor_div_offset_ps,
        the dead zone being about 100 ps either side) at every corner (CI): 247.2, 13.3 and 249.2 ps at tt, ss
-       and ff. The divider restarts one output period late at tt and ff, which stands in
-       signoff/pending
+       and ff while the divider restarted one output period late at tt and ff. After its retimed
+       reset (Q6) the loop bench at ff gave -3.6 ps
    * - L8
      - signoff prints only the pending rows with a colon, so the parts not built never showed in
        CI's log.
