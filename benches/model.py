@@ -97,6 +97,24 @@ def gain_lines(fit):
             f"pulse_start_ps = {pump['start'] * 1e12:.1f}"]
 
 
+def jitter_lines(env, fit, folder):
+    """The budget's figures, or the reason it stopped.
+
+    A budget that stops leaves rj_ps unprinted, which signoff counts as a row with no value, while the
+    loop's figures of the same run still stand.
+    """
+    try:
+        result = budget.estimate(env, fit, folder)
+    except budget.BudgetRunError as error:
+        reason = f"jitter budget stopped, rj_ps not measured: {error}"
+        print(f"model bench: {reason}", file=sys.stderr)
+        return [reason], {}
+    for line in budget.notes(result):
+        print(line, file=sys.stderr)
+    print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
+    return list(budget.lines(result)), result["steps"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     source = parser.add_mutually_exclusive_group()
@@ -135,13 +153,9 @@ def main():
         print("rj_ps is not printed: the jitter budget runs only on a whole fit measured in the same run",
               file=sys.stderr)
     else:
-        result = budget.estimate(env, fit, folder)
-        budget_steps = result["steps"]
-        for line in budget.lines(result):
+        lines, budget_steps = jitter_lines(env, fit, folder)
+        for line in lines:
             print(line)
-        for line in budget.notes(result):
-            print(line, file=sys.stderr)
-        print(f"phase noise table saved to {folder / 'phase_noise.txt'}", file=sys.stderr)
     for line in gain_lines(fit) if args.loop_gain else fit_lines(fit):
         print(line)
     for line in cost_lines({}, budget_steps, children_cpu(), time.monotonic() - started):
@@ -152,6 +166,6 @@ if __name__ == "__main__":
     try:
         main()
     except (fitting.FitRunError, FitError, MeasureError, ValueError, fitting.loop_bench.BenchError,
-            fitting.ring_bench.BenchError, budget.BudgetRunError) as error:
+            fitting.ring_bench.BenchError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

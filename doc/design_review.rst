@@ -242,7 +242,7 @@ below with their fixes.
      - loop bench prints where div falls in the dz_pfd windows in lock (transistor_div_offset_ps,
        the dead zone being about 100 ps either side) at every corner (CI): 247.2, 13.3 and 249.2 ps at tt, ss
        and ff while the divider restarted one output period late at tt and ff. After its retimed
-       reset (Q6) the loop bench at ff gave -3.6 ps
+       reset (Q6) CI on 4aa5944 gave -4.0, 9.7 and -3.6 ps at tt, ss and ff
    * - L8
      - signoff prints only the pending rows with a colon, so the parts not built never showed in
        CI's log.

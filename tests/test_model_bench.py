@@ -161,3 +161,36 @@ def test_loop_gain_outside_signoff_fails():
     assert done.returncode != 0
     assert "not run by signoff" in done.stderr
     assert "pm_deg" not in figures
+
+
+# JITTER BUDGET THAT STOPS
+def test_stopped_budget_leaves_rj_unprinted_and_says_why(monkeypatch, tmp_path):
+    bench = bench_module()
+
+    def stop(env, fit, folder):
+        raise bench.budget.BudgetRunError("twice the kick charge departs 11.0% from twice the phase step")
+
+    monkeypatch.setattr(bench.budget, "estimate", stop)
+    lines, steps = bench.jitter_lines({}, {}, tmp_path)
+    assert steps == {}
+    assert not any(line.startswith("rj_ps") for line in lines)
+    assert lines == ["jitter budget stopped, rj_ps not measured: twice the kick charge departs 11.0% "
+                     "from twice the phase step"]
+
+
+def test_budget_figures_pass_through(monkeypatch, tmp_path):
+    bench = bench_module()
+    result = {"steps": {"kicks": {"cpu_s": 1.0}}}
+    monkeypatch.setattr(bench.budget, "estimate", lambda env, fit, folder: result)
+    monkeypatch.setattr(bench.budget, "lines", lambda found: ["rj_ps = 17.821", "rj_ring_pct = 96.0"])
+    monkeypatch.setattr(bench.budget, "notes", lambda found: [])
+    lines, steps = bench.jitter_lines({}, {}, tmp_path)
+    assert lines == ["rj_ps = 17.821", "rj_ring_pct = 96.0"]
+    assert steps == result["steps"]
+
+
+def test_other_budget_errors_still_stop_the_bench(monkeypatch, tmp_path):
+    bench = bench_module()
+    monkeypatch.setattr(bench.budget, "estimate", lambda env, fit, folder: (_ for _ in ()).throw(ValueError("bad fit")))
+    with pytest.raises(ValueError, match="bad fit"):
+        bench.jitter_lines({}, {}, tmp_path)
