@@ -253,12 +253,17 @@ user time.
 
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
-| ring | 8 | 4.6 to 6.6 | ring bench on the ring branch (275 to 394 CPU s a corner, with its shifted-current sweeps) |
-| mismatch | 15 | 22 | make mismatch CORNER=ss, 1322 CPU s, on the merged ring and buffer (branch mismatch); over its share |
+| ring | 8 | wall 455 to 474 s a corner (the bench on main prints no CPU time yet) | CI on 4aa5944 |
+| mismatch | 15 | 28.7, 25.3, 29.6 (tt, ss, ff), over its share | CI on 4aa5944 |
 | trim | 8 | not built | |
-| model | 10 | 9.3 to 10.7 (fit 5.8 to 6.1 of it) | model bench on the model branch (3f11915), one slot |
-| relock (three temperatures) | 5 | 12.5 to 13.7 | make relock CORNER=ss (795 CPU s, repairs branch); over its share |
-| loop | 18 | 27.8, 28.9, 31.8 (tt, ss, ff) | loop bench on the loop branch; over its share |
+| model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
+| relock (three temperatures) | 5 | about 10 (204.5 CPU s a run at tt and 25 C), over its share | signoff sim relock at tt, 25 C, on 27d9a53 |
+| loop | 18 | 25.4, 25.0, 25.7 (tt, ss, ff), over its share | CI on 4aa5944 |
+
+`bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with
+SIGNOFF OPEN in 43.7 minutes and 301 CPU minutes of user time; on 4aa5944 it took
+37.0 minutes and 251 CPU minutes of user time, against 69.7 minutes and 395 CPU minutes on 131c45d.
+It is still over the 200 CPU minutes that a 2-core machine allows.
 
 The loop bench's transistor run costs about 8 to 10 CPU s per simulated ns, its settling run 1.4 to
 1.9 (doc/notes/loop-bench-share.md). Before the cut the transistor run simulated 60 ns of pll_ctrl's
