@@ -42,10 +42,40 @@ for the quadrature row with a fifth of margin, so the redesign alone would not y
   stage's Miller load and runs the ring 1.6% fast at tt while settle is high, and the open-loop
   decks of the loop and mismatch benches hold div_rst high into their measuring windows.
 
+## The integration branch
+
+Branch int13 carries the redesign with the repairs of the next round, each on its own branch and
+merged there (ring2, buf2, settle, loop2, relock2, mism2, loop3, wake3, mism3, buf3). Every figure
+is from the schematic, one corner at a time through `signoff sim`, on that branch's commits.
+
+- The ring's tail gate diode runs at four times the band current (Ncopy_p 2560 fins, Ntail_bias
+  640 fins), so the start kick on tail_bias decays with 0.8 ns where it took 3.0 ns. A start from the
+  forced state stays within 0.1% of the settled frequency from 1 ns on (drift_pct 0.026, 0.017 and
+  0.044% at tt, ss and ff, ring bench). A start from the balanced operating point still reads 0.16
+  to 0.42% fast at 1 ns. Ring power is 5.40 mW at tt, and 4 pF on band_sum keeps the bias noise
+  filter (doc/notes/ring-start-drift.md on the branch).
+- The buffers' stages are 1.5 times larger (18 fF coupling, 13 Mohm), the dummy has no
+  differential stage, and the eight draw 3.71 mW at tt. The buffers' own spacing sigma at ss is
+  1.05 deg from six samples a group with the switch closed, about 0.69 deg by estimate with it open.
+- settle comes from ring_en through an RC in pll_core (0.66 ns at tt by a scratch deck), no longer
+  from div_rst. A trailing gate behind 500 kohm in each buffer removes the offset that the first
+  settle gate rectifies as it opens on the running ring (up to 3.5 deg of spacing decaying over
+  about 130 ns at ss before).
+- Mismatch bench, 20 samples retuned at 4.0 GHz: quad_err 1.332 deg at ss (duty 49.528 to 50.511%,
+  575 CPU s), and 2.004 deg at ff on 17 samples, where seeds 5, 16 and 18 find no operating point
+  with every switch open (994 CPU s). tt was not run on the last commit.
+- Loop bench at ss: lock_err_ps 2.537, power_mw 6.896, and step_mismatch_pct 102.42 against 20,
+  because the closed settle switches load the ring (it runs 4.09 GHz against 4.00 settled in the
+  cycle after the release) and they have not opened when div_rst falls. 1471 CPU s.
+- Relock bench at 25 C after the ring's start state moved to ph2n: 10 cycles and 0.816 ps at tt,
+  44 and 5.812 ps at ss, 41 and 5.367 ps at ff. The closed switches run the ring 4% fast at tt, 17
+  to 18% fast at ss and 1.5% slow at ff, and that phase lands in the first pumped sample.
+
 ## What comes next
 
-- Tail mirror gates that recover within a ring start, for example a gate node driven harder than
-  by its own diode, or shorter mirrors at the same current share.
-- A settle switch that keeps the ring's load as it is, and open-loop decks that release div_rst
-  before their windows.
-- Then the merge, and every bench rerun on it.
+- A settle switch whose closed state loads the ring as the open one does at 4 GHz, and a wake
+  sequence in which the switches have opened before the first pumped sample at every corner.
+- The open-loop decks' operating points with every switch open at ff (mismatch seeds 5, 16, 18).
+- The buffer bench's common-mode runs at ss, dropped on buf3, must come back as a run that moves the
+  input common mode on the running ring, and the ss duty at wire = 2 (49.67%) is still open.
+- Then every bench rerun at every corner and the merge.
