@@ -26,6 +26,9 @@ for the quadrature row with a fifth of margin, so the redesign alone would not y
 
 ## Why they did not land
 
+The first two faults below are mended on branch int13 (next section); the settle switch is what
+still holds the redesign off main.
+
 - The resized ring drifts after it starts. Its frequency falls by about 1.3% with a time constant
   near 3 ns (doc/notes on the mismatch branch, mismatch-frequency-drift.md: 4.081 GHz at 1.07 ns,
   4.043 GHz settled at ss), most likely its tail mirrors' gates of several pF recharging after the
@@ -78,4 +81,10 @@ is from the schematic, one corner at a time through `signoff sim`, on that branc
 - The open-loop decks' operating points with every switch open at ff (mismatch seeds 5, 16, 18).
 - The buffer bench's common-mode runs at ss, dropped on buf3, must come back as a run that moves the
   input common mode on the running ring, and the ss duty at wire = 2 (49.67%) is still open.
+- Branch balance (from int13) drops the switches instead: each stage's outputs are equalized while
+  ring_en is low, so the couplings charge at the balanced level and settle stays low. The clocks are
+  right from the second CK0 cycle at tt and ss (buffer bench wake case), and relock at 25 C reads 12
+  cycles and 1.931 ps at tt but 44 cycles and 5.731 ps at ss, where the ring leaves balance about
+  100 ps later (doc/notes/ring-balanced-start.md on that branch). ff and the other benches were not
+  run on it.
 - Then every bench rerun at every corner and the merge.
