@@ -1,0 +1,158 @@
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from tests.conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring  # noqa: E402
+
+WINDOW = (0.2, 0.5)
+
+
+def fake_bands(frequency):
+    """run_all stand-in: band b at vctrl v runs at frequency(b, v) GHz."""
+    calls = []
+
+    def run_all(env, jobs):
+        calls.extend(jobs)
+        return [({"f_ghz": frequency(band, vctrl), "power_mw": 1.0}, 1.0, 1) for band, vctrl, *_ in jobs]
+    return run_all, calls
+
+
+def geometric(band, vctrl):
+    return 3.0 * 1.05 ** band * (1.12 if vctrl == WINDOW[1] else 1.0)
+
+
+# BAND TABLE
+def test_band_table_extends_to_bracket_the_range(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, [6], 0.0, "test", [])
+    bands = [band for band, _, _ in rows]
+    # band 0 tops out at 3.36 GHz (below 3.5) and band 9 starts at 4.65 GHz, band 10 at 4.89
+    assert bands == list(range(0, 11))
+    assert rows[0][2] < ring.LOW_GHZ <= rows[1][2]
+    assert rows[-1][1] > ring.HIGH_GHZ >= rows[-2][1]
+    assert len(calls) == 2 * len(bands)
+
+
+def test_band_table_stops_below_at_a_band_under_the_range(monkeypatch):
+    run_all, _ = fake_bands(lambda band, vctrl: geometric(band + 4, vctrl))
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, [5], 0.0, "test", [])
+    assert rows[0][0] == 0 or rows[0][2] < ring.LOW_GHZ
+    assert [band for band, _, _ in rows] == list(range(0, 7))
+
+
+def test_band_table_reuses_cached_runs(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    cache = {0: {WINDOW[0]: {"f_ghz": 3.0}, WINDOW[1]: {"f_ghz": 3.36}}}
+    ring.band_table(None, WINDOW, [2], 0.0, "test", [], cache)
+    assert 0 not in {band for band, *_ in calls}
+
+
+def test_band_table_refuses_a_band_below_its_neighbour(monkeypatch):
+    run_all, _ = fake_bands(lambda band, vctrl: geometric(band if band != 5 else 1, vctrl))
+    monkeypatch.setattr(ring, "run_all", run_all)
+    with pytest.raises(ring.BenchError, match="does not reach above"):
+        ring.band_table(None, WINDOW, [4, 5, 6], 0.0, "test", [])
+
+
+def test_predicted_bands_move_with_the_current():
+    rows = [(0, 3.0, 3.3), (1, 3.2, 3.45), (2, 4.9, 5.4), (3, 5.1, 5.7)]
+    # 12% more current moves frequency by 1.12 ** 0.7 = 1.083: band 1 reaches, band 2 does not, and 12% less brings band 3 down to 4.66 GHz
+    assert ring.predicted_bands(rows, 1.0) == []
+    assert ring.predicted_bands(rows, 1.12) == [0, 1]
+    assert ring.predicted_bands(rows, 0.88) == [2, 3]
+
+
+# CURRENT SHIFT
+def fake_current(monkeypatch, ratio_of_shift):
+    def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
+        assert analysis == "op"
+        return {"ring_current": 5e-3 * ratio_of_shift(shift), "core_drop": 0.06}, 0.1, 1
+    monkeypatch.setattr(ring, "simulate", simulate)
+
+
+@pytest.mark.parametrize("ratio", [0.88, 1.12])
+def test_shift_gives_the_asked_ratio(monkeypatch, ratio):
+    # a mirror at gm/ID = 11 /V: a positive shift lowers the current
+    fake_current(monkeypatch, lambda shift: math.exp(-11 * shift))
+    shift, measured = ring.find_shift(None, 0.35, 5e-3, ratio, "test", [])
+    assert measured == pytest.approx(ratio, abs=ring.SHIFT_TOLERANCE)
+    assert shift == pytest.approx(-math.log(ratio) / 11, rel=0.03)
+    assert (shift > 0) == (ratio < 1)
+
+
+def test_shift_that_moves_nothing_fails(monkeypatch):
+    fake_current(monkeypatch, lambda shift: 1.0)
+    with pytest.raises(ring.BenchError, match="no threshold shift"):
+        ring.find_shift(None, 0.35, 5e-3, 0.88, "test", [])
+
+
+def test_shifted_copy_marks_only_the_input_mirror(tmp_path):
+    path = ring.shifted_ring(tmp_path, 0.0125)
+    text = path.read_text()
+    assert text.count("delvtrand=") == 1
+    assert [line for line in text.splitlines() if "delvtrand=0.0125" in line][0].startswith("Nib ")
+
+
+def test_shifted_copy_needs_the_input_mirror(tmp_path, monkeypatch):
+    fake_root = tmp_path / "root"
+    (fake_root / "analog").mkdir(parents=True)
+    (fake_root / "analog" / "ring_vco.sp").write_text(".subckt ring_vco a b\nR1 a b 1k\n.ends\n")
+    monkeypatch.setattr(ring, "ROOT", fake_root)
+    with pytest.raises(ring.BenchError, match="Nib"):
+        ring.shifted_ring(tmp_path, 0.01)
+
+
+# SHORT WINDOW
+def write_ring(path, f_hz, stop=1.9e-9):
+    time = np.linspace(0, stop, 3801)
+    phase = 2 * np.pi * f_hz * time
+    rows = ["time v(ph0p) v(ph0n) i(vring)"]
+    rows += [f"{t:.6e} {0.45 + 0.12 * np.sin(p):.6e} {0.45 - 0.12 * np.sin(p):.6e} 3e-3" for t, p in zip(time, phase)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_slow_band_in_the_short_window_asks_for_a_long_run(tmp_path):
+    write_ring(tmp_path / "ring.txt", 1.8e9)
+    with pytest.raises(ring.TooFewCycles):
+        ring.oscillation(tmp_path / "ring.txt", 0, 0.2, 0.7)
+
+
+def test_band_in_the_short_window_is_measured(tmp_path):
+    write_ring(tmp_path / "ring.txt", 3.6e9)
+    figures = ring.oscillation(tmp_path / "ring.txt", 0, 0.2, 0.7)
+    assert figures["f_ghz"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(2.1, rel=1e-6)
+
+
+def test_garbled_ring_table_fails(tmp_path):
+    (tmp_path / "ring.txt").write_text("time v(ph0p) v(ph0n) i(vring)\n0 0.4 0.5\n1e-12 0.4\n")
+    with pytest.raises(Exception) as error:
+        ring.oscillation(tmp_path / "ring.txt", 0, 0.2, 0.7)
+    assert not isinstance(error.value, ring.TooFewCycles)
+
+
+# EVERY OTHER BAND
+def test_stride_runs_every_other_band_where_that_covers(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2)
+    # two steps of 5% stay inside a 12% fine range, so the even bands cover 3.5 to 4.75 GHz
+    assert [band for band, _, _ in rows] == [0, 2, 4, 6, 8, 10]
+    assert len(calls) == 12
+
+
+def test_stride_fills_in_where_every_other_band_leaves_a_gap(monkeypatch):
+    narrow = lambda band, vctrl: 3.0 * 1.05 ** band * (1.07 if vctrl == WINDOW[1] else 1.0)  # noqa: E731
+    run_all, _ = fake_bands(narrow)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2)
+    assert [band for band, _, _ in rows] == list(range(0, 11))
+    assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
