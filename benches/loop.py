@@ -168,7 +168,8 @@ def edge_driver(pin, points, vdd):
 # FITTED RING, BUFFER AND DIVIDER
 # The settling core is pll_core itself with the ring, its buffers and the divider swapped for models
 # fitted at the corner, so its wiring cannot drift from the transistor core.
-FITTED = {"ring_vco": "fit_ring_vco", "d2c_buffer": "fit_d2c_buffer", "divider": "fit_divider"}
+FITTED = {"ring_vco": "fit_ring_vco", "d2c_buffer": "fit_d2c_buffer", "d2c_dummy": "fit_d2c_dummy",
+          "divider": "fit_divider"}
 # The behavioural divider counts in XSPICE gates; this much of the transistor divider's delay is
 # already inside it (bridges, flip-flop and output gates), measured on the model at 4 GHz.
 MODEL_DIVIDER_DELAY = 42.8e-12
@@ -227,6 +228,11 @@ def fitted_models(fit):
               "Bdrive drive vss V = 0.5*v(vdd)*(1 + tanh((v(inp) - v(inn))/50m))",
               "Rout drive out 1k",
               ".ends fit_d2c_buffer", "",
+              "* the dummies on stages 1 and 3 load the fitted ring as the fitted buffers do",
+              ".subckt fit_d2c_dummy vdd vss inp inn",
+              "Cinp inp vss 1f",
+              "Cinn inn vss 1f",
+              ".ends fit_d2c_dummy", "",
               "* FITTED DIVIDER",
               ".subckt fit_divider vdd vss clk divn4 divn3 divn2 divn1 divn0 div_rst div",
               "xcount vdd vss clk divn4 divn3 divn2 divn1 divn0 div_rst early bhv_divider",
