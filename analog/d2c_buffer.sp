@@ -1,5 +1,5 @@
 .subckt d2c_buffer vdd vss inp inn out vbn
-.param ccouple=12f rfeed=20meg
+.param ccouple=18f rfeed=600k
 
 * INPUT COUPLING
 Cc_p inp ap {ccouple*c_spread}
@@ -10,42 +10,42 @@ Cc_n inn an {ccouple*c_spread}
 * common mode never reaches it and its threshold offset is divided by its gain. The diode loads keep
 * the gain near 5, linear through the crossing, so the two outputs keep the ring's differential
 * crossing. The resistor is large because the coupling charges through it while the ring is forced.
-Nn1p bp ap vss vss nmos_lvt l=20n nfin=12
-Np1p bp ap vdd vdd pmos_lvt l=20n nfin=16
-Nln1p bp bp vss vss nmos_lvt l=20n nfin=2
-Nlp1p bp bp vdd vdd pmos_lvt l=20n nfin=2
+Nn1p bp ap vss vss nmos_lvt l=20n nfin=18
+Np1p bp ap vdd vdd pmos_lvt l=20n nfin=24
+Nln1p bp bp vss vss nmos_lvt l=20n nfin=3
+Nlp1p bp bp vdd vdd pmos_lvt l=20n nfin=3
 Rf_p bp ap {rfeed*r_spread}
-Nn1n bn an vss vss nmos_lvt l=20n nfin=12
-Np1n bn an vdd vdd pmos_lvt l=20n nfin=16
-Nln1n bn bn vss vss nmos_lvt l=20n nfin=2
-Nlp1n bn bn vdd vdd pmos_lvt l=20n nfin=2
+Nn1n bn an vss vss nmos_lvt l=20n nfin=18
+Np1n bn an vdd vdd pmos_lvt l=20n nfin=24
+Nln1n bn bn vss vss nmos_lvt l=20n nfin=3
+Nlp1n bn bn vdd vdd pmos_lvt l=20n nfin=3
 Rf_n bn an {rfeed*r_spread}
 
 * DIFFERENTIAL STAGE
 * Diode loads and weaker cross-coupled inverters give the two sides a differential gain near 4 and a
 * common-mode gain near 1, which strips the even harmonics of the ring's single-ended waveform.
-Nn2p cp bp vss vss nmos_lvt l=20n nfin=16
-Np2p cp bp vdd vdd pmos_lvt l=20n nfin=20
-Nn2n cn bn vss vss nmos_lvt l=20n nfin=16
-Np2n cn bn vdd vdd pmos_lvt l=20n nfin=20
-Nldn2p cp cp vss vss nmos_lvt l=20n nfin=6
-Nldp2p cp cp vdd vdd pmos_lvt l=20n nfin=8
-Nldn2n cn cn vss vss nmos_lvt l=20n nfin=6
-Nldp2n cn cn vdd vdd pmos_lvt l=20n nfin=8
-Nkn2p cp cn vss vss nmos_lvt l=20n nfin=4   $ 0.7 of the diode: gain without latching
-Nkp2p cp cn vdd vdd pmos_lvt l=20n nfin=6
-Nkn2n cn cp vss vss nmos_lvt l=20n nfin=4
-Nkp2n cn cp vdd vdd pmos_lvt l=20n nfin=6
+Nn2p cp bp vss vss nmos_lvt l=20n nfin=24
+Np2p cp bp vdd vdd pmos_lvt l=20n nfin=30
+Nn2n cn bn vss vss nmos_lvt l=20n nfin=24
+Np2n cn bn vdd vdd pmos_lvt l=20n nfin=30
+Nldn2p cp cp vss vss nmos_lvt l=20n nfin=9
+Nldp2p cp cp vdd vdd pmos_lvt l=20n nfin=12
+Nldn2n cn cn vss vss nmos_lvt l=20n nfin=9
+Nldp2n cn cn vdd vdd pmos_lvt l=20n nfin=12
+Nkn2p cp cn vss vss nmos_lvt l=20n nfin=6   $ 0.7 of the diode: gain without latching
+Nkp2p cp cn vdd vdd pmos_lvt l=20n nfin=9
+Nkn2n cn cp vss vss nmos_lvt l=20n nfin=6
+Nkp2n cn cp vdd vdd pmos_lvt l=20n nfin=9
 
 * SQUARING
-Nn3p dp cp vss vss nmos_lvt l=20n nfin=16
-Np3p dp cp vdd vdd pmos_lvt l=20n nfin=20
-Nn3n dn cn vss vss nmos_lvt l=20n nfin=16
-Np3n dn cn vdd vdd pmos_lvt l=20n nfin=20
-Nkn3p dp dn vss vss nmos_lvt l=20n nfin=16
-Nkp3p dp dn vdd vdd pmos_lvt l=20n nfin=20
-Nkn3n dn dp vss vss nmos_lvt l=20n nfin=16
-Nkp3n dn dp vdd vdd pmos_lvt l=20n nfin=20
+Nn3p dp cp vss vss nmos_lvt l=20n nfin=24
+Np3p dp cp vdd vdd pmos_lvt l=20n nfin=30
+Nn3n dn cn vss vss nmos_lvt l=20n nfin=24
+Np3n dn cn vdd vdd pmos_lvt l=20n nfin=30
+Nkn3p dp dn vss vss nmos_lvt l=20n nfin=24
+Nkp3p dp dn vdd vdd pmos_lvt l=20n nfin=30
+Nkn3n dn dp vss vss nmos_lvt l=20n nfin=24
+Nkp3n dn dp vdd vdd pmos_lvt l=20n nfin=30
 
 * DRIVERS
 Ndn1 out dp vss vss nmos_lvt l=20n nfin=17

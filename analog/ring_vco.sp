@@ -31,9 +31,10 @@ Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=64
 
 * BAND CURRENT TO THE TAILS
 Nband_p band_sum band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 80 to 390 uA, 0.25 uA per fin at band 8 keeps the fine sources' headroom
-Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 1:1
-Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=160 $ 1.0 uA per fin at band 8, 1.1 mV sigma
-Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 9.75 band: 0.78 to 3.8 mA
+Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=500n nfin=2560 $ 4:1, so the tail gate line recovers from the start kick in 0.8 ns
+Cband_sum band_sum vdd {4p*c_spread} $ bias-noise filter that the faster tail gate gave up
+Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=640 $ 1.0 uA per fin at band 8, 0.56 mV sigma
+Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 2.44 of the diode, 9.75 band: 0.78 to 3.8 mA
 Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=500n nfin=1560
 Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=500n nfin=1560
 Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=500n nfin=1560
