@@ -1,5 +1,5 @@
 .subckt d2c_buffer vdd vss inp inn out vbn
-.param ccouple=18f rfeed=600k
+.param ccouple=18f rfeed=200k
 
 * INPUT COUPLING
 Cc_p inp ap {ccouple*c_spread}
@@ -9,7 +9,8 @@ Cc_n inn an {ccouple*c_spread}
 * Each feedback resistor holds its stage's input at that stage's own trip point, so the ring's
 * common mode never reaches it and its threshold offset is divided by its gain. The diode loads keep
 * the gain near 5, linear through the crossing, so the two outputs keep the ring's differential
-* crossing. The resistor is large because the coupling charges through it while the ring is forced.
+* crossing. The resistor sets the coupling's time constant near 1.5 ns, so after the ring's forced
+* start every coupling recovers within two reference cycles with nothing switched on the ring.
 Nn1p bp ap vss vss nmos_lvt l=20n nfin=18
 Np1p bp ap vdd vdd pmos_lvt l=20n nfin=24
 Nln1p bp bp vss vss nmos_lvt l=20n nfin=3

@@ -1,5 +1,5 @@
 .subckt d2c_dummy vdd vss inp inn
-.param ccouple=18f rfeed=600k
+.param ccouple=18f rfeed=200k
 
 * INPUT COUPLING
 Cc_p inp ap {ccouple*c_spread}

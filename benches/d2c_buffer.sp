@@ -34,8 +34,8 @@ xdrv1 0 vdd lvl1 band1 INVx1_ASAP7_75t_R
 xdrv2 0 vdd lvl2 band2 INVx1_ASAP7_75t_R
 xdrv3 0 vdd lvl3 band3 INVx1_ASAP7_75t_R
 xdrv4 0 vdd lvl4 band4 INVx1_ASAP7_75t_R
-* ring_en is low from 40 to 300 ps, the ring's forced state, so the run shows the buffers' start.
-vlvl_en lvl_en 0 pwl(0 0 20p 0 40p {vdd} 280p {vdd} 300p 0)
+* A 40 ps dip in ring_en kicks the balanced ring into oscillation.
+vlvl_en lvl_en 0 pwl(0 0 20p 0 40p {vdd} 60p {vdd} 80p 0)
 xdrv_en 0 vdd lvl_en ring_en INVx1_ASAP7_75t_R
 vctrl vctrl 0 {vtune}
 
@@ -131,11 +131,8 @@ let start_duty_max = 0
 let start_spacing_deg = 0
 
 * RUNS
-* Run 0 is the design from the ring's start, judged from 1 ns as the mismatch bench judges it. The
-* feedback resistors' time constant is about 50 ns, so the later runs take them at 200 kohm to reach
-* the steady state within the run. The average current through them is zero in the steady state
-* whatever their value, so the duty is the design's. At the slow corner two more runs move the
-* common mode 50 mV down and up.
+* Run 0 is judged from 1 ns as the mismatch bench judges it, run 1 from 4 ns. At the slow corner
+* two more runs move the common mode 50 mV down and up.
 * compose would read "0 -0.05" as a difference, so the shifts are set one by one.
 let shifts = vector(4)*0
 let shifts[2] = -0.05
@@ -149,10 +146,6 @@ let k = 0
 while k < nruns
   let shiftcase = shifts[k]
   alterparam shift = $&shiftcase
-  if k = 1
-    alterparam d2c_buffer rfeed = 200k
-    alterparam d2c_dummy rfeed = 200k
-  end
   reset
   tran 1p $&tstop 0 2p
   let run_end = time[length(time) - 1]

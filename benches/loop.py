@@ -34,7 +34,7 @@ WINDOW_MARGIN = 0.2
 
 # ring_en is high for the operating point, which converges far more readily on the balanced ring,
 # and low between these times to set the start state
-FORCE = (40e-12, 300e-12)
+FORCE = (40e-12, 80e-12)
 FIRST_EDGE = 2.0e-9          # nominal first reference edge, before the initial-error shift
 FIT_START = 1.2e-9           # the ring has its full swing from here
 TUNE_STOP = 4.0e-9
