@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, waveform  # noqa: E402
 from measure.oscillation import ring_figures  # noqa: E402
-from measure.tuning import kvco_figures, middle_window, preset_point, tuning_figures  # noqa: E402
+from measure.tuning import kvco_figures, middle_window, next_vctrl, preset_point, tuning_figures  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.2          # control window is 0.2 V to vdd - 0.2 V
@@ -25,12 +25,18 @@ FORCE = (40e-12, 80e-12)    # ring_en low between these times
 SETTLE = 0.9e-9              # edges before this are not used
 STOP = 1.9e-9
 LONG_RUN = (1.1e-9, 2.4e-9)  # settle and stop of the end bands, which may run near 2 GHz
+# The ring runs fast for the first few ns after the kick from its balanced state, by 0.2 to 0.7% in
+# the short window. The preset runs wait until that has settled to about 0.01%.
+PRESET_RUN = (4.0e-9, 5.0e-9)
+PRESET_TOLERANCE_GHZ = 0.001
+PRESET_TRIES = 3
 LOW_GHZ, HIGH_GHZ = 3.5, 4.75
 CURRENT_SHIFT = 0.12         # ring current either side of nominal that the bands must still cover
 SHIFT_TOLERANCE = 0.003      # accepted error of the drawn current ratio
 SHIFT_GUESS = 0.011          # threshold shift on the input mirror for 12%, a first guess (V)
 SHIFT_TRIES = 5
 CURRENT_BAND = 8
+MAX_STRIDE = 4               # widest step between bands run at the shifted currents
 FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
 RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
@@ -148,8 +154,8 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
 
 
 # RUN
-def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
-    settle, stop = LONG_RUN if long_run else (SETTLE, STOP)
+def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, preset=False):
+    settle, stop = PRESET_RUN if preset else LONG_RUN if long_run else (SETTLE, STOP)
     folder = Path(env["SIGNOFF_DIR"]) / f"ring_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     ring_path = shifted_ring(folder, shift) if shift else None
@@ -178,19 +184,27 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
     try:
         figures = oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), settle)
+        if preset:
+            # the same run read as a short run, for the sweep it is compared with
+            early = oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), SETTLE, STOP)
+            figures["f_short_ghz"] = early["f_ghz"]
     except TooFewCycles:
         # a band below about 3 GHz gives under three cycles in the short window
-        if long_run:
+        if long_run or preset:
             raise
         figures, _, more = simulate(env, band, vctrl, tag, shift, analysis, long_run=True)
         tries += more
     return figures, time.monotonic() - started, tries
 
 
-def oscillation(path, band, vctrl, vdd, settle=SETTLE):
+def oscillation(path, band, vctrl, vdd, settle=SETTLE, stop=None):
     table = waveform.read_table(path)
+    columns = table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)")
+    if stop is not None:
+        keep = columns[0] <= stop
+        columns = [column[keep] for column in columns]
     try:
-        return ring_figures(*table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)"), vdd, settle)
+        return ring_figures(*columns, vdd, settle)
     except MeasureError as error:
         if "rising crossings" in str(error):
             raise TooFewCycles(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
@@ -206,8 +220,8 @@ def run_all(env, jobs):
 def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
     """Both window ends of the given bands, extended until the lowest band run lies wholly below
     LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is the top band), so no band
-    left out could reach the range. With a stride of 2 every other band is run, and the bands
-    between are filled in wherever those leave part of the range uncovered."""
+    left out could reach the range. With a stride above 1 only every stride-th band is run, and
+    the bands between two of them are filled in where their windows leave a gap inside the range."""
     bottom, top = window
     table = {}
     first = min(bands)
@@ -224,7 +238,7 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
         for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
             table.setdefault(band, {})[vctrl] = figures
         lowest, highest = min(table), max(table)
-        wanted = set(table) | set(range(lowest, highest + 1, stride))
+        wanted = set(table) | {band for band in range(lowest, highest + 1) if (band - first) % stride == 0}
         if lowest > 0 and table[lowest][top]["f_ghz"] >= LOW_GHZ:
             wanted.add(max(lowest - stride, 0))
         if highest < BANDS - 1 and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
@@ -232,10 +246,9 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
         if wanted <= table.keys() and stride > 1:
             rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
             try:
-                covered = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)["uncovered_mhz"] == 0
+                tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
+                wanted |= gap_bands(rows)
             except MeasureError:
-                covered = False
-            if not covered:
                 wanted = set(range(lowest, highest + 1))
         if wanted <= table.keys():
             break
@@ -244,6 +257,29 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
         if not top_b > top_a:
             raise BenchError(f"{tag}: band {band_b} does not reach above band {band_a}, the sweep cannot stop early")
     return rows, table
+
+
+def gap_bands(rows):
+    """Bands left out between two run bands whose windows leave a gap inside the range."""
+    missing = set()
+    for (band_a, _, top_a), (band_b, bottom_b, _) in zip(rows, rows[1:]):
+        if band_b - band_a > 1 and top_a < bottom_b and top_a < HIGH_GHZ and bottom_b > LOW_GHZ:
+            missing |= set(range(band_a + 1, band_b))
+    return missing
+
+
+def band_stride(rows):
+    """Largest step between bands, up to MAX_STRIDE, at which the window of every band of rows that
+    reaches the range still meets the window of the band that step above it."""
+    windows = {band: (low, high) for band, low, high in rows}
+    reaching = [band for band, low, high in rows if high >= LOW_GHZ and low <= HIGH_GHZ]
+    stride = 1
+    for step in range(2, MAX_STRIDE + 1):
+        pairs = [(band, band + step) for band in reaching if band + step in windows]
+        if not pairs or any(windows[low][1] < windows[high][0] for low, high in pairs):
+            break
+        stride = step
+    return stride
 
 
 def predicted_bands(rows, ratio):
@@ -259,6 +295,36 @@ def print_rows(title, rows):
     print(f"{'band':>4} {'f_low_ghz':>10} {'f_high_ghz':>10} {'fine_pct':>8}", file=sys.stderr)
     for band, low, high in rows:
         print(f"{band:4d} {low:10.4f} {high:10.4f} {100 * (high - low) / low:8.2f}", file=sys.stderr)
+
+
+# PRESET
+def local_slope(curve, vctrl):
+    """Slope in GHz/V of the sweep between the two points around vctrl, or the nearest two."""
+    points = sorted(curve)
+    index = int(np.clip(np.searchsorted([level for level, _ in points], vctrl), 1, len(points) - 1))
+    (v_a, f_a), (v_b, f_b) = points[index - 1], points[index]
+    return (f_b - f_a) / (v_b - v_a)
+
+
+def find_preset(env, band, curve, bottom, top, runs):
+    """vctrl that gives TARGET_GHZ at band once the start has settled. The first guess comes from
+    the sweep's short runs, and each next step takes the sweep's local slope."""
+    vctrl = next_vctrl(curve, TARGET_GHZ, bottom, top)
+    best = None
+    for attempt in range(PRESET_TRIES):
+        result = simulate(env, band, vctrl, f"preset{attempt}", preset=True)
+        runs.append(result)
+        figures = result[0]
+        error = figures["f_ghz"] - TARGET_GHZ
+        if best is None or abs(error) < abs(best[1]["f_ghz"] - TARGET_GHZ):
+            best = (vctrl, figures)
+        if abs(error) <= PRESET_TOLERANCE_GHZ:
+            break
+        slope = local_slope(curve, vctrl)
+        if not slope > 0:
+            raise BenchError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
+        vctrl = min(max(vctrl - error / slope, bottom), top)
+    return best
 
 
 # CURRENT SHIFT
@@ -316,28 +382,28 @@ def main():
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # BAND SWEEP, SHIFTED CURRENT
-    # Only coverage is asked here, so every other band runs where that covers the range.
+    # Only coverage is asked here, so bands are skipped as far as the nominal windows allow.
     shifted = {}
+    stride = band_stride(rows)
     for name, (shift, ratio) in shifts.items():
         start = predicted_bands(rows, ratio) or [rows[0][0]]
-        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=2)
+        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=stride)
         print_rows(f"ring current x {ratio:.4f}", shifted_rows)
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
-    # PRESET POINT AND GAIN
-    band, share = preset_point(rows, TARGET_GHZ)
-    vctrl = bottom + share * (top - bottom)
+    # GAIN AND PRESET POINT
+    band, _ = preset_point(rows, TARGET_GHZ)
     start, stop = middle_window(bottom, top)
     sweep = list(np.linspace(start, stop, KVCO_POINTS))
-    jobs = [(band, vctrl, "preset")] + [(band, level, f"sweep{index}") for index, level in enumerate(sweep)]
-    gain_results = run_all(env, jobs)
+    gain_results = run_all(env, [(band, level, f"sweep{index}") for index, level in enumerate(sweep)])
     runs.extend(gain_results)
-    preset = gain_results[0][0]
-    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results[1:])]
+    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results)]
     gain = kvco_figures(curve, bottom, top)
-    # gain at the preset: the sweep's two points either side of it, with the preset run between
-    around = sorted(curve + [(vctrl, preset["f_ghz"])])
-    index = around.index((vctrl, preset["f_ghz"]))
+    vctrl, preset = find_preset(env, band, curve, bottom, top, runs)
+    # gain at the preset: the sweep's two points either side of it, with the preset run read in the
+    # sweep's own window between them
+    around = sorted(curve + [(vctrl, preset["f_short_ghz"])])
+    index = around.index((vctrl, preset["f_short_ghz"]))
     (v_a, f_a), (v_b, f_b) = around[max(index - 1, 0)], around[min(index + 1, len(around) - 1)]
     print(f"{'vctrl':>7} {'f_ghz':>8}", file=sys.stderr)
     for level, f_ghz in curve:
@@ -349,6 +415,7 @@ def main():
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
         for figure in ("uncovered_mhz", "f_low_ghz", "f_high_ghz"):
             print(f"{figure}_{label} = {shifted[name][figure]:.6g}")
+    print(f"shifted_stride = {stride}")
     print(f"ring_ma = {1e3 * nominal:.4f}")
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
         shift, ratio = shifts[name]
@@ -356,6 +423,8 @@ def main():
         print(f"ib_shift_mv_{label} = {1e3 * shift:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
+    print(f"preset_ghz = {preset['f_ghz']:.5f}")
+    print(f"short_run_drift_pct = {100 * (preset['f_short_ghz'] / preset['f_ghz'] - 1):.3f}")
     print(f"kvco_ghz_per_v = {(f_b - f_a) / (v_b - v_a):.4g}")
     for name in ("kvco_min", "kvco_mean", "kvco_max"):
         print(f"{name} = {gain[name]:.4g}")

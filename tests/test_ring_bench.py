@@ -132,6 +132,20 @@ def test_band_in_the_short_window_is_measured(tmp_path):
     assert figures["power_mw"] == pytest.approx(2.1, rel=1e-6)
 
 
+def test_preset_window_waits_out_the_start_drift(tmp_path):
+    # 1% fast at the kick, falling with 0.9 ns, the slowest of the long runs at the three corners
+    f_hz, tau = 4.0e9, 0.9e-9
+    time = np.linspace(0, ring.PRESET_RUN[1], 20001)
+    phase = 2 * np.pi * f_hz * (time + 0.01 * tau * (1 - np.exp(-time / tau)))
+    rows = ["time v(ph0p) v(ph0n) i(vring)"]
+    rows += [f"{t:.8e} {0.45 + 0.12 * np.sin(p):.6e} {0.45 - 0.12 * np.sin(p):.6e} 3e-3" for t, p in zip(time, phase)]
+    (tmp_path / "ring.txt").write_text("\n".join(rows) + "\n")
+    settled = ring.oscillation(tmp_path / "ring.txt", 4, 0.3, 0.7, ring.PRESET_RUN[0])
+    early = ring.oscillation(tmp_path / "ring.txt", 4, 0.3, 0.7, ring.SETTLE, ring.STOP)
+    assert settled["f_ghz"] == pytest.approx(4.0, rel=2e-4)
+    assert early["f_ghz"] > 4.0 * 1.002
+
+
 def test_garbled_ring_table_fails(tmp_path):
     (tmp_path / "ring.txt").write_text("time v(ph0p) v(ph0n) i(vring)\n0 0.4 0.5\n1e-12 0.4\n")
     with pytest.raises(Exception) as error:
@@ -154,5 +168,76 @@ def test_stride_fills_in_where_every_other_band_leaves_a_gap(monkeypatch):
     run_all, _ = fake_bands(narrow)
     monkeypatch.setattr(ring, "run_all", run_all)
     rows, _ = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2)
-    assert [band for band, _, _ in rows] == list(range(0, 11))
+    # band 1 (3.15 to 3.37 GHz) lies below the range, so the gap it would fill does not count
+    assert [band for band, _, _ in rows] == [0] + list(range(2, 11))
     assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
+
+
+def test_gap_bands_fill_only_gaps_inside_the_range():
+    rows = [(0, 3.0, 3.4), (2, 3.45, 3.8), (4, 3.85, 4.3), (6, 4.2, 4.7), (8, 4.76, 5.3), (10, 5.35, 5.9)]
+    # gaps at 3.40 to 3.45 (below the range), 3.80 to 3.85, 4.70 to 4.76 and 5.30 to 5.35 (above)
+    assert ring.gap_bands(rows) == {3, 7}
+    assert ring.gap_bands([(0, 3.0, 3.6), (1, 3.7, 4.1)]) == set()
+
+
+def test_stride_follows_the_fine_range():
+    def rows(step, fine):
+        return [(band, 3.0 * step ** band, 3.0 * step ** band * fine) for band in range(12)]
+    assert ring.band_stride(rows(1.05, 1.12)) == 2
+    assert ring.band_stride(rows(1.05, 1.07)) == 1
+    assert ring.band_stride(rows(1.04, 1.18)) == 4
+    assert ring.band_stride(rows(1.02, 1.5)) == ring.MAX_STRIDE
+
+
+def test_stride_of_three_fills_both_bands_of_a_gap(monkeypatch):
+    wide = lambda band, vctrl: 3.0 * 1.04 ** band * (1.11 if vctrl == WINDOW[1] else 1.0)  # noqa: E731
+    run_all, _ = fake_bands(wide)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, list(range(2, 14)), 0.0, "test", [], stride=3)
+    # three steps of 4% (12.5%) outrun the 11% fine range, so each gap inside the range is filled,
+    # and band 0 closes the sweep below without moving the bands run to its multiples of three
+    assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
+    assert [band for band, _, _ in rows] == [0] + list(range(2, 12)) + [14]
+
+
+# PRESET
+def test_local_slope_takes_the_points_around_vctrl():
+    curve = [(0.2, 3.8), (0.3, 4.0), (0.4, 4.3)]
+    assert ring.local_slope(curve, 0.25) == pytest.approx(2.0)
+    assert ring.local_slope(curve, 0.35) == pytest.approx(3.0)
+    assert ring.local_slope(curve, 0.1) == pytest.approx(2.0)
+    assert ring.local_slope(curve, 0.45) == pytest.approx(3.0)
+
+
+def fake_preset(monkeypatch, settled, drift=0.003):
+    calls = []
+
+    def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, preset=False):
+        assert preset
+        calls.append(vctrl)
+        f_ghz = settled(vctrl)
+        return {"f_ghz": f_ghz, "f_short_ghz": f_ghz * (1 + drift), "power_mw": 1.0}, 1.0, 1
+    monkeypatch.setattr(ring, "simulate", simulate)
+    return calls
+
+
+def test_preset_lands_on_the_settled_target(monkeypatch):
+    settled = lambda vctrl: 3.7 + 1.8 * (vctrl - 0.2) + 1.5 * (vctrl - 0.2) ** 2  # noqa: E731
+    calls = fake_preset(monkeypatch, settled)
+    # the sweep reads the short window, 0.3% fast
+    curve = [(level, 1.003 * settled(level)) for level in np.linspace(0.23, 0.47, 9)]
+    runs = []
+    vctrl, figures = ring.find_preset(None, 4, curve, 0.2, 0.5, runs)
+    assert abs(figures["f_ghz"] - ring.TARGET_GHZ) <= ring.PRESET_TOLERANCE_GHZ
+    assert settled(vctrl) == figures["f_ghz"]
+    assert len(calls) == len(runs) == 2
+
+
+def test_preset_out_of_reach_returns_the_nearest_run(monkeypatch):
+    settled = lambda vctrl: 3.5 + 1.0 * (vctrl - 0.2)  # noqa: E731
+    calls = fake_preset(monkeypatch, settled)
+    curve = [(level, 1.003 * settled(level)) for level in np.linspace(0.23, 0.47, 9)]
+    vctrl, figures = ring.find_preset(None, 4, curve, 0.2, 0.5, [])
+    assert vctrl == 0.5
+    assert figures["f_ghz"] == pytest.approx(3.8)
+    assert len(calls) == ring.PRESET_TRIES
