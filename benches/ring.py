@@ -221,7 +221,8 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
     """Both window ends of the given bands, extended until the lowest band run lies wholly below
     LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is the top band), so no band
     left out could reach the range. With a stride above 1 only every stride-th band is run, and
-    the bands between two of them are filled in where their windows leave a gap inside the range."""
+    the bands between two of them are filled in where their windows leave a gap inside the range.
+    The rows hold the bands run at both ends."""
     bottom, top = window
     table = {}
     first = min(bands)
@@ -229,41 +230,76 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
     while True:
         for band in wanted - table.keys():
             if cache and band in cache:
-                table[band] = cache[band]
-        missing = sorted(wanted - table.keys())
-        jobs = [(band, vctrl, f"{tag}_b{band}_{name}", shift) for band in missing
-                for vctrl, name in ((bottom, "low"), (top, "high"))]
-        results = run_all(env, jobs)
-        runs.extend(results)
-        for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
-            table.setdefault(band, {})[vctrl] = figures
-        lowest, highest = min(table), max(table)
-        wanted = set(table) | {band for band in range(lowest, highest + 1) if (band - first) % stride == 0}
-        if lowest > 0 and table[lowest][top]["f_ghz"] >= LOW_GHZ:
-            wanted.add(max(lowest - stride, 0))
-        if highest < BANDS - 1 and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
-            wanted.add(min(highest + stride, BANDS - 1))
-        if wanted <= table.keys() and stride > 1:
-            rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
-            try:
-                tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
-                wanted |= gap_bands(rows)
-            except MeasureError:
-                wanted = set(range(lowest, highest + 1))
-        if wanted <= table.keys():
+                table[band] = dict(cache[band])
+        jobs = [(band, vctrl, f"{tag}_b{band}_{name}", shift) for band in sorted(wanted)
+                for vctrl, name in ends_to_run(band, table, wanted, window)]
+        if jobs:
+            results = run_all(env, jobs)
+            runs.extend(results)
+            for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
+                table.setdefault(band, {})[vctrl] = figures
+            lowest, highest = min(table), max(table)
+            wanted = set(table) | {band for band in range(lowest, highest + 1) if (band - first) % stride == 0}
+            if lowest > 0 and top in table[lowest] and table[lowest][top]["f_ghz"] >= LOW_GHZ:
+                wanted.add(max(lowest - stride, 0))
+            if highest < BANDS - 1 and bottom in table[highest] and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
+                wanted.add(min(highest + stride, BANDS - 1))
+            continue
+        if stride == 1:
             break
-    rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
-    for (band_a, _, top_a), (band_b, _, top_b) in zip(rows, rows[1:]):
-        if not top_b > top_a:
-            raise BenchError(f"{tag}: band {band_b} does not reach above band {band_a}, the sweep cannot stop early")
-    return rows, table
+        try:
+            tuning_figures(complete_rows(table, window), low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
+            more = gap_bands(table_rows(table, window))
+        except MeasureError:
+            more = set(range(min(table), max(table) + 1))
+        if more <= table.keys():
+            break
+        wanted |= more
+    for end in window:
+        runs_at_end = [(band, table[band][end]["f_ghz"]) for band in sorted(table) if end in table[band]]
+        for (band_a, f_a), (band_b, f_b) in zip(runs_at_end, runs_at_end[1:]):
+            if not f_b > f_a:
+                raise BenchError(f"{tag}: band {band_b} does not reach above band {band_a}, the sweep cannot stop early")
+    return complete_rows(table, window), table
+
+
+def ends_to_run(band, table, wanted, window):
+    """Window ends still to run for band. A band below or above every other band of the sweep runs
+    only the end that faces the range, and its other end only if that one reaches the range."""
+    bottom, top = window
+    known = table.get(band, {})
+    if not known:
+        others = (set(table) | set(wanted)) - {band}
+        if others and band < min(others):
+            return [(top, "high")]
+        if others and band > max(others):
+            return [(bottom, "low")]
+        return [(bottom, "low"), (top, "high")]
+    if top in known and bottom not in known and known[top]["f_ghz"] >= LOW_GHZ:
+        return [(bottom, "low")]
+    if bottom in known and top not in known and known[bottom]["f_ghz"] <= HIGH_GHZ:
+        return [(top, "high")]
+    return []
+
+
+def table_rows(table, window):
+    """(band, f_bottom_ghz, f_top_ghz) of every band run, None for an end not run."""
+    return [(band, *(table[band][end]["f_ghz"] if end in table[band] else None for end in window))
+            for band in sorted(table)]
+
+
+def complete_rows(table, window):
+    return [row for row in table_rows(table, window) if None not in row]
 
 
 def gap_bands(rows):
-    """Bands left out between two run bands whose windows leave a gap inside the range."""
+    """Bands left out between two run bands whose windows leave a gap inside the range. An end
+    that was not run is None."""
     missing = set()
     for (band_a, _, top_a), (band_b, bottom_b, _) in zip(rows, rows[1:]):
-        if band_b - band_a > 1 and top_a < bottom_b and top_a < HIGH_GHZ and bottom_b > LOW_GHZ:
+        if band_b - band_a < 2 or top_a is None or bottom_b is None:
+            continue
+        if top_a < bottom_b and top_a < HIGH_GHZ and bottom_b > LOW_GHZ:
             missing |= set(range(band_a + 1, band_b))
     return missing
 
@@ -294,7 +330,9 @@ def print_rows(title, rows):
     print(title, file=sys.stderr)
     print(f"{'band':>4} {'f_low_ghz':>10} {'f_high_ghz':>10} {'fine_pct':>8}", file=sys.stderr)
     for band, low, high in rows:
-        print(f"{band:4d} {low:10.4f} {high:10.4f} {100 * (high - low) / low:8.2f}", file=sys.stderr)
+        cells = [f"{value:10.4f}" if value else f"{'-':>10}" for value in (low, high)]
+        fine = f"{100 * (high - low) / low:8.2f}" if low and high else f"{'-':>8}"
+        print(f"{band:4d} {cells[0]} {cells[1]} {fine}", file=sys.stderr)
 
 
 # PRESET
@@ -378,7 +416,7 @@ def main():
              if low_0 * ((8 + band) / 8) ** exponent * 1.15 >= LOW_GHZ
              and low_0 * ((8 + band) / 8) ** exponent <= HIGH_GHZ]
     rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs)
-    print_rows("nominal ring current", rows)
+    print_rows("nominal ring current", table_rows(nominal_table, (bottom, top)))
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # BAND SWEEP, SHIFTED CURRENT
@@ -387,8 +425,8 @@ def main():
     stride = band_stride(rows)
     for name, (shift, ratio) in shifts.items():
         start = predicted_bands(rows, ratio) or [rows[0][0]]
-        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=stride)
-        print_rows(f"ring current x {ratio:.4f}", shifted_rows)
+        shifted_rows, shifted_table = band_table(env, (bottom, top), start, shift, name, runs, stride=stride)
+        print_rows(f"ring current x {ratio:.4f}", table_rows(shifted_table, (bottom, top)))
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # GAIN AND PRESET POINT

@@ -30,21 +30,22 @@ def geometric(band, vctrl):
 def test_band_table_extends_to_bracket_the_range(monkeypatch):
     run_all, calls = fake_bands(geometric)
     monkeypatch.setattr(ring, "run_all", run_all)
-    rows, _ = ring.band_table(None, WINDOW, [6], 0.0, "test", [])
+    rows, table = ring.band_table(None, WINDOW, [6], 0.0, "test", [])
     bands = [band for band, _, _ in rows]
-    # band 0 tops out at 3.36 GHz (below 3.5) and band 9 starts at 4.65 GHz, band 10 at 4.89
-    assert bands == list(range(0, 11))
-    assert rows[0][2] < ring.LOW_GHZ <= rows[1][2]
-    assert rows[-1][1] > ring.HIGH_GHZ >= rows[-2][1]
-    assert len(calls) == 2 * len(bands)
+    # band 0 tops out at 3.36 GHz (below 3.5) and band 9 starts at 4.65 GHz, band 10 at 4.89, so
+    # bands 0 and 10 close the sweep with one end each
+    assert bands == list(range(1, 10))
+    assert list(table[0]) == [WINDOW[1]] and table[0][WINDOW[1]]["f_ghz"] < ring.LOW_GHZ <= rows[0][2]
+    assert list(table[10]) == [WINDOW[0]] and table[10][WINDOW[0]]["f_ghz"] > ring.HIGH_GHZ >= rows[-1][1]
+    assert len(calls) == 2 * len(bands) + 2
 
 
 def test_band_table_stops_below_at_a_band_under_the_range(monkeypatch):
     run_all, _ = fake_bands(lambda band, vctrl: geometric(band + 4, vctrl))
     monkeypatch.setattr(ring, "run_all", run_all)
-    rows, _ = ring.band_table(None, WINDOW, [5], 0.0, "test", [])
-    assert rows[0][0] == 0 or rows[0][2] < ring.LOW_GHZ
-    assert [band for band, _, _ in rows] == list(range(0, 7))
+    rows, table = ring.band_table(None, WINDOW, [5], 0.0, "test", [])
+    assert [band for band, _, _ in rows] == list(range(0, 6))
+    assert list(table[6]) == [WINDOW[0]]
 
 
 def test_band_table_reuses_cached_runs(monkeypatch):
@@ -53,6 +54,17 @@ def test_band_table_reuses_cached_runs(monkeypatch):
     cache = {0: {WINDOW[0]: {"f_ghz": 3.0}, WINDOW[1]: {"f_ghz": 3.36}}}
     ring.band_table(None, WINDOW, [2], 0.0, "test", [], cache)
     assert 0 not in {band for band, *_ in calls}
+
+
+def test_band_table_runs_one_end_of_the_outer_bands_first(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    ring.band_table(None, WINDOW, [1, 2, 3, 4, 5, 6, 7, 8, 9, 10], 0.0, "test", [])
+    # band 1 reaches the range at its top (3.53 GHz), so its bottom follows; band 10 does not
+    ends = [job[:2] for job in calls]
+    assert ends[0] == (1, WINDOW[1])
+    assert ends[-1] == (1, WINDOW[0])
+    assert (10, WINDOW[0]) in ends and (10, WINDOW[1]) not in ends
 
 
 def test_band_table_refuses_a_band_below_its_neighbour(monkeypatch):
@@ -158,9 +170,10 @@ def test_stride_runs_every_other_band_where_that_covers(monkeypatch):
     run_all, calls = fake_bands(geometric)
     monkeypatch.setattr(ring, "run_all", run_all)
     rows, _ = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2)
-    # two steps of 5% stay inside a 12% fine range, so the even bands cover 3.5 to 4.75 GHz
-    assert [band for band, _, _ in rows] == [0, 2, 4, 6, 8, 10]
-    assert len(calls) == 12
+    # two steps of 5% stay inside a 12% fine range, so the even bands cover 3.5 to 4.75 GHz, and
+    # bands 0 and 10 run one end each
+    assert [band for band, _, _ in rows] == [2, 4, 6, 8]
+    assert len(calls) == 10
 
 
 def test_stride_fills_in_where_every_other_band_leaves_a_gap(monkeypatch):
@@ -168,8 +181,9 @@ def test_stride_fills_in_where_every_other_band_leaves_a_gap(monkeypatch):
     run_all, _ = fake_bands(narrow)
     monkeypatch.setattr(ring, "run_all", run_all)
     rows, _ = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2)
-    # band 1 (3.15 to 3.37 GHz) lies below the range, so the gap it would fill does not count
-    assert [band for band, _, _ in rows] == [0] + list(range(2, 11))
+    # band 1 (3.15 to 3.37 GHz) lies below the range, so the gap it would fill does not count,
+    # while band 9 fills the gap between the top of band 8 (4.74 GHz) and the bottom of band 10
+    assert [band for band, _, _ in rows] == list(range(2, 10))
     assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
 
 
@@ -178,6 +192,8 @@ def test_gap_bands_fill_only_gaps_inside_the_range():
     # gaps at 3.40 to 3.45 (below the range), 3.80 to 3.85, 4.70 to 4.76 and 5.30 to 5.35 (above)
     assert ring.gap_bands(rows) == {3, 7}
     assert ring.gap_bands([(0, 3.0, 3.6), (1, 3.7, 4.1)]) == set()
+    # a band run at one end only still closes a gap on that end
+    assert ring.gap_bands([(0, None, 3.3), (2, 3.45, 3.8), (4, 4.2, 4.74), (6, 4.9, None)]) == {3, 5}
 
 
 def test_stride_follows_the_fine_range():
@@ -197,7 +213,7 @@ def test_stride_of_three_fills_both_bands_of_a_gap(monkeypatch):
     # three steps of 4% (12.5%) outrun the 11% fine range, so each gap inside the range is filled,
     # and band 0 closes the sweep below without moving the bands run to its multiples of three
     assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
-    assert [band for band, _, _ in rows] == [0] + list(range(2, 12)) + [14]
+    assert [band for band, _, _ in rows] == list(range(2, 12))
 
 
 # PRESET
