@@ -217,12 +217,13 @@ def run_all(env, jobs):
 
 
 # BANDS
-def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
+def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1, bracket=True):
     """Both window ends of the given bands, extended until the lowest band run lies wholly below
     LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is the top band), so no band
-    left out could reach the range. With a stride above 1 only every stride-th band is run, and
-    the bands between two of them are filled in where their windows leave a gap inside the range.
-    The rows hold the bands run at both ends."""
+    left out could reach the range. Without bracket the sweep stops as soon as its ends cover
+    LOW_GHZ and HIGH_GHZ, which serves coverage alone. With a stride above 1 only every stride-th
+    band is run, and the bands between two of them are filled in where their windows leave a gap
+    inside the range. The rows hold the bands run at both ends."""
     bottom, top = window
     table = {}
     first = min(bands)
@@ -240,9 +241,16 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
                 table.setdefault(band, {})[vctrl] = figures
             lowest, highest = min(table), max(table)
             wanted = set(table) | {band for band in range(lowest, highest + 1) if (band - first) % stride == 0}
-            if lowest > 0 and top in table[lowest] and table[lowest][top]["f_ghz"] >= LOW_GHZ:
+            below, above = table[lowest], table[highest]
+            if bracket:
+                extend_below = top in below and below[top]["f_ghz"] >= LOW_GHZ
+                extend_above = bottom in above and above[bottom]["f_ghz"] <= HIGH_GHZ
+            else:
+                extend_below = bottom in below and below[bottom]["f_ghz"] > LOW_GHZ
+                extend_above = top in above and above[top]["f_ghz"] < HIGH_GHZ
+            if lowest > 0 and extend_below:
                 wanted.add(max(lowest - stride, 0))
-            if highest < BANDS - 1 and bottom in table[highest] and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
+            if highest < BANDS - 1 and extend_above:
                 wanted.add(min(highest + stride, BANDS - 1))
             continue
         if stride == 1:
@@ -420,12 +428,14 @@ def main():
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # BAND SWEEP, SHIFTED CURRENT
-    # Only coverage is asked here, so bands are skipped as far as the nominal windows allow.
+    # Only coverage is asked here, so bands are skipped as far as the nominal windows allow and
+    # no band is run beyond those that cover the ends of the range. f_low and f_high are then
+    # those of the bands run.
     shifted = {}
     stride = band_stride(rows)
     for name, (shift, ratio) in shifts.items():
         start = predicted_bands(rows, ratio) or [rows[0][0]]
-        shifted_rows, shifted_table = band_table(env, (bottom, top), start, shift, name, runs, stride=stride)
+        shifted_rows, shifted_table = band_table(env, (bottom, top), start, shift, name, runs, stride=stride, bracket=False)
         print_rows(f"ring current x {ratio:.4f}", table_rows(shifted_table, (bottom, top)))
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 

@@ -176,6 +176,26 @@ def test_stride_runs_every_other_band_where_that_covers(monkeypatch):
     assert len(calls) == 10
 
 
+def test_coverage_sweep_stops_once_the_range_is_covered(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, table = ring.band_table(None, WINDOW, [2, 3, 4, 5, 6, 7, 8], 0.0, "test", [], stride=2, bracket=False)
+    # band 2 starts at 3.31 GHz and band 8 ends at 4.96 GHz, so bands 0 and 10 are not needed
+    assert [band for band, _, _ in rows] == [2, 4, 6, 8]
+    assert sorted(table) == [2, 4, 6, 8]
+    assert len(calls) == 8
+    assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
+
+
+def test_coverage_sweep_extends_until_the_ends_are_covered(monkeypatch):
+    run_all, calls = fake_bands(geometric)
+    monkeypatch.setattr(ring, "run_all", run_all)
+    rows, _ = ring.band_table(None, WINDOW, [4, 5, 6], 0.0, "test", [], bracket=False)
+    # band 4 starts at 3.65 GHz and band 6 ends at 4.50 GHz, band 3 starts at 3.47 and band 8 ends at 4.96
+    assert [band for band, _, _ in rows] == list(range(3, 9))
+    assert ring.tuning_figures(rows)["uncovered_mhz"] == 0
+
+
 def test_stride_fills_in_where_every_other_band_leaves_a_gap(monkeypatch):
     narrow = lambda band, vctrl: 3.0 * 1.05 ** band * (1.07 if vctrl == WINDOW[1] else 1.0)  # noqa: E731
     run_all, _ = fake_bands(narrow)
