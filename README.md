@@ -32,15 +32,16 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
-branch int13 with their repairs (doc/notes/matching-redesign-held.md); every figure here is from the
-first ring and buffer.
+branch int13 with their repairs (doc/notes/matching-redesign-held.md). Every figure here is from the
+first ring and buffer, except the ring bench's, which come from the ring and buffer sized for matching
+(`signoff sim signoff/boxelder.toml ring --corner C` on 9b150fa, one corner at a time).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, schematic |
-| f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
-| f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
-| overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench on 9b150fa, schematic |
+| f_low_ghz (at most 3.5) | 3.188 | 3.304 | 2.975 | ring bench on 9b150fa, schematic |
+| f_high_ghz (at least 4.75) | 5.369 | 5.196 | 5.454 | ring bench on 9b150fa, schematic |
+| overlap_min (at least 0.3334) | 0.669 | 0.530 | 0.716 | ring bench on 9b150fa, schematic |
 | lock_err_ps (at most 5) | 2.220 | 3.170 | 2.881 | loop bench, settling run (last 20 of 48 cycles), on the loop branch (84055db tt, dc90375 ss, 4f98b3b ff) before the divider's retimed reset |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
 | spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
@@ -61,23 +62,28 @@ first ring and buffer.
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
 between neighbouring points of a 9-point sweep over the middle 80% of the control window (kvco_min,
-kvco_max) and from end to end (kvco_mean). The most ring power of any band (band 31 at the top of the
-window) was read from the band runs' tables, and the bench prints it as ring_max_mw from now on. The
-last column is `signoff sim signoff/boxelder.toml ring --corner ss --at wire=2`, with every wire load
-doubled.
+kvco_max) and from end to end (kvco_mean). The preset for 4.0 GHz is found on that band with 5 ns runs
+read after the ring's drift from its start, and the amplitude, slope and ring power are read in the
+last of them (doc/notes/ring-start-drift.md). The bands' own runs are read from 0.9 to 1.9 ns, where
+the ring still runs 0.2 to 0.9% fast. The figures are from the ring and buffer sized for matching
+(`signoff sim signoff/boxelder.toml ring --corner C` on 9b150fa). The last column adds `--at wire=2`,
+with every wire load doubled.
 
 | figure | tt | ss | ff | ss, wire = 2 |
 |---|---|---|---|---|
-| preset band, vctrl | 8, 0.3233 V | 3, 0.2769 V | 10, 0.3835 V | 5, 0.3246 V |
-| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.532, 1.723, 1.805 | 1.514, 1.678, 1.769 | 1.429, 1.686, 1.835 | 1.487, 1.644, 1.740 |
-| largest departure from kvco_mean (%) | 11.1 | 9.8 | 15.3 | 9.5 |
-| Kvco at the preset, 20 mV either side (GHz/V) | 1.798 | 1.690 | 1.679 | 1.739 |
-| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.249, 5.73 | 0.195, 4.89 | 0.269, 5.56 | 0.204, 5.11 |
-| ring power at the preset (mW) | 0.445 | 0.318 | 0.546 | 0.369 |
-| ring power, most of any band (mW) | 0.980 | 0.893 | 1.102 | |
-| fine range of the bands (%) | 11.6 to 13.2 | 9.8 to 11.2 | 13.1 to 14.8 | |
-| band 0 bottom, band 31 top (GHz) | 2.470, 7.334 | 3.328, 7.759 | 2.122, 7.100 | 3.002, 7.072 |
-| uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.178, 5.198, 0.529 |
+| preset band, vctrl | 7, 0.3803 V | 4, 0.2929 V | 10, 0.3516 V | 4, 0.3168 V |
+| preset frequency, read from 4 to 5 ns (GHz) | 4.00015 | 4.00003 | 4.00010 | 3.99991 |
+| short-window read at the preset against it (%) | +0.401 | +0.233 | +0.486 | +0.227 |
+| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.776, 1.999, 2.109 | 1.652, 1.851, 1.953 | 1.910, 2.138, 2.343 | 1.633, 1.836, 1.930 |
+| largest departure from kvco_mean (%) | 11.1 | 10.7 | 10.7 | 11.0 |
+| Kvco at the preset, between its neighbours in the sweep (GHz/V) | 2.109 | 1.886 | 2.185 | 1.908 |
+| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.286, 6.58 | 0.241, 5.55 | 0.306, 6.81 | 0.241, 5.55 |
+| ring power at the preset (mW) | 5.130 | 3.820 | 6.580 | 3.846 |
+| ring power, most of any band (mW) | 12.018 | 9.111 | 13.894 | 9.111 |
+| fine range of the bands that reach the range (%) | 14.96 to 15.68 | 12.01 to 12.35 | 17.65 to 18.41 | 12.02 to 12.36 |
+| band 0 bottom, band 31 top (GHz) | 2.448, 8.002 | 3.096, 7.915 | 2.125, 7.288 | 3.060, 7.828 |
+| uncovered_mhz at 0.88 and 1.12 of the ring current | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.266, 5.296, 0.524 |
 
 The loop gain has one computation, model/loop_gain.py, on a fit measured at the corner. The model
 bench prints every code's bandwidth and phase margin from its own fit, and benches/loop_margin.py
@@ -253,7 +259,7 @@ user time.
 
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
-| ring | 8 | wall 455 to 474 s a corner (the bench on main prints no CPU time yet) | CI on 4aa5944 |
+| ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
 | mismatch | 15 | 28.7, 25.3, 29.6 (tt, ss, ff), over its share | CI on 4aa5944 |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
@@ -324,7 +330,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 
 | bench | file | what it measures |
 |---|---|---|
-| ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there, then a 9-point sweep of the preset band over the middle 80% of the window (kvco_min, kvco_mean, kvco_max), and the stage-0 amplitude, slope and ring power at the preset |
+| ring | benches/ring.py | every band that reaches 3.5 to 4.75 GHz at both ends of the control window, and one end of the band beyond each end of the range, ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min; coverage again at 0.88 and 1.12 of the ring current on every second or third band; a 9-point sweep of the band nearest 4.0 GHz over the middle 80% of the window (kvco_min, kvco_mean, kvco_max); the preset for 4.0 GHz from 5 ns runs within 1 MHz, with Kvco, stage-0 amplitude, slope and ring power there (56 to 62 runs a corner) |
 | loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from a fit made in the same run (above); the loop rows and model_agreement at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
