@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, waveform  # noqa: E402
 from measure.oscillation import ring_figures  # noqa: E402
-from measure.tuning import kvco_figures, middle_window, preset_point, tuning_figures  # noqa: E402
+from measure.tuning import kvco_figures, middle_window, next_vctrl, preset_point, tuning_figures  # noqa: E402
 
 BANDS = 32
 WINDOW_MARGIN = 0.2          # control window is 0.2 V to vdd - 0.2 V
@@ -25,12 +25,18 @@ FORCE = (40e-12, 80e-12)    # ring_en low between these times
 SETTLE = 0.9e-9              # edges before this are not used
 STOP = 1.9e-9
 LONG_RUN = (1.1e-9, 2.4e-9)  # settle and stop of the end bands, which may run near 2 GHz
+# The ring runs fast for the first few ns after the kick from its balanced state, by 0.2 to 0.7% in
+# the short window. The preset runs wait until that has settled to about 0.01%.
+PRESET_RUN = (4.0e-9, 5.0e-9)
+PRESET_TOLERANCE_GHZ = 0.001
+PRESET_TRIES = 3
 LOW_GHZ, HIGH_GHZ = 3.5, 4.75
 CURRENT_SHIFT = 0.12         # ring current either side of nominal that the bands must still cover
 SHIFT_TOLERANCE = 0.003      # accepted error of the drawn current ratio
 SHIFT_GUESS = 0.011          # threshold shift on the input mirror for 12%, a first guess (V)
 SHIFT_TRIES = 5
 CURRENT_BAND = 8
+MAX_STRIDE = 4               # widest step between bands run at the shifted currents
 FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
 RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
@@ -148,8 +154,8 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
 
 
 # RUN
-def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
-    settle, stop = LONG_RUN if long_run else (SETTLE, STOP)
+def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, preset=False):
+    settle, stop = PRESET_RUN if preset else LONG_RUN if long_run else (SETTLE, STOP)
     folder = Path(env["SIGNOFF_DIR"]) / f"ring_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     ring_path = shifted_ring(folder, shift) if shift else None
@@ -178,19 +184,27 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
     try:
         figures = oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), settle)
+        if preset:
+            # the same run read as a short run, for the sweep it is compared with
+            early = oscillation(folder / "ring.txt", band, vctrl, float(env["SIGNOFF_VDD"]), SETTLE, STOP)
+            figures["f_short_ghz"] = early["f_ghz"]
     except TooFewCycles:
         # a band below about 3 GHz gives under three cycles in the short window
-        if long_run:
+        if long_run or preset:
             raise
         figures, _, more = simulate(env, band, vctrl, tag, shift, analysis, long_run=True)
         tries += more
     return figures, time.monotonic() - started, tries
 
 
-def oscillation(path, band, vctrl, vdd, settle=SETTLE):
+def oscillation(path, band, vctrl, vdd, settle=SETTLE, stop=None):
     table = waveform.read_table(path)
+    columns = table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)")
+    if stop is not None:
+        keep = columns[0] <= stop
+        columns = [column[keep] for column in columns]
     try:
-        return ring_figures(*table.columns("time", "v(ph0p)", "v(ph0n)", "i(vring)"), vdd, settle)
+        return ring_figures(*columns, vdd, settle)
     except MeasureError as error:
         if "rising crossings" in str(error):
             raise TooFewCycles(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
@@ -203,11 +217,13 @@ def run_all(env, jobs):
 
 
 # BANDS
-def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
+def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1, bracket=True):
     """Both window ends of the given bands, extended until the lowest band run lies wholly below
     LOW_GHZ (or is band 0) and the highest wholly above HIGH_GHZ (or is the top band), so no band
-    left out could reach the range. With a stride of 2 every other band is run, and the bands
-    between are filled in wherever those leave part of the range uncovered."""
+    left out could reach the range. Without bracket the sweep stops as soon as its ends cover
+    LOW_GHZ and HIGH_GHZ, which serves coverage alone. With a stride above 1 only every stride-th
+    band is run, and the bands between two of them are filled in where their windows leave a gap
+    inside the range. The rows hold the bands run at both ends."""
     bottom, top = window
     table = {}
     first = min(bands)
@@ -215,35 +231,99 @@ def band_table(env, window, bands, shift, tag, runs, cache=None, stride=1):
     while True:
         for band in wanted - table.keys():
             if cache and band in cache:
-                table[band] = cache[band]
-        missing = sorted(wanted - table.keys())
-        jobs = [(band, vctrl, f"{tag}_b{band}_{name}", shift) for band in missing
-                for vctrl, name in ((bottom, "low"), (top, "high"))]
-        results = run_all(env, jobs)
-        runs.extend(results)
-        for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
-            table.setdefault(band, {})[vctrl] = figures
-        lowest, highest = min(table), max(table)
-        wanted = set(table) | set(range(lowest, highest + 1, stride))
-        if lowest > 0 and table[lowest][top]["f_ghz"] >= LOW_GHZ:
-            wanted.add(max(lowest - stride, 0))
-        if highest < BANDS - 1 and table[highest][bottom]["f_ghz"] <= HIGH_GHZ:
-            wanted.add(min(highest + stride, BANDS - 1))
-        if wanted <= table.keys() and stride > 1:
-            rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
-            try:
-                covered = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)["uncovered_mhz"] == 0
-            except MeasureError:
-                covered = False
-            if not covered:
-                wanted = set(range(lowest, highest + 1))
-        if wanted <= table.keys():
+                table[band] = dict(cache[band])
+        jobs = [(band, vctrl, f"{tag}_b{band}_{name}", shift) for band in sorted(wanted)
+                for vctrl, name in ends_to_run(band, table, wanted, window)]
+        if jobs:
+            results = run_all(env, jobs)
+            runs.extend(results)
+            for (band, vctrl, _, _), (figures, _, _) in zip(jobs, results):
+                table.setdefault(band, {})[vctrl] = figures
+            lowest, highest = min(table), max(table)
+            wanted = set(table) | {band for band in range(lowest, highest + 1) if (band - first) % stride == 0}
+            below, above = table[lowest], table[highest]
+            if bracket:
+                extend_below = top in below and below[top]["f_ghz"] >= LOW_GHZ
+                extend_above = bottom in above and above[bottom]["f_ghz"] <= HIGH_GHZ
+            else:
+                extend_below = bottom in below and below[bottom]["f_ghz"] > LOW_GHZ
+                extend_above = top in above and above[top]["f_ghz"] < HIGH_GHZ
+            if lowest > 0 and extend_below:
+                wanted.add(max(lowest - stride, 0))
+            if highest < BANDS - 1 and extend_above:
+                wanted.add(min(highest + stride, BANDS - 1))
+            continue
+        if stride == 1:
             break
-    rows = [(band, table[band][bottom]["f_ghz"], table[band][top]["f_ghz"]) for band in sorted(table)]
-    for (band_a, _, top_a), (band_b, _, top_b) in zip(rows, rows[1:]):
-        if not top_b > top_a:
-            raise BenchError(f"{tag}: band {band_b} does not reach above band {band_a}, the sweep cannot stop early")
-    return rows, table
+        try:
+            tuning_figures(complete_rows(table, window), low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
+            more = gap_bands(table_rows(table, window))
+        except MeasureError:
+            more = set(range(min(table), max(table) + 1))
+        if more <= table.keys():
+            break
+        wanted |= more
+    for end in window:
+        runs_at_end = [(band, table[band][end]["f_ghz"]) for band in sorted(table) if end in table[band]]
+        for (band_a, f_a), (band_b, f_b) in zip(runs_at_end, runs_at_end[1:]):
+            if not f_b > f_a:
+                raise BenchError(f"{tag}: band {band_b} does not reach above band {band_a}, the sweep cannot stop early")
+    return complete_rows(table, window), table
+
+
+def ends_to_run(band, table, wanted, window):
+    """Window ends still to run for band. A band below or above every other band of the sweep runs
+    only the end that faces the range, and its other end only if that one reaches the range."""
+    bottom, top = window
+    known = table.get(band, {})
+    if not known:
+        others = (set(table) | set(wanted)) - {band}
+        if others and band < min(others):
+            return [(top, "high")]
+        if others and band > max(others):
+            return [(bottom, "low")]
+        return [(bottom, "low"), (top, "high")]
+    if top in known and bottom not in known and known[top]["f_ghz"] >= LOW_GHZ:
+        return [(bottom, "low")]
+    if bottom in known and top not in known and known[bottom]["f_ghz"] <= HIGH_GHZ:
+        return [(top, "high")]
+    return []
+
+
+def table_rows(table, window):
+    """(band, f_bottom_ghz, f_top_ghz) of every band run, None for an end not run."""
+    return [(band, *(table[band][end]["f_ghz"] if end in table[band] else None for end in window))
+            for band in sorted(table)]
+
+
+def complete_rows(table, window):
+    return [row for row in table_rows(table, window) if None not in row]
+
+
+def gap_bands(rows):
+    """Bands left out between two run bands whose windows leave a gap inside the range. An end
+    that was not run is None."""
+    missing = set()
+    for (band_a, _, top_a), (band_b, bottom_b, _) in zip(rows, rows[1:]):
+        if band_b - band_a < 2 or top_a is None or bottom_b is None:
+            continue
+        if top_a < bottom_b and top_a < HIGH_GHZ and bottom_b > LOW_GHZ:
+            missing |= set(range(band_a + 1, band_b))
+    return missing
+
+
+def band_stride(rows):
+    """Largest step between bands, up to MAX_STRIDE, at which the window of every band of rows that
+    reaches the range still meets the window of the band that step above it."""
+    windows = {band: (low, high) for band, low, high in rows}
+    reaching = [band for band, low, high in rows if high >= LOW_GHZ and low <= HIGH_GHZ]
+    stride = 1
+    for step in range(2, MAX_STRIDE + 1):
+        pairs = [(band, band + step) for band in reaching if band + step in windows]
+        if not pairs or any(windows[low][1] < windows[high][0] for low, high in pairs):
+            break
+        stride = step
+    return stride
 
 
 def predicted_bands(rows, ratio):
@@ -258,7 +338,39 @@ def print_rows(title, rows):
     print(title, file=sys.stderr)
     print(f"{'band':>4} {'f_low_ghz':>10} {'f_high_ghz':>10} {'fine_pct':>8}", file=sys.stderr)
     for band, low, high in rows:
-        print(f"{band:4d} {low:10.4f} {high:10.4f} {100 * (high - low) / low:8.2f}", file=sys.stderr)
+        cells = [f"{value:10.4f}" if value else f"{'-':>10}" for value in (low, high)]
+        fine = f"{100 * (high - low) / low:8.2f}" if low and high else f"{'-':>8}"
+        print(f"{band:4d} {cells[0]} {cells[1]} {fine}", file=sys.stderr)
+
+
+# PRESET
+def local_slope(curve, vctrl):
+    """Slope in GHz/V of the sweep between the two points around vctrl, or the nearest two."""
+    points = sorted(curve)
+    index = int(np.clip(np.searchsorted([level for level, _ in points], vctrl), 1, len(points) - 1))
+    (v_a, f_a), (v_b, f_b) = points[index - 1], points[index]
+    return (f_b - f_a) / (v_b - v_a)
+
+
+def find_preset(env, band, curve, bottom, top, runs):
+    """vctrl that gives TARGET_GHZ at band once the start has settled. The first guess comes from
+    the sweep's short runs, and each next step takes the sweep's local slope."""
+    vctrl = next_vctrl(curve, TARGET_GHZ, bottom, top)
+    best = None
+    for attempt in range(PRESET_TRIES):
+        result = simulate(env, band, vctrl, f"preset{attempt}", preset=True)
+        runs.append(result)
+        figures = result[0]
+        error = figures["f_ghz"] - TARGET_GHZ
+        if best is None or abs(error) < abs(best[1]["f_ghz"] - TARGET_GHZ):
+            best = (vctrl, figures)
+        if abs(error) <= PRESET_TOLERANCE_GHZ:
+            break
+        slope = local_slope(curve, vctrl)
+        if not slope > 0:
+            raise BenchError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
+        vctrl = min(max(vctrl - error / slope, bottom), top)
+    return best
 
 
 # CURRENT SHIFT
@@ -312,32 +424,34 @@ def main():
              if low_0 * ((8 + band) / 8) ** exponent * 1.15 >= LOW_GHZ
              and low_0 * ((8 + band) / 8) ** exponent <= HIGH_GHZ]
     rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs)
-    print_rows("nominal ring current", rows)
+    print_rows("nominal ring current", table_rows(nominal_table, (bottom, top)))
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
     # BAND SWEEP, SHIFTED CURRENT
-    # Only coverage is asked here, so every other band runs where that covers the range.
+    # Only coverage is asked here, so bands are skipped as far as the nominal windows allow and
+    # no band is run beyond those that cover the ends of the range. f_low and f_high are then
+    # those of the bands run.
     shifted = {}
+    stride = band_stride(rows)
     for name, (shift, ratio) in shifts.items():
         start = predicted_bands(rows, ratio) or [rows[0][0]]
-        shifted_rows, _ = band_table(env, (bottom, top), start, shift, name, runs, stride=2)
-        print_rows(f"ring current x {ratio:.4f}", shifted_rows)
+        shifted_rows, shifted_table = band_table(env, (bottom, top), start, shift, name, runs, stride=stride, bracket=False)
+        print_rows(f"ring current x {ratio:.4f}", table_rows(shifted_table, (bottom, top)))
         shifted[name] = tuning_figures(shifted_rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
 
-    # PRESET POINT AND GAIN
-    band, share = preset_point(rows, TARGET_GHZ)
-    vctrl = bottom + share * (top - bottom)
+    # GAIN AND PRESET POINT
+    band, _ = preset_point(rows, TARGET_GHZ)
     start, stop = middle_window(bottom, top)
     sweep = list(np.linspace(start, stop, KVCO_POINTS))
-    jobs = [(band, vctrl, "preset")] + [(band, level, f"sweep{index}") for index, level in enumerate(sweep)]
-    gain_results = run_all(env, jobs)
+    gain_results = run_all(env, [(band, level, f"sweep{index}") for index, level in enumerate(sweep)])
     runs.extend(gain_results)
-    preset = gain_results[0][0]
-    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results[1:])]
+    curve = [(level, figures["f_ghz"]) for level, (figures, _, _) in zip(sweep, gain_results)]
     gain = kvco_figures(curve, bottom, top)
-    # gain at the preset: the sweep's two points either side of it, with the preset run between
-    around = sorted(curve + [(vctrl, preset["f_ghz"])])
-    index = around.index((vctrl, preset["f_ghz"]))
+    vctrl, preset = find_preset(env, band, curve, bottom, top, runs)
+    # gain at the preset: the sweep's two points either side of it, with the preset run read in the
+    # sweep's own window between them
+    around = sorted(curve + [(vctrl, preset["f_short_ghz"])])
+    index = around.index((vctrl, preset["f_short_ghz"]))
     (v_a, f_a), (v_b, f_b) = around[max(index - 1, 0)], around[min(index + 1, len(around) - 1)]
     print(f"{'vctrl':>7} {'f_ghz':>8}", file=sys.stderr)
     for level, f_ghz in curve:
@@ -349,6 +463,7 @@ def main():
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
         for figure in ("uncovered_mhz", "f_low_ghz", "f_high_ghz"):
             print(f"{figure}_{label} = {shifted[name][figure]:.6g}")
+    print(f"shifted_stride = {stride}")
     print(f"ring_ma = {1e3 * nominal:.4f}")
     for label, name in (("minus12", "minus"), ("plus12", "plus")):
         shift, ratio = shifts[name]
@@ -356,6 +471,8 @@ def main():
         print(f"ib_shift_mv_{label} = {1e3 * shift:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
+    print(f"preset_ghz = {preset['f_ghz']:.5f}")
+    print(f"short_run_drift_pct = {100 * (preset['f_short_ghz'] / preset['f_ghz'] - 1):.3f}")
     print(f"kvco_ghz_per_v = {(f_b - f_a) / (v_b - v_a):.4g}")
     for name in ("kvco_min", "kvco_mean", "kvco_max"):
         print(f"{name} = {gain[name]:.4g}")
