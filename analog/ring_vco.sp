@@ -71,14 +71,16 @@ Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=720
 Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720
 
 * START STATE
-* While ring_en is low ph0n is held at vdd against stage 0, so the ring restarts from the same
-* phase every time. Off copies on the other seven outputs keep the loading symmetric.
-Nstart ph0n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph0n near vdd against 6 mA at the top band
+* While ring_en is low ph2n is held at vdd against stage 2, so the ring restarts from the same
+* phase every time. Off copies on the other seven outputs keep the loading symmetric. Holding ph2n
+* rather than ph0n starts the ring two stages on, which puts the first pumped sample about 62 ps
+* later, near the lock point at every corner.
+Nstart ph2n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
 Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy0n ph0n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=240
-Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 
