@@ -73,8 +73,8 @@ Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720
 * START STATE
 * While ring_en is low ph2n is held at vdd against stage 2, so the ring restarts from the same
 * phase every time. Off copies on the other seven outputs keep the loading symmetric. Holding ph2n
-* rather than ph0n starts the ring two stages on, which puts the first pumped sample about 62 ps
-* later, near the lock point at every corner.
+* rather than ph0n starts the ring a quarter period on, which puts the first pumped sample near the
+* lock point (doc/relock.md).
 Nstart ph2n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
 Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy0n ph0n vdd vdd vdd pmos_slvt l=20n nfin=240
