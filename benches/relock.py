@@ -54,9 +54,10 @@ REGULAR_EDGES = 3            # the first pumped sample is on the last of these
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
 # The buffer couplings come out of standby charged to the forced state and recover with about
-# 1.5 ns, and a coupling off its trip point loads the ring differently. The run therefore goes on
-# for RECOVERY_CYCLES reference periods after the ring's start, past the transfer edges, and the
-# model starts from the phase and frequency of the last of them.
+# 1.5 ns, and a coupling off its trip point loads the ring differently. One more reference edge
+# therefore follows the transfer, RECOVERY_CYCLES reference periods after the ring's start edge, and
+# the model starts from the phase and frequency there. That edge must carry a real sample, because
+# a sample's own switch charge moves the isolation stage's crossing nearest to it by a few ps.
 RECOVERY_CYCLES = 3
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
@@ -336,12 +337,16 @@ def band_ends(curve, low, high):
 
 
 # WAKE RUN
-def reference_edges(first_edge, ring_start_gap, regular, transfer_spacing, count):
+def reference_edges(first_edge, ring_start_gap, regular, transfer_spacing, count, recovery):
     """Edges of the wake run: the edge that takes wake, the ring's start edge `ring_start_gap` later,
-    then edges one reference period apart, then the transfer's edges."""
+    then edges one reference period apart, then the transfer's edges, and last the edge `recovery`
+    reference periods after the ring's start edge."""
     edges = [first_edge] + [first_edge + ring_start_gap + index * T_REF for index in range(regular - 1)]
     edges += [edges[-1] + (index + 1) * transfer_spacing for index in range(count)]
-    return edges
+    last = first_edge + ring_start_gap + recovery * T_REF
+    if not last > edges[-1] + T_REF / 4:
+        raise RelockError(f"the recovery edge at {last * 1e9:.3f} ns does not clear the transfer's last edge")
+    return edges + [last]
 
 
 def reference_pwl(edges, rise, vdd):
@@ -491,9 +496,9 @@ def measure_wake(env, band, vctrl, library):
     period = 1 / f_guess
     first_edge = loop_bench.PRE_EDGE
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
-    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS)
+    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, RECOVERY_CYCLES)
     reference = reference_pwl(edges, 25e-12, vdd)
-    stop = max(edges[-1], edges[RING_EDGE] + RECOVERY_CYCLES * T_REF) + 0.3e-9
+    stop = edges[-1] + 0.3e-9
 
     def text(node_set, shunt, max_step):
         return wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, reference)
@@ -566,25 +571,26 @@ def wake_figures(table, vdd, where):
         first_edge_index -= 1
 
     # RECOVERY
-    # One line a reference cycle: the ring's frequency over the cycle that ends on a sampling
-    # instant of the reference grid, and the error the sampler reads there. Past the first pumped
-    # sample the reference carries the transfer edges, so the grid's later instants are read from
-    # the ring's crossings at the first sample's clock delay.
-    iso_zeros = crossings(t, iso, 0.0, "rising")
-    iso_zeros = iso_zeros[iso_zeros > ring_on[0] + 0.5e-9]
+    # The ring's frequency in every reference cycle from its start to the last edge, which carries
+    # the last sample. The end frequency stands for the held vctrl's own settled frequency, which
+    # the search left up to TUNE_TOLERANCE and the ring bench's short window off the target. The
+    # model's ring runs at the target at the lock voltage, so the end phase is taken back over the
+    # whole time since the start.
     grid = [float(samples[first] + index * T_REF) for index in range(RECOVERY_CYCLES)]
-    # The end frequency stands for the held vctrl's own settled frequency, which the search left up to
-    # TUNE_TOLERANCE and the ring bench's short window off the target. The model's ring runs at the
-    # target at the lock voltage, so the end phase is taken back over the whole time since the start.
+    last = int(np.argmin(np.abs(samples - grid[-1])))
+    if abs(samples[last] - grid[-1]) > 20e-12:
+        raise RelockError(f"no sample {RECOVERY_CYCLES - 1} reference periods after the first pumped one (see {where})")
+    grid[-1] = float(samples[last])
     try:
-        recovery = wake_recovery(ring_zeros, iso_zeros, ring_on[0], RING_SETTLE, grid, TARGET)
+        recovery = wake_recovery(ring_zeros, ring_on[0], RING_SETTLE, grid, float(edge_errors[last]), TARGET)
     except MeasureError as error:
         raise RelockError(f"the wake run's recovery (see {where}): {error}") from None
 
     # SAMPLER TRANSFER
     sample_times = crossings(t, clock, level, "rising")
     after = sample_times[sample_times > ring_on[0] + 0.8e-9]
-    zeros = iso_zeros
+    zeros = crossings(t, iso, 0.0, "rising")
+    zeros = zeros[zeros > ring_on[0] + 0.5e-9]
     held_at = np.interp(after + fitting.HELD_SETTLE, t, held)
     transfer = fitting.sampler_transfer(after, zeros, held_at)
     null, slope = fitting.null_and_slope(transfer, period)
@@ -602,12 +608,12 @@ def wake_figures(table, vdd, where):
     divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
     release["release_grid"] = float(div_edges[0] - release["at"] + release["release"] - T_REF)
     skew, _ = sample_skew(t, clock, level, iso, held)
-    transfer_errors = [(float(at), float(error)) for at, error in zip(samples, edge_errors) if at > samples[first]]
+    sample_errors = [(float(at), float(error)) for at, error in zip(samples, edge_errors) if at >= samples[first]]
     return release | {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
             "model_error": recovery["start_error"], "end_correction": recovery["correction"],
             "end_frequency": recovery["end_frequency"], "grid": grid, "cycle_frequency": recovery["frequencies"],
-            "cycle_error": recovery["errors"], "ring_on": float(ring_on[0]), "transfer_errors": transfer_errors,
+            "ring_on": float(ring_on[0]), "sample_errors": sample_errors,
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
@@ -766,13 +772,13 @@ def print_release(wake):
 
 
 def print_recovery(wake, start):
-    """One line a reference cycle after the ring's start, then every sample of the run after the first
-    pumped one, errors from `start`."""
-    for index, (at, frequency, error) in enumerate(zip(wake["grid"], wake["cycle_frequency"], wake["cycle_error"])):
-        print(f"wake cycle {index + 1}: ring {frequency / 1e9:.5f} GHz ({(frequency - wake['end_frequency']) / wake['end_frequency'] * 1e6:+.0f} ppm "
-              f"from the last cycle), sample at {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en, error {(error - start) * 1e12:+.2f} ps")
-    for at, error in wake["transfer_errors"]:
-        print(f"wake transfer sample at {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en, error {(error - start) * 1e12:+.2f} ps")
+    """One line a reference cycle after the ring's start, then one for every sample from the first
+    pumped one on, errors from `start`."""
+    for index, (at, frequency) in enumerate(zip(wake["grid"], wake["cycle_frequency"])):
+        print(f"wake cycle {index + 1}: ring {frequency / 1e9:.5f} GHz, {(frequency - wake['end_frequency']) / wake['end_frequency'] * 1e6:+.0f} ppm "
+              f"from the last cycle, to {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en")
+    for at, error in wake["sample_errors"]:
+        print(f"wake sample at {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en, error {(error - start) * 1e12:+.2f} ps")
 
 
 def print_kick(kicks):

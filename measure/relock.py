@@ -91,43 +91,24 @@ def cycle_frequencies(zeros, bounds, least=4):
     return found
 
 
-def grid_errors(zeros, instants):
-    """Time from the nearest rising zero crossing to each sampling instant, positive when the
-    instant comes after it. Every instant must lie between two crossings."""
-    zeros = np.asarray(zeros, dtype=float)
-    instants = np.asarray(instants, dtype=float)
-    if zeros.ndim != 1 or zeros.size < 2 or instants.ndim != 1 or not instants.size:
-        raise MeasureError("the grid errors need two crossings or more and one instant or more")
-    if not (np.all(np.isfinite(zeros)) and np.all(np.isfinite(instants))):
-        raise MeasureError("a crossing or instant is not finite")
-    if np.any(np.diff(zeros) <= 0):
-        raise MeasureError("the crossings must rise")
-    if instants.min() < zeros[0] or instants.max() > zeros[-1]:
-        raise MeasureError("a sampling instant lies outside the ring's crossings")
-    after = np.searchsorted(zeros, instants).clip(1, zeros.size - 1)
-    before = after - 1
-    nearest = np.where(instants - zeros[before] <= zeros[after] - instants, zeros[before], zeros[after])
-    return [float(value) for value in instants - nearest]
+def wake_recovery(ring_zeros, ring_on, settle, bounds, end_error, target):
+    """Ring frequency in each span between `bounds` after the ring's start, and the sampler's error
+    `end_error` at the last bound taken back to `target` over the whole time since the start with
+    the last span's frequency (start_error).
 
-
-def wake_recovery(ring_zeros, sample_zeros, ring_on, settle, grid, target):
-    """Ring frequency in each reference cycle after the ring's start and the sampler's error at each
-    instant of `grid`, then the error at the last instant taken back to `target` over the whole
-    time since the start with the last cycle's frequency (start_error).
-
-    ring_zeros are the ring's rising crossings, sample_zeros those of the slope the sampler locks
-    to. The first cycle is counted from `settle` after ring_on.
+    ring_zeros are the ring's rising crossings. The first span is counted from `settle` after ring_on.
     """
     ring_zeros = np.asarray(ring_zeros, dtype=float)
     first = ring_on + settle
-    grid = [float(at) for at in grid]
-    if not grid or grid[0] <= first:
-        raise MeasureError("the grid must start after the ring has settled")
-    frequencies = cycle_frequencies(ring_zeros[ring_zeros > first], [first] + grid)
-    errors = grid_errors(sample_zeros, grid)
-    correction = start_correction(grid[-1] - ring_on, frequencies[-1], target)
-    return {"frequencies": frequencies, "errors": errors, "end_frequency": frequencies[-1],
-            "correction": correction, "start_error": errors[-1] + correction}
+    bounds = [float(at) for at in bounds]
+    if not bounds or bounds[0] <= first:
+        raise MeasureError("the bounds must start after the ring has settled")
+    if not math.isfinite(end_error):
+        raise MeasureError("the end error is not finite")
+    frequencies = cycle_frequencies(ring_zeros[ring_zeros > first], [first] + bounds)
+    correction = start_correction(bounds[-1] - ring_on, frequencies[-1], target)
+    return {"frequencies": frequencies, "end_frequency": frequencies[-1], "correction": correction,
+            "start_error": end_error + correction}
 
 
 def wake_phases(centre, period, count=16, reach=0.125):

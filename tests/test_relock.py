@@ -10,9 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.relock import (band_guess, calibration_band, cycle_frequencies, grid_errors, local_slope,  # noqa: E402
-                            settle_edge, start_correction, wake_kick, wake_phases, wake_recovery, window_error,
-                            worst)
+from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope, settle_edge,  # noqa: E402
+                            start_correction, wake_kick, wake_phases, wake_recovery, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -140,37 +139,24 @@ def test_cycle_frequencies_short_or_garbled_input_fails():
         cycle_frequencies(garbled, [0.0, 4e-9])
 
 
-def test_grid_errors_sign_and_size():
-    zeros = np.arange(10) * 250 * PS + 1e-9
-    found = grid_errors(zeros, [1e-9 + 510 * PS, 1e-9 + 740 * PS])
-    assert found == pytest.approx([10 * PS, -10 * PS])
-
-
-def test_grid_errors_outside_or_garbled_fails():
-    zeros = np.arange(10) * 250 * PS + 1e-9
-    with pytest.raises(MeasureError):
-        grid_errors(zeros, [0.5e-9])
-    with pytest.raises(MeasureError):
-        grid_errors(zeros, [])
-    with pytest.raises(MeasureError):
-        grid_errors(zeros[::-1], [1.5e-9])
-    with pytest.raises(MeasureError):
-        grid_errors(zeros, [np.nan])
+def nearest_error(zeros, at):
+    return at - zeros[np.argmin(np.abs(zeros - at))]
 
 
 def recovery_case(profile, ring_on=1.5e-9, first=5.52e-9):
     zeros = crossings_of(profile, ring_on, first + 2 * relock.T_REF + 0.5e-9, phase=0.3)
-    grid = [first + index * relock.T_REF for index in range(3)]
-    return wake_recovery(zeros, zeros, ring_on, 0.8e-9, grid, 4.0e9), grid
+    bounds = [first + index * relock.T_REF for index in range(3)]
+    found = wake_recovery(zeros, ring_on, 0.8e-9, bounds, nearest_error(zeros, bounds[-1]), 4.0e9)
+    return found, bounds, zeros
 
 
 def test_wake_recovery_takes_a_steady_offset_back_to_the_target():
     # A ring held 0.2% slow for 12 ns samples 24 ps early at the end; at 4.0 GHz it would read as at
     # the first instant, where the same correction over 4 ns is 8 ps.
-    found, grid = recovery_case(lambda t: np.full(t.size, 3.992e9))
+    found, bounds, zeros = recovery_case(lambda t: np.full(t.size, 3.992e9))
     assert found["end_frequency"] == pytest.approx(3.992e9, rel=1e-5)
-    assert found["correction"] == pytest.approx((grid[-1] - 1.5e-9) * 0.002, rel=1e-3)
-    first = found["errors"][0] + start_correction(grid[0] - 1.5e-9, 3.992e9, 4.0e9)
+    assert found["correction"] == pytest.approx((bounds[-1] - 1.5e-9) * 0.002, rel=1e-3)
+    first = nearest_error(zeros, bounds[0]) + start_correction(bounds[0] - 1.5e-9, 3.992e9, 4.0e9)
     assert found["start_error"] == pytest.approx(first, abs=0.05 * PS)
 
 
@@ -178,18 +164,20 @@ def test_wake_recovery_keeps_the_phase_of_a_recovery():
     # 0.26% fast for the first 3 ns after the first instant: 0.0026 x 3 ns = 7.8 ps later than the
     # steady ring at every later instant, and the last cycle runs at the steady frequency
     steady = 3.992e9
-    found, grid = recovery_case(lambda t: np.where(t < 5.52e-9 + 3e-9, steady * 1.0026, steady))
-    plain, _ = recovery_case(lambda t: np.where(t < 5.52e-9, steady * 1.0026, steady))
+    found, _, _ = recovery_case(lambda t: np.where(t < 5.52e-9 + 3e-9, steady * 1.0026, steady))
+    plain, _, _ = recovery_case(lambda t: np.where(t < 5.52e-9, steady * 1.0026, steady))
     assert found["end_frequency"] == pytest.approx(steady, rel=1e-5)
     assert found["start_error"] - plain["start_error"] == pytest.approx(0.0026 * 3e-9 * steady / 4.0e9, abs=0.05 * PS)
 
 
-def test_wake_recovery_needs_a_settled_start():
+def test_wake_recovery_needs_a_settled_start_and_an_end_error():
     zeros = crossings_of(lambda t: np.full(t.size, 4.0e9), 1.5e-9, 16e-9)
     with pytest.raises(MeasureError):
-        wake_recovery(zeros, zeros, 1.5e-9, 0.8e-9, [2.0e-9, 6.0e-9], 4.0e9)
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [2.0e-9, 6.0e-9], 0.0, 4.0e9)
     with pytest.raises(MeasureError):
-        wake_recovery(zeros, zeros, 1.5e-9, 0.8e-9, [], 4.0e9)
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [], 0.0, 4.0e9)
+    with pytest.raises(MeasureError):
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [5.5e-9, 9.5e-9], float("nan"), 4.0e9)
 
 
 # CPU BY STEP
@@ -303,10 +291,13 @@ def test_lock_point_of_the_hand_written_fit():
 def test_reference_edges_regular_then_transfer():
     period = 1 / 4e9
     spacing = 2 * period + period / 12
-    edges = relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12)
+    edges = relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12, 5)
     assert edges[1] - edges[0] == pytest.approx(1e-9)
     assert np.diff(edges[1:4]) == pytest.approx(np.full(2, relock.T_REF))
-    assert np.diff(edges[3:]) == pytest.approx(np.full(12, spacing))
+    assert np.diff(edges[3:-1]) == pytest.approx(np.full(12, spacing))
+    assert edges[-1] - edges[1] == pytest.approx(5 * relock.T_REF)
+    with pytest.raises(relock.RelockError):
+        relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12, 3)
     text = relock.reference_pwl(edges, 25e-12, 0.7)
     times = [float(value) for value in text.split()[0::2]]
     assert all(b >= a for a, b in zip(times, times[1:]))
