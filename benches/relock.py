@@ -15,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
+from measure.lock import held_phase_error, sample_skew  # noqa: E402
 from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            wake_kick, wake_phases, wake_recovery, window_error, worst)
+                            undisturbed_errors, wake_kick, wake_phases, wake_recovery, window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -60,6 +60,7 @@ TRANSFER_CYCLES = 2
 # a sample's own switch charge moves the isolation stage's crossing nearest to it by a few ps.
 RECOVERY_CYCLES = 3
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
+SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
               "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
 
@@ -532,9 +533,6 @@ def wake_figures(table, vdd, where):
 
     # FIRST PUMPED SAMPLE
     samples, held_errors = held_phase_error(t, clock, level, iso, held, "rising")
-    at_samples, edge_errors = sampler_phase_error(t, clock, level, iso, "rising")
-    if samples.size != at_samples.size or np.any(samples != at_samples):
-        raise RelockError("the held and edge errors were read on different samples")
     # pump_en rises a little after the sampling edge that follows the ring's start, and gates the
     # pump pulse, which starts later still. The first pumped sample is the first whose pulse lasts
     # half of a full pulse (the first transfer edge's) or more.
@@ -557,6 +555,17 @@ def wake_figures(table, vdd, where):
         raise RelockError(f"no sample on a regular edge after the ring's start was pumped (see {where})")
     first = pumped[0]
     first_pulse = widths[list(candidates).index(first)]
+
+    # ERRORS
+    # A sample's switch charge moves the isolation stage's crossings that follow it closely, by up to
+    # about 20 ps next to the crossing, while the held value was taken before. Every error from the
+    # first pumped sample on is therefore read against the crossings before the sample.
+    iso_zeros = crossings(t, iso, 0.0, "rising")
+    iso_zeros = iso_zeros[iso_zeros > ring_on[0] + 0.5e-9]
+    try:
+        sample_error = undisturbed_errors(samples[first:], iso_zeros, SWITCH_GUARD)
+    except MeasureError as error:
+        raise RelockError(f"the wake run's sample errors (see {where}): {error}") from None
 
     # The search leaves the ring up to TUNE_TOLERANCE off, which moves the first sample by that share
     # of the time since the ring started. The error is taken back to the target frequency.
@@ -582,17 +591,15 @@ def wake_figures(table, vdd, where):
         raise RelockError(f"no sample {RECOVERY_CYCLES - 1} reference periods after the first pumped one (see {where})")
     grid[-1] = float(samples[last])
     try:
-        recovery = wake_recovery(ring_zeros, ring_on[0], RING_SETTLE, grid, float(edge_errors[last]), TARGET)
+        recovery = wake_recovery(ring_zeros, ring_on[0], RING_SETTLE, grid, sample_error[last - first], TARGET)
     except MeasureError as error:
         raise RelockError(f"the wake run's recovery (see {where}): {error}") from None
 
     # SAMPLER TRANSFER
-    sample_times = crossings(t, clock, level, "rising")
-    after = sample_times[sample_times > ring_on[0] + 0.8e-9]
-    zeros = crossings(t, iso, 0.0, "rising")
-    zeros = zeros[zeros > ring_on[0] + 0.5e-9]
-    held_at = np.interp(after + fitting.HELD_SETTLE, t, held)
-    transfer = fitting.sampler_transfer(after, zeros, held_at)
+    held_at = np.interp(samples[first:] + fitting.HELD_SETTLE, t, held)
+    transfer = sorted([float(error), float(value)] for error, value in zip(sample_error, held_at))
+    if any(b[0] - a[0] < 1e-15 for a, b in zip(transfer, transfer[1:])):
+        raise RelockError(f"two samples of the wake run at the same error (see {where})")
     null, slope = fitting.null_and_slope(transfer, period)
 
     # DELAYS
@@ -608,8 +615,8 @@ def wake_figures(table, vdd, where):
     divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
     release["release_grid"] = float(div_edges[0] - release["at"] + release["release"] - T_REF)
     skew, _ = sample_skew(t, clock, level, iso, held)
-    sample_errors = [(float(at), float(error)) for at, error in zip(samples, edge_errors) if at >= samples[first]]
-    return release | {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
+    sample_errors = [(float(at), error) for at, error in zip(samples[first:], sample_error)]
+    return release | {"first_edge_error": sample_error[0] + float(correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
             "model_error": recovery["start_error"], "end_correction": recovery["correction"],
             "end_frequency": recovery["end_frequency"], "grid": grid, "cycle_frequency": recovery["frequencies"],

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope, settle_edge,  # noqa: E402
-                            start_correction, wake_kick, wake_phases, wake_recovery, window_error, worst)
+                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
+                            window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -137,6 +138,41 @@ def test_cycle_frequencies_short_or_garbled_input_fails():
     garbled[3] = np.nan
     with pytest.raises(MeasureError):
         cycle_frequencies(garbled, [0.0, 4e-9])
+
+
+def test_undisturbed_errors_sign_and_size():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    found = undisturbed_errors([1e-9 + 2510 * PS, 1e-9 + 2740 * PS, 1e-9 + 3125 * PS], zeros, 20 * PS)
+    assert found == pytest.approx([10 * PS, -10 * PS, 125 * PS])
+
+
+def test_undisturbed_errors_ignore_the_crossings_a_sample_moves():
+    # the crossing 8 ps after a sample is pulled 12 ps toward it, and one 10 ps before a sample 4 ps
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    after = zeros.copy()
+    after[10] -= 12 * PS
+    assert undisturbed_errors([zeros[10] - 8 * PS], after, 20 * PS) == pytest.approx([-8 * PS])
+    before = zeros.copy()
+    before[10] += 4 * PS
+    assert undisturbed_errors([zeros[10] + 10 * PS], before, 20 * PS) == pytest.approx([10 * PS])
+
+
+def test_undisturbed_errors_drop_a_rising_pair_near_the_falling_zero():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    extra = np.sort(np.append(zeros, zeros[7] + 125 * PS))
+    assert undisturbed_errors([zeros[9] + 30 * PS], extra, 20 * PS) == pytest.approx([30 * PS])
+
+
+def test_undisturbed_errors_short_or_garbled_input_fails():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    with pytest.raises(MeasureError):
+        undisturbed_errors([zeros[2]], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([np.nan], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([zeros[12]], zeros[::-1], 20 * PS)
 
 
 def nearest_error(zeros, at):

@@ -27,7 +27,7 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
-| wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
+| wake run | ring, samplers, null comparator, gm_pump, buffers, dummies and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | the ring's frequency in each reference cycle after its start, the error of every sample, the phase the model starts from, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
 | blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
 
 The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
@@ -38,11 +38,27 @@ at steps far above its time constant. The second copy's 100 us let the pump node
 prints its drift over the last tenth of each standby.
 
 In the wake run the copy takes wake on the first reference edge and starts the ring 1 ns later.
-The next edge, one reference period on, carries the first pumped sample. It is found from the pump's
-own pulse (doc/notes/relock-wake-run.md). Its error is read against the isolation stage's rising
-crossing, as the model's sampler transfer is, and is taken back to 4.0 GHz by the ring's measured
-frequency offset over the time since its start. Twelve more edges, two ring periods plus a twelfth
-apart, give the sampler transfer (doc/notes/relock-transfer-spacing.md).
+The ring leaves its forced state (ph2n held at vdd while ring_en is low), and every buffer and dummy
+coupling leaves standby charged to that state. The next edge, one reference period on, carries the
+first pumped sample, found from the pump's own pulse (doc/notes/relock-wake-run.md). Twelve more
+edges, two ring periods plus a twelfth apart, give the sampler transfer
+(doc/notes/relock-transfer-spacing.md). A last edge follows three reference periods after the ring's
+start edge (12 ns, about eight time constants of the couplings), and its sample is the end of the
+run. Errors are read against the isolation stage's rising crossing, as the model's sampler transfer
+is.
+
+The bench prints the ring's frequency in each of the three reference cycles from 0.8 ns after
+ring_en rises, and the error of every sample from the first pumped one on. The model starts from the
+end sample: its error is taken back to 4.0 GHz by the last cycle's frequency offset over the whole
+time since ring_en rose (measure/relock.py wake_recovery), and the model's first pumped sample is
+placed there. The last cycle's frequency stands for the held vctrl's settled one, which differs from
+4.0 GHz because the ring bench reads the ring in its first 2 ns (below). A coupling that recovers
+slowly therefore moves the model's start by the phase it cost, where the first sample alone would
+miss what follows it. The end must be a real sample and not a point read off the ring's crossings,
+because a sample's own switch charge moves the isolation stage's crossing nearest to it: on the
+grid of the ss, -40 C run the crossing sat 8.2 ps after the ring's at the first sample and 12.3 ps
+after it where no sample was taken. For comparison the bench also prints the first sample's error
+taken back by the frequency before it (wake_first_err_ps), the rule the bench used before.
 
 The fit measures band_used alone. Every entry of ring.bands repeats its line, and the testbench
 fails a run that leaves band_used, which band_manual prevents. The model runs at the fit's own
