@@ -49,8 +49,10 @@ yet the table says pending, and signoff/pending carries the same item.
        (doc/relock.md): 16 wake phases over plus and minus T/8 around the wake phase measured on
        transistors, lock_at_null checked in every phase, make relock CORNER=ss at -40, 25 and 125 C,
        and CI at every corner and temperature. pll_core has no copy of the sampler's clock path
-       at the ring's start (ring_en comes from pll_ctrl through a kit inverter), and the wake lands
-       within 17 ps of the lock point all the same
+       at the ring's start (ring_en comes from pll_ctrl through a kit inverter). On the redesigned
+       ring, with ph2n held in standby, the wake lands within 32.18 ps of the lock point at every
+       corner and temperature, the farthest at tt and 125 C, where the early end of the sweep
+       (63.43 ps) takes 54 cycles (signoff sim relock at ss, tt and ff on a4d22ec)
    * - R5
      - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
@@ -126,6 +128,17 @@ yet the table says pending, and signoff/pending carries the same item.
      - Eight buffers within 4 mW; dummies with the input load alone.
      - branch buffer: eight buffers 3.85 mW at tt (d2c_buffer bench), a d2c_dummy of its first two
        stages; loop bench power_mw at every corner on main
+   * - R21
+     - While a buffer coupling sits off its trip point after standby, the buffer loads the ring
+       differently; 0.26% of frequency error over three reference cycles would move the phase 31 ps.
+     - serious
+     - The wake run on transistors lasts until the couplings settle, and the relock model starts
+       from the phase and frequency measured there.
+     - relock bench (doc/relock.md): the wake run ends on a sample three reference periods after
+       the ring's start, prints the ring's frequency in each cycle and every sample's error, and the
+       model starts from that sample. In signoff sim relock at ss, tt and ff on a4d22ec the first
+       cycle runs 103 to 1364 ppm below the last and the second within 49 ppm of it, and the model
+       starts 0.43 to 5.59 ps earlier than the first sample alone gives
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the

@@ -54,8 +54,8 @@ first ring and buffer.
 | bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
 | rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
 | step_mismatch_pct (at most 20) | 2.89 | 4.37 | 1.59 | loop bench on the loop branch (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 10, 23, 55 at -40, 25, 125 C, **unmet** | 8, 9, 14 | 36, 41, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench in the clean-clone CI run of 131c45d, model with leakage, tuning and wake phase from the schematic; after the fll_pump repair, make relock CORNER=ss gave 8, 9 and 12, and single runs 24 at tt and 25 C and 36 at ff and -40 C (repairs branch) |
-| relock err_ps (at most 5) | 1.671, 2.255, 7.461, **unmet** | 0.926, 1.453, 2.739 | 3.013, 5.445, none at 125 C, **unmet** | relock bench, as above; after the repair 0.997, 1.452 and 2.623 at ss, 2.252 at tt and 25 C, 2.986 at ff and -40 C |
+| relock cycles (at most 40) | 9, 11, 54 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on a4d22ec (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
+| relock err_ps (at most 5) | 0.900, 1.234, 9.785, **unmet** | 0.978, 1.259, 2.869 | 0.817, 1.451, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
 | failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
@@ -257,7 +257,7 @@ user time.
 | mismatch | 15 | 28.7, 25.3, 29.6 (tt, ss, ff), over its share | CI on 4aa5944 |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
-| relock (three temperatures) | 5 | about 10 (204.5 CPU s a run at tt and 25 C), over its share | signoff sim relock at tt, 25 C, on 27d9a53 |
+| relock (three temperatures) | 5 | 11.2 and 11.4 (tt, ss: 671.3 and 684.3 CPU s), over its share | signoff sim relock at tt and ss on a4d22ec, one ngspice process at a time |
 | loop | 18 | 25.4, 25.0, 25.7 (tt, ss, ff), over its share | CI on 4aa5944 |
 
 `bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with
@@ -282,7 +282,7 @@ Two commands serve a user:
 | `make corners` | make loop at ss, then at ff |
 | `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 10 minutes and 560 to 640 CPU s a corner |
 | `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
-| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 260 CPU s a temperature |
+| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 220 to 280 CPU s a temperature |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 22 minutes |
 | `make mismatch-shares CORNER=ss` | the mismatch bench with mismatch on one device group at a time, six retuned samples each, and the table of each group's share |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
