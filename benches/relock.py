@@ -57,7 +57,7 @@ TRANSFER_CYCLES = 2
 # 1.5 ns, and a coupling off its trip point loads the ring differently. One more reference edge
 # therefore follows the transfer, RECOVERY_CYCLES reference periods after the ring's start edge, and
 # the model starts from the phase and frequency there. That edge must carry a real sample, because
-# a sample's own switch charge moves the isolation stage's crossing nearest to it by a few ps.
+# a sample's own switch charge moves the isolation stage's crossings that follow it.
 RECOVERY_CYCLES = 3
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
