@@ -1,8 +1,8 @@
 d2c_buffer: duty, delay and power of the clock buffers on the ring near 4 GHz
-* Band and vctrl put the ring near 4.0 GHz at each corner, told apart by supply: tt 8 and 0.3233 V,
-* ss 4 and 0.2929 V, ff 10 and 0.3835 V (ring bench presets).
-.param band = {vdd < 0.68 ? 4 : (vdd > 0.72 ? 10 : 8)}
-.param vtune = {vdd < 0.68 ? 0.2929 : (vdd > 0.72 ? 0.3835 : 0.3233)}
+* Band and vctrl put the ring at 4.0 GHz at each corner, told apart by supply: tt 7 and 0.3803 V,
+* ss 4 and 0.2929 V, ff 10 and 0.3516 V (ring bench presets).
+.param band = {vdd < 0.68 ? 4 : (vdd > 0.72 ? 10 : 7)}
+.param vtune = {vdd < 0.68 ? 0.2929 : (vdd > 0.72 ? 0.3516 : 0.3803)}
 .param bit0 = {band - 2*floor(band/2)}
 .param bit1 = {floor(band/2) - 2*floor(band/4)}
 .param bit2 = {floor(band/4) - 2*floor(band/8)}
