@@ -217,8 +217,8 @@ while k < nruns
   end
   reset
   let tstop = stops[k]
-  * A 2 ps step lets the edges alias with the time grid by up to 0.27 ps (0.4 deg at ff), more than
-  * the wake's tolerance, so the step is 1 ps as in the mismatch bench.
+  * At a 2 ps step the edges alias with the time grid by more than the wake's tolerance at ff, so
+  * the step is 1 ps as in the mismatch bench.
   tran 1p $&tstop 0 1p
   let run_end = time[length(time) - 1]
   if run_end < tstop*0.999

@@ -9,12 +9,14 @@ schematic).
 
 The offset left at the restart is about the step at the coupling node times the share of a time
 constant spent in the forced state, decaying from there. For a step of 0.15 V and 260 ps forced,
-20 Mohm (about 50 ns) leaves 0.15 V x 0.26/50 = 0.8 mV, which falls below 0.3 deg of spacing. We
-use 20 Mohm, and the bench shows 0.04 to 0.30 deg of spacing error and duty within 0.43% of 50 from
-1 ns at every corner.
+20 Mohm (about 50 ns) leaves 0.15 V x 0.26/50 = 0.8 mV, which falls below 0.3 deg of spacing. On
+that argument the buffer first took 20 Mohm, and the bench showed 0.04 to 0.30 deg of spacing error
+and duty within 0.43% of 50 from 1 ns at every corner.
 
-The same time constant makes recovery slow after a long standby, where the forced state charges
-the coupling fully. The estimate in doc/notes/d2c-self-centring.md is about 12 reference cycles
-without CK0 edges and about 90 before the duty is within 0.3%. A shorter time constant only for the
-first cycles after wake (a switch across each feedback resistor, closed by a pulse from ring_en)
-would remove both problems, but it needs a control input that the buffer does not have.
+That choice has been reversed. The long time constant made recovery slow after a long standby,
+where the forced state charges the coupling fully (about 12 reference cycles without CK0 edges and
+about 90 before the duty is within 0.3%, doc/notes/d2c-self-centring.md), and a switch across each
+feedback resistor would have needed a control input and loaded the ring. The resistor is now
+200 kohm with 18 fF, which recovers in about 1.5 ns, and the open-loop decks start from the balanced
+ring with a 40 ps dip in ring_en instead of a 260 ps forced state. The kicked start and the wake
+then settle within about 10 ns with nothing switched on the ring (doc/notes/d2c-wake-coupling.md).
