@@ -128,6 +128,10 @@ if ac1.corner > 1e29
   echo "error: no corner in the coupling's phase"
   quit 1
 end
+if ac1.gain_low > 1e29
+  echo "error: no first-stage gain"
+  quit 1
+end
 let coupling_tau_ns = 1e9/(2*pi*ac1.corner)
 let coupling_corner_mhz = 1e-6*ac1.corner
 let first_stage_gain = ac1.gain_low
