@@ -480,7 +480,7 @@ def ngspice(folder, log_path):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run(env, name, stop, steps, text=None, **settings):
+def run(env, name, stop, steps, text=None, node_sets=NODE_SETS, **settings):
     """One deck in its own folder, tried with each node set and then each maximum step in turn.
 
     `text(node_set, max_step)` gives the deck where it is not the loop deck of `settings`.
@@ -490,7 +490,7 @@ def run(env, name, stop, steps, text=None, **settings):
     started = time.monotonic()
     cpu = 0.0
     for step in steps:
-        for attempt, node_set in enumerate(NODE_SETS):
+        for attempt, node_set in enumerate(node_sets):
             if text is None:
                 (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, **settings))
             else:
