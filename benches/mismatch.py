@@ -33,16 +33,18 @@ F_REF = 250e6
 
 # RUN LENGTHS
 # Every run starts from the balanced operating point, and the dip in ring_en at 40 to 80 ps starts
-# the ring. The ring's frequency then falls by about 0.8% over 3 ns and every clock buffer's coupling
-# recharges with its own 1.5 ns, which moves the spacings by up to 0.27 deg and the duty cycles by
-# up to 0.17% over the first ns (tt, nominal). Waiting for both would cost about three times the
-# bench's share, so the runs stay short and one long nominal run at the preset (the drift run)
-# measures both transients for the short windows. The frequency runs aim at the target plus the
-# frequency window's drift, the confirming runs must land within TOLERANCE of the target plus the
-# confirming window's drift, and every sample's spacing and duty figures are corrected by the
-# nominal's own difference between the confirming window and the drift run's settled window.
-# No reference edge falls in any run. A frequency run holds two periods at 4 GHz, and a sample too
-# slow for two crossings in it is run again to the long stop.
+# the ring. Over its first ns the nominal ring runs about 0.5% fast, and the clocks' spacings and
+# duty cycles sit up to 0.27 deg and 0.17% off their settled values (tt), because the buffers'
+# couplings recharge for several ns. Waiting for them would cost several times the bench's share,
+# so the runs stay short and one long nominal run (the drift run) measures both for the short
+# windows. The frequency runs aim at the target plus the frequency window's drift, the confirming
+# runs must land within TOLERANCE of the target plus the confirming window's drift, and every
+# sample's spacing and duty figures are taken less the nominal's own difference between the
+# confirming window and the drift run's settled window. A sample's own share of the transient
+# stays: at ss four samples read within 0.33 deg and 0.09% of their own figures at 5 to 8 ns, where
+# the earlier 0.8 to 1.6 ns window without the correction read up to 0.47 deg and 0.21% off.
+# No reference edge falls in any run. A frequency run holds two periods at 3.3 GHz, and a slower
+# sample is run again to the long stop.
 FREQUENCY_START = 0.5e-9
 FREQUENCY_STOP = 1.1e-9
 FREQUENCY_STEPS = ("2p", "1p")
@@ -56,10 +58,17 @@ DRIFT_STOP = 8.0e-9
 SETTLE_START = 1.5e-9            # the fit of the settling frequency takes the periods from here
 SETTLED_START = 5.0e-9           # the drift run's settled spacing and duty figures are taken from here
 
+# OPERATING POINT
 # Source stepping finds the balanced point in about 0.5 CPU s, where dynamic gmin stepping takes 4 to
 # 10 s (tt, with and without mismatch). It can land the null comparator's latch the other way, which
 # no clock sees. Where it fails, the loop deck's own node sets follow with gmin stepping.
-START_SETS = (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS)
+# Every clock buffer's squaring latch is held resolved for the operating point (.ic on dp and dn).
+# Left to find its metastable point, 8 of 20 samples at ff found no operating point with any node
+# set or solver, and held, each converged at its first attempt. The latch feeds nothing back to the
+# ring or the couplings, whose operating point moves by less than 0.1 uV (ss), and the ring's first
+# swing sets it.
+LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock}.dn)=0" for clock in (0, 90, 180, 270))
+START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
 
 # NOMINAL CURVE
 WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
