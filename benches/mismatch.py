@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import NODE_SETS, BenchError, deck, environment, run  # noqa: E402
+from loop import NODE_SETS, OP_FAILED, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -249,6 +249,7 @@ class Runs:
         self.vdd = float(env["SIGNOFF_VDD"])
         self.cost = {}
         self.lock = threading.Lock()
+        self.node_sets = START_SETS
 
     def parallel(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
@@ -258,8 +259,13 @@ class Runs:
         folder = Path(self.env["SIGNOFF_DIR"]) / name
         folder.mkdir(parents=True, exist_ok=True)
         paths, devices = draw
-        result = run(self.env, name, stop, steps, node_sets=START_SETS, text=lambda node_set, step: sample_deck(
+        node_sets = self.node_sets
+        result = run(self.env, name, stop, steps, node_sets=node_sets, text=lambda node_set, step: sample_deck(
             self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9))
+        # At ff source stepping fails on every deck and costs about 6 CPU s a run, so once it has
+        # failed the later runs go straight to gmin stepping.
+        if node_sets is START_SETS and OP_FAILED.search((folder / f"run_{steps[0]}_0.log").read_text(errors="replace")):
+            self.node_sets = START_SETS[1:]
         with self.lock:
             spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
             spent[0] += 1
