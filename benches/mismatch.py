@@ -262,8 +262,8 @@ class Runs:
         node_sets = self.node_sets
         result = run(self.env, name, stop, steps, node_sets=node_sets, text=lambda node_set, step: sample_deck(
             self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9))
-        # At ff source stepping fails on every deck and costs about 6 CPU s a run, so once it has
-        # failed the later runs go straight to gmin stepping.
+        # At ff source stepping fails on every deck, so once it has failed the later runs go
+        # straight to gmin stepping.
         if node_sets is START_SETS and OP_FAILED.search((folder / f"run_{steps[0]}_0.log").read_text(errors="replace")):
             self.node_sets = START_SETS[1:]
         with self.lock:

@@ -33,7 +33,8 @@ reset pulse-width code 2. The run that made each figure is named beside it. Figu
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
 branch int13 with their repairs (doc/notes/matching-redesign-held.md); every figure here is from the
-first ring and buffer.
+first ring and buffer, except the mismatch rows, which are from the ring and buffers sized for
+matching.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -46,9 +47,9 @@ first ring and buffer.
 | spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
 | edge_spur_dbc (at most -35) | -56.00 | -59.67 | -52.92 | loop bench, transistor run, as above |
 | power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (10.91) | 23.56, **unmet** | (bench stopped) | mismatch bench in the clean-clone CI run of 131c45d, before the retune; 3.048 at ss on the merged ring and buffer (branch mismatch), **unmet** |
-| duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | as above; 49.458 at ss on the merged ring and buffer |
-| duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | as above; 50.777 at ss on the merged ring and buffer |
+| quad_err_deg (at most 3, ss) | (1.872) | 2.173 | (1.477) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 50c23f5 at tt, 2790510 at ss and ff) |
+| duty_min_pct (at least 47.5) | 49.449 | 49.377 | 49.452 | as above |
+| duty_max_pct (at most 52.5) | 50.391 | 50.413 | 50.371 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
 | pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
@@ -198,24 +199,37 @@ fin, at every corner). Positive values lower the threshold's magnitude. The benc
 device has a value of its own and none is zero, that the shifts over their own sigma have a sigma
 near 1, and that a sample's frequency run and its confirming run drew the same shifts.
 
-Every sample is judged at 4.0 GHz, as the locked loop would run it (measure/retune.py):
+Every sample is judged at 4.0 GHz, as the locked loop would run it (measure/retune.py). Every run
+starts from the balanced operating point and the ring is kicked by a dip in ring_en at 40 to 80 ps,
+as in the loop bench's open-loop deck, and no reference edge falls in any run.
 
-1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window, a
-   walk to the nearest band, and five points over that band's window. One 8 ns nominal run gives the
-   settled frequency, so that the short runs' targets carry the ring's drift after its start
-   (doc/notes/mismatch-frequency-drift.md).
-2. A sample's first run at the nominal preset gives its frequency ratio to the nominal curve, and
-   from that its band and vctrl. A sample that moves band gets a run on the new band, and vctrl is
-   taken from its own points (at most four frequency runs after the first).
-3. One confirming run must land within 20 MHz of 4.0 GHz. The spacing and duty figures come from it:
-   from the rising edges of the four clocks at vdd/2, each adjacent pair's spacing error from 90
-   degrees, averaged over the window's whole cycles, and every clock's duty cycle.
+1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window and
+   a walk to the band whose middle lies nearest 4.0 GHz. One 8 ns nominal run there (the drift run)
+   gives the settled frequency, the drift of the short windows and the clocks' start transient
+   (doc/notes/mismatch-frequency-drift.md, doc/notes/mismatch-start-transient.md). The walk then
+   continues against the short window's target, and five points over the preset band's window give
+   the preset.
+2. A sample's first run at the nominal preset (a frequency run, read from 0.5 to 1.1 ns) gives its
+   frequency ratio to the nominal curve, and from that its band and vctrl.
+3. A confirming run there (read from 1.0 to 2.0 ns, 2 ps step) must land within 20 MHz of 4.0 GHz
+   plus that window's drift. A confirming run that misses becomes a point of the sample's own, and
+   the sample is retuned from it and confirmed again, three runs at most. The spacing and duty
+   figures come from the accepted run: from the rising edges of the four clocks at vdd/2, placed on
+   a cubic through the samples either side, each adjacent pair's spacing error from 90 degrees,
+   averaged over the window's whole cycles, and every clock's duty cycle. Each figure is taken less
+   the nominal's own start transient, the drift run's difference between the confirming window and
+   5 to 8 ns.
 
-The bench prints every sample's seed, band, vctrl, frequency error and figures, then the worst
-absolute spacing error (quad_err_deg) with its seed and pair, the lowest and highest duty cycle with
-theirs, the sigma of the spacing error and the ring's share of it (from the zero crossings of stages
-0 and 2), the nominal figures, and its CPU and wall seconds by kind of run. A sample that no band
-brings to 4.0 GHz, whose confirming run misses 20 MHz, or whose operating point is not found is
+The correction removes the part of the start transient that every sample shares. Each sample's own
+buffers add a part that decays over several ns: at ss four samples read within 0.33 deg and 0.09%
+of their own figures at 5 to 8 ns (doc/notes/mismatch-start-transient.md).
+
+The bench prints every sample's seed, band, vctrl, frequency error, missed confirming runs and
+figures, then the worst absolute spacing error (quad_err_deg) with its seed and pair, the lowest and
+highest duty cycle with theirs, the same three without the correction, the sigma of the spacing
+error and the ring's share of it (from the zero crossings of stages 0 and 2), the nominal figures
+and the drift run's settled ones, and its CPU and wall seconds by kind of run. A sample that no band
+brings to 4.0 GHz, whose confirming runs all miss 20 MHz, or whose operating point is not found is
 printed as FAILED with its reason, never dropped, and the bench then exits 1, so signoff counts the
 rows as not measured. BOXELDER_MISMATCH_BLOCKS limits the draw to named subcircuits or device-name
 prefixes (d2c_buffer.nin), and BOXELDER_SAMPLES shortens such exploratory runs.
@@ -223,25 +237,26 @@ prefixes (d2c_buffer.nin), and BOXELDER_SAMPLES shortens such exploratory runs.
 groups are in measure/shares.py) and writes the table of each group's spacing sigma, worst spacing
 and duty sigma into the bench's run folder.
 
-The bench at ss on the ring and buffer sized for matching (branch mismatch, merged with them,
-`make mismatch CORNER=ss`, schematic) retuned all 20 samples within 2.05 MHz and gave 3.048 deg (seed
-20, ck0 to ck90), duty from 49.458 to 50.777%, and a spacing sigma of 0.908 deg, 1322 CPU s. The
-first design's figures before the retune, each sample at its own frequency (`make mismatch`, seeds 1
-to 20, schematic):
+On the ring and buffers sized for matching, with the kicked start, every sample at every corner was
+retuned and accepted (`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml mismatch --corner C`,
+seeds 1 to 20, schematic, on 2790510 at ss and ff and 50c23f5 at tt, which differs only in skipping
+source stepping once it fails):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | 12, 0.3551 V |
-| nominal spacing error (deg), duty cycle (%) | 0.03, 50.21 to 50.22 | 0.05, 50.22 | 0.02, 50.35 to 50.36 |
-| sample frequencies (GHz) | 2.29 to 5.44 | 3.01 to 4.73 | 1.58 to 6.33 |
-| spacing error sigma (deg), ring's share | 3.63, 2.35 | 5.54, 2.12 | 3.54, 2.69 |
-| worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | +10.66, seed 17, ck0 to ck90 |
-| lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | 47.80, seed 7, ck90 |
-| highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | 53.05, seed 12, ck0 |
+| preset band, vctrl | 7, 0.3796 V | 4, 0.2914 V | 10, 0.3586 V |
+| nominal spacing error (deg), duty cycle (%) | 0.049, 49.929 to 49.947 | 0.028, 49.883 to 49.907 | 0.078, 49.912 to 49.961 |
+| sample frequencies at the preset (GHz) | 3.962 to 4.175 | 3.979 to 4.100 | 3.951 to 4.276 |
+| band moves, missed confirming runs, largest retune error | 7, 3, 12.16 MHz | 10, 0, 15.96 MHz | 8, 1, 15.92 MHz |
+| spacing error sigma at the clocks and at the ring's zero crossings (deg) | 0.589, 0.685 | 0.700, 0.620 | 0.571, 0.807 |
+| worst spacing error (deg) | -1.872, seed 20, ck0 to ck90 | -2.173, seed 20, ck0 to ck90 | -1.477, seed 20, ck0 to ck90 |
+| lowest duty cycle (%) | 49.449, seed 20, ck0 | 49.377, seed 20, ck0 | 49.452, seed 20, ck0 |
+| highest duty cycle (%) | 50.391, seed 14, ck90 | 50.413, seed 14, ck90 | 50.371, seed 14, ck90 |
+| the same three without the correction | 1.759, 49.515, 50.461 | 2.123, 49.400, 50.520 | 1.572, 49.510, 50.458 |
+| CPU s (frequency, drift, confirming runs) | 891 (340, 65, 485) | 853 (319, 71, 463) | 1243 (554, 81, 608) |
 
-On the first design the bias block's ring current spreads the samples so far that at ff seeds 6 and
-19 are reached by no band (1.82 and 2.03 GHz at the preset), which the bench prints as failures
-(doc/notes/quadrature-mismatch.md).
+The first design's figures, each sample at its own frequency before the retune, were 10.84, 14.39
+and 10.66 deg at tt, ss and ff, and duty cycles from 46.27 to 55.08% (doc/notes/quadrature-mismatch.md).
 
 ## Run time
 
@@ -254,7 +269,7 @@ user time.
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
 | ring | 8 | wall 455 to 474 s a corner (the bench on main prints no CPU time yet) | CI on 4aa5944 |
-| mismatch | 15 | 28.7, 25.3, 29.6 (tt, ss, ff), over its share | CI on 4aa5944 |
+| mismatch | 15 | 14.9, 14.2, 20.7 (tt, ss, ff), over its share at ff | signoff sim mismatch with two runs at a time, 50c23f5 at tt, 2790510 at ss and ff |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
 | relock (three temperatures) | 5 | about 10 (204.5 CPU s a run at tt and 25 C), over its share | signoff sim relock at tt, 25 C, on 27d9a53 |
@@ -283,7 +298,7 @@ Two commands serve a user:
 | `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 10 minutes and 560 to 640 CPU s a corner |
 | `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
 | `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 260 CPU s a temperature |
-| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 22 minutes |
+| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds by kind of run and wall time. It takes 7 to 13 minutes with BOXELDER_PROCESSES=2 |
 | `make mismatch-shares CORNER=ss` | the mismatch bench with mismatch on one device group at a time, six retuned samples each, and the table of each group's share |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
