@@ -37,9 +37,9 @@ confirming runs now take 2 ps with the cubic, where they took 1 ps with a line.
 
 Seeds 1 to 4 and the nominal deck were run for 8 ns at 2 ps at the ss preset (band 4, 0.2844 V),
 through the same scratch driver on 46e5c77, and read with fine_crossings. Each sample is compared
-with its own figures over 5 to
-8 ns. Corrected means less the nominal's own difference between the window and 5 to 8 ns, which is
-what the bench now does. The largest difference over the four samples:
+with its own figures over 5 to 8 ns. Corrected means less the nominal's own difference between the
+window and 5 to 8 ns, which is what the bench now does. The largest difference over the four
+samples:
 
 | window (ns) | spacing (deg) | spacing, corrected | duty (%) | duty, corrected |
 |---|---|---|---|---|
