@@ -139,6 +139,16 @@ yet the table says pending, and signoff/pending carries the same item.
        model starts from that sample. In signoff sim relock at ss, tt and ff on a4d22ec the first
        cycle runs 103 to 1364 ppm below the last and the second within 49 ppm of it, and the model
        starts 0.43 to 5.59 ps earlier than the first sample alone gives
+   * - R22
+     - A self-biased stage that switches rail to rail centres its input on its output's mean, not
+       on its trip point, so 10 mV between the two at 0.1 V of swing gives about 1% of duty.
+     - minor
+     - The buffer's self-biased first stage is kept linear through the crossing by its diode loads
+       (gain near 5).
+     - d2c_buffer bench (benches/d2c_buffer.sp, schematic, on eecb54a): small-signal first-stage
+       gain 5.24, 4.85 and 5.33 at tt, ss and ff; nominal duty of the four clocks after 4 ns
+       49.945 to 49.963%, 49.880 to 49.921% and 49.946 to 49.963%, and 49.833 to 49.875% at ss with
+       wire = 2, all within 50 plus or minus 0.3%
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
