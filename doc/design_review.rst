@@ -109,7 +109,7 @@ yet the table says pending, and signoff/pending carries the same item.
        either side at every corner; a sample that no band retunes is a printed failure.
      - branch ring: a beta multiplier of its own for the ring, long mirrors, ring current sigma
        1.4, 3.0 and 4.1% at ss, tt and ff from six samples, coverage at nominal and 12% either side
-       at every corner (ring bench). It waits on its branch (doc/notes/matching-redesign-held.md),
+       at every corner (ring bench). It waits on its branch (doc/notes/matching-redesign.md),
        so main's ring still spreads and the mismatch bench prints the samples no band reaches as
        failures; pending
    * - R15
@@ -295,7 +295,7 @@ below with their fixes.
        matching (branches buffer, ring and wake).
      - mismatch bench on the merged ring and buffer at ss: 3.048 deg (seed 20, ck0 to ck90), duty
        49.46 to 50.78%, spacing sigma 0.908 deg (ring 0.622, buffers 0.784; shares table in
-       doc/notes/quadrature-mismatch.md). Held off main (doc/notes/matching-redesign-held.md), so
+       doc/notes/quadrature-mismatch.md). Held off main (doc/notes/matching-redesign.md), so
        CI still measures the first design; the rows stand in signoff/pending
    * - Q2
      - Samples judged away from 4 GHz, 1.58 to 6.33 GHz at ff at the fixed preset.
