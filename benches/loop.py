@@ -21,7 +21,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error, window_offset  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
-from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
+from measure.ringfit import delay_after, ring_waveform, settled_frequency, slope_at_zero  # noqa: E402
 from measure.step_response import (first_pumped, held_point_errors, normalised, ring_start, start_offset,  # noqa: E402
                                    step_mismatch_pct)
 from measure.tuning import next_vctrl  # noqa: E402
@@ -38,6 +38,9 @@ FORCE = (40e-12, 80e-12)
 FIRST_EDGE = 2.0e-9          # nominal first reference edge, before the initial-error shift
 FIT_START = 1.2e-9           # the ring has its full swing from here
 TUNE_STOP = 4.0e-9
+# After the kick the ring still runs fast and settles with a time constant of 0.4 to 0.7 ns (tt: 5.4 MHz
+# over 1.2 to 4 ns, 18.5 MHz over 0.9 to 1.9 ns). Every open-loop frequency is therefore the settled
+# one that measure.ringfit.settled_frequency extrapolates from the crossings, not the window's average.
 CONFIRM_STOP = FIRST_EDGE + T_REF + 1.0e-9
 
 # PRESET SEARCH
@@ -123,6 +126,7 @@ RING_N = "v(xcore.ph0n)"
 HELD_P = "v(xcore.hold0p)"
 HELD_N = "v(xcore.hold0n)"
 PFD_REF = "v(xcore.xpfd.ref_d)"
+BAND_SUM = "v(xcore.xvco.band_sum)"
 
 # OPERATING POINT
 # Nets that reach only gates and off devices leave the operating point singular, and only rshunt 1e10
@@ -419,6 +423,12 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
         lines += ["", "* OPEN LOOP", f"vforce vctrl 0 {vctrl_forced:.6g}"]
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
+    if logic is not None and logic.get("band_sum") is not None:
+        # The operating point sees pll_ctrl's reset band, and the band written a few ps later would
+        # leave the 4 pF on band_sum settling for tens of ns (the ring 7% slow at ss 1.5 ns after
+        # the wake). In the chip the band is written long before the wake, so the node starts at the
+        # preset band's level, read from the preset run.
+        lines.append(f".ic {BAND_SUM}={logic['band_sum']:.6g}")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"stop when time > {SHUNT_RELEASE:.3g}",
               f"tran 1p {stop:.6g} 0 {max_step}",
@@ -519,7 +529,7 @@ def parallel(jobs):
 
 # OPEN-LOOP RING
 TUNE_SAVES = [RING_P, RING_N]
-CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
+CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)", BAND_SUM]
 
 
 def open_loop(env, band, vctrl, n, name, confirm=False):
@@ -530,6 +540,7 @@ def open_loop(env, band, vctrl, n, name, confirm=False):
     t = table.column("time")
     try:
         result["wave"] = ring_waveform(t, table.column(RING_P), table.column(RING_N), FIT_START)
+        result["settled"] = settled_frequency(t, table.column(RING_P) - table.column(RING_N), FIT_START)
     except MeasureError as error:
         raise BenchError(f"band {band} at {vctrl:.4f} V: {error}") from None
     result["table"] = table
@@ -548,6 +559,7 @@ class Search:
         self.low, self.high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
         self.middle = 0.5 * vdd
         self.points = {}
+        self.settling = {}
         self.runs = 0
 
     def measure(self, pairs):
@@ -561,7 +573,8 @@ class Search:
         if self.runs > SEARCH_RUNS + 3:
             raise BenchError(f"the preset search passed {SEARCH_RUNS + 3} open-loop runs")
         for band, vctrl, result in parallel(jobs) if jobs else []:
-            self.points[(band, round(vctrl, 6))] = result["wave"]["frequency"]
+            self.points[(band, round(vctrl, 6))] = result["settled"]["frequency"]
+            self.settling[(band, round(vctrl, 6))] = result["settled"]
 
     def band(self):
         # BAND AT THE MIDDLE OF THE WINDOW
@@ -629,12 +642,14 @@ def confirm_point(env, search, band, vctrl, vdd):
     ref_edges = crossings(t, table.column("v(ref_pad)"), level, "rising")
     samples = crossings(t, table.column(SAMPLE_CLOCK), level, "rising")
     div_edges = crossings(t, table.column("v(div)"), level, "rising")
-    period = 1 / wave["frequency"]
+    settled = result["settled"]
+    period = 1 / settled["frequency"]
     late = ring_zeros[ring_zeros > FIT_START]
     if not (ref_edges.size and samples.size and div_edges.size and late.size):
         raise BenchError("the preset run shows no reference edge, sample, divider edge or ring crossing")
     point = {
-        "frequency": wave["frequency"],
+        "frequency": settled["frequency"],
+        "settling": settled,
         "iso_delay": float(np.median(delay_after(iso_zeros[iso_zeros > late[0]], late, period))),
         "sample_delay": float(samples[0] - ref_edges[0]),
         "divider_delay": float(np.median(delay_after(div_edges, late, period))),
@@ -645,6 +660,7 @@ def confirm_point(env, search, band, vctrl, vdd):
     point["skew"], _ = sample_skew(t, table.column(SAMPLE_CLOCK), level, table.column(ISO_P) - table.column(ISO_N),
                                    table.column(HELD_P) - table.column(HELD_N))
     point["ring_period"] = period
+    point["band_sum"] = float(table.column(BAND_SUM)[0])
     return point
 
 
@@ -717,7 +733,7 @@ def after(table, start):
 LOGIC_START_SAVES = CONFIRM_SAVES + ["v(ring_en)", "v(pump_en)"]
 
 
-def logic_start(env, band, vctrl, n, error, vdd, libraries):
+def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None):
     """Reference phase step that puts the first pumped held point `error` after the locking crossing.
 
     In the start run the copy of the wake steps starts the ring on a reference edge through the same
@@ -729,7 +745,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
+                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0, "band_sum": band_sum})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -752,7 +768,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     # the same edge in the loop run
     moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
     settings = {"kind": "ctrl", "library": libraries["ctrl"], "jump": PRE_EDGE + RING_START_EDGES["ctrl"] * T_REF + T_REF / 4,
-                "shift": shift}
+                "shift": shift, "band_sum": band_sum}
     return settings, samples[first] + moved + shift, at_edge[first] - held[first]
 
 
@@ -1014,6 +1030,13 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
     print(f"preset_offset_mhz = {(point['frequency'] - search.target) / 1e6:.3f}")
+    settling = point["settling"]
+    print(f"preset_average_offset_mhz = {(settling['average'] - search.target) / 1e6:.3f}")
+    print(f"preset_settle_tau_ns = {settling['tau'] * 1e9:.3f}")
+    print(f"preset_band_sum_v = {point['band_sum']:.4f}")
+    print(f"preset_settle_excess_mhz = {settling['excess'] / 1e6:.2f}")
+    print("search_settle_mhz: " + " ".join(f"b{b}@{v:.4f}:{(entry['average'] - entry['frequency']) / 1e6:.2f}"
+                                          for (b, v), entry in sorted(search.settling.items())))
     print(f"preset_runs = {search.runs + 1}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"ring_amplitude_v = {point['wave']['amplitude']:.4f}")
@@ -1029,7 +1052,7 @@ def main():
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
         logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
-                                                                             libraries))
+                                                                             libraries, point["band_sum"]))
         stop = first_sample + cycles * T_REF + 0.2e-9
         whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
@@ -1072,7 +1095,8 @@ def main():
         # The settling core's first guess takes the preset run's sampler skew.
         fit = settling_fit(search, band, point)
         (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
-            lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)),
+            lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
+                                                                          point["band_sum"])),
             lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
                                                                             fit, point["skew"])),
         ])
