@@ -529,7 +529,8 @@ def parallel(jobs):
 
 # OPEN-LOOP RING
 TUNE_SAVES = [RING_P, RING_N]
-CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)", BAND_SUM]
+PLACEMENT_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
+CONFIRM_SAVES = PLACEMENT_SAVES + [BAND_SUM]      # the fitted ring of the settling core has no band_sum
 
 
 def open_loop(env, band, vctrl, n, name, confirm=False):
@@ -681,7 +682,7 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
     tries = []
     for attempt in range(PLACEMENT_RUNS):
         result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, SETTLING_STEPS, band=band,
-                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
+                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=PLACEMENT_SAVES, fit=fit, lanes=False)
         table = read_table(result["folder"] / "table.txt")
         _, held, at_edge = sample_errors(table, vdd)
         if not held.size:
