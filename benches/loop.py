@@ -111,6 +111,11 @@ WAKE = 0.44e-9
 START_WAKE = WAKE
 RING_START_EDGES = {"ctrl": 1, "copy": 1}
 FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
+HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
+# The start run runs pll_ctrl itself with an even reference. With the copy of the wake steps the
+# ring ran 0.3% faster for its first few ns in the transistor run than in the start run at ss, and
+# the first pumped sample landed 15 ps from where the start run put it.
+START_KIND = "ctrl"
 START_SPAN = 3               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
@@ -734,7 +739,7 @@ def after(table, start):
 LOGIC_START_SAVES = CONFIRM_SAVES + ["v(ring_en)", "v(pump_en)"]
 
 
-def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None):
+def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None, skew=None):
     """Reference phase step that puts the first pumped held point `error` after the locking crossing.
 
     In the start run the copy of the wake steps starts the ring on a reference edge through the same
@@ -746,7 +751,8 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None):
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0, "band_sum": band_sum})
+                 logic={"kind": START_KIND, "library": libraries[START_KIND], "jump": None, "shift": 0.0,
+                        "band_sum": band_sum})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -754,7 +760,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None):
     edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
     if not (ring_on.size and pump_on.size) or edges.size < START_SPAN + 1:
         raise BenchError(f"the start run did not start the ring and enable the pump (see {result['folder']})")
-    ring_edge = RING_START_EDGES["copy"]
+    ring_edge = RING_START_EDGES[START_KIND]
     if not edges[ring_edge] < ring_on[0] < edges[ring_edge + 1]:
         raise BenchError(f"the start run started its ring after edge {np.searchsorted(edges, ring_on[0]) - 1}, "
                          f"not edge {ring_edge}")
@@ -764,7 +770,12 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None):
     if not first.size:
         raise BenchError("no sample after the pump was enabled in the start run")
     first = first[0]
-    shift = error - held[first]
+    reading = held[first]
+    if skew is not None and abs(reading) > HELD_REACH:
+        # The held value bends toward the end of the slope (-37 ps held for -59 ps at the clock edge
+        # at ss), so a sample that far out is placed from its clock edge and the preset's skew.
+        reading = at_edge[first] - skew
+    shift = error - reading
 
     # the same edge in the loop run
     moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
@@ -1053,7 +1064,7 @@ def main():
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
         logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
-                                                                             libraries, point["band_sum"]))
+                                                                             libraries, point["band_sum"], point["skew"]))
         stop = first_sample + cycles * T_REF + 0.2e-9
         whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
@@ -1097,7 +1108,7 @@ def main():
         fit = settling_fit(search, band, point)
         (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
             lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
-                                                                          point["band_sum"])),
+                                                                          point["band_sum"], point["skew"])),
             lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
                                                                             fit, point["skew"])),
         ])

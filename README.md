@@ -137,7 +137,9 @@ The loop bench (benches/loop.py) runs at each corner in five steps.
 
 1. Preset. Open-loop runs of the whole pll_core with vctrl forced pick the band whose frequency at
    mid-window is nearest N x 250 MHz, as the band search would, and then find vctrl by false position
-   on the measured points until the ring is within 1 MHz of its target.
+   on the measured points until the ring is within 1 MHz of its target. Each frequency is the one the
+   ring settles to after its start kick, fitted from its crossings
+   (doc/notes/loop-bench-kick-start.md).
 2. Fit. The preset run gives the stage-0 waveform as a Fourier series in the ring's phase, the ring's
    tuning as the measured points, the divider's delay after the ring crossing, and the sampler's delays.
 3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
@@ -165,7 +167,8 @@ clock edges that ends at 0.38 ns, before the first reference edge, while the ana
 operating point with the ring stopped (doc/notes/loop-cosim-start.md). pll_ctrl takes the wake on the
 first reference edge and starts the ring on the next, releases the divider and dz_pfd, clears iso and
 enables the gm pump, as after a real standby. Its outputs reach the pins through kit inverters, and
-the analog outputs reach it through two kit inverters each. Every reference edge after the one that
+the analog outputs reach it through two kit inverters each. The operating point sees pll_ctrl's
+reset band, so band_sum starts at the preset band's level from the preset run. Every reference edge after the one that
 starts the ring is moved by one phase step, found by a short start run, so that the first pumped
 sample lands 20 ps (transistor run) or 40 ps (make loop) after the locking crossing.
 
