@@ -77,6 +77,44 @@ The start run now runs pll_ctrl itself with an even reference, so it matches the
 to the reference step, and a first held error beyond 30 ps is read from the clock edge less the
 preset run's sampler skew.
 
+## Result at ss
+
+`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml loop --corner ss` on 29df357 ran every step
+and printed every figure, then exited 1 because the settling run stays outside a tenth of its step
+until cycle 32, after its lock window opened at cycle 28.
+
+| figure | ss |
+|---|---|
+| preset offset, settled (window average) | -0.455 MHz (+1.321) |
+| lock_err_ps (settling run, last 20 of 48 cycles) | 4.446 |
+| count_err | 0 |
+| spur_dbc, edge_spur_dbc | -68.15, -64.05 |
+| power_mw | 8.082 |
+| transistor run: first error, last error | 15.61, -3.23 ps (right sign) |
+| step_mismatch_pct (10 cycles) | 58.08 |
+
+The settling run undershoots to -5.36 ps at cycle 18 and creeps back by about 0.1 ps a cycle
+(-2.47 ps at cycle 47), so the lock figure reads that tail. The transistor run's error rises from
+12.31 ps at its first pumped sample to 15.61 ps on the next before it falls, while the model falls
+from the first cycle (10.18 ps), which sets the mismatch. Its ring still moves against the
+model's after the wake at ss, and we have not found which node does it.
+
 ## Costs
 
-The bench prints CPU by step. Neither change adds a run.
+| step | CPU s at ss, before (46e5c77) | after (29df357) |
+|---|---|---|
+| preset search | 272 | 345 |
+| preset run | 198 | 281 |
+| start run | 122 | 202 |
+| settling placement | 13 | 22 |
+| settling run | 280 | 489 |
+| transistor run | 549 (stopped at its check) | 818 (15.48 CPU s/ns) |
+| logic build | 15 | 23 |
+| fit | not reached | 435 |
+| whole bench | 1746 | 2617 |
+
+The search and preset runs did not change between the two, so the rise of a third in their CPU
+seconds comes from the machine's load (another loop bench ran beside it). The start run now
+co-simulates pll_ctrl, which costs about 60% more than the copy. No cut was made. Cutting the
+search's runs from 4 ns to 3 ns would save about 7 runs x 1 ns at about 9 CPU s/ns, and the settled
+fit then moves by up to 0.49 MHz (the tune tables of both runs cut at 3 ns).
