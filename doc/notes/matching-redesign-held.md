@@ -88,3 +88,79 @@ is from the schematic, one corner at a time through `signoff sim`, on that branc
   100 ps later (doc/notes/ring-balanced-start.md on that branch). ff and the other benches were not
   run on it.
 - Then every bench rerun at every corner and the merge.
+
+## The second integration (commit 457de9e)
+
+Branch int20 rebuilt the redesign from main's history (the merges b9b9cc8 and 60b34bc, reverted
+since) and mends the faults above another way. Its whole history is kept in main's (merged with
+the tree of main kept, commit 5d74697), so `git diff main 457de9e` gives the redesign as it stands.
+Every figure below is from the schematic, `signoff sim signoff/boxelder.toml BENCH --corner C` on
+the commit named.
+
+- The ring's tail gate diode runs at four times the band current (Ncopy_p 2560 fins, Ntail_bias
+  640 fins) with 4 pF on band_sum, so the tail gate recovers from the start kick in about 0.8 ns.
+- The buffer and dummy stages are 1.5 times the first coupled buffer's, with 18 fF couplings and a
+  200 kohm feedback resistor. The coupling's time constant is about 1.5 ns, so every coupling
+  recovers from the ring's forced state by itself and nothing is switched on the ring. The
+  open-loop decks kick the balanced ring with a 40 ps dip in ring_en instead of a 260 ps forced
+  state, which would charge the fast couplings.
+- The ring's start state is held on ph2n, which lands the first pumped sample within 32 ps of the
+  lock point at every corner and temperature.
+- Every device longer than 20 nm says how many kit gates in series it stands for, and
+  doc/notes/long-devices.md on that commit compares a 24-gate stack of the tail mirror with its
+  l = 500n stand-in (benches/long_device.sp, 23c58eb).
+
+| bench (commit) | tt | ss | ff |
+|---|---|---|---|
+| ring (9b150fa): uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | 0, 3.188, 5.369, 0.669 | 0, 3.304, 5.196, 0.530 | 0, 2.975, 5.454, 0.716 |
+| ring (9b150fa): coverage at 0.88 and 1.12 of the ring current | 0 MHz uncovered | 0 | 0 |
+| ring (9b150fa): ring power at the 4.0 GHz preset (mW), CPU s | 5.130, 335 | 3.820, 294 | 6.580, 461 |
+| mismatch (50c23f5 tt, 2790510 ss and ff): quad_err_deg | 1.872 | 2.173 | 1.477 |
+| mismatch: duty_min_pct, duty_max_pct | 49.449, 50.391 | 49.377, 50.413 | 49.452, 50.371 |
+| mismatch: samples measured at 4.0 GHz within 20 MHz, CPU s | 20 of 20, 891 | 20 of 20, 853 | 20 of 20, 1243 |
+| d2c_buffer (f009efd): nominal duty after 4 ns (%) | 49.945 to 49.963 | 49.880 to 49.921 | 49.946 to 49.963 |
+| d2c_buffer: wake, ring frequency in reference cycles 1 to 3 (GHz) | 4.00345, 4.00179, 4.00173 | 4.00578, 4.00145, 4.00138 | 4.00702, 4.00180, 4.00180 |
+| d2c_buffer: wake, clocks within 0.3 deg and 0.3% from (ns) | 8.48 | 10.21 | 5.97 |
+| d2c_buffer: one buffer, one dummy (uW) | 750.7, 648.0 | 509.7, 423.6 | 1163.4, 1026.8 |
+| relock (a4d22ec): cycles at -40, 25, 125 C | 9, 11, 54 | 9, 9, 12 | 22, 28, none |
+| relock: err_ps at -40, 25, 125 C | 0.900, 1.234, 9.785 | 0.978, 1.259, 2.869 | 0.817, 1.451, none |
+| model (319e4f4 tt, 46e5c77 ss): pm_deg, bw_mhz at code 2 | 70.91, 9.592 | 72.30, 9.057 | not run |
+| loop (29df357, ss only) | not run | see below | not run |
+
+At ss and 25 C the d2c_buffer wake case holds the ring within 0.11% of its settled frequency in
+the first reference cycle after wake and within 0.002% in the second, where the settle switches of
+int13 pulled it by 17 to 18%. The mismatch bench at ff needed every buffer's squaring latch held
+resolved for the operating point, since eight samples found no operating point with the latch at
+its unstable balance. At ss and wire = 2 the nominal duty is 49.833 to 49.875%.
+
+## Why int20 did not land
+
+The loop bench at ss (29df357) gives lock_err_ps 4.446, count_err 0, spur_dbc -68.15, edge_spur_dbc
+-64.05 and power_mw 8.082, but step_mismatch_pct 58.08% against 20, and the bench exits 1 because
+the fitted settling run undershoots to -5.36 ps and creeps back about 0.1 ps a cycle, so it is not
+within a tenth of its step when its lock window opens at cycle 28. It took 2617 CPU s. The
+transistor run's error rises from 12.31 to 15.61 ps over its first pumped cycle before it falls,
+where the model falls from the start. Two slow settlings after the transistor run's start were
+found on the way:
+
+- pll_ctrl resets the band code to 0, and the preset band is written about 60 ps into the run, so
+  band_sum (4 pF and the gates of the long PMOS mirrors) settles for tens of ns. The ring ran
+  3.70 GHz at 6.3 ns and reached 4.0 GHz only at about 29 ns. The bench now sets band_sum at the
+  preset band's level for the operating point.
+- With that set, the transistor run's ring still ran 249.4 ps periods where the start run, with
+  the same wake, ran 250.1 ps (0.28%). The node that settles was not found. The couplings'
+  recovery accounts for about 0.1% in the first reference cycle only.
+
+The model's agreement row was met on main, so landing int20 would turn it into a miss, and it
+stays off main's tree. What comes next:
+
+- Find the node behind the 0.28% (band_sum, tail_bias, fine_sum or the ring's own beta multiplier)
+  by printing them through the transistor run, and either give the logic runs an operating point
+  at the preset codes or let the sequencer enable the pump a reference cycle later, after the
+  couplings and the bias have settled, so the first pumped sample sees the settled ring.
+- The settling run's slow creep at ss, then the loop bench at tt and ff, and the model bench at ff.
+- The jitter budget stops on the resized ring at tt and ss (its settle check reads 5.5 and 7.5%
+  with 0.5 fC kicks), so rj_ps is not printed.
+- CPU on int20, a corner: ring 294 to 461 s, mismatch 853 to 1243 s, relock 671 to 684 s, loop
+  2617 s at ss, model 579 to 635 s, d2c_buffer 194 to 222 s, all against the architecture's shares
+  except the ring's.
