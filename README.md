@@ -32,7 +32,7 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
-branch int13 with their repairs (doc/notes/matching-redesign-held.md); every figure here is from the
+commit 457de9e (branch int20, kept in main's history, doc/notes/matching-redesign-held.md); every figure here is from the
 first ring and buffer.
 
 | row (limit) | tt | ss | ff | run |
