@@ -3,7 +3,8 @@
 The ring sized for matching (branch ring), the AC-coupled clock buffer with its own dummy (branch
 buffer) and the buffer's settle switch (branch wake) were built and measured block by block, merged
 into main, and taken out again before landing, because two of their effects broke benches whose
-rows the design already met. Their figures and notes stay on the branches.
+rows the design already met. Those branches are gone, and int20 (the last section) carries
+the work in main's history.
 
 ## What the branches give
 
