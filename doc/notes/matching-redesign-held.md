@@ -75,7 +75,11 @@ is from the schematic, one corner at a time through `signoff sim`, on that branc
   44 and 5.812 ps at ss, 41 and 5.367 ps at ff. The closed switches run the ring 4% fast at tt, 17
   to 18% fast at ss and 1.5% slow at ff, and that phase lands in the first pumped sample.
 
-## What comes next
+## What int13 left open
+
+int20 (next section) answers the first four items: it has no switch, the ff samples find their
+operating point, and the buffer bench's common-mode and wire = 2 duty cases run on the running ring.
+The list as int13 left it:
 
 - A settle switch whose closed state loads the ring as the open one does at 4 GHz, and a wake
   sequence in which the switches have opened before the first pumped sample at every corner.
