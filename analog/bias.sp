@@ -4,11 +4,11 @@
 * The core runs close to weak inversion, where I = n*UT*ln(4)/R. A consumer's diode then has
 * gm = I/(n*UT) = ln(4)/R, so every Gm built from these currents tracks 1/R and Gm*R of the
 * loop stays fixed over the resistor spread.
-Ncore1 core_n core_n vss vss nmos_lvt l=40n nfin=4
-Ncore2 core_p core_n core_r vss nmos_lvt l=40n nfin=16 $ K = 4
+Ncore1 core_n core_n vss vss nmos_lvt l=40n nfin=4 $ 2 gates in series
+Ncore2 core_p core_n core_r vss nmos_lvt l=40n nfin=16 $ K = 4, 2 gates in series
 Rcore core_r vss {6.2k*r_spread}
-Npcore1 core_n core_p vdd vdd pmos_lvt l=40n nfin=4
-Npcore2 core_p core_p vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA, 2.5 uA per fin
+Npcore1 core_n core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Npcore2 core_p core_p vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA, 2.5 uA per fin, 2 gates in series
 
 * START-UP
 * A trickle of about 0.2 uA into the NMOS diode removes the zero-current state. A switched start-up
@@ -21,19 +21,30 @@ Cdecouple_n core_n vss {200f*c_spread}
 Cdecouple_p core_p vdd {200f*c_spread}
 
 * CURRENT OUTPUTS
-Nout_ring ib_ring core_p vdd vdd pmos_lvt l=40n nfin=8 $ 20 uA
-Nout_samp0 ib_samp0 core_p vdd vdd pmos_lvt l=40n nfin=4
-Nout_samp1 ib_samp1 core_p vdd vdd pmos_lvt l=40n nfin=4
-Nout_samp2 ib_samp2 core_p vdd vdd pmos_lvt l=40n nfin=4
-Nout_samp3 ib_samp3 core_p vdd vdd pmos_lvt l=40n nfin=4
-Nout_pump ib_pump core_p vdd vdd pmos_lvt l=40n nfin=4
-Nout_fll ib_fll core_p vdd vdd pmos_lvt l=40n nfin=4
+Nout_samp0 ib_samp0 core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Nout_samp1 ib_samp1 core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Nout_samp2 ib_samp2 core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Nout_samp3 ib_samp3 core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Nout_pump ib_pump core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
+Nout_fll ib_fll core_p vdd vdd pmos_lvt l=40n nfin=4 $ 2 gates in series
 
 * BUFFER TAIL GATE
 * One gate voltage for the eight d2c_buffer tails, which mirror this diode 8:1.
-Nout_buf vbn_buf core_p vdd vdd pmos_lvt l=40n nfin=6 $ 15 uA, about 110 uA in each buffer tail
-Nbuf_diode vbn_buf vbn_buf vss vss nmos_lvt l=40n nfin=2 $ same device and density as the tails
+Nout_buf vbn_buf core_p vdd vdd pmos_lvt l=40n nfin=6 $ 15 uA, about 110 uA in each buffer tail, 2 gates in series
+Nbuf_diode vbn_buf vbn_buf vss vss nmos_lvt l=40n nfin=2 $ same device and density as the tails, 2 gates in series
 Cdecouple_buf vbn_buf vss {200f*c_spread} $ holds the gate against tail-node kicks at twice the ring frequency
+
+* RING BETA MULTIPLIER
+* The ring current has a core of its own, large and long enough that its mismatch moves the ring
+* current by 1.2 to 2% (ss to ff). With K = 8 near weak inversion, dI/I = dV/(n*UT*ln 8), about
+* dV/62 mV at tt, where dV is the core's input-referred offset (doc/notes/ring-matching.md).
+Nring_core1 ring_core_n ring_core_n vss vss nmos_lvt l=40n nfin=256 $ 0.5 uA per fin, 0.88 mV sigma, 2 gates in series
+Nring_core2 ring_core_p ring_core_n ring_core_r vss nmos_lvt l=40n nfin=2048 $ K = 8, 0.31 mV sigma, 2 gates in series
+Rring_core ring_core_r vss {500*r_spread}
+Nring_pcore1 ring_core_n ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 128 uA, 0.25 uA per fin, gm/ID near 11 /V, 48 gates in series
+Nring_pcore2 ring_core_p ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 48 gates in series
+Rring_start vdd ring_core_n {2meg*r_spread} $ start-up trickle, as in the shared core
+Nout_ring ib_ring ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 128 uA, 0.63 mV sigma against Nring_pcore2's, 48 gates in series
 
 * MID-SUPPLY REFERENCE
 * Kept at 5 kohm so the preset of the 10 pF filter settles in well under 1 us.
@@ -44,6 +55,9 @@ Rmid_bot vmid vss {10k*r_spread}
 Cw_core_n core_n vss {0.15f*wire}
 Cw_core_p core_p vss {0.15f*wire}
 Cw_core_r core_r vss {0.15f*wire}
+Cw_ring_core_n ring_core_n vss {0.15f*wire}
+Cw_ring_core_p ring_core_p vss {0.15f*wire}
+Cw_ring_core_r ring_core_r vss {0.15f*wire}
 Cw_vbn_buf vbn_buf vss {2f*wire} $ runs to all eight buffers
 
 .ends bias

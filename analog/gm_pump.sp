@@ -39,11 +39,13 @@ Nrb_n pbias ib vss vss nmos_slvt l=20n nfin=2
 Nrb_p pbias pbias vdd vdd pmos_slvt l=20n nfin=2
 Nramp_src ramp_src pbias vdd vdd pmos_slvt l=20n nfin=4  $ 20 uA
 Nramp_sw ramp r1 ramp_src vdd pmos_lvt l=20n nfin=2
-Nramp_rst ramp r1 vss vss nmos_lvt l=20n nfin=2  $ clears 25 fF well inside the track phase
-Cramp ramp vss {2.2f*c_spread}  $ sets code 0 near 50 ps
-Ccode0 ramp bot0 {3.3f*c_spread}  $ 50 ps per code step
-Ccode1 ramp bot1 {6.6f*c_spread}
-Ccode2 ramp bot2 {13.2f*c_spread}
+Nramp_rst ramp r1 vss vss nmos_lvt l=20n nfin=2  $ clears 19 fF well inside the track phase
+* The capacitors set the loop bandwidth of the reset code 2 (128 ps at tt) in the middle of 9 to
+* 13 MHz over the corners (doc/notes/reset-code-bandwidth.md).
+Cramp ramp vss {1.69f*c_spread}  $ sets code 0 near 57 ps
+Ccode0 ramp bot0 {2.53f*c_spread}  $ about 40 ps per code step
+Ccode1 ramp bot1 {5.06f*c_spread}
+Ccode2 ramp bot2 {10.12f*c_spread}
 Nbot0 bot0 pulse0 vss vss nmos_lvt l=20n nfin=1
 Nbot1 bot1 pulse1 vss vss nmos_lvt l=20n nfin=1
 Nbot2 bot2 pulse2 vss vss nmos_lvt l=20n nfin=2  $ carries the largest share of the ramp current

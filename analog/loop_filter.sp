@@ -14,12 +14,12 @@ Npre_inv_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1
 * PUMP SWITCH
 * rvt at twice minimum length keeps the held filter's leakage low, and the switch only carries
 * pump current, so its resistance hardly matters.
-Niso_n iout iso_b vctrl vss nmos_rvt l=40n nfin=4  $ under 10 kohm over the window at ss
-Niso_p iout iso vctrl vdd pmos_rvt l=40n nfin=4
+Niso_n iout iso_b vctrl vss nmos_rvt l=40n nfin=4  $ under 10 kohm over the window at ss, 2 gates in series
+Niso_p iout iso vctrl vdd pmos_rvt l=40n nfin=4 $ 2 gates in series
 
 * PRESET SWITCH
-Npre_n vctrl preset vmid vss nmos_rvt l=40n nfin=4  $ small beside R, so preset settles in about 150 ns
-Npre_p vctrl preset_b vmid vdd pmos_rvt l=40n nfin=4
+Npre_n vctrl preset vmid vss nmos_rvt l=40n nfin=4  $ small beside R, so preset settles in about 150 ns, 2 gates in series
+Npre_p vctrl preset_b vmid vdd pmos_rvt l=40n nfin=4 $ 2 gates in series
 
 * WIRE LOADS
 Cw_zero zero vss {0.15f*wire}

@@ -25,36 +25,26 @@ xbias vdd vss ib_ring ib_samp0 ib_samp1 ib_samp2 ib_samp3 ib_pump ib_fll vmid vb
 xvco vdd vss band4 band3 band2 band1 band0 vctrl ring_en ib_ring ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring_vco
 
 * CLOCK BUFFERS
-* stage 0 and 2 drive the four clocks, stages 1 and 3 equal dummies
+* stage 0 and 2 drive the four clocks, stages 1 and 3 carry dummies with the same input load
 xbuf0 vdd vss ph0p ph0n ck0 vbn_buf d2c_buffer
 xbuf180 vdd vss ph0n ph0p ck180 vbn_buf d2c_buffer
 xbuf90 vdd vss ph2p ph2n ck90 vbn_buf d2c_buffer
 xbuf270 vdd vss ph2n ph2p ck270 vbn_buf d2c_buffer
-xdmy1a vdd vss ph1p ph1n dmy1a vbn_buf d2c_buffer
-xdmy1b vdd vss ph1n ph1p dmy1b vbn_buf d2c_buffer
-xdmy3a vdd vss ph3p ph3n dmy3a vbn_buf d2c_buffer
-xdmy3b vdd vss ph3n ph3p dmy3b vbn_buf d2c_buffer
+xdmy1a vdd vss ph1p ph1n d2c_dummy
+xdmy1b vdd vss ph1n ph1p d2c_dummy
+xdmy3a vdd vss ph3p ph3n d2c_dummy
+xdmy3b vdd vss ph3n ph3p d2c_dummy
 
 * phase lines
 Cl_ck0 ck0 vss {2f*wire}
 Cl_ck90 ck90 vss {2f*wire}
 Cl_ck180 ck180 vss {2f*wire}
 Cl_ck270 ck270 vss {2f*wire}
-Cl_dmy1a dmy1a vss {2f*wire}
-Cl_dmy1b dmy1b vss {2f*wire}
-Cl_dmy3a dmy3a vss {2f*wire}
-Cl_dmy3b dmy3b vss {2f*wire}
 
 * divider input copies on the other clocks, so every buffer sees the divider's load
-* The dummies carry no lane fanout, because their output load does not reach the ring through
-* the buffer's first stage.
 xdcp90 vss vdd ck90 dcp90 INVx2_ASAP7_75t_R
 xdcp180 vss vdd ck180 dcp180 INVx2_ASAP7_75t_R
 xdcp270 vss vdd ck270 dcp270 INVx2_ASAP7_75t_R
-xdcp1a vss vdd dmy1a dcp1a INVx2_ASAP7_75t_R
-xdcp1b vss vdd dmy1b dcp1b INVx2_ASAP7_75t_R
-xdcp3a vss vdd dmy3a dcp3a INVx2_ASAP7_75t_R
-xdcp3b vss vdd dmy3b dcp3b INVx2_ASAP7_75t_R
 
 * SAMPLERS
 * one on every stage for equal ring loading; stage 0 feeds the pump, stage 2 the null comparator

@@ -9,36 +9,39 @@ xstage2 vdd vss ph1p ph1n ph0p ph0n ph2p ph2n tail2_main tail2_sub ring_stage
 xstage3 vdd vss ph2p ph2n ph1p ph1n ph3p ph3n tail3_main tail3_sub ring_stage
 
 * INPUT MIRROR
-Nib ib ib vss vss nmos_lvt l=40n nfin=8 $ 20 uA from bias, 2.5 uA per fin
+* Every mirror from here to the tails is long, so it runs at a gm/ID near 11 /V at tt where
+* 40 nm devices ran near 17, and the ring current's sigma stays within 4% (doc/notes/ring-matching.md).
+Nib ib ib vss vss nmos_lvt l=1u nfin=256 $ 128 uA from bias at 0.5 uA per fin, 0.88 mV sigma, 48 gates in series
 
 * BAND DAC
-* The band current is 9 + code units of 2.5 uA. Switches sit at the sources, sized with
+* The band current is 8 + code units of 10 uA. Switches sit at the sources, sized with
 * their mirror so every bit sees the same drop.
-Noffset band_sum ib dac_off vss nmos_lvt l=40n nfin=9 $ 9 units put code 0 near 2.5 GHz
-Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=9 $ always on, matches the bit switches
-Nbit0 band_sum ib dac0 vss nmos_lvt l=40n nfin=1
-Nsw0 dac0 band0 vss vss nmos_lvt l=20n nfin=1
-Nbit1 band_sum ib dac1 vss nmos_lvt l=40n nfin=2
-Nsw1 dac1 band1 vss vss nmos_lvt l=20n nfin=2
-Nbit2 band_sum ib dac2 vss nmos_lvt l=40n nfin=4
-Nsw2 dac2 band2 vss vss nmos_lvt l=20n nfin=4
-Nbit3 band_sum ib dac3 vss nmos_lvt l=40n nfin=8
-Nsw3 dac3 band3 vss vss nmos_lvt l=20n nfin=8
-Nbit4 band_sum ib dac4 vss nmos_lvt l=40n nfin=16
-Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=16
+Noffset band_sum ib dac_off vss nmos_lvt l=1u nfin=160 $ 8 units put band 0 near 3.1 GHz at ss, below 3.5 GHz with 12% more current, 48 gates in series
+Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=32 $ always on, matches the bit switches
+Nbit0 band_sum ib dac0 vss nmos_lvt l=1u nfin=20 $ 20 fins a unit of 10 uA, 48 gates in series
+Nsw0 dac0 band0 vss vss nmos_lvt l=20n nfin=4
+Nbit1 band_sum ib dac1 vss nmos_lvt l=1u nfin=40 $ 48 gates in series
+Nsw1 dac1 band1 vss vss nmos_lvt l=20n nfin=8
+Nbit2 band_sum ib dac2 vss nmos_lvt l=1u nfin=80 $ 48 gates in series
+Nsw2 dac2 band2 vss vss nmos_lvt l=20n nfin=16
+Nbit3 band_sum ib dac3 vss nmos_lvt l=1u nfin=160 $ 48 gates in series
+Nsw3 dac3 band3 vss vss nmos_lvt l=20n nfin=32
+Nbit4 band_sum ib dac4 vss nmos_lvt l=1u nfin=320 $ 48 gates in series
+Nsw4 dac4 band4 vss vss nmos_lvt l=20n nfin=64
 
 * BAND CURRENT TO THE TAILS
-Nband_p band_sum band_sum vdd vdd pmos_lvt l=40n nfin=16 $ up to 100 uA, 6 uA per fin
-Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=40n nfin=16 $ 1:1
-Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=40n nfin=20
-Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=40n nfin=52 $ 2.6 band: 59 to 260 uA
-Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=40n nfin=52
-Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=40n nfin=52
-Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=40n nfin=52
-Ntail0_sub tail0_sub tail_bias vss vss nmos_lvt l=40n nfin=17 $ 0.33 of the main tail at the bottom of the window
-Ntail1_sub tail1_sub tail_bias vss vss nmos_lvt l=40n nfin=17
-Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=40n nfin=17
-Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=40n nfin=17
+Nband_p band_sum band_sum vdd vdd pmos_lvt l=500n nfin=640 $ 80 to 390 uA, 0.25 uA per fin at band 8 keeps the fine sources' headroom, 24 gates in series
+Ncopy_p tail_bias band_sum vdd vdd pmos_lvt l=500n nfin=2560 $ 4:1, so the tail gate line recovers from the start kick in 0.8 ns, 24 gates in series
+Cband_sum band_sum vdd {4p*c_spread} $ bias-noise filter that the faster tail gate gave up
+Ntail_bias tail_bias tail_bias vss vss nmos_lvt l=500n nfin=640 $ 1.0 uA per fin at band 8, 0.56 mV sigma, 24 gates in series
+Ntail0_main tail0_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 2.44 of the diode, 9.75 band: 0.78 to 3.8 mA, 24 gates in series
+Ntail1_main tail1_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 24 gates in series
+Ntail2_main tail2_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 24 gates in series
+Ntail3_main tail3_main tail_bias vss vss nmos_lvt l=500n nfin=1560 $ 24 gates in series
+Ntail0_sub tail0_sub tail_bias vss vss nmos_lvt l=500n nfin=510 $ 0.33 of the main tail at the bottom of the window, 24 gates in series
+Ntail1_sub tail1_sub tail_bias vss vss nmos_lvt l=500n nfin=510 $ 24 gates in series
+Ntail2_sub tail2_sub tail_bias vss vss nmos_lvt l=500n nfin=510 $ 24 gates in series
+Ntail3_sub tail3_sub tail_bias vss vss nmos_lvt l=500n nfin=510 $ 24 gates in series
 
 * FINE STEERING
 * Four weak-inversion pairs compare vctrl with taps spread evenly from 0.32 to 0.68 of vdd, so the
@@ -49,35 +52,37 @@ Rtap_43 ref4 ref3 {42k*r_spread}
 Rtap_32 ref3 ref2 {42k*r_spread}
 Rtap_21 ref2 ref1 {42k*r_spread}
 Rtap_bot ref1 vss {112k*r_spread}
-Nfine_src1 fine_cs1 band_sum vdd vdd pmos_lvt l=40n nfin=3 $ 3/16 of the band current each
-Nfine_src2 fine_cs2 band_sum vdd vdd pmos_lvt l=40n nfin=3
-Nfine_src3 fine_cs3 band_sum vdd vdd pmos_lvt l=40n nfin=3
-Nfine_src4 fine_cs4 band_sum vdd vdd pmos_lvt l=40n nfin=4 $ one fin more: above ref4 this source is short of headroom
-Nctrl1 vss vctrl fine_cs1 vdd pmos_slvt l=40n nfin=32 $ 32 fins keep the pair in weak inversion at the top band
-Nref1 fine_sum ref1 fine_cs1 vdd pmos_slvt l=40n nfin=32
-Nctrl2 vss vctrl fine_cs2 vdd pmos_slvt l=40n nfin=32
-Nref2 fine_sum ref2 fine_cs2 vdd pmos_slvt l=40n nfin=32
-Nctrl3 vss vctrl fine_cs3 vdd pmos_slvt l=40n nfin=32
-Nref3 fine_sum ref3 fine_cs3 vdd pmos_slvt l=40n nfin=32
-Nctrl4 vss vctrl fine_cs4 vdd pmos_slvt l=40n nfin=32
-Nref4 fine_sum ref4 fine_cs4 vdd pmos_slvt l=40n nfin=32
-Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=40n nfin=12
-Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=40n nfin=6 $ up to 0.41 band on each sub tail, 10 to 15% of frequency over the window
-Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=40n nfin=6
-Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=40n nfin=6
-Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=40n nfin=6
+Nfine_src1 fine_cs1 band_sum vdd vdd pmos_lvt l=500n nfin=120 $ 3/16 of the band current each, 24 gates in series
+Nfine_src2 fine_cs2 band_sum vdd vdd pmos_lvt l=500n nfin=120 $ 24 gates in series
+Nfine_src3 fine_cs3 band_sum vdd vdd pmos_lvt l=500n nfin=120 $ 24 gates in series
+Nfine_src4 fine_cs4 band_sum vdd vdd pmos_lvt l=500n nfin=160 $ a third larger: above ref4 this source is short of headroom, 24 gates in series
+Nctrl1 vss vctrl fine_cs1 vdd pmos_slvt l=40n nfin=128 $ 128 fins keep the pair in weak inversion at the top band, 2 gates in series
+Nref1 fine_sum ref1 fine_cs1 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nctrl2 vss vctrl fine_cs2 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nref2 fine_sum ref2 fine_cs2 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nctrl3 vss vctrl fine_cs3 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nref3 fine_sum ref3 fine_cs3 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nctrl4 vss vctrl fine_cs4 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nref4 fine_sum ref4 fine_cs4 vdd pmos_slvt l=40n nfin=128 $ 2 gates in series
+Nfine_bias fine_sum fine_sum vss vss nmos_lvt l=200n nfin=384 $ at most 0.34 uA per fin at band 8, so fine_sum leaves the reference devices their drop (doc/notes/ring-fine-headroom.md), 10 gates in series
+Nfine0 tail0_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ up to 1.5 band on each sub tail, 10 to 15% of frequency over the window, 10 gates in series
+Nfine1 tail1_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
+Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
+Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
 
 * START STATE
-* While ring_en is low ph0n is held at vdd against stage 0, so the ring restarts from the same
-* phase every time. Off copies on the other seven outputs keep the loading symmetric.
-Nstart ph0n ring_en vdd vdd pmos_slvt l=20n nfin=16 $ holds ph0n near vdd against 0.4 mA at the top band
-Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=16
-Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=16
+* While ring_en is low ph2n is held at vdd against stage 2, so the ring restarts from the same
+* phase every time. Off copies on the other seven outputs keep the loading symmetric. Holding ph2n
+* rather than ph0n starts the ring a quarter period on, which puts the first pumped sample near the
+* lock point (doc/relock.md).
+Nstart ph2n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
+Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy0n ph0n vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 
 * PHASE LINES
 Cph0p ph0p vss {2f*wire}

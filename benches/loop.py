@@ -21,7 +21,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew, sampler_phase_error, window_offset  # noqa: E402
 from measure.loop_figures import loop_figures, parse_arguments  # noqa: E402
-from measure.ringfit import delay_after, ring_waveform, slope_at_zero  # noqa: E402
+from measure.ringfit import delay_after, ring_waveform, settled_frequency, slope_at_zero  # noqa: E402
 from measure.step_response import (first_pumped, held_point_errors, normalised, ring_start, start_offset,  # noqa: E402
                                    step_mismatch_pct)
 from measure.tuning import next_vctrl  # noqa: E402
@@ -34,10 +34,13 @@ WINDOW_MARGIN = 0.2
 
 # ring_en is high for the operating point, which converges far more readily on the balanced ring,
 # and low between these times to set the start state
-FORCE = (40e-12, 300e-12)
+FORCE = (40e-12, 80e-12)
 FIRST_EDGE = 2.0e-9          # nominal first reference edge, before the initial-error shift
 FIT_START = 1.2e-9           # the ring has its full swing from here
 TUNE_STOP = 4.0e-9
+# After the kick the ring still runs fast and settles with a time constant of 0.4 to 0.7 ns (tt: 5.4 MHz
+# over 1.2 to 4 ns, 18.5 MHz over 0.9 to 1.9 ns). Every open-loop frequency is therefore the settled
+# one that measure.ringfit.settled_frequency extrapolates from the crossings, not the window's average.
 CONFIRM_STOP = FIRST_EDGE + T_REF + 1.0e-9
 
 # PRESET SEARCH
@@ -108,6 +111,11 @@ WAKE = 0.44e-9
 START_WAKE = WAKE
 RING_START_EDGES = {"ctrl": 1, "copy": 1}
 FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
+HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
+# The start run runs pll_ctrl itself with an even reference. With the copy of the wake steps the
+# ring ran 0.3% faster for its first few ns in the transistor run than in the start run at ss, and
+# the first pumped sample landed 15 ps from where the start run put it.
+START_KIND = "ctrl"
 START_SPAN = 3               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
@@ -123,6 +131,7 @@ RING_N = "v(xcore.ph0n)"
 HELD_P = "v(xcore.hold0p)"
 HELD_N = "v(xcore.hold0n)"
 PFD_REF = "v(xcore.xpfd.ref_d)"
+BAND_SUM = "v(xcore.xvco.band_sum)"
 
 # OPERATING POINT
 # Nets that reach only gates and off devices leave the operating point singular, and only rshunt 1e10
@@ -168,7 +177,8 @@ def edge_driver(pin, points, vdd):
 # FITTED RING, BUFFER AND DIVIDER
 # The settling core is pll_core itself with the ring, its buffers and the divider swapped for models
 # fitted at the corner, so its wiring cannot drift from the transistor core.
-FITTED = {"ring_vco": "fit_ring_vco", "d2c_buffer": "fit_d2c_buffer", "divider": "fit_divider"}
+FITTED = {"ring_vco": "fit_ring_vco", "d2c_buffer": "fit_d2c_buffer", "d2c_dummy": "fit_d2c_dummy",
+          "divider": "fit_divider"}
 # The behavioural divider counts in XSPICE gates; this much of the transistor divider's delay is
 # already inside it (bridges, flip-flop and output gates), measured on the model at 4 GHz.
 MODEL_DIVIDER_DELAY = 42.8e-12
@@ -227,6 +237,11 @@ def fitted_models(fit):
               "Bdrive drive vss V = 0.5*v(vdd)*(1 + tanh((v(inp) - v(inn))/50m))",
               "Rout drive out 1k",
               ".ends fit_d2c_buffer", "",
+              "* the dummies on stages 1 and 3 load the fitted ring as the fitted buffers do",
+              ".subckt fit_d2c_dummy vdd vss inp inn",
+              "Cinp inp vss 1f",
+              "Cinn inn vss 1f",
+              ".ends fit_d2c_dummy", "",
               "* FITTED DIVIDER",
               ".subckt fit_divider vdd vss clk divn4 divn3 divn2 divn1 divn0 div_rst div",
               "xcount vdd vss clk divn4 divn3 divn2 divn1 divn0 div_rst early bhv_divider",
@@ -413,6 +428,12 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
         lines += ["", "* OPEN LOOP", f"vforce vctrl 0 {vctrl_forced:.6g}"]
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
+    if logic is not None and logic.get("band_sum") is not None:
+        # The operating point sees pll_ctrl's reset band, and the band written a few ps later would
+        # leave the 4 pF on band_sum settling for tens of ns (the ring 7% slow at ss 1.5 ns after
+        # the wake). In the chip the band is written long before the wake, so the node starts at the
+        # preset band's level, read from the preset run.
+        lines.append(f".ic {BAND_SUM}={logic['band_sum']:.6g}")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"stop when time > {SHUNT_RELEASE:.3g}",
               f"tran 1p {stop:.6g} 0 {max_step}",
@@ -474,7 +495,7 @@ def ngspice(folder, log_path):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run(env, name, stop, steps, text=None, **settings):
+def run(env, name, stop, steps, text=None, node_sets=NODE_SETS, **settings):
     """One deck in its own folder, tried with each node set and then each maximum step in turn.
 
     `text(node_set, max_step)` gives the deck where it is not the loop deck of `settings`.
@@ -484,7 +505,7 @@ def run(env, name, stop, steps, text=None, **settings):
     started = time.monotonic()
     cpu = 0.0
     for step in steps:
-        for attempt, node_set in enumerate(NODE_SETS):
+        for attempt, node_set in enumerate(node_sets):
             if text is None:
                 (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, **settings))
             else:
@@ -513,7 +534,8 @@ def parallel(jobs):
 
 # OPEN-LOOP RING
 TUNE_SAVES = [RING_P, RING_N]
-CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
+PLACEMENT_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
+CONFIRM_SAVES = PLACEMENT_SAVES + [BAND_SUM]      # the fitted ring of the settling core has no band_sum
 
 
 def open_loop(env, band, vctrl, n, name, confirm=False):
@@ -524,6 +546,7 @@ def open_loop(env, band, vctrl, n, name, confirm=False):
     t = table.column("time")
     try:
         result["wave"] = ring_waveform(t, table.column(RING_P), table.column(RING_N), FIT_START)
+        result["settled"] = settled_frequency(t, table.column(RING_P) - table.column(RING_N), FIT_START)
     except MeasureError as error:
         raise BenchError(f"band {band} at {vctrl:.4f} V: {error}") from None
     result["table"] = table
@@ -542,6 +565,7 @@ class Search:
         self.low, self.high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
         self.middle = 0.5 * vdd
         self.points = {}
+        self.settling = {}
         self.runs = 0
 
     def measure(self, pairs):
@@ -555,7 +579,8 @@ class Search:
         if self.runs > SEARCH_RUNS + 3:
             raise BenchError(f"the preset search passed {SEARCH_RUNS + 3} open-loop runs")
         for band, vctrl, result in parallel(jobs) if jobs else []:
-            self.points[(band, round(vctrl, 6))] = result["wave"]["frequency"]
+            self.points[(band, round(vctrl, 6))] = result["settled"]["frequency"]
+            self.settling[(band, round(vctrl, 6))] = result["settled"]
 
     def band(self):
         # BAND AT THE MIDDLE OF THE WINDOW
@@ -623,12 +648,14 @@ def confirm_point(env, search, band, vctrl, vdd):
     ref_edges = crossings(t, table.column("v(ref_pad)"), level, "rising")
     samples = crossings(t, table.column(SAMPLE_CLOCK), level, "rising")
     div_edges = crossings(t, table.column("v(div)"), level, "rising")
-    period = 1 / wave["frequency"]
+    settled = result["settled"]
+    period = 1 / settled["frequency"]
     late = ring_zeros[ring_zeros > FIT_START]
     if not (ref_edges.size and samples.size and div_edges.size and late.size):
         raise BenchError("the preset run shows no reference edge, sample, divider edge or ring crossing")
     point = {
-        "frequency": wave["frequency"],
+        "frequency": settled["frequency"],
+        "settling": settled,
         "iso_delay": float(np.median(delay_after(iso_zeros[iso_zeros > late[0]], late, period))),
         "sample_delay": float(samples[0] - ref_edges[0]),
         "divider_delay": float(np.median(delay_after(div_edges, late, period))),
@@ -639,6 +666,7 @@ def confirm_point(env, search, band, vctrl, vdd):
     point["skew"], _ = sample_skew(t, table.column(SAMPLE_CLOCK), level, table.column(ISO_P) - table.column(ISO_N),
                                    table.column(HELD_P) - table.column(HELD_N))
     point["ring_period"] = period
+    point["band_sum"] = float(table.column(BAND_SUM)[0])
     return point
 
 
@@ -659,7 +687,7 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
     tries = []
     for attempt in range(PLACEMENT_RUNS):
         result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, SETTLING_STEPS, band=band,
-                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
+                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=PLACEMENT_SAVES, fit=fit, lanes=False)
         table = read_table(result["folder"] / "table.txt")
         _, held, at_edge = sample_errors(table, vdd)
         if not held.size:
@@ -711,7 +739,7 @@ def after(table, start):
 LOGIC_START_SAVES = CONFIRM_SAVES + ["v(ring_en)", "v(pump_en)"]
 
 
-def logic_start(env, band, vctrl, n, error, vdd, libraries):
+def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None, skew=None):
     """Reference phase step that puts the first pumped held point `error` after the locking crossing.
 
     In the start run the copy of the wake steps starts the ring on a reference edge through the same
@@ -723,7 +751,8 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
+                 logic={"kind": START_KIND, "library": libraries[START_KIND], "jump": None, "shift": 0.0,
+                        "band_sum": band_sum})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -731,7 +760,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
     if not (ring_on.size and pump_on.size) or edges.size < START_SPAN + 1:
         raise BenchError(f"the start run did not start the ring and enable the pump (see {result['folder']})")
-    ring_edge = RING_START_EDGES["copy"]
+    ring_edge = RING_START_EDGES[START_KIND]
     if not edges[ring_edge] < ring_on[0] < edges[ring_edge + 1]:
         raise BenchError(f"the start run started its ring after edge {np.searchsorted(edges, ring_on[0]) - 1}, "
                          f"not edge {ring_edge}")
@@ -741,12 +770,17 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries):
     if not first.size:
         raise BenchError("no sample after the pump was enabled in the start run")
     first = first[0]
-    shift = error - held[first]
+    reading = held[first]
+    if skew is not None and abs(reading) > HELD_REACH:
+        # The held value bends toward the end of the slope (-37 ps held for -59 ps at the clock edge
+        # at ss), so a sample that far out is placed from its clock edge and the preset's skew.
+        reading = at_edge[first] - skew
+    shift = error - reading
 
     # the same edge in the loop run
     moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
     settings = {"kind": "ctrl", "library": libraries["ctrl"], "jump": PRE_EDGE + RING_START_EDGES["ctrl"] * T_REF + T_REF / 4,
-                "shift": shift}
+                "shift": shift, "band_sum": band_sum}
     return settings, samples[first] + moved + shift, at_edge[first] - held[first]
 
 
@@ -1008,6 +1042,13 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
     print(f"preset_offset_mhz = {(point['frequency'] - search.target) / 1e6:.3f}")
+    settling = point["settling"]
+    print(f"preset_average_offset_mhz = {(settling['average'] - search.target) / 1e6:.3f}")
+    print(f"preset_settle_tau_ns = {settling['tau'] * 1e9:.3f}")
+    print(f"preset_band_sum_v = {point['band_sum']:.4f}")
+    print(f"preset_settle_excess_mhz = {settling['excess'] / 1e6:.2f}")
+    print("search_settle_mhz: " + " ".join(f"b{b}@{v:.4f}:{(entry['average'] - entry['frequency']) / 1e6:.2f}"
+                                          for (b, v), entry in sorted(search.settling.items())))
     print(f"preset_runs = {search.runs + 1}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"ring_amplitude_v = {point['wave']['amplitude']:.4f}")
@@ -1023,7 +1064,7 @@ def main():
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
         logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
-                                                                             libraries))
+                                                                             libraries, point["band_sum"], point["skew"]))
         stop = first_sample + cycles * T_REF + 0.2e-9
         whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
@@ -1066,7 +1107,8 @@ def main():
         # The settling core's first guess takes the preset run's sampler skew.
         fit = settling_fit(search, band, point)
         (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
-            lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries)),
+            lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
+                                                                          point["band_sum"], point["skew"])),
             lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
                                                                             fit, point["skew"])),
         ])

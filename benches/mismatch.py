@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import FIRST_EDGE, BenchError, deck, environment, run  # noqa: E402
+from loop import NODE_SETS, OP_FAILED, BenchError, deck, environment, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.device_values import read_printed, threshold_spread  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, worst  # noqa: E402
+from measure.quadrature import CLOCKS, clock_edges, quadrature, table_quadrature, without_transient, worst  # noqa: E402
 from measure.retune import (SHAPE_POINTS, TOLERANCE, Curve, accepted, own_band, own_vctrl, predict, ring_frequency,  # noqa: E402
                             settled_frequency, window_frequency)  # noqa: E402
 from measure.shares import group_figures, members, shares_table  # noqa: E402
@@ -32,30 +32,50 @@ WORKERS = int(os.environ.get("BOXELDER_PROCESSES", 3))
 F_REF = 250e6
 
 # RUN LENGTHS
-# The ring is released at 0.32 ns. Spacing and duty cycle hold to 0.1 deg and 0.05% from 0.8 ns on,
-# so every window starts there. The frequency does not: the gates of the long ring mirrors settle
-# with a time constant near 3 ns after the start, and at ss the ring runs 38 MHz above its settled
-# frequency over 0.8 to 1.3 ns. One long nominal run at the preset (the drift run) measures that
-# offset for each window, and the targets of the short runs carry it. Every run but the drift run
-# stops before the first reference edge at 2 ns; the drift run moves that edge past its end.
-# A frequency run holds two whole periods at 4 GHz, and a confirming run two whole cycles of every
-# clock. A sample too slow for two crossings in the frequency window is run again to the long stop.
-WINDOW_START = 0.8e-9
-FREQUENCY_STOP = 1.3e-9
+# Every run starts from the balanced operating point, and the dip in ring_en at 40 to 80 ps starts
+# the ring. Over its first ns the nominal ring runs about 0.5% fast, and the clocks' spacings and
+# duty cycles sit up to 0.27 deg and 0.17% off their settled values (tt), because the buffers'
+# couplings recharge for several ns. Waiting for them would cost several times the bench's share,
+# so the runs stay short and one long nominal run (the drift run) measures both for the short
+# windows. The frequency runs aim at the target plus the frequency window's drift, the confirming
+# runs must land within TOLERANCE of the target plus the confirming window's drift, and every
+# sample's spacing and duty figures are taken less the nominal's own difference between the
+# confirming window and the drift run's settled window. A sample's own share of the transient
+# stays: at ss four samples read within 0.33 deg and 0.09% of their own figures at 5 to 8 ns, where
+# the earlier 0.8 to 1.6 ns window without the correction read up to 0.47 deg and 0.21% off.
+# No reference edge falls in any run. A frequency run holds two periods at 3.3 GHz, and a slower
+# sample is run again to the long stop.
+FREQUENCY_START = 0.5e-9
+FREQUENCY_STOP = 1.1e-9
 FREQUENCY_STEPS = ("2p", "1p")
-LONG_STOP = 3.3e-9
-CONFIRM_STOP = 1.6e-9
-CONFIRM_STEPS = ("1p", "0.5p")   # 1/250 of the output period; a run that trap stops is repeated at 0.5 ps
+LONG_STOP = 3.0e-9
+CONFIRM_START = 1.0e-9
+CONFIRM_STOP = 2.0e-9
+# The clock edges are placed on a cubic (fine_crossings), which holds a 2 ps step within 0.015 deg
+# and 0.015% of a 0.5 ps step on every window (tt, nominal).
+CONFIRM_STEPS = ("2p", "1p")
 DRIFT_STOP = 8.0e-9
 SETTLE_START = 1.5e-9            # the fit of the settling frequency takes the periods from here
+SETTLED_START = 5.0e-9           # the drift run's settled spacing and duty figures are taken from here
+
+# OPERATING POINT
+# Source stepping finds the balanced point in about 0.5 CPU s, where dynamic gmin stepping takes 4 to
+# 10 s (tt, with and without mismatch). It can land the null comparator's latch the other way, which
+# no clock sees. Where it fails, the loop deck's own node sets follow with gmin stepping.
+# Every clock buffer's squaring latch is held resolved for the operating point (.ic on dp and dn).
+# Left to find its metastable point, 8 of 20 samples at ff found no operating point with any node
+# set or solver, and held, each converged at its first attempt. The latch feeds nothing back to the
+# ring or the couplings, whose operating point moves by less than 0.1 uV (ss), and the ring's first
+# swing sets it.
+LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock}.dn)=0" for clock in (0, 90, 180, 270))
+START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
 
 # NOMINAL CURVE
 WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
 PROBE_BANDS = (4, 12)
 BAND_ROUNDS = 4                  # nominal middles measured while walking to the preset band
 RETUNE_ROUNDS = 3                # rounds of band middles measured for the samples' predictions
-NEAR = 40e6                      # Hz; a sample's own point this close carries its ratio to the target
-SAMPLE_RUNS = 4                  # frequency runs of one sample after its first
+CONFIRM_RUNS = 3                 # confirming runs of one sample at most
 
 RING = {"ck0": ("v(xcore.ph0p)", "v(xcore.ph0n)"), "ck90": ("v(xcore.ph2p)", "v(xcore.ph2n)")}
 SAVES = [f"v({clock})" for clock in CLOCKS] + [node for pair in RING.values() for node in pair]
@@ -205,8 +225,7 @@ def sources(env, folder, blocks=None):
 
 
 # SAMPLE RUN
-def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves=SAVES,
-                first_edge=FIRST_EDGE):
+def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves, first_edge):
     """The preset search's open-loop deck with the mismatch sources in place of the nominal ones."""
     header = folder / "header.spice"
     header.write_text(seeded_header(env["SIGNOFF_HEADER"], seed))
@@ -230,17 +249,23 @@ class Runs:
         self.vdd = float(env["SIGNOFF_VDD"])
         self.cost = {}
         self.lock = threading.Lock()
+        self.node_sets = START_SETS
 
     def parallel(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
             return list(pool.map(lambda job: job(), jobs))
 
-    def one(self, kind, draw, seed, band, vctrl, name, stop, steps, saves, first_edge=FIRST_EDGE):
+    def one(self, kind, draw, seed, band, vctrl, name, stop, steps, saves):
         folder = Path(self.env["SIGNOFF_DIR"]) / name
         folder.mkdir(parents=True, exist_ok=True)
         paths, devices = draw
-        result = run(self.env, name, stop, steps, text=lambda node_set, step: sample_deck(
-            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, first_edge))
+        node_sets = self.node_sets
+        result = run(self.env, name, stop, steps, node_sets=node_sets, text=lambda node_set, step: sample_deck(
+            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9))
+        # At ff source stepping fails on every deck, so once it has failed the later runs go
+        # straight to gmin stepping.
+        if node_sets is START_SETS and OP_FAILED.search((folder / f"run_{steps[0]}_0.log").read_text(errors="replace")):
+            self.node_sets = START_SETS[1:]
         with self.lock:
             spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
             spent[0] += 1
@@ -256,32 +281,35 @@ class Runs:
             table = read_table(result["folder"] / "table.txt")
             difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
             try:
-                return result | {"frequency": ring_frequency(table.column("time"), difference, WINDOW_START)}
+                return result | {"frequency": ring_frequency(table.column("time"), difference, FREQUENCY_START)}
             except MeasureError as error:
                 failure = error
         raise MeasureError(f"{name}: {failure}")
 
     def drift(self, draw, band, vctrl):
-        """Rising zero crossings of stage 0 over a long run with no reference edge."""
-        result = self.one("drift", draw, None, band, vctrl, "drift", DRIFT_STOP, FREQUENCY_STEPS, list(RING["ck0"]),
-                          first_edge=DRIFT_STOP + 1e-9)
+        """Rising zero crossings of stage 0 over a long nominal run, and its clock figures over the
+        confirming window and after it has settled."""
+        result = self.one("drift", draw, None, band, vctrl, "drift", DRIFT_STOP, CONFIRM_STEPS, SAVES)
         table = read_table(result["folder"] / "table.txt")
         difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
-        return crossings(table.column("time"), difference, 0.0, "rising")
+        rising = crossings(table.column("time"), difference, 0.0, "rising")
+        early = figures(table, self.vdd, CONFIRM_START, CONFIRM_STOP)
+        settled = figures(table, self.vdd, SETTLED_START, DRIFT_STOP)
+        return rising, early, settled
 
     def confirm(self, draw, seed, band, vctrl, name):
         result = self.one("confirm", draw, seed, band, vctrl, name, CONFIRM_STOP, CONFIRM_STEPS, SAVES)
         table = read_table(result["folder"] / "table.txt")
         difference = table.column(RING["ck0"][0]) - table.column(RING["ck0"][1])
-        return result | {"frequency": ring_frequency(table.column("time"), difference, WINDOW_START)}
+        return result | {"frequency": ring_frequency(table.column("time"), difference, CONFIRM_START)}
 
 
-def ring_edges(table, level_start):
+def ring_edges(table, start, stop=np.inf):
     edges = {}
     t = table.column("time")
     for clock, (positive, negative) in RING.items():
         difference = table.column(positive) - table.column(negative)
-        rising, falling = clock_edges(t, difference, 0.0, level_start)
+        rising, falling = clock_edges(t, difference, 0.0, start, stop)
         edges[clock] = (rising, falling)
     # ck180 and ck270 are the same stages read the other way round
     edges["ck180"] = edges["ck0"][::-1]
@@ -289,26 +317,35 @@ def ring_edges(table, level_start):
     return edges
 
 
-def figures(result, vdd):
-    table = read_table(result["folder"] / "table.txt")
-    clocks = table_quadrature(table, vdd / 2, WINDOW_START)
-    ring = quadrature(ring_edges(table, WINDOW_START))
-    clocks["seed"] = result["seed"]
-    clocks["frequency"] = result["frequency"]
-    clocks["ring_spacing_err_deg"] = ring["spacing_err_deg"]
-    clocks["ring_duty_pct"] = ring["duty_pct"]
-    return clocks
+def figures(table, vdd, start, stop):
+    """Spacing errors and duty cycles of the clocks at vdd/2, and of the ring stages' zero crossings,
+    over the cycles from start to stop."""
+    clocks = table_quadrature(table, vdd / 2, start, stop=stop)
+    ring = quadrature(ring_edges(table, start, stop))
+    return clocks | {"ring": ring}
+
+
+def corrected(result, vdd, transient):
+    """A confirming run's figures less the nominal start transient, transient being the drift run's
+    (early, settled) figures."""
+    early, settled = transient
+    found = figures(read_table(result["folder"] / "table.txt"), vdd, CONFIRM_START, CONFIRM_STOP)
+    clocks = without_transient(found, early, settled)
+    ring = without_transient(found["ring"], early["ring"], settled["ring"])
+    return clocks | {"seed": result["seed"], "frequency": result["frequency"],
+                     "ring_spacing_err_deg": ring["spacing_err_deg"], "ring_duty_pct": ring["duty_pct"],
+                     "raw_spacing_err_deg": found["spacing_err_deg"], "raw_duty_pct": found["duty_pct"]}
 
 
 def describe(result, vdd):
     """What a sample that gives no figures shows: its stage-0 frequency and each clock's edges and swing."""
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
-    late = t > WINDOW_START
+    late = t > CONFIRM_START
     parts = []
     for clock in CLOCKS:
         signal = table.column(f"v({clock})")
-        edges, _ = clock_edges(t, signal, vdd / 2, WINDOW_START)
+        edges, _ = clock_edges(t, signal, vdd / 2, CONFIRM_START)
         parts.append(f"{clock} {edges.size} rising edges, {signal[late].min():.3f} to {signal[late].max():.3f} V")
     return ", ".join(parts)
 
@@ -363,24 +400,23 @@ class Nominal:
     def curve(self):
         return Curve(self.points, self.band, self.low, self.middle, self.high)
 
-    def settle_band(self, target):
-        """The band nearest the target at the middle, with its window measured at SHAPE_POINTS + 1 points."""
+    def walk(self, target):
+        """The band whose middle lies nearest the target, walked to from the probe bands as the band
+        search would."""
+        self.measure([(band, self.middle) for band in PROBE_BANDS])
         for _ in range(BAND_ROUNDS):
             band, measured = self.curve().nearest_band(target)
             if measured:
-                break
+                return band
             self.measure([(band, self.middle)])
-        else:
-            raise BenchError(f"the nominal walk to {target / 1e9:.3f} GHz did not settle on a band in {BAND_ROUNDS} rounds")
-        self.band = band
-        self.measure([(band, vctrl) for vctrl in np.linspace(self.low, self.high, SHAPE_POINTS + 1)])
-        return band
+        raise BenchError(f"the nominal walk to {target / 1e9:.3f} GHz did not settle on a band in {BAND_ROUNDS} rounds")
 
     def preset(self, target):
-        """Band nearest the target at the middle of the window, walked to as the band search would,
-        then SHAPE_POINTS + 1 points over its window, and the vctrl for the target on them."""
-        self.measure([(band, self.middle) for band in PROBE_BANDS])
-        band = self.settle_band(target)
+        """The walk's band with SHAPE_POINTS + 1 points over its window, and the vctrl for the target on
+        them."""
+        band = self.walk(target)
+        self.band = band
+        self.measure([(band, vctrl) for vctrl in np.linspace(self.low, self.high, SHAPE_POINTS + 1)])
         vctrl = self.curve().vctrl_for(band, target)
         if vctrl is None:
             raise BenchError(f"nominal band {band} does not reach {target / 1e9:.3f} GHz inside the control window")
@@ -392,15 +428,15 @@ def retune(runs, nominal, preset, draw, seeds, target, settled_target, prefix):
     """Every sample brought to the target as the locked loop would run it.
 
     The frequency run at the nominal preset gives the sample's ratio to the nominal curve, and its
-    band comes from that curve times the ratio. A sample whose band moves gets a frequency run
-    there, because the band DAC's mismatch does not carry across codes. Its vctrl comes from the
-    ratio at its own point where that lies within NEAR of the target, and otherwise from one more
-    run and the line through its own two points. Where the window cannot reach the target on that
-    band, the next band comes from the sample's own ratios on the bands it ran on (own_band). At
-    most SAMPLE_RUNS frequency runs follow the first, and one confirming run is then accepted
-    within TOLERANCE. target is what the frequency runs aim at and settled_target what the
-    confirming run must land on, each the settled target plus its window's drift. Returns
-    {seed: record}, a record with failed set where it is not accepted.
+    band and vctrl come from that curve times the ratio. A confirming run there is accepted within
+    TOLERANCE. A confirming run that misses, most often on a band whose own DAC error the ratio
+    does not carry, becomes one more point of the sample's own: its vctrl then comes from its
+    ratio at that point or the line through its two points nearest the target on the band, and
+    where the window cannot reach the target there, the next band from its own ratios on the
+    bands it ran on (own_band). A sample gets at most CONFIRM_RUNS confirming runs. target is what
+    the frequency runs aim at and settled_target what the confirming runs must land on, each the
+    settled target plus its window's drift. Returns {seed: record}, a record with failed set where
+    it is not accepted.
     """
     band0, vctrl0 = preset
     nominal_at_preset = nominal.curve().frequency(band0, vctrl0)
@@ -434,72 +470,65 @@ def retune(runs, nominal, preset, draw, seeds, target, settled_target, prefix):
         else:
             record["band"], record["vctrl"] = prediction["band"], prediction["vctrl"]
 
-    # FREQUENCY RUNS ON THE SAMPLE'S OWN BAND
-    def settle(seed):
+    # CONFIRMING RUNS
+    def next_point(own, band):
+        """Band and vctrl from the sample's own points, or (None, None) where no band is left."""
+        curve = nominal.curve()
+        landed = own_vctrl(curve, band, own[band], target)
+        if landed is not None:
+            return band, landed
+        band, ratio, known = own_band(curve, own, target)
+        if band is None:
+            return None, None
+        if not known:
+            nominal.measure([(band, nominal.middle)])
+            curve = nominal.curve()
+        vctrl = curve.vctrl_for(band, target / ratio)
+        if vctrl is None:
+            vctrl = nominal.high if target / ratio > curve.frequency(band, nominal.high) else nominal.low
+        return band, vctrl
+
+    def confirm(seed):
         record = records[seed]
         band, vctrl = record["band"], record["vctrl"]
         own = {band0: [(vctrl0, record["first"]["frequency"])]}
         record["runs"] = []
-        for _ in range(SAMPLE_RUNS + 1):
-            points = own.get(band, [])
-            if points:
-                try:
-                    with lock:
-                        landed = own_vctrl(nominal.curve(), band, points, target)
-                        if landed is None:
-                            band, ratio, known = own_band(nominal.curve(), own, target)
-                            if band is not None and not known:
-                                nominal.measure([(band, nominal.middle)])
-                            if band is not None:
-                                vctrl = nominal.curve().vctrl_for(band, target / ratio)
-                                if vctrl is None:
-                                    high = target / ratio > nominal.curve().frequency(band, nominal.high)
-                                    vctrl = nominal.high if high else nominal.low
-                except MeasureError as error:
-                    record["failed"] = f"band {band}: {error}"
-                    return
-                if landed is None and band is None:
-                    nearest = min((point for points in own.values() for point in points), key=lambda p: abs(p[1] - target))
-                    record["failed"] = (f"no band brings it to {target / 1e9:.3f} GHz inside the control window "
-                                        f"(nearest {nearest[1] / 1e9:.4f} GHz, at {nearest[0]:.4f} V)")
-                    return
-                if landed is not None:
-                    vctrl = landed
-                    if min(abs(f - target) for _, f in points) <= NEAR or len(points) > 1:
-                        break
-            if len(record["runs"]) == SAMPLE_RUNS:
-                break
+        while True:
             try:
-                result = runs.frequency(draw, seed, band, vctrl, f"{prefix}band{band}_{len(record['runs']) + 1}_seed{seed}")
+                result = runs.confirm(draw, seed, band, vctrl, f"{prefix}sample_seed{seed}_{len(record['runs']) + 1}")
             except (BenchError, MeasureError) as error:
-                record["failed"] = f"frequency run at band {band}, {vctrl:.4f} V: {error}"
+                record["failed"] = f"confirming run at band {band}, {vctrl:.4f} V: {error}"
+                return
+            record.update(result)
+            record["band"], record["vctrl"] = band, vctrl
+            record["error"] = result["frequency"] - settled_target
+            if accepted(result["frequency"], settled_target):
                 return
             record["runs"].append(result)
-            own.setdefault(band, []).append((vctrl, result["frequency"]))
-        record["band"], record["vctrl"] = band, vctrl
+            if len(record["runs"]) == CONFIRM_RUNS:
+                record["failed"] = (f"{CONFIRM_RUNS} confirming runs miss the target, the last "
+                                    f"{result['frequency'] / 1e9:.4f} GHz, {record['error'] / 1e6:+.1f} MHz")
+                return
+            # the missed run's frequency, moved to the frequency window, is a point of the sample's own
+            own.setdefault(band, []).append((vctrl, result["frequency"] * target / settled_target))
+            try:
+                with lock:
+                    band, vctrl = next_point(own, band)
+            except MeasureError as error:
+                record["failed"] = f"band {band}: {error}"
+                return
+            if band is None:
+                nearest = min((point for points in own.values() for point in points), key=lambda p: abs(p[1] - target))
+                record["failed"] = (f"no band brings it to {target / 1e9:.3f} GHz inside the control window "
+                                    f"(nearest {nearest[1] / 1e9:.4f} GHz, at {nearest[0]:.4f} V)")
+                return
 
     lock = threading.Lock()
-    runs.parallel([lambda seed=seed: settle(seed) for seed, record in records.items() if "failed" not in record])
-
-    # CONFIRMING RUNS
-    def second(seed):
-        record = records[seed]
-        try:
-            result = runs.confirm(draw, seed, record["band"], record["vctrl"], f"{prefix}sample_seed{seed}")
-        except (BenchError, MeasureError) as error:
-            record["failed"] = f"confirming run at band {record['band']}, {record['vctrl']:.4f} V: {error}"
-            return
-        record.update(result)
-        record["error"] = record["frequency"] - settled_target
-        if not accepted(record["frequency"], settled_target):
-            record["failed"] = (f"confirming run gives {record['frequency'] / 1e9:.4f} GHz, "
-                                f"{record['error'] / 1e6:+.1f} MHz from the target")
-
-    runs.parallel([lambda seed=seed: second(seed) for seed in seeds if "failed" not in records[seed]])
+    runs.parallel([lambda seed=seed: confirm(seed) for seed in seeds if "failed" not in records[seed]])
     return records
 
 
-def measured(records, vdd, sigma, devices):
+def measured(records, vdd, sigma, devices, transient):
     """Figures of every accepted sample; the draw of each is checked on both of its runs."""
     samples = []
     for seed, record in records.items():
@@ -511,7 +540,7 @@ def measured(records, vdd, sigma, devices):
         if "failed" in record:
             continue
         try:
-            record["figures"] = figures(record, vdd)
+            record["figures"] = corrected(record, vdd, transient)
             samples.append(record["figures"])
         except MeasureError as error:
             record["failed"] = f"no figures ({error}): {describe(record, vdd)}"
@@ -525,7 +554,7 @@ def sample_line(record):
     if "first" in record:
         parts.append(f"{record['first']['frequency'] / 1e9:.4f} GHz at the preset,")
     for result in record.get("runs", []):
-        parts.append(f"{result['frequency'] / 1e9:.4f} GHz at band {result['band']}, {result['vctrl']:.4f} V,")
+        parts.append(f"missed with {result['frequency'] / 1e9:.4f} GHz at band {result['band']}, {result['vctrl']:.4f} V,")
     if "error" in record:
         parts.append(f"{record['frequency'] / 1e9:.4f} GHz ({record['error'] / 1e6:+.2f} MHz),")
     if "figures" in record:
@@ -549,7 +578,7 @@ def cost_lines(runs):
 
 
 # SHARES
-def shares(env, runs, nominal, preset, target, settled_target, seeds, sigma, top):
+def shares(env, runs, nominal, preset, target, settled_target, seeds, sigma, top, transient):
     """The retuned samples with mismatch on one device group at a time."""
     netlist_text = "\n".join(path.read_text() for path in (Path(env["SIGNOFF_NETLIST"]), ROOT / "analog" / "ring_vco.sp",
                                                           ROOT / "analog" / "pll_core.sp"))
@@ -561,7 +590,7 @@ def shares(env, runs, nominal, preset, target, settled_target, seeds, sigma, top
                            lambda subcircuit, device: (subcircuit, device) in chosen)
         devices = flatten("\n".join(paths[key].read_text() for key in ("netlist", "ring_vco", "pll_core")) + "\n" + top)
         records = retune(runs, nominal, preset, (paths, devices), seeds, target, settled_target, f"{label}_")
-        samples = measured(records, runs.vdd, sigma, devices)
+        samples = measured(records, runs.vdd, sigma, devices, transient)
         for record in records.values():
             print(f"{group}, " + sample_line(record))
         failed = sum("failed" in record for record in records.values())
@@ -591,34 +620,38 @@ def main():
     runs = Runs(env, args.n, WORKERS)
     nominal_paths = {"netlist": Path(env["SIGNOFF_NETLIST"]), "ring_vco": ROOT / "analog" / "ring_vco.sp",
                      "pll_core": ROOT / "analog" / "pll_core.sp"}
-    top = deck(env, band=0, n=args.n, first_edge=FIRST_EDGE, stop=CONFIRM_STOP, pump_on=False, vctrl_forced=0.0)
+    top = deck(env, band=0, n=args.n, stop=CONFIRM_STOP, pump_on=False, vctrl_forced=0.0)
     paths, changed = sources(env, Path(env["SIGNOFF_DIR"]) / "mismatch", blocks)
     devices = flatten("\n".join(paths[key].read_text() for key in ("netlist", "ring_vco", "pll_core")) + "\n" + top)
     nominal_draw = (nominal_paths, [(name, nfin, False) for name, nfin, _ in devices])
 
-    # NOMINAL CURVE AND PRESET
-    nominal = Nominal(runs, nominal_draw)
-    band0, vctrl_first = nominal.preset(target)
-
     # DRIFT OF THE SHORT WINDOWS
-    rising = runs.drift(nominal_draw, band0, vctrl_first)
+    # The drift run is made at the middle of the band nearest the target, before the preset, so that
+    # the walk to the preset band compares short-window middles with the short-window target.
+    nominal = Nominal(runs, nominal_draw)
+    nearest = nominal.walk(target)
+    rising, early, settled_figures = runs.drift(nominal_draw, nearest, nominal.middle)
     settled, amplitude, tau = settled_frequency(rising, SETTLE_START)
-    short_target = target * window_frequency(rising, WINDOW_START, FREQUENCY_STOP) / settled
-    settled_target = target * window_frequency(rising, WINDOW_START, CONFIRM_STOP) / settled
-    # The walk compared short-window middles with the settled target; the band search sees both
-    # settled, so the band is chosen again against the short-window target.
-    band0 = nominal.settle_band(short_target)
-    vctrl0 = nominal.curve().vctrl_for(band0, short_target)
-    if vctrl0 is None:
-        raise BenchError(f"nominal band {band0} does not reach {short_target / 1e9:.4f} GHz inside the control window")
+    short_target = target * window_frequency(rising, FREQUENCY_START, FREQUENCY_STOP) / settled
+    settled_target = target * window_frequency(rising, CONFIRM_START, CONFIRM_STOP) / settled
+
+    # NOMINAL PRESET
+    band0, vctrl0 = nominal.preset(short_target)
     print(f"drift_settled_ghz = {settled / 1e9:.4f}")
     print(f"drift_tau_ns = {tau * 1e9:.2f}")
     print(f"drift_frequency_window_mhz = {(short_target - target) / 1e6:.2f}")
     print(f"drift_confirm_window_mhz = {(settled_target - target) / 1e6:.2f}")
+    for label, key in (("spacing_deg", "spacing_err_deg"), ("duty_pct", "duty_pct")):
+        offsets = {name: early[key][name] - settled_figures[key][name] for name in early[key]}
+        name = max(offsets, key=lambda item: abs(offsets[item]))
+        print(f"transient_{label}: {pair_name(name) if isinstance(name, tuple) else name}, {offsets[name]:+.3f}")
+    print(f"settled_quad_err_deg = {max(abs(e) for e in settled_figures['spacing_err_deg'].values()):.3f}")
+    print(f"settled_duty_min_pct = {min(settled_figures['duty_pct'].values()):.3f}")
+    print(f"settled_duty_max_pct = {max(settled_figures['duty_pct'].values()):.3f}")
 
     nominal_run = runs.confirm(nominal_draw, None, band0, vctrl0, "nominal")
     draw_check(nominal_run, sigma, nominal_draw[1])
-    nominal_figures = figures(nominal_run, vdd)
+    nominal_figures = corrected(nominal_run, vdd, (early, settled_figures))
     print(f"preset_band = {band0}")
     print(f"preset_vctrl = {vctrl0:.4f}")
     print(f"nominal_error_mhz = {(nominal_run['frequency'] - settled_target) / 1e6:.3f}")
@@ -630,7 +663,8 @@ def main():
     # SHARES
     if args.shares:
         seeds = [args.seed + k for k in range(args.samples or SHARE_SAMPLES)]
-        rows = shares(env, runs, nominal, (band0, vctrl0), short_target, settled_target, seeds, sigma, top)
+        rows = shares(env, runs, nominal, (band0, vctrl0), short_target, settled_target, seeds, sigma, top,
+                      (early, settled_figures))
         table = shares_table(rows)
         (Path(env["SIGNOFF_DIR"]) / "shares.md").write_text(table)
         print(table, end="")
@@ -644,7 +678,7 @@ def main():
     # SAMPLES
     seeds = [args.seed + k for k in range(args.samples or SAMPLES)]
     records = retune(runs, nominal, (band0, vctrl0), (paths, devices), seeds, short_target, settled_target, "")
-    samples = measured(records, vdd, sigma, devices)
+    samples = measured(records, vdd, sigma, devices, (early, settled_figures))
     checked = [records[seed]["printed"] for seed in seeds if "printed" in records[seed]]
     if len(checked) > 1 and checked[0] == checked[1]:
         raise BenchError("two seeds draw the same shifts")
@@ -695,6 +729,11 @@ def main():
         if len(buffer_part) > 1:
             print(f"buffer_spacing_sigma_deg = {np.std(buffer_part, ddof=1):.3f}")
         print(f"ring_quad_err_deg = {ring_only['quad_err_deg']:.3f}")
+        raw = worst([{"seed": s["seed"], "spacing_err_deg": s["raw_spacing_err_deg"], "duty_pct": s["raw_duty_pct"]}
+                     for s in samples])
+        print(f"uncorrected_quad_err_deg = {raw['quad_err_deg']:.3f}")
+        print(f"uncorrected_duty_min_pct = {raw['duty_min_pct']:.3f}")
+        print(f"uncorrected_duty_max_pct = {raw['duty_max_pct']:.3f}")
         print(f"{prefix}duty_min_pct = {result['duty_min_pct']:.3f}")
         print(f"duty_min_seed = {result['duty_min_seed']}")
         print(f"duty_min_clock: {result['duty_min_clock']}")

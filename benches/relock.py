@@ -15,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.lock import held_phase_error, sample_skew, sampler_phase_error  # noqa: E402
+from measure.lock import held_phase_error, sample_skew  # noqa: E402
 from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            wake_kick, wake_phases, window_error, worst)
+                            undisturbed_errors, wake_kick, wake_phases, wake_recovery, window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -53,6 +53,14 @@ RING_EDGE = 1
 REGULAR_EDGES = 3            # the first pumped sample is on the last of these
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
+# The buffer couplings come out of standby charged to the forced state and recover with about
+# 1.5 ns, and a coupling off its trip point loads the ring differently. One more reference edge
+# therefore follows the transfer, RECOVERY_CYCLES reference periods after the ring's start edge, and
+# the model starts from the phase and frequency there. That edge must carry a real sample, because
+# a sample's own switch charge moves the isolation stage's crossings that follow it.
+RECOVERY_CYCLES = 3
+RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
+SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
               "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
 
@@ -96,6 +104,35 @@ def spice_slots():
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# CPU BY STEP
+# model/fit.py books every block deck by its folder's name; the relock bench's own decks are added
+# to its list. The ring runs report no CPU time of their own, so they are what the measurement
+# leaves after every booked run, the wake run and the logic build.
+OWN_STEPS = (("vmid", "vmid"), ("filter_ring_leak", "ring leak"), ("wake_kick", "kick"))
+STEP_ORDER = ("ring runs", "wake run", "pump", "pfd", "null", "fll", "leak", "ring leak", "kick", "vmid", "logic",
+              "other", "model")
+
+
+def cpu_steps(costs, wake_cpu, logic_cpu, measured, model):
+    steps = {step: entry["cpu_s"] for step, entry in costs.items()}
+    steps["wake run"] = wake_cpu
+    steps["logic"] = logic_cpu
+    booked = sum(steps.values())
+    if measured < booked - 1.0:
+        raise RelockError(f"the measurement took {measured:.1f} CPU s, less than the {booked:.1f} s of its booked runs")
+    steps["ring runs"] = max(measured - booked, 0.0)
+    steps["model"] = model
+    unknown = sorted(set(steps) - set(STEP_ORDER))
+    if unknown:
+        raise RelockError(f"CPU booked under steps with no place in the list: {', '.join(unknown)}")
+    return {step: steps[step] for step in STEP_ORDER if step in steps}
+
+
+def print_cpu(steps):
+    for step, cpu in steps.items():
+        print(f"cpu_{step.replace(' ', '_')}_s = {cpu:.1f}")
 
 
 # BIAS
@@ -301,12 +338,16 @@ def band_ends(curve, low, high):
 
 
 # WAKE RUN
-def reference_edges(first_edge, ring_start_gap, regular, transfer_spacing, count):
+def reference_edges(first_edge, ring_start_gap, regular, transfer_spacing, count, recovery):
     """Edges of the wake run: the edge that takes wake, the ring's start edge `ring_start_gap` later,
-    then edges one reference period apart, then the transfer's edges."""
+    then edges one reference period apart, then the transfer's edges, and last the edge `recovery`
+    reference periods after the ring's start edge."""
     edges = [first_edge] + [first_edge + ring_start_gap + index * T_REF for index in range(regular - 1)]
     edges += [edges[-1] + (index + 1) * transfer_spacing for index in range(count)]
-    return edges
+    last = first_edge + ring_start_gap + recovery * T_REF
+    if not last > edges[-1] + T_REF / 4:
+        raise RelockError(f"the recovery edge at {last * 1e9:.3f} ns does not clear the transfer's last edge")
+    return edges + [last]
 
 
 def reference_pwl(edges, rise, vdd):
@@ -388,12 +429,12 @@ def wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, refere
              "xbuf180 vdd 0 ph0n ph0p ck180 vbn_buf d2c_buffer",
              "xbuf90 vdd 0 ph2p ph2n ck90 vbn_buf d2c_buffer",
              "xbuf270 vdd 0 ph2n ph2p ck270 vbn_buf d2c_buffer",
-             "xdmy1a vdd 0 ph1p ph1n dmy1a vbn_buf d2c_buffer",
-             "xdmy1b vdd 0 ph1n ph1p dmy1b vbn_buf d2c_buffer",
-             "xdmy3a vdd 0 ph3p ph3n dmy3a vbn_buf d2c_buffer",
-             "xdmy3b vdd 0 ph3n ph3p dmy3b vbn_buf d2c_buffer",
-             *[f"Cl_{name} {name} 0 {{2f*wire}}" for name in ("ck0", "ck90", "ck180", "ck270", "dmy1a", "dmy1b", "dmy3a", "dmy3b")],
-             *[f"xdcp{name} 0 vdd {name} dcp{name} INVx2_ASAP7_75t_R" for name in ("ck90", "ck180", "ck270", "dmy1a", "dmy1b", "dmy3a", "dmy3b")],
+             "xdmy1a vdd 0 ph1p ph1n d2c_dummy",
+             "xdmy1b vdd 0 ph1n ph1p d2c_dummy",
+             "xdmy3a vdd 0 ph3p ph3n d2c_dummy",
+             "xdmy3b vdd 0 ph3n ph3p d2c_dummy",
+             *[f"Cl_{name} {name} 0 {{2f*wire}}" for name in ("ck0", "ck90", "ck180", "ck270")],
+             *[f"xdcp{name} 0 vdd {name} dcp{name} INVx2_ASAP7_75t_R" for name in ("ck90", "ck180", "ck270")],
              f"xdiv vdd 0 ck0 {divn_pins} div_rst div divider",
              "Cw_div div 0 {0.15f*wire}",
              "",
@@ -456,7 +497,7 @@ def measure_wake(env, band, vctrl, library):
     period = 1 / f_guess
     first_edge = loop_bench.PRE_EDGE
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
-    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS)
+    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, RECOVERY_CYCLES)
     reference = reference_pwl(edges, 25e-12, vdd)
     stop = edges[-1] + 0.3e-9
 
@@ -484,7 +525,7 @@ def wake_figures(table, vdd, where):
                           f"not edge {RING_EDGE}")
 
     # RING AFTER ITS START
-    running = ring_on[0] + 0.8e-9
+    running = ring_on[0] + RING_SETTLE
     regular_end = ref_edges[REGULAR_EDGES - 1]
     wave = ring_waveform(t, table.column("v(ph0p)"), table.column("v(ph0n)"), running)
     frequency = wave["frequency"]
@@ -492,9 +533,6 @@ def wake_figures(table, vdd, where):
 
     # FIRST PUMPED SAMPLE
     samples, held_errors = held_phase_error(t, clock, level, iso, held, "rising")
-    at_samples, edge_errors = sampler_phase_error(t, clock, level, iso, "rising")
-    if samples.size != at_samples.size or np.any(samples != at_samples):
-        raise RelockError("the held and edge errors were read on different samples")
     # pump_en rises a little after the sampling edge that follows the ring's start, and gates the
     # pump pulse, which starts later still. The first pumped sample is the first whose pulse lasts
     # half of a full pulse (the first transfer edge's) or more.
@@ -518,6 +556,17 @@ def wake_figures(table, vdd, where):
     first = pumped[0]
     first_pulse = widths[list(candidates).index(first)]
 
+    # ERRORS
+    # A sample's switch charge moves the isolation stage's crossings that follow it closely, by up to
+    # about 20 ps next to the crossing, while the held value was taken before. Every error from the
+    # first pumped sample on is therefore read against the crossings before the sample.
+    iso_zeros = crossings(t, iso, 0.0, "rising")
+    iso_zeros = iso_zeros[iso_zeros > ring_on[0] + 0.5e-9]
+    try:
+        sample_error = undisturbed_errors(samples[first:], iso_zeros, SWITCH_GUARD)
+    except MeasureError as error:
+        raise RelockError(f"the wake run's sample errors (see {where}): {error}") from None
+
     # The search leaves the ring up to TUNE_TOLERANCE off, which moves the first sample by that share
     # of the time since the ring started. The error is taken back to the target frequency.
     ring_zeros = crossings(t, table.column("v(ph0p)") - table.column("v(ph0n)"), 0.0, "rising")
@@ -530,13 +579,27 @@ def wake_figures(table, vdd, where):
     if ref_edges[first_edge_index] > samples[first]:
         first_edge_index -= 1
 
+    # RECOVERY
+    # The ring's frequency in every reference cycle from its start to the last edge, which carries
+    # the last sample. The end frequency stands for the held vctrl's own settled frequency, which
+    # the search left up to TUNE_TOLERANCE and the ring bench's short window off the target. The
+    # model's ring runs at the target at the lock voltage, so the end phase is taken back over the
+    # whole time since the start.
+    grid = [float(samples[first] + index * T_REF) for index in range(RECOVERY_CYCLES)]
+    last = int(np.argmin(np.abs(samples - grid[-1])))
+    if abs(samples[last] - grid[-1]) > 20e-12:
+        raise RelockError(f"no sample {RECOVERY_CYCLES - 1} reference periods after the first pumped one (see {where})")
+    grid[-1] = float(samples[last])
+    try:
+        recovery = wake_recovery(ring_zeros, ring_on[0], RING_SETTLE, grid, sample_error[last - first], TARGET)
+    except MeasureError as error:
+        raise RelockError(f"the wake run's recovery (see {where}): {error}") from None
+
     # SAMPLER TRANSFER
-    sample_times = crossings(t, clock, level, "rising")
-    after = sample_times[sample_times > ring_on[0] + 0.8e-9]
-    zeros = crossings(t, iso, 0.0, "rising")
-    zeros = zeros[zeros > ring_on[0] + 0.5e-9]
-    held_at = np.interp(after + fitting.HELD_SETTLE, t, held)
-    transfer = fitting.sampler_transfer(after, zeros, held_at)
+    held_at = np.interp(samples[first:] + fitting.HELD_SETTLE, t, held)
+    transfer = sorted([float(error), float(value)] for error, value in zip(sample_error, held_at))
+    if any(b[0] - a[0] < 1e-15 for a, b in zip(transfer, transfer[1:])):
+        raise RelockError(f"two samples of the wake run at the same error (see {where})")
     null, slope = fitting.null_and_slope(transfer, period)
 
     # DELAYS
@@ -552,8 +615,12 @@ def wake_figures(table, vdd, where):
     divider_delay = float(np.median(delay_after(div_edges, ring_zeros, period)))
     release["release_grid"] = float(div_edges[0] - release["at"] + release["release"] - T_REF)
     skew, _ = sample_skew(t, clock, level, iso, held)
-    return release | {"first_edge_error": float(edge_errors[first] + correction), "first_held_error": float(held_errors[first] + correction),
+    sample_errors = [(float(at), error) for at, error in zip(samples[first:], sample_error)]
+    return release | {"first_edge_error": sample_error[0] + float(correction), "first_held_error": float(held_errors[first] + correction),
             "correction": float(correction), "start_frequency": float(start_frequency),
+            "model_error": recovery["start_error"], "end_correction": recovery["correction"],
+            "end_frequency": recovery["end_frequency"], "grid": grid, "cycle_frequency": recovery["frequencies"],
+            "ring_on": float(ring_on[0]), "sample_errors": sample_errors,
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
@@ -592,8 +659,12 @@ def measure(env, folder):
     passives = fitting.filter_values(fitting.subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "loop_filter"),
                                      r_spread, c_spread)
 
+    # The logic build runs alone, so its CPU time can be told apart from the ring runs'.
+    before = cpu_seconds()
+    library = loop_bench.verilate(env, "wake_start", "wake_start", [loop_bench.WAKE_COPY])
+    logic_cpu = cpu_seconds() - before
+
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        logic = pool.submit(loop_bench.verilate, env, "wake_start", "wake_start", [loop_bench.WAKE_COPY])
         blocks = pool.submit(lambda: (fitting.measure_pump(env, folder, PULSE_CODE), fitting.measure_pfd(env, folder),
                                       fitting.measure_null(env, folder)))
         vmid = measure_vmid(env, folder)
@@ -604,7 +675,7 @@ def measure(env, folder):
         filter_leak = pool.submit(fitting.measure_leak, env, folder, vctrl, PULSE_CODE)
         kick = pool.submit(measure_kick, env, folder, vctrl, PULSE_CODE)
         fll = pool.submit(fitting.measure_fll, env, folder, vctrl)
-        wake = measure_wake(env, band, vctrl, logic.result())
+        wake = measure_wake(env, band, vctrl, library)
         leak_current, standby_vmid = leak.result()
         filter_leak_current, _ = filter_leak.result()
         pump, pfd, comparator = blocks.result()
@@ -638,7 +709,8 @@ def measure(env, folder):
     fit["generated_by"] = (f"benches/relock.py through signoff sim at {fit['corner']}, {temp:g} C, "
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; "
                            "band_used only, no temperature drift")
-    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current, "kick": kick}
+    return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current, "kick": kick,
+                        "logic_cpu": logic_cpu}
 
 
 # MODEL
@@ -706,6 +778,16 @@ def print_release(wake):
     print(f"div_grid_periods = {wake['release_grid'] * TARGET:.3f}")
 
 
+def print_recovery(wake, start):
+    """One line a reference cycle after the ring's start, then one for every sample from the first
+    pumped one on, errors from `start`."""
+    for index, (at, frequency) in enumerate(zip(wake["grid"], wake["cycle_frequency"])):
+        print(f"wake cycle {index + 1}: ring {frequency / 1e9:.5f} GHz, {(frequency - wake['end_frequency']) / wake['end_frequency'] * 1e6:+.0f} ppm "
+              f"from the last cycle, to {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en")
+    for at, error in wake["sample_errors"]:
+        print(f"wake sample at {(at - wake['ring_on']) * 1e9:.3f} ns after ring_en, error {(error - start) * 1e12:+.2f} ps")
+
+
 def print_kick(kicks):
     settled = kicks[-1]
     print(f"wake_kick_mv = {settled['kick'] * 1e3:.4f}")
@@ -749,6 +831,9 @@ def wake_only(env, folder, started, cpu_start):
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"wake_edge_error_ps = {wake['first_edge_error'] * 1e12:.2f}")
+    print(f"wake_end_error_ps = {wake['model_error'] * 1e12:.2f}")
+    print(f"wake_end_mhz_off = {(wake['end_frequency'] - TARGET) / 1e6:.3f}")
+    print_recovery(wake, 0.0)
     print_release(wake)
     print(f"wake_run_cpu_s = {wake['cpu']:.1f}")
     print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
@@ -769,15 +854,17 @@ def main():
         return
     if os.environ.get("BOXELDER_RELOCK_PART", ""):
         raise RelockError(f"BOXELDER_RELOCK_PART={os.environ['BOXELDER_RELOCK_PART']!r}: only kick and wake are known")
+    fitting.STEPS = fitting.STEPS + OWN_STEPS
     fit, found = measure(env, folder)
     save(fit, folder / "fit.json")
     cpu_measured = cpu_seconds() - cpu_start
     wake = found["wake"]
 
-    # the model wakes with the larger of the two kicks
+    # the model wakes with the larger of the two kicks, at the phase the wake run ended on
     kick = max((entry["kick"] for entry in found["kick"]), key=abs)
-    start, results = run_model(fit, folder / "model", wake["first_edge_error"], kick)
+    start, results = run_model(fit, folder / "model", wake["model_error"], kick)
     cpu_model = cpu_seconds() - cpu_start - cpu_measured
+    steps = cpu_steps(fitting.COSTS, wake["cpu"], found["logic_cpu"], cpu_measured, cpu_model)
     cycles, cycles_at = worst([figures["cycles"] for _, figures in results])
     error, error_at = worst([figures["err"] for _, figures in results])
     lock_edge, _ = worst([figures["lock_edge"] for _, figures in results])
@@ -798,8 +885,12 @@ def main():
     print_kick(found["kick"])
     print(f"model_kick_mv = {kick * 1e3:.4f}")
     print(f"model_droop_mv = {max(droops, key=abs) * 1e3:.4f}")
-    print(f"wake_err_ps = {(wake['first_edge_error'] - start) * 1e12:.2f}")
+    print(f"wake_err_ps = {(wake['model_error'] - start) * 1e12:.2f}")
+    print(f"wake_first_err_ps = {(wake['first_edge_error'] - start) * 1e12:.2f}")
     print(f"wake_held_err_ps = {wake['first_held_error'] * 1e12:.2f}")
+    print(f"wake_end_mhz_off = {(wake['end_frequency'] - TARGET) / 1e6:.3f}")
+    print(f"wake_end_correction_ps = {wake['end_correction'] * 1e12:.2f}")
+    print_recovery(wake, start)
     print(f"wake_edge = {wake['first_edge']}")
     print(f"wake_pump_late_ps = {wake['pump_late'] * 1e12:.1f}")
     print(f"wake_first_pulse_ps = {wake['first_pulse'] * 1e12:.1f}")
@@ -827,6 +918,7 @@ def main():
     print(f"wake_run_ns = {wake['stop'] * 1e9:.2f}")
     print(f"measure_cpu_s = {cpu_measured:.1f}")
     print(f"model_cpu_s = {cpu_model:.1f}")
+    print_cpu(steps)
     print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     for index, (phase, figures) in enumerate(results):

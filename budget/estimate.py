@@ -29,7 +29,9 @@ KICK_SPACING = 4             # cycles from one kick to the next
 # 2.5e-24 s step when a pulse vertex falls on the 1 ps output grid, so every kick sits 0.37 ps off it.
 FIRST_KICK = 1.60037e-9
 SETTLED = 1.0e-9             # crossings and amplitude are read from here on
-KICK_CHARGE = 0.05e-15       # C, a few percent of the node's q_max
+# The resized ring's node holds 14 to 31 fC (q_max at ss and tt), so 0.05 fC moved a crossing by
+# about 0.02 ps, the scatter of a crossing in a 2 ps trap run, and the settling check read that scatter.
+KICK_CHARGE = 0.5e-15        # C, a few percent of the node's q_max
 LINEAR_KICKS = 6             # the first main kicks repeated at twice the charge
 LINEAR_RATIO = 2.0
 KICK_WIDTH = 4e-12           # base of the triangular current pulse

@@ -49,8 +49,10 @@ yet the table says pending, and signoff/pending carries the same item.
        (doc/relock.md): 16 wake phases over plus and minus T/8 around the wake phase measured on
        transistors, lock_at_null checked in every phase, make relock CORNER=ss at -40, 25 and 125 C,
        and CI at every corner and temperature. pll_core has no copy of the sampler's clock path
-       at the ring's start (ring_en comes from pll_ctrl through a kit inverter), and the wake lands
-       within 17 ps of the lock point all the same
+       at the ring's start (ring_en comes from pll_ctrl through a kit inverter). On the redesigned
+       ring, with ph2n held in standby, the wake lands within 32.18 ps of the lock point at every
+       corner and temperature, the farthest at tt and 125 C, where the early end of the sweep
+       (63.43 ps) takes 54 cycles (signoff sim relock at ss, tt and ff on a4d22ec)
    * - R5
      - Hold capacitance switching on the ring nodes moves the edges by up to 118 ps each reference
        cycle while vctrl hardly moves, so the ripple-based spur row passes anyway.
@@ -105,11 +107,10 @@ yet the table says pending, and signoff/pending carries the same item.
      - serious
      - Ring current sigma within 4%; the bands cover 3.5 to 4.75 GHz with the ring current 12%
        either side at every corner; a sample that no band retunes is a printed failure.
-     - branch ring: a beta multiplier of its own for the ring, long mirrors, ring current sigma
-       1.4, 3.0 and 4.1% at ss, tt and ff from six samples, coverage at nominal and 12% either side
-       at every corner (ring bench). It waits on its branch (doc/notes/matching-redesign-held.md),
-       so main's ring still spreads and the mismatch bench prints the samples no band reaches as
-       failures; pending
+     - A beta multiplier of its own for the ring and long mirrors; ring bench coverage at nominal
+       current and 12% either side, 0 MHz uncovered at every corner (signoff sim ring on 9b150fa);
+       mismatch bench: all 20 samples retuned to 4.0 GHz and confirmed within 20 MHz at tt, ss and
+       ff (signoff sim mismatch on 50c23f5 and 2790510)
    * - R15
      - A preset search for every sample costs about 300 CPU s, 20 samples over 120 CPU minutes a
        corner, and the first shares already filled 240 CPU minutes.
@@ -124,8 +125,29 @@ yet the table says pending, and signoff/pending carries the same item.
      - The power counted four buffers, not eight.
      - serious
      - Eight buffers within 4 mW; dummies with the input load alone.
-     - branch buffer: eight buffers 3.85 mW at tt (d2c_buffer bench), a d2c_dummy of its first two
-       stages; loop bench power_mw at every corner on main
+     - d2c_buffer bench on eecb54a: 750.7 uW a buffer and 648.0 uW a dummy at tt, 5.6 mW for the
+       eight, over the 4 mW of the plan; loop bench power_mw at every corner (CI)
+   * - R21
+     - While a buffer coupling sits off its trip point after standby, the buffer loads the ring
+       differently; 0.26% of frequency error over three reference cycles would move the phase 31 ps.
+     - serious
+     - The wake run on transistors lasts until the couplings settle, and the relock model starts
+       from the phase and frequency measured there.
+     - relock bench (doc/relock.md): the wake run ends on a sample three reference periods after
+       the ring's start, prints the ring's frequency in each cycle and every sample's error, and the
+       model starts from that sample. In signoff sim relock at ss, tt and ff on a4d22ec the first
+       cycle runs 103 to 1364 ppm below the last and the second within 49 ppm of it, and the model
+       starts 0.43 to 5.59 ps earlier than the first sample alone gives
+   * - R22
+     - A self-biased stage that switches rail to rail centres its input on its output's mean, not
+       on its trip point, so 10 mV between the two at 0.1 V of swing gives about 1% of duty.
+     - minor
+     - The buffer's self-biased first stage is kept linear through the crossing by its diode loads
+       (gain near 5).
+     - d2c_buffer bench (benches/d2c_buffer.sp, schematic, on eecb54a): small-signal first-stage
+       gain 5.24, 4.85 and 5.33 at tt, ss and ff; nominal duty of the four clocks after 4 ns
+       49.945 to 49.963%, 49.880 to 49.921% and 49.946 to 49.963%, and 49.833 to 49.875% at ss with
+       wire = 2, all within 50 plus or minus 0.3%
    * - C1
      - Handover after 8 cycles with outside low lets up to 28 ps a cycle through, about 0.7% at 4 GHz.
        From 24 MHz off the sampling loop slips about four periods, outside_wide stays high, and the
@@ -269,11 +291,10 @@ below with their fixes.
      - Quadrature 23.56 deg at ss against 3, duty 41.32 to 53.00% against 47.5 to 52.5.
      - serious
      - Buffer with AC-coupled self-biased first stages and its own dummy, ring and bias sized for
-       matching (branches buffer, ring and wake).
-     - mismatch bench on the merged ring and buffer at ss: 3.048 deg (seed 20, ck0 to ck90), duty
-       49.46 to 50.78%, spacing sigma 0.908 deg (ring 0.622, buffers 0.784; shares table in
-       doc/notes/quadrature-mismatch.md). Held off main (doc/notes/matching-redesign-held.md), so
-       CI still measures the first design; the rows stand in signoff/pending
+       matching.
+     - mismatch bench (CI, every corner): 1.872, 2.173 and 1.477 deg and duty 49.377 to 50.413%
+       over 20 retuned samples at tt, ss and ff (signoff sim mismatch on 50c23f5 and 2790510,
+       doc/notes/matching-redesign.md)
    * - Q2
      - Samples judged away from 4 GHz, 1.58 to 6.33 GHz at ff at the fixed preset.
      - serious
@@ -335,3 +356,52 @@ below with their fixes.
        (doc/notes/settling-start-placement.md).
      - loop bench settling_start_err_ps at every corner (CI): +0.26, -0.02 and -0.49 ps at tt, ss
        and ff on the loop branch
+
+Reading of the matching landing
+-------------------------------
+
+The landing that brought the ring and buffers sized for matching onto the main line was read in the
+same way. Its findings W1 to W3 are kept below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Settle switches across the buffers' feedback resistors ran the ring 4% fast at tt and 17 to
+       18% at ss while closed, and were still opening when div_rst fell, so model_agreement read
+       102.42% at ss and relock at ss and 25 C took 44 cycles.
+     - serious
+     - No switch on the ring or in the buffers. The feedback resistor is 200 kohm, so every
+       coupling recovers from the forced state with a time constant of about 1.5 ns
+       (doc/notes/d2c-wake-coupling.md).
+     - d2c_buffer bench wake case at every corner (CI): at ss on f009efd the first reference cycle
+       after wake runs 0.11% above the settled frequency and the second within 0.002%, CK0 has its
+       first edge 0.018 ns after release, and the clocks settle within 0.3 deg and 0.3% by 10.2 ns;
+       relock bench's wake run (R21); loop bench step_mismatch_pct (CI)
+   * - W2
+     - At ff eight of 20 mismatch samples (seeds 4, 10, 12, 14, 15, 17, 19, 20) found no operating
+       point, so the duty rows at ff could not be measured.
+     - serious
+     - The clock buffers' squaring latches sat at their unstable balance in the operating point.
+       The bench holds every latch resolved for the operating point (an initial condition on its
+       two nodes, released when the transient starts), which moves the ring and coupling nodes by
+       under 0.1 uV; no product device changed (doc/notes/mismatch-start-transient.md).
+     - mismatch bench at every corner (CI): 20 of 20 samples measured at tt, ss and ff in signoff
+       sim mismatch on 50c23f5 and 2790510
+   * - W3
+     - The resized mirrors are drawn at l = 500n and 1u, but this kit's models are fitted at one
+       gate length (21 nm), so such a device stands for a stack of gates in series and the model
+       extrapolates it.
+     - moderate
+     - Every device longer than 20 nm says how many gates it stands for. A 24-gate stack of the
+       tail mirror needs 90 mV more gate voltage than its l = 500n stand-in and runs at a gm/ID of
+       6.2 against 10.9 /V, and read per gate its mirror current sigma is 0.495% against 4.71% for
+       the stand-in read by fin count. The stand-ins stay in the schematic, which is pessimistic on
+       matching and optimistic on headroom; the stacks are to be simulated before layout.
+     - benches/long_device.sp at tt (signoff sim long_device on 23c58eb, doc/notes/long-devices.md)

@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import check_trace, crossings
+from measure.edges import check_trace, fine_crossings
 
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 PAIRS = tuple((CLOCKS[index], CLOCKS[(index + 1) % 4]) for index in range(4))
@@ -9,12 +9,12 @@ MIN_CYCLES = 2
 PERIOD_TOLERANCE = 0.01      # every clock must run within 1% of ck0
 
 
-def clock_edges(time, signal, level, start):
-    """Rising and falling crossings of level after start."""
+def clock_edges(time, signal, level, start, stop=np.inf):
+    """Rising and falling crossings of level after start and up to stop."""
     time, signal = check_trace(time, signal)
-    rising = crossings(time, signal, level, "rising")
-    falling = crossings(time, signal, level, "falling")
-    return rising[rising > start], falling[falling > start]
+    rising = fine_crossings(time, signal, level, "rising")
+    falling = fine_crossings(time, signal, level, "falling")
+    return rising[(rising > start) & (rising <= stop)], falling[(falling > start) & (falling <= stop)]
 
 
 def duty_pct(rising, falling):
@@ -65,12 +65,29 @@ def quadrature(edges):
     return {"period": period, "cycles": edges["ck0"][0].size - 1, "spacing_err_deg": spacing, "duty_pct": duty}
 
 
-def table_quadrature(table, level, start, names=None):
+def table_quadrature(table, level, start, names=None, stop=np.inf):
     """quadrature() from the clock columns of a table (names maps clock to column)."""
     names = names or {clock: f"v({clock})" for clock in CLOCKS}
     time = table.column("time")
-    edges = {clock: clock_edges(time, table.column(names[clock]), level, start) for clock in CLOCKS}
+    edges = {clock: clock_edges(time, table.column(names[clock]), level, start, stop) for clock in CLOCKS}
     return quadrature(edges)
+
+
+def without_transient(figures, early, settled):
+    """figures less the start transient that a nominal run shows: early and settled are that run's
+    figures over the same window as figures and over a window after it has settled.
+
+    Each pair's spacing error and each clock's duty cycle is corrected on its own, and the other
+    entries of figures are kept.
+    """
+    result = dict(figures)
+    for key, names in (("spacing_err_deg", PAIRS), ("duty_pct", CLOCKS)):
+        for part in (figures, early, settled):
+            missing = [name for name in names if name not in part.get(key, {})]
+            if missing:
+                raise MeasureError(f"no {key} of {', '.join(map(str, missing))}")
+        result[key] = {name: figures[key][name] - (early[key][name] - settled[key][name]) for name in names}
+    return result
 
 
 def worst(samples):

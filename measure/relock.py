@@ -70,6 +70,81 @@ def start_correction(elapsed, frequency, target):
     return elapsed * (target - frequency) / target
 
 
+def cycle_frequencies(zeros, bounds, least=4):
+    """Ring frequency in each span between consecutive `bounds`, from the rising zero crossings
+    inside it. A span needs `least` crossings or more."""
+    zeros = np.asarray(zeros, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if zeros.ndim != 1 or bounds.ndim != 1 or bounds.size < 2:
+        raise MeasureError("the cycle frequencies need a list of crossings and two bounds or more")
+    if not (np.all(np.isfinite(zeros)) and np.all(np.isfinite(bounds))):
+        raise MeasureError("a crossing or bound is not finite")
+    if np.any(np.diff(zeros) <= 0) or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("the crossings and bounds must rise")
+    found = []
+    for start, end in zip(bounds, bounds[1:]):
+        inside = zeros[(zeros >= start) & (zeros <= end)]
+        if inside.size < least:
+            raise MeasureError(f"{inside.size} ring crossings from {start * 1e9:.3f} to {end * 1e9:.3f} ns, "
+                               f"{least} needed")
+        found.append(float((inside.size - 1) / (inside[-1] - inside[0])))
+    return found
+
+
+def undisturbed_errors(samples, zeros, guard, count=4):
+    """Time from the ring's rising crossing nearest to each sample, predicted from the crossings that
+    come at least `guard` before it.
+
+    A sample's own switch charge moves the crossings of the sampled node that follow it closely, so
+    each sample is read against the last crossing before it, carried on by the median of the `count`
+    periods before that. A crossing closer than three quarters of a period to the one kept before it
+    is dropped, since a switch edge near the falling zero can add a rising pair.
+    """
+    samples = np.asarray(samples, dtype=float)
+    zeros = np.asarray(zeros, dtype=float)
+    if samples.ndim != 1 or zeros.ndim != 1 or zeros.size < count + 2 or not samples.size:
+        raise MeasureError(f"the errors need {count + 2} crossings or more and one sample or more")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(zeros))):
+        raise MeasureError("a sample or crossing is not finite")
+    if np.any(np.diff(zeros) <= 0) or not guard >= 0:
+        raise MeasureError("the crossings must rise and the guard must not be negative")
+    typical = float(np.median(np.diff(zeros)))
+    kept = [zeros[0]]
+    for zero in zeros[1:]:
+        if zero - kept[-1] >= 0.75 * typical:
+            kept.append(zero)
+    kept = np.array(kept)
+    errors = []
+    for sample in samples:
+        before = kept[kept < sample - guard]
+        if before.size < count + 1:
+            raise MeasureError(f"{before.size} crossings before the sample at {sample * 1e9:.3f} ns, {count + 1} needed")
+        period = float(np.median(np.diff(before[-count - 1:])))
+        last = before[-1]
+        errors.append(float(sample - (last + np.round((sample - last) / period) * period)))
+    return errors
+
+
+def wake_recovery(ring_zeros, ring_on, settle, bounds, end_error, target):
+    """Ring frequency in each span between `bounds` after the ring's start, and the sampler's error
+    `end_error` at the last bound taken back to `target` over the whole time since the start with
+    the last span's frequency (start_error).
+
+    ring_zeros are the ring's rising crossings. The first span is counted from `settle` after ring_on.
+    """
+    ring_zeros = np.asarray(ring_zeros, dtype=float)
+    first = ring_on + settle
+    bounds = [float(at) for at in bounds]
+    if not bounds or bounds[0] <= first:
+        raise MeasureError("the bounds must start after the ring has settled")
+    if not math.isfinite(end_error):
+        raise MeasureError("the end error is not finite")
+    frequencies = cycle_frequencies(ring_zeros[ring_zeros > first], [first] + bounds)
+    correction = start_correction(bounds[-1] - ring_on, frequencies[-1], target)
+    return {"frequencies": frequencies, "end_frequency": frequencies[-1], "correction": correction,
+            "start_error": end_error + correction}
+
+
 def wake_phases(centre, period, count=16, reach=0.125):
     """`count` wake errors spread evenly over centre plus and minus `reach` of a period, ends included."""
     if count < 2 or not period > 0:

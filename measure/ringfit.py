@@ -81,3 +81,39 @@ def delay_after(events, reference_events, period):
         raise MeasureError("no event after the first reference event")
     before = reference_events[np.searchsorted(reference_events, events, side="left") - 1]
     return np.mod(events - before, period)
+
+
+# SETTLED FREQUENCY
+SETTLE_TAUS = np.geomspace(0.1e-9, 2.0e-9, 60)
+SETTLE_CYCLES = 6
+
+
+def settled_frequency(time, difference, start, taus=SETTLE_TAUS):
+    """The frequency a ring settles to, from its rising zero crossings after `start`.
+
+    The crossings are fitted as z_k = a + k * T + c * exp(-(z_k - z_0) / tau) for each tau of the
+    grid, linear in a, T and c, and the tau with the least residual is kept. The frequency is 1 / T;
+    the window's plain average and the fitted excess at the window's start come with it.
+    """
+    time, difference = check_trace(time, difference)
+    zeros = crossings(time, difference, 0.0, "rising")
+    zeros = zeros[zeros >= start]
+    if zeros.size < SETTLE_CYCLES + 1:
+        raise MeasureError(f"{zeros.size} rising zero crossings after {start:.4g} s, {SETTLE_CYCLES + 1} needed")
+    cycles = np.arange(zeros.size, dtype=float)
+    offset = zeros - zeros[0]
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(cycles), cycles, np.exp(-offset / tau)])
+        solution, *_ = np.linalg.lstsq(basis, zeros, rcond=None)
+        residual = float(np.sum((basis @ solution - zeros) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    residual, tau, (_, period, amount) = best
+    if not period > 0:
+        raise MeasureError("the fitted settled period is not positive")
+    average = (zeros.size - 1) / (zeros[-1] - zeros[0])
+    # the period runs T (1 - c / tau) at the window's start to first order
+    excess = amount / (tau * period)
+    return {"frequency": 1 / period, "average": average, "tau": float(tau), "excess": float(excess),
+            "rms_s": float(np.sqrt(residual / zeros.size)), "cycles": int(zeros.size - 1)}

@@ -9,11 +9,11 @@ from measure import MeasureError
 # A device of a listed subcircuit that no prefix takes falls into that subcircuit's "other
 # devices" group, so a redesigned block still has every device drawn somewhere.
 GROUPS = (
-    ("d2c_buffer input pair", "d2c_buffer", ("nin",)),
-    ("d2c_buffer loads", "d2c_buffer", ("npd", "npx")),
-    ("d2c_buffer squaring inverters", "d2c_buffer", ("nsn", "nsp")),
-    ("d2c_buffer cross-coupled inverters", "d2c_buffer", ("nkn", "nkp")),
+    ("d2c_buffer first stage", "d2c_buffer", ("nn1", "np1", "nln1", "nlp1")),
+    ("d2c_buffer differential stage", "d2c_buffer", ("nn2", "np2", "nldn2", "nldp2", "nkn2", "nkp2")),
+    ("d2c_buffer squaring stage", "d2c_buffer", ("nn3", "np3", "nkn3", "nkp3")),
     ("d2c_buffer drivers", "d2c_buffer", ("ndn", "ndp")),
+    ("d2c_dummy", "d2c_dummy", None),
     ("ring_stage", "ring_stage", None),
     ("ring_vco", "ring_vco", None),
     ("bias", "bias", None),

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.quadrature import CLOCKS, PAIRS, table_quadrature, worst
+from measure.quadrature import CLOCKS, PAIRS, table_quadrature, without_transient, worst
 from measure.waveform import read_table
 from signals import CASES, VDD, cmos_vertices, random_grid, write_table
 
@@ -107,3 +107,33 @@ def test_garbled_table_fails():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_table(tmp_path / "none.txt")
+
+
+def test_stop_limits_the_window(tmp_path):
+    table = table_of(tmp_path, four_phase())
+    whole = table_quadrature(table, VDD / 2, START)
+    early = table_quadrature(table, VDD / 2, START, stop=START + 0.05e-9 + 3.5 * PERIOD)
+    assert (whole["cycles"], early["cycles"]) == (10, 3)
+    assert early["spacing_err_deg"][("ck0", "ck90")] == pytest.approx(2.0, abs=0.02)
+
+
+def test_transient_is_taken_off_each_figure():
+    found = sample(7, [1.0, -0.5, 0.25, -0.75], [50.4, 49.9, 50.0, 49.7]) | {"frequency": 4e9}
+    early = sample(None, [0.3, 0.1, -0.1, -0.3], [50.2, 50.0, 49.9, 50.1])
+    settled = sample(None, [0.1, 0.0, 0.0, -0.1], [50.0, 50.0, 50.0, 50.0])
+    result = without_transient(found, early, settled)
+    assert [result["spacing_err_deg"][pair] for pair in PAIRS] == pytest.approx([0.8, -0.6, 0.35, -0.55])
+    assert [result["duty_pct"][clock] for clock in CLOCKS] == pytest.approx([50.2, 49.9, 50.1, 49.6])
+    assert (result["seed"], result["frequency"]) == (7, 4e9)
+    assert found["spacing_err_deg"][("ck0", "ck90")] == 1.0
+
+
+def test_transient_without_a_pair_fails():
+    found = sample(7, [1.0, -0.5, 0.25, -0.75], [50.4, 49.9, 50.0, 49.7])
+    early = sample(None, [0.3, 0.1, -0.1, -0.3], [50.2, 50.0, 49.9, 50.1])
+    del early["spacing_err_deg"][("ck90", "ck180")]
+    with pytest.raises(MeasureError, match="no spacing_err_deg of \\('ck90', 'ck180'\\)"):
+        without_transient(found, early, found)
+    del found["duty_pct"]["ck270"]
+    with pytest.raises(MeasureError, match="no duty_pct of ck270"):
+        without_transient(found, found, found)

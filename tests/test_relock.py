@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            wake_kick, wake_phases, window_error, worst)
+from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope, settle_edge,  # noqa: E402
+                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
+                            window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -109,6 +110,129 @@ def test_start_correction_known_answer():
         start_correction(8e-9, 0.0, 4.0e9)
 
 
+# RECOVERY AFTER WAKE
+def crossings_of(profile, start, stop, phase=0.0, step=0.1 * PS):
+    """Rising crossings of a ring whose frequency follows profile(t) from `start`, `phase` cycles in."""
+    t = np.arange(start, stop, step)
+    cycles = phase + np.concatenate([[0.0], np.cumsum(0.5 * (profile(t[1:]) + profile(t[:-1])) * step)])
+    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, t)
+
+
+def test_cycle_frequencies_known_answer_each_cycle():
+    # 4.000 GHz up to 4 ns, then 4.010 GHz
+    zeros = crossings_of(lambda t: np.where(t < 4e-9, 4.0e9, 4.01e9), 0.0, 12.5e-9)
+    found = cycle_frequencies(zeros, [0.8e-9, 3.9e-9, 7.9e-9, 11.9e-9])
+    assert found == pytest.approx([4.0e9, 4.01e9, 4.01e9], rel=2e-5)
+
+
+def test_cycle_frequencies_short_or_garbled_input_fails():
+    zeros = crossings_of(lambda t: np.full(t.size, 4.0e9), 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        cycle_frequencies(zeros, [0.0, 0.5e-9])
+    with pytest.raises(MeasureError):
+        cycle_frequencies(zeros, [1e-9])
+    with pytest.raises(MeasureError):
+        cycle_frequencies(zeros, [2e-9, 1e-9])
+    garbled = zeros.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        cycle_frequencies(garbled, [0.0, 4e-9])
+
+
+def test_undisturbed_errors_sign_and_size():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    found = undisturbed_errors([1e-9 + 2510 * PS, 1e-9 + 2740 * PS, 1e-9 + 3125 * PS], zeros, 20 * PS)
+    assert found == pytest.approx([10 * PS, -10 * PS, 125 * PS])
+
+
+def test_undisturbed_errors_ignore_the_crossings_a_sample_moves():
+    # the crossing 8 ps after a sample is pulled 12 ps toward it, and one 10 ps before a sample 4 ps
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    after = zeros.copy()
+    after[10] -= 12 * PS
+    assert undisturbed_errors([zeros[10] - 8 * PS], after, 20 * PS) == pytest.approx([-8 * PS])
+    before = zeros.copy()
+    before[10] += 4 * PS
+    assert undisturbed_errors([zeros[10] + 10 * PS], before, 20 * PS) == pytest.approx([10 * PS])
+
+
+def test_undisturbed_errors_drop_a_rising_pair_near_the_falling_zero():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    extra = np.sort(np.append(zeros, zeros[7] + 125 * PS))
+    assert undisturbed_errors([zeros[9] + 30 * PS], extra, 20 * PS) == pytest.approx([30 * PS])
+
+
+def test_undisturbed_errors_short_or_garbled_input_fails():
+    zeros = 1e-9 + np.arange(20) * 250 * PS
+    with pytest.raises(MeasureError):
+        undisturbed_errors([zeros[2]], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([np.nan], zeros, 20 * PS)
+    with pytest.raises(MeasureError):
+        undisturbed_errors([zeros[12]], zeros[::-1], 20 * PS)
+
+
+def nearest_error(zeros, at):
+    return at - zeros[np.argmin(np.abs(zeros - at))]
+
+
+def recovery_case(profile, ring_on=1.5e-9, first=5.52e-9):
+    zeros = crossings_of(profile, ring_on, first + 2 * relock.T_REF + 0.5e-9, phase=0.3)
+    bounds = [first + index * relock.T_REF for index in range(3)]
+    found = wake_recovery(zeros, ring_on, 0.8e-9, bounds, nearest_error(zeros, bounds[-1]), 4.0e9)
+    return found, bounds, zeros
+
+
+def test_wake_recovery_takes_a_steady_offset_back_to_the_target():
+    # A ring held 0.2% slow for 12 ns samples 24 ps early at the end; at 4.0 GHz it would read as at
+    # the first instant, where the same correction over 4 ns is 8 ps.
+    found, bounds, zeros = recovery_case(lambda t: np.full(t.size, 3.992e9))
+    assert found["end_frequency"] == pytest.approx(3.992e9, rel=1e-5)
+    assert found["correction"] == pytest.approx((bounds[-1] - 1.5e-9) * 0.002, rel=1e-3)
+    first = nearest_error(zeros, bounds[0]) + start_correction(bounds[0] - 1.5e-9, 3.992e9, 4.0e9)
+    assert found["start_error"] == pytest.approx(first, abs=0.05 * PS)
+
+
+def test_wake_recovery_keeps_the_phase_of_a_recovery():
+    # 0.26% fast for the first 3 ns after the first instant: 0.0026 x 3 ns = 7.8 ps later than the
+    # steady ring at every later instant, and the last cycle runs at the steady frequency
+    steady = 3.992e9
+    found, _, _ = recovery_case(lambda t: np.where(t < 5.52e-9 + 3e-9, steady * 1.0026, steady))
+    plain, _, _ = recovery_case(lambda t: np.where(t < 5.52e-9, steady * 1.0026, steady))
+    assert found["end_frequency"] == pytest.approx(steady, rel=1e-5)
+    assert found["start_error"] - plain["start_error"] == pytest.approx(0.0026 * 3e-9 * steady / 4.0e9, abs=0.05 * PS)
+
+
+def test_wake_recovery_needs_a_settled_start_and_an_end_error():
+    zeros = crossings_of(lambda t: np.full(t.size, 4.0e9), 1.5e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [2.0e-9, 6.0e-9], 0.0, 4.0e9)
+    with pytest.raises(MeasureError):
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [], 0.0, 4.0e9)
+    with pytest.raises(MeasureError):
+        wake_recovery(zeros, 1.5e-9, 0.8e-9, [5.5e-9, 9.5e-9], float("nan"), 4.0e9)
+
+
+# CPU BY STEP
+def test_cpu_steps_books_the_rest_to_the_ring_runs():
+    costs = {"pump": {"cpu_s": 50.0}, "pfd": {"cpu_s": 60.0}, "vmid": {"cpu_s": 0.5}}
+    steps = relock.cpu_steps(costs, 80.0, 10.0, 250.0, 14.0)
+    assert steps["ring runs"] == pytest.approx(49.5)
+    assert steps["model"] == 14.0
+    assert list(steps)[:2] == ["ring runs", "wake run"]
+    assert sum(steps.values()) == pytest.approx(264.0)
+
+
+def test_cpu_steps_more_booked_than_measured_or_unknown_step_fails():
+    with pytest.raises(relock.RelockError):
+        relock.cpu_steps({"pump": {"cpu_s": 200.0}}, 80.0, 10.0, 250.0, 14.0)
+    with pytest.raises(relock.RelockError):
+        relock.cpu_steps({"bands": {"cpu_s": 1.0}}, 80.0, 10.0, 250.0, 14.0)
+
+
 # CALIBRATION BAND
 def test_calibration_band_picks_the_nearer_of_the_bracket():
     target = 4.0e9
@@ -203,10 +327,13 @@ def test_lock_point_of_the_hand_written_fit():
 def test_reference_edges_regular_then_transfer():
     period = 1 / 4e9
     spacing = 2 * period + period / 12
-    edges = relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12)
+    edges = relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12, 5)
     assert edges[1] - edges[0] == pytest.approx(1e-9)
     assert np.diff(edges[1:4]) == pytest.approx(np.full(2, relock.T_REF))
-    assert np.diff(edges[3:]) == pytest.approx(np.full(12, spacing))
+    assert np.diff(edges[3:-1]) == pytest.approx(np.full(12, spacing))
+    assert edges[-1] - edges[1] == pytest.approx(5 * relock.T_REF)
+    with pytest.raises(relock.RelockError):
+        relock.reference_edges(0.5e-9, 1e-9, 4, spacing, 12, 3)
     text = relock.reference_pwl(edges, 25e-12, 0.7)
     times = [float(value) for value in text.split()[0::2]]
     assert all(b >= a for a, b in zip(times, times[1:]))
@@ -377,3 +504,17 @@ def test_divider_release_needs_one_release_and_the_edges_after_it():
         relock.divider_release(t, reference, again, ck0, div, 0.35, 0.5e-9)
     with pytest.raises(relock.RelockError):
         relock.divider_release(t, reference, div_rst, ck0, np.zeros(t.size), 0.35, 0.5e-9)
+
+
+# WAKE DECK AGAINST PLL_CORE
+def test_wake_deck_loads_the_ring_as_pll_core_does():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    text = relock.wake_deck(env, 7, 0.37, "wake_start.so", "", 1e10, "2p", 14e-9, "0 0 1n 0.7")
+    core = (ROOT / "analog" / "pll_core.sp").read_text()
+
+    def loads(deck):
+        lines = [line.split() for line in deck.splitlines() if line.startswith(("xbuf", "xdmy", "xsamp"))]
+        return sorted(" ".join(["vdd", "0"] + words[3:]) if words[2] == "vss" else " ".join(words[1:]) for words in lines)
+
+    assert loads(text) == loads(core)
+    assert len(loads(core)) == 12

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.ringfit import delay_after, evaluate, ring_waveform, slope_at_zero
+from measure.ringfit import delay_after, evaluate, ring_waveform, settled_frequency, slope_at_zero
 from signals import random_grid
 
 F_RING = 4.013e9
@@ -95,3 +95,32 @@ def test_delay_without_events_fails():
         delay_after([], [1e-9], 250e-12)
     with pytest.raises(MeasureError):
         delay_after([2e-9], [], 250e-12)
+
+
+def settling_stage(excess, tau, stop=4e-9):
+    time = random_grid(stop, 1.5e-12, 5)
+    phase = F_RING * time + excess * tau * (1 - np.exp(-time / tau))
+    return time, 0.25 * np.sin(2 * np.pi * phase)
+
+
+def test_settled_frequency_of_a_ring_still_settling():
+    # 40 MHz fast at the start and 0.7 ns to settle, as after the kick
+    time, difference = settling_stage(40e6, 0.7e-9)
+    found = settled_frequency(time, difference, start=1.2e-9)
+    assert found["frequency"] == pytest.approx(F_RING, abs=0.1e6)
+    assert found["average"] - F_RING > 1e6
+    assert found["tau"] == pytest.approx(0.7e-9, rel=0.1)
+    assert found["excess"] == pytest.approx(40e6 * np.exp(-1.2 / 0.7), rel=0.15)
+
+
+def test_settled_frequency_of_a_steady_ring():
+    time, difference = settling_stage(0.0, 0.7e-9)
+    found = settled_frequency(time, difference, start=1.2e-9)
+    assert found["frequency"] == pytest.approx(F_RING, abs=0.05e6)
+    assert found["average"] == pytest.approx(F_RING, abs=0.05e6)
+
+
+def test_settled_frequency_needs_cycles():
+    time, difference = settling_stage(0.0, 0.7e-9, stop=2.5e-9)
+    with pytest.raises(MeasureError, match="crossings"):
+        settled_frequency(time, difference, start=1.2e-9)

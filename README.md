@@ -32,52 +32,58 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
-commit 457de9e (branch int20, kept in main's history, doc/notes/matching-redesign-held.md); every figure here is from the
-first ring and buffer.
+branch int13 with their repairs (doc/notes/matching-redesign.md). Every figure here is from the
+first ring and buffer, except the ring bench's and the mismatch rows, which come from the ring and
+buffers sized for matching.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, schematic |
-| f_low_ghz (at most 3.5) | 3.171 | 3.328 | 3.114 | ring bench, schematic |
-| f_high_ghz (at least 4.75) | 5.225 | 5.143 | 5.302 | ring bench, schematic |
-| overlap_min (at least 0.3334) | 0.608 | 0.483 | 0.664 | ring bench, schematic |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench on 9b150fa, schematic |
+| f_low_ghz (at most 3.5) | 3.188 | 3.304 | 2.975 | ring bench on 9b150fa, schematic |
+| f_high_ghz (at least 4.75) | 5.369 | 5.196 | 5.454 | ring bench on 9b150fa, schematic |
+| overlap_min (at least 0.3334) | 0.669 | 0.530 | 0.716 | ring bench on 9b150fa, schematic |
 | lock_err_ps (at most 5) | 2.220 | 3.170 | 2.881 | loop bench, settling run (last 20 of 48 cycles), on the loop branch (84055db tt, dc90375 ss, 4f98b3b ff) before the divider's retimed reset |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
 | spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
 | edge_spur_dbc (at most -35) | -56.00 | -59.67 | -52.92 | loop bench, transistor run, as above |
 | power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (10.91) | 23.56, **unmet** | (bench stopped) | mismatch bench in the clean-clone CI run of 131c45d, before the retune; 3.048 at ss on the merged ring and buffer (branch mismatch), **unmet** |
-| duty_min_pct (at least 47.5) | 46.90, **unmet** | 41.32, **unmet** | bench stopped, **unmet** | as above; 49.458 at ss on the merged ring and buffer |
-| duty_max_pct (at most 52.5) | 53.00, **unmet** | 52.35 | bench stopped, **unmet** | as above; 50.777 at ss on the merged ring and buffer |
+| quad_err_deg (at most 3, ss) | (1.872) | 2.173 | (1.477) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 50c23f5 at tt, 2790510 at ss and ff) |
+| duty_min_pct (at least 47.5) | 49.449 | 49.377 | 49.452 | as above |
+| duty_max_pct (at most 52.5) | 50.391 | 50.413 | 50.371 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
 | pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
 | rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
 | step_mismatch_pct (at most 20) | 2.89 | 4.37 | 1.59 | loop bench on the loop branch (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 10, 23, 55 at -40, 25, 125 C, **unmet** | 8, 9, 14 | 36, 41, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench in the clean-clone CI run of 131c45d, model with leakage, tuning and wake phase from the schematic; after the fll_pump repair, make relock CORNER=ss gave 8, 9 and 12, and single runs 24 at tt and 25 C and 36 at ff and -40 C (repairs branch) |
-| relock err_ps (at most 5) | 1.671, 2.255, 7.461, **unmet** | 0.926, 1.453, 2.739 | 3.013, 5.445, none at 125 C, **unmet** | relock bench, as above; after the repair 0.997, 1.452 and 2.623 at ss, 2.252 at tt and 25 C, 2.986 at ff and -40 C |
+| relock cycles (at most 40) | 9, 11, 54 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on a4d22ec (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
+| relock err_ps (at most 5) | 0.900, 1.234, 9.785, **unmet** | 0.978, 1.259, 2.869 | 0.817, 1.451, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
 | failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
 between neighbouring points of a 9-point sweep over the middle 80% of the control window (kvco_min,
-kvco_max) and from end to end (kvco_mean). The most ring power of any band (band 31 at the top of the
-window) was read from the band runs' tables, and the bench prints it as ring_max_mw from now on. The
-last column is `signoff sim signoff/boxelder.toml ring --corner ss --at wire=2`, with every wire load
-doubled.
+kvco_max) and from end to end (kvco_mean). The preset for 4.0 GHz is found on that band with 5 ns runs
+read after the ring's drift from its start, and the amplitude, slope and ring power are read in the
+last of them (doc/notes/ring-start-drift.md). The bands' own runs are read from 0.9 to 1.9 ns, where
+the ring still runs 0.2 to 0.9% fast. The figures are from the ring and buffer sized for matching
+(`signoff sim signoff/boxelder.toml ring --corner C` on 9b150fa). The last column adds `--at wire=2`,
+with every wire load doubled.
 
 | figure | tt | ss | ff | ss, wire = 2 |
 |---|---|---|---|---|
-| preset band, vctrl | 8, 0.3233 V | 3, 0.2769 V | 10, 0.3835 V | 5, 0.3246 V |
-| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.532, 1.723, 1.805 | 1.514, 1.678, 1.769 | 1.429, 1.686, 1.835 | 1.487, 1.644, 1.740 |
-| largest departure from kvco_mean (%) | 11.1 | 9.8 | 15.3 | 9.5 |
-| Kvco at the preset, 20 mV either side (GHz/V) | 1.798 | 1.690 | 1.679 | 1.739 |
-| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.249, 5.73 | 0.195, 4.89 | 0.269, 5.56 | 0.204, 5.11 |
-| ring power at the preset (mW) | 0.445 | 0.318 | 0.546 | 0.369 |
-| ring power, most of any band (mW) | 0.980 | 0.893 | 1.102 | |
-| fine range of the bands (%) | 11.6 to 13.2 | 9.8 to 11.2 | 13.1 to 14.8 | |
-| band 0 bottom, band 31 top (GHz) | 2.470, 7.334 | 3.328, 7.759 | 2.122, 7.100 | 3.002, 7.072 |
-| uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.178, 5.198, 0.529 |
+| preset band, vctrl | 7, 0.3803 V | 4, 0.2929 V | 10, 0.3516 V | 4, 0.3168 V |
+| preset frequency, read from 4 to 5 ns (GHz) | 4.00015 | 4.00003 | 4.00010 | 3.99991 |
+| short-window read at the preset against it (%) | +0.401 | +0.233 | +0.486 | +0.227 |
+| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.776, 1.999, 2.109 | 1.652, 1.851, 1.953 | 1.910, 2.138, 2.343 | 1.633, 1.836, 1.930 |
+| largest departure from kvco_mean (%) | 11.1 | 10.7 | 10.7 | 11.0 |
+| Kvco at the preset, between its neighbours in the sweep (GHz/V) | 2.109 | 1.886 | 2.185 | 1.908 |
+| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.286, 6.58 | 0.241, 5.55 | 0.306, 6.81 | 0.241, 5.55 |
+| ring power at the preset (mW) | 5.130 | 3.820 | 6.580 | 3.846 |
+| ring power, most of any band (mW) | 12.018 | 9.111 | 13.894 | 9.111 |
+| fine range of the bands that reach the range (%) | 14.96 to 15.68 | 12.01 to 12.35 | 17.65 to 18.41 | 12.02 to 12.36 |
+| band 0 bottom, band 31 top (GHz) | 2.448, 8.002 | 3.096, 7.915 | 2.125, 7.288 | 3.060, 7.828 |
+| uncovered_mhz at 0.88 and 1.12 of the ring current | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.266, 5.296, 0.524 |
 
 The loop gain has one computation, model/loop_gain.py, on a fit measured at the corner. The model
 bench prints every code's bandwidth and phase margin from its own fit, and benches/loop_margin.py
@@ -137,7 +143,9 @@ The loop bench (benches/loop.py) runs at each corner in five steps.
 
 1. Preset. Open-loop runs of the whole pll_core with vctrl forced pick the band whose frequency at
    mid-window is nearest N x 250 MHz, as the band search would, and then find vctrl by false position
-   on the measured points until the ring is within 1 MHz of its target.
+   on the measured points until the ring is within 1 MHz of its target. Each frequency is the one the
+   ring settles to after its start kick, fitted from its crossings
+   (doc/notes/loop-bench-kick-start.md).
 2. Fit. The preset run gives the stage-0 waveform as a Fourier series in the ring's phase, the ring's
    tuning as the measured points, the divider's delay after the ring crossing, and the sampler's delays.
 3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
@@ -165,7 +173,8 @@ clock edges that ends at 0.38 ns, before the first reference edge, while the ana
 operating point with the ring stopped (doc/notes/loop-cosim-start.md). pll_ctrl takes the wake on the
 first reference edge and starts the ring on the next, releases the divider and dz_pfd, clears iso and
 enables the gm pump, as after a real standby. Its outputs reach the pins through kit inverters, and
-the analog outputs reach it through two kit inverters each. Every reference edge after the one that
+the analog outputs reach it through two kit inverters each. The operating point sees pll_ctrl's
+reset band, so band_sum starts at the preset band's level from the preset run. Every reference edge after the one that
 starts the ring is moved by one phase step, found by a short start run, so that the first pumped
 sample lands 20 ps (transistor run) or 40 ps (make loop) after the locking crossing.
 
@@ -198,24 +207,37 @@ fin, at every corner). Positive values lower the threshold's magnitude. The benc
 device has a value of its own and none is zero, that the shifts over their own sigma have a sigma
 near 1, and that a sample's frequency run and its confirming run drew the same shifts.
 
-Every sample is judged at 4.0 GHz, as the locked loop would run it (measure/retune.py):
+Every sample is judged at 4.0 GHz, as the locked loop would run it (measure/retune.py). Every run
+starts from the balanced operating point and the ring is kicked by a dip in ring_en at 40 to 80 ps,
+as in the loop bench's open-loop deck, and no reference edge falls in any run.
 
-1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window, a
-   walk to the nearest band, and five points over that band's window. One 8 ns nominal run gives the
-   settled frequency, so that the short runs' targets carry the ring's drift after its start
-   (doc/notes/mismatch-frequency-drift.md).
-2. A sample's first run at the nominal preset gives its frequency ratio to the nominal curve, and
-   from that its band and vctrl. A sample that moves band gets a run on the new band, and vctrl is
-   taken from its own points (at most four frequency runs after the first).
-3. One confirming run must land within 20 MHz of 4.0 GHz. The spacing and duty figures come from it:
-   from the rising edges of the four clocks at vdd/2, each adjacent pair's spacing error from 90
-   degrees, averaged over the window's whole cycles, and every clock's duty cycle.
+1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window and
+   a walk to the band whose middle lies nearest 4.0 GHz. One 8 ns nominal run there (the drift run)
+   gives the settled frequency, the drift of the short windows and the clocks' start transient
+   (doc/notes/mismatch-frequency-drift.md, doc/notes/mismatch-start-transient.md). The walk then
+   continues against the short window's target, and five points over the preset band's window give
+   the preset.
+2. A sample's first run at the nominal preset (a frequency run, read from 0.5 to 1.1 ns) gives its
+   frequency ratio to the nominal curve, and from that its band and vctrl.
+3. A confirming run there (read from 1.0 to 2.0 ns, 2 ps step) must land within 20 MHz of 4.0 GHz
+   plus that window's drift. A confirming run that misses becomes a point of the sample's own, and
+   the sample is retuned from it and confirmed again, three runs at most. The spacing and duty
+   figures come from the accepted run: from the rising edges of the four clocks at vdd/2, placed on
+   a cubic through the samples either side, each adjacent pair's spacing error from 90 degrees,
+   averaged over the window's whole cycles, and every clock's duty cycle. Each figure is taken less
+   the nominal's own start transient, the drift run's difference between the confirming window and
+   5 to 8 ns.
 
-The bench prints every sample's seed, band, vctrl, frequency error and figures, then the worst
-absolute spacing error (quad_err_deg) with its seed and pair, the lowest and highest duty cycle with
-theirs, the sigma of the spacing error and the ring's share of it (from the zero crossings of stages
-0 and 2), the nominal figures, and its CPU and wall seconds by kind of run. A sample that no band
-brings to 4.0 GHz, whose confirming run misses 20 MHz, or whose operating point is not found is
+The correction removes the part of the start transient that every sample shares. Each sample's own
+buffers add a part that decays over several ns: at ss four samples read within 0.33 deg and 0.09%
+of their own figures at 5 to 8 ns (doc/notes/mismatch-start-transient.md).
+
+The bench prints every sample's seed, band, vctrl, frequency error, missed confirming runs and
+figures, then the worst absolute spacing error (quad_err_deg) with its seed and pair, the lowest and
+highest duty cycle with theirs, the same three without the correction, the sigma of the spacing
+error and the ring's share of it (from the zero crossings of stages 0 and 2), the nominal figures
+and the drift run's settled ones, and its CPU and wall seconds by kind of run. A sample that no band
+brings to 4.0 GHz, whose confirming runs all miss 20 MHz, or whose operating point is not found is
 printed as FAILED with its reason, never dropped, and the bench then exits 1, so signoff counts the
 rows as not measured. BOXELDER_MISMATCH_BLOCKS limits the draw to named subcircuits or device-name
 prefixes (d2c_buffer.nin), and BOXELDER_SAMPLES shortens such exploratory runs.
@@ -223,25 +245,26 @@ prefixes (d2c_buffer.nin), and BOXELDER_SAMPLES shortens such exploratory runs.
 groups are in measure/shares.py) and writes the table of each group's spacing sigma, worst spacing
 and duty sigma into the bench's run folder.
 
-The bench at ss on the ring and buffer sized for matching (branch mismatch, merged with them,
-`make mismatch CORNER=ss`, schematic) retuned all 20 samples within 2.05 MHz and gave 3.048 deg (seed
-20, ck0 to ck90), duty from 49.458 to 50.777%, and a spacing sigma of 0.908 deg, 1322 CPU s. The
-first design's figures before the retune, each sample at its own frequency (`make mismatch`, seeds 1
-to 20, schematic):
+On the ring and buffers sized for matching, with the kicked start, every sample at every corner was
+retuned and accepted (`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml mismatch --corner C`,
+seeds 1 to 20, schematic, on 2790510 at ss and ff and 50c23f5 at tt, which differs only in skipping
+source stepping once it fails):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 8, 0.3988 V | 3, 0.3389 V | 12, 0.3551 V |
-| nominal spacing error (deg), duty cycle (%) | 0.03, 50.21 to 50.22 | 0.05, 50.22 | 0.02, 50.35 to 50.36 |
-| sample frequencies (GHz) | 2.29 to 5.44 | 3.01 to 4.73 | 1.58 to 6.33 |
-| spacing error sigma (deg), ring's share | 3.63, 2.35 | 5.54, 2.12 | 3.54, 2.69 |
-| worst spacing error (deg) | +10.84, seed 17, ck0 to ck90 | +14.39, seed 12, ck90 to ck180 | +10.66, seed 17, ck0 to ck90 |
-| lowest duty cycle (%) | 47.47, seed 7, ck90 | 46.27, seed 7, ck90 | 47.80, seed 7, ck90 |
-| highest duty cycle (%) | 52.96, seed 12, ck0 | 55.08, seed 6, ck90 | 53.05, seed 12, ck0 |
+| preset band, vctrl | 7, 0.3796 V | 4, 0.2914 V | 10, 0.3586 V |
+| nominal spacing error (deg), duty cycle (%) | 0.049, 49.929 to 49.947 | 0.028, 49.883 to 49.907 | 0.078, 49.912 to 49.961 |
+| sample frequencies at the preset (GHz) | 3.962 to 4.175 | 3.979 to 4.100 | 3.951 to 4.276 |
+| band moves, missed confirming runs, largest retune error | 7, 3, 12.16 MHz | 10, 0, 15.96 MHz | 8, 1, 15.92 MHz |
+| spacing error sigma at the clocks and at the ring's zero crossings (deg) | 0.589, 0.685 | 0.700, 0.620 | 0.571, 0.807 |
+| worst spacing error (deg) | -1.872, seed 20, ck0 to ck90 | -2.173, seed 20, ck0 to ck90 | -1.477, seed 20, ck0 to ck90 |
+| lowest duty cycle (%) | 49.449, seed 20, ck0 | 49.377, seed 20, ck0 | 49.452, seed 20, ck0 |
+| highest duty cycle (%) | 50.391, seed 14, ck90 | 50.413, seed 14, ck90 | 50.371, seed 14, ck90 |
+| the same three without the correction | 1.759, 49.515, 50.461 | 2.123, 49.400, 50.520 | 1.572, 49.510, 50.458 |
+| CPU s (frequency, drift, confirming runs) | 891 (340, 65, 485) | 853 (319, 71, 463) | 1243 (554, 81, 608) |
 
-On the first design the bias block's ring current spreads the samples so far that at ff seeds 6 and
-19 are reached by no band (1.82 and 2.03 GHz at the preset), which the bench prints as failures
-(doc/notes/quadrature-mismatch.md).
+The first design's figures, each sample at its own frequency before the retune, were 10.84, 14.39
+and 10.66 deg at tt, ss and ff, and duty cycles from 46.27 to 55.08% (doc/notes/quadrature-mismatch.md).
 
 ## Run time
 
@@ -253,11 +276,11 @@ user time.
 
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
-| ring | 8 | wall 455 to 474 s a corner (the bench on main prints no CPU time yet) | CI on 4aa5944 |
-| mismatch | 15 | 28.7, 25.3, 29.6 (tt, ss, ff), over its share | CI on 4aa5944 |
+| ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
+| mismatch | 15 | 14.9, 14.2, 20.7 (tt, ss, ff), over its share at ff | signoff sim mismatch with two runs at a time, 50c23f5 at tt, 2790510 at ss and ff |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
-| relock (three temperatures) | 5 | about 10 (204.5 CPU s a run at tt and 25 C), over its share | signoff sim relock at tt, 25 C, on 27d9a53 |
+| relock (three temperatures) | 5 | 11.2 and 11.4 (tt, ss: 671.3 and 684.3 CPU s), over its share | signoff sim relock at tt and ss on a4d22ec, one ngspice process at a time |
 | loop | 18 | 25.4, 25.0, 25.7 (tt, ss, ff), over its share | CI on 4aa5944 |
 
 `bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with
@@ -282,8 +305,8 @@ Two commands serve a user:
 | `make corners` | make loop at ss, then at ff |
 | `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 10 minutes and 560 to 640 CPU s a corner |
 | `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
-| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 260 CPU s a temperature |
-| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds and wall time. It takes about 22 minutes |
+| `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 220 to 280 CPU s a temperature |
+| `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds by kind of run and wall time. It takes 7 to 13 minutes with BOXELDER_PROCESSES=2 |
 | `make mismatch-shares CORNER=ss` | the mismatch bench with mismatch on one device group at a time, six retuned samples each, and the table of each group's share |
 | `make test` | the README's test command: the unit tests, lint (Verilator and Icarus) and synthesis (Yosys) of the logic, then `signoff run signoff/boxelder.toml` whole, and the pending list in full after its verdict |
 
@@ -324,7 +347,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 
 | bench | file | what it measures |
 |---|---|---|
-| ring | benches/ring.py | every band at both ends of the control window (64 runs a corner), ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min, the preset point for 4.0 GHz and Kvco there, then a 9-point sweep of the preset band over the middle 80% of the window (kvco_min, kvco_mean, kvco_max), and the stage-0 amplitude, slope and ring power at the preset |
+| ring | benches/ring.py | every band that reaches 3.5 to 4.75 GHz at both ends of the control window, and one end of the band beyond each end of the range, ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min; coverage again at 0.88 and 1.12 of the ring current on every second or third band; a 9-point sweep of the band nearest 4.0 GHz over the middle 80% of the window (kvco_min, kvco_mean, kvco_max); the preset for 4.0 GHz from 5 ns runs within 1 MHz, with Kvco, stage-0 amplitude, slope and ring power there (56 to 62 runs a corner) |
 | loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from a fit made in the same run (above); the loop rows and model_agreement at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |

@@ -27,7 +27,7 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
-| wake run | ring, samplers, null comparator, gm_pump, buffers and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | first-sample error, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
+| wake run | ring, samplers, null comparator, gm_pump, buffers, dummies and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | the ring's frequency in each reference cycle after its start, the error of every sample, the phase the model starts from, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
 | blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
 
 The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
@@ -38,11 +38,31 @@ at steps far above its time constant. The second copy's 100 us let the pump node
 prints its drift over the last tenth of each standby.
 
 In the wake run the copy takes wake on the first reference edge and starts the ring 1 ns later.
-The next edge, one reference period on, carries the first pumped sample. It is found from the pump's
-own pulse (doc/notes/relock-wake-run.md). Its error is read against the isolation stage's rising
-crossing, as the model's sampler transfer is, and is taken back to 4.0 GHz by the ring's measured
-frequency offset over the time since its start. Twelve more edges, two ring periods plus a twelfth
-apart, give the sampler transfer (doc/notes/relock-transfer-spacing.md).
+The ring leaves its forced state (ph2n held at vdd while ring_en is low), and every buffer and dummy
+coupling leaves standby charged to that state. The next edge, one reference period on, carries the
+first pumped sample, found from the pump's own pulse (doc/notes/relock-wake-run.md). Twelve more
+edges, two ring periods plus a twelfth apart, give the sampler transfer
+(doc/notes/relock-transfer-spacing.md). A last edge follows three reference periods after the ring's
+start edge (12 ns, about eight time constants of the couplings), and its sample is the end of the
+run.
+
+Every error is the sampling instant less the nearest rising crossing of the isolation stage, as in
+the model's sampler transfer, but the crossing is carried on from those at least 20 ps before the
+sample (measure/relock.py undisturbed_errors). A sample's own switch charge moves the crossings
+that follow it closely, while the held value was taken before, so the crossing nearest the sample
+would misplace a sample that lands just ahead of it (doc/notes/relock-wake-run.md). The transfer is
+built from the same errors.
+
+The bench prints the ring's frequency in each of the three reference cycles after the ring's start
+(the first counted from 0.8 ns after ring_en rises) and the error of every sample from the first
+pumped one on. The model starts from the end sample. Its error is taken back to 4.0 GHz by the last
+cycle's frequency offset over the whole time since ring_en rose (measure/relock.py wake_recovery),
+and the model's first pumped sample is placed there. The last cycle's frequency stands for the
+held vctrl's settled one, which lies below 4.0 GHz because the ring bench reads the ring within
+2 ns of its start (Results). The phase that the recovering couplings cost, before the first sample
+and after it, is therefore carried into the model, which then runs at the frequency the ring has
+once they have settled. For comparison the bench also prints the first sample's error taken back
+by the frequency before it (wake_first_err_ps), the rule the bench used before.
 
 The fit measures band_used alone. Every entry of ring.bands repeats its line, and the testbench
 fails a run that leaves band_used, which band_manual prevents. The model runs at the fit's own
@@ -58,7 +78,7 @@ serve as design aids and print no relock figures, so signoff reports those rows 
 | BOXELDER_RELOCK_PART | runs | about |
 |---|---|---|
 | kick | vmid, the filter leakage and the kick deck at vctrl = vmid | 5 CPU s |
-| wake | vmid, band and vctrl, and the wake run | 100 to 160 CPU s |
+| wake | vmid, band and vctrl, and the wake run | 120 to 140 CPU s |
 
 The kick part also serves where no band reaches 4.0 GHz (ff at 125 C).
 
@@ -76,7 +96,7 @@ model/tb/relock_tb.sv runs one wake phase through model/run.py:
   charge of kick x C2 on vctrl that then spreads through R onto C1);
 - one line a pumped sample up to 100 reference edges after the write clearing standby.
 
-The bench runs the 16 phases spread evenly over the measured first-sample error plus and minus an
+The bench runs the 16 phases spread evenly over the wake phase from the end of the wake run plus and minus an
 eighth of a ring period (31.25 ps), ends included, two at a time. Each phase is stopped at 4000 reference cycles,
 about 1250 more than the scenario needs, and a phase stopped there fails the bench.
 
@@ -93,8 +113,13 @@ about 1250 more than the scenario needs, and a phase stopped there fails the ben
 | div_first_edge_ps, div_first_edge_periods | the first div rising edge after the same reference edge, which follows the divider's own reset release |
 | div_grid_ps, div_grid_periods | the first counted div edge less one reference period, from the same reference edge: where div lands against the next reference edge |
 | model_droop_mv | vctrl at standby entry less vctrl at wake in the model |
-| wake_err_ps | the transistor first-sample error, from the same point |
-| wake_held_err_ps | the same read from the held value, as the loop bench reads errors |
+| wake_err_ps | the wake phase the model starts from, from the same point: the end sample's error taken back to 4.0 GHz |
+| wake_first_err_ps | the first pumped sample's error taken back by the frequency before it, from the same point |
+| wake_held_err_ps | the first pumped sample's error read from the held value, as the loop bench reads errors |
+| wake_end_mhz_off, wake_end_correction_ps | the last cycle's frequency less 4.0 GHz, and the correction it gives the end sample |
+| wake cycle lines | the ring's frequency in each reference cycle after its start, and its departure from the last cycle's |
+| wake sample lines | every sample's error from the first pumped one on, from the zero-charge point, before any correction |
+| cpu_*_s | CPU seconds of each step (the ring runs are what the measurement leaves after the other steps) |
 | cpu_s, wall_s | CPU seconds of the whole run (ngspice, Verilator, Icarus and vvp together) and its wall seconds |
 
 The counts start at the wake write, two edges before the first pumped sample, as the 40 cycles of
@@ -105,123 +130,94 @@ run in every phase.
 
 ## Results
 
-Results from the model, with leakage, tuning, kick and wake phase measured on the schematic.
+Results from the model, with leakage, tuning, kick and wake phase measured on the schematic, from
+`BOXELDER_SPICE_PROCESSES=1 signoff sim -j 1 signoff/boxelder.toml relock --corner C --out DIR` at
+ss, tt and ff (each at -40, 25 and 125 C, one run at a time) on a4d22ec. Wake phases are from the
+pump's zero-charge point, and a negative one lands early.
 
-`BOXELDER_SPICE_PROCESSES=1 make relock CORNER=ss` on commit a04c59b, with the fll_pump's standby
-cut and the retimed divider reset. Errors are from the lock point, and a positive droop or kick
-raises vctrl.
-
-| ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | droop over 10 us (mV) | kick after 10 us, 100 us (mV) | first-sample error (ps) | CPU s | wall s |
+| corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | 8 | 0.997 | 30.70, -31.80 | 3.59, -2.05 | 0.0029 | -0.067, -0.147 | -0.55 | 273.7 | 261 |
-| 25 C | 9 | 1.452 | -32.53, -32.53 | 0.25, -4.30 | 0.0002 | -0.187, -0.318 | -1.28 | 263.0 | 247 |
-| 125 C | 12 | 2.623 | 38.25, 38.25 | 2.51, -1.93 | 0.0020 | -0.068, -0.068 | 7.00 | 254.2 | 238 |
+| ss, -40 C | 9 | 0.978 | -11.12, -5.53 | -42.37, -42.37 | 16, 0.3407 V | -19.057 | -1364, -49 | 20.04 | 232.0 |
+| ss, 25 C | 9 | 1.259 | -1.13, 1.78 | -32.38, -32.38 | 11, 0.3048 V | -20.804 | -760, +4 | 18.47 | 233.8 |
+| ss, 125 C | 12 | 2.869 | -12.19, -11.76 | -43.44, -43.44 | 4, 0.2873 V | -8.436 | -185, +24 | 17.28 | 218.5 |
+| tt, -40 C | 9 | 0.900 | -2.71, -0.77 | -33.96, -33.96 | 13, 0.3400 V | -21.048 | -507, +43 | 13.94 | 227.9 |
+| tt, 25 C | 11 | 1.234 | -12.01, -10.59 | -43.26, -43.26 | 7, 0.3716 V | -16.299 | -383, +26 | 15.14 | 220.7 |
+| tt, 125 C | 54 | 9.785 | -32.18, -31.42 | -63.43, -63.43 | 0, 0.3833 V | -6.445 | -204, +1 | 10.39 | 222.7 |
+| ff, -40 C | 22 | 0.817 | 11.10, 11.55 | 42.35, 42.35 | 10, 0.3419 V | -20.110 | -103, +15 | 7.07 | 278.1 |
+| ff, 25 C | 28 | 1.451 | -9.05, -8.32 | -40.30, -40.30 | 4, 0.4093 V | -15.491 | -205, +7 | 10.98 | 253.8 |
+| ff, 125 C | none | none | | | band 0 stays 409.14 MHz above 4.0 GHz inside the window | | | | |
 
-Both rows are met at every temperature, no phase failed an assertion or left band_used, and lock
-was declared on edge 40 in every phase. The make target took 795 CPU s and 747 s of wall time, one
-ngspice process at a time. The same runs also measured:
+No phase failed an assertion or left band_used. Against the clean-clone CI run of 4aa5944, on the
+ring and buffers before the redesign, the figures compare as follows:
 
-| ss at | band, vctrl | Kvco (GHz/V) | pump node less vctrl after 10 us, 100 us (mV) | sampler null, zero-charge point (ps) | held slope (mV/ps) | Gm (uS) | ring runs | wake run CPU s | div grid after the releasing reference edge (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C | 19, 0.3081 V | 1.881 | -54.4, -120.2 | 17.69, 17.49 | 4.01 | 65.6 | 6 | 74.8 | 111.2 |
-| 25 C | 11, 0.3679 V | 1.761 | -97.2, -191.1 | 17.45, 16.94 | 5.26 | 66.3 | 6 | 69.9 | 122.4 |
-| 125 C | 3, 0.2826 V | 1.727 | 3.7, 10.0 | 18.10, 17.04 | 3.63 | 66.1 | 7 | 57.1 | 142.7 |
+| corner | cycles here, on 4aa5944 (-40, 25, 125 C) | err_ps here, on 4aa5944 (-40, 25, 125 C) |
+|---|---|---|
+| ss | 9, 9, 12 against 8, 9, 12 | 0.978, 1.259, 2.869 against 1.003, 1.456, 2.632 |
+| tt | 9, 11, 54 against 10, 24, 58 | 0.900, 1.234, 9.785 against 1.648, 2.274, 9.175 |
+| ff | 22, 28, none against 36, 41, none | 0.817, 1.451, none against 3.024, 5.486, none |
 
-At 125 C the leak falls from 500.83 to 2.51 pA with the fll_pump's standby cut, the droop from
-0.41 to 0.002 mV, and the slowest phase (38 ps late) settles on edge 12 where it took 14. At -40 and
-25 C the cycles are those of the earlier run and err_ps is within 0.08 ps. The kick stays under 0.32 mV, and by
-the arithmetic of doc/notes/standby-fll-pump-leak.md moves the ring by about 0.2 ps. The div grid
-is 0.45 to 0.57 output periods after the releasing reference edge, the edge at the release, as at
-tt and ff in doc/notes/divider-reset-release-phase.md.
+Three figures are worse than before: the cycles at ss and -40 C (9 against 8), and err_ps at ss and
+125 C (2.869 against 2.632) and at tt and 125 C (9.785 against 9.175). In each the worst phase is
+the early end of the sweep, because the wake phase lands 11 to 32 ps early there. At tt and 125 C,
+where calibration lands on band 0, the early end is 63.43 ps before the zero-charge point, and
+that phase takes 54 cycles. ff at 25 C now meets both rows.
 
-Single runs at the other corners, each at its own corner temperature, on the same commit
-(`BOXELDER_SPICE_PROCESSES=1 signoff sim signoff/boxelder.toml relock --corner tt --at temp=25`,
-then ff at -40, with --out folders of their own):
+The couplings recover within the first reference cycle. That cycle runs 103 to 1364 ppm below the
+last (the most at ss and -40 C), the second within 49 ppm of it. The wake phase the model starts
+from lies 0.43 to 5.59 ps earlier than the first-sample rule gives in every run. The last cycle
+runs 6.4 to 21.0 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a
+balanced start, 0.9 ns of it settling) had put within 1 MHz of 4.0 GHz. That deck reads the ring
+0.16 to 0.53% fast, and the bench takes the offset out of the end sample's error
+(wake_end_correction_ps, 19.15 to 62.62 ps over the 12 ns).
 
-| corner at | cycles | err_ps | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | kick after 10 us, 100 us (mV) | first-sample error (ps) | div grid (ps) | CPU s | wall s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 25 C | 24 | 2.252 | 39.99, 39.99 | 3.30, -3.47 | -0.103, -0.198 | 8.74 | 94.7 | 250.4 | 236 |
-| ff, -40 C | 36 | 2.986 | 47.39, 47.39 | -4.61, -7.96 | -0.267, -0.514 | 16.14 | 68.2 | 267.1 | 250 |
+### Start state
 
-Against the runs before the repairs (below), tt takes one cycle more (24 against 23) in its latest
-phase, and ff keeps 36 cycles, with err_ps within 0.03 ps. The margin at ff and -40 C is still small.
+With ph0n held in standby the first pumped sample landed about 60 ps early at tt and ff. Read by
+`BOXELDER_SPICE_PROCESSES=1 BOXELDER_RELOCK_PART=wake signoff sim -j 1 signoff/boxelder.toml relock
+--corner C --at temp=25` on the bench of 12479f7 (first-sample rule, error from the isolation
+stage's nearest crossing, which the zero-charge point follows by 7 to 20 ps):
 
-### Before the repairs
+| at 25 C | ph0n held (ring_vco.sp of 46e5c77) | ph2n held (2f4b07f) |
+|---|---|---|
+| ss | -42.87 ps | 25.22 ps |
+| tt | -58.82 ps | 5.41 ps |
+| ff | -60.50 ps | 3.16 ps |
 
-`make relock CORNER=ss` (signoff sim -j 1 at temp = -40, 25 and 125, one run after another, on the
-commit that added the ring's input to the leakage deck, before the fll_pump and divider repairs).
-Errors are from the lock point, and a positive droop raises vctrl.
-
-| ss at | cycles (at most 40) | err_ps (at most 5) | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | droop over 10 us (mV) | first-sample error (ps) | CPU s | wall s |
-|---|---|---|---|---|---|---|---|---|
-| -40 C | 8 | 0.926 | 30.68, -31.82 | 3.70, -2.05 | 0.0030 | -0.57 | 246.5 | 122 |
-| 25 C | 9 | 1.453 | -32.53, -32.53 | 2.68, -1.89 | 0.0022 | -1.28 | 215.6 | 112 |
-| 125 C | 14 | 2.739 | 38.22, -24.28 | 500.83, 496.19 | 0.4092 | 6.97 | 228.4 | 121 |
-
-Both rows are met at every temperature, and no phase failed an assertion or left band_used. Lock
-was declared on edge 40 in every phase. The same runs also measured:
-
-| ss at | band, vctrl | Kvco (GHz/V) | first-sample error from the held value (ps) | sampler null, zero-charge point (ps) | held slope (mV/ps) | Gm (uS) | ring runs | wake run CPU s (12.05 ns) |
-|---|---|---|---|---|---|---|---|---|
-| -40 C | 19, 0.3081 V | 1.881 | -0.73 | 17.68, 17.52 | 4.03 | 65.6 | 6 | 74.4 (third guess) |
-| 25 C | 11, 0.3679 V | 1.761 | -1.68 | 17.45, 16.94 | 5.26 | 66.3 | 6 | 52.8 |
-| 125 C | 3, 0.2826 V | 1.727 | 6.71 | 18.10, 17.04 | 3.62 | 66.1 | 7 | 50.7 |
-
-The wake lands within 7 ps of the zero-charge point at every temperature, far from the detector's null half
-a period away, so the sweep of plus and minus 31 ps never comes near it. The slowest phase at 125 C
-is the one that wakes 38 ps late. err_ps is set by the phase that wakes 24 ps early, whose error
-decays with the filter zero's time constant (R C1 = 125 ns at ss, 31 reference cycles) and is still
-2.7 ps at edge 40.
-
-The stopped ring's input adds 4.6 to 5.8 pA to the held node at every temperature. An earlier make
-relock CORNER=ss run on the commit before, without the ring in the leakage deck, gave the same
-cycles (8, 9, 14) and err_ps of 0.919, 1.445 and 2.728 ps.
-
-The leak at 125 C was almost all the fll_pump's source (doc/notes/standby-fll-pump-leak.md), and it
-raised vctrl by 501 pA x 10 us / 12.24 pF = 0.41 mV in standby, about 0.7 MHz at 1.73 GHz/V. In the
-model that droop moved every first sample about 0.75 ps later than the phase asked (the phase lines
-of the run's log).
-
-Two single runs at the other corners, each at its own corner temperature
-(`signoff sim signoff/boxelder.toml relock --corner tt --at temp=25`, then ff at -40, with --out
-folders of their own, on the same commit before the repairs; not run since):
-
-| corner at | cycles | err_ps | wake phase of the worst cycles, of the worst err (ps) | leak with the ring, without (pA) | first-sample error (ps) | band, vctrl | CPU s | wall s |
-|---|---|---|---|---|---|---|---|---|
-| tt, 25 C | 23 | 2.255 | 39.99, 39.99 | 4.92, -2.03 | 8.74 | 8, 0.3217 V | 218.3 | 112 |
-| ff, -40 C | 36 | 3.013 | 47.39, 47.39 | -4.59, -8.07 | 16.14 | 10, 0.3735 V | 230.2 | 116 |
-
-Both rows are met there too, but at ff and -40 C the margin is small. The wake lands 16 ps late
-there, so the late end of the sweep is 47 ps after the zero-charge point, and that phase takes 36
-of the 40 cycles, where the early end (-15 ps) takes 7. A wake that lands later still, through
-mismatch or supply, would take longer. How far the wake phase moves with mismatch and supply has
-not been measured.
+Holding ph2n starts the ring a quarter period on and moves the sample 63.7 to 68.1 ps later. The
+full runs above put every wake phase within 32.18 ps of the zero-charge point with ph2n. Holding
+ph3n would move every phase by about one more eighth of a period (31 ps) and take ss at 25 C and tt
+at -40 C to about 30 ps late, so ph2n is kept.
 
 ## Cost
 
-A run costs 254 to 274 CPU s in the make relock CORNER=ss run above (216 to 247 s before the
-repairs, with the machine less loaded), against the 100 s a run that the 5-minute share a corner
-allows. The bench prints measure_cpu_s (the transistor runs, 239 to 260 s), model_cpu_s (the 16
-phases, 13 to 15 s), cpu_s and wall_s. Of the transistor runs, the wake run took 57 to 75 s, the
-kick deck about 5 s, and the six or seven ring runs about 7 s each. An earlier probe run at ss and
-125 C timed the block decks one by one: dz_pfd 66 s, gm_pump 55 s, null comparator 15 s, leakage
-1.1 s, fll_pump 0.1 s. The probe script was not committed.
+CPU seconds by step over the eight runs above, as the bench prints them (cpu_*_s):
 
-The bench is still over its share by a factor of about 2.6. Nothing in benches/relock.py was cut:
-the ring runs, the wake run and the 16 phases carry figures that the relock rows rest on, and the
-shorter variants we could think of (fewer transfer edges in the wake run, fewer tuning points)
-would change them without a run to show by how much. The dz_pfd, gm_pump and null comparator decks
-are model/fit.py's (measure_pfd, measure_pump and measure_null, called as they stand), and they are
-about half of the cost. In the relock scenario the model uses the PFD's window_wide and offset for
-lock_detect and its dead zone and window only during the warm start, and the pump only at code 2,
-but the fit's schema needs every entry, so a saving must come from cheaper decks there:
+| step | least | most | mean |
+|---|---|---|---|
+| wake run (13.8 ns) | 65.7 | 101.9 | 76.9 |
+| dz_pfd deck | 50.4 | 55.5 | 52.6 |
+| ring runs (5 to 7) | 31.0 | 57.6 | 40.0 |
+| gm_pump deck | 26.9 | 31.5 | 29.0 |
+| model, 16 phases | 14.3 | 18.4 | 15.9 |
+| logic build | 6.6 | 8.0 | 7.1 |
+| null comparator deck | 6.6 | 7.4 | 7.0 |
+| kick deck | 4.4 | 7.8 | 5.2 |
+| leakage decks with and without the ring | 1.7 | 3.8 | 2.2 |
+| vmid and fll_pump | 0.1 | 0.2 | 0.1 |
+| whole run (cpu_s) | 218.5 | 278.1 | 235.9 |
 
-- measure_pump runs 15 held levels (60 ns) and then 8 separate 3 ns transients, each with its own
-  operating point, for the pulse widths. The widths could be read in the level transient by
-  stepping the code pins on later reference edges.
-- measure_pfd runs the 30 comparisons of benches/dz_pfd.sp (46.2 ns at a 2 ps step). The dead zone
-  takes four of them; the window thresholds take 26 at 20 to 30 ps spacing, of which only the steps
-  next to each threshold decide it.
+A corner's three temperatures take about 700 CPU s (ss 684.3, tt 671.3), against the 300 s of the
+relock bench's share. The wake run grew from 12.05 to 13.8 ns for the recovery edge. Nothing else
+was cut, because each candidate changes a figure:
+
+- dz_pfd's 30 comparisons run as one sequence, and a comparison's flags depend on the ones before
+  it (at ss and -40 C the -410 ps comparison reads 519 ps of up less dn, carried from the 410 ps one),
+  so a shorter sequence is a different measurement of window and window_wide.
+- gm_pump's eight code edges need a reference high for the longest pulse, which ends with the
+  reference (613 ps at code 7 at ss and -40 C), so the 2 ns spacing cannot be halved.
+- The wake run's length is set by the recovery edge 12 ns after the ring's start, and the transfer
+  edges already fit inside it.
+- The leakage and kick decks take under 10 s together.
 
 ## What is not covered
 
@@ -231,9 +227,14 @@ but the fit's schema needs every entry, so a saving must come from cheaper decks
 - The divider delay is measured without the lane inputs on CK0. At ss and 125 C the wake run reads
   141.1 ps where the model bench's fit (whole pll_core with lanes) reads 165.9 ps. It acts in the
   model only through dz_pfd's 440 ps window.
-- On transistors the first pumped pulse is cut short by 1 to 5% (170 of 172 ps at 125 C, 247.6 of
-  260.4 ps at -40 C), because pump_en rises after the sampling edge. The model pumps a full pulse.
-- tt and ff have been run at their own corner temperature alone (above), not at the other two.
+- On transistors the first pumped pulse is cut short by 4 to 14% (217.6 of 226.4 ps at ss and -40
+  C, 71.8 of 83.8 ps at ff and 25 C), because pump_en rises after the sampling edge. The model
+  pumps a full pulse.
+- The model's ring runs at its lock frequency from the first pumped sample at the end sample's phase.
+  The first two samples therefore see the phase the ring has once the couplings have settled, not
+  the phase it had then, which is up to 5.6 ps later (wake_first_err_ps).
+- The last sample moves the isolation stage's crossing after it by 7 to 19 ps, far more than the
+  transfer samples do, which we have not explained (doc/notes/relock-wake-run.md).
 - model/divider.sv still restarts on the first CK0 edge after div_rst falls. The transistor
   divider now samples the release on the next CK0 falling edge and keeps the grid of the rising
   edge before it (doc/notes/divider-reset-release-phase.md), and the loop bench's behavioural

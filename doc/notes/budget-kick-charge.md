@@ -53,3 +53,20 @@ we have not found which node.
   a frequency (preset search, Kvco points, band ends).
 - The budget should then place its kicks from the kick-free run's own crossings, not from the
   nominal period, and take a kick of a few percent of the node's q_max (about 0.5 fC).
+
+## With the kick start
+
+On the ring with the kick start (int20) the model bench took kicks of 0.5 fC at 4 cycles from
+319e4f4 on. The kick-free run no longer drifts past a few ns, but the budget still stops on the
+settling check, so rj_ps is not printed:
+
+| corner | kick charge | settle | q_max | run |
+|---|---|---|---|---|
+| ss | 0.05 fC | 7.5% | 13.9 fC (113 fF, 0.123 V) | `signoff sim signoff/boxelder.toml model --corner ss` on 46e5c77 |
+| tt | 0.5 fC | 5.5% | | `signoff sim signoff/boxelder.toml model --corner tt` on 319e4f4 |
+
+At ss with 0.05 fC the crossing shifts moved by 1 to 3 fs from one cycle to the next after a kick,
+both ways, against steps of 25 to 55 fs, which is the scatter of the 2 ps trap run and not a
+settling. A spacing of 6 cycles gave 3.2% at tt before and would lengthen the three kick runs by
+half. The model bench already takes 579 s (ss) and 635 s (tt) with the budget stopped after its kick
+runs, so it cannot hold its 600 s share with the budget's noise runs added.

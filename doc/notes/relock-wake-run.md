@@ -27,3 +27,37 @@ bench does: bias and ring node sets with rshunt 1e10, bias alone, then the same 
 with rshunt 1e9. The shunt is raised to 1e20 2 ps into the transient in every case. At ss and -40 C
 the third guess converged, and the run cost 77.9 CPU s where one guess costs about 50. The bench's
 CPU figure includes the failed guesses.
+
+## Errors next to a sample's own crossing
+
+The wake run first read each error against the isolation stage's rising crossing nearest the
+sample, as fit.sampler_transfer does. The ss run at 125 C of
+`BOXELDER_SPICE_PROCESSES=1 signoff sim -j 1 signoff/boxelder.toml relock --corner ss` on afe4c3b
+(schematic) stopped there, because its last sample landed 0.29 ps ahead of a crossing and held
+-149.96 mV, where the transfer point 19.04 ps ahead of its crossing held -142.81 mV. The null fit
+then found no rising slope. A sample's switch charge moves the crossings of the isolation stage
+that follow it, while the held value was taken before. In the 25 C run of the same command the
+isolation stage crossed 14.0 to 14.5 ps after the ring (ph0p less ph0n) on the nine crossings
+before the last sample, and 3.4 ps after it on the crossing 30 ps after that sample.
+
+The bench now carries the crossing on from those at least 20 ps before the sample, at the median
+of the four periods before (measure/relock.py undisturbed_errors). Re-read that way, the tables of
+the same runs (ss at -40, 25 and 125 C) give:
+
+| ss at | sample (ns after ring_en) | nearest crossing (ps) | carried on (ps) | held (mV) |
+|---|---|---|---|---|
+| -40 C | 3.874, the first pumped | -4.53 | -9.06 | -120.04 |
+| -40 C | 4.395 | 9.76 | 12.95 | -40.01 |
+| -40 C | 11.874, the last | -40.24 | -47.50 | -128.48 |
+| 25 C | 3.862, the first pumped | 2.39 | -2.57 | -106.03 |
+| 25 C | 11.862, the last | -33.61 | -44.17 | -165.80 |
+| 125 C | 3.855, the first pumped | 1.57 | -3.07 | -92.95 |
+| 125 C | 4.376 | 16.39 | 17.62 | -4.45 |
+| 125 C | 11.855, the last | -0.29 | -19.66 | -149.96 |
+
+Every other sample moved by 1.5 ps or less. The last sample moved the crossing after it much more
+than the transfer samples did at the same distance, which we have not explained. Its reference
+edge is the only one that stays high to the end of the run. A guard of 10 ps gave the same errors
+except for the two samples whose crossing lay 10 to 20 ps before them, and 40 ps moved three more by
+1.0 to 1.4 ps (one at each temperature), so 20 ps is used. The model bench's transfer (model/fit.py measure_transfer) still
+reads the nearest crossing.

@@ -106,9 +106,3 @@ room inside the window. Note also that every figure here is taken at a preset re
 bench's 1.9 ns runs, and the resized ring settles 54 MHz lower over about 15 ns
 (doc/notes/budget-kick-charge.md), so Kvco and the held slope at the settled preset were not
 measured.
-
-## On main
-
-The resized ring and buffer did not land yet (doc/notes/matching-redesign-held.md), so main keeps the ring of the first cut and the pulse capacitors at their first values.
-There code 2 gives 10.67, 7.67 and 9.67 MHz at tt, ss and ff (the first table), and ss stays below
-9 MHz. The capacitors at 0.767 belong with the resized ring and land with it.
