@@ -74,6 +74,12 @@ KICK_LEAD = 0.1e-9           # s before iso falls, ahead of its driver's input e
 KICK_TAIL = 5e-9             # s simulated after the last iso edge
 KICK_STEP = 50e-9            # s, largest step
 
+# BLOCK DECKS
+# gm_pump and dz_pfd run at a 4 ps largest step, which took their CPU time from 34 and 62 s to 16
+# and 33 s at ss and -40 C and moved gm by 0.9% and the dz_pfd centre by 1.6 ps. 6 ps stopped the
+# dz_pfd deck early, so a deck that fails at 4 ps is run again at 2 ps.
+BLOCK_STEPS = ("4p", "2p")
+
 # MODEL RUN
 PHASES = 16
 STANDBY = 10e-6
@@ -133,6 +139,17 @@ def cpu_steps(costs, wake_cpu, logic_cpu, measured, model):
 def print_cpu(steps):
     for step, cpu in steps.items():
         print(f"cpu_{step.replace(' ', '_')}_s = {cpu:.1f}")
+
+
+def coarse_first(measure, *arguments):
+    """A block measurement at each of BLOCK_STEPS in turn until one runs, and the step it ran at."""
+    failure = None
+    for step in BLOCK_STEPS:
+        try:
+            return measure(*arguments, max_step=step), step
+        except fitting.FitRunError as error:
+            failure = error
+    raise failure
 
 
 # BIAS
@@ -665,8 +682,8 @@ def measure(env, folder):
     logic_cpu = cpu_seconds() - before
 
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        blocks = pool.submit(lambda: (fitting.measure_pump(env, folder, PULSE_CODE), fitting.measure_pfd(env, folder),
-                                      fitting.measure_null(env, folder)))
+        blocks = pool.submit(lambda: (coarse_first(fitting.measure_pump, env, folder, PULSE_CODE),
+                                      coarse_first(fitting.measure_pfd, env, folder), fitting.measure_null(env, folder)))
         vmid = measure_vmid(env, folder)
         tuning = Tuning(env, vmid, low, high)
         band = tuning.band()
@@ -678,7 +695,7 @@ def measure(env, folder):
         wake = measure_wake(env, band, vctrl, library)
         leak_current, standby_vmid = leak.result()
         filter_leak_current, _ = filter_leak.result()
-        pump, pfd, comparator = blocks.result()
+        (pump, pump_step), (pfd, pfd_step), comparator = blocks.result()
         fll = fll.result()
         kick = kick.result()
 
@@ -710,7 +727,7 @@ def measure(env, folder):
                            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC; "
                            "band_used only, no temperature drift")
     return check(fit), {"vmid": vmid, "tuning": tuning, "wake": wake, "filter_leak": filter_leak_current, "kick": kick,
-                        "logic_cpu": logic_cpu}
+                        "logic_cpu": logic_cpu, "steps": {"pump": pump_step, "pfd": pfd_step}}
 
 
 # MODEL
@@ -739,6 +756,8 @@ def phase_figures(result, limit):
     records = result["cycle"]
     if not records:
         raise RelockError("the model run printed no cycle after wake")
+    if any(key not in record for record in records for key in ("outside", "outside_wide")):
+        raise RelockError("a cycle line of the model run has no dz_pfd flags")
     edges = [record["edge"] for record in records]
     errors = [record["error"] - setting["lock_point"] for record in records]
     if edges[-1] < limit:
@@ -749,6 +768,8 @@ def phase_figures(result, limit):
     return {"cycles": settled, "err": window_error(edges, errors, *WINDOW), "first": errors[0],
             "assertions": [record["name"] for record in result["assertion"]],
             "lock_edge": locked[0] if locked else limit,
+            "outside": sum(record["outside"] for record in records),
+            "outside_wide": sum(record["outside_wide"] for record in records),
             "droop": setting["entry_vctrl"] - setting["wake_vctrl"], "lock_point": setting["lock_point"]}
 
 
@@ -908,9 +929,16 @@ def main():
     print(f"wake_correction_ps = {wake['correction'] * 1e12:.2f}")
     print(f"ring_runs = {found['tuning'].runs}")
     print(f"gm_us = {fit['pump']['gm'] * 1e6:.2f}")
+    print(f"pump_step_ps = {found['steps']['pump'][:-1]}")
+    print(f"pfd_step_ps = {found['steps']['pfd'][:-1]}")
     print(f"divider_delay_ps = {fit['divider']['delay'] * 1e12:.1f}")
     print_release(wake)
     print(f"null_threshold_mv = {fit['null']['threshold'] * 1e3:.3f}")
+    print(f"pfd_offset_ps = {fit['pfd']['offset'] * 1e12:.2f}")
+    print(f"pfd_window_ps = {fit['pfd']['window'] * 1e12:.1f}")
+    print(f"pfd_window_wide_ps = {fit['pfd']['window_wide'] * 1e12:.1f}")
+    print(f"pfd_outside_samples = {max(figures['outside'] for _, figures in results)}")
+    print(f"pfd_outside_wide_samples = {max(figures['outside_wide'] for _, figures in results)}")
     print(f"lock_flag_edge_max = {int(lock_edge)}")
     print(f"failed_phases = {len(failed)}")
     print(f"wake_run_cpu_s = {wake['cpu']:.1f}")

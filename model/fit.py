@@ -396,7 +396,7 @@ def stand_in(levels, first_edge, period):
     return points
 
 
-def pump_body(env, code):
+def pump_body(env, code, max_step="2p"):
     """Charge against held level at `code`, then one edge at each code for its pulse width, in one run."""
     vdd = float(env["SIGNOFF_VDD"])
     period = BLOCK_PERIOD
@@ -455,7 +455,7 @@ def pump_body(env, code):
              ".control",
              "set num_threads=1",
              f"let half = {vdd / 2:.4g}",
-             f"tran 1p {stop:.6g} 0 2p",
+             f"tran 1p {stop:.6g} 0 {max_step}",
              "let vh = v(holdp) - v(holdn)"]
     for index in range(len(levels)):
         edge = first + index * period
@@ -478,10 +478,14 @@ def pump_body(env, code):
     return "\n".join(lines), len(levels), stop
 
 
-def pfd_body():
+def pfd_body(max_step="2p"):
     text = (ROOT / "benches" / "dz_pfd.sp").read_text()
     lines = text.splitlines()
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    if max_step != "2p":
+        body, count = re.subn(r"(?m)^(tran 1p \S+ 0) 2p( uic)$", rf"\g<1> {max_step}\g<2>", body)
+        if count != 1:
+            raise FitRunError("benches/dz_pfd.sp has no single tran line with a 2p step to change")
     return body.replace(".endc", "let run_end = time[length(time) - 1]\necho run_end = $&run_end\necho run_done = 1\n.endc")
 
 
@@ -828,8 +832,8 @@ def measure_transfer(env, band, vctrl, n, frequency, vdd):
     return transfer, null, slope, point
 
 
-def measure_pump(env, folder, code):
-    body, count, stop = pump_body(env, code)
+def measure_pump(env, folder, code, max_step="2p"):
+    body, count, stop = pump_body(env, code, max_step)
     figures, where = run_deck(folder, "pump", block_deck(env, "gm_pump: charge against held voltage and pulse widths", body), stop=stop)
     held = need(figures, [f"held_{index}" for index in range(count)], where)
     charge = need(figures, [f"charge_{index}" for index in range(count)], where)
@@ -846,8 +850,9 @@ def measure_pump(env, folder, code):
             "transfer": [list(row) for row in transfer], "start": pulse_on - sample_time}
 
 
-def measure_pfd(env, folder):
-    figures, where = run_deck(folder, "dz_pfd", block_deck(env, "dz_pfd: dead zone and windows", pfd_body()), stop=PFD_STOP)
+def measure_pfd(env, folder, max_step="2p"):
+    body = pfd_body(max_step)
+    figures, where = run_deck(folder, "dz_pfd", block_deck(env, "dz_pfd: dead zone and windows", body), stop=PFD_STOP)
     names = ["dead_zone_ps", "centre_ps", "outside_late_ps", "outside_early_ps", "outside_wide_late_ps", "outside_wide_early_ps"]
     dead, centre, late, early, wide_late, wide_early = need(figures, names, where)
     if max(late, early, wide_late, wide_early) >= 999:

@@ -275,8 +275,8 @@ def test_local_slope_takes_the_neighbours():
 # MODEL OUTPUT OF ONE PHASE
 def model_result(errors, lock_point=10 * PS, assertions=(), first_edge=2, locked_from=40):
     edges = range(first_edge, first_edge + len(errors))
-    cycles = [{"index": index, "edge": edge, "error": lock_point + error, "locked": int(edge >= locked_from)}
-              for index, (edge, error) in enumerate(zip(edges, errors))]
+    cycles = [{"index": index, "edge": edge, "error": lock_point + error, "locked": int(edge >= locked_from),
+               "outside": 0, "outside_wide": 0} for index, (edge, error) in enumerate(zip(edges, errors))]
     return {"setting": {"lock_point": lock_point, "standby_time": 10.0002e-6, "entry_vctrl": 0.3, "wake_vctrl": 0.3004},
             "cycle": cycles, "assertion": [{"name": name} for name in assertions]}
 
@@ -289,6 +289,20 @@ def test_phase_figures_known_answer():
     assert figures["first"] == pytest.approx(40 * PS)
     assert figures["lock_edge"] == 40
     assert figures["droop"] == pytest.approx(-0.4e-3)
+    assert figures["outside"] == figures["outside_wide"] == 0
+
+
+def test_phase_figures_count_the_dz_pfd_flags():
+    _, errors = decaying()
+    result = model_result(list(errors))
+    for record in result["cycle"][3:5]:
+        record["outside"] = 1
+    result["cycle"][4]["outside_wide"] = 1
+    figures = relock.phase_figures(result, 100)
+    assert (figures["outside"], figures["outside_wide"]) == (2, 1)
+    del result["cycle"][7]["outside_wide"]
+    with pytest.raises(relock.RelockError):
+        relock.phase_figures(result, 100)
 
 
 def test_phase_figures_an_assertion_is_a_failure_at_the_limit():
@@ -370,6 +384,7 @@ def test_relock_testbench_known_answers(tmp_path):
     figures = relock.phase_figures(result, 100)
     assert 2 < figures["cycles"] <= 40
     assert not figures["assertions"]
+    assert figures["outside_wide"] == 0
 
 
 def test_relock_testbench_stops_at_its_limit(tmp_path):
@@ -518,3 +533,33 @@ def test_wake_deck_loads_the_ring_as_pll_core_does():
 
     assert loads(text) == loads(core)
     assert len(loads(core)) == 12
+
+
+# BLOCK DECK STEPS
+def test_coarse_first_falls_back_to_the_fine_step():
+    tried = []
+
+    def measure(value, max_step):
+        tried.append(max_step)
+        if max_step == "4p":
+            raise relock.fitting.FitRunError("the run stopped before 46.2 ns")
+        return value * 2
+
+    assert relock.coarse_first(measure, 21) == (42, "2p")
+    assert tried == ["4p", "2p"]
+
+
+def test_coarse_first_fails_when_every_step_fails():
+    def measure(max_step):
+        raise relock.fitting.FitRunError(f"failed at {max_step}")
+
+    with pytest.raises(relock.fitting.FitRunError, match="2p"):
+        relock.coarse_first(measure)
+
+
+def test_block_decks_take_the_step():
+    pfd = [line for line in relock.fitting.pfd_body("4p").splitlines() if line.startswith("tran ")]
+    assert pfd == ["tran 1p 46.2n 0 4p uic"]
+    assert [line for line in relock.fitting.pfd_body().splitlines() if line.startswith("tran ")] == ["tran 1p 46.2n 0 2p uic"]
+    pump, _, stop = relock.fitting.pump_body({"SIGNOFF_VDD": "0.7"}, 2, "4p")
+    assert [line for line in pump.splitlines() if line.startswith("tran ")] == [f"tran 1p {stop:.6g} 0 4p"]

@@ -144,9 +144,9 @@ module relock_tb;
     for (int index = 0; edges - wake_edge < cycles; ) begin
       @(dut.count0);
       if (dut.pump_en === 1'b1) begin
-        $display("cycle index=%0d edge=%0d time=%.9e error=%.6e held=%.6e vctrl=%.9e locked=%0d state=%0d",
+        $display("cycle index=%0d edge=%0d time=%.9e error=%.6e held=%.6e vctrl=%.9e locked=%0d state=%0d outside=%0d outside_wide=%0d",
                  index, edges - wake_edge, $realtime, dut.error0, dut.hold0p - dut.hold0n, dut.vctrl_now(), locked,
-                 dut.controller.state);
+                 dut.controller.state, dut.outside, dut.outside_wide);
         index++;
       end
     end
