@@ -41,24 +41,30 @@ TUNE_TOLERANCE = 1.0e6       # Hz, as the loop bench's preset
 SIDE_STEP = 0.015            # V, the point added where the search left one side of vctrl empty
 TUNE_RUNS = 12               # ring runs allowed for band and vctrl together
 
+# WAKE STEPS
+# These follow rtl/standby.sv, as its copy benches/cosim/wake_start.sv does in the wake run: the
+# edge that takes wake, then ring_en on the next (WAKE_RING), then pump_en PUMP_CYCLES edges later
+# (WAKE_PUMP). The sample on the edge that raises pump_en is pumped, because pump_en gates the pulse
+# that follows the sample.
+RING_EDGE = 1                # edges after the one that takes wake
+PUMP_CYCLES = 1              # reference periods from the ring's start edge to the first pumped sample
+
 # WAKE RUN
-# The copy of the wake steps takes wake on the first edge and starts the ring on the next. The ring
-# is still forced between the two, so they are only WAKE_GAP apart. The edges after the ring's start
-# keep the reference period up to the first pumped sample, on the next edge. The sampler transfer
-# follows on edges two ring periods plus a twelfth apart, since at one period the ring's crossings
-# moved by up to 15 ps.
+# The ring is still forced between the first two edges, so they are only WAKE_GAP apart. The edges
+# after the ring's start keep the reference period up to the first pumped sample. The sampler
+# transfer follows on edges two ring periods plus a twelfth apart, since at one period the ring's
+# crossings moved by up to 15 ps.
 WAKE_AT = 0.1e-9
 WAKE_GAP = 1.0e-9
-RING_EDGE = 1
-REGULAR_EDGES = 3            # the first pumped sample is on the last of these
+REGULAR_EDGES = RING_EDGE + PUMP_CYCLES + 1
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
 # The buffer couplings come out of standby charged to the forced state and recover with about
 # 1.5 ns, and a coupling off its trip point loads the ring differently. One more reference edge
-# therefore follows the transfer, RECOVERY_CYCLES reference periods after the ring's start edge, and
+# therefore follows the transfer, END_CYCLES reference periods after the first pumped sample, and
 # the model starts from the phase and frequency there. That edge must carry a real sample, because
 # a sample's own switch charge moves the isolation stage's crossings that follow it.
-RECOVERY_CYCLES = 3
+END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
@@ -514,7 +520,7 @@ def measure_wake(env, band, vctrl, library):
     period = 1 / f_guess
     first_edge = loop_bench.PRE_EDGE
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
-    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, RECOVERY_CYCLES)
+    edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, PUMP_CYCLES + END_CYCLES)
     reference = reference_pwl(edges, 25e-12, vdd)
     stop = edges[-1] + 0.3e-9
 
@@ -602,10 +608,10 @@ def wake_figures(table, vdd, where):
     # the search left up to TUNE_TOLERANCE and the ring bench's short window off the target. The
     # model's ring runs at the target at the lock voltage, so the end phase is taken back over the
     # whole time since the start.
-    grid = [float(samples[first] + index * T_REF) for index in range(RECOVERY_CYCLES)]
+    grid = [float(samples[first] + index * T_REF) for index in range(END_CYCLES + 1)]
     last = int(np.argmin(np.abs(samples - grid[-1])))
     if abs(samples[last] - grid[-1]) > 20e-12:
-        raise RelockError(f"no sample {RECOVERY_CYCLES - 1} reference periods after the first pumped one (see {where})")
+        raise RelockError(f"no sample {END_CYCLES} reference periods after the first pumped one (see {where})")
     grid[-1] = float(samples[last])
     try:
         recovery = wake_recovery(ring_zeros, ring_on[0], RING_SETTLE, grid, sample_error[last - first], TARGET)
