@@ -64,7 +64,7 @@ TRANSFER_CYCLES = 2
 # therefore follows the transfer, END_CYCLES reference periods after the first pumped sample, and
 # the model starts from the phase and frequency there. That edge must carry a real sample, because
 # a sample's own switch charge moves the isolation stage's crossings that follow it.
-END_CYCLES = 5
+END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
