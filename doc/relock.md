@@ -28,7 +28,7 @@ temperature. Nothing is read from an earlier run or a committed fit.
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
 | wake run | ring, samplers, null comparator, gm_pump, buffers, dummies and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | the ring's frequency in each reference cycle after its start, the error of every sample, the phase the model starts from, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
-| blocks | model/fit.py measure_pump, measure_pfd, measure_null, measure_fll | the rest of the fit |
+| blocks | model/fit.py measure_pump and measure_pfd at a 4 ps largest step (again at 2 ps if a deck fails at 4 ps), measure_null, measure_fll | the rest of the fit |
 
 The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
 0.1 ns before the edge, since the iso driver's input edge already couples onto vctrl
@@ -119,6 +119,9 @@ about 1250 more than the scenario needs, and a phase stopped there fails the ben
 | wake_end_mhz_off, wake_end_correction_ps | the last cycle's frequency less 4.0 GHz, and the correction it gives the end sample |
 | wake cycle lines | the ring's frequency in each reference cycle after its start, and its departure from the last cycle's |
 | wake sample lines | every sample's error from the first pumped one on, from the zero-charge point, before any correction |
+| pump_step_ps, pfd_step_ps | the largest step that the gm_pump and dz_pfd decks ran at |
+| pfd_offset_ps, pfd_window_ps, pfd_window_wide_ps | dz_pfd's measured centre and its two window half-widths |
+| pfd_outside_samples, pfd_outside_wide_samples | most samples after wake, over the phases, on which dz_pfd's outside and outside_wide flags were set |
 | cpu_*_s | CPU seconds of each step (the ring runs are what the measurement leaves after the other steps) |
 | cpu_s, wall_s | CPU seconds of the whole run (ngspice, Verilator, Icarus and vvp together) and its wall seconds |
 
@@ -127,6 +130,16 @@ the specification do. The bench prints the pump's zero-charge point as lock_poin
 phases from it, while each error in the figures is taken from the model's own lock point. On the
 committed ss fit the two agreed within 0.01 ps (16.90 ps). The assertions of pll_model (lock_at_null among them)
 run in every phase.
+
+After wake pll_ctrl goes from STANDBY to TRACK, where fll_en stays low, so dz_pfd's up and dn never
+reach the filter and its outside flag (read only in ACQUIRE) does nothing. Only outside_wide acts,
+through lock_detect, and it must stay low in every phase for the relock figures not to depend on
+dz_pfd's figures. The bench prints both counts.
+
+The wake steps sit together at the top of benches/relock.py (RING_EDGE, PUMP_CYCLES), and
+benches/cosim/wake_start.sv copies them from rtl/standby.sv for the wake run. If the sequencer
+enables the pump a reference cycle later, PUMP_CYCLES must become 2 together with the copy, and every
+cycle count will then be about one higher, since the counts start at the wake write.
 
 ## Results
 
@@ -190,34 +203,61 @@ at -40 C to about 30 ps late, so ph2n is kept.
 
 ## Cost
 
-CPU seconds by step over the eight runs above, as the bench prints them (cpu_*_s):
+signoff runs each corner's three temperatures as runs of their own, which share no results, so every
+block deck runs at every temperature. The gm_pump and dz_pfd figures also move with temperature
+(ss on 6a4a57d):
 
-| step | least | most | mean |
-|---|---|---|---|
-| wake run (13.8 ns) | 65.7 | 101.9 | 76.9 |
-| dz_pfd deck | 50.4 | 55.5 | 52.6 |
-| ring runs (5 to 7) | 31.0 | 57.6 | 40.0 |
-| gm_pump deck | 26.9 | 31.5 | 29.0 |
-| model, 16 phases | 14.3 | 18.4 | 15.9 |
-| logic build | 6.6 | 8.0 | 7.1 |
-| null comparator deck | 6.6 | 7.4 | 7.0 |
-| kick deck | 4.4 | 7.8 | 5.2 |
-| leakage decks with and without the ring | 1.7 | 3.8 | 2.2 |
-| vmid and fll_pump | 0.1 | 0.2 | 0.1 |
-| whole run (cpu_s) | 218.5 | 278.1 | 235.9 |
+| ss at | pulse at code 2 (ps) | gm (uS) | dz_pfd dead zone, centre (ps) | window, window_wide (ps) |
+|---|---|---|---|---|
+| -40 C | 230.5 | 64.75 | 114.16, 126.63 | 150, 440 |
+| 25 C | 186.9 | 65.35 | 105.67, 133.90 | 150, 440 |
+| 125 C | 150.8 | 65.48 | 96.89, 141.77 | 140, 440 |
 
-A corner's three temperatures take about 700 CPU s (ss 684.3, tt 671.3), against the 300 s of the
-relock bench's share. The wake run grew from 12.05 to 13.8 ns for the recovery edge. Nothing else
-was cut, because each candidate changes a figure:
+The pump's charge a pulse falls by a third from -40 to 125 C, so a pump deck shared by a corner would
+be wrong at two of its temperatures. The dz_pfd figures do not act in relock (outside_wide stayed low
+after wake in every phase of every run in Results), but the fit must hold them.
 
+Both decks therefore run at a 4 ps largest step. The bench's own ss and -40 C decks of 1c99304, run
+alone with nothing but the step changed, gave:
+
+| deck | CPU s at 2 ps | at 3 ps | at 4 ps | figures at 4 ps against 2 ps |
+|---|---|---|---|---|
+| dz_pfd | 62.3 | 45.5 | 33.3 | dead zone -0.61 ps, centre +1.58 ps, both windows the same |
+| gm_pump | 34.1 | 20.6 | 16.0 | gm +0.9%, pulse at code 2 -0.28 ps |
+
+At 6 ps the dz_pfd deck stopped at 11.7 of its 46.2 ns, so a deck that fails at 4 ps runs again at
+2 ps. The wake run stays at 2 ps, because at 3 ps it read the ring 315 ppm slower and the held
+slope 6% steeper.
+
+CPU seconds by step at ss, as the bench prints them (cpu_*_s), before the change (1c99304) and
+after it (6a4a57d):
+
+| step | -40, 25, 125 C before | after |
+|---|---|---|
+| gm_pump deck | 36.4, 35.8, 31.4 | 19.9, 18.1, 20.3 |
+| dz_pfd deck | 55.1, 66.0, 49.7 | 35.8, 37.6, 33.9 |
+| wake run (13.8 ns) | 90.2, 70.5, 77.4 | 96.0, 86.2, 81.4 |
+| ring runs (6 or 7) | 41.9, 54.4, 34.3 | 52.1, 49.6, 31.9 |
+| model, 16 phases | 16.8, 17.6, 16.3 | 19.6, 18.8, 17.0 |
+| logic build | 10.0, 9.7, 9.8 | 9.1, 8.8, 9.5 |
+| null comparator deck | 7.1, 8.2, 6.7 | 8.8, 7.6, 6.8 |
+| kick, leakage, vmid and fll_pump decks | 6.8, 9.5, 7.2 | 8.4, 9.7, 7.5 |
+| whole run (cpu_s) | 264.2, 271.7, 232.8 | 249.6, 236.3, 208.3 |
+
+The two decks take 108.8 CPU s less over the three temperatures (274.4 against 165.6). Other
+benches ran on the machine at the same time, and steps that did not change moved by up to 16 s, so
+the whole corner only fell from 768.7 to 694.2 CPU s. The relock bench's share is 300 s a corner.
+What is left cannot be cut without changing a figure:
+
+- The wake run and the ring runs alone take about 130 s a run. At a 3 ps step the wake run changes
+  the transfer (above), and its length is set by the end sample two reference periods after the
+  first pumped one, with the transfer edges already inside it
+  (doc/notes/relock-early-wake-phase.md shows that the end sample stands for the settled ring).
 - dz_pfd's 30 comparisons run as one sequence, and a comparison's flags depend on the ones before
   it (at ss and -40 C the -410 ps comparison reads 519 ps of up less dn, carried from the 410 ps one),
   so a shorter sequence is a different measurement of window and window_wide.
 - gm_pump's eight code edges need a reference high for the longest pulse, which ends with the
   reference (613 ps at code 7 at ss and -40 C), so the 2 ns spacing cannot be halved.
-- The wake run's length is set by the recovery edge 12 ns after the ring's start, and the transfer
-  edges already fit inside it.
-- The leakage and kick decks take under 10 s together.
 
 ## What is not covered
 
