@@ -55,8 +55,8 @@ buffers sized for matching.
 | bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
 | rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
 | step_mismatch_pct (at most 20) | 2.89 | 4.37 | 1.59 | loop bench on the loop branch (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 9, 11, 54 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on a4d22ec (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
-| relock err_ps (at most 5) | 0.900, 1.234, 9.785, **unmet** | 0.978, 1.259, 2.869 | 0.817, 1.451, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
+| relock cycles (at most 40) | 9, 11, 55 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on 1a0e735 (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
+| relock err_ps (at most 5) | 0.915, 1.246, 9.875, **unmet** | 0.970, 1.270, 2.895 | 0.810, 1.458, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
 | failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
@@ -280,7 +280,7 @@ user time.
 | mismatch | 15 | 14.9, 14.2, 20.7 (tt, ss, ff), over its share at ff | signoff sim mismatch with two runs at a time, 50c23f5 at tt, 2790510 at ss and ff |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
-| relock (three temperatures) | 5 | 11.2 and 11.4 (tt, ss: 671.3 and 684.3 CPU s), over its share | signoff sim relock at tt and ss on a4d22ec, one ngspice process at a time |
+| relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
 | loop | 18 | 25.4, 25.0, 25.7 (tt, ss, ff), over its share | CI on 4aa5944 |
 
 `bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with

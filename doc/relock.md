@@ -145,35 +145,42 @@ cycle count will then be about one higher, since the counts start at the wake wr
 
 Results from the model, with leakage, tuning, kick and wake phase measured on the schematic, from
 `BOXELDER_SPICE_PROCESSES=1 signoff sim -j 1 signoff/boxelder.toml relock --corner C --out DIR` at
-ss, tt and ff (each at -40, 25 and 125 C, one run at a time) on a4d22ec. Wake phases are from the
+ss, tt and ff (each at -40, 25 and 125 C, one run at a time) on 1a0e735. Wake phases are from the
 pump's zero-charge point, and a negative one lands early.
 
-| corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | 9 | 0.978 | -11.12, -5.53 | -42.37, -42.37 | 16, 0.3407 V | -19.057 | -1364, -49 | 20.04 | 232.0 |
-| ss, 25 C | 9 | 1.259 | -1.13, 1.78 | -32.38, -32.38 | 11, 0.3048 V | -20.804 | -760, +4 | 18.47 | 233.8 |
-| ss, 125 C | 12 | 2.869 | -12.19, -11.76 | -43.44, -43.44 | 4, 0.2873 V | -8.436 | -185, +24 | 17.28 | 218.5 |
-| tt, -40 C | 9 | 0.900 | -2.71, -0.77 | -33.96, -33.96 | 13, 0.3400 V | -21.048 | -507, +43 | 13.94 | 227.9 |
-| tt, 25 C | 11 | 1.234 | -12.01, -10.59 | -43.26, -43.26 | 7, 0.3716 V | -16.299 | -383, +26 | 15.14 | 220.7 |
-| tt, 125 C | 54 | 9.785 | -32.18, -31.42 | -63.43, -63.43 | 0, 0.3833 V | -6.445 | -204, +1 | 10.39 | 222.7 |
-| ff, -40 C | 22 | 0.817 | 11.10, 11.55 | 42.35, 42.35 | 10, 0.3419 V | -20.110 | -103, +15 | 7.07 | 278.1 |
-| ff, 25 C | 28 | 1.451 | -9.05, -8.32 | -40.30, -40.30 | 4, 0.4093 V | -15.491 | -205, +7 | 10.98 | 253.8 |
-| ff, 125 C | none | none | | | band 0 stays 409.14 MHz above 4.0 GHz inside the window | | | | |
+| corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | samples with outside_wide | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 9 | 0.970 | -11.13, -5.54 | -42.38, -42.38 | 16, 0.3407 V | -19.057 | -1364, -49 | 20.04 | 0 | 247.8 |
+| ss, 25 C | 9 | 1.270 | -1.18, 1.74 | -32.43, -32.43 | 11, 0.3048 V | -20.804 | -760, +4 | 18.52 | 0 | 272.4 |
+| ss, 125 C | 12 | 2.895 | -12.24, -11.81 | -43.49, -43.49 | 4, 0.2873 V | -8.436 | -185, +24 | 17.34 | 0 | 286.9 |
+| tt, -40 C | 9 | 0.915 | -2.77, -0.82 | -34.02, -34.02 | 13, 0.3400 V | -21.048 | -507, +43 | 14.00 | 0 | 236.3 |
+| tt, 25 C | 11 | 1.246 | -11.99, -10.57 | -43.24, -43.24 | 7, 0.3716 V | -16.299 | -383, +26 | 15.12 | 0 | 230.7 |
+| tt, 125 C | 55 | 9.875 | -32.09, -31.34 | -63.34, -63.34 | 0, 0.3833 V | -6.445 | -204, +1 | 10.31 | 0 | 212.6 |
+| ff, -40 C | 22 | 0.810 | 11.18, 11.63 | 42.43, 42.43 | 10, 0.3419 V | -20.110 | -103, +15 | 6.99 | 0 | 285.1 |
+| ff, 25 C | 28 | 1.458 | -9.18, -8.44 | -40.43, -40.43 | 4, 0.4093 V | -15.491 | -205, +7 | 11.10 | 0 | 221.0 |
+| ff, 125 C | none | none | | | band 0 stays 409.14 MHz above 4.0 GHz inside the window | | | | | |
 
-No phase failed an assertion or left band_used. Against the clean-clone CI run of 4aa5944, on the
-ring and buffers before the redesign, the figures compare as follows:
+No phase failed an assertion or left band_used, and outside_wide was never set after wake, so the
+dz_pfd figures did not act. outside was set on one sample after wake in every run, where only
+acquisition would read it. At ff and -40 C the dz_pfd deck failed at 4 ps and ran again at 2 ps
+(70.5 CPU s for both). Against the same runs on a4d22ec, with both block decks at 2 ps, the cycles
+are the same except at tt and 125 C (55 against 54), and err_ps moved by -0.008 to +0.090 ps.
+Against the clean-clone CI run of 4aa5944, on the ring and buffers before the redesign, the figures
+compare as follows:
 
 | corner | cycles here, on 4aa5944 (-40, 25, 125 C) | err_ps here, on 4aa5944 (-40, 25, 125 C) |
 |---|---|---|
-| ss | 9, 9, 12 against 8, 9, 12 | 0.978, 1.259, 2.869 against 1.003, 1.456, 2.632 |
-| tt | 9, 11, 54 against 10, 24, 58 | 0.900, 1.234, 9.785 against 1.648, 2.274, 9.175 |
-| ff | 22, 28, none against 36, 41, none | 0.817, 1.451, none against 3.024, 5.486, none |
+| ss | 9, 9, 12 against 8, 9, 12 | 0.970, 1.270, 2.895 against 1.003, 1.456, 2.632 |
+| tt | 9, 11, 55 against 10, 24, 58 | 0.915, 1.246, 9.875 against 1.648, 2.274, 9.175 |
+| ff | 22, 28, none against 36, 41, none | 0.810, 1.458, none against 3.024, 5.486, none |
 
-Three figures are worse than before: the cycles at ss and -40 C (9 against 8), and err_ps at ss and
-125 C (2.869 against 2.632) and at tt and 125 C (9.785 against 9.175). In each the worst phase is
-the early end of the sweep, because the wake phase lands 11 to 32 ps early there. At tt and 125 C,
-where calibration lands on band 0, the early end is 63.43 ps before the zero-charge point, and
-that phase takes 54 cycles. ff at 25 C now meets both rows.
+Three figures are worse than before: the cycles at ss and -40 C (9 against 8), and err_ps at 125 C
+at ss and at tt. In each the worst phase is the early end of the sweep, because the wake phase lands
+11 to 32 ps early there. doc/notes/relock-early-wake-phase.md traces this to the circuit (where the
+ring's first crossing lands against the sampling edge, and at -40 C the couplings' recovery) and
+shows that the wake run's length and end state are not the cause. At tt and 125 C, where
+calibration lands on band 0, the early end is 63.34 ps before the zero-charge point, and that phase
+takes 55 cycles. ff at 25 C meets both rows.
 
 The couplings recover within the first reference cycle. That cycle runs 103 to 1364 ppm below the
 last (the most at ss and -40 C), the second within 49 ppm of it. The wake phase the model starts
@@ -246,7 +253,9 @@ after it (6a4a57d):
 
 The two decks take 108.8 CPU s less over the three temperatures (274.4 against 165.6). Other
 benches ran on the machine at the same time, and steps that did not change moved by up to 16 s, so
-the whole corner only fell from 768.7 to 694.2 CPU s. The relock bench's share is 300 s a corner.
+the whole corner only fell from 768.7 to 694.2 CPU s. The same bench on 1a0e735 (Results) took
+807.1 CPU s at ss on a busier machine, with the wake run at 88.4 to 117.1 s and the two decks at
+179.5 s together, so CPU figures from a shared machine differ by tens of seconds a run. The relock bench's share is 300 s a corner.
 What is left cannot be cut without changing a figure:
 
 - The wake run and the ring runs alone take about 130 s a run. At a 3 ps step the wake run changes
