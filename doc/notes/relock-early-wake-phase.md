@@ -1,7 +1,8 @@
 # Early wake phase on the matching redesign
 
 On the matching redesign the relock bench gives 9 cycles at ss and -40 C, where the first design
-gave 8, and err_ps at 125 C reads 2.869 ps at ss and 9.785 ps at tt, against 2.632 and 9.175 ps.
+gave 8, and err_ps at 125 C reads 2.869 ps at ss and 9.785 ps at tt (a4d22ec), against 2.632 and
+9.175 ps.
 Each of these is set by the worst of the 16 wake phases, which is the early end of the sweep (the
 bench's wake phase less an eighth of a period, 31.25 ps). The redesign wakes early, and the cause
 lies in the circuit. The bench's wake run is long enough, and its end state stands for the settled
@@ -46,8 +47,7 @@ ring loses while the buffer couplings recover.
 At -40 C the first sample lands 5.5 ps early, and the couplings' recovery costs another 5.6 ps.
 That is 1364 ppm over the 3.9 ns from ring_en to the first pumped sample (5.3 ps) and the second
 cycle's 49 ppm over 4 ns (0.2 ps). At 125 C the recovery costs 0.4 ps, and the first sample itself
-lands 11.8 ps early. At tt and 125 C the first-sample
-rule gives -31.34 ps (1a0e735).
+lands 11.8 ps early. At tt and 125 C the first-sample rule gives -31.34 ps (1a0e735).
 
 ## The wake run
 
@@ -57,9 +57,10 @@ rule gives -31.34 ps (1a0e735).
   moved by -0.14 ps (8.78 ps from the isolation stage's crossing, against 8.92 ps on 1c99304). The
   run cost 170.8 CPU s where the usual one costs 90.
 - End state. The correction to 4.0 GHz is 56.60 ps at -40 C, because the held vctrl runs the ring
-  19.06 MHz slow. The 23 ppm that the ring still moved after the third cycle would change it by
-  0.3 ps.
-- The block decks at a 4 ps step (6a4a57d) leave the cycles as they were and err_ps within 0.03 ps.
+  19.06 MHz slow. The ring ran 23 ppm slower after the third cycle than in it, which would change
+  the correction by 0.3 ps.
+- The block decks at a 4 ps step (6a4a57d) leave the cycles at ss as they were and err_ps within
+  0.03 ps.
 
 ## Fix, not made
 
@@ -70,8 +71,8 @@ sampling instant (pll_core's input inverters and the sampler's clock buffer). On
 about 10 ps earlier against the sampling edge, with a faster ring_en path or an equal delay added to
 the samplers' clock, would put that span at about -22 to +21 ps:
 
-- At ss and -40 C the wake phase would be about -1 ps and the worst phase about -32 ps, which
-  settled on edge 8 above.
+- At ss and -40 C the wake phase would be about -1 ps and the worst phase about -32 ps, later than
+  the -34.04 ps phase above, which settled on edge 8.
 - At ss and 125 C the worst phase would be about -33 ps, about 2.1 ps of err_ps.
 - At tt and 125 C the worst phase would still be about -53 ps. That row also needs the loop gain at
   the bottom of band 0 (doc/notes/relock-hot-typical.md).
