@@ -248,6 +248,7 @@ class Runs:
         self.env, self.n, self.workers = env, n, workers
         self.vdd = float(env["SIGNOFF_VDD"])
         self.cost = {}
+        self.ledger = []
         self.lock = threading.Lock()
         self.node_sets = START_SETS
 
@@ -266,11 +267,17 @@ class Runs:
         # straight to gmin stepping.
         if node_sets is START_SETS and OP_FAILED.search((folder / f"run_{steps[0]}_0.log").read_text(errors="replace")):
             self.node_sets = START_SETS[1:]
+        attempts = len(list(folder.glob("run_*.log")))
         with self.lock:
             spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
             spent[0] += 1
             spent[1] += result["cpu"]
             spent[2] += stop
+            self.ledger.append((name, kind, result["step"], attempts, stop, result["cpu"]))
+            ledger_lines = [f"{entry[0]} {entry[1]} {entry[2]} {entry[3]} {entry[4] * 1e9:.2f} {entry[5]:.1f}"
+                            for entry in self.ledger]
+        (Path(self.env["SIGNOFF_DIR"]) / "ledger.txt").write_text(
+            "name kind step attempts stop_ns cpu_s\n" + "\n".join(ledger_lines) + "\n")
         return result | {"seed": seed, "band": band, "vctrl": vctrl}
 
     def frequency(self, draw, seed, band, vctrl, name):
