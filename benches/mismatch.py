@@ -47,16 +47,22 @@ F_REF = 250e6
 # sample is run again to the long stop.
 FREQUENCY_START = 0.5e-9
 FREQUENCY_STOP = 1.1e-9
-FREQUENCY_STEPS = ("2p", "1p")
+# A frequency run reads only the ring's zero crossings, and its ratio to the nominal curve is taken
+# at the same step. At 2.5 ps it needs 12% fewer iterations than at 2 ps and moved a sample's
+# frequency by 0.6 MHz (ff). The clock edges would move by up to 0.1 deg at 2.5 ps, so the
+# confirming and drift runs stay at 2 ps. Trap stops at 3 ps and above on these decks.
+FREQUENCY_STEPS = ("2.5p", "2p", "1p")
 LONG_STOP = 3.0e-9
 CONFIRM_START = 1.0e-9
 CONFIRM_STOP = 2.0e-9
 # The clock edges are placed on a cubic (fine_crossings), which holds a 2 ps step within 0.015 deg
 # and 0.015% of a 0.5 ps step on every window (tt, nominal).
 CONFIRM_STEPS = ("2p", "1p")
-DRIFT_STOP = 8.0e-9
+# Settled figures over 4 to 6 ns differ from those over 5 to 8 ns by at most 0.023 deg and 0.014%
+# (nominal drift runs at every corner), and the targets by 0.04 MHz.
+DRIFT_STOP = 6.0e-9
 SETTLE_START = 1.5e-9            # the fit of the settling frequency takes the periods from here
-SETTLED_START = 5.0e-9           # the drift run's settled spacing and duty figures are taken from here
+SETTLED_START = 4.0e-9           # the drift run's settled spacing and duty figures are taken from here
 
 # OPERATING POINT
 # Source stepping finds the balanced point in about 0.5 CPU s, where dynamic gmin stepping takes 4 to
@@ -68,7 +74,16 @@ SETTLED_START = 5.0e-9           # the drift run's settled spacing and duty figu
 # ring or the couplings, whose operating point moves by less than 0.1 uV (ss), and the ring's first
 # swing sets it.
 LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock}.dn)=0" for clock in (0, 90, 180, 270))
+LATCH_NODES = {f"xcore.xbuf{clock}.{side}" for clock in (0, 90, 180, 270) for side in ("dp", "dn")}
 START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
+# Every nominal run writes its node voltages at the shunt's release (2 ps, before the ring_en dip),
+# and every later run on the same band, samples included, takes those of the nearest vctrl as
+# nodesets. Newton then converges from them in under 10 iterations, where gmin stepping took 700 to
+# 1100 at ff (about 5 CPU s). At ff a run 84 mV or more above the nearest nominal vctrl did not
+# converge directly and went on to gmin stepping within the same attempt, as before. A run whose
+# operating point fails altogether goes on to the node sets above.
+OP_NODES = "op_nodes.txt"
+SKIPPED_NODES = LATCH_NODES | {"vctrl"}    # vctrl is forced, and differs from run to run
 
 # NOMINAL CURVE
 WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
@@ -225,7 +240,30 @@ def sources(env, folder, blocks=None):
 
 
 # SAMPLE RUN
-def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves, first_edge):
+def solver_usage(log):
+    """Operating point and transient iterations, timepoints, rejected timepoints and the seconds of
+    each part, from the last attempt's rusage print."""
+    fields = {}
+    for key, label in (("total", "Total iterations"), ("transient", "Transient iterations"),
+                       ("points", "Transient timepoints"), ("rejected", "Rejected timepoints"),
+                       ("time", "Total analysis time \\(seconds\\)"), ("tran_time", "Transient analysis time")):
+        found = re.findall(rf"(?m)^{label}\s*=\s*([0-9.eE+-]+)", log)
+        fields[key] = float(found[-1]) if found else math.nan
+    return (fields["total"] - fields["transient"], fields["transient"], fields["points"], fields["rejected"],
+            fields["time"] - fields["tran_time"], fields["tran_time"])
+
+
+def nodesets(text):
+    """.nodeset lines from ngspice's wrnodev file, less the latch nodes that the runs hold by .ic."""
+    found = re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise BenchError("the operating point file holds no node voltages")
+    lines = [f".nodeset v({node})={float(value):.6g}" for node, value in found if node.lower() not in SKIPPED_NODES]
+    return "\n".join(lines + [LATCHES])
+
+
+def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves, first_edge,
+                capture=False):
     """The preset search's open-loop deck with the mismatch sources in place of the nominal ones."""
     header = folder / "header.spice"
     header.write_text(seeded_header(env["SIGNOFF_HEADER"], seed))
@@ -237,8 +275,12 @@ def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_se
         if text.count(nominal) != 1:
             raise BenchError(f"the loop deck does not include {key}.sp once")
         text = text.replace(nominal, f'.include "{paths[key]}"')
+    if capture:
+        text, found = re.subn(r"(?m)^(tran .*)$", rf"\1\nwrnodev {OP_NODES}", text, count=1)
+        if not found:
+            raise BenchError("the loop deck has no tran line")
     printed = "\n".join(f"print @{name}[{parameter}]" for name, _, _ in devices for parameter in PRINTED)
-    return text.replace("\n.endc", f"\n{printed}\n.endc", 1)
+    return text.replace("\n.endc", f"\n{printed}\nrusage all\n.endc", 1)
 
 
 class Runs:
@@ -251,6 +293,7 @@ class Runs:
         self.ledger = []
         self.lock = threading.Lock()
         self.node_sets = START_SETS
+        self.captured = {}
 
     def parallel(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max(1, min(self.workers, len(jobs)))) as pool:
@@ -260,24 +303,39 @@ class Runs:
         folder = Path(self.env["SIGNOFF_DIR"]) / name
         folder.mkdir(parents=True, exist_ok=True)
         paths, devices = draw
-        node_sets = self.node_sets
+        with self.lock:
+            node_sets = self.node_sets
+            points = self.captured.get(band, {})
+            captured = points[min(points, key=lambda point: abs(point - vctrl))] if points else None
+            capture = seed is None and round(vctrl, 6) not in points
+        if captured is not None:
+            node_sets = (captured, *node_sets)
         result = run(self.env, name, stop, steps, node_sets=node_sets, text=lambda node_set, step: sample_deck(
-            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9))
+            self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9,
+            capture))
         # At ff source stepping fails on every deck, so once it has failed the later runs go
         # straight to gmin stepping.
-        if node_sets is START_SETS and OP_FAILED.search((folder / f"run_{steps[0]}_0.log").read_text(errors="replace")):
-            self.node_sets = START_SETS[1:]
+        first = (folder / f"run_{steps[0]}_0.log").read_text(errors="replace")
+        if captured is None and node_sets is START_SETS and OP_FAILED.search(first):
+            with self.lock:
+                self.node_sets = START_SETS[1:]
+        if capture:
+            found = nodesets((folder / OP_NODES).read_text())
+            with self.lock:
+                self.captured.setdefault(band, {})[round(vctrl, 6)] = found
         attempts = len(list(folder.glob("run_*.log")))
+        usage = solver_usage(result["log"])
         with self.lock:
             spent = self.cost.setdefault(kind, [0, 0.0, 0.0])
             spent[0] += 1
             spent[1] += result["cpu"]
             spent[2] += stop
-            self.ledger.append((name, kind, result["step"], attempts, stop, result["cpu"]))
-            ledger_lines = [f"{entry[0]} {entry[1]} {entry[2]} {entry[3]} {entry[4] * 1e9:.2f} {entry[5]:.1f}"
+            self.ledger.append((name, kind, result["step"], attempts, stop * 1e9, result["cpu"], *usage))
+            ledger_lines = [" ".join(str(round(field, 2)) if isinstance(field, float) else str(field) for field in entry)
                             for entry in self.ledger]
         (Path(self.env["SIGNOFF_DIR"]) / "ledger.txt").write_text(
-            "name kind step attempts stop_ns cpu_s\n" + "\n".join(ledger_lines) + "\n")
+            "name kind step attempts stop_ns cpu_s op_iterations tran_iterations timepoints rejected op_s tran_s\n"
+            + "\n".join(ledger_lines) + "\n")
         return result | {"seed": seed, "band": band, "vctrl": vctrl}
 
     def frequency(self, draw, seed, band, vctrl, name):

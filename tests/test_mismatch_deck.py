@@ -1,3 +1,4 @@
+import math
 import sys
 
 import pytest
@@ -5,7 +6,7 @@ import pytest
 from signals import ROOT_FOLDER
 
 sys.path.insert(0, str(ROOT_FOLDER / "benches"))
-from mismatch import BenchError, annotate, flatten, seeded_header  # noqa: E402
+from mismatch import LATCHES, BenchError, annotate, flatten, nodesets, seeded_header, solver_usage  # noqa: E402
 
 CELLS = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2 $ pull-down
@@ -103,3 +104,45 @@ def test_devices_by_subcircuit():
     from mismatch import devices_by_subcircuit
 
     assert devices_by_subcircuit(CELLS + TOP) == [("inv", "nn"), ("inv", "np"), ("pair", "ntail")]
+
+
+OP_FILE = """* Intermediate Transient Solution
+* Circuit: * boxelder-quad loop at ff
+* Recorded at simulation time: 2.128e-12
+.ic v(vdd_pll) = 0.735
+.ic v(xcore.ph0p) = 0.52
+.ic v(vctrl) = 0.3675
+.ic v(xcore.xbuf90.dp) = 0.41
+.ic v(xcore.xvco.band_sum) = -1.5e-05
+"""
+
+
+def test_nodesets_from_the_operating_point_file():
+    lines = nodesets(OP_FILE).splitlines()
+    assert lines[:3] == [".nodeset v(vdd_pll)=0.735", ".nodeset v(xcore.ph0p)=0.52",
+                         ".nodeset v(xcore.xvco.band_sum)=-1.5e-05"]
+    # the forced vctrl and the latches held by .ic take no nodeset
+    assert not [line for line in lines if "vctrl" in line or (".nodeset" in line and "xbuf90.dp" in line)]
+    assert lines[-1] == LATCHES
+
+
+@pytest.mark.parametrize("text", ["", "* Intermediate Transient Solution\n", ".ic v(a) 0.3\n"])
+def test_nodesets_fail_without_node_voltages(text):
+    with pytest.raises(BenchError, match="no node voltages"):
+        nodesets(text)
+
+
+RUSAGE = """Total iterations = 3077
+Transient iterations = 1992
+Transient timepoints = 575
+Rejected timepoints = 4
+Total analysis time (seconds) = 17.0761
+Transient analysis time = 11.6985
+"""
+
+
+def test_solver_usage_splits_the_operating_point_from_the_transient():
+    op_iterations, tran_iterations, points, rejected, op_s, tran_s = solver_usage("Note: first attempt\n" + RUSAGE)
+    assert (op_iterations, tran_iterations, points, rejected) == (1085, 1992, 575, 4)
+    assert op_s == pytest.approx(5.3776) and tran_s == pytest.approx(11.6985)
+    assert all(math.isnan(value) for value in solver_usage("Circuit: * boxelder-quad loop\n"))
