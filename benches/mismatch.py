@@ -76,12 +76,13 @@ SETTLED_START = 4.0e-9           # the drift run's settled spacing and duty figu
 LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock}.dn)=0" for clock in (0, 90, 180, 270))
 LATCH_NODES = {f"xcore.xbuf{clock}.{side}" for clock in (0, 90, 180, 270) for side in ("dp", "dn")}
 START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
-# Every nominal run writes its node voltages at the shunt's release (2 ps, before the ring_en dip),
-# and every later run on the same band, samples included, takes those of the nearest vctrl as
-# nodesets. Newton then converges from them in under 10 iterations, where gmin stepping took 700 to
-# 1100 at ff (about 5 CPU s). At ff a run 84 mV or more above the nearest nominal vctrl did not
-# converge directly and went on to gmin stepping within the same attempt, as before. A run whose
-# operating point fails altogether goes on to the node sets above.
+# Every run writes its node voltages at the shunt's release (2 ps, before the ring_en dip), and a
+# later run on the same band takes those of the nearest vctrl as nodesets, from its own sample where
+# it has run there and from the nominal deck otherwise. Newton then converges from them in under 10
+# iterations, where gmin stepping took 700 to 1100 at ff (about 5 CPU s). The nominal point did not
+# serve 6 of 20 samples at tt, nor nominal runs 84 mV or more above it at ff, and those go on to
+# source stepping, or to gmin stepping where source stepping has failed, within the same attempt.
+# A run whose operating point fails altogether goes on to the node sets above.
 OP_NODES = "op_nodes.txt"
 SKIPPED_NODES = LATCH_NODES | {"vctrl"}    # vctrl is forced, and differs from run to run
 
@@ -305,11 +306,14 @@ class Runs:
         paths, devices = draw
         with self.lock:
             node_sets = self.node_sets
-            points = self.captured.get(band, {})
+            own = (str(paths["netlist"]), seed, band)
+            points = self.captured.get(own) or self.captured.get((None, None, band), {})
             captured = points[min(points, key=lambda point: abs(point - vctrl))] if points else None
-            capture = seed is None and round(vctrl, 6) not in points
+            capture = round(vctrl, 6) not in self.captured.get(own, {})
         if captured is not None:
-            node_sets = (captured, *node_sets)
+            # where source stepping works, it is the cheaper fallback
+            stepping = "\n.options gminsteps=0" if node_sets is START_SETS else ""
+            node_sets = (captured + stepping, *node_sets)
         result = run(self.env, name, stop, steps, node_sets=node_sets, text=lambda node_set, step: sample_deck(
             self.env, folder, paths, devices, seed or 1, band, vctrl, self.n, stop, node_set, step, saves, stop + 1e-9,
             capture))
@@ -322,7 +326,9 @@ class Runs:
         if capture:
             found = nodesets((folder / OP_NODES).read_text())
             with self.lock:
-                self.captured.setdefault(band, {})[round(vctrl, 6)] = found
+                self.captured.setdefault(own, {})[round(vctrl, 6)] = found
+                if seed is None:
+                    self.captured.setdefault((None, None, band), {})[round(vctrl, 6)] = found
         attempts = len(list(folder.glob("run_*.log")))
         usage = solver_usage(result["log"])
         with self.lock:
