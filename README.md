@@ -47,9 +47,9 @@ buffers sized for matching.
 | spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
 | edge_spur_dbc (at most -35) | -56.00 | -59.67 | -52.92 | loop bench, transistor run, as above |
 | power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (1.872) | 2.173 | (1.477) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 50c23f5 at tt, 2790510 at ss and ff) |
-| duty_min_pct (at least 47.5) | 49.449 | 49.377 | 49.452 | as above |
-| duty_max_pct (at most 52.5) | 50.391 | 50.413 | 50.371 | as above |
+| quad_err_deg (at most 3, ss) | (1.919) | 2.219 | (1.648) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 5f25f0b at tt, cfabeeb at ss and ff) |
+| duty_min_pct (at least 47.5) | 49.451 | 49.370 | 49.432 | as above |
+| duty_max_pct (at most 52.5) | 50.408 | 50.433 | 50.389 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
 | pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
@@ -212,13 +212,13 @@ starts from the balanced operating point and the ring is kicked by a dip in ring
 as in the loop bench's open-loop deck, and no reference edge falls in any run.
 
 1. The nominal curve is measured without mismatch in the same run: bands 4 and 12 at mid-window and
-   a walk to the band whose middle lies nearest 4.0 GHz. One 8 ns nominal run there (the drift run)
+   a walk to the band whose middle lies nearest 4.0 GHz. One 6 ns nominal run there (the drift run)
    gives the settled frequency, the drift of the short windows and the clocks' start transient
    (doc/notes/mismatch-frequency-drift.md, doc/notes/mismatch-start-transient.md). The walk then
    continues against the short window's target, and five points over the preset band's window give
    the preset.
-2. A sample's first run at the nominal preset (a frequency run, read from 0.5 to 1.1 ns) gives its
-   frequency ratio to the nominal curve, and from that its band and vctrl.
+2. A sample's first run at the nominal preset (a frequency run, read from 0.5 to 1.1 ns at a 2.5 ps
+   step) gives its frequency ratio to the nominal curve, and from that its band and vctrl.
 3. A confirming run there (read from 1.0 to 2.0 ns, 2 ps step) must land within 20 MHz of 4.0 GHz
    plus that window's drift. A confirming run that misses becomes a point of the sample's own, and
    the sample is retuned from it and confirmed again, three runs at most. The spacing and duty
@@ -226,7 +226,11 @@ as in the loop bench's open-loop deck, and no reference edge falls in any run.
    a cubic through the samples either side, each adjacent pair's spacing error from 90 degrees,
    averaged over the window's whole cycles, and every clock's duty cycle. Each figure is taken less
    the nominal's own start transient, the drift run's difference between the confirming window and
-   5 to 8 ns.
+   4 to 6 ns.
+
+Every run writes its node voltages at 2 ps, and later runs on the same band start their operating
+point from the nearest of them, which saves the gmin stepping that every run needed at ff
+(doc/notes/mismatch-bench-cost.md).
 
 The correction removes the part of the start transient that every sample shares. Each sample's own
 buffers add a part that decays over several ns: at ss four samples read within 0.33 deg and 0.09%
@@ -247,21 +251,24 @@ and duty sigma into the bench's run folder.
 
 On the ring and buffers sized for matching, with the kicked start, every sample at every corner was
 retuned and accepted (`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml mismatch --corner C`,
-seeds 1 to 20, schematic, on 2790510 at ss and ff and 50c23f5 at tt, which differs only in skipping
-source stepping once it fails):
+seeds 1 to 20, schematic, on cfabeeb at ss and ff and 5f25f0b at tt, which differs only in the
+operating points of samples that the nominal one does not serve):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl | 7, 0.3796 V | 4, 0.2914 V | 10, 0.3586 V |
-| nominal spacing error (deg), duty cycle (%) | 0.049, 49.929 to 49.947 | 0.028, 49.883 to 49.907 | 0.078, 49.912 to 49.961 |
-| sample frequencies at the preset (GHz) | 3.962 to 4.175 | 3.979 to 4.100 | 3.951 to 4.276 |
-| band moves, missed confirming runs, largest retune error | 7, 3, 12.16 MHz | 10, 0, 15.96 MHz | 8, 1, 15.92 MHz |
-| spacing error sigma at the clocks and at the ring's zero crossings (deg) | 0.589, 0.685 | 0.700, 0.620 | 0.571, 0.807 |
-| worst spacing error (deg) | -1.872, seed 20, ck0 to ck90 | -2.173, seed 20, ck0 to ck90 | -1.477, seed 20, ck0 to ck90 |
-| lowest duty cycle (%) | 49.449, seed 20, ck0 | 49.377, seed 20, ck0 | 49.452, seed 20, ck0 |
-| highest duty cycle (%) | 50.391, seed 14, ck90 | 50.413, seed 14, ck90 | 50.371, seed 14, ck90 |
-| the same three without the correction | 1.759, 49.515, 50.461 | 2.123, 49.400, 50.520 | 1.572, 49.510, 50.458 |
-| CPU s (frequency, drift, confirming runs) | 891 (340, 65, 485) | 853 (319, 71, 463) | 1243 (554, 81, 608) |
+| preset band, vctrl | 7, 0.3793 V | 4, 0.2918 V | 10, 0.3519 V |
+| nominal spacing error (deg), duty cycle (%) | 0.055, 49.934 to 49.955 | 0.071, 49.885 to 49.920 | 0.095, 49.915 to 49.943 |
+| sample frequencies at the preset (GHz) | 3.965 to 4.178 | 3.976 to 4.097 | 3.926 to 4.265 |
+| band moves, missed confirming runs, largest retune error | 7, 3, 19.07 MHz | 10, 0, 18.30 MHz | 9, 0, 17.45 MHz |
+| spacing error sigma at the clocks and at the ring's zero crossings (deg) | 0.605, 0.691 | 0.695, 0.631 | 0.589, 0.811 |
+| worst spacing error (deg) | -1.919, seed 20, ck0 to ck90 | -2.219, seed 20, ck0 to ck90 | -1.648, seed 20, ck0 to ck90 |
+| lowest duty cycle (%) | 49.451, seed 20, ck0 | 49.370, seed 20, ck0 | 49.432, seed 20, ck0 |
+| highest duty cycle (%) | 50.408, seed 14, ck90 | 50.433, seed 14, ck90 | 50.389, seed 14, ck90 |
+| the same three without the correction | 2.042, 49.527, 50.548 | 2.374, 49.409, 50.560 | 1.669, 49.457, 50.484 |
+| CPU s (frequency, drift, confirming runs) | 1059 (380, 70, 608) | 745 (267, 58, 419) | 801 (328, 53, 421) |
+
+The tt run shared a loaded machine and read 7.2 ms a Newton iteration against 5.8 and 5.3 at ss and
+ff, about 850 CPU s at the ss rate (doc/notes/mismatch-bench-cost.md).
 
 The first design's figures, each sample at its own frequency before the retune, were 10.84, 14.39
 and 10.66 deg at tt, ss and ff, and duty cycles from 46.27 to 55.08% (doc/notes/quadrature-mismatch.md).
@@ -277,7 +284,7 @@ user time.
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
 | ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
-| mismatch | 15 | 14.9, 14.2, 20.7 (tt, ss, ff), over its share at ff | signoff sim mismatch with two runs at a time, 50c23f5 at tt, 2790510 at ss and ff |
+| mismatch | 15 | 17.7, 12.4, 13.4 (tt, ss, ff), over its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
 | relock (three temperatures) | 5 | 11.2 and 11.4 (tt, ss: 671.3 and 684.3 CPU s), over its share | signoff sim relock at tt and ss on a4d22ec, one ngspice process at a time |
