@@ -78,7 +78,7 @@ LATCH_NODES = {f"xcore.xbuf{clock}.{side}" for clock in (0, 90, 180, 270) for si
 START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
 # Every run writes its node voltages at the shunt's release (2 ps, before the ring_en dip), and a
 # later run on the same band takes those of the nearest vctrl as nodesets, from its own sample where
-# it has run there and from the nominal deck otherwise. Newton then converges from them in under 10
+# it has run there and from the nominal deck otherwise. Newton then converges from them in about 10
 # iterations, where gmin stepping took 700 to 1100 at ff (about 5 CPU s). The nominal point did not
 # serve 6 of 20 samples at tt, nor nominal runs 84 mV or more above it at ff, and those go on to
 # source stepping, or to gmin stepping where source stepping has failed, within the same attempt.
@@ -255,7 +255,7 @@ def solver_usage(log):
 
 
 def nodesets(text):
-    """.nodeset lines from ngspice's wrnodev file, less the latch nodes that the runs hold by .ic."""
+    """.nodeset lines from ngspice's wrnodev file, less vctrl and the latch nodes that the runs hold by .ic."""
     found = re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", text)
     if not found:
         raise BenchError("the operating point file holds no node voltages")
