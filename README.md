@@ -268,7 +268,8 @@ operating points of samples that the nominal one does not serve):
 | CPU s (frequency, drift, confirming runs) | 1059 (380, 70, 608) | 745 (267, 58, 419) | 801 (328, 53, 421) |
 
 The tt run shared a loaded machine and read 7.2 ms a Newton iteration against 5.8 and 5.3 at ss and
-ff, about 850 CPU s at the ss rate (doc/notes/mismatch-bench-cost.md).
+ff. A second run of the same commit gave the same figures in 901 CPU s, and about 850 CPU s at the ss
+rate (doc/notes/mismatch-bench-cost.md).
 
 The first design's figures, each sample at its own frequency before the retune, were 10.84, 14.39
 and 10.66 deg at tt, ss and ff, and duty cycles from 46.27 to 55.08% (doc/notes/quadrature-mismatch.md).
@@ -284,7 +285,7 @@ user time.
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
 | ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
-| mismatch | 15 | 17.7, 12.4, 13.4 (tt, ss, ff), over its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
+| mismatch | 15 | 15.0 to 17.7, 12.4, 13.4 (tt, ss, ff), at its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
 | trim | 8 | not built | |
 | model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
 | relock (three temperatures) | 5 | 11.2 and 11.4 (tt, ss: 671.3 and 684.3 CPU s), over its share | signoff sim relock at tt and ss on a4d22ec, one ngspice process at a time |

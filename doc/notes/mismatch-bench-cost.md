@@ -63,8 +63,9 @@ At ff seed 10 lies between bands 8 and 9, and the new bench put it on band 9 whe
 on band 8. Its spacing errors moved by at most 0.04 deg.
 
 The tt run read 7.2 ms an iteration, against 5.8 and 5.3 at ss and ff, with the machine's load
-average between 4 and 6 while it ran, so its CPU seconds stand above the others. At 5.8 ms an
-iteration its iterations would take about 850 CPU s. The ss and ff runs are on cfabeeb, before a
+average between 4 and 6 while it ran, so its CPU seconds stand above the others. A second run of
+the same commit gave the same figures and iterations in 901 CPU s (6.1 ms an iteration). At 5.8 ms
+an iteration its iterations would take about 850 CPU s. The ss and ff runs are on cfabeeb, before a
 sample's own operating point served its later runs. Every sample there converged from the nominal
 point in under 12 iterations, so 5f25f0b changes nothing at those corners.
 
