@@ -37,11 +37,14 @@ WINDOW_MARGIN = 0.2
 FORCE = (40e-12, 80e-12)
 FIRST_EDGE = 2.0e-9          # nominal first reference edge, before the initial-error shift
 FIT_START = 1.2e-9           # the ring has its full swing from here
-TUNE_STOP = 4.0e-9
+# The open-loop runs end a fraction of a ps off the 1 ps output grid. The ss preset run ending at
+# 7 ns stopped at 2 ps with a 2.5e-24 s step on its last point and was repeated at 1 ps.
+GRID_OFFSET = 0.37e-12
+TUNE_STOP = 4.0e-9 + GRID_OFFSET
 # After the kick the ring still runs fast and settles with a time constant of 0.4 to 0.7 ns (tt: 5.4 MHz
 # over 1.2 to 4 ns, 18.5 MHz over 0.9 to 1.9 ns). Every open-loop frequency is therefore the settled
 # one that measure.ringfit.settled_frequency extrapolates from the crossings, not the window's average.
-CONFIRM_STOP = FIRST_EDGE + T_REF + 1.0e-9
+CONFIRM_STOP = FIRST_EDGE + T_REF + 1.0e-9 + GRID_OFFSET
 
 # PRESET SEARCH
 PROBE_BANDS = (4, 12)
@@ -52,10 +55,12 @@ SEARCH_RUNS = 7
 
 # LOOP RUNS
 # The settling run covers the cycles the fitted loop takes to settle within a tenth of its 40 ps
-# step (25 at ff, where it undershoots by 4.8 ps), a few more, and the lock window after them. The
-# transistor run covers ten reference cycles from its first pumped sample, and its count, spur,
-# power and div figures read the last of them.
-SETTLING_CYCLES = 48
+# step, a few more, and the lock window after them. The filter's zero sits near a sixth of the
+# bandwidth, so the step undershoots and its tail decays with about R times C1 (125 ns at ss). At ss
+# the run is inside a tenth from cycle 32, and the model from cycle 26. The transistor run covers
+# ten reference cycles from its first pumped sample, and its count, spur, power and div figures
+# read the last of them.
+SETTLING_CYCLES = 56
 SETTLED_SHARE = 0.1
 SETTLING_ERROR = 40e-12      # first held point this long after the locking crossing
 SETTLING_START_TOLERANCE = 4e-12
@@ -90,10 +95,11 @@ SETTLING_STEPS = ("5p", "3p", "2p")
 # LOGIC
 # The transistor and whole runs take their codes and enables from pll_ctrl through d_cosim. The
 # wrapper writes the codes and starts in standby, and the wake input clears standby, so the ring
-# leaves its forced state on a reference edge as after a real standby. The reference edges after
-# that one are moved as one, a phase step that puts the first pumped sample where the run needs it.
-# The step is found by a short start run in which a copy of the wake steps alone (wake_start.sv)
-# drives the same bridges, pin drivers and receivers.
+# leaves its forced state on a reference edge as after a real standby. The operating point sees
+# the written codes (loop_ctrl.sv). The reference edges after that one are moved as one, a phase
+# step that puts the first pumped sample where the run needs it. The step is found by a short start
+# run in which a copy of the wake steps alone (wake_start.sv) drives the same bridges, pin drivers
+# and receivers, with the codes from tie cells.
 LOGIC_WRAPPER = ROOT / "benches" / "cosim" / "loop_ctrl.sv"
 WAKE_COPY = ROOT / "benches" / "cosim" / "wake_start.sv"
 LOGIC_SOURCES = ROOT / "rtl"
@@ -112,11 +118,8 @@ START_WAKE = WAKE
 RING_START_EDGES = {"ctrl": 1, "copy": 1}
 FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
 HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
-# The start run runs pll_ctrl itself with an even reference. With the copy of the wake steps the
-# ring ran 0.3% faster for its first few ns in the transistor run than in the start run at ss, and
-# the first pumped sample landed 15 ps from where the start run put it.
-START_KIND = "ctrl"
-START_SPAN = 3               # reference edges after the first that the start run covers
+START_KIND = "copy"
+START_SPAN = 2               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
 LOGIC_INPUT_LOAD = 2e-15     # F, wire from the analog block to the logic's cells
@@ -320,11 +323,15 @@ def logic_lines(logic, band, n, vdd):
         inputs = [f"rcv_{name}" if name in received else name for name in LOGIC_INPUTS] + config
         pins = [f"{name}{bit}" for name, width in LOGIC_CODES for bit in range(width)] + LOGIC_ENABLES
         flags = LOGIC_FLAGS
+        # the wrapper sends each code as its difference from the written one
+        inverted = LOGIC_INVERTED | {f"{name}{bit}" for name, width in LOGIC_CODES for bit in range(width)
+                                     if (codes[name] >> bit) & 1}
     else:
         received = ["ref_pad"]
         inputs = ["rcv_ref_pad", "wake"]
         pins = ["ring_en", "pump_en", "iso", "div_rst"]
         flags = []
+        inverted = LOGIC_INVERTED
     digital_in = [f"d_in{index}" for index in range(len(inputs))]
     digital_out = [f"d_{pin}" for pin in pins] + [f"d_{flag}" for flag in flags]
     wake = WAKE if logic["kind"] == "ctrl" else START_WAKE
@@ -332,7 +339,7 @@ def logic_lines(logic, band, n, vdd):
              "* d_cosim vectors list their most significant bit first",
              f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
              f".model logic_ctrl d_cosim(simulation=\"{logic['library']}\" delay={LOGIC_DELAY:.3g})",
-             "* levels inverted for the kit inverters that drive the pins, except where the logic inverts",
+             "* levels inverted for the kit inverters that drive the pins, except where the logic inverts or a code bit is set",
              f".model logic_drive dac_bridge(out_low={vdd:.4g} out_high=0 out_undef={vdd / 2:.4g} "
              f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g})",
              f".model logic_level dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
@@ -343,7 +350,7 @@ def logic_lines(logic, band, n, vdd):
              *([f"vwarm warm_tick 0 PWL({warm_points()})"] if logic["kind"] == "ctrl" else []),
              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
              f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
-             *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in LOGIC_INVERTED else 'logic_drive'}" for pin in pins]]
+             *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in inverted else 'logic_drive'}" for pin in pins]]
     if flags:
         lines.append(f"alogic_flag [{' '.join(digital_out[len(pins):])}] [{' '.join(flags)}] logic_level")
     lines += [f"xdrv_{pin} 0 vdd_drv lvl_{pin} {pin} INVxp67_ASAP7_75t_R" for pin in pins]
@@ -428,12 +435,6 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
         lines += ["", "* OPEN LOOP", f"vforce vctrl 0 {vctrl_forced:.6g}"]
     if vctrl_preset is not None:
         lines += ["", "* PRESET", f".ic v(vctrl)={vctrl_preset:.6g} v(xcore.xfilt.zero)={vctrl_preset:.6g}"]
-    if logic is not None and logic.get("band_sum") is not None:
-        # The operating point sees pll_ctrl's reset band, and the band written a few ps later would
-        # leave the 4 pF on band_sum settling for tens of ns (the ring 7% slow at ss 1.5 ns after
-        # the wake). In the chip the band is written long before the wake, so the node starts at the
-        # preset band's level, read from the preset run.
-        lines.append(f".ic {BAND_SUM}={logic['band_sum']:.6g}")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"stop when time > {SHUNT_RELEASE:.3g}",
               f"tran 1p {stop:.6g} 0 {max_step}",
@@ -739,20 +740,19 @@ def after(table, start):
 LOGIC_START_SAVES = CONFIRM_SAVES + ["v(ring_en)", "v(pump_en)"]
 
 
-def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None, skew=None):
+def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     """Reference phase step that puts the first pumped held point `error` after the locking crossing.
 
     In the start run the copy of the wake steps starts the ring on a reference edge through the same
-    bridges, drivers and receivers as pll_ctrl, with an even reference. It gives the first sample after
-    the pump is enabled and its held error. The loop run starts its ring the same way on its own edge,
+    bridges, drivers and receivers as pll_ctrl, with an even reference. It gives the sample on the
+    edge that enables the pump, the first that the pump acts on, and its held error. The loop run starts its ring the same way on its own edge,
     and every edge after that one moves by the difference. Returns the logic settings of the loop run,
     the time of its first pumped sample and the skew of the clock edge after the held point.
     """
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": START_KIND, "library": libraries[START_KIND], "jump": None, "shift": 0.0,
-                        "band_sum": band_sum})
+                 logic={"kind": START_KIND, "library": libraries[START_KIND], "jump": None, "shift": 0.0})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -766,9 +766,10 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None, skew=
                          f"not edge {ring_edge}")
     pumped = after(table, pump_on[0] - 1e-9)
     samples, held, at_edge = sample_errors(pumped, vdd)
-    first = np.flatnonzero(samples > pump_on[0])
+    enabling = edges[edges < pump_on[0]][-1]
+    first = np.flatnonzero((samples > enabling) & (samples < enabling + T_REF))
     if not first.size:
-        raise BenchError("no sample after the pump was enabled in the start run")
+        raise BenchError("no sample on the edge that enables the pump in the start run")
     first = first[0]
     reading = held[first]
     if skew is not None and abs(reading) > HELD_REACH:
@@ -780,7 +781,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, band_sum=None, skew=
     # the same edge in the loop run
     moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
     settings = {"kind": "ctrl", "library": libraries["ctrl"], "jump": PRE_EDGE + RING_START_EDGES["ctrl"] * T_REF + T_REF / 4,
-                "shift": shift, "band_sum": band_sum}
+                "shift": shift}
     return settings, samples[first] + moved + shift, at_edge[first] - held[first]
 
 
@@ -918,16 +919,16 @@ def pumped_errors(table, first_sample, vdd, pulse_start):
     """Held-point errors of the transistor run from the first sample that the pump acts on.
 
     pump_en reaches gm_pump's gate between the sample and the start of its pulse, so the sample
-    on the edge that raises pump_en is pumped in full, one cycle before the first sample taken
-    after pump_en (the run's first pumped sample, at first_sample). The model's pump_en rises on
-    the edge itself, so its first pumped sample is that same sample.
+    on the edge that raises pump_en is pumped in full. It is the run's first pumped sample (at
+    first_sample), where the start run put the step. The model's pump_en rises on the edge itself,
+    so its first pumped sample is that same sample.
     """
     table = after(table, first_sample - 1e-9 - T_REF)
     samples, held, _ = sample_errors(table, vdd)
     index = first_pumped(samples, table.column("time"), table.column("v(pump_en)"), vdd / 2, pulse_start)
-    if not first_sample - T_REF - 1e-9 < samples[index] < first_sample + 1e-9:
-        raise BenchError(f"the first sample that the pump acts on ({samples[index] * 1e9:.3f} ns) is neither the run's "
-                         f"first pumped sample ({first_sample * 1e9:.3f} ns) nor the one before it")
+    if abs(samples[index] - first_sample) > 1e-9:
+        raise BenchError(f"the first sample that the pump acts on ({samples[index] * 1e9:.3f} ns) is not the run's "
+                         f"first pumped sample ({first_sample * 1e9:.3f} ns)")
     return samples[index:], held[index:]
 
 
@@ -1064,7 +1065,7 @@ def main():
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
         logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
-                                                                             libraries, point["band_sum"], point["skew"]))
+                                                                             libraries, point["skew"]))
         stop = first_sample + cycles * T_REF + 0.2e-9
         whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
@@ -1108,7 +1109,7 @@ def main():
         fit = settling_fit(search, band, point)
         (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
             lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
-                                                                          point["band_sum"], point["skew"])),
+                                                                          point["skew"])),
             lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
                                                                             fit, point["skew"])),
         ])

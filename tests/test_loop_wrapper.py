@@ -55,6 +55,21 @@ def test_band_is_written_in_the_warm_start(image):
     assert edge == -1
 
 
+def test_pins_carry_the_written_codes_throughout(image):
+    rows = changes(image)
+    codes = [value for name, value, _, _ in rows if name == "codes"]
+    assert codes, "the code outputs were never printed"
+    assert set(codes) == {0}
+
+
+def test_codes_leave_as_their_difference(image):
+    # band 9 against the written 5: bits 3 and 2 leave set, N and the pulse code as written
+    rows = changes(image, "+band_at=5")
+    codes = [value for name, value, _, _ in rows if name == "codes"]
+    assert 0b01100 in codes
+    assert {value >> 5 for value in codes} == {0}
+
+
 def test_early_wake_waits_for_standby(image):
     rows = changes(image, "+wake_at=100")
     # pll_ctrl must pass through standby before the ring starts, never take the cold-start path

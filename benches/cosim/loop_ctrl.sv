@@ -33,10 +33,6 @@ module loop_ctrl (
 
   pll_ctrl controller (.clk_ref(clk), .*);
 
-  // d_cosim gives every output zero until the first clock edge applies the reset, and the operating
-  // point is solved on those levels. div_rst and iso leave inverted, so that state is the reset state.
-  assign out = {cal_fail, locked, ~div_rst, preset, ~iso, fll_en, pump_en, ring_en, pulse, divn, band};
-
   // REGISTER WRITES
   // The band goes first, so the ring's tail DAC settles for the longest time before the wake. Then
   // run with band_manual and standby, N and the pulse code during the bias wait. pll_ctrl is asleep
@@ -65,5 +61,21 @@ module loop_ctrl (
       default: bus_write = 1'b0;
     endcase
   end
+
+  // OUTPUTS
+  // d_cosim gives every output zero until the first clock edge applies the reset, and the operating
+  // point is solved on those levels. div_rst and iso leave inverted, so that state is the reset state.
+  // The codes leave as their difference from the codes the bench writes, and until the writes are
+  // done the written codes stand in for the registers. The operating point then sees the preset codes,
+  // as in a chip programmed long before its wake. Solved at the reset band, the band write kicked
+  // ib_ring by 23 mV and left band_sum settling for tens of ns (the ring 0.13% fast two cycles after
+  // the wake at ss).
+  logic        written;
+  logic [12:0] shown;
+
+  assign written = step > 4'd3;
+  assign shown = written ? {pulse, divn, band} : {pulse_code, divn_code, band_code};
+  assign out = {cal_fail, locked, ~div_rst, preset, ~iso, fll_en, pump_en, ring_en,
+                shown ^ {pulse_code, divn_code, band_code}};
 
 endmodule
