@@ -116,7 +116,9 @@ WARM_PERIOD = 20e-12
 WAKE = 0.44e-9
 START_WAKE = WAKE
 RING_START_EDGES = {"ctrl": 1, "copy": 1}
-FIRST_TOLERANCE = 5e-12      # a whole edge or cycle apart would move it far more
+# The start and loop runs are compared on the ring's own crossing, which moves one for one with the
+# reference step. The held reading bends away from the null: at ss a 28.9 ps step moved it 24.4 ps.
+FIRST_TOLERANCE = 2e-12      # a whole edge or cycle apart would move it far more
 HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
 START_KIND = "copy"
 START_SPAN = 2               # reference edges after the first that the start run covers
@@ -781,8 +783,17 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     # the same edge in the loop run
     moved = (RING_START_EDGES["ctrl"] - ring_edge) * T_REF
     settings = {"kind": "ctrl", "library": libraries["ctrl"], "jump": PRE_EDGE + RING_START_EDGES["ctrl"] * T_REF + T_REF / 4,
-                "shift": shift}
+                "shift": shift, "ring_lead": ring_lead(pumped, samples[first]) - shift}
     return settings, samples[first] + moved + shift, at_edge[first] - held[first]
+
+
+def ring_lead(table, sample):
+    """Time from a sample to the nearest rising zero crossing of stage 0, negative when the crossing comes first."""
+    t = table.column("time")
+    zeros = crossings(t, table.column(RING_P) - table.column(RING_N), 0.0, "rising")
+    if not zeros.size:
+        raise BenchError(f"stage 0 never crosses zero in {table.path}")
+    return float(zeros[np.argmin(np.abs(zeros - sample))] - sample)
 
 
 def sample_errors(table, vdd):
@@ -844,12 +855,13 @@ def shunt_offset(vctrl, slope):
     return leak * T_REF / (NOMINAL_GM * (PULSE_CODE + 1) * 50e-12 * slope)
 
 
-def check_first(figures, error, result):
-    """The first pumped sample of a logic run must land where its start run put it."""
-    first = figures["errors_ps"][0] * 1e-12
-    if abs(first - error) > FIRST_TOLERANCE:
-        raise BenchError(f"the first pumped sample in {result['folder']} is {first * 1e12:.1f} ps from the crossing, "
-                         f"not {error * 1e12:.0f} ps: pll_ctrl's wake no longer matches wake_start.sv")
+def check_first(table, figures, logic, result):
+    """The first pumped sample of a logic run must land where its start run put it; returns the offset."""
+    offset = ring_lead(table, figures["samples"][0]) - logic["ring_lead"]
+    if abs(offset) > FIRST_TOLERANCE:
+        raise BenchError(f"the first pumped sample in {result['folder']} lands {offset * 1e12:+.1f} ps from where the start "
+                         f"run put it: pll_ctrl's wake no longer matches wake_start.sv")
+    return offset
 
 
 def cost(result):
@@ -1070,9 +1082,11 @@ def main():
         whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
         whole["start"] = first_sample - 1e-9
-        check_ring_edge(read_table(whole["folder"] / "table.txt"), vdd, RING_START_EDGES["ctrl"], whole["folder"])
+        table = read_table(whole["folder"] / "table.txt")
+        check_ring_edge(table, vdd, RING_START_EDGES["ctrl"], whole["folder"])
         figures = loop_run_figures(whole, args.n, vdd, kvco, min(LOCK_CYCLES, cycles - 2))
-        check_first(figures, WHOLE_ERROR, whole)
+        offset = check_first(table, figures, logic, whole)
+        print(f"first_sample_offset_ps = {offset * 1e12:.2f}")
         print(f"initial_err_ps = {figures['errors_ps'][0]:.2f}")
         print(f"loop_skew_ps = {figures['skew_ps']:.2f}")
         print(f"lock_err_ps = {figures['lock_err_ps']:.3f}")
@@ -1152,7 +1166,7 @@ def main():
         table = read_table(step["folder"] / "table.txt")
         check_ring_edge(table, vdd, RING_START_EDGES["ctrl"], step["folder"])
         stepped = loop_run_figures(step, args.n, vdd, kvco, min(STEP_WINDOW, step_cycles))
-        check_first(stepped, STEP_ERROR, step)
+        offset = check_first(table, stepped, logic, step)
 
         # A sample late on the ring (positive error) must lower vctrl, and the error must shrink.
         errors = stepped["errors_ps"]
@@ -1168,6 +1182,7 @@ def main():
             problems.append(f"the settling run stays outside a tenth of its step until cycle {settled_at}, after its "
                             f"lock window opened at cycle {SETTLING_CYCLES - LOCK_CYCLES}")
         print(f"transistor_initial_err_ps = {errors[0]:.2f}")
+        print(f"first_sample_offset_ps = {offset * 1e12:.2f}")
         print(f"transistor_last_err_ps = {stepped['lock_err_ps']:.3f}")
         print(f"transistor_count_err = {stepped['count_err']}")
         print(f"sample_skew_ps = {step_skew * 1e12:.2f}")

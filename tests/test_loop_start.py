@@ -93,3 +93,33 @@ def test_warm_clock_ends_before_the_wake_and_the_first_edge():
     assert times == sorted(times)
     assert times[-1] < loop.WAKE < loop.PRE_EDGE
     assert loop.RESET_RELEASE + 20e-12 < times[1]
+
+
+# FIRST PUMPED SAMPLE
+def ring_table(first_zero, period=250e-12, stop=2e-9):
+    t = np.arange(0.0, stop, 0.5e-12)
+    difference = np.sin(2 * np.pi * (t - first_zero) / period)
+    data = np.column_stack([t, 0.5 * difference, -0.5 * difference])
+    return loop.Table("ring.txt", ["time", loop.RING_P, loop.RING_N], data)
+
+
+def test_ring_lead_reads_the_nearest_crossing_with_its_sign():
+    table = ring_table(first_zero=100e-12)
+    assert loop.ring_lead(table, 1.0e-9 + 130e-12) == pytest.approx(-30e-12, abs=0.05e-12)
+    assert loop.ring_lead(table, 1.0e-9 + 80e-12) == pytest.approx(20e-12, abs=0.05e-12)
+
+
+def test_first_sample_is_judged_on_the_ring_crossing():
+    table = ring_table(first_zero=100e-12)
+    figures = {"samples": np.array([1.0e-9 + 130e-12])}
+    assert loop.check_first(table, figures, {"ring_lead": -31e-12}, {"folder": "run"}) == pytest.approx(1e-12, abs=0.05e-12)
+    with pytest.raises(loop.BenchError, match=r"\+6\.0 ps"):
+        loop.check_first(table, figures, {"ring_lead": -36e-12}, {"folder": "run"})
+    with pytest.raises(loop.BenchError, match=r"-4\.0 ps"):
+        loop.check_first(table, figures, {"ring_lead": -26e-12}, {"folder": "run"})
+
+
+def test_ring_lead_needs_a_crossing():
+    flat = loop.Table("flat.txt", ["time", loop.RING_P, loop.RING_N], np.column_stack([np.arange(3.0), np.ones(3), np.zeros(3)]))
+    with pytest.raises(loop.BenchError, match="never crosses"):
+        loop.ring_lead(flat, 1.0)
