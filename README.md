@@ -150,7 +150,7 @@ The loop bench (benches/loop.py) runs at each corner in five steps.
    tuning as the measured points, the divider's delay after the ring crossing, and the sampler's delays.
 3. Settling run. The same pll_core netlist with the ring, its buffers and the divider swapped for
    models fitted at the corner (every other block on transistors) starts from the preset with 40 ps of
-   phase error and runs 48 reference cycles. Its start is placed by short runs until the first held
+   phase error and runs 56 reference cycles. Its start is placed by short runs until the first held
    point is within 0.5 ps of 40 ps, and the bench fails if the run starts more than 4 ps away
    (doc/notes/settling-start-placement.md) or has not settled within 4 ps when its last 20 cycles
    begin.
@@ -173,10 +173,14 @@ clock edges that ends at 0.38 ns, before the first reference edge, while the ana
 operating point with the ring stopped (doc/notes/loop-cosim-start.md). pll_ctrl takes the wake on the
 first reference edge and starts the ring on the next, releases the divider and dz_pfd, clears iso and
 enables the gm pump, as after a real standby. Its outputs reach the pins through kit inverters, and
-the analog outputs reach it through two kit inverters each. The operating point sees pll_ctrl's
-reset band, so band_sum starts at the preset band's level from the preset run. Every reference edge after the one that
-starts the ring is moved by one phase step, found by a short start run, so that the first pumped
-sample lands 20 ps (transistor run) or 40 ps (make loop) after the locking crossing.
+the analog outputs reach it through two kit inverters each. The wrapper sends the codes as their
+difference from the written ones, so the operating point sees the preset codes as after a long
+standby (doc/notes/loop-bench-wake-codes.md). Every reference edge after the one that starts the
+ring is moved by one phase step, found by a short start run on a copy of the wake steps, so that
+the sample on the edge that enables the pump, the first that the pump acts on, lands 20 ps
+(transistor run) or 40 ps (make loop) after the locking crossing. The held reading bends away from
+the null, so the transistor run's first error can land a few ps short of that, and the bench checks
+the placement on the ring's own crossing instead, within 2 ps.
 
 lock_err_ps is the settling run's, over its last 20 cycles: the specification's split pair takes
 settling from the run with the fitted ring and divider, and ten transistor cycles started in lock
