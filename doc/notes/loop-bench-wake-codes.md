@@ -66,3 +66,52 @@ reference cycles. The model on the same fit (fit of the ss run on 1c99304, 40 ps
 to -4.42 ps at cycle 19, is back inside 4 ps from cycle 26 and still reads -1.80 ps at cycle 59.
 The settling run undershot to -5.36 ps and was inside a tenth of its step from cycle 32, so 48
 cycles left its 20-cycle lock window opening before it had settled. The run now covers 56 cycles.
+
+## Results
+
+`signoff sim signoff/boxelder.toml loop --corner C`, one corner at a time, from the schematic.
+ss ran on 2635046, tt and ff on 7cc1555, which only checks the first pumped sample on the ring's
+crossing (the ss tables give an offset of 0.00 ps there).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock_err_ps (settling run, last 20 of 56 cycles) | 1.820 | 3.342 | 0.823 |
+| count_err | 0 | 0 | 0 |
+| spur_dbc | -59.92 | -74.21 | -56.33 |
+| edge_spur_dbc | -56.13 | -61.36 | -55.28 |
+| power_mw | 11.270 | 8.082 | 15.931 |
+| step_mismatch_pct (10 cycles) | 2.48 | 2.62 | 4.18 |
+| settling_settled_cycle | 9 | 31 | 9 |
+| transistor run, first pumped error (ps) | 17.76 | 15.44 | 20.51 |
+| bench CPU s | 1620 | 1635 | 2426 |
+
+The first pumped error lands short of 20 ps at tt and ss because the held reading bends away from
+the null. At ss the reference step of 28.9 ps moved the ring's crossing by 28.93 ps against the
+sample and the held reading by 24.37 ps.
+
+## Costs
+
+| step | CPU s at ss, 29df357 | ss, 2635046 | tt, 7cc1555 | ff, 7cc1555 |
+|---|---|---|---|---|
+| preset search | 345 | 285 | 310 | 431 (9 runs) |
+| preset run | 281 | 76 | 66 | 82 |
+| start run | 202 | 70 | 64 | 106 |
+| settling placement | 22 | 12 | 8 | 21 |
+| settling run | 489 | 339 (48 to 56 cycles) | 320 | 624 (3 ps) |
+| transistor run | 818 | 532 | 499 | 678 |
+| logic build | 23 | 20 | 17 | 20 |
+| fit | 435 | 300 | 334 | 462 |
+| whole bench | 2617 | 1635 | 1620 | 2426 |
+
+The preset run at ss ended on 7 ns, on the 1 ps output grid, and stopped there at 2 ps with a
+2.5e-24 s step, so it was repeated at 1 ps. The open-loop runs now end 0.37 ps off the grid. The
+repeat at 1 ps also moved the preset's settled frequency by 0.63 MHz against the 2 ps search and
+loop runs (preset offset -0.353 MHz at 1 ps, -0.981 MHz at 2 ps on the same vctrl). The start run
+now runs the copy of the wake steps and stops one reference cycle earlier, and the transistor run
+stops one cycle earlier.
+
+The bench is still over its 18 CPU minutes. The transistor run takes 2 ps steps almost everywhere
+(24710 points over 48.8 ns at ss), so a 3 ps limit would save about a quarter of it, but the ring
+would then run at another frequency than the 2 ps preset, and a 3 ps step stopped at ff in an
+earlier profile (doc/notes/loop-run-time.md). At ff the settling run stops at 5 ps after 6.1 ns and
+runs at 3 ps (2.76 CPU s/ns).

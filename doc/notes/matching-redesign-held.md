@@ -169,3 +169,14 @@ stays off main's tree. What comes next:
 - CPU on int20, a corner: ring 294 to 461 s, mismatch 853 to 1243 s, relock 671 to 684 s, loop
   2617 s at ss, model 579 to 635 s, d2c_buffer 194 to 222 s, all against the architecture's shares
   except the ring's.
+
+## The loop bench on int21
+
+The 0.28% came from the bench, not the design. The logic runs solved their operating point at
+pll_ctrl's reset band, and the band written 60 ps into the run kicked ib_ring by 23 mV and left
+band_sum 0.55 mV low when the ring started, so the ring ran 0.13% fast in the first pumped cycle.
+The wrapper now holds the written codes from the operating point on, and the settling run covers
+56 cycles, since the filter's zero leaves a tail of about 125 ns at ss that the model shows too
+(doc/notes/loop-bench-wake-codes.md). The wake sequence is unchanged. step_mismatch_pct reads 2.48,
+2.62 and 4.18% at tt, ss and ff, and the bench exits 0 at every corner (7cc1555 tt and ff,
+2635046 ss). It still takes 1620 to 2426 CPU s a corner.
