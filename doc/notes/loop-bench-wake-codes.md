@@ -70,8 +70,9 @@ cycles left its 20-cycle lock window opening before it had settled. The run now 
 ## Results
 
 `signoff sim signoff/boxelder.toml loop --corner C`, one corner at a time, from the schematic.
-ss ran on 2635046, tt and ff on 7cc1555, which only checks the first pumped sample on the ring's
-crossing (the ss tables give an offset of 0.00 ps there).
+ss ran on 2635046 and again on cc10047, tt and ff on 7cc1555. The later commits only check the
+first pumped sample on the ring's crossing, and the ss rerun printed the same figures, with the
+first sample 0.00 ps from where the start run put it and 1701 CPU s.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -179,4 +179,4 @@ The wrapper now holds the written codes from the operating point on, and the set
 56 cycles, since the filter's zero leaves a tail of about 125 ns at ss that the model shows too
 (doc/notes/loop-bench-wake-codes.md). The wake sequence is unchanged. step_mismatch_pct reads 2.48,
 2.62 and 4.18% at tt, ss and ff, and the bench exits 0 at every corner (7cc1555 tt and ff,
-2635046 ss). It still takes 1620 to 2426 CPU s a corner.
+cc10047 ss). It still takes 1620 to 2426 CPU s a corner.
