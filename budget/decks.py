@@ -77,11 +77,12 @@ def pwl(points):
 
 
 def kick_deck(circuit, main_points, complement_points, stop, max_step):
-    lines = [circuit, "",
-             "* KICKS",
-             f"ikick_main 0 ph0p pwl({pwl(main_points)})",
-             f"ikick_complement 0 ph0n pwl({pwl(complement_points)})",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    """The ring with its kick sources; a side given None points has no source at all."""
+    lines = [circuit, "", "* KICKS"]
+    for name, node, points in (("main", "ph0p", main_points), ("complement", "ph0n", complement_points)):
+        if points is not None:
+            lines.append(f"ikick_{name} 0 {node} pwl({pwl(points)})")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.6g} 0 {max_step}",
              "wrdata ring.txt " + " ".join(f"v({node})" for node in NODES),
              "let run_end = time[length(time) - 1]",

@@ -25,10 +25,14 @@ PROCESSES = 2
 MAIN_KICKS = 20              # on ph0p, evenly over a cycle
 COMPLEMENT_KICKS = 5         # on ph0n, to check the differential symmetry
 KICK_SPACING = 4             # cycles from one kick to the next
-# The ring has settled from its forced start well before the first kick. Trap stops with a
-# 2.5e-24 s step when a pulse vertex falls on the 1 ps output grid, so every kick sits 0.37 ps off it.
-FIRST_KICK = 1.60037e-9
+FIRST_KICK = 1.6e-9          # the kicks start at the first crossing of the kick-free run after this
 SETTLED = 1.0e-9             # crossings and amplitude are read from here on
+# Trap stops with a 2.5e-24 s step when a pulse vertex falls on the 1 ps output grid, so every kick
+# centre sits 0.37 ps off it.
+GRID = 1e-12
+GRID_OFFSET = 0.37e-12
+FREE_MARGIN = 1.05           # the kick-free run is long enough for a ring this much slower than nominal
+COVERAGE_GAP = 2 / MAIN_KICKS    # widest stretch of the cycle left without a main kick
 # The resized ring's node holds 14 to 31 fC (q_max at ss and tt), so 0.05 fC moved a crossing by
 # about 0.02 ps, the scatter of a crossing in a 2 ps trap run, and the settling check read that scatter.
 KICK_CHARGE = 0.5e-15        # C, a few percent of the node's q_max
@@ -75,30 +79,46 @@ def _parallel(jobs):
 
 # KICK RUNS
 def kick_runs(env, fit, folder):
+    """The kick-free run, then the kicked runs with every kick placed at its phase of a measured cycle.
+
+    The resized ring settles to a period up to 0.4% longer than the preset's nominal one, which over a
+    hundred cycles moves a kick placed from the nominal period by 0.4 of a cycle, so the main kicks
+    would cover only part of the cycle. The kick-free run has no kick source, since its crossings place
+    the kicks, and a kicked run takes its pulses' breakpoints where it departs from the free run anyway.
+    """
     band, vctrl = fit["ring"]["band_used"], fit["ring"]["vctrl"]
-    period = 1 / (fit["n"] * fit["f_ref"])
-    plan = isf.kick_plan(MAIN_KICKS, COMPLEMENT_KICKS, KICK_SPACING, 0)
-    times = [FIRST_KICK + (slot + phase) * period for _, slot, phase in plan]
-    stop = times[-1] + (KICK_SPACING + 2) * period
-    linear_stop = times[LINEAR_KICKS] + (KICK_SPACING + 2) * period
+    nominal = 1 / (fit["n"] * fit["f_ref"])
+    count = MAIN_KICKS + COMPLEMENT_KICKS
+    free_stop = FIRST_KICK + (count * KICK_SPACING + KICK_SPACING + 4) * nominal * FREE_MARGIN
 
-    def points(node, charge, count):
-        chosen = [(t, charge if kick[0] == node and number < count else 0.0)
-                  for number, (t, kick) in enumerate(zip(times, plan))]
-        return isf.triangle([t for t, _ in chosen], [q for _, q in chosen], KICK_WIDTH)
-
-    def one(name, charge, count, run_stop):
+    def one(name, main_points, complement_points, run_stop):
         def build(node_set):
             circuit = decks.ring_circuit(env, band, vctrl, node_set)
-            return decks.kick_deck(circuit, points("main", charge, count), points("complement", charge, count), run_stop, MAX_STEP)
+            return decks.kick_deck(circuit, main_points, complement_points, run_stop, MAX_STEP)
         log = decks.run_ring(folder / name, build)
         if decks.figure(log, "run_end") < run_stop * 0.999:
             raise BudgetRunError(f"the {name} run stopped early")
         return read_table(folder / name / "ring.txt")
 
-    free, kicked, doubled = _parallel([lambda: one("kick_free", 0.0, 0, stop),
-                                       lambda: one("kick_single", KICK_CHARGE, len(plan), stop),
-                                       lambda: one("kick_double", LINEAR_RATIO * KICK_CHARGE, LINEAR_KICKS, linear_stop)])
+    free = one("kick_free", None, None, free_stop)
+    zeros = isf.rising_zeros(free.column("time"), free.column("v(ph0p)") - free.column("v(ph0n)"), SETTLED)
+    first = max(2, int(np.searchsorted(zeros, FIRST_KICK)))
+    plan = isf.kick_plan(MAIN_KICKS, COMPLEMENT_KICKS, KICK_SPACING, first)
+    times = isf.kick_times(plan, zeros, GRID, GRID_OFFSET)
+    period = float(np.median(np.diff(zeros)))
+    stop = times[-1] + (KICK_SPACING + 2) * period
+    linear_stop = times[LINEAR_KICKS] + (KICK_SPACING + 2) * period
+    if stop > free_stop:
+        raise BudgetRunError(f"the ring's period of {period * 1e12:.1f} ps puts the last kick beyond the kick-free run")
+
+    def points(node, charge, count):
+        chosen = [(t, charge) for number, (t, kick) in enumerate(zip(times, plan)) if kick[0] == node and number < count]
+        return isf.triangle([t for t, _ in chosen], [q for _, q in chosen], KICK_WIDTH)
+
+    kicked, doubled = _parallel([
+        lambda: one("kick_single", points("main", KICK_CHARGE, count), points("complement", KICK_CHARGE, count), stop),
+        lambda: one("kick_double", points("main", LINEAR_RATIO * KICK_CHARGE, LINEAR_KICKS),
+                    points("complement", LINEAR_RATIO * KICK_CHARGE, LINEAR_KICKS), linear_stop)])
     return plan, times, free, kicked, doubled
 
 
@@ -124,6 +144,7 @@ def sensitivity(plan, times, free, kicked, doubled):
 
     main = np.array([node == "main" for node, _, _ in measured])
     phases = np.array([phase for _, _, phase in measured])
+    gap = isf.largest_gap(phases[main])
     per_charge = steps / KICK_CHARGE
     coefficients = isf.fourier_fit(phases[main], per_charge[main], HARMONICS)
     complement_model = isf.evaluate(coefficients, (phases[~main] + 0.5) % 1.0)
@@ -145,7 +166,7 @@ def sensitivity(plan, times, free, kicked, doubled):
     return {
         "period": period, "phases": phases, "main": main, "steps": steps, "per_charge": per_charge,
         "coefficients": coefficients,
-        "settle": float(np.abs(residues).max() / np.abs(steps).max()),
+        "settle": float(np.abs(residues).max() / np.abs(steps).max()), "gap": gap,
         "linearity": isf.linearity(steps[:LINEAR_KICKS], steps_doubled[:LINEAR_KICKS], LINEAR_RATIO),
         "symmetry": float(np.sqrt(np.mean((per_charge[~main] - complement_model) ** 2)) / scale),
         "node_capacitance": node_capacitance, "amplitude": amplitude, "q_max": q_max,
@@ -157,9 +178,14 @@ def sensitivity(plan, times, free, kicked, doubled):
 
 # DEVICE NOISE ALONG THE CYCLE
 def bias_points(free, zeros, period):
-    """Node voltages at BIAS_POINTS phases of the last whole cycle before the first kick."""
+    """Node voltages at BIAS_POINTS phases of the kick-free run's last whole cycle.
+
+    The ring's period still moves by 0.3% at the first kick, so the cycle is taken at the end.
+    """
     t = free.column("time")
-    start = zeros[int(np.searchsorted(zeros, FIRST_KICK)) - 2]
+    if zeros.size < 3:
+        raise BudgetRunError("the kick-free run holds no whole cycle to take the bias points from")
+    start = zeros[-3]
     points = []
     for index in range(BIAS_POINTS):
         at = start + index * period / BIAS_POINTS
@@ -323,6 +349,8 @@ def estimate(env, fit, folder):
     ring = sensitivity(plan, times, free, kicked, doubled)
     if ring["settle"] > SETTLE_LIMIT:
         raise BudgetRunError(f"a kick's phase still moves {100 * ring['settle']:.1f}% of the largest step a cycle before the next kick")
+    if ring["gap"] > COVERAGE_GAP:
+        raise BudgetRunError(f"the main kicks leave {ring['gap']:.3f} of a cycle without a kick")
     if ring["linearity"] > LINEARITY_LIMIT:
         raise BudgetRunError(f"twice the kick charge departs {100 * ring['linearity']:.1f}% from twice the phase step")
     if ring["symmetry"] > SYMMETRY_LIMIT:
@@ -367,6 +395,7 @@ def lines(result):
             f"isf_kick_fc = {KICK_CHARGE * 1e15:.3f}",
             f"isf_linearity_pct = {100 * ring['linearity']:.2f}",
             f"isf_settle_pct = {100 * ring['settle']:.2f}",
+            f"isf_phase_gap = {ring['gap']:.3f}",
             f"isf_symmetry_pct = {100 * ring['symmetry']:.1f}",
             f"sampler_held_rms_mv = {np.sqrt(detector['held_variance']) * 1e3:.3f}",
             f"sampler_flicker_uv2 = {detector['held_flicker'] * 1e12:.4g}",
@@ -395,10 +424,11 @@ def environment():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fit", type=Path, help="fit to take the preset and loop from (model/fits/CORNER.json if not given)")
+    parser.add_argument("--fit", type=Path,
+                        help="fit to take the preset and loop from (BOXELDER_FIT, or model/fits/CORNER.json if neither is given)")
     args = parser.parse_args()
     env = environment()
-    fit = load(args.fit or ROOT / "model" / "fits" / f"{env['SIGNOFF_CORNER']}.json")
+    fit = load(args.fit or os.environ.get("BOXELDER_FIT") or ROOT / "model" / "fits" / f"{env['SIGNOFF_CORNER']}.json")
     result = estimate(env, fit, Path(env["SIGNOFF_DIR"]))
     print(f"saved fit {fit['generated_by']}")
     for line in lines(result):

@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import crossings
+from measure.edges import fine_crossings
 
 
 class KickError(MeasureError):
@@ -36,8 +36,37 @@ def triangle(centres, charges, width):
 
 
 def rising_zeros(time, differential, start):
-    zeros = crossings(time, differential, 0.0, "rising")
+    """Rising zero crossings after start, each read on the cubic through its neighbouring samples.
+
+    A linear crossing on the 2 ps trap grid scatters by 10 to 20 fs from one cycle to the next, which
+    is 2 to 5% of the largest step that a 0.5 fC kick gives the resized ring.
+    """
+    zeros = fine_crossings(time, differential, 0.0, "rising")
     return zeros[zeros > start]
+
+
+def kick_times(plan, zeros, grid, offset):
+    """Centre of every kick, placed at its phase within the measured cycle it falls in.
+
+    Each centre is moved onto the output grid plus offset, so no pulse vertex lands on a grid point.
+    """
+    zeros = np.asarray(zeros, dtype=float)
+    last = max(index for _, index, _ in plan)
+    if last + 1 >= zeros.size:
+        raise KickError(f"the kick-free run has {zeros.size} crossings, {last + 2} needed to place the kicks")
+    times = []
+    for _, index, phase in plan:
+        at = zeros[index] + phase * (zeros[index + 1] - zeros[index])
+        times.append(np.floor(at / grid) * grid + offset)
+    return times
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle (in cycles) that holds no kick, across the wrap included."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if phases.size < 2:
+        raise KickError("a gap needs two kick phases or more")
+    return float(np.diff(np.append(phases, phases[0] + 1.0)).max())
 
 
 def phase_shifts(free_zeros, kicked_zeros, plan, period):
