@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from budget import isf
+from measure.edges import crossings
 
 PERIOD = 250e-12
 
@@ -122,3 +123,47 @@ def test_a_last_kick_late_in_its_cycle_is_read_after_it_settles():
     steps, residues = isf.phase_shifts(free, kicked, plan, PERIOD)
     assert steps[2] == pytest.approx(-2 * np.pi * 1e-12 / PERIOD)
     assert residues[2] == pytest.approx(0.0)
+
+
+def test_kicks_land_at_their_phase_of_a_slow_ring():
+    # a ring 0.4% slower than nominal, which a nominal placement would slip by 0.4 of a cycle
+    zeros = 1e-9 + np.arange(120) * 251.0e-12
+    plan = isf.kick_plan(20, 5, 4, 2)
+    times = isf.kick_times(plan, zeros, 1e-12, 0.37e-12)
+    phases = [(t - zeros[index]) / 251.0e-12 for t, (_, index, _) in zip(times, plan)]
+    assert np.allclose(phases, [phase for _, _, phase in plan], atol=1e-12 / 251.0e-12)
+    assert all((t / 1e-12) % 1.0 == pytest.approx(0.37, abs=1e-6) for t in times)
+    main = [phase for (node, _, _), phase in zip(plan, phases) if node == "main"]
+    assert isf.largest_gap(main) == pytest.approx(0.05, abs=0.005)
+
+
+def test_kicks_beyond_the_free_run_fail():
+    zeros = np.arange(40) * PERIOD
+    with pytest.raises(isf.KickError):
+        isf.kick_times(isf.kick_plan(8, 0, 4, 12), zeros, 1e-12, 0.37e-12)
+
+
+@pytest.mark.parametrize("phases", [[0.9, 0.1, 0.35, 0.6], [0.6, 0.35, 0.1, 0.9]])
+def test_largest_gap_takes_the_wrap_in_either_order(phases):
+    assert isf.largest_gap(phases) == pytest.approx(0.3)
+
+
+def test_kicks_bunched_in_part_of_the_cycle_leave_a_wide_gap():
+    phases = 0.59 + np.arange(20) * 0.03       # 20 kicks slipping over 0.57 of a cycle
+    assert isf.largest_gap(phases) == pytest.approx(0.43)
+    with pytest.raises(isf.KickError):
+        isf.largest_gap([0.5])
+
+
+def test_crossings_are_read_on_the_cubic():
+    # a bent wave sampled every 2 ps, whose linear crossings sit up to about 15 fs late
+    period = 251.0e-12
+    time = np.arange(0, 3e-9, 2e-12)
+    late = 0.7e-12
+    angle = 2 * np.pi * (time - late) / period
+    signal = np.sin(angle) + 0.3 * (np.cos(2 * angle) - 1)
+    expected = late + np.arange(1, 12) * period
+    linear = crossings(time, signal, 0.0, "rising")
+    assert np.abs(linear[linear > 0.1e-9][:11] - expected).max() > 5e-15
+    zeros = isf.rising_zeros(time, signal, 0.1e-9)
+    assert np.abs(zeros[:11] - expected).max() < 0.5e-15
