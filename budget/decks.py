@@ -93,19 +93,55 @@ def kick_deck(circuit, main_points, complement_points, stop, max_step):
 
 
 NOISE_OUTPUTS = ("main", "complement", "both")
+SOLUTION = re.compile(r"(?m)^([\w.]+) = (\S+)\s*$")
+SOLUTION_TOLERANCE = 1e-4    # V that a node of the noise deck's own operating point may differ by
 
 
-def held_noise_deck(circuit, voltages, offsets, ring_frequency, harmonics):
+def holding_sources(voltages):
+    return [f"vhold_{node} {node} 0 dc {voltages[node]:.6f}" for node in NODES]
+
+
+def held_op_deck(circuit, voltages):
+    """Every ring node held at one bias point of the cycle; the operating point of every node."""
+    lines = [circuit, "", "* HELD RING NODES", *holding_sources(voltages),
+             ".control", "set num_threads=1", "op", "print all", "echo run_done = 1", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def solution(log):
+    """{node: voltage} of a printed operating point; device-internal nodes and branches are left out."""
+    values = {}
+    for name, value in SOLUTION.findall(log):
+        if name == "run_done":
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise DeckError(f"the operating point gives {name} = {value}, not a number") from None
+        if not np.isfinite(values[name]):
+            raise DeckError(f"the operating point gives {name} = {value}")
+    if not set(NODES) <= set(values):
+        raise DeckError("the operating point does not name every ring node")
+    return values
+
+
+def held_noise_deck(circuit, voltages, offsets, ring_frequency, harmonics, start=None):
     """Every ring node held at one bias point of the cycle; the noise current into ph0p, ph0n and both.
 
     The holding sources' currents reach the outputs through unit current-controlled sources, so each
     output reads the current density into the held node (A^2/Hz as V^2/Hz), at the offsets (evenly
     spaced in decades) and at every harmonic of the ring frequency.
+
+    Every noise analysis solves its operating point again, and from the ring bench's node sets each
+    takes about 600 iterations of gmin stepping. Given start (the held operating point of every node,
+    from held_op_deck) as the only node set, each converges directly, and the deck prints its own
+    operating point for the check against it.
     """
     per_decade = (len(offsets) - 1) / np.log10(offsets[-1] / offsets[0])
-    lines = [circuit, "", "* HELD RING NODES"]
-    for node in NODES:
-        lines.append(f"vhold_{node} {node} 0 dc {voltages[node]:.6f}")
+    if start is not None:
+        kept = [line for line in circuit.splitlines() if not line.lower().startswith(".nodeset")]
+        circuit = "\n".join(kept + [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in start.items())])
+    lines = [circuit, "", "* HELD RING NODES", *holding_sources(voltages)]
     lines += ["hmain out_main 0 vhold_ph0p 1",
               "hcomplement out_complement 0 vhold_ph0n 1",
               "hboth_main both_a 0 vhold_ph0p 1",
@@ -113,6 +149,8 @@ def held_noise_deck(circuit, voltages, offsets, ring_frequency, harmonics):
               "vnoise_in noise_in 0 dc 0 ac 1",
               ".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
               "op"]
+    if start is not None:
+        lines.append("print all")
     for output in NOISE_OUTPUTS:
         lines += [f"noise v(out_{output}) vnoise_in dec {per_decade:.6g} {offsets[0]:.6g} {offsets[-1]:.6g} 1",
                   "setplot previous",

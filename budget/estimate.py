@@ -200,8 +200,14 @@ def held_runs(env, fit, folder, points, ring_frequency):
 
     def one(index, voltages):
         where = folder / f"held_{index:02d}"
-        decks.run_ring(where, lambda node_set: decks.held_noise_deck(decks.ring_circuit(env, band, vctrl, node_set), voltages,
-                                                                     OFFSETS, ring_frequency, HARMONICS_HELD))
+        log = decks.run_ring(where / "op", lambda node_set: decks.held_op_deck(decks.ring_circuit(env, band, vctrl, node_set), voltages))
+        start = decks.solution(log)
+        log = decks.run(where, decks.held_noise_deck(decks.ring_circuit(env, band, vctrl, ""), voltages, OFFSETS, ring_frequency,
+                                                     HARMONICS_HELD, start))
+        own = decks.solution(log)
+        moved = max(abs(own.get(node, np.inf) - value) for node, value in start.items())
+        if moved > decks.SOLUTION_TOLERANCE:
+            raise BudgetRunError(f"the noise deck of held point {index} found another operating point ({moved * 1e3:.3g} mV away)")
         found = {}
         for output in decks.NOISE_OUTPUTS:
             slow = [decks.read_noise(where / f"noise_{output}_low.txt", offset)[0] for offset in OFFSETS]

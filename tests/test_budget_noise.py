@@ -184,3 +184,36 @@ def test_spectrum_reads_and_refuses_bad_ones(tmp_path):
     bad.write_text(" frequency onoise_spectrum\n 1e3 1e-20\n 1e4 x\n 1e5 1e-22\n")
     with pytest.raises(decks.DeckError):
         decks.read_spectrum(bad)
+
+
+def test_printed_operating_point_reads():
+    nodes = "\n".join(f"{node} = {0.3 + 0.01 * index:.10e}" for index, node in enumerate(decks.NODES))
+    log = f"Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nxvco.tail_bias = 2.5e-01\n{nodes}\n" \
+          "vhold_ph0p#branch = -1.0e-04\nrun_done = 1\n"
+    values = decks.solution(log)
+    assert values["xvco.tail_bias"] == pytest.approx(0.25)
+    assert values["ph3n"] == pytest.approx(0.37)
+    assert not any("#" in name for name in values) and "run_done" not in values
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "garbled"])
+def test_bad_operating_points_fail(case):
+    lines = [f"{node} = 0.3" for node in decks.NODES]
+    if case == "missing":
+        lines = lines[1:]
+    elif case == "nan":
+        lines[2] = "ph1p = nan"
+    else:
+        lines[2] = "ph1p = 0.3V"
+    with pytest.raises(decks.DeckError):
+        decks.solution("\n".join(lines))
+
+
+def test_held_noise_deck_takes_the_operating_point_as_its_only_node_set():
+    circuit = "* ring\n.nodeset v(xbias.core_n)=0.33\nxvco a b ring_vco"
+    voltages = {node: 0.4 for node in decks.NODES}
+    text = decks.held_noise_deck(circuit, voltages, np.logspace(5, 8, 4), 4e9, 5, {"xbias.core_n": 0.31, "ph0p": 0.4})
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(xbias.core_n)=0.31 v(ph0p)=0.4"]
+    assert "print all" in text
+    assert "print all" not in decks.held_noise_deck(circuit, voltages, np.logspace(5, 8, 4), 4e9, 5)
