@@ -4,7 +4,8 @@ After the ring was resized for matching (stages and tails at fifteen times the f
 mirrors), the model bench stopped in the jitter budget at tt and ss with "a kick's phase still
 moves 21.3% (tt) and 10.9% (ss) of the largest step a cycle before the next kick", against a limit
 of 5%. The fit before it had finished, so pm_deg and bw_mhz were printed, but the bench exited
-non-zero and signoff counted no row. This is not repaired.
+non-zero and signoff counted no row. The settling and symmetry checks were later found to read
+the crossing scatter and a kick plan that slipped over the cycle (doc/notes/budget-kick-placement.md).
 
 ## Small kicks
 

@@ -106,3 +106,32 @@ room inside the window. Note also that every figure here is taken at a preset re
 bench's 1.9 ns runs, and the resized ring settles 54 MHz lower over about 15 ns
 (doc/notes/budget-kick-charge.md), so Kvco and the held slope at the settled preset were not
 measured.
+
+## On the AC-coupled buffers
+
+The same bench on the redesign with 18 fF couplings and 200 kohm feedback in the buffers (commit
+5f4abc4, `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml model --corner C`, model fitted to
+schematic block runs) gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring amplitude (V) | 0.287 | 0.242 | 0.307 |
+| S (mV/ps) | 6.36 | 5.04 | 5.30 |
+| Gm (uS) | 85.7 | 65.7 | 110.6 |
+| pulse width at code 2 (ps) | 128.3 | 151.0 | 104.2 |
+| Kvco (GHz/V) | 2.133 | 1.937 | 2.368 |
+| bw_mhz at code 2 | 12.848 | 9.900 | 10.374 |
+| pm_deg at code 2 | 70.77 | 72.07 | 67.04 |
+| bw_mhz at codes 1 and 3 | 9.499 and 16.983 | 7.484 and 13.412 | 7.759 and 13.270 |
+
+Code 2 holds 9 to 13 MHz at every corner. The spread is now 1.30, since the held slope at ff fell to
+5.30 mV/ps (7.11 on 03c2455). The ff transfer is steeper below its null than above it (8.2 mV/ps
+from -15.7 to -4.6 ps, 5.0 mV/ps from 11.8 to 24.9 ps), and its null sits at 6.5 ps where tt's is at
+12.4 ps, so the cubic at the null reads the flatter side.
+
+tt is the corner with the least margin (1.2% below 13 MHz), about the held slope's run-to-run
+scatter at tt. Centring the extremes on 10.82 MHz takes 0.959 of the bandwidth. A line through tt's
+four pulse widths gives 31.4 ps plus 14.8 ps/fF of ramp capacitance, so code 2 would need 123.0 ps
+and its capacitance 6.19 fF for 6.75, a factor 0.917 on all four capacitors (Cramp 1.55 fF, the
+code capacitors 2.32, 4.64 and 9.28 fF). That would put code 2 near 12.3, 9.5 and 9.9 MHz at tt, ss
+and ff, about 5% inside the window at either end. The capacitors were not changed.
