@@ -94,7 +94,16 @@ def kick_deck(circuit, main_points, complement_points, stop, max_step):
 
 NOISE_OUTPUTS = ("main", "complement", "both")
 SOLUTION = re.compile(r"(?m)^([\w.]+) = (\S+)\s*$")
-SOLUTION_TOLERANCE = 1e-4    # V that a node of the noise deck's own operating point may differ by
+# Two solutions of one operating point agree within twice ngspice's own convergence tolerance
+# (reltol 1e-3 of the node voltage plus vntol 1 uV). fine_cs4 moved 0.102 mV at 0.549 V at ff.
+RELTOL, VNTOL = 1e-3, 1e-6
+
+
+def same_solution(first, second):
+    """The node of first that moves most in second, as a share of twice the convergence tolerance."""
+    worst = max(first, key=lambda node: abs(second.get(node, np.inf) - first[node]) / (RELTOL * abs(first[node]) + VNTOL))
+    share = abs(second.get(worst, np.inf) - first[worst]) / (2 * (RELTOL * abs(first[worst]) + VNTOL))
+    return worst, share
 
 
 def holding_sources(voltages):

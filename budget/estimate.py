@@ -204,10 +204,10 @@ def held_runs(env, fit, folder, points, ring_frequency):
         start = decks.solution(log)
         log = decks.run(where, decks.held_noise_deck(decks.ring_circuit(env, band, vctrl, ""), voltages, OFFSETS, ring_frequency,
                                                      HARMONICS_HELD, start))
-        own = decks.solution(log)
-        moved = max(abs(own.get(node, np.inf) - value) for node, value in start.items())
-        if moved > decks.SOLUTION_TOLERANCE:
-            raise BudgetRunError(f"the noise deck of held point {index} found another operating point ({moved * 1e3:.3g} mV away)")
+        node, share = decks.same_solution(start, decks.solution(log))
+        if share > 1:
+            raise BudgetRunError(f"the noise deck of held point {index} found another operating point "
+                                 f"({node} moved {share:.3g} times the convergence tolerance)")
         found = {}
         for output in decks.NOISE_OUTPUTS:
             slow = [decks.read_noise(where / f"noise_{output}_low.txt", offset)[0] for offset in OFFSETS]

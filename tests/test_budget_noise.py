@@ -217,3 +217,12 @@ def test_held_noise_deck_takes_the_operating_point_as_its_only_node_set():
     assert nodesets == [".nodeset v(xbias.core_n)=0.31 v(ph0p)=0.4"]
     assert "print all" in text
     assert "print all" not in decks.held_noise_deck(circuit, voltages, np.logspace(5, 8, 4), 4e9, 5)
+
+
+def test_operating_points_agree_within_the_convergence_tolerance():
+    first = {"ph0p": 0.5, "xvco.fine_cs4": 0.54895}
+    node, share = decks.same_solution(first, {"ph0p": 0.5, "xvco.fine_cs4": 0.54895 + 0.000102})
+    assert node == "xvco.fine_cs4" and share == pytest.approx(0.102e-3 / (2 * (0.54895e-3 + 1e-6)))
+    node, share = decks.same_solution(first, {"ph0p": 0.45, "xvco.fine_cs4": 0.54895})
+    assert node == "ph0p" and share > 40
+    assert decks.same_solution(first, {"ph0p": 0.5})[1] == np.inf
