@@ -96,3 +96,36 @@ held points near zero sit elsewhere on the pump's curve. Of the budget's inputs 
 1 MHz read 0.3 dB lower (-60.7 against -60.4 dBc/Hz). We did not run the budget alone at the old
 preset to separate the two. The estimate's kick linearity and symmetry figures moved by as much
 between the two runs (3.85 to 2.72% and 3.5 to 7.2%).
+
+## On the redesign with the budget running
+
+With the budget's kicks mended (doc/notes/budget-kick-placement.md) the whole bench runs at every
+corner. `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml model --corner C` on commit 5f4abc4,
+schematic, the machine shared with three other designers:
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| fit | 405 | 352 | 391 |
+| budget kicks | 305 | 249 | 254 |
+| budget held .noise | 106 | 52 | 80 |
+| whole bench | 816 | 653 | 725 |
+
+The kick runs are the free run (about 30 ns), the single-charge run (about 27.5 ns) and the
+doubled run (about 8.6 ns), at about 4 CPU s for each simulated ns. The free run now goes first, so
+the kicks add wall time but no CPU.
+
+Every noise analysis of a held point solved its operating point again by gmin stepping, about 600
+Newton iterations each and seven times a point (8.6 CPU s for held_03 at tt, 7.6 s of it in matrix
+loads). The held points now solve it once in a short op deck and give the solution as the noise
+deck's node set, so each analysis converges directly. On held_03 at tt the two decks take 1.25 and
+0.87 CPU s, and every density agrees with the old deck's within 1e-9 of the total. The budget alone
+at ss on the fit of the run above went from 301 to 277 CPU s, with every figure unchanged
+(`signoff sim signoff/boxelder.toml budget --corner ss`, BOXELDER_FIT, commit 2714257).
+At ff the whole bench on commit 8b02003 took 806 CPU s: the fit 453, the kicks 322 and the held
+.noise 31 (80 on 5f4abc4), with rj_ps unchanged at 4.655 ps.
+
+The fit's own CPU moved by up to 40% between runs of one commit with the machine's load (ss 352 and
+507 s, ff 391 and 500 s, the fit's figures identical), so the bench is at or above its 600 s share
+at every corner. Fewer kicks would bring it under. The last cut tried (16 and 4) moved rj_ps by
+9% at ff, but on the first ring and with kicks placed from the nominal period, so it has not been
+tried on the present placement.
