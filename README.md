@@ -31,10 +31,8 @@ is a pre-layout design on predictive models, simulated in ngspice 45.
 Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz) with the single
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
-`signoff run` and prints every figure at every corner. The ring and buffer sized for matching wait on
-branch int13 with their repairs (doc/notes/matching-redesign.md). Every figure here is from the
-first ring and buffer, except the ring bench's and the mismatch rows, which come from the ring and
-buffers sized for matching.
+`signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
+sized for matching (doc/notes/matching-redesign.md).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -42,22 +40,22 @@ buffers sized for matching.
 | f_low_ghz (at most 3.5) | 3.188 | 3.304 | 2.975 | ring bench on 9b150fa, schematic |
 | f_high_ghz (at least 4.75) | 5.369 | 5.196 | 5.454 | ring bench on 9b150fa, schematic |
 | overlap_min (at least 0.3334) | 0.669 | 0.530 | 0.716 | ring bench on 9b150fa, schematic |
-| lock_err_ps (at most 5) | 2.220 | 3.170 | 2.881 | loop bench, settling run (last 20 of 48 cycles), on the loop branch (84055db tt, dc90375 ss, 4f98b3b ff) before the divider's retimed reset |
+| lock_err_ps (at most 5) | 1.820 | 3.342 | 0.823 | loop bench, settling run (last 20 of 56 cycles), signoff sim on 7cc1555 at tt and ff and cc10047 at ss |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
-| spur_dbc (at most -35) | -59.08 | -59.37 | -54.61 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
-| edge_spur_dbc (at most -35) | -56.00 | -59.67 | -52.92 | loop bench, transistor run, as above |
-| power_mw (at most 20, tt) | 1.623 | (1.474) | (1.903) | loop bench, transistor run, as above |
+| spur_dbc (at most -35) | -59.92 | -74.21 | -56.33 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
+| edge_spur_dbc (at most -35) | -56.13 | -61.36 | -55.28 | loop bench, transistor run, as above |
+| power_mw (at most 20, tt) | 11.270 | (8.082) | (15.931) | loop bench, transistor run, as above |
 | quad_err_deg (at most 3, ss) | (1.919) | 2.219 | (1.648) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 5f25f0b at tt, cfabeeb at ss and ff) |
 | duty_min_pct (at least 47.5) | 49.451 | 49.370 | 49.432 | as above |
 | duty_max_pct (at most 52.5) | 50.408 | 50.433 | 50.389 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 71.02 | 72.32 | 66.56 | model bench (signoff sim on the budget branch, commits 90a7f59 at tt and ff and 27cb0cf at ss), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
-| bw_mhz (5 to 15) | 10.67 | 7.67 | 9.67 | model bench on the model branch (3f11915), the cheaper fit; 10.697, 7.523 and 9.727 on the budget branch |
-| rj_ps (at most 4) | 17.82, **unmet** | 15.68, **unmet** | 21.51, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
-| step_mismatch_pct (at most 20) | 2.89 | 4.37 | 1.59 | loop bench on the loop branch (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
+| pm_deg (at least 55) | 70.77 | 72.07 | 67.04 | model bench, signoff sim on 5f4abc4, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| bw_mhz (5 to 15) | 12.848 | 9.900 | 10.374 | model bench, as above, at reset code 2 |
+| rj_ps (at most 4) | 3.894 | 3.802 | 4.655, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
+| step_mismatch_pct (at most 20) | 2.48 | 2.62 | 4.18 | loop bench (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
 | relock cycles (at most 40) | 9, 11, 55 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on 1a0e735 (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
 | relock err_ps (at most 5) | 0.915, 1.246, 9.875, **unmet** | 0.970, 1.270, 2.895 | 0.810, 1.458, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
-| failures (0, tt) | 125, **unmet** | | | logic bench on main at 18175e3, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
+| failures (0, tt) | 139, **unmet** | | | logic bench (signoff sim on d477368), model on the committed fits from make model: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
@@ -291,21 +289,21 @@ user time.
 | ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
 | mismatch | 15 | 15.0 to 17.7, 12.4, 13.4 (tt, ss, ff), at its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
 | trim | 8 | not built | |
-| model | 10 | 9.3, 8.8 (tt, ss); at ff the budget stopped | CI on 4aa5944 |
+| model | 10 | 13.6, 10.9, 12.1 (tt, ss, ff: 816, 653 and 725 CPU s), over its share | signoff sim model with two runs at a time on 5f4abc4 |
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
-| loop | 18 | 25.4, 25.0, 25.7 (tt, ss, ff), over its share | CI on 4aa5944 |
+| loop | 18 | 27.0, 28.4, 40.4 (tt, ss, ff: 1620, 1701 and 2426 CPU s), over its share | signoff sim loop on 7cc1555 at tt and ff and cc10047 at ss |
 
 `bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with
 SIGNOFF OPEN in 43.7 minutes and 301 CPU minutes of user time; on 4aa5944 it took
 37.0 minutes and 251 CPU minutes of user time, against 69.7 minutes and 395 CPU minutes on 131c45d.
 It is still over the 200 CPU minutes that a 2-core machine allows.
 
-The loop bench's transistor run costs about 8 to 10 CPU s per simulated ns, its settling run 1.4 to
-1.9 (doc/notes/loop-bench-share.md). Before the cut the transistor run simulated 60 ns of pll_ctrl's
-warm start and 40 reference cycles (1900 to 1990 CPU s a corner); it now covers ten cycles after a
-0.4 ns warm start (430 to 530 CPU s). The fit beside it (about 500 CPU s) is the largest step left.
-The deck still needs a 2 ps maximum step, because trap stops with "timestep too small" at 3 ps and
-above (doc/notes/kit-gate-current-step.md).
+The loop bench's transistor run costs about 11 CPU s per simulated ns and its settling run about 1.5
+(ss, cc10047). By step at ss the transistor run took 511 CPU s, the settling run 350, the fit beside
+them 341 and the preset search 307. At ff the settling run stops at 5 ps after 6.1 ns and runs again
+at 3 ps (624 CPU s). The transistor deck still needs a 2 ps maximum step, because trap stops with
+"timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md), and the ring's
+frequency moves with the step (0.63 MHz between 1 and 2 ps at the ss preset).
 
 ## Using it
 

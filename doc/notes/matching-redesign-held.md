@@ -1,10 +1,11 @@
-# Ring and buffer sized for matching, held on their branches
+# Ring and buffer sized for matching: how they reached the main line
 
 The ring sized for matching (branch ring), the AC-coupled clock buffer with its own dummy (branch
 buffer) and the buffer's settle switch (branch wake) were built and measured block by block, merged
 into main, and taken out again before landing, because two of their effects broke benches whose
-rows the design already met. Those branches are gone, and int20 (the last section) carries
-the work in main's history.
+rows the design already met. Those branches are gone. int20 carried the work in main's history,
+and int21 mended the loop bench and brought it onto main (last section). The design as it stands
+is described in doc/notes/matching-redesign.md.
 
 ## What the branches give
 
@@ -180,3 +181,9 @@ The wrapper now holds the written codes from the operating point on, and the set
 (doc/notes/loop-bench-wake-codes.md). The wake sequence is unchanged. step_mismatch_pct reads 2.48,
 2.62 and 4.18% at tt, ss and ff, and the bench exits 0 at every corner (7cc1555 tt and ff,
 cc10047 ss). It still takes 1620 to 2426 CPU s a corner.
+
+The mismatch, relock and model benches were rerun on the same branch with their costs cut and
+the jitter budget's kicks placed on the ring's measured period (doc/notes/mismatch-bench-cost.md,
+doc/notes/relock-early-wake-phase.md, doc/notes/budget-kick-placement.md). The figures are in the
+README's results table. With model_agreement met at every corner, no row that main met before is
+missed, and the redesign landed on main.

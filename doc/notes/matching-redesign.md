@@ -40,14 +40,14 @@ f009efd.
 
 The mismatch bench retunes every sample to 4.0 GHz and confirms it within 20 MHz. All 20 samples
 are measured at every corner (`BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml mismatch
---corner C`, schematic, 50c23f5 at tt and 2790510 at ss and ff):
+--corner C`, schematic, 5f25f0b at tt and cfabeeb at ss and ff):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| quad_err_deg (limit 3 at ss) | 1.872 | 2.173 | 1.477 |
-| duty_min_pct (limit 47.5) | 49.449 | 49.377 | 49.452 |
-| duty_max_pct (limit 52.5) | 50.391 | 50.413 | 50.371 |
-| spacing sigma (deg) | 0.589 | 0.700 | 0.571 |
+| quad_err_deg (limit 3 at ss) | 1.919 | 2.219 | 1.648 |
+| duty_min_pct (limit 47.5) | 49.451 | 49.370 | 49.432 |
+| duty_max_pct (limit 52.5) | 50.408 | 50.433 | 50.389 |
+| spacing sigma at the clocks (deg) | 0.605 | 0.695 | 0.589 |
 
 At ff eight samples found no operating point while every buffer's squaring latch sat at its unstable
 balance. The bench now holds each latch resolved for the operating point and releases it when the
@@ -57,3 +57,20 @@ transient starts (doc/notes/mismatch-start-transient.md).
 
 Eight buffers draw 5.6 mW at tt (750.7 uW a buffer and 648.0 uW a dummy), over the plan's 4 mW, and
 the ring draws 5.13 mW at the tt preset. The loop's power row allows 20 mW.
+
+## Closed loop
+
+The loop bench meets every row at every corner on the redesign (signoff sim, schematic, 7cc1555 at
+tt and ff and cc10047 at ss). The wrapper around pll_ctrl holds the written codes from the
+operating point on, since a band written after it kicked the ring's bias and ran the ring 0.13%
+fast in the first pumped cycle (doc/notes/loop-bench-wake-codes.md).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock_err_ps (limit 5) | 1.820 | 3.342 | 0.823 |
+| spur_dbc, edge_spur_dbc (limit -35) | -59.92, -56.13 | -74.21, -61.36 | -56.33, -55.28 |
+| power_mw (limit 20 at tt) | 11.270 | 8.082 | 15.931 |
+| step_mismatch_pct (limit 20) | 2.48 | 2.62 | 4.18 |
+
+The model bench on 5f4abc4 gives 12.848, 9.900 and 10.374 MHz at reset code 2 (tt, ss, ff), inside
+9 to 13 MHz at every corner, with the pulse capacitors at 0.767 (doc/notes/reset-code-bandwidth.md).
