@@ -293,10 +293,22 @@ user time.
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
 | loop | 18 | 27.0, 28.4, 40.4 (tt, ss, ff: 1620, 1701 and 2426 CPU s), over its share | signoff sim loop on 7cc1555 at tt and ff and cc10047 at ss |
 
-`bash .ci/run` on a clean clone of 8b33222 (read-only shared/ beside it, empty HOME, 8 cores) passed with
-SIGNOFF OPEN in 43.7 minutes and 301 CPU minutes of user time; on 4aa5944 it took
-37.0 minutes and 251 CPU minutes of user time, against 69.7 minutes and 395 CPU minutes on 131c45d.
-It is still over the 200 CPU minutes that a 2-core machine allows.
+`bash .ci/run` on a clean clone of 8bbf3ca (read-only shared/ beside it, empty HOME, 8 cores, nothing
+else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 37.3 minutes and
+245.2 CPU minutes of user time. That is over the 200 CPU minutes that a 2-core machine allows. Its
+benches printed these CPU seconds:
+
+| bench | tt | ss | ff | three corners |
+|---|---|---|---|---|
+| ring | 412 | 359 | 538 | 1309 |
+| mismatch | 850 | 732 | 873 | 2455 |
+| model | 768 | 733 | 856 | 2357 |
+| relock (-40, 25, 125 C) | 267.6, 256.5, 228.8 | 248.6, 297.9, 255.5 | 326.2, 248.0, stopped | 2129 and the stopped run |
+| loop | 1796 | 1682 | 2282 | 5760 |
+| logic (no corner) | | | | 586.9 |
+
+Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU minutes (f4843ef) and
+37.0 minutes and 251 CPU minutes (4aa5944).
 
 The loop bench's transistor run costs about 11 CPU s per simulated ns and its settling run about 1.5
 (ss, cc10047). By step at ss the transistor run took 511 CPU s, the settling run 350, the fit beside
