@@ -120,7 +120,6 @@ RING_START_EDGES = {"ctrl": 1, "copy": 1}
 # reference step. The held reading bends away from the null: at ss a 28.9 ps step moved it 24.4 ps.
 FIRST_TOLERANCE = 2e-12      # a whole edge or cycle apart would move it far more
 HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
-START_KIND = "copy"
 START_SPAN = 2               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
@@ -136,7 +135,6 @@ RING_N = "v(xcore.ph0n)"
 HELD_P = "v(xcore.hold0p)"
 HELD_N = "v(xcore.hold0n)"
 PFD_REF = "v(xcore.xpfd.ref_d)"
-BAND_SUM = "v(xcore.xvco.band_sum)"
 
 # OPERATING POINT
 # Nets that reach only gates and off devices leave the operating point singular, and only rshunt 1e10
@@ -537,8 +535,7 @@ def parallel(jobs):
 
 # OPEN-LOOP RING
 TUNE_SAVES = [RING_P, RING_N]
-PLACEMENT_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
-CONFIRM_SAVES = PLACEMENT_SAVES + [BAND_SUM]      # the fitted ring of the settling core has no band_sum
+CONFIRM_SAVES = ["v(ref_pad)", SAMPLE_CLOCK, ISO_P, ISO_N, HELD_P, HELD_N, RING_P, RING_N, "v(div)"]
 
 
 def open_loop(env, band, vctrl, n, name, confirm=False):
@@ -669,7 +666,6 @@ def confirm_point(env, search, band, vctrl, vdd):
     point["skew"], _ = sample_skew(t, table.column(SAMPLE_CLOCK), level, table.column(ISO_P) - table.column(ISO_N),
                                    table.column(HELD_P) - table.column(HELD_N))
     point["ring_period"] = period
-    point["band_sum"] = float(table.column(BAND_SUM)[0])
     return point
 
 
@@ -690,7 +686,7 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
     tries = []
     for attempt in range(PLACEMENT_RUNS):
         result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, SETTLING_STEPS, band=band,
-                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=PLACEMENT_SAVES, fit=fit, lanes=False)
+                     n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
         table = read_table(result["folder"] / "table.txt")
         _, held, at_edge = sample_errors(table, vdd)
         if not held.size:
@@ -754,7 +750,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": START_KIND, "library": libraries[START_KIND], "jump": None, "shift": 0.0})
+                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -762,7 +758,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     edges = crossings(t, table.column("v(ref_pad)"), vdd / 2, "rising")
     if not (ring_on.size and pump_on.size) or edges.size < START_SPAN + 1:
         raise BenchError(f"the start run did not start the ring and enable the pump (see {result['folder']})")
-    ring_edge = RING_START_EDGES[START_KIND]
+    ring_edge = RING_START_EDGES["copy"]
     if not edges[ring_edge] < ring_on[0] < edges[ring_edge + 1]:
         raise BenchError(f"the start run started its ring after edge {np.searchsorted(edges, ring_on[0]) - 1}, "
                          f"not edge {ring_edge}")
@@ -1058,7 +1054,6 @@ def main():
     settling = point["settling"]
     print(f"preset_average_offset_mhz = {(settling['average'] - search.target) / 1e6:.3f}")
     print(f"preset_settle_tau_ns = {settling['tau'] * 1e9:.3f}")
-    print(f"preset_band_sum_v = {point['band_sum']:.4f}")
     print(f"preset_settle_excess_mhz = {settling['excess'] / 1e6:.2f}")
     print("search_settle_mhz: " + " ".join(f"b{b}@{v:.4f}:{(entry['average'] - entry['frequency']) / 1e6:.2f}"
                                           for (b, v), entry in sorted(search.settling.items())))
