@@ -32,7 +32,9 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
-sized for matching (doc/notes/matching-redesign.md).
+sized for matching (doc/notes/matching-redesign.md). The clean-clone CI run of a24b543 gave the same
+loop and model figures, and the same mismatch figures except quad_err 2.217 deg at ss and duty_max
+50.388% at ff (2.219 and 50.389 below).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -293,20 +295,21 @@ user time.
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
 | loop | 18 | 27.0, 28.4, 40.4 (tt, ss, ff: 1620, 1701 and 2426 CPU s), over its share | signoff sim loop on 7cc1555 at tt and ff and cc10047 at ss |
 
-`bash .ci/run` on a clean clone of 8bbf3ca (read-only shared/ beside it, empty HOME, 8 cores, nothing
-else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 37.3 minutes and
-245.2 CPU minutes of user time. That is over the 200 CPU minutes that a 2-core machine allows. Its
+`bash .ci/run` on a clean clone of a24b543 (read-only shared/ beside it, empty HOME, 8 cores, nothing
+else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 34.2 minutes and
+228.7 CPU minutes of user time. That is over the 200 CPU minutes that a 2-core machine allows. Its
 benches printed these CPU seconds:
 
 | bench | tt | ss | ff | three corners |
 |---|---|---|---|---|
-| ring | 412 | 359 | 538 | 1309 |
-| mismatch | 850 | 732 | 873 | 2455 |
-| model | 768 | 733 | 856 | 2357 |
-| relock (-40, 25, 125 C) | 267.6, 256.5, 228.8 | 248.6, 297.9, 255.5 | 326.2, 248.0, stopped | 2129 and the stopped run |
-| loop | 1796 | 1682 | 2282 | 5760 |
-| logic (no corner) | | | | 586.9 |
+| ring | 429 | 375 | 576 | 1380 |
+| mismatch | 901 | 774 | 946 | 2621 |
+| model | 723 | 646 | 756 | 2125 |
+| relock (-40, 25, 125 C) | 238.6, 213.9, 208.6 | 218.9, 230.3, 208.6 | 282.7, 226.7, stopped | 1830 and the stopped run |
+| loop | 1689 | 1615 | 1882 | 5186 |
+| logic (no corner) | | | | 480.7 |
 
+The run before it, on 8bbf3ca, took 37.3 minutes and 245.2 CPU minutes with the same figures.
 Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU minutes (f4843ef) and
 37.0 minutes and 251 CPU minutes (4aa5944).
 
