@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import json
 import os
 import re
-import signal
 import resource
 import subprocess
 import sys
@@ -52,6 +50,7 @@ NOMINAL_KVCO = 1.2e9         # Hz/V, only for the first step inside the band
 KVCO_SPAN = 0.02             # second point of the first step, V
 PRESET_TOLERANCE = 1.0e6     # Hz; the sampling loop pulls in a few MHz at most
 SEARCH_RUNS = 7
+PRESET_TRIES = 3             # preset runs on the loop deck at most
 
 # LOOP RUNS
 # The settling run covers the cycles the fitted loop takes to settle within a tenth of its 40 ps
@@ -61,6 +60,7 @@ SEARCH_RUNS = 7
 # ten reference cycles from its first pumped sample, and its count, spur, power and div figures
 # read the last of them.
 SETTLING_CYCLES = 56
+SETTLING_CHUNKS = range(30, SETTLING_CYCLES, 3)   # cycles at which the settling run may end once settled
 SETTLED_SHARE = 0.1
 SETTLING_ERROR = 40e-12      # first held point this long after the locking crossing
 SETTLING_START_TOLERANCE = 4e-12
@@ -75,12 +75,11 @@ LOCK_CYCLES = 20             # cycles the lock figures take at the end of a run
 STEP_LOCK_CYCLES = 5         # the same for a whole run of fewer than 40 cycles
 
 # MODEL
-# The fit runs as a process of its own on the slots that the loop's runs leave of PROCESSES. With
-# three slots it starts beside the start runs; with two it follows the settling run in that run's
-# slot, so the bench never runs more than PROCESSES ngspice runs at once.
-PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 3))   # ngspice runs at once over the whole bench
+# The model runs on the corner's committed fit, checked against the bench's own runs first.
+PROCESSES = int(os.environ.get("BOXELDER_PROCESSES", 2))   # ngspice runs at once over the whole bench
 LOOP_PROCESSES = 2                                         # the most the loop's own steps run at once
-FIT_SCRIPT = ROOT / "model" / "fit.py"
+FIT_LIMITS = {"vctrl": 0.1e-3, "frequency": 0.05e6, "sample_delay": 0.5e-12, "divider_delay": 1.0e-12,
+              "amplitude": 0.01}
 STEP_TESTBENCH = ROOT / "model" / "tb" / "step_tb.sv"
 COMPARED_CYCLES = STEP_CYCLES
 MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithmetic
@@ -108,19 +107,22 @@ LOGIC_SOURCES = ROOT / "rtl"
 PRE_EDGE = 0.50037e-9        # first reference edge of a logic run
 RESET_RELEASE = 40e-12
 # pll_ctrl's register writes, bias wait and standby entry run on a burst of warm-start clock edges
-# (loop_ctrl.sv) that ends before the first reference edge. Both logic runs take the wake input on
-# edge 0, start the ring on edge 1 and enable the pump on edge 2.
+# (loop_ctrl.sv) that ends before the first reference edge. The wake's register write takes one
+# more warm tick after the wake input rises, so both logic runs start the ring on reference edge 0
+# and enable the pump on edge 1. Taking the write on edge 0 instead cost a reference cycle of the
+# stopped ring in the start and transistor runs (about 35 CPU s each at ss).
 WARM_TICKS = 16
 WARM_FIRST = 60.37e-12
 WARM_PERIOD = 20e-12
-WAKE = 0.44e-9
+WAKE = 0.38e-9
+WAKE_TICK = 0.42037e-9
 START_WAKE = WAKE
-RING_START_EDGES = {"ctrl": 1, "copy": 1}
+RING_START_EDGES = {"ctrl": 0, "copy": 0}
 # The start and loop runs are compared on the ring's own crossing, which moves one for one with the
 # reference step. The held reading bends away from the null: at ss a 28.9 ps step moved it 24.4 ps.
 FIRST_TOLERANCE = 2e-12      # a whole edge or cycle apart would move it far more
 HELD_REACH = 30e-12          # held errors beyond this are read from the clock edge in the start run
-START_SPAN = 2               # reference edges after the first that the start run covers
+START_SPAN = 1               # reference edges after the first that the start run covers
 LOGIC_DELAY = 10e-12         # d_cosim output delay
 BRIDGE_EDGE = 10e-12         # rise and fall of the output bridges, which drive kit inverters
 LOGIC_INPUT_LOAD = 2e-15     # F, wire from the analog block to the logic's cells
@@ -155,7 +157,8 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_R_SPREAD", "SIGNOFF_C_SPREAD", "SIGNOFF_WIRE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -302,13 +305,15 @@ def reference_points(first_edge, stop, vdd, rise, jump=None, shift=0.0):
 
 
 def warm_points():
-    """PWL points of the warm-start clock: WARM_TICKS pulses of 5 ps edges, all before the first reference edge."""
+    """PWL points of the warm-start clock: WARM_TICKS pulses of 5 ps edges before the wake, then the wake's own tick."""
     points = [(0.0, 0.0)]
-    for tick in range(WARM_TICKS):
-        at = WARM_FIRST + tick * WARM_PERIOD
+    ticks = [WARM_FIRST + tick * WARM_PERIOD for tick in range(WARM_TICKS)] + [WAKE_TICK]
+    for at in ticks:
         points += [(at, 0.0), (at + 5e-12, "{vdd}"), (at + WARM_PERIOD / 2, "{vdd}"), (at + WARM_PERIOD / 2 + 5e-12, 0.0)]
-    if points[-1][0] >= WAKE:
+    if points[-5][0] >= WAKE:
         raise BenchError("the warm-start clock runs into the wake")
+    if not (WAKE + 20e-12 < WAKE_TICK and points[-1][0] < PRE_EDGE):
+        raise BenchError("the wake tick must follow the wake and end before the first reference edge")
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
@@ -328,11 +333,16 @@ def logic_lines(logic, band, n, vdd):
                                      if (codes[name] >> bit) & 1}
     else:
         received = ["ref_pad"]
-        inputs = ["rcv_ref_pad", "wake"]
+        inputs = ["rcv_ref_pad", "wake"] + (["warm_tick"] if logic.get("warm") else [])
         pins = ["ring_en", "pump_en", "iso", "div_rst"]
         flags = []
         inverted = LOGIC_INVERTED
     digital_in = [f"d_in{index}" for index in range(len(inputs))]
+    warm = logic["kind"] == "ctrl" or logic.get("warm")
+    vector = digital_in
+    if logic["kind"] == "copy" and warm:
+        # wake_start.sv has no warm-tick input, so its clock is the reference or'ed with the warm ticks
+        vector = ["d_clock", "d_in1"]
     digital_out = [f"d_{pin}" for pin in pins] + [f"d_{flag}" for flag in flags]
     wake = WAKE if logic["kind"] == "ctrl" else START_WAKE
     lines = ["* LOGIC",
@@ -347,9 +357,11 @@ def logic_lines(logic, band, n, vdd):
              "* the fall at 10 ps is the edge on which Verilator applies the asynchronous reset",
              f"vreset rst_n 0 PWL(0 {{vdd}} 5p {{vdd}} 10p 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
              f"vwake wake 0 PWL(0 0 {wake:.6g} 0 {wake + 20e-12:.6g} {{vdd}})",
-             *([f"vwarm warm_tick 0 PWL({warm_points()})"] if logic["kind"] == "ctrl" else []),
+             *([f"vwarm warm_tick 0 PWL({warm_points()})"] if warm else []),
              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
-             f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
+             *([".model logic_or d_or(rise_delay=1e-15 fall_delay=1e-15)", "aclock [d_in0 d_in2] d_clock logic_or"]
+               if vector is not digital_in else []),
+             f"alogic [{' '.join(reversed(vector))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
              *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in inverted else 'logic_drive'}" for pin in pins]]
     if flags:
         lines.append(f"alogic_flag [{' '.join(digital_out[len(pins):])}] [{' '.join(flags)}] logic_level")
@@ -366,7 +378,7 @@ def logic_lines(logic, band, n, vdd):
 
 # DECK
 def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_preset=None, vctrl_forced=None, saves=(),
-         node_set=NODE_SETS[0], max_step="2p", fit=None, lanes=True, logic=None):
+         node_set=NODE_SETS[0], max_step="2p", fit=None, lanes=True, logic=None, chunks=()):
     """One loop deck. With `logic` (kind, library, jump, shift) pll_ctrl, or the start run's copy of its
     wake steps, drives its pins and the reference carries the phase step; kit tie cells set the rest."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -439,8 +451,13 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
               f"stop when time > {SHUNT_RELEASE:.3g}",
               f"tran 1p {stop:.6g} 0 {max_step}",
               f"option rshunt={RUN_SHUNT:.0e}",
-              "delete all",
-              "resume"]
+              "delete all"]
+    # A chunked run writes its table so far at each chunk's end and marks it done, so the bench can
+    # end the run there (run_chunked).
+    for index, end in enumerate(chunks):
+        lines += [f"stop when time > {end:.6g}", "resume", f"wrdata table_{index}.txt " + " ".join(saves),
+                  f"shell touch chunk_{index}.done", "delete all"]
+    lines.append("resume")
     if saves:
         lines.append("wrdata table.txt " + " ".join(saves))
     lines += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end", ".endc", ".end", ""]
@@ -451,7 +468,7 @@ def deck(env, *, band, n, stop, first_edge=FIRST_EDGE, pump_on=True, vctrl_prese
 # CPU seconds of every ngspice run of the bench by its folder name, and the wall time of each step
 LEDGER = []
 LEDGER_LOCK = threading.Lock()
-STEPS = (("tune_", "search"), ("preset", "preset run"), ("start_settling_", "settling placement"),
+STEPS = (("tune_", "loop tune"), ("preset", "preset run"), ("start_settling_", "settling placement"),
          ("start_", "start run"), ("settling", "settling run"), ("transistor", "transistor run"), ("loop", "whole run"))
 
 
@@ -528,8 +545,79 @@ def run(env, name, stop, steps, text=None, node_sets=NODE_SETS, **settings):
     return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": stop, "log": log}
 
 
+def run_chunked(env, name, stop, steps, chunks, enough, **settings):
+    """A loop deck that ends at the first of its chunk ends whose table `enough(path)` accepts.
+
+    ngspice writes the table at each chunk end (deck's chunks), and the run is stopped there once
+    the bench has read it. A run that no chunk satisfies goes on to `stop`. Node sets and maximum
+    steps are tried as in run(). The record's stop is where the run ended.
+    """
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    cpu = 0.0
+    ended = None
+    for step in steps:
+        for attempt, node_set in enumerate(NODE_SETS):
+            for old in [*folder.glob("chunk_*.done"), *folder.glob("table_*.txt")]:
+                old.unlink()
+            (folder / "deck.sp").write_text(deck(env, stop=stop, node_set=node_set, max_step=step, chunks=chunks, **settings))
+            log_path = folder / f"run_{step}_{attempt}.log"
+            code, used, ended = watched(folder, log_path, len(chunks), enough)
+            cpu += used
+            account(name, used)
+            log = log_path.read_text(errors="replace")
+            if ended is not None or not OP_FAILED.search(log):
+                break
+        if ended is not None or "Timestep too small" not in log:
+            break
+    if ended is not None:
+        (folder / f"table_{ended}.txt").replace(folder / "table.txt")
+        return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": chunks[ended],
+                "log": log, "chunk": ended}
+    if code != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", log):
+        raise BenchError(f"ngspice failed in {folder}: see {log_path.name}")
+    end = re.search(r"run_end = (\S+)", log)
+    if not end or float(end[1]) < stop * 0.999:
+        raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.2f} ns")
+    return {"folder": folder, "step": step, "wall": time.monotonic() - started, "cpu": cpu, "stop": stop, "log": log,
+            "chunk": None}
+
+
+def watched(folder, log_path, chunks, enough, poll=0.5):
+    """ngspice on one thread, stopped at the first chunk that `enough` accepts.
+
+    Returns the exit code, the CPU seconds and the accepted chunk (None if the run ended by itself).
+    wait4 with WNOHANG keeps the child unreaped until its CPU time is read.
+    """
+    with open(log_path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    index, ended = 0, None
+    try:
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if index < chunks and (folder / f"chunk_{index}.done").exists():
+                if enough(folder / f"table_{index}.txt"):
+                    ended = index
+                    process.kill()
+                    _, status, usage = os.wait4(process.pid, 0)
+                    break
+                index += 1
+                continue
+            time.sleep(poll)
+    except BaseException:
+        process.kill()
+        os.wait4(process.pid, 0)
+        process.returncode = -9
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, ended
+
+
 def parallel(jobs):
-    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(len(jobs), PROCESSES))) as pool:
         return list(pool.map(lambda job: job(), jobs))
 
 
@@ -637,9 +725,70 @@ class Search:
         return (f_b - f_a) / (v_b - v_a)
 
 
-def confirm_point(env, search, band, vctrl, vdd):
+class RingDeckSearch(Search):
+    """The same search on the ring bench's deck (ring, bias, samplers and buffers), as model/fit.py runs
+    it. A run there costs about a sixth of a loop deck run, and the deck runs 7 to 20 MHz faster than
+    the loaded pll_core at the same vctrl, so loop_preset() moves the result onto the loop deck."""
+
+    def measure(self, pairs):
+        import ring as ring_bench
+        jobs = [(band, vctrl) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]
+        self.runs += len(jobs)
+        if self.runs > SEARCH_RUNS + 3:
+            raise BenchError(f"the preset search passed {SEARCH_RUNS + 3} runs")
+
+        def job(band, vctrl):
+            try:
+                figures, _, _ = ring_bench.simulate(self.env, band, vctrl, f"search_b{band}_{vctrl * 1e3:.1f}mV")
+            except ring_bench.BenchError as error:
+                raise BenchError(f"ring deck at band {band}, {vctrl:.4f} V: {error}") from None
+            return figures["f_ghz"] * 1e9
+
+        found = parallel([lambda band=band, vctrl=vctrl: job(band, vctrl) for band, vctrl in jobs])
+        for (band, vctrl), frequency in zip(jobs, found):
+            self.points[(band, round(vctrl, 6))] = frequency
+
+
+def slope_near(curve, vctrl):
+    """Tuning slope from the nearest measured points either side of vctrl, or the two nearest."""
+    below = [p for p in curve if p[0] < vctrl]
+    above = [p for p in curve if p[0] > vctrl]
+    if below and above:
+        (v_a, f_a), (v_b, f_b) = below[-1], above[0]
+    else:
+        nearest = sorted(curve, key=lambda p: abs(p[0] - vctrl))[:2]
+        if len(nearest) < 2:
+            raise BenchError("the tuning curve needs two points for its slope")
+        (v_a, f_a), (v_b, f_b) = sorted(nearest)
+    slope = (f_b - f_a) / (v_b - v_a)
+    if not np.isfinite(slope) or slope <= 0:
+        raise BenchError(f"the tuning curve does not rise near {vctrl:.4f} V")
+    return slope
+
+
+def loop_preset(env, search, band, start, vdd):
+    """The ring deck's preset moved onto the loop deck: one tuning run there at the ring deck's vctrl
+    gives the offset between the decks, and preset runs follow until one is within PRESET_TOLERANCE.
+
+    Returns vctrl, the preset run's figures and the tuning run's settled figures.
+    """
+    tune = open_loop(env, band, start, search.n, f"tune_b{band}_{start * 1e3:.1f}mV")
+    curve = search.curve(band)
+    vctrl = start - (tune["settled"]["frequency"] - search.target) / slope_near(curve, start)
+    for attempt in range(PRESET_TRIES):
+        if not search.low <= vctrl <= search.high:
+            raise BenchError(f"the loop deck needs {vctrl:.4f} V at band {band}, outside the control window")
+        point = confirm_point(env, search, band, vctrl, vdd, "preset" if attempt == 0 else f"preset_{attempt}")
+        error = point["frequency"] - search.target
+        if abs(error) <= PRESET_TOLERANCE:
+            return vctrl, point, tune["settled"]
+        vctrl -= error / slope_near(curve, vctrl)
+    raise BenchError(f"{PRESET_TRIES} preset runs at band {band} end {error / 1e6:.2f} MHz from {search.target / 1e9:.3f} GHz")
+
+
+def confirm_point(env, search, band, vctrl, vdd, name="preset"):
     """The preset run: frequency, shape and the delays the fitted models and the start phase need."""
-    result = open_loop(env, band, vctrl, search.n, "preset", confirm=True)
+    result = open_loop(env, band, vctrl, search.n, name, confirm=True)
     table, wave = result["table"], result["wave"]
     t = table.column("time")
     level = vdd / 2
@@ -680,7 +829,8 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
 
     The fitted ring starts from the phase that settling_fit gives, and its own output delay comes on
     top, so short open-loop runs of the settling core read the first sample until it lands within
-    PLACEMENT_TOLERANCE. Returns the edge and every try as (edge, held error, clock-edge error).
+    PLACEMENT_TOLERANCE. Returns the edge, every try as (edge, held error, clock-edge error) and
+    the maximum step the last try ran at.
     """
     edge = FIRST_EDGE
     tries = []
@@ -693,7 +843,7 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
             raise BenchError(f"the settling core took no sample in {result['folder']}")
         tries.append((edge, float(held[0]), float(at_edge[0])))
         if abs(held[0] - error) <= PLACEMENT_TOLERANCE:
-            return edge, tries
+            return edge, tries, result["step"]
         edge = next_edge(tries, error, skew, quarter_period(table))
     raise BenchError(f"{PLACEMENT_RUNS} runs of the settling core put its first held point "
                      + ", ".join(f"{held * 1e12:.2f}" for _, held, _ in tries)
@@ -750,7 +900,7 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
     result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
-                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0})
+                 logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0, "warm": True})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
     ring_on = crossings(t, table.column("v(ring_en)"), vdd / 2, "rising")
@@ -801,14 +951,26 @@ def sample_errors(table, vdd):
     return samples, held, at_edge
 
 
+def tuning_at(curve, vctrl):
+    """Frequency on a measured tuning curve, straight on past its ends."""
+    volts, frequencies = zip(*curve)
+    if volts[0] <= vctrl <= volts[-1]:
+        return float(np.interp(vctrl, volts, frequencies))
+    end = volts[0] if vctrl < volts[0] else volts[-1]
+    return frequencies[volts.index(end)] + slope_near(curve, vctrl) * (vctrl - end)
+
+
 def settling_fit(search, band, point):
     wave = point["wave"]
-    tuning = search.curve(band)
+    # the ring deck's curve, moved onto the preset run's frequency at the preset
+    ring_curve = search.curve(band)
+    shift = point["frequency"] - tuning_at(ring_curve, point["vctrl"])
+    tuning = [(v, f + shift) for v, f in ring_curve]
     # The fitted shape's phase counts from a rising zero crossing at stage 0. The ring starts so
     # that the iso output crosses SETTLING_ERROR before the first held point; settling_start
     # then corrects what the fitted ring's own output delay adds.
     first_sample = FIRST_EDGE + point["sample_delay"]
-    f_preset = np.interp(point["vctrl"], *zip(*tuning))
+    f_preset = point["frequency"]
     phase0 = (-f_preset * (first_sample - point["skew"] - SETTLING_ERROR - point["iso_delay"])) % 1.0
     extra = point["divider_delay"] - MODEL_DIVIDER_DELAY
     if extra < 1e-12:
@@ -865,55 +1027,60 @@ def cost(result):
 
 
 # MODEL ON THE SAME STEP
-def fit_slots():
-    """The fit's ngspice slots, and whether it starts beside the start runs or after the settling run."""
-    if PROCESSES > LOOP_PROCESSES:
-        return PROCESSES - LOOP_PROCESSES, True
-    if PROCESSES == LOOP_PROCESSES:
-        return 1, False
-    raise BenchError(f"BOXELDER_PROCESSES = {PROCESSES} leaves the fit no ngspice slot; the loop's runs take {LOOP_PROCESSES}")
+def committed_fit(env, n, band, ring_vctrl, curve, point, path=None):
+    """The corner's committed fit (model/fits, from make model), checked against this bench's own runs.
 
-
-def start_fit(env, n, search, band, vctrl, point, slots=None):
-    """model/fit.py on the loop's own preset, in SIGNOFF_DIR/fit, as a process group of its own."""
-    if slots is None:
-        slots, _ = fit_slots()
-    from model.fit import preset_record
-    folder = Path(env["SIGNOFF_DIR"]) / "fit"
-    folder.mkdir(parents=True, exist_ok=True)
-    preset = folder / "preset.json"
-    preset.write_text(json.dumps(preset_record(n, band, vctrl, search.points, point), indent=1) + "\n")
-    log = open(folder / "fit.log", "w")
-    process = subprocess.Popen([sys.executable, str(FIT_SCRIPT), "--n", str(n), "--preset", str(preset),
-                                "--processes", str(slots)],
-                               env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log, stderr=subprocess.STDOUT,
-                               start_new_session=True)
-    log.close()
-    return {"process": process, "folder": folder, "slots": slots}
-
-
-def stop_fit(job):
-    """Ends a fit that is still running, with the ngspice runs it started."""
-    if job is not None and job["process"].poll() is None:
-        os.killpg(job["process"].pid, signal.SIGTERM)
-        job["process"].wait()
-
-
-def finish_fit(job):
-    """Waits for the fit and loads it; CPU seconds are the fit process's and its runs'.
-
-    The wall time is the fit's own, since the bench collects it only after the transistor run.
+    The fit's search runs on the same ring deck and repeats this bench's search run for run, so a fit
+    of the present design holds the same band, vctrl and tuning points, within rounding. Its delays
+    and amplitude come from its transfer run at the ring deck's vctrl, 4 to 9 mV from the loop
+    preset. Bench preset runs on 7cc1555 and cc10047 agreed with the fits of d477368 within 0.04 ps
+    (sampler), 0.29 ps (divider) and 0.2% (amplitude) at every corner, so FIT_LIMITS passes a fresh
+    fit and fails one made before a change that moves them. The filter must match the netlist.
     """
+    from model.fit import filter_values, subcircuit
     from model.params import FitError, load
-    _, status, usage = os.wait4(job["process"].pid, 0)
-    job["process"].returncode = os.waitstatus_to_exitcode(status)
-    if job["process"].returncode != 0:
-        raise BenchError(f"the fit failed: see {job['folder'] / 'fit.log'}")
+    path = Path(path or ROOT / "model" / "fits" / f"{env['SIGNOFF_CORNER']}.json")
     try:
-        fit = load(job["folder"] / "fit.json")
-    except FitError as error:
-        raise BenchError(f"the fit in {job['folder']} does not load: {error}") from None
-    return fit, usage.ru_utime + usage.ru_stime, fit["cost"]["wall_s"]
+        fit = load(path)
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        passives = filter_values(subcircuit(netlist, "loop_filter"), float(env["SIGNOFF_R_SPREAD"]),
+                                 float(env["SIGNOFF_C_SPREAD"]))
+    except (OSError, ValueError, FitError) as error:
+        raise BenchError(f"the committed fit {path} does not load: {error}") from None
+    problems = []
+    if fit["corner"] != env["SIGNOFF_CORNER"]:
+        problems.append(f"corner {fit['corner']}")
+    for key, name in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP"), ("r_spread", "SIGNOFF_R_SPREAD"),
+                      ("c_spread", "SIGNOFF_C_SPREAD"), ("wire", "SIGNOFF_WIRE")):
+        if not np.isclose(fit[key], float(env[name]), rtol=1e-9, atol=1e-12):
+            problems.append(f"{key} {fit[key]:g}, the corner's {float(env[name]):g}")
+    if fit["n"] != n or fit["pump"]["code"] != PULSE_CODE:
+        problems.append(f"N {fit['n']} and pulse code {fit['pump']['code']}, the bench's {n} and {PULSE_CODE}")
+    for key in ("r", "c1", "c2"):
+        if not np.isclose(fit["filter"][key], passives[key], rtol=1e-6, atol=0.0):
+            problems.append(f"filter {key} {fit['filter'][key]:.6g}, the netlist's {passives[key]:.6g}")
+    ring = fit["ring"]
+    if ring["band_used"] != band:
+        problems.append(f"band {ring['band_used']}, the search's {band}")
+    if abs(ring["vctrl"] - ring_vctrl) > FIT_LIMITS["vctrl"]:
+        problems.append(f"vctrl {ring['vctrl']:.6f} V, the search's {ring_vctrl:.6f} V")
+    for vctrl, frequency in curve:
+        same = [f for v, f in ring["tuning"] if abs(v - vctrl) < 1e-6]
+        if not same or abs(same[0] - frequency) > FIT_LIMITS["frequency"]:
+            found = f"{same[0] / 1e9:.6f} GHz" if same else "no point"
+            problems.append(f"{found} at {vctrl:.6f} V, the search's {frequency / 1e9:.6f} GHz")
+    for name, fitted, measured, limit in (
+            ("sampler delay", fit["sampler"]["delay"], point["sample_delay"], FIT_LIMITS["sample_delay"]),
+            ("divider delay", fit["divider"]["delay"], point["divider_delay"], FIT_LIMITS["divider_delay"])):
+        if abs(fitted - measured) > limit:
+            problems.append(f"{name} {fitted * 1e12:.2f} ps, the preset run's {measured * 1e12:.2f} ps")
+    amplitude = point["wave"]["amplitude"]
+    if abs(ring["amplitude"] / amplitude - 1) > FIT_LIMITS["amplitude"]:
+        problems.append(f"ring amplitude {ring['amplitude'] * 1e3:.1f} mV, the preset run's {amplitude * 1e3:.1f} mV")
+    if problems:
+        raise BenchError(f"the committed fit {path} does not match this design at {env['SIGNOFF_CORNER']} "
+                         f"({'; '.join(problems)}): make model writes it anew")
+    return fit
 
 
 def step_ring_start(table, vdd):
@@ -1043,21 +1210,24 @@ def main():
     clock = Clock()
 
     # PRESET
-    search = Search(env, args.n)
-    band, vctrl = clock.time("search", lambda: (lambda b: (b, search.vctrl(b)))(search.band()))
-    point = clock.time("preset run", lambda: confirm_point(env, search, band, vctrl, vdd))
+    search = RingDeckSearch(env, args.n)
+    before = process_cpu()
+    band, ring_vctrl = clock.time("ring search", lambda: (lambda b: (b, search.vctrl(b)))(search.band()))
+    ring_cpu = process_cpu() - before
+    vctrl, point, tune = clock.time("preset run", lambda: loop_preset(env, search, band, ring_vctrl, vdd))
     point["vctrl"] = vctrl
-    kvco = search.kvco(band, vctrl)
+    kvco = slope_near(search.curve(band), vctrl)
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
+    print(f"ring_deck_vctrl = {ring_vctrl:.4f}")
     print(f"preset_offset_mhz = {(point['frequency'] - search.target) / 1e6:.3f}")
+    print(f"loop_tune_offset_mhz = {(tune['frequency'] - search.target) / 1e6:.3f}")
     settling = point["settling"]
     print(f"preset_average_offset_mhz = {(settling['average'] - search.target) / 1e6:.3f}")
     print(f"preset_settle_tau_ns = {settling['tau'] * 1e9:.3f}")
     print(f"preset_settle_excess_mhz = {settling['excess'] / 1e6:.2f}")
-    print("search_settle_mhz: " + " ".join(f"b{b}@{v:.4f}:{(entry['average'] - entry['frequency']) / 1e6:.2f}"
-                                          for (b, v), entry in sorted(search.settling.items())))
-    print(f"preset_runs = {search.runs + 1}")
+    print(f"ring_search_runs = {search.runs}")
+    print(f"preset_runs = {sum(1 for step, _ in LEDGER if step == 'preset run')}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"ring_amplitude_v = {point['wave']['amplitude']:.4f}")
     slope = slope_at_zero(point['wave']['difference'], point['frequency'])
@@ -1067,7 +1237,7 @@ def main():
     print(f"rshunt_offset_ps = {shunt_offset(vctrl, slope) * 1e12:.3g}", flush=True)
     before = process_cpu()
     libraries = clock.time("logic build", lambda: build_logic(env))
-    extra_cpu = {"logic build": process_cpu() - before}
+    extra_cpu = {"ring search": ring_cpu, "logic build": process_cpu() - before}
 
     if args.whole:
         cycles = args.cycles or WHOLE_CYCLES
@@ -1106,17 +1276,18 @@ def main():
 
     # SPLIT PAIR
     step_cycles = args.cycles or STEP_CYCLES
-    slots, early = fit_slots()
-    jobs = {}
-    # The fit's process stops with the bench, whatever ends it.
+    # A committed fit that does not match stops only the model comparison, after every other figure.
+    problems = []
     try:
-        if early:
-            jobs["fit"] = start_fit(env, args.n, search, band, vctrl, point, slots)
-
+        model_fit = committed_fit(env, args.n, band, ring_vctrl, search.curve(band), point)
+    except BenchError as error:
+        model_fit = None
+        problems.append(str(error))
+    try:
         # STARTS
         # The settling core's first guess takes the preset run's sampler skew.
         fit = settling_fit(search, band, point)
-        (logic, step_sample, step_skew), (settling_edge, tries) = parallel([
+        (logic, step_sample, step_skew), (settling_edge, tries, placed_step) = parallel([
             lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
                                                                           point["skew"])),
             lambda: clock.time("settling placement", lambda: settling_start(env, band, vctrl, args.n, SETTLING_ERROR, vdd,
@@ -1124,33 +1295,37 @@ def main():
         ])
 
         # LOOP RUNS
+        # The settling run ends at the first chunk end where it has settled and has its lock window
+        # after that. It starts at the step its placement ran at (3 ps at ff, where 5 ps stops).
+        chunks = [settling_edge + cycles * T_REF + 0.2e-9 for cycles in SETTLING_CHUNKS]
         settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
         step_stop = step_sample + step_cycles * T_REF + 0.2e-9
 
-        def settling_slot():
-            result = clock.time("settling run", lambda: run(env, "settling", settling_stop, SETTLING_STEPS, band=band,
-                                                            n=args.n, first_edge=settling_edge, vctrl_preset=vctrl,
-                                                            saves=LOOP_SAVES, fit=fit, lanes=False))
-            if not early:
-                jobs["fit"] = start_fit(env, args.n, search, band, vctrl, point, slots)
-                jobs["fitted"] = finish_fit(jobs["fit"])
-            return result
+        def settled_enough(path):
+            try:
+                _, errors, _ = sample_errors(read_table(path), vdd)
+                return errors.size > LOCK_CYCLES and settled_cycle(errors * 1e12, SETTLED_SHARE) <= errors.size - LOCK_CYCLES
+            except (BenchError, MeasureError):
+                return False
 
         settling, step = parallel([
-            settling_slot,
+            lambda: clock.time("settling run", lambda: run_chunked(
+                env, "settling", settling_stop, SETTLING_STEPS[SETTLING_STEPS.index(placed_step):], chunks,
+                settled_enough, band=band, n=args.n, first_edge=settling_edge, vctrl_preset=vctrl, saves=LOOP_SAVES,
+                fit=fit, lanes=False)),
             lambda: clock.time("transistor run", lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band,
                                                              n=args.n, vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic)),
         ])
 
         # SETTLING RUN
         settled = loop_run_figures(settling, args.n, vdd, kvco, LOCK_CYCLES)
+        settling_cycles = settled["errors_ps"].size
         start_error = settled["errors_ps"][0] - SETTLING_ERROR * 1e12
         print("settling_placement_ps: " + " ".join(f"{held * 1e12:.2f}" for _, held, _ in tries))
         print(f"settling_placement_runs = {len(tries)}")
         print(f"settling_initial_err_ps = {settled['errors_ps'][0]:.2f}")
         print(f"settling_start_err_ps = {start_error:.2f}", flush=True)
         # Every figure is printed before a failed check stops the bench.
-        problems = []
         try:
             start_offset(settled["errors_ps"] * 1e-12, SETTLING_ERROR, SETTLING_START_TOLERANCE, "settling run")
         except MeasureError as error:
@@ -1173,9 +1348,9 @@ def main():
         settled_at = settled_cycle(settled["errors_ps"], SETTLED_SHARE)
         print(f"settling_settled_cycle = {settled_at}")
         # A lock window that opens before the run has settled would judge the settling, not the lock.
-        if settled_at > SETTLING_CYCLES - LOCK_CYCLES:
+        if settled_at > settling_cycles - LOCK_CYCLES:
             problems.append(f"the settling run stays outside a tenth of its step until cycle {settled_at}, after its "
-                            f"lock window opened at cycle {SETTLING_CYCLES - LOCK_CYCLES}")
+                            f"lock window opened at cycle {settling_cycles - LOCK_CYCLES}")
         print(f"transistor_initial_err_ps = {errors[0]:.2f}")
         print(f"first_sample_offset_ps = {offset * 1e12:.2f}")
         print(f"transistor_last_err_ps = {stepped['lock_err_ps']:.3f}")
@@ -1196,11 +1371,11 @@ def main():
             print(f"transistor_lock_flag_cycle = {stepped['lock_flag_cycle']}")
         print(f"transistor_div_offset_ps = {stepped['div_offset_ps']:.1f}")
         print(f"transistor_reference_step_ps = {logic['shift'] * 1e12:.1f}")
-        print(f"settling_cycles = {SETTLING_CYCLES}")
+        print(f"settling_cycles = {settling_cycles}")
         print(f"settling_lock_cycles = {LOCK_CYCLES}")
         print(f"transistor_cycles = {step_cycles}")
         print(f"transistor_window_cycles = {min(STEP_WINDOW, step_cycles)}")
-        print(f"settling_sim_ns = {settling_stop * 1e9:.1f}")
+        print(f"settling_sim_ns = {settling['stop'] * 1e9:.1f}")
         print(f"transistor_sim_ns = {step_stop * 1e9:.1f}")
         print(f"settling_cpu_s_per_ns = {cost(settling):.2f}")
         print(f"transistor_cpu_s_per_ns = {cost(step):.2f}")
@@ -1211,43 +1386,39 @@ def main():
         print("transistor_errors_ps: " + " ".join(f"{e:.2f}" for e in errors), flush=True)
 
         # MODEL ON THE SAME STEP
-        started_ring = step_ring_start(table, vdd)
-        model_fit, fit_cpu, fit_wall = jobs["fitted"] if "fitted" in jobs else finish_fit(jobs["fit"])
-        pumped_samples, pumped = pumped_errors(table, stepped["samples"][0], vdd, model_fit["pump"]["start"])
-        pumped = pumped * 1e12
-        compared = min(COMPARED_CYCLES, step_cycles)
-        if pumped.size < compared:
-            raise BenchError(f"the transistor run has {pumped.size} pumped cycles, the model comparison takes {compared}")
-        pumped = pumped[:compared]
-        model = model_step(model_fit, pumped, started_ring, Path(env["SIGNOFF_DIR"]) / "model_step")
-        mismatch = step_mismatch_pct(pumped * 1e-12, model["errors_ps"] * 1e-12, compared)
-        print(f"step_mismatch_pct = {mismatch:.2f}")
-        print(f"step_mismatch_cycles = {compared}")
-        print(f"transistor_pumped_initial_err_ps = {pumped[0]:.2f}")
-        print(f"transistor_pumped_before_first = {int(pumped_samples[0] < stepped['samples'][0] - 1e-9)}")
-        print(f"model_initial_err_ps = {model['errors_ps'][0]:.2f}")
-        print(f"model_sampler_null_ps = {model_fit['sampler']['null'] * 1e12:.2f}")
-        print(f"model_ring_start_ps = {started_ring * 1e12:.2f}")
-        print(f"model_reference_shift_ps = {model['shift'] * 1e12:.2f}")
-        print(f"model_cycles = {model['errors_ps'].size}")
-        print(f"fit_slots = {slots}")
-        print(f"fit_wall_s = {fit_wall:.0f}")
-        print("model_errors_ps: " + " ".join(f"{e:.2f}" for e in model["errors_ps"]))
-        print("step response over the compared cycles (ps after the locking crossing, share of each run's own step):")
-        for line in comparison_rows(pumped, model["errors_ps"], compared):
-            print(line)
-        print_costs(clock, extra_cpu | {"fit": fit_cpu, "model": model["cpu"]}, started, cpu_before)
-        jobs["costs_printed"] = True
-        if problems:
-            raise BenchError("; ".join(problems))
+        model_cpu = 0.0
+        if model_fit is not None:
+            started_ring = step_ring_start(table, vdd)
+            pumped_samples, pumped = pumped_errors(table, stepped["samples"][0], vdd, model_fit["pump"]["start"])
+            pumped = pumped * 1e12
+            compared = min(COMPARED_CYCLES, step_cycles)
+            if pumped.size < compared:
+                raise BenchError(f"the transistor run has {pumped.size} pumped cycles, the model comparison takes {compared}")
+            pumped = pumped[:compared]
+            model = model_step(model_fit, pumped, started_ring, Path(env["SIGNOFF_DIR"]) / "model_step")
+            model_cpu = model["cpu"]
+            mismatch = step_mismatch_pct(pumped * 1e-12, model["errors_ps"] * 1e-12, compared)
+            print(f"step_mismatch_pct = {mismatch:.2f}")
+            print(f"step_mismatch_cycles = {compared}")
+            print(f"transistor_pumped_initial_err_ps = {pumped[0]:.2f}")
+            print(f"transistor_pumped_before_first = {int(pumped_samples[0] < stepped['samples'][0] - 1e-9)}")
+            print(f"model_initial_err_ps = {model['errors_ps'][0]:.2f}")
+            print(f"model_sampler_null_ps = {model_fit['sampler']['null'] * 1e12:.2f}")
+            print(f"model_ring_start_ps = {started_ring * 1e12:.2f}")
+            print(f"model_reference_shift_ps = {model['shift'] * 1e12:.2f}")
+            print(f"model_cycles = {model['errors_ps'].size}")
+            print(f"model_fit = {model_fit['generated_by']}")
+            print("model_errors_ps: " + " ".join(f"{e:.2f}" for e in model["errors_ps"]))
+            print("step response over the compared cycles (ps after the locking crossing, share of each run's own step):")
+            for line in comparison_rows(pumped, model["errors_ps"], compared):
+                print(line)
     except (BenchError, MeasureError):
         # A failed bench still prints what its runs cost up to the failure.
-        stop_fit(jobs.get("fit"))
-        if not jobs.get("costs_printed"):
-            print_costs(clock, extra_cpu, started, cpu_before)
+        print_costs(clock, extra_cpu, started, cpu_before)
         raise
-    finally:
-        stop_fit(jobs.get("fit"))
+    print_costs(clock, extra_cpu | {"model": model_cpu}, started, cpu_before)
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 if __name__ == "__main__":
