@@ -87,9 +87,12 @@ MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithme
 # Trap stops with "timestep too small" at 3 ps and above on the transistor decks (the kit's
 # gate-current model, see doc/notes/kit-gate-current-step.md). A run that still stops at 2 ps is
 # repeated at 1 ps. The settling run has no transistor edge at the ring frequency. At ff it stops at
-# 5 ps within 7 ns, and 3 ps costs 2.0 CPU s/ns there against 3.1 at 2 ps.
+# 5 ps on dz_pfd's up_hold 6.1 ns in, and runs at 4 ps (1.5 CPU s/ns against 2.0 at 3 ps). The
+# placement runs stop at 5 and 4 ps within 40 ps of the shunt release at ff, with KLU or Sparse
+# alike, and run at 3 ps, so a settling run whose placement needed a finer step starts at 4 ps.
 TRANSISTOR_STEPS = ("2p", "1p")
-SETTLING_STEPS = ("5p", "3p", "2p")
+SETTLING_STEPS = ("5p", "4p", "3p", "2p")
+PLACEMENT_STEPS = ("5p", "3p", "2p")
 
 # LOGIC
 # The transistor and whole runs take their codes and enables from pll_ctrl through d_cosim. The
@@ -146,6 +149,9 @@ PFD_REF = "v(xcore.xpfd.ref_d)"
 RING_GUESS = " ".join(f"v(xcore.ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
 BIAS_GUESS = "v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35"
 NODE_SETS = (f".nodeset {BIAS_GUESS} {RING_GUESS}", f".nodeset {BIAS_GUESS}")
+# The logic runs' operating point failed on the ring guess at ff (20 CPU s lost in the transistor run)
+# and converges on the bias guess alone at tt, ss and ff, so they try that first.
+LOGIC_NODE_SETS = NODE_SETS[::-1]
 OP_SHUNT = 1e10
 RUN_SHUNT = 1e20
 SHUNT_RELEASE = 2e-12
@@ -333,16 +339,12 @@ def logic_lines(logic, band, n, vdd):
                                      if (codes[name] >> bit) & 1}
     else:
         received = ["ref_pad"]
-        inputs = ["rcv_ref_pad", "wake"] + (["warm_tick"] if logic.get("warm") else [])
+        inputs = ["copy_clock" if logic.get("warm") else "rcv_ref_pad", "wake"]
         pins = ["ring_en", "pump_en", "iso", "div_rst"]
         flags = []
         inverted = LOGIC_INVERTED
     digital_in = [f"d_in{index}" for index in range(len(inputs))]
     warm = logic["kind"] == "ctrl" or logic.get("warm")
-    vector = digital_in
-    if logic["kind"] == "copy" and warm:
-        # wake_start.sv has no warm-tick input, so its clock is the reference or'ed with the warm ticks
-        vector = ["d_clock", "d_in1"]
     digital_out = [f"d_{pin}" for pin in pins] + [f"d_{flag}" for flag in flags]
     wake = WAKE if logic["kind"] == "ctrl" else START_WAKE
     lines = ["* LOGIC",
@@ -358,10 +360,11 @@ def logic_lines(logic, band, n, vdd):
              f"vreset rst_n 0 PWL(0 {{vdd}} 5p {{vdd}} 10p 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
              f"vwake wake 0 PWL(0 0 {wake:.6g} 0 {wake + 20e-12:.6g} {{vdd}})",
              *([f"vwarm warm_tick 0 PWL({warm_points()})"] if warm else []),
+             # wake_start.sv has no warm-tick input, so its clock is the larger of the received reference
+             # and the warm ticks. A digital or gate put its edges on the next time point, 1 ps late.
+             *(["Bcopy_clock copy_clock 0 V = max(v(rcv_ref_pad), v(warm_tick))"] if "copy_clock" in inputs else []),
              f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
-             *([".model logic_or d_or(rise_delay=1e-15 fall_delay=1e-15)", "aclock [d_in0 d_in2] d_clock logic_or"]
-               if vector is not digital_in else []),
-             f"alogic [{' '.join(reversed(vector))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
+             f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic_ctrl",
              *[f"alogic_{pin} [d_{pin}] [lvl_{pin}] {'logic_level' if pin in inverted else 'logic_drive'}" for pin in pins]]
     if flags:
         lines.append(f"alogic_flag [{' '.join(digital_out[len(pins):])}] [{' '.join(flags)}] logic_level")
@@ -835,7 +838,7 @@ def settling_start(env, band, vctrl, n, error, vdd, fit, skew):
     edge = FIRST_EDGE
     tries = []
     for attempt in range(PLACEMENT_RUNS):
-        result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, SETTLING_STEPS, band=band,
+        result = run(env, f"start_settling_{error * 1e12:.0f}ps_{attempt}", edge + 0.3e-9, PLACEMENT_STEPS, band=band,
                      n=n, pump_on=False, first_edge=edge, vctrl_forced=vctrl, saves=CONFIRM_SAVES, fit=fit, lanes=False)
         table = read_table(result["folder"] / "table.txt")
         _, held, at_edge = sample_errors(table, vdd)
@@ -899,7 +902,8 @@ def logic_start(env, band, vctrl, n, error, vdd, libraries, skew=None):
     """
     stop = PRE_EDGE + START_SPAN * T_REF + 0.4e-9      # clear of the falling vertex
     name = f"start_{error * 1e12:.0f}ps"
-    result = run(env, name, stop, TRANSISTOR_STEPS, band=band, n=n, vctrl_preset=vctrl, saves=LOGIC_START_SAVES,
+    result = run(env, name, stop, TRANSISTOR_STEPS, node_sets=LOGIC_NODE_SETS, band=band, n=n, vctrl_preset=vctrl,
+                 saves=LOGIC_START_SAVES,
                  logic={"kind": "copy", "library": libraries["copy"], "jump": None, "shift": 0.0, "warm": True})
     table = read_table(result["folder"] / "table.txt")
     t = table.column("time")
@@ -1244,7 +1248,8 @@ def main():
         logic, first_sample, _ = clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, WHOLE_ERROR, vdd,
                                                                              libraries, point["skew"]))
         stop = first_sample + cycles * T_REF + 0.2e-9
-        whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, band=band, n=args.n,
+        whole = clock.time("whole run", lambda: run(env, "loop", stop, TRANSISTOR_STEPS, node_sets=LOGIC_NODE_SETS,
+                                                    band=band, n=args.n,
                                                     vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic))
         whole["start"] = first_sample - 1e-9
         table = read_table(whole["folder"] / "table.txt")
@@ -1296,7 +1301,7 @@ def main():
 
         # LOOP RUNS
         # The settling run ends at the first chunk end where it has settled and has its lock window
-        # after that. It starts at the step its placement ran at (3 ps at ff, where 5 ps stops).
+        # after that.
         chunks = [settling_edge + cycles * T_REF + 0.2e-9 for cycles in SETTLING_CHUNKS]
         settling_stop = settling_edge + SETTLING_CYCLES * T_REF + 0.2e-9
         step_stop = step_sample + step_cycles * T_REF + 0.2e-9
@@ -1310,10 +1315,11 @@ def main():
 
         settling, step = parallel([
             lambda: clock.time("settling run", lambda: run_chunked(
-                env, "settling", settling_stop, SETTLING_STEPS[SETTLING_STEPS.index(placed_step):], chunks,
+                env, "settling", settling_stop, SETTLING_STEPS[0 if placed_step == SETTLING_STEPS[0] else 1:], chunks,
                 settled_enough, band=band, n=args.n, first_edge=settling_edge, vctrl_preset=vctrl, saves=LOOP_SAVES,
                 fit=fit, lanes=False)),
-            lambda: clock.time("transistor run", lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS, band=band,
+            lambda: clock.time("transistor run", lambda: run(env, "transistor", step_stop, TRANSISTOR_STEPS,
+                                                             node_sets=LOGIC_NODE_SETS, band=band,
                                                              n=args.n, vctrl_preset=vctrl, saves=LOGIC_SAVES, logic=logic)),
         ])
 

@@ -1,4 +1,5 @@
 import copy
+import json
 import sys
 
 import numpy as np
@@ -52,52 +53,81 @@ def test_model_runs_in_a_relative_folder(tmp_path, monkeypatch):
     assert len(result["cycle"]) == 3
 
 
-# FIT PROCESS
-class FakeSearch:
-    points = {(8, 0.35): 4.05e9, (8, 0.322068): 4.0002e9}
+# COMMITTED FIT
+CURVE = [(0.3, 3.962e9), (0.35, 4.048e9)]
+POINT = {"sample_delay": 20.1e-12, "divider_delay": 108.4e-12, "wave": {"amplitude": 0.2390}}
 
 
-POINT = {"frequency": 4.0002e9, "sample_delay": 28.2e-12, "divider_delay": 113.2e-12, "wave": {"amplitude": 0.249}}
+def committed_env(tmp_path, corner="tt"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT_FOLDER / "analog" / "loop_filter.sp").read_text())
+    return {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_R_SPREAD": "1",
+            "SIGNOFF_C_SPREAD": "1", "SIGNOFF_WIRE": "1", "SIGNOFF_NETLIST": str(netlist)}
 
 
-def fake_fit(tmp_path, monkeypatch, body):
-    script = tmp_path / "fake_fit.py"
-    script.write_text(body)
-    monkeypatch.setattr(loop, "FIT_SCRIPT", script)
-    return loop.start_fit({"SIGNOFF_DIR": str(tmp_path)}, 16, FakeSearch(), 8, 0.322068, POINT)
+def committed(tmp_path, change=None, **given):
+    fit = copy.deepcopy(load(FIT))
+    if change:
+        change(fit)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fit))
+    settings = {"env": committed_env(tmp_path), "n": 16, "band": 12, "ring_vctrl": 0.322093, "curve": CURVE,
+                "point": POINT} | given
+    return loop.committed_fit(**settings, path=path)
 
 
-def test_fit_process_takes_the_preset_and_its_slots(tmp_path, monkeypatch):
-    body = ("import json, os, shutil, sys\n"
-            "folder = os.environ['SIGNOFF_DIR']\n"
-            "preset = json.load(open(sys.argv[sys.argv.index('--preset') + 1]))\n"
-            "assert preset['band'] == 8 and sys.argv[sys.argv.index('--processes') + 1] == '1'\n"
-            f"shutil.copy('{FIT}', os.path.join(folder, 'fit.json'))\n")
-    job = fake_fit(tmp_path, monkeypatch, body)
-    assert job["slots"] == loop.PROCESSES - loop.LOOP_PROCESSES == 1
-    fit, cpu, wall = loop.finish_fit(job)
-    assert fit["corner"] == load(FIT)["corner"]
-    assert cpu > 0
-    assert wall == load(FIT)["cost"]["wall_s"]
-    loop.stop_fit(job)
+def test_committed_fit_that_matches_the_runs_loads(tmp_path):
+    assert committed(tmp_path)["ring"]["band_used"] == 12
 
 
-def test_failed_or_stopped_fit_process_fails(tmp_path, monkeypatch):
-    job = fake_fit(tmp_path, monkeypatch, "import sys\nsys.exit(1)\n")
-    with pytest.raises(loop.BenchError, match="fit failed"):
-        loop.finish_fit(job)
-    job = fake_fit(tmp_path, monkeypatch, "import time\ntime.sleep(30)\n")
-    loop.stop_fit(job)
-    assert job["process"].returncode is not None
+@pytest.mark.parametrize("given, match", [
+    ({"band": 11}, "band 12, the search's 11"),
+    ({"ring_vctrl": 0.3222}, "vctrl 0.322093 V"),
+    ({"ring_vctrl": 0.3219}, "vctrl 0.322093 V"),
+    ({"curve": [(0.3, 3.962e9), (0.35, 4.0481e9)]}, "at 0.350000 V, the search's 4.048100 GHz"),
+    ({"curve": [(0.3, 3.962e9), (0.35, 4.0479e9)]}, "at 0.350000 V, the search's 4.047900 GHz"),
+    ({"curve": [(0.31, 3.98e9)]}, "no point at 0.310000 V"),
+    ({"point": POINT | {"sample_delay": 20.6e-12}}, "sampler delay 20.00 ps, the preset run's 20.60 ps"),
+    ({"point": POINT | {"sample_delay": 19.4e-12}}, "sampler delay 20.00 ps, the preset run's 19.40 ps"),
+    ({"point": POINT | {"divider_delay": 109.2e-12}}, "divider delay 108.00 ps"),
+    ({"point": POINT | {"divider_delay": 106.8e-12}}, "divider delay 108.00 ps"),
+    ({"point": POINT | {"wave": {"amplitude": 0.2420}}}, "ring amplitude 238.7 mV, the preset run's 242.0 mV"),
+    ({"point": POINT | {"wave": {"amplitude": 0.2350}}}, "ring amplitude 238.7 mV, the preset run's 235.0 mV"),
+    ({"n": 17}, "N 16 and pulse code 2, the bench's 17"),
+])
+def test_committed_fit_off_the_runs_fails(tmp_path, given, match):
+    with pytest.raises(loop.BenchError, match=match.replace("(", r"\(").replace(".", r"\.")):
+        committed(tmp_path, **given)
 
 
-@pytest.mark.parametrize("processes, slots", [(4, (2, True)), (3, (1, True)), (2, (1, False))])
-def test_fit_slots_beside_or_after_the_settling_run(processes, slots, monkeypatch):
-    monkeypatch.setattr(loop, "PROCESSES", processes)
-    assert loop.fit_slots() == slots
+@pytest.mark.parametrize("change, match", [
+    (lambda fit: fit["filter"].update(r=9.0e3), "filter r 9000, the netlist's 8700"),
+    (lambda fit: fit["filter"].update(c1=5e-12), "filter c1 5e-12"),
+    (lambda fit: fit.update(corner="ss"), "corner ss"),
+    (lambda fit: fit.update(temp=125.0), "temp 125, the corner's 25"),
+])
+def test_committed_fit_of_another_design_or_corner_fails(tmp_path, change, match):
+    with pytest.raises(loop.BenchError, match=match):
+        committed(tmp_path, change)
 
 
-def test_no_slot_left_for_the_fit_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "PROCESSES", 1)
-    with pytest.raises(loop.BenchError, match="no ngspice slot"):
-        loop.start_fit({"SIGNOFF_DIR": str(tmp_path)}, 16, FakeSearch(), 8, 0.322068, POINT)
+def test_missing_or_garbled_committed_fit_fails(tmp_path):
+    env = committed_env(tmp_path)
+    with pytest.raises(loop.BenchError, match="does not load"):
+        loop.committed_fit(env, 16, 12, 0.322093, CURVE, POINT, path=tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt"}')
+    with pytest.raises(loop.BenchError, match="does not load"):
+        loop.committed_fit(env, 16, 12, 0.322093, CURVE, POINT, path=garbled)
+
+
+def test_every_mismatch_is_named(tmp_path):
+    with pytest.raises(loop.BenchError) as error:
+        committed(tmp_path, band=11, point=POINT | {"sample_delay": 25e-12})
+    assert "band 12" in str(error.value) and "sampler delay" in str(error.value)
+
+
+def test_committed_fits_hold_the_bench_corners():
+    for corner in ("tt", "ss", "ff"):
+        fit = load(ROOT_FOLDER / "model" / "fits" / f"{corner}.json")
+        assert fit["corner"] == corner and fit["n"] == 16 and fit["pump"]["code"] == loop.PULSE_CODE

@@ -65,18 +65,18 @@ def test_settled_cycle_garbled_fails(errors):
 
 # COST
 def test_cpu_by_step_sums_in_step_order():
-    ledger = [("transistor run", 400.0), ("search", 30.5), ("other", 2.0), ("search", 29.5), ("preset run", 25.0)]
-    assert list(loop.cpu_by_step(ledger).items()) == [("search", 60.0), ("preset run", 25.0),
+    ledger = [("transistor run", 400.0), ("loop tune", 30.5), ("other", 2.0), ("loop tune", 29.5), ("preset run", 25.0)]
+    assert list(loop.cpu_by_step(ledger).items()) == [("loop tune", 60.0), ("preset run", 25.0),
                                                       ("transistor run", 400.0), ("other", 2.0)]
 
 
 @pytest.mark.parametrize("cpu", [-1.0, np.nan, None])
 def test_cpu_by_step_garbled_fails(cpu):
     with pytest.raises(loop.BenchError):
-        loop.cpu_by_step([("search", 30.0), ("search", cpu)])
+        loop.cpu_by_step([("loop tune", 30.0), ("loop tune", cpu)])
 
 
-@pytest.mark.parametrize("name, step", [("tune_b8_322.1mV", "search"), ("preset", "preset run"),
+@pytest.mark.parametrize("name, step", [("tune_b8_322.1mV", "loop tune"), ("preset", "preset run"), ("preset_1", "preset run"),
                                         ("start_settling_40ps_1", "settling placement"), ("start_20ps", "start run"),
                                         ("settling", "settling run"), ("transistor", "transistor run"),
                                         ("kvco_+25mV", "other")])
@@ -85,14 +85,141 @@ def test_step_of_run_names(name, step):
 
 
 # WARM START
-def test_warm_clock_ends_before_the_wake_and_the_first_edge():
+def test_warm_clock_takes_the_wake_on_its_last_tick_before_the_first_edge():
     values = loop.warm_points().split()
     times = [float(value) for value in values[0::2]]
     highs = values[1::2].count("{vdd}")
-    assert highs == 2 * loop.WARM_TICKS
+    assert highs == 2 * (loop.WARM_TICKS + 1)
     assert times == sorted(times)
-    assert times[-1] < loop.WAKE < loop.PRE_EDGE
+    burst, wake_tick = times[:-4], times[-4:]
+    assert burst[-1] < loop.WAKE < loop.WAKE + 20e-12 < wake_tick[0] < wake_tick[-1] < loop.PRE_EDGE
     assert loop.RESET_RELEASE + 20e-12 < times[1]
+
+
+def test_wake_tick_inside_the_burst_or_after_the_first_edge_fails(monkeypatch):
+    monkeypatch.setattr(loop, "WAKE_TICK", loop.WAKE)
+    with pytest.raises(loop.BenchError, match="wake tick"):
+        loop.warm_points()
+    monkeypatch.setattr(loop, "WAKE_TICK", loop.PRE_EDGE)
+    with pytest.raises(loop.BenchError, match="wake tick"):
+        loop.warm_points()
+
+
+def logic_text(logic):
+    lines, pins = loop.logic_lines({"library": "lib.so", "jump": None, "shift": 0.0} | logic, 4, 16, 0.7)
+    return "\n".join(lines), pins
+
+
+def test_start_run_copy_clocks_on_the_reference_and_the_warm_ticks():
+    text, pins = logic_text({"kind": "copy", "warm": True})
+    assert pins == ["ring_en", "pump_en", "iso", "div_rst"]
+    assert "Bcopy_clock copy_clock 0 V = max(v(rcv_ref_pad), v(warm_tick))" in text
+    assert "alogic_in [copy_clock wake] [d_in0 d_in1]" in text
+    assert "vwarm warm_tick 0 PWL(" in text
+
+
+def test_copy_without_warm_ticks_clocks_on_the_reference_alone():
+    # the relock bench's wake run
+    text, _ = logic_text({"kind": "copy"})
+    assert "vwarm" not in text and "copy_clock" not in text
+    assert "alogic_in [rcv_ref_pad wake] [d_in0 d_in1]" in text
+
+
+def test_ctrl_logic_has_the_warm_ticks_in_its_vector():
+    text, _ = logic_text({"kind": "ctrl"})
+    assert "vwarm warm_tick 0 PWL(" in text and "copy_clock" not in text
+
+
+# PRESET ON THE LOOP DECK
+CURVE = [(0.25, 3.90e9), (0.30, 3.99e9), (0.35, 4.10e9)]
+
+
+@pytest.mark.parametrize("vctrl, slope", [(0.26, 1.8e9), (0.31, 2.2e9), (0.30, 2.0e9), (0.20, 1.8e9), (0.40, 2.2e9)])
+def test_slope_near_takes_the_points_either_side_or_the_nearest(vctrl, slope):
+    assert loop.slope_near(CURVE, vctrl) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("curve", [[(0.3, 4.0e9)], [(0.3, 4.0e9), (0.35, 3.9e9)], []])
+def test_slope_near_needs_a_rising_pair(curve):
+    with pytest.raises(loop.BenchError):
+        loop.slope_near(curve, 0.32)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [(0.275, 3.945e9), (0.35, 4.10e9), (0.37, 4.144e9), (0.24, 3.882e9)])
+def test_tuning_at_interpolates_and_runs_on_past_the_ends(vctrl, frequency):
+    assert loop.tuning_at(CURVE, vctrl) == pytest.approx(frequency, rel=1e-12)
+
+
+def test_settling_fit_moves_the_ring_deck_curve_onto_the_preset_run():
+    class Search:
+        def curve(self, band):
+            return CURVE
+
+    point = {"vctrl": 0.32, "frequency": 4.0e9, "sample_delay": 30e-12, "skew": 8e-12, "iso_delay": 5e-12,
+             "divider_delay": 150e-12, "ring_period": 250e-12, "wave": {"difference": [], "common": []}}
+    fit = loop.settling_fit(Search(), 4, point)
+    # the ring deck gives 4.034 GHz at 0.32 V, 34 MHz above the preset run
+    assert [f for _, f in fit["tuning"]] == pytest.approx([3.866e9, 3.956e9, 4.066e9], rel=1e-12)
+    assert loop.tuning_at(fit["tuning"], 0.32) == pytest.approx(4.0e9, rel=1e-12)
+
+
+# CHUNKED RUN
+RC_DECK = """* chunked run
+v1 a 0 PULSE(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 200n 0 100p
+{chunks}
+.endc
+.end
+"""
+
+
+def chunked_deck(folder, ends):
+    # each chunk waits for the watcher, which a run of a few ms would otherwise outpace
+    parts = []
+    for index, end in enumerate(ends):
+        parts += [f"stop when time > {end}", "resume", f"wrdata table_{index}.txt v(b)",
+                  f"shell touch chunk_{index}.done", "shell sleep 0.3", "delete all"]
+    text = RC_DECK.replace("tran 1p 200n 0 100p", "stop when time > 1n\ntran 1p 200n 0 100p\ndelete all" if ends else
+                           "tran 1p 200n 0 100p")
+    (folder / "deck.sp").write_text(text.replace("{chunks}", "\n".join(parts + ["resume", "wrdata table.txt v(b)"])))
+
+
+def test_watched_run_ends_at_the_first_accepted_chunk(tmp_path):
+    chunked_deck(tmp_path, ["20n", "40n", "60n"])
+    seen = []
+
+    def enough(path):
+        table = loop.read_table(path)
+        seen.append(table.column("time")[-1])
+        return len(seen) == 2
+
+    code, cpu, ended = loop.watched(tmp_path, tmp_path / "run.log", 3, enough, poll=0.01)
+    assert ended == 1 and code != 0 and cpu >= 0
+    assert seen == [pytest.approx(20e-9, abs=0.2e-9), pytest.approx(40e-9, abs=0.2e-9)]
+    assert not (tmp_path / "table.txt").exists()
+
+
+def test_watched_run_that_no_chunk_satisfies_runs_to_its_end(tmp_path):
+    chunked_deck(tmp_path, ["20n", "40n"])
+    code, _, ended = loop.watched(tmp_path, tmp_path / "run.log", 2, lambda path: False, poll=0.01)
+    assert ended is None and code == 0
+    assert loop.read_table(tmp_path / "table.txt").column("time")[-1] == pytest.approx(200e-9, rel=1e-6)
+
+
+def test_watched_run_stops_ngspice_when_the_check_fails(tmp_path):
+    chunked_deck(tmp_path, ["20n"])
+
+    def broken(path):
+        raise RuntimeError("garbled table")
+
+    with pytest.raises(RuntimeError, match="garbled"):
+        loop.watched(tmp_path, tmp_path / "run.log", 1, broken, poll=0.01)
 
 
 # FIRST PUMPED SAMPLE

@@ -41,12 +41,18 @@ def first(rows, name, value):
     return found[0]
 
 
-def test_ring_starts_on_edge_one_after_standby(image):
+def test_ring_starts_on_edge_zero_after_the_wake_tick(image):
     rows = changes(image)
     assert first(rows, "state", STANDBY) == (0, STANDBY)
-    assert first(rows, "ring_en", 1) == (1, STANDBY)
+    assert first(rows, "ring_en", 1) == (0, STANDBY)
     for name, value in (("pump_en", 1), ("iso", 0), ("div_rst", 0)):
-        assert first(rows, name, value) == (2, STANDBY)
+        assert first(rows, name, value) == (1, STANDBY)
+
+
+def test_wake_without_its_tick_is_taken_on_edge_zero(image):
+    rows = changes(image, "+wake_tick=30000")
+    assert first(rows, "ring_en", 1) == (1, STANDBY)
+    assert first(rows, "pump_en", 1) == (2, STANDBY)
 
 
 def test_band_is_written_in_the_warm_start(image):
@@ -78,7 +84,7 @@ def test_early_wake_waits_for_standby(image):
 
 
 def test_short_burst_leaves_the_ring_stopped(image):
-    rows = changes(image, "+ticks=8")
+    rows = changes(image, "+ticks=8", "+wake_tick=30000")
     states = {edge: state for name, state, edge, _ in rows if name == "state"}
     assert states[0] == 1    # still in the bias wait
     assert not [row for row in rows if row[0] == "ring_en" and row[1] == 1 and row[2] < 1]

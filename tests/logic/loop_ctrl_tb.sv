@@ -1,4 +1,4 @@
-// Loop bench wrapper test: warm start on the tick burst, wake on reference edge 0.
+// Loop bench wrapper test: warm start on the tick burst, wake on one more tick before reference edge 0.
 `timescale 1ps / 1fs
 module loop_ctrl_tb;
 
@@ -6,7 +6,8 @@ module loop_ctrl_tb;
   logic [20:0] in;
   logic [20:0] out;
   int          edge_count = -1;
-  int          wake_at = 440;
+  int          wake_at = 380;
+  int          wake_tick = 420;
   int          ticks = 16;
   int          band_at = -1;
   logic [4:0]  band_code = 5'd9;
@@ -20,6 +21,7 @@ module loop_ctrl_tb;
     void'($value$plusargs("wake_at=%d", wake_at));
     void'($value$plusargs("ticks=%d", ticks));
     void'($value$plusargs("band_at=%d", band_at));
+    void'($value$plusargs("wake_tick=%d", wake_tick));
     #10 rst_n = 1'b0;
     #30 rst_n = 1'b1;
     #20;
@@ -32,6 +34,11 @@ module loop_ctrl_tb;
 
   initial begin
     #(wake_at) wake = 1'b1;
+  end
+
+  initial begin
+    #(wake_tick) warm_tick = 1'b1;
+    #10 warm_tick = 1'b0;
   end
 
   // the bench's code changed after the writes, so the outputs show a difference
