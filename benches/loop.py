@@ -964,9 +964,9 @@ def tuning_at(curve, vctrl):
     return frequencies[volts.index(end)] + slope_near(curve, vctrl) * (vctrl - end)
 
 
-def settling_fit(search, band, point):
+def settling_fit(search, band, point, vctrl):
     wave = point["wave"]
-    # the ring deck's curve, moved onto the preset run's frequency at the preset
+    # the ring deck's curve, moved onto the preset run's frequency at its vctrl
     ring_curve = search.curve(band)
     shift = point["frequency"] - tuning_at(ring_curve, point["vctrl"])
     tuning = [(v, f + shift) for v, f in ring_curve]
@@ -974,7 +974,7 @@ def settling_fit(search, band, point):
     # that the iso output crosses SETTLING_ERROR before the first held point; settling_start
     # then corrects what the fitted ring's own output delay adds.
     first_sample = FIRST_EDGE + point["sample_delay"]
-    f_preset = point["frequency"]
+    f_preset = tuning_at(tuning, vctrl)
     phase0 = (-f_preset * (first_sample - point["skew"] - SETTLING_ERROR - point["iso_delay"])) % 1.0
     extra = point["divider_delay"] - MODEL_DIVIDER_DELAY
     if extra < 1e-12:
@@ -1218,11 +1218,16 @@ def main():
     before = process_cpu()
     band, ring_vctrl = clock.time("ring search", lambda: (lambda b: (b, search.vctrl(b)))(search.band()))
     ring_cpu = process_cpu() - before
-    vctrl, point, tune = clock.time("preset run", lambda: loop_preset(env, search, band, ring_vctrl, vdd))
-    point["vctrl"] = vctrl
-    kvco = slope_near(search.curve(band), vctrl)
+    measured, point, tune = clock.time("preset run", lambda: loop_preset(env, search, band, ring_vctrl, vdd))
+    point["vctrl"] = measured
+    kvco = slope_near(search.curve(band), measured)
+    # One more secant step from the preset run itself. What is left of the preset's offset sets
+    # the undershoot, and with it how long the settling run takes: at ff 0.94 MHz left it settling
+    # until cycle 23, against cycle 9 at 0.02 MHz.
+    vctrl = measured - (point["frequency"] - search.target) / kvco
     print(f"preset_band = {band}")
     print(f"preset_vctrl = {vctrl:.4f}")
+    print(f"preset_run_vctrl = {measured:.4f}")
     print(f"ring_deck_vctrl = {ring_vctrl:.4f}")
     print(f"preset_offset_mhz = {(point['frequency'] - search.target) / 1e6:.3f}")
     print(f"loop_tune_offset_mhz = {(tune['frequency'] - search.target) / 1e6:.3f}")
@@ -1291,7 +1296,7 @@ def main():
     try:
         # STARTS
         # The settling core's first guess takes the preset run's sampler skew.
-        fit = settling_fit(search, band, point)
+        fit = settling_fit(search, band, point, vctrl)
         (logic, step_sample, step_skew), (settling_edge, tries, placed_step) = parallel([
             lambda: clock.time("start run", lambda: logic_start(env, band, vctrl, args.n, STEP_ERROR, vdd, libraries,
                                                                           point["skew"])),

@@ -157,10 +157,14 @@ def test_settling_fit_moves_the_ring_deck_curve_onto_the_preset_run():
 
     point = {"vctrl": 0.32, "frequency": 4.0e9, "sample_delay": 30e-12, "skew": 8e-12, "iso_delay": 5e-12,
              "divider_delay": 150e-12, "ring_period": 250e-12, "wave": {"difference": [], "common": []}}
-    fit = loop.settling_fit(Search(), 4, point)
+    fit = loop.settling_fit(Search(), 4, point, 0.32)
     # the ring deck gives 4.034 GHz at 0.32 V, 34 MHz above the preset run
     assert [f for _, f in fit["tuning"]] == pytest.approx([3.866e9, 3.956e9, 4.066e9], rel=1e-12)
     assert loop.tuning_at(fit["tuning"], 0.32) == pytest.approx(4.0e9, rel=1e-12)
+    # the start phase takes the fitted ring's frequency at the loop's own vctrl
+    moved = loop.settling_fit(Search(), 4, point, 0.33)
+    elapsed = loop.FIRST_EDGE + 30e-12 - 8e-12 - loop.SETTLING_ERROR - 5e-12
+    assert moved["phase0"] == pytest.approx((-4.022e9 * elapsed) % 1.0, abs=1e-9)
 
 
 # CHUNKED RUN
