@@ -87,9 +87,10 @@ MODEL_FIRST_TOLERANCE = 0.1e-12   # the model places its first sample by arithme
 # Trap stops with "timestep too small" at 3 ps and above on the transistor decks (the kit's
 # gate-current model, see doc/notes/kit-gate-current-step.md). A run that still stops at 2 ps is
 # repeated at 1 ps. The settling run has no transistor edge at the ring frequency. At ff it stops at
-# 5 ps on dz_pfd's up_hold 6.1 ns in, and runs at 4 ps (1.5 CPU s/ns against 2.0 at 3 ps). The
-# placement runs stop at 5 and 4 ps within 40 ps of the shunt release at ff, with KLU or Sparse
-# alike, and run at 3 ps, so a settling run whose placement needed a finer step starts at 4 ps.
+# 5 ps 6.12 ns in, where dz_pfd's up_hold switches, and a 30 ns copy ran at 4 ps for 1.5 CPU s/ns
+# against 2.0 at 3 ps. At ff some presets also stop at 5 or 4 ps within 40 ps of the shunt release,
+# with KLU or Sparse alike, and others do not, so a settling run whose placement needed a finer
+# step skips only the 5 ps try.
 TRANSISTOR_STEPS = ("2p", "1p")
 SETTLING_STEPS = ("5p", "4p", "3p", "2p")
 PLACEMENT_STEPS = ("5p", "3p", "2p")
@@ -149,8 +150,8 @@ PFD_REF = "v(xcore.xpfd.ref_d)"
 RING_GUESS = " ".join(f"v(xcore.ph{stage}{side})={{0.74*vdd}}" for stage in range(4) for side in "pn")
 BIAS_GUESS = "v(xcore.xbias.core_n)=0.33 v(xcore.xbias.core_p)=0.35"
 NODE_SETS = (f".nodeset {BIAS_GUESS} {RING_GUESS}", f".nodeset {BIAS_GUESS}")
-# The logic runs' operating point failed on the ring guess at ff (20 CPU s lost in the transistor run)
-# and converges on the bias guess alone at tt, ss and ff, so they try that first.
+# The logic runs try the bias guess alone first. It converged at tt and ss, and at ff either guess
+# has failed on some presets and not on others (about 20 CPU s lost in the transistor run).
 LOGIC_NODE_SETS = NODE_SETS[::-1]
 OP_SHUNT = 1e10
 RUN_SHUNT = 1e20

@@ -33,8 +33,8 @@ reset pulse-width code 2. The run that made each figure is named beside it. Figu
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
 sized for matching (doc/notes/matching-redesign.md). The clean-clone CI run of a24b543 gave the same
-loop and model figures, and the same mismatch figures except quad_err 2.217 deg at ss and duty_max
-50.388% at ff (2.219 and 50.389 below).
+model figures, the loop figures that the loop bench printed before aa6053c, and the same mismatch
+figures except quad_err 2.217 deg at ss and duty_max 50.388% at ff (2.219 and 50.389 below).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -42,11 +42,11 @@ loop and model figures, and the same mismatch figures except quad_err 2.217 deg 
 | f_low_ghz (at most 3.5) | 3.188 | 3.304 | 2.975 | ring bench on 9b150fa, schematic |
 | f_high_ghz (at least 4.75) | 5.369 | 5.196 | 5.454 | ring bench on 9b150fa, schematic |
 | overlap_min (at least 0.3334) | 0.669 | 0.530 | 0.716 | ring bench on 9b150fa, schematic |
-| lock_err_ps (at most 5) | 1.820 | 3.342 | 0.823 | loop bench, settling run (last 20 of 56 cycles), signoff sim on 7cc1555 at tt and ff and cc10047 at ss |
+| lock_err_ps (at most 5) | 3.648 | 3.298 | 3.749 | loop bench, settling run (last 20 of its 30 cycles, ended once settled), signoff sim on aa6053c |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
-| spur_dbc (at most -35) | -59.92 | -74.21 | -56.33 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
-| edge_spur_dbc (at most -35) | -56.13 | -61.36 | -55.28 | loop bench, transistor run, as above |
-| power_mw (at most 20, tt) | 11.270 | (8.082) | (15.931) | loop bench, transistor run, as above |
+| spur_dbc (at most -35) | -59.48 | -60.65 | -56.49 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
+| edge_spur_dbc (at most -35) | -56.05 | -61.57 | -54.94 | loop bench, transistor run, as above |
+| power_mw (at most 20, tt) | 11.270 | (8.083) | (15.931) | loop bench, transistor run, as above |
 | quad_err_deg (at most 3, ss) | (1.919) | 2.219 | (1.648) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 5f25f0b at tt, cfabeeb at ss and ff) |
 | duty_min_pct (at least 47.5) | 49.451 | 49.370 | 49.432 | as above |
 | duty_max_pct (at most 52.5) | 50.408 | 50.433 | 50.389 | as above |
@@ -54,7 +54,7 @@ loop and model figures, and the same mismatch figures except quad_err 2.217 deg 
 | pm_deg (at least 55) | 70.77 | 72.07 | 67.04 | model bench, signoff sim on 5f4abc4, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 12.848 | 9.900 | 10.374 | model bench, as above, at reset code 2 |
 | rj_ps (at most 4) | 3.894 | 3.802 | 4.655, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
-| step_mismatch_pct (at most 20) | 2.48 | 2.62 | 4.18 | loop bench (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
+| step_mismatch_pct (at most 20) | 2.75 | 5.77 | 3.12 | loop bench (runs as for lock_err_ps), model on the committed fits of d477368, checked against the bench's own runs, against the transistor run's 20 ps step over its 10 cycles |
 | relock cycles (at most 40) | 9, 11, 55 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on 1a0e735 (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
 | relock err_ps (at most 5) | 0.915, 1.246, 9.875, **unmet** | 0.970, 1.270, 2.895 | 0.810, 1.458, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
 | failures (0, tt) | 139, **unmet** | | | logic bench (signoff sim on d477368), model on the committed fits from make model: every case passes at every fit except the temperature ramp (R9) |
@@ -293,7 +293,7 @@ user time.
 | trim | 8 | not built | |
 | model | 10 | 13.6, 10.9, 12.1 (tt, ss, ff: 816, 653 and 725 CPU s), over its share | signoff sim model with two runs at a time on 5f4abc4 |
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
-| loop | 18 | 27.0, 28.4, 40.4 (tt, ss, ff: 1620, 1701 and 2426 CPU s), over its share | signoff sim loop on 7cc1555 at tt and ff and cc10047 at ss |
+| loop | 18 | 15.2, 14.0, 16.7 (tt, ss, ff: 912, 838 and 1001 CPU s) | signoff sim loop on aa6053c, one corner at a time, two ngspice runs at a time |
 
 `bash .ci/run` on a clean clone of a24b543 (read-only shared/ beside it, empty HOME, 8 cores, nothing
 else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 34.2 minutes and
@@ -313,12 +313,14 @@ The run before it, on 8bbf3ca, took 37.3 minutes and 245.2 CPU minutes with the 
 Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU minutes (f4843ef) and
 37.0 minutes and 251 CPU minutes (4aa5944).
 
-The loop bench's transistor run costs about 11 CPU s per simulated ns and its settling run about 1.5
-(ss, cc10047). By step at ss the transistor run took 511 CPU s, the settling run 350, the fit beside
-them 341 and the preset search 307. At ff the settling run stops at 5 ps after 6.1 ns and runs again
-at 3 ps (624 CPU s). The transistor deck still needs a 2 ps maximum step, because trap stops with
-"timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md), and the ring's
-frequency moves with the step (0.63 MHz between 1 and 2 ps at the ss preset).
+The loop bench took 912, 838 and 1001 CPU s at tt, ss and ff (signoff sim on aa6053c, one corner at
+a time on a shared machine). By step at ff: transistor run 472 CPU s (44.7 ns at 2 ps, 10.55 CPU s
+per ns), settling run 261 (30 cycles at 3 ps, ended once settled), preset run 88, the search on the
+ring bench's deck 61, the loop-deck tuning run 44, start run 50. The bench runs the model on the
+committed fit (model/fits) and measures none of its own, so `make model` must be run after a change
+to a block that the model reads. The transistor deck still needs a 2 ps maximum step, because trap
+stops with "timestep too small" at 3 ps and above (doc/notes/kit-gate-current-step.md). What
+changed and what the committed fit's check guards is in doc/notes/loop-bench-committed-fit.md.
 
 ## Using it
 
@@ -328,7 +330,7 @@ Two commands serve a user:
 |---|---|
 | `make loop CORNER=tt N=16` | the whole loop on transistors at one corner (tt, ss or ff) and ratio (14 to 19), with pll_ctrl co-simulated, through `signoff sim`: the preset search, a short start run, then the warm start and wake and 60 reference cycles from 40 ps of phase error. It prints the preset, lock_err_ps, count_err, spur_dbc, edge_spur_dbc, power_mw, lock_detect's flag and the cycle it rose in, the div position in the dz_pfd windows, the cost in CPU s/ns and the wall time. It took 67 minutes at tt on a shared machine |
 | `make corners` | make loop at ss, then at ff |
-| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic bench reads. About 10 minutes and 560 to 640 CPU s a corner |
+| `make model CORNER=tt` | the model bench at one corner (all three without CORNER) through `signoff sim`: measures every block on transistors at the corner into a fit (model/fit.py, doc/model_fit.md), prints pm_deg and bw_mhz with every number the formula takes and every pulse code's bandwidth, runs the jitter budget on that fit and prints rj_ps with each source's share (doc/budget.md), and copies the fit to model/fits/CORNER.json, which the logic and loop benches read. The loop bench fails its model comparison on a fit made before a change to the ring, its buffers, the sampler, the divider or the filter, so run it after such a change. About 10 minutes and 560 to 640 CPU s a corner |
 | `make budget CORNER=tt` | the model bench at one corner, then doc/phase_noise_CORNER.png (phase noise by source, an estimate) from its run folder |
 | `make relock CORNER=ss` | the relock bench at one corner at -40, 25 and 125 C, one run at a time: leakage into the held filter, the kick on vctrl at wake, tuning and the wake phase on transistors, then 16 wake phases in the model (doc/relock.md). About 4 minutes and 220 to 280 CPU s a temperature |
 | `make mismatch CORNER=ss SEED=7` | the mismatch bench at one corner: the nominal curve, then 20 seeded samples from seed SEED, each retuned to 4.0 GHz and confirmed within 20 MHz. It prints every sample's band, vctrl and frequency error, quad_err_deg, duty_min_pct and duty_max_pct with the sample and the pair or clock of each, the spread, the nominal figures, CPU seconds by kind of run and wall time. It takes 7 to 13 minutes with BOXELDER_PROCESSES=2 |
@@ -373,7 +375,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 | bench | file | what it measures |
 |---|---|---|
 | ring | benches/ring.py | every band that reaches 3.5 to 4.75 GHz at both ends of the control window, and one end of the band beyond each end of the range, ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min; coverage again at 0.88 and 1.12 of the ring current on every second or third band; a 9-point sweep of the band nearest 4.0 GHz over the middle 80% of the window (kvco_min, kvco_mean, kvco_max); the preset for 4.0 GHz from 5 ns runs within 1 MHz, with Kvco, stage-0 amplitude, slope and ring power there (56 to 62 runs a corner) |
-| loop | benches/loop.py | preset search on the transistor ring, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from a fit made in the same run (above); the loop rows and model_agreement at every corner in CI |
+| loop | benches/loop.py | preset search on the ring bench's deck moved onto the loop deck, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from the committed fit, checked against the bench's own runs; the loop rows and model_agreement at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |
 | loop_behavioural | benches/loop_behavioural.sp | the same loop on behavioural blocks (benches/behavioural.lib) with the same ports, a design aid that CI does not judge |

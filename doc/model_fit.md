@@ -122,13 +122,13 @@ The loop bench compares the model with its transistor run on the same phase step
 largest difference of the two responses over 40 reference cycles as step_mismatch_pct (each response
 taken as a share of its own step, measure/step_response.py).
 
-The bench measures the fit in the same run. Once its preset search and preset run are done, it
-starts model/fit.py as a process of its own in the run folder's fit/, handing it the searched points,
-the band, vctrl and the preset run's delays and amplitude, so the fit runs neither the search nor
-the preset run again. The fit runs beside the settling and transistor runs on the ngspice slots
-that they leave: BOXELDER_PROCESSES (3 unless set, so the fit has one slot) less the loop's own 2. Its CPU time is read from
-the process when it ends, so it does not mix with the loop's runs. After the transistor run the
-model runs model/tb/step_tb.sv on that fit (model/run.py).
+The bench runs the model on the corner's committed fit (model/fits, written by `make model`) and
+runs no fit of its own. It first checks that fit against its own transistor runs: the band, vctrl
+and tuning points of its search on the ring bench's deck, which the fit's search repeats run for
+run, the preset run's sampler delay, divider delay and ring amplitude, and the filter's values in
+the netlist. A fit that disagrees stops the model comparison with the reason, after every other
+figure is printed (doc/notes/loop-bench-committed-fit.md). After the transistor run the model runs
+model/tb/step_tb.sv on that fit (model/run.py).
 
 Three things have to match before the responses can be compared.
 
