@@ -254,3 +254,65 @@ def test_ring_lead_needs_a_crossing():
     flat = loop.Table("flat.txt", ["time", loop.RING_P, loop.RING_N], np.column_stack([np.arange(3.0), np.ones(3), np.zeros(3)]))
     with pytest.raises(loop.BenchError, match="never crosses"):
         loop.ring_lead(flat, 1.0)
+
+
+# PRESET ON THE LOOP DECK, STUBBED RUNS
+class RingDeck:
+    target = 4.0e9
+    n = 16
+    low, high = 0.2, 0.5
+
+    def curve(self, band):
+        return [(0.30, 3.96e9), (0.35, 4.06e9)]
+
+
+def stub_loop_deck(monkeypatch, offset, slope=2.0e9):
+    """A loop deck `offset` Hz off the ring deck, with its own slope; records every preset run's vctrl."""
+    tried = []
+
+    def frequency(vctrl):
+        return 3.96e9 + slope * (vctrl - 0.30) + offset
+
+    monkeypatch.setattr(loop, "open_loop", lambda env, band, vctrl, n, name: {"settled": {"frequency": frequency(vctrl)}})
+
+    def confirm(env, search, band, vctrl, vdd, name):
+        tried.append((name, vctrl))
+        return {"frequency": frequency(vctrl)}
+
+    monkeypatch.setattr(loop, "confirm_point", confirm)
+    return tried
+
+
+def test_loop_preset_moves_the_ring_decks_vctrl_by_the_offset(monkeypatch):
+    tried = stub_loop_deck(monkeypatch, -16e6)
+    vctrl, point, tune = loop.loop_preset({}, RingDeck(), 7, 0.32, 0.7)
+    assert vctrl == pytest.approx(0.328, abs=1e-9)
+    assert point["frequency"] == pytest.approx(4.0e9, abs=1.0)
+    assert tune["frequency"] == pytest.approx(3.984e9, rel=1e-12)
+    assert tried == [("preset", pytest.approx(0.328, abs=1e-9))]
+
+
+def test_loop_preset_on_a_faster_loop_deck_moves_down(monkeypatch):
+    stub_loop_deck(monkeypatch, +10e6)
+    vctrl, _, _ = loop.loop_preset({}, RingDeck(), 7, 0.32, 0.7)
+    assert vctrl == pytest.approx(0.315, abs=1e-9)
+
+
+def test_loop_preset_repeats_the_preset_run_off_its_tolerance(monkeypatch):
+    # the loop deck's slope is 20% below the ring deck's: the first preset run ends 3.2 MHz low
+    tried = stub_loop_deck(monkeypatch, -16e6, slope=1.6e9)
+    vctrl, point, _ = loop.loop_preset({}, RingDeck(), 7, 0.32, 0.7)
+    assert [name for name, _ in tried] == ["preset", "preset_1"]
+    assert abs(point["frequency"] - 4.0e9) <= loop.PRESET_TOLERANCE
+
+
+def test_loop_preset_that_never_meets_its_tolerance_fails(monkeypatch):
+    stub_loop_deck(monkeypatch, -16e6, slope=0.2e9)
+    with pytest.raises(loop.BenchError, match="preset runs at band 7"):
+        loop.loop_preset({}, RingDeck(), 7, 0.32, 0.7)
+
+
+def test_loop_preset_outside_the_window_fails(monkeypatch):
+    stub_loop_deck(monkeypatch, -400e6)
+    with pytest.raises(loop.BenchError, match="outside the control window"):
+        loop.loop_preset({}, RingDeck(), 7, 0.32, 0.7)
