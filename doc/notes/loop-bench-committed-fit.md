@@ -54,7 +54,7 @@ decks differ only in the operating point's node set).
 - **Settling run ended once settled.** ngspice writes the settling run's table at cycles 30, 33, and
   so on, up to 56, and the bench stops the run at the first table in which the run stays within a
   tenth of its 40 ps step from a cycle that leaves the 20-cycle lock window after it. The settled-share
-  check and the lock figure are unchanged. The window now holds the end of the undershoot, so
+  check and the way lock_err_ps is taken are unchanged. The window now holds the end of the undershoot, so
   lock_err_ps reads the undershoot's tail rather than the slow return after it (1.820 and 0.823 ps at
   tt and ff over cycles 36 to 55 before, 3.648 and 3.749 now). By the check it stays within 4 ps.
 - **4 ps where 5 ps stops.** At ff the settling run stops at 5 ps 6.12 ns in, where dz_pfd's up_hold
@@ -72,8 +72,7 @@ decks differ only in the operating point's node set).
 The choice was made on what each way costs. The fit measured in the same run took 300 to 462 CPU s;
 the parts that the step model reads (the sampler's transfer, the pump and the tuning near the preset)
 took about 190 CPU s of that at ss (file times in the fit's run folders on cc10047), still too much
-with the transistor run at 438 to 531 s. The
-committed fit costs nothing in the run. What it costs is that the fit must be made on the design
+with the transistor run at 438 to 531 s. The committed fit costs nothing in the run. What it costs is that the fit must be made on the design
 that CI runs: `make model` writes it, and it must be run again after any change to a block the
 model reads.
 
@@ -93,14 +92,14 @@ model_agreement fails), after every other figure:
 | divider.delay | the preset run | 1 ps |
 | ring.amplitude | the preset run | 1% |
 
-The fit's search is the same code on the same deck, so on a fit of the present design the first
-three ring rows agree to the last digit. The delays and amplitude come from the fit's transfer run
+The fit's search is the same code on the same deck, so on a fit of the present design its
+band, vctrl and tuning points agree to the last digit. The delays and amplitude come from the fit's transfer run
 at the ring deck's vctrl, 4 to 9 mV from the loop's preset. On the committed fits of d477368 they
 agreed with the bench within 0.04 ps, 0.29 ps and 0.2% at every corner.
 
 The check does not see gm_pump's transfer, the sampler's transfer away from its delay, dz_pfd, the
 helper pump, the null comparator or the filter's leak. A change there reaches the model only through
-step_mismatch_pct, which at 2.75 to 7.93% (1f90561) would not fail on a small one. A fingerprint of the
+step_mismatch_pct, which at 2.75 to 5.77% (aa6053c) would not fail on a small one. A fingerprint of the
 netlist's blocks written into the fit by model/fit.py would close that gap.
 
 ## Results
@@ -126,5 +125,5 @@ At ff the settling run stopped at 5 ps (6.12 ns) and at 4 ps (22 ps, just after 
 and ran at 3 ps, and the transistor run's operating point failed on the bias guess and converged on
 the ring guess. The 4 ps run had passed on 1f90561 (332 CPU s for 45 cycles, when the preset was
 still 0.94 MHz off). The transistor run's spur figures read the last 8 cycles of its step response,
-so they move with how its step starts: spur_dbc at ss went from -74.21 to -60.65 dBc with the ring
-now started on edge 0, still 25 dB inside its limit.
+so they move with how its step starts: spur_dbc at ss went from -74.21 dBc (cc10047) to -60.65 dBc,
+still 25 dB inside its limit.
