@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 
 import numpy as np
@@ -277,3 +278,62 @@ def test_preset_out_of_reach_returns_the_nearest_run(monkeypatch):
     assert vctrl == 0.5
     assert figures["f_ghz"] == pytest.approx(3.8)
     assert len(calls) == ring.PRESET_TRIES
+
+
+# OPERATING POINT AND COST
+ENV = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+WRITTEN = """* Intermediate Transient Solution
+.ic v(vdd) = 0.7
+.ic v(xbias.core_n) = 0.3219
+.ic v(vctrl) = 0.35
+.ic v(band3) = 0
+.ic v(lvl_en) = 0
+.ic v(xdrv2.n_h_1) = 0.7
+.ic v(ph0p) = 5.2e-01
+"""
+
+
+def test_nodesets_leave_out_the_source_nodes():
+    lines = ring.nodesets(WRITTEN).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xbias.core_n)=0.3219", ".nodeset v(ph0p)=0.52"]
+
+
+def test_nodesets_need_node_voltages():
+    with pytest.raises(ring.BenchError, match="no node voltages"):
+        ring.nodesets("* Intermediate Transient Solution\n.ic v(vctrl) = 0.35\n")
+
+
+def test_captured_set_of_the_nearest_shift(monkeypatch):
+    monkeypatch.setattr(ring, "CAPTURED", {})
+    assert ring.captured_sets(0.01) == ()
+    monkeypatch.setattr(ring, "CAPTURED", {0.0: "nominal", 0.0099: "minus", -0.0093: "plus"})
+    assert ring.captured_sets(0.011) == ("minus",)
+    assert ring.captured_sets(-0.0088) == ("plus",)
+    assert ring.captured_sets(0.003) == ("nominal",)
+
+
+def test_band_run_keeps_only_what_it_writes():
+    lines = ring.deck(ENV, 10, 0.3, "", "3p").splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert lines[tran - 1].split() == ["save", *written]
+
+
+def test_operating_point_run_writes_its_nodes():
+    lines = ring.deck(ENV, 8, 0.35, "", "3p", analysis="op").splitlines()
+    assert lines[lines.index("op") + 1] == f"wrnodev {ring.OP_NODES}"
+
+
+def test_run_cost_counted_by_kind(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho run_end = 1\nexit 3\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.setattr(ring, "COST", {})
+    assert ring.ngspice(tmp_path, "sweep3", 1.9e-9) == 3
+    assert ring.ngspice(tmp_path, "sweep4", 1.9e-9) == 3
+    assert ring.ngspice(tmp_path, "current_minus_0", 0.0) == 3
+    assert (tmp_path / "run.log").read_text() == "run_end = 1\n"
+    assert ring.COST["sweep"][0] == 2 and ring.COST["sweep"][2] == pytest.approx(3.8e-9)
+    assert ring.COST["current"][0] == 1 and 0 <= ring.COST["current"][1] < 1
