@@ -263,6 +263,16 @@ def nodesets(text):
     return "\n".join(lines + [LATCHES])
 
 
+def saved_only(text):
+    """The deck keeping only the vectors it writes. Without a save ngspice stores every node at every
+    timepoint, which took 6 to 10% of a confirming run's CPU for the same table."""
+    written = re.search(r"(?m)^wrdata \S+ (.+)$", text)
+    start = re.search(r"(?m)^(stop when|tran) ", text)
+    if not written or not start:
+        raise BenchError("the loop deck has no wrdata or no tran line")
+    return f"{text[:start.start()]}save {written[1]}\n{text[start.start():]}"
+
+
 def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_set, max_step, saves, first_edge,
                 capture=False):
     """The preset search's open-loop deck with the mismatch sources in place of the nominal ones."""
@@ -280,6 +290,7 @@ def sample_deck(env, folder, paths, devices, seed, band, vctrl, n, stop, node_se
         text, found = re.subn(r"(?m)^(tran .*)$", rf"\1\nwrnodev {OP_NODES}", text, count=1)
         if not found:
             raise BenchError("the loop deck has no tran line")
+    text = saved_only(text)
     printed = "\n".join(f"print @{name}[{parameter}]" for name, _, _ in devices for parameter in PRINTED)
     return text.replace("\n.endc", f"\n{printed}\nrusage all\n.endc", 1)
 

@@ -6,7 +6,7 @@ import pytest
 from signals import ROOT_FOLDER
 
 sys.path.insert(0, str(ROOT_FOLDER / "benches"))
-from mismatch import LATCHES, BenchError, annotate, flatten, nodesets, seeded_header, solver_usage  # noqa: E402
+from mismatch import LATCHES, BenchError, annotate, flatten, nodesets, saved_only, seeded_header, solver_usage  # noqa: E402
 
 CELLS = """.subckt inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2 $ pull-down
@@ -146,3 +146,29 @@ def test_solver_usage_splits_the_operating_point_from_the_transient():
     assert (op_iterations, tran_iterations, points, rejected) == (1085, 1992, 575, 4)
     assert op_s == pytest.approx(5.3776) and tran_s == pytest.approx(11.6985)
     assert all(math.isnan(value) for value in solver_usage("Circuit: * boxelder-quad loop\n"))
+
+
+CONTROL = """.control
+set num_threads=1
+stop when time > 2e-12
+tran 1p 2e-09 0 2p
+wrnodev op_nodes.txt
+option rshunt=1e+20
+delete all
+resume
+wrdata table.txt v(ck0) v(xcore.ph0p)
+.endc
+"""
+
+
+def test_only_the_written_vectors_are_kept():
+    lines = saved_only(CONTROL).splitlines()
+    assert lines[2:4] == ["save v(ck0) v(xcore.ph0p)", "stop when time > 2e-12"]
+    assert saved_only(CONTROL.replace("stop when time > 2e-12\n", "")).splitlines()[2] == "save v(ck0) v(xcore.ph0p)"
+
+
+@pytest.mark.parametrize("text", [CONTROL.replace("wrdata table.txt v(ck0) v(xcore.ph0p)\n", ""),
+                                  CONTROL.replace("stop when time > 2e-12\ntran 1p 2e-09 0 2p\n", "")])
+def test_deck_without_its_table_or_its_run_fails(text):
+    with pytest.raises(BenchError, match="no wrdata or no tran"):
+        saved_only(text)
