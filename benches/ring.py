@@ -51,16 +51,16 @@ NODE_SETS = (".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
              f".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 {RING_GUESS}",
              f".nodeset {RING_GUESS}")
 
-# The current runs write their balanced operating point, and every later run takes the one of the
-# nearest threshold shift as its first node set. Newton then converges in under 100 iterations,
-# where dynamic gmin stepping took about 950, a fifth of a 1.9 ns band run (ff). The frequency of
-# band 10 moved by 0.4 ppm.
-OP_NODES = "op_nodes.txt"
-SOURCE_NODES = re.compile(r"vctrl|lvl.*|band\d|xdrv.*")   # set by the sources, and differ from run to run
-CAPTURED = {}                # threshold shift: node sets of the last current run with it
+# Source stepping finds the balanced point in 300 to 550 iterations, where dynamic gmin stepping
+# takes about 950, a fifth of a 1.9 ns band run (ff). The two points agree within 0.2 mV on every
+# node and to six digits in the ring's bias. Where source stepping fails, the node sets above
+# follow with gmin stepping, and the later runs then go straight to them.
+SOURCE_STEPPING = ".options gminsteps=0"
+OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|Transient op failed")
+STEPPING = {"failed": False}
 
 # COST
-COST = {}                    # kind of run: [runs, CPU seconds, simulated seconds]
+COST = {}                    # kind of run: [runs, CPU seconds, simulated seconds, solver iterations]
 COST_LOCK = threading.Lock()
 
 
@@ -148,13 +148,14 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
                   f"cline{stage}b ck{stage}b 0 {{2f*wire}}"]
     if analysis == "op":
         # the ring supply current and the ring core's current in the balanced state
-        lines += ["", ".control", "set num_threads=1", "op", f"wrnodev {OP_NODES}",
+        lines += ["", ".control", "set num_threads=1", "op",
                   "let ring_current = i(vring)",
                   "let core_drop = v(xbias.ring_core_r)",
                   "echo ring_current = $&ring_current",
                   "echo core_drop = $&core_drop",
                   "let run_end = 1",
                   "echo run_end = $&run_end",
+                  "rusage totiter",
                   ".endc", ".end", ""]
         return "\n".join(lines)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -164,6 +165,7 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
               "wrdata ring.txt v(ph0p) v(ph0n) i(vring)",
               "let run_end = time[length(time) - 1]",
               "echo run_end = $&run_end",
+              "rusage totiter",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -176,16 +178,19 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, 
     ring_path = shifted_ring(folder, shift) if shift else None
     started = time.monotonic()
     tries = 0
-    for node_set in captured_sets(shift) + NODE_SETS:
+    stepping = () if STEPPING["failed"] else (f"{NODE_SETS[0]}\n{SOURCE_STEPPING}",)
+    for node_set in stepping + NODE_SETS:
         for max_step in MAX_STEPS:
             tries += 1
             (folder / "deck.sp").write_text(deck(env, band, vctrl, node_set, max_step, ring_path, analysis, stop))
             code = ngspice(folder, tag, 0.0 if analysis == "op" else stop)
             log = (folder / "run.log").read_text(errors="replace")
-            if "operating point could not be simulated" in log or "timestep too small" not in log.lower():
+            if OP_FAILED.search(log) or "timestep too small" not in log.lower():
                 break
-        if "operating point could not be simulated" not in log:
+        if not OP_FAILED.search(log):
             break
+        if SOURCE_STEPPING in node_set:
+            STEPPING["failed"] = True
     if code != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
         raise BenchError(f"ngspice failed in {folder}: see run.log")
     end = re.search(r"run_end = (\S+)", log)
@@ -193,7 +198,6 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, 
         values = dict(re.findall(r"(?m)^(ring_current|core_drop) = (\S+)", log))
         if not end or set(values) != {"ring_current", "core_drop"}:
             raise BenchError(f"the operating point in {folder} printed no ring current")
-        CAPTURED[shift] = nodesets((folder / OP_NODES).read_text())
         return {name: float(value) for name, value in values.items()}, time.monotonic() - started, tries
     if not end or float(end[1]) < stop * 0.999:
         raise BenchError(f"the run in {folder} stopped before {stop * 1e9:.1f} ns")
@@ -218,28 +222,14 @@ def ngspice(folder, tag, stop):
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     kind = re.match(r"[a-z]+", tag)[0]
+    iterations = re.findall(r"(?m)^Total iterations = (\d+)", (folder / "run.log").read_text(errors="replace"))
     with COST_LOCK:
-        spent = COST.setdefault(kind, [0, 0.0, 0.0])
+        spent = COST.setdefault(kind, [0, 0.0, 0.0, 0])
         spent[0] += 1
         spent[1] += usage.ru_utime + usage.ru_stime
         spent[2] += stop
+        spent[3] += int(iterations[-1]) if iterations else 0
     return os.waitstatus_to_exitcode(status)
-
-
-def nodesets(text):
-    """.nodeset lines from ngspice's wrnodev file, less the nodes the sources set."""
-    found = re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", text)
-    kept = [f".nodeset v({node})={float(value):.6g}" for node, value in found if not SOURCE_NODES.fullmatch(node.lower())]
-    if not kept:
-        raise BenchError("the operating point file holds no node voltages")
-    return "\n".join(kept)
-
-
-def captured_sets(shift):
-    """The captured node set of the nearest threshold shift, or none before the first current run."""
-    if not CAPTURED:
-        return ()
-    return (CAPTURED[min(CAPTURED, key=lambda known: abs(known - shift))],)
 
 
 def oscillation(path, band, vctrl, vdd, settle=SETTLE, stop=None):
@@ -532,9 +522,10 @@ def main():
     print(f"ring_max_mw = {max(figures['power_mw'] for figures in every):.4f}")
     print(f"band0_low_ghz = {low_0:.4f}")
     print(f"band31_high_ghz = {high_31:.4f}")
-    for kind, (count, cpu, simulated) in COST.items():
+    for kind, (count, cpu, simulated, iterations) in COST.items():
         print(f"{kind}_runs = {count}")
         print(f"{kind}_cpu_s = {cpu:.0f}")
+        print(f"{kind}_iterations = {iterations}")
         if simulated:
             print(f"{kind}_cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
     print(f"runs = {len(runs)}")

@@ -282,36 +282,6 @@ def test_preset_out_of_reach_returns_the_nearest_run(monkeypatch):
 
 # OPERATING POINT AND COST
 ENV = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-WRITTEN = """* Intermediate Transient Solution
-.ic v(vdd) = 0.7
-.ic v(xbias.core_n) = 0.3219
-.ic v(vctrl) = 0.35
-.ic v(band3) = 0
-.ic v(lvl_en) = 0
-.ic v(xdrv2.n_h_1) = 0.7
-.ic v(ph0p) = 5.2e-01
-"""
-
-
-def test_nodesets_leave_out_the_source_nodes():
-    lines = ring.nodesets(WRITTEN).splitlines()
-    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xbias.core_n)=0.3219", ".nodeset v(ph0p)=0.52"]
-
-
-def test_nodesets_need_node_voltages():
-    with pytest.raises(ring.BenchError, match="no node voltages"):
-        ring.nodesets("* Intermediate Transient Solution\n.ic v(vctrl) = 0.35\n")
-
-
-def test_captured_set_of_the_nearest_shift(monkeypatch):
-    monkeypatch.setattr(ring, "CAPTURED", {})
-    assert ring.captured_sets(0.01) == ()
-    monkeypatch.setattr(ring, "CAPTURED", {0.0: "nominal", 0.0099: "minus", -0.0093: "plus"})
-    assert ring.captured_sets(0.011) == ("minus",)
-    assert ring.captured_sets(-0.0088) == ("plus",)
-    assert ring.captured_sets(0.003) == ("nominal",)
-
-
 def test_band_run_keeps_only_what_it_writes():
     lines = ring.deck(ENV, 10, 0.3, "", "3p").splitlines()
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
@@ -319,21 +289,58 @@ def test_band_run_keeps_only_what_it_writes():
     assert lines[tran - 1].split() == ["save", *written]
 
 
-def test_operating_point_run_writes_its_nodes():
-    lines = ring.deck(ENV, 8, 0.35, "", "3p", analysis="op").splitlines()
-    assert lines[lines.index("op") + 1] == f"wrnodev {ring.OP_NODES}"
-
-
 def test_run_cost_counted_by_kind(tmp_path, monkeypatch):
     fake = tmp_path / "bin"
     fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho run_end = 1\nexit 3\n")
+    (fake / "ngspice").write_text("#!/bin/sh\necho Total iterations = 41\nexit 3\n")
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     monkeypatch.setattr(ring, "COST", {})
     assert ring.ngspice(tmp_path, "sweep3", 1.9e-9) == 3
     assert ring.ngspice(tmp_path, "sweep4", 1.9e-9) == 3
     assert ring.ngspice(tmp_path, "current_minus_0", 0.0) == 3
-    assert (tmp_path / "run.log").read_text() == "run_end = 1\n"
-    assert ring.COST["sweep"][0] == 2 and ring.COST["sweep"][2] == pytest.approx(3.8e-9)
+    assert (tmp_path / "run.log").read_text() == "Total iterations = 41\n"
+    assert ring.COST["sweep"][0] == 2 and ring.COST["sweep"][2] == pytest.approx(3.8e-9) and ring.COST["sweep"][3] == 82
     assert ring.COST["current"][0] == 1 and 0 <= ring.COST["current"][1] < 1
+
+
+def fake_ngspice(failing):
+    """ngspice stand-in whose operating point fails on decks holding any of the failing texts."""
+    decks = []
+
+    def ngspice(folder, tag, stop):
+        deck = (folder / "deck.sp").read_text()
+        decks.append(deck)
+        failed = any(text in deck for text in failing)
+        (folder / "run.log").write_text("Error: operating point could not be simulated\n" if failed else
+                                        "ring_current = 0.008\ncore_drop = 0.17\nrun_end = 1\n")
+        return 0
+    return ngspice, decks
+
+
+def test_source_stepping_first(tmp_path, monkeypatch):
+    ngspice, decks = fake_ngspice([])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    values, _, tries = ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
+    assert values == {"ring_current": 0.008, "core_drop": 0.17} and tries == 1
+    assert ring.SOURCE_STEPPING in decks[0] and ring.NODE_SETS[0] in decks[0]
+
+
+def test_failed_source_stepping_goes_to_gmin_stepping_for_good(tmp_path, monkeypatch):
+    ngspice, decks = fake_ngspice([ring.SOURCE_STEPPING])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    env = dict(ENV, SIGNOFF_DIR=str(tmp_path))
+    _, _, tries = ring.simulate(env, 8, 0.35, "current_nominal", analysis="op")
+    assert tries == 2 and ring.STEPPING["failed"]
+    _, _, tries = ring.simulate(env, 8, 0.35, "current_minus_0", analysis="op")
+    assert tries == 1 and ring.SOURCE_STEPPING not in decks[-1]
+
+
+def test_operating_point_that_never_converges_fails(tmp_path, monkeypatch):
+    ngspice, _ = fake_ngspice([".nodeset", ring.SOURCE_STEPPING, "vctrl vctrl"])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    with pytest.raises(ring.BenchError, match="ngspice failed"):
+        ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
