@@ -98,3 +98,52 @@ def test_failed_frequency_run_is_a_failed_sample():
         del RATIO[9]
     assert records[9]["failed"].startswith("frequency run at band 6")
     assert "failed" not in records[1]
+
+
+class BentBandRuns(FakeRuns):
+    """Band 5 runs 1.5% fast per 0.1 V above the middle of the window against the preset band's
+    shape, for every sample and the nominal deck alike."""
+
+    def frequency(self, draw, seed, band, vctrl, name, confirm=False):
+        result = super().frequency(draw, seed, band, vctrl, name, confirm)
+        if band == 5:
+            result["frequency"] *= 1 + 0.15 * max(vctrl - 0.35, 0.0)
+        return result
+
+
+def test_leader_of_a_moved_band_bends_its_curve_for_the_rest():
+    runs = BentBandRuns()
+    nominal = Nominal(runs, None)
+    band, vctrl = nominal.preset(TARGET)
+    RATIO.update({11: 1.032, 12: 1.033, 13: 1.035})
+    try:
+        records = retune(runs, nominal, (band, vctrl), None, [1, 11, 12, 13], TARGET, TARGET, "")
+    finally:
+        for seed in (11, 12, 13):
+            del RATIO[seed]
+    assert all(records[seed]["band"] == 5 for seed in (11, 12, 13))
+    # the leader misses by the bend and lands on its own point; then one nominal run at its first
+    # vctrl, and the other two land at their first confirming run
+    assert len(records[11]["runs"]) == 1 and records[11]["runs"][0]["frequency"] > TARGET + 20e6
+    missed_at = records[11]["runs"][0]["vctrl"]
+    assert [call for call in runs.calls if call[1] is None and call[2] == 5] == [
+        ("nominal_b5_350.0mV", None, 5, 0.35), (f"nominal_b5_{missed_at * 1e3:.1f}mV", None, 5, round(missed_at, 4))]
+    for seed in (12, 13):
+        assert records[seed]["runs"] == [] and abs(records[seed]["error"]) < 2e6
+    # the leader confirms before the others start
+    order = [call[0] for call in runs.calls if call[0].startswith("sample_seed")]
+    assert order.index("sample_seed11_2") < order.index("sample_seed12_1")
+
+
+def test_moved_band_without_a_miss_runs_no_extra_nominal_point():
+    runs = FakeRuns()
+    nominal = Nominal(runs, None)
+    band, vctrl = nominal.preset(TARGET)
+    RATIO.update({12: 1.033, 13: 1.035})
+    try:
+        records = retune(runs, nominal, (band, vctrl), None, [1, 12, 13], TARGET, TARGET, "")
+    finally:
+        for seed in (12, 13):
+            del RATIO[seed]
+    assert [records[seed]["runs"] for seed in (1, 12, 13)] == [[], [], []]
+    assert [call for call in runs.calls if call[1] is None and call[2] == 5] == [("nominal_b5_350.0mV", None, 5, 0.35)]
