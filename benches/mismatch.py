@@ -605,31 +605,8 @@ def retune(runs, nominal, preset, draw, seeds, target, settled_target, prefix):
                                     f"(nearest {nearest[1] / 1e9:.4f} GHz, at {nearest[0]:.4f} V)")
                 return
 
-    # LEADERS FIRST
-    # The first sample moved to each other band runs before the rest of that band. Where its first
-    # confirming run misses, the nominal curve takes a point of its own there, because the preset
-    # band's shape misses near a major carry of the band code (tt: three samples moved from band 7
-    # to band 8 landed 21 to 36 MHz high and needed a second run), and the rest of the band is
-    # predicted again on it.
     lock = threading.Lock()
-    waiting = [seed for seed in seeds if "failed" not in records[seed]]
-    leaders = {}
-    for seed in waiting:
-        if records[seed]["band"] != band0:
-            leaders.setdefault(records[seed]["band"], seed)
-    first_round = [seed for seed in waiting if records[seed]["band"] == band0 or seed in leaders.values()]
-    runs.parallel([lambda seed=seed: confirm(seed) for seed in first_round])
-    missed = {band: records[seed]["runs"][0]["vctrl"] for band, seed in leaders.items()
-              if records[seed]["runs"] and records[seed]["runs"][0]["band"] == band}
-    if missed:
-        nominal.measure(sorted(missed.items()))
-    second_round = [seed for seed in waiting if seed not in first_round]
-    for seed in second_round:
-        if records[seed]["band"] in missed:
-            prediction = predict(nominal.curve(), records[seed]["ratio"], target)
-            if prediction["band"] is not None:
-                records[seed]["band"], records[seed]["vctrl"] = prediction["band"], prediction["vctrl"]
-    runs.parallel([lambda seed=seed: confirm(seed) for seed in second_round])
+    runs.parallel([lambda seed=seed: confirm(seed) for seed in seeds if "failed" not in records[seed]])
     return records
 
 

@@ -48,8 +48,7 @@ class Curve:
     A band measured at SHAPE_POINTS or more control voltages is read on a cubic spline through its
     own points. A band measured only at the middle of the window takes the shape of the preset
     band, scaled to its own middle, because the steered share of the band current does not depend
-    on the band. Where such a band also has points away from the middle, the scale runs on a line
-    through each point's own scale, since near a major carry of the band code the shape differs.
+    on the band.
     """
 
     def __init__(self, points, preset_band, low, middle, high):
@@ -97,20 +96,7 @@ class Curve:
         if middle is None:
             raise MeasureError(f"band {band} is not measured at the middle of the window")
         shape = self.spline(self.preset_band)
-        return float(middle * shape(vctrl) / shape(self.middle) * self.scale(band, vctrl))
-
-    def scale(self, band, vctrl):
-        """A band's own frequency over the scaled preset shape at vctrl: 1 at the middle, and on
-        lines through its other measured points, held straight beyond the outermost two."""
-        shape = self.spline(self.preset_band)
-        middle = self.middle_of(band)
-        known = sorted((v, f / (middle * shape(v) / shape(self.middle))) for v, f in self.bands[band])
-        if len(known) == 1:
-            return 1.0
-        levels = [v for v, _ in known]
-        index = int(np.clip(np.searchsorted(levels, vctrl), 1, len(known) - 1))
-        (v_a, s_a), (v_b, s_b) = known[index - 1], known[index]
-        return float(s_a + (vctrl - v_a) * (s_b - s_a) / (v_b - v_a))
+        return float(middle * shape(vctrl) / shape(self.middle))
 
     def vctrl_for(self, band, target):
         """Control voltage of band for the target, or None where the window does not reach it."""

@@ -37,29 +37,6 @@ def test_curve_reads_its_own_band_and_scales_the_shape():
     assert curve.vctrl_for(8, 5.0e9) is None
 
 
-def test_band_with_a_second_point_bends_the_shape():
-    points = {(band, MIDDLE): middle_of(band) for band in (4, 6, 8, 12)}
-    for vctrl in np.linspace(LOW, HIGH, 5):
-        points[(PRESET, vctrl)] = middle_of(PRESET) * shape(vctrl)
-    # band 8 runs 1% fast at 0.27 V against the scaled preset shape
-    points[(8, 0.27)] = 1.01 * middle_of(8) * shape(0.27)
-    curve = Curve(points, PRESET, LOW, MIDDLE, HIGH)
-    assert curve.frequency(8, MIDDLE) == pytest.approx(middle_of(8), rel=1e-12)
-    assert curve.frequency(8, 0.27) == pytest.approx(1.01 * middle_of(8) * shape(0.27), rel=1e-12)
-    # halfway between the two the scale is halfway, and beyond the middle it runs on the same line
-    assert curve.frequency(8, 0.31) == pytest.approx(1.005 * middle_of(8) * shape(0.31), rel=1e-12)
-    assert curve.frequency(8, 0.43) == pytest.approx(0.99 * middle_of(8) * shape(0.43), rel=1e-12)
-    # the other bands keep the plain scaled shape
-    assert curve.frequency(4, 0.27) == pytest.approx(middle_of(4) * shape(0.27), rel=1e-12)
-    wanted = 1.01 * middle_of(8) * shape(0.27)
-    assert curve.vctrl_for(8, wanted) == pytest.approx(0.27, abs=1e-9)
-    # a point on the other side of the middle gives the lines through all three
-    points[(8, 0.45)] = 0.98 * middle_of(8) * shape(0.45)
-    curve = Curve(points, PRESET, LOW, MIDDLE, HIGH)
-    assert curve.frequency(8, 0.40) == pytest.approx(0.99 * middle_of(8) * shape(0.40), rel=1e-12)
-    assert curve.frequency(8, 0.31) == pytest.approx(1.005 * middle_of(8) * shape(0.31), rel=1e-12)
-
-
 def test_nominal_ratio_keeps_the_preset():
     curve = nominal()
     result = predict(curve, 1.0, TARGET)
