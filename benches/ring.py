@@ -51,11 +51,13 @@ NODE_SETS = (".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
              f".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 {RING_GUESS}",
              f".nodeset {RING_GUESS}")
 
-# Source stepping finds the balanced point in 300 to 550 iterations, where dynamic gmin stepping
+# Source stepping finds the balanced point in 200 to 450 iterations, where dynamic gmin stepping
 # takes about 950, a fifth of a 1.9 ns band run (ff). The two points agree within 0.2 mV on every
-# node and to six digits in the ring's bias. Where source stepping fails, the node sets above
-# follow with gmin stepping, and the later runs then go straight to them.
-SOURCE_STEPPING = ".options gminsteps=0"
+# node and to six digits in the ring's bias. The plain Newton attempt before it is left out
+# (noopiter), because it failed on every run at every corner and cost 100 iterations. Where source
+# stepping fails, the node sets above follow with gmin stepping, and the later runs then go
+# straight to them.
+SOURCE_STEPPING = ".options gminsteps=0 noopiter"
 OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|Transient op failed")
 STEPPING = {"failed": False}
 
