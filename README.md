@@ -289,7 +289,7 @@ user time.
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
 | ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
-| mismatch | 15 | 15.0 to 17.7, 12.4, 13.4 (tt, ss, ff), at its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
+| mismatch | 15 | 12.1, 12.1, 12.7 (tt, ss, ff: 726, 723 and 763 CPU s) | signoff sim mismatch with two runs at a time, 892b03f at tt and ss, fbb7ab4 at ff |
 | trim | 8 | not built | |
 | model | 10 | 13.6, 10.9, 12.1 (tt, ss, ff: 816, 653 and 725 CPU s), over its share | signoff sim model with two runs at a time on 5f4abc4 |
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
@@ -312,6 +312,13 @@ benches printed these CPU seconds:
 The run before it, on 8bbf3ca, took 37.3 minutes and 245.2 CPU minutes with the same figures.
 Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU minutes (f4843ef) and
 37.0 minutes and 251 CPU minutes (4aa5944).
+
+Since a24b543 the ring and mismatch decks save only the vectors they write, and the ring bench finds
+every operating point by source stepping, which gives the same figures (doc/notes/ring-bench-cost.md,
+doc/notes/mismatch-bench-cost.md). Both benches print their solver iterations by kind of run, since
+CPU seconds move with the load: the same 152008 iterations of the mismatch bench at ff took 716 and
+763 CPU s (4.7 and 5.0 ms an iteration). At CI's rate on a24b543 the mismatch bench would still take
+about 830 and 860 CPU s at tt and ff.
 
 The loop bench's transistor run costs about 11 CPU s per simulated ns and its settling run about 1.5
 (ss, cc10047). By step at ss the transistor run took 511 CPU s, the settling run 350, the fit beside

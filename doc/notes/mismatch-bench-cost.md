@@ -81,10 +81,49 @@ point in under 12 iterations, so 5f25f0b changes nothing at those corners.
   starting earlier than 0.5 ns moved samples against the nominal runs by up to 14 MHz.
 - `.options abstol=1e-10` cut the transient iterations by about 1% (ss, nominal runs).
 
+## Saved vectors
+
+The decks had no save statement, so ngspice kept every node of the deck at every timepoint while
+the bench writes eight vectors (four in a frequency run). The decks now save only what they write.
+A confirming deck (ss, seed 3) run twice, two at a time, took 15.47 and 15.16 CPU s against 16.47
+and 16.78 s, with the same 3472 transient iterations and the same table byte for byte, so every
+figure is that of a24b543.
+
+| corner | CPU s | iterations (op, transient) | ms an iteration | commit |
+|---|---|---|---|---|
+| ss | 723 | 564, 127054 | 5.66 | 892b03f |
+| tt | 726 | 1854, 144890 | 4.94 | 892b03f |
+| ff | 716 | 6495, 145513 | 4.71 | a029292 |
+
+The benches' code is the same on a029292 and 892b03f. The load average stood between 3 and 6 during
+these runs, and the CPU per iteration moved with it. Every run gave 20 of 20 samples within 20 MHz
+(the largest error 18.30, 19.07 and 17.45 MHz at ss, tt and ff) and these figures:
+
+| figure | ss | tt | ff |
+|---|---|---|---|
+| quad_err_deg | 2.217 | 1.919 | 1.648 |
+| duty_min_pct | 49.370 | 49.451 | 49.432 |
+| duty_max_pct | 50.433 | 50.408 | 50.388 |
+
+## Also tried and dropped
+
+- `.options reltol=2e-3` took 3418 transient iterations on the deck above, and `vntol=1e-5` with
+  `abstol=1e-10` 3400, against 3472. That is not worth moving the solution.
+- Node sets from another band's point at ff. Newton did not converge on band 10 from the points of
+  bands 9 and 12, nor at 535 mV from band 10 at 367.5 mV, and gmin stepping then took 850 to 990
+  iterations as before.
+- A first sample on each band that others are moved to, run ahead of them so that its miss would
+  give the nominal curve a point there. At tt the first runs of the seven samples moved to band 8
+  landed -19 to +36 MHz off, so the three that missed (seeds 4, 7 and 18, +21 to +36 MHz) carry
+  their own band errors, which no nominal point removes.
+
 ## What is left
 
-The confirming runs hold 57% of the iterations at ss and the frequency runs 34%. Half of every
-confirming run is the 1 ns start that the couplings need before the window opens, and it cannot be
-shortened without moving the figures as above. A further cut needs a run that starts closer to the
+The iterations are 127.6k, 146.7k and 152.0k at ss, tt and ff. On a24b543 CI spent 6.14 ms an
+iteration at tt (901 CPU s), and with the saved vectors taking about 8% off that, CI would land near
+720, 830 and 860 CPU s, within the share but above 800 at tt and ff. The levers left are the three
+repeated confirming runs at tt (10.7k iterations), the operating points at ff (6.5k iterations by
+gmin stepping, and two attempts whose source stepping failed), and the 1 ns start of every
+confirming run (about half of its 57% share). The last needs a run that starts closer to the
 settled state, for example a confirming run that continues from the sample's own frequency run with
 vctrl moved, with the drift run measuring the same step on the nominal deck.
