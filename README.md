@@ -288,7 +288,7 @@ user time.
 
 | bench | share (CPU min a corner) | measured (CPU min a corner) | run |
 |---|---|---|---|
-| ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
+| ring | 8 | 5.1, 5.7, 7.3 (tt, ss, ff: 304, 339 and 435 CPU s) | signoff sim ring on 9ceb2ed, one corner at a time |
 | mismatch | 15 | 12.1, 12.1, 12.7 (tt, ss, ff: 726, 723 and 763 CPU s) | signoff sim mismatch with two runs at a time, 892b03f at tt and ss, fbb7ab4 at ff |
 | trim | 8 | not built | |
 | model | 10 | 13.6, 10.9, 12.1 (tt, ss, ff: 816, 653 and 725 CPU s), over its share | signoff sim model with two runs at a time on 5f4abc4 |
@@ -314,7 +314,7 @@ Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU min
 37.0 minutes and 251 CPU minutes (4aa5944).
 
 Since a24b543 the ring and mismatch decks save only the vectors they write, and the ring bench finds
-every operating point by source stepping, which gives the same figures (doc/notes/ring-bench-cost.md,
+every operating point by source stepping, which moves no figure beyond its sixth digit (doc/notes/ring-bench-cost.md,
 doc/notes/mismatch-bench-cost.md). Both benches print their solver iterations by kind of run, since
 CPU seconds move with the load: the same 152008 iterations of the mismatch bench at ff took 716 and
 763 CPU s (4.7 and 5.0 ms an iteration). At CI's rate on a24b543 the mismatch bench would still take
