@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -49,6 +50,20 @@ NODE_SETS = (".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35",
              "",
              f".nodeset v(xbias.core_n)=0.33 v(xbias.core_p)=0.35 {RING_GUESS}",
              f".nodeset {RING_GUESS}")
+
+# Source stepping finds the balanced point in 200 to 450 iterations, where dynamic gmin stepping
+# takes about 950, a fifth of a 1.9 ns band run (ff). The two points agree within 0.2 mV on every
+# node and to six digits in the ring's bias. The plain Newton attempt before it is left out
+# (noopiter), because it failed on every run at every corner and cost 100 iterations. Where source
+# stepping fails, the node sets above follow with gmin stepping, and the later runs then go
+# straight to them.
+SOURCE_STEPPING = ".options gminsteps=0 noopiter"
+OP_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|Transient op failed")
+STEPPING = {"failed": False}
+
+# COST
+COST = {}                    # kind of run: [runs, CPU seconds, simulated seconds, solver iterations]
+COST_LOCK = threading.Lock()
 
 
 class BenchError(Exception):
@@ -142,13 +157,17 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
                   "echo core_drop = $&core_drop",
                   "let run_end = 1",
                   "echo run_end = $&run_end",
+                  "rusage totiter",
                   ".endc", ".end", ""]
         return "\n".join(lines)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              # only the written vectors are kept, which saves 4 to 6% of a run
+              "save v(ph0p) v(ph0n) i(vring)",
               f"tran 1p {stop:.4g} 0 {max_step}",
               "wrdata ring.txt v(ph0p) v(ph0n) i(vring)",
               "let run_end = time[length(time) - 1]",
               "echo run_end = $&run_end",
+              "rusage totiter",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -161,18 +180,20 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, 
     ring_path = shifted_ring(folder, shift) if shift else None
     started = time.monotonic()
     tries = 0
-    for node_set in NODE_SETS:
+    stepping = () if STEPPING["failed"] else (f"{NODE_SETS[0]}\n{SOURCE_STEPPING}",)
+    for node_set in stepping + NODE_SETS:
         for max_step in MAX_STEPS:
             tries += 1
             (folder / "deck.sp").write_text(deck(env, band, vctrl, node_set, max_step, ring_path, analysis, stop))
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-            log = done.stdout + done.stderr
-            (folder / "run.log").write_text(log)
-            if "operating point could not be simulated" in log or "timestep too small" not in log.lower():
+            code = ngspice(folder, tag, 0.0 if analysis == "op" else stop)
+            log = (folder / "run.log").read_text(errors="replace")
+            if OP_FAILED.search(log) or "timestep too small" not in log.lower():
                 break
-        if "operating point could not be simulated" not in log:
+        if not OP_FAILED.search(log):
             break
-    if done.returncode != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
+        if SOURCE_STEPPING in node_set:
+            STEPPING["failed"] = True
+    if code != 0 or re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small)", log):
         raise BenchError(f"ngspice failed in {folder}: see run.log")
     end = re.search(r"run_end = (\S+)", log)
     if analysis == "op":
@@ -195,6 +216,22 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, 
         figures, _, more = simulate(env, band, vctrl, tag, shift, analysis, long_run=True)
         tries += more
     return figures, time.monotonic() - started, tries
+
+
+def ngspice(folder, tag, stop):
+    """One ngspice run, its CPU seconds counted under the kind of run that tag names."""
+    with open(folder / "run.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    kind = re.match(r"[a-z]+", tag)[0]
+    iterations = re.findall(r"(?m)^Total iterations = (\d+)", (folder / "run.log").read_text(errors="replace"))
+    with COST_LOCK:
+        spent = COST.setdefault(kind, [0, 0.0, 0.0, 0])
+        spent[0] += 1
+        spent[1] += usage.ru_utime + usage.ru_stime
+        spent[2] += stop
+        spent[3] += int(iterations[-1]) if iterations else 0
+    return os.waitstatus_to_exitcode(status)
 
 
 def oscillation(path, band, vctrl, vdd, settle=SETTLE, stop=None):
@@ -487,6 +524,12 @@ def main():
     print(f"ring_max_mw = {max(figures['power_mw'] for figures in every):.4f}")
     print(f"band0_low_ghz = {low_0:.4f}")
     print(f"band31_high_ghz = {high_31:.4f}")
+    for kind, (count, cpu, simulated, iterations) in COST.items():
+        print(f"{kind}_runs = {count}")
+        print(f"{kind}_cpu_s = {cpu:.0f}")
+        print(f"{kind}_iterations = {iterations}")
+        if simulated:
+            print(f"{kind}_cpu_s_per_ns = {cpu / (simulated * 1e9):.2f}")
     print(f"runs = {len(runs)}")
     print(f"run_s = {np.mean([wall for _, wall, _ in runs]):.1f}")
     print(f"repeated_runs = {sum(tries > 1 for _, _, tries in runs)}")

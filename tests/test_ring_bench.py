@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 
 import numpy as np
@@ -277,3 +278,69 @@ def test_preset_out_of_reach_returns_the_nearest_run(monkeypatch):
     assert vctrl == 0.5
     assert figures["f_ghz"] == pytest.approx(3.8)
     assert len(calls) == ring.PRESET_TRIES
+
+
+# OPERATING POINT AND COST
+ENV = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+def test_band_run_keeps_only_what_it_writes():
+    lines = ring.deck(ENV, 10, 0.3, "", "3p").splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert lines[tran - 1].split() == ["save", *written]
+
+
+def test_run_cost_counted_by_kind(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho Total iterations = 41\nexit 3\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.setattr(ring, "COST", {})
+    assert ring.ngspice(tmp_path, "sweep3", 1.9e-9) == 3
+    assert ring.ngspice(tmp_path, "sweep4", 1.9e-9) == 3
+    assert ring.ngspice(tmp_path, "current_minus_0", 0.0) == 3
+    assert (tmp_path / "run.log").read_text() == "Total iterations = 41\n"
+    assert ring.COST["sweep"][0] == 2 and ring.COST["sweep"][2] == pytest.approx(3.8e-9) and ring.COST["sweep"][3] == 82
+    assert ring.COST["current"][0] == 1 and 0 <= ring.COST["current"][1] < 1
+
+
+def fake_ngspice(failing):
+    """ngspice stand-in whose operating point fails on decks holding any of the failing texts."""
+    decks = []
+
+    def ngspice(folder, tag, stop):
+        deck = (folder / "deck.sp").read_text()
+        decks.append(deck)
+        failed = any(text in deck for text in failing)
+        (folder / "run.log").write_text("Error: operating point could not be simulated\n" if failed else
+                                        "ring_current = 0.008\ncore_drop = 0.17\nrun_end = 1\n")
+        return 0
+    return ngspice, decks
+
+
+def test_source_stepping_first(tmp_path, monkeypatch):
+    ngspice, decks = fake_ngspice([])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    values, _, tries = ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
+    assert values == {"ring_current": 0.008, "core_drop": 0.17} and tries == 1
+    assert ring.SOURCE_STEPPING in decks[0] and ring.NODE_SETS[0] in decks[0]
+
+
+def test_failed_source_stepping_goes_to_gmin_stepping_for_good(tmp_path, monkeypatch):
+    ngspice, decks = fake_ngspice([ring.SOURCE_STEPPING])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    env = dict(ENV, SIGNOFF_DIR=str(tmp_path))
+    _, _, tries = ring.simulate(env, 8, 0.35, "current_nominal", analysis="op")
+    assert tries == 2 and ring.STEPPING["failed"]
+    _, _, tries = ring.simulate(env, 8, 0.35, "current_minus_0", analysis="op")
+    assert tries == 1 and ring.SOURCE_STEPPING not in decks[-1]
+
+
+def test_operating_point_that_never_converges_fails(tmp_path, monkeypatch):
+    ngspice, _ = fake_ngspice([".nodeset", ring.SOURCE_STEPPING, "vctrl vctrl"])
+    monkeypatch.setattr(ring, "ngspice", ngspice)
+    monkeypatch.setattr(ring, "STEPPING", {"failed": False})
+    with pytest.raises(ring.BenchError, match="ngspice failed"):
+        ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
