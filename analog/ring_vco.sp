@@ -75,14 +75,22 @@ Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
 * phase every time. Off copies on the other seven outputs keep the loading symmetric. Holding ph2n
 * rather than ph0n starts the ring a quarter period on, which puts the first pumped sample near the
 * lock point (doc/relock.md).
-Nstart ph2n ring_en vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
+Nstart ph1n start vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
 Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy0n ph0n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=240
-Ndummy1n ph1n vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
+
+* START DRIVER
+Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=4
+Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8
+Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=24
+Nstart2_p start start_b vdd vdd pmos_lvt l=20n nfin=48
+Cw_start_b start_b vss {0.15f*wire}
+Cw_start start vss {0.15f*wire}
 
 * PHASE LINES
 Cph0p ph0p vss {2f*wire}

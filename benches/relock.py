@@ -37,7 +37,9 @@ PULSE_CODE = loop_bench.PULSE_CODE
 # TUNING
 PROBE_BANDS = (4, 12)
 NOMINAL_KVCO = 1.7e9         # Hz/V, only for the first step inside the band
-TUNE_TOLERANCE = 1.0e6       # Hz, as the loop bench's preset
+# The wake run reads the ring 6 to 21 MHz below the target at the vctrl found here and takes the
+# offset out of its phase, so the search stops within 3 MHz rather than the loop bench's 1 MHz.
+TUNE_TOLERANCE = 3.0e6       # Hz
 SIDE_STEP = 0.015            # V, the point added where the search left one side of vctrl empty
 TUNE_RUNS = 12               # ring runs allowed for band and vctrl together
 
@@ -50,12 +52,13 @@ RING_EDGE = 1                # edges after the one that takes wake
 PUMP_CYCLES = 1              # reference periods from the ring's start edge to the first pumped sample
 
 # WAKE RUN
-# The ring is still forced between the first two edges, so they are only WAKE_GAP apart. The edges
-# after the ring's start keep the reference period up to the first pumped sample. The sampler
-# transfer follows on edges two ring periods plus a twelfth apart, since at one period the ring's
-# crossings moved by up to 15 ps.
+# The operating point is the forced ring, so the edge that takes wake comes early and the ring's
+# start edge only WAKE_GAP after it. The edges after the ring's start keep the reference period up
+# to the first pumped sample. The sampler transfer follows on edges two ring periods plus a twelfth
+# apart, since at one period the ring's crossings moved by up to 15 ps.
 WAKE_AT = 0.1e-9
-WAKE_GAP = 1.0e-9
+WAKE_EDGE = 0.25e-9
+WAKE_GAP = 0.3e-9
 REGULAR_EDGES = RING_EDGE + PUMP_CYCLES + 1
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
@@ -67,6 +70,9 @@ TRANSFER_CYCLES = 2
 END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
+# The last sample moves the isolation stage's next crossing by up to 20 ps, and a sample with no
+# crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
+RUN_TAIL = 0.4e-9
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
               "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
 
@@ -81,10 +87,12 @@ KICK_TAIL = 5e-9             # s simulated after the last iso edge
 KICK_STEP = 50e-9            # s, largest step
 
 # BLOCK DECKS
-# gm_pump and dz_pfd run at a 4 ps largest step, which took their CPU time from 34 and 62 s to 16
-# and 33 s at ss and -40 C and moved gm by 0.9% and the dz_pfd centre by 1.6 ps. 6 ps stopped the
-# dz_pfd deck early, so a deck that fails at 4 ps is run again at 2 ps.
-BLOCK_STEPS = ("4p", "2p")
+# Each deck runs at the largest step that held its figures at ss and -40 C, and again at the finer
+# steps if it fails there. gm_pump at 6 ps moved gm by +1.3% and the pulse at code 2 by -1.4 ps
+# against 2 ps, and took 10.7 CPU s where 2 ps took 34.1. dz_pfd stopped early at 6 ps, so it
+# starts at 4 ps (33.3 against 62.3 CPU s, its dead zone within 0.6 ps and centre within 1.6 ps).
+PUMP_STEPS = ("6p", "4p", "2p")
+PFD_STEPS = ("4p", "2p")
 
 # MODEL RUN
 PHASES = 16
@@ -147,10 +155,10 @@ def print_cpu(steps):
         print(f"cpu_{step.replace(' ', '_')}_s = {cpu:.1f}")
 
 
-def coarse_first(measure, *arguments):
-    """A block measurement at each of BLOCK_STEPS in turn until one runs, and the step it ran at."""
+def coarse_first(steps, measure, *arguments):
+    """A block measurement at each of `steps` in turn until one runs, and the step it ran at."""
     failure = None
-    for step in BLOCK_STEPS:
+    for step in steps:
         try:
             return measure(*arguments, max_step=step), step
         except fitting.FitRunError as error:
@@ -518,11 +526,11 @@ def measure_wake(env, band, vctrl, library):
     vdd = float(env["SIGNOFF_VDD"])
     f_guess = TARGET
     period = 1 / f_guess
-    first_edge = loop_bench.PRE_EDGE
+    first_edge = WAKE_EDGE
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
     edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, PUMP_CYCLES + END_CYCLES)
     reference = reference_pwl(edges, 25e-12, vdd)
-    stop = edges[-1] + 0.3e-9
+    stop = edges[-1] + RUN_TAIL
 
     def text(node_set, shunt, max_step):
         return wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, reference)
@@ -688,8 +696,9 @@ def measure(env, folder):
     logic_cpu = cpu_seconds() - before
 
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        blocks = pool.submit(lambda: (coarse_first(fitting.measure_pump, env, folder, PULSE_CODE),
-                                      coarse_first(fitting.measure_pfd, env, folder), fitting.measure_null(env, folder)))
+        blocks = pool.submit(lambda: (coarse_first(PUMP_STEPS, fitting.measure_pump, env, folder, PULSE_CODE),
+                                      coarse_first(PFD_STEPS, fitting.measure_pfd, env, folder),
+                                      fitting.measure_null(env, folder)))
         vmid = measure_vmid(env, folder)
         tuning = Tuning(env, vmid, low, high)
         band = tuning.band()

@@ -545,8 +545,21 @@ def test_coarse_first_falls_back_to_the_fine_step():
             raise relock.fitting.FitRunError("the run stopped before 46.2 ns")
         return value * 2
 
-    assert relock.coarse_first(measure, 21) == (42, "2p")
+    assert relock.coarse_first(("4p", "2p"), measure, 21) == (42, "2p")
     assert tried == ["4p", "2p"]
+
+
+def test_coarse_first_stops_at_the_first_step_that_runs():
+    tried = []
+
+    def measure(max_step):
+        tried.append(max_step)
+        if max_step == "6p":
+            raise relock.fitting.FitRunError("timestep too small")
+        return max_step
+
+    assert relock.coarse_first(relock.PUMP_STEPS, measure) == ("4p", "4p")
+    assert tried == ["6p", "4p"]
 
 
 def test_coarse_first_fails_when_every_step_fails():
@@ -554,7 +567,7 @@ def test_coarse_first_fails_when_every_step_fails():
         raise relock.fitting.FitRunError(f"failed at {max_step}")
 
     with pytest.raises(relock.fitting.FitRunError, match="2p"):
-        relock.coarse_first(measure)
+        relock.coarse_first(relock.PFD_STEPS, measure)
 
 
 def test_block_decks_take_the_step():
