@@ -85,7 +85,7 @@ Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 
 * START DRIVER
-Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=4
+Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=2
 Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8
 Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=24
 Nstart2_p start start_b vdd vdd pmos_lvt l=20n nfin=48

@@ -74,7 +74,7 @@ SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charg
 # crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
 RUN_TAIL = 0.4e-9
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)", "v(xvco.start)"]
 
 # KICK AT WAKE
 # Two copies of the pump side of pll_core share one run: one closes iso after the specification's
