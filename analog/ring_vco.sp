@@ -71,24 +71,28 @@ Nfine2 tail2_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
 Nfine3 tail3_sub fine_sum vss vss nmos_lvt l=200n nfin=720 $ 10 gates in series
 
 * START STATE
-* While ring_en is low ph2n is held at vdd against stage 2, so the ring restarts from the same
-* phase every time. Off copies on the other seven outputs keep the loading symmetric. Holding ph2n
-* rather than ph0n starts the ring a quarter period on, which puts the first pumped sample near the
-* lock point (doc/relock.md).
-Nstart ph1n start vdd vdd pmos_slvt l=20n nfin=240 $ holds ph2n near vdd against 6 mA at the top band
+* While ring_en is low ph1n is held at vdd against stage 1, so the ring restarts from the same
+* phase every time. Off copies on the other seven outputs keep the loading symmetric. The start
+* buffer below releases Nstart sooner than ring_en's own slow edge did, and holding ph1n rather than
+* ph2n takes an eighth of a period back, so the first pumped sample still lands near the lock point
+* (doc/notes/relock-start-buffer.md).
+Nstart ph1n start vdd vdd pmos_slvt l=20n nfin=240 $ holds ph1n near vdd against 6 mA at the top band
 Ndummy0p ph0p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy0n ph0n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy1p ph1p vdd vdd vdd pmos_slvt l=20n nfin=240
-Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy2p ph2p vdd vdd vdd pmos_slvt l=20n nfin=240
+Ndummy2n ph2n vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3p ph3p vdd vdd vdd pmos_slvt l=20n nfin=240
 Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 
-* START DRIVER
-Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=2
-Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8
+* START BUFFER
+* The logic's pin driver cannot swing Nstart's 240 gates quickly: ring_en rose over 130 to 220 ps,
+* and the ring left its forced state near the top of that edge, 38 ps later at 125 C than at -40 C
+* at tt. Two inverters of our own give the gate an edge of 10 to 20 ps.
+Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=3 $ slow on purpose: the enabling edge, whose delay sets the wake phase (at ss and -40 C, 2, 4 and 12 fins woke 3 ps early, 8 and 13 ps late)
+Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8 $ standby entry, not timed
 Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=24
-Nstart2_p start start_b vdd vdd pmos_lvt l=20n nfin=48
+Nstart2_p start start_b vdd vdd pmos_lvt l=20n nfin=48 $ a fifth of Nstart's gate
 Cw_start_b start_b vss {0.15f*wire}
 Cw_start start vss {0.15f*wire}
 
