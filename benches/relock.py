@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, merged_transfer, settle_edge,  # noqa: E402
-                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
-                            window_error, worst)
+from measure.relock import (band_guess, calibration_band, local_slope, merged_transfer,  # noqa: E402
+                            periodic_transfer, settle_edge, start_correction, undisturbed_errors, wake_kick,
+                            wake_phases, wake_recovery, window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -71,11 +71,15 @@ TRANSFER_CYCLES = 2
 END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
-# Stage 1's sampler lags stage 0's by an eighth of a period, half the transfer's point spacing, so its
-# points fill in between. With stage 0 alone the chord through the null, which the model interpolates,
-# read 3.6 to 8.0 mV/ps over the three temperatures at tt depending on where the points fell.
+# The model interpolates the transfer linearly, and with stage 0's points alone the chord through the
+# null read 3.5 to 8.0 mV/ps at tt depending on where the points fell. Stage 1's sampler lags by an
+# eighth of a period and fills in between, and the table the fit keeps is a sum of odd harmonics
+# through all the points (doc/notes/relock-transfer-fit.md).
 TRANSFER_STAGES = (0, 1)
 TRANSFER_GAP = 1e-12         # s, closer points are averaged
+TRANSFER_HARMONICS = 5
+TRANSFER_STEPS = 48          # points of the kept table over one period
+TRANSFER_RESIDUAL = 10e-3    # V rms about the fit, beyond which the points do not make one smooth curve
 # The last sample moves the isolation stage's next crossing by up to 20 ps, and a sample with no
 # crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
 RUN_TAIL = 0.4e-9
@@ -645,9 +649,13 @@ def wake_figures(table, vdd, where):
             raise RelockError(f"the wake run's stage {stage} errors (see {where}): {error}") from None
         stages.append(list(zip(errors, np.interp(samples[first:] + fitting.HELD_SETTLE, t, stage_held))))
     try:
-        transfer = merged_transfer(stages, TRANSFER_GAP)
+        transfer, residual = periodic_transfer(merged_transfer(stages, TRANSFER_GAP), period, TRANSFER_HARMONICS,
+                                               TRANSFER_STEPS)
     except MeasureError as error:
         raise RelockError(f"the wake run's sampler transfer (see {where}): {error}") from None
+    if residual > TRANSFER_RESIDUAL:
+        raise RelockError(f"the wake run's transfer points lie {residual * 1e3:.1f} mV rms about their fit, "
+                          f"over {TRANSFER_RESIDUAL * 1e3:g} mV (see {where})")
     null, slope = fitting.null_and_slope(transfer, period)
 
     # DELAYS
@@ -672,7 +680,7 @@ def wake_figures(table, vdd, where):
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
-            "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
+            "slope": slope, "transfer_residual": residual, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
 
 
 def divider_release(t, reference, div_rst, ck0, div, level, after):
@@ -951,6 +959,7 @@ def main():
     print(f"lock_point_ps = {start * 1e12:.2f}")
     print(f"sampler_null_ps = {fit['sampler']['null'] * 1e12:.2f}")
     print(f"sampler_slope_mv_per_ps = {fit['sampler']['slope'] * 1e-9:.3f}")
+    print(f"sampler_fit_rms_mv = {wake['transfer_residual'] * 1e3:.2f}")
     print(f"sample_skew_ps = {wake['skew'] * 1e12:.2f}")
     print(f"sample_delay_ps = {fit['sampler']['delay'] * 1e12:.1f}")
     print(f"band = {fit['ring']['band_used']}")

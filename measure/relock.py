@@ -151,6 +151,37 @@ def merged_transfer(stages, least_gap):
             for group in groups]
 
 
+def periodic_transfer(points, period, harmonics, count):
+    """The sampler transfer as a least-squares sum of the odd harmonics up to `harmonics` of the ring
+    frequency, sampled at `count` even steps over one period from -period/2, and the rms residual
+    of the points about it.
+
+    The held value repeats with the ring's period and changes sign over half of it, so only odd
+    harmonics appear. A smooth fit keeps the slope through the null from depending on where the
+    few points near it happened to land.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise MeasureError("the transfer points must be finite (error, held) pairs")
+    if not (period > 0 and harmonics >= 1 and harmonics % 2 == 1 and count >= 4):
+        raise MeasureError("the transfer fit needs a positive period, an odd harmonic count and four steps or more")
+    orders = range(1, harmonics + 1, 2)
+    if points.shape[0] < 2 * len(orders) + 2:
+        raise MeasureError(f"{points.shape[0]} transfer points for {2 * len(orders)} terms, "
+                           f"{2 * len(orders) + 2} needed")
+    if np.any(np.abs(points[:, 0]) > period / 2):
+        raise MeasureError("a transfer point lies more than half a period from its crossing")
+
+    def terms(errors):
+        angle = 2 * np.pi * np.asarray(errors)[:, None] / period
+        return np.hstack([f(order * angle) for order in orders for f in (np.sin, np.cos)])
+
+    weights, *_ = np.linalg.lstsq(terms(points[:, 0]), points[:, 1], rcond=None)
+    residual = float(np.sqrt(np.mean((points[:, 1] - terms(points[:, 0]) @ weights) ** 2)))
+    grid = -period / 2 + np.arange(count) * period / count
+    return [[float(error), float(held)] for error, held in zip(grid, terms(grid) @ weights)], residual
+
+
 def wake_recovery(ring_zeros, ring_on, settle, bounds, end_error, target):
     """Ring frequency in each span between `bounds` after the ring's start, and the sampler's error
     `end_error` at the last bound taken back to `target` over the whole time since the start with

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope,  # noqa: E402
-                            merged_transfer, settle_edge, start_correction, undisturbed_errors, wake_kick,
-                            wake_phases, wake_recovery, window_error, worst)
+                            merged_transfer, periodic_transfer, settle_edge, start_correction,
+                            undisturbed_errors, wake_kick, wake_phases, wake_recovery, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -202,6 +202,60 @@ def test_merged_transfer_short_or_garbled_input_fails():
         merged_transfer([], 1 * PS)
     with pytest.raises(MeasureError):
         merged_transfer([[(0.0, 0.0), (20 * PS, 0.1)]], 0.0)
+
+
+# PERIODIC TRANSFER
+def shaped_transfer(errors, amplitude=0.15, null=15 * PS, period=250 * PS):
+    angle = 2 * np.pi * (np.asarray(errors) - null) / period
+    return amplitude * (np.sin(angle) + 0.2 * np.sin(3 * angle))
+
+
+def slope_at_null(table):
+    errors, held = np.array(table).T
+    index = np.flatnonzero((held[:-1] < 0) & (held[1:] >= 0))[0]
+    return (held[index + 1] - held[index]) / (errors[index + 1] - errors[index])
+
+
+def test_periodic_transfer_known_slope_from_uneven_points():
+    errors = np.sort(np.random.default_rng(3).uniform(-125, 125, 24)) * PS
+    table, residual = periodic_transfer(np.column_stack([errors, shaped_transfer(errors)]), 250 * PS, 5, 200)
+    exact = 0.15 * 2 * np.pi / (250 * PS) * 1.6
+    assert residual < 1e-9
+    assert slope_at_null(table) == pytest.approx(exact, rel=0.01)
+    assert table[0][0] == pytest.approx(-125 * PS)
+    assert len(table) == 200
+
+
+def test_periodic_transfer_keeps_size_and_sign():
+    errors = np.linspace(-120, 120, 20) * PS
+    double, _ = periodic_transfer(np.column_stack([errors, shaped_transfer(errors, 0.3)]), 250 * PS, 5, 100)
+    single, _ = periodic_transfer(np.column_stack([errors, shaped_transfer(errors)]), 250 * PS, 5, 100)
+    assert slope_at_null(double) == pytest.approx(2 * slope_at_null(single), rel=1e-6)
+    flipped, _ = periodic_transfer(np.column_stack([errors, -shaped_transfer(errors)]), 250 * PS, 5, 100)
+    assert np.allclose(np.array(flipped)[:, 1], -np.array(single)[:, 1])
+
+
+def test_periodic_transfer_reports_an_outlier():
+    errors = np.linspace(-120, 120, 20) * PS
+    held = shaped_transfer(errors)
+    held[7] += 0.02
+    _, residual = periodic_transfer(np.column_stack([errors, held]), 250 * PS, 5, 100)
+    assert 0.002 < residual < 0.02
+
+
+def test_periodic_transfer_short_or_garbled_input_fails():
+    errors = np.linspace(-120, 120, 20) * PS
+    good = np.column_stack([errors, shaped_transfer(errors)])
+    with pytest.raises(MeasureError):
+        periodic_transfer(good[:7], 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(np.vstack([good, [[np.nan, 0.0]]]), 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(np.vstack([good, [[200 * PS, 0.0]]]), 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(good, 250 * PS, 4, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(good[:, :1], 250 * PS, 5, 100)
 
 
 def nearest_error(zeros, at):
