@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, merged_transfer,  # noqa: E402
-                            periodic_transfer, settle_edge, start_correction, undisturbed_errors, wake_kick,
-                            wake_phases, wake_recovery, window_error, worst)
+from measure.relock import (band_guess, calibration_band, local_slope, periodic_transfer, settle_edge,  # noqa: E402
+                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
+                            window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -71,12 +71,9 @@ TRANSFER_CYCLES = 2
 END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
-# The model interpolates the transfer linearly, and with stage 0's points alone the chord through the
-# null read 3.5 to 8.0 mV/ps at tt depending on where the points fell. Stage 1's sampler lags by an
-# eighth of a period and fills in between, and the table the fit keeps is a sum of odd harmonics
-# through all the points (doc/notes/relock-transfer-fit.md).
-TRANSFER_STAGES = (0, 1)
-TRANSFER_GAP = 1e-12         # s, closer points are averaged
+# The model interpolates the transfer linearly, and the chord through the null between the points
+# either side read 3.5 to 8.0 mV/ps at tt depending on where they fell. The fit keeps a sum of odd
+# harmonics through the points instead (doc/notes/relock-transfer-fit.md).
 TRANSFER_HARMONICS = 5
 TRANSFER_STEPS = 48          # points of the kept table over one period
 TRANSFER_RESIDUAL = 10e-3    # V rms about the fit, beyond which the points do not make one smooth curve
@@ -84,8 +81,7 @@ TRANSFER_RESIDUAL = 10e-3    # V rms about the fit, beyond which the points do n
 # crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
 RUN_TAIL = 0.4e-9
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)", "v(xvco.start)",
-              "v(xsamp1.isop)", "v(xsamp1.ison)", "v(hold1p)", "v(hold1n)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)", "v(xvco.start)"]
 
 # KICK AT WAKE
 # Two copies of the pump side of pll_core share one run: one closes iso after the specification's
@@ -638,18 +634,9 @@ def wake_figures(table, vdd, where):
         raise RelockError(f"the wake run's recovery (see {where}): {error}") from None
 
     # SAMPLER TRANSFER
-    stages = []
-    for stage in TRANSFER_STAGES:
-        stage_iso = table.column(f"v(xsamp{stage}.isop)") - table.column(f"v(xsamp{stage}.ison)")
-        stage_held = table.column(f"v(hold{stage}p)") - table.column(f"v(hold{stage}n)")
-        zeros = crossings(t, stage_iso, 0.0, "rising")
-        try:
-            errors = undisturbed_errors(samples[first:], zeros[zeros > ring_on[0] + 0.5e-9], SWITCH_GUARD)
-        except MeasureError as error:
-            raise RelockError(f"the wake run's stage {stage} errors (see {where}): {error}") from None
-        stages.append(list(zip(errors, np.interp(samples[first:] + fitting.HELD_SETTLE, t, stage_held))))
+    held_at = np.interp(samples[first:] + fitting.HELD_SETTLE, t, held)
     try:
-        transfer, residual = periodic_transfer(merged_transfer(stages, TRANSFER_GAP), period, TRANSFER_HARMONICS,
+        transfer, residual = periodic_transfer(list(zip(sample_error, held_at)), period, TRANSFER_HARMONICS,
                                                TRANSFER_STEPS)
     except MeasureError as error:
         raise RelockError(f"the wake run's sampler transfer (see {where}): {error}") from None

@@ -125,32 +125,6 @@ def undisturbed_errors(samples, zeros, guard, count=4):
     return errors
 
 
-def merged_transfer(stages, least_gap):
-    """One sampler transfer from the (error, held) points of several identical samplers, sorted by
-    error. Each sampler's errors are taken against its own stage's crossings, so stages a fraction
-    of the point spacing apart fill in between each other's points. Points closer than `least_gap`
-    in error are averaged into one, since interpolating between them would give a false slope."""
-    if not stages or not least_gap > 0:
-        raise MeasureError("the transfer needs one sampler or more and a positive least gap")
-    points = []
-    for stage in stages:
-        stage = np.asarray(stage, dtype=float)
-        if stage.ndim != 2 or stage.shape[1] != 2 or stage.shape[0] < 2:
-            raise MeasureError("each sampler needs two (error, held) points or more")
-        if not np.all(np.isfinite(stage)):
-            raise MeasureError("a transfer point is not finite")
-        points += [(float(error), float(held)) for error, held in stage]
-    points.sort()
-    groups = [[points[0]]]
-    for point in points[1:]:
-        if point[0] - groups[-1][-1][0] < least_gap:
-            groups[-1].append(point)
-        else:
-            groups.append([point])
-    return [[float(np.mean([error for error, _ in group])), float(np.mean([held for _, held in group]))]
-            for group in groups]
-
-
 def periodic_transfer(points, period, harmonics, count):
     """The sampler transfer as a least-squares sum of the odd harmonics up to `harmonics` of the ring
     frequency, sampled at `count` even steps over one period from -period/2, and the rms residual
@@ -169,7 +143,9 @@ def periodic_transfer(points, period, harmonics, count):
     if points.shape[0] < 2 * len(orders) + 2:
         raise MeasureError(f"{points.shape[0]} transfer points for {2 * len(orders)} terms, "
                            f"{2 * len(orders) + 2} needed")
-    if np.any(np.abs(points[:, 0]) > period / 2):
+    # Errors from the nearest crossing lie within half a period of the local one, which can differ a
+    # little from `period`.
+    if np.any(np.abs(points[:, 0]) > 0.6 * period):
         raise MeasureError("a transfer point lies more than half a period from its crossing")
 
     def terms(errors):

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope,  # noqa: E402
-                            merged_transfer, periodic_transfer, settle_edge, start_correction,
-                            undisturbed_errors, wake_kick, wake_phases, wake_recovery, window_error, worst)
+                            periodic_transfer, settle_edge, start_correction, undisturbed_errors, wake_kick,
+                            wake_phases, wake_recovery, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -173,35 +173,6 @@ def test_undisturbed_errors_short_or_garbled_input_fails():
         undisturbed_errors([np.nan], zeros, 20 * PS)
     with pytest.raises(MeasureError):
         undisturbed_errors([zeros[12]], zeros[::-1], 20 * PS)
-
-
-# MERGED TRANSFER
-def test_merged_transfer_interleaves_the_stages():
-    stage0 = [(-20 * PS, -0.10), (0.0, 0.0), (20 * PS, 0.10)]
-    stage1 = [(10 * PS, 0.06), (-10 * PS, -0.06)]
-    merged = merged_transfer([stage0, stage1], 1 * PS)
-    assert [round(error / PS, 6) for error, _ in merged] == [-20, -10, 0, 10, 20]
-    assert [held for _, held in merged] == [-0.10, -0.06, 0.0, 0.06, 0.10]
-    assert merged_transfer([stage1, stage0], 1 * PS) == merged
-
-
-def test_merged_transfer_averages_points_too_close():
-    merged = merged_transfer([[(0.0, 0.0), (20 * PS, 0.1)], [(0.5 * PS, 0.02), (30 * PS, 0.12)]], 1 * PS)
-    assert merged[0] == pytest.approx([0.25 * PS, 0.01])
-    assert [row[0] for row in merged[1:]] == [20 * PS, 30 * PS]
-
-
-def test_merged_transfer_short_or_garbled_input_fails():
-    with pytest.raises(MeasureError):
-        merged_transfer([[(0.0, 0.0)]], 1 * PS)
-    with pytest.raises(MeasureError):
-        merged_transfer([[(0.0, 0.0), (np.nan, 0.1)]], 1 * PS)
-    with pytest.raises(MeasureError):
-        merged_transfer([[(0.0, 0.0, 1.0), (1.0, 0.1, 1.0)]], 1 * PS)
-    with pytest.raises(MeasureError):
-        merged_transfer([], 1 * PS)
-    with pytest.raises(MeasureError):
-        merged_transfer([[(0.0, 0.0), (20 * PS, 0.1)]], 0.0)
 
 
 # PERIODIC TRANSFER
