@@ -23,12 +23,12 @@ temperature. Nothing is read from an earlier run or a committed fit.
 |---|---|---|
 | vmid | bias block, operating point | the voltage the band search presets |
 | band | benches/ring.py's deck (2.4 ns a run) at vmid, two probe bands and then the pair around 4.0 GHz | the band the search keeps: of the highest band that runs slow and the one above, the nearer to 4.0 GHz |
-| vctrl and slope | the same deck on that band, by secant to within 1 MHz of 4.0 GHz, and a point 15 mV to the side where none lies within 30 mV | the lock voltage, the tuning curve and its slope there |
+| vctrl and slope | the same deck on that band, by secant to within 3 MHz of 4.0 GHz, and a point 15 mV to the side where none lies within 30 mV | the lock voltage, the tuning curve and its slope there |
 | leakage | model/fit.py's leak_body (loop_filter, gm_pump, fll_pump, sampler and bias, 10 us with iso set and vctrl held at the lock voltage) with the stopped ring_vco added on the held node | filter.leak and vmid in standby |
 | filter leakage | model/fit.py measure_leak as it stands, without the ring | printed beside the leak, for comparison |
 | kick at wake | two copies of loop_filter, gm_pump, fll_pump, sampler and bias wired as in pll_core in one run, held in standby from the lock voltage with vctrl free, iso cleared through a kit INVxp67 after 10 us and after 100 us | the step of vctrl as iso closes, and the pump node against vctrl just before |
 | wake run | ring, samplers, null comparator, gm_pump, buffers, dummies and divider as in pll_core (no lane inputs), vctrl held by a source, the reference through pll_core's input inverters, and the loop bench's copy of the wake steps (wake_start.sv) on the same bridges and kit drivers | the ring's frequency in each reference cycle after its start, the error of every sample, the phase the model starts from, sampler transfer, sampling delay, divider delay, ring amplitude, where the divider's release lands |
-| blocks | model/fit.py measure_pump and measure_pfd at a 4 ps largest step (again at 2 ps if a deck fails at 4 ps), measure_null, measure_fll | the rest of the fit |
+| blocks | model/fit.py measure_pump at a 6 ps largest step and measure_pfd at 4 ps (each again at the finer steps if it fails), measure_null, measure_fll | the rest of the fit |
 
 The kick is the signed extreme of vctrl within 2 ns (about R C2) after iso falls, from its value
 0.1 ns before the edge, since the iso driver's input edge already couples onto vctrl
@@ -37,21 +37,28 @@ at steps far above its time constant. The second copy's 100 us let the pump node
 (about 40 us at ss). At -40 and 25 C it is still moving by fA-scale currents after 100 us, so the bench
 prints its drift over the last tenth of each standby.
 
-In the wake run the copy takes wake on the first reference edge and starts the ring 1 ns later.
-The ring leaves its forced state (ph2n held at vdd while ring_en is low), and every buffer and dummy
-coupling leaves standby charged to that state. The next edge, one reference period on, carries the
+In the wake run the copy takes wake on the first reference edge, at 0.25 ns, and starts the ring
+0.3 ns later. The operating point is the forced ring, so nothing needs to settle before. The ring
+leaves its forced state (ph1n held at vdd while ring_en is low, through ring_vco's start buffer),
+and every buffer and dummy coupling leaves standby charged to that state. The next edge, one reference period on, carries the
 first pumped sample, found from the pump's own pulse (doc/notes/relock-wake-run.md). Twelve more
 edges, two ring periods plus a twelfth apart, give the sampler transfer
 (doc/notes/relock-transfer-spacing.md). A last edge follows three reference periods after the ring's
-start edge (12 ns, about eight time constants of the couplings), and its sample is the end of the
-run.
+start edge (12 ns, about eight time constants of the couplings), and its sample is the last. The
+run goes on 0.4 ns past that edge, because the sample's own switch charge can push the isolation
+stage's next crossing beyond 0.3 ns, and a sample with no crossing after it is dropped.
 
 Every error is the sampling instant less the nearest rising crossing of the isolation stage, as in
 the model's sampler transfer, but the crossing is carried on from those at least 20 ps before the
 sample (measure/relock.py undisturbed_errors). A sample's own switch charge moves the crossings
 that follow it closely, while the held value was taken before, so the crossing nearest the sample
 would misplace a sample that lands just ahead of it (doc/notes/relock-wake-run.md). The transfer is
-built from the same errors.
+built from the same errors and the held values 50 ps after each sampling edge. The fit keeps a
+least-squares sum of the first, third and fifth harmonics of the ring frequency through those 14
+points, at 48 even steps over a period, because the model interpolates the table linearly and the
+chord between the raw points either side of the null moved the loop gain by up to a factor of 2.3
+from run to run (doc/notes/relock-transfer-fit.md). The bench prints the points' rms residual about
+the fit and fails above 10 mV.
 
 The bench prints the ring's frequency in each of the three reference cycles after the ring's start
 (the first counted from 0.8 ns after ring_en rises) and the error of every sample from the first
