@@ -89,9 +89,9 @@ Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 * The logic's pin driver cannot swing Nstart's 240 gates quickly: ring_en rose over 130 to 220 ps,
 * and the ring left its forced state near the top of that edge, 38 ps later at 125 C than at -40 C
 * at tt. Two inverters of our own give the gate an edge of 10 to 20 ps.
-Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=3 $ slow on purpose: the enabling edge, whose delay sets the wake phase (at ss and -40 C, 2, 4 and 12 fins woke 3 ps early, 8 and 13 ps late)
+Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=3 $ weak on purpose: the enabling edge, whose delay sets the wake phase (doc/notes/relock-start-buffer.md)
 Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8 $ standby entry, not timed
-Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=40 $ loads the enabling edge with Nstart1_n: 24 fins woke 4 ps later at ss
+Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=40 $ also loads the enabling edge: 24 fins woke 4 ps later at ss and -40 C
 Nstart2_p start start_b vdd vdd pmos_lvt l=20n nfin=48 $ a fifth of Nstart's gate
 Cw_start_b start_b vss {0.15f*wire}
 Cw_start start vss {0.15f*wire}
