@@ -210,10 +210,10 @@ stage's nearest crossing, which the zero-charge point follows by 7 to 20 ps):
 | tt | -58.82 ps | 5.41 ps |
 | ff | -60.50 ps | 3.16 ps |
 
-Holding ph2n starts the ring a quarter period on and moves the sample 63.7 to 68.1 ps later. The
-full runs above put every wake phase within 32.18 ps of the zero-charge point with ph2n. Holding
-ph3n would move every phase by about one more eighth of a period (31 ps) and take ss at 25 C and tt
-at -40 C to about 30 ps late, so ph2n is kept.
+Holding ph2n starts the ring a quarter period on and moves the sample 63.7 to 68.1 ps later. Since
+then ring_vco drives Nstart through a start buffer of its own, which starts the ring about 60 ps
+sooner and shrinks its drift with temperature, and holds ph1n, an eighth of a period back
+(doc/notes/relock-start-buffer.md).
 
 ## Cost
 

@@ -62,7 +62,7 @@ lands 11.8 ps early. At tt and 125 C the first-sample rule gives -31.34 ps (1a0e
 - The block decks at a 4 ps step (6a4a57d) leave the cycles at ss as they were and err_ps within
   0.03 ps.
 
-## Fix, not made
+## Proposed fix
 
 The wake phase is the delay from the reference edge to the ring's first crossing after ring_en
 (the logic's output, ring_en's driver and the release of the forced state) against the delay to the
@@ -82,3 +82,6 @@ the samplers' clock, would put that span at about -22 to +21 ps:
 The 43 ps span itself comes from the start delay's temperature drift, about 30 ps from -40 to 125 C
 at tt, which a fixed delay does not follow. The samplers' clock and the ring's start would have to
 come from matched paths for that.
+
+The start buffer in ring_vco makes the first part of this fix and shrinks the drift, and
+doc/notes/relock-start-buffer.md gives its figures.
