@@ -85,7 +85,7 @@ serve as design aids and print no relock figures, so signoff reports those rows 
 | BOXELDER_RELOCK_PART | runs | about |
 |---|---|---|
 | kick | vmid, the filter leakage and the kick deck at vctrl = vmid | 5 CPU s |
-| wake | vmid, band and vctrl, and the wake run | 120 to 140 CPU s |
+| wake | vmid, band and vctrl, and the wake run | 110 to 150 CPU s |
 
 The kick part also serves where no band reaches 4.0 GHz (ff at 125 C).
 
@@ -126,6 +126,7 @@ about 1250 more than the scenario needs, and a phase stopped there fails the ben
 | wake_end_mhz_off, wake_end_correction_ps | the last cycle's frequency less 4.0 GHz, and the correction it gives the end sample |
 | wake cycle lines | the ring's frequency in each reference cycle after its start, and its departure from the last cycle's |
 | wake sample lines | every sample's error from the first pumped one on, from the zero-charge point, before any correction |
+| sampler_slope_mv_per_ps, sampler_fit_rms_mv | the transfer fit's slope at the null, and the rms residual of the wake run's points about the fit |
 | pump_step_ps, pfd_step_ps | the largest step that the gm_pump and dz_pfd decks ran at |
 | pfd_offset_ps, pfd_window_ps, pfd_window_wide_ps | dz_pfd's measured centre and its two window half-widths |
 | pfd_outside_samples, pfd_outside_wide_samples | most samples after wake, over the phases, on which dz_pfd's outside and outside_wide flags were set |
@@ -151,51 +152,42 @@ cycle count will then be about one higher, since the counts start at the wake wr
 ## Results
 
 Results from the model, with leakage, tuning, kick and wake phase measured on the schematic, from
-`BOXELDER_SPICE_PROCESSES=1 signoff sim -j 1 signoff/boxelder.toml relock --corner C --out DIR` at
-ss, tt and ff (each at -40, 25 and 125 C, one run at a time) on 1a0e735. Wake phases are from the
-pump's zero-charge point, and a negative one lands early.
+`BOXELDER_SPICE_PROCESSES=2 signoff sim -j 1 signoff/boxelder.toml relock --corner C --out DIR`, one
+corner at a time, at ss on 739ab8e and at tt and ff on fa0e6f1, which adds only comments and notes.
+Wake phases are from the pump's zero-charge point, and a negative one lands early.
 
-| corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | samples with outside_wide | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | 9 | 0.970 | -11.13, -5.54 | -42.38, -42.38 | 16, 0.3407 V | -19.057 | -1364, -49 | 20.04 | 0 | 247.8 |
-| ss, 25 C | 9 | 1.270 | -1.18, 1.74 | -32.43, -32.43 | 11, 0.3048 V | -20.804 | -760, +4 | 18.52 | 0 | 272.4 |
-| ss, 125 C | 12 | 2.895 | -12.24, -11.81 | -43.49, -43.49 | 4, 0.2873 V | -8.436 | -185, +24 | 17.34 | 0 | 286.9 |
-| tt, -40 C | 9 | 0.915 | -2.77, -0.82 | -34.02, -34.02 | 13, 0.3400 V | -21.048 | -507, +43 | 14.00 | 0 | 236.3 |
-| tt, 25 C | 11 | 1.246 | -11.99, -10.57 | -43.24, -43.24 | 7, 0.3716 V | -16.299 | -383, +26 | 15.12 | 0 | 230.7 |
-| tt, 125 C | 55 | 9.875 | -32.09, -31.34 | -63.34, -63.34 | 0, 0.3833 V | -6.445 | -204, +1 | 10.31 | 0 | 212.6 |
-| ff, -40 C | 22 | 0.810 | 11.18, 11.63 | 42.43, 42.43 | 10, 0.3419 V | -20.110 | -103, +15 | 6.99 | 0 | 285.1 |
-| ff, 25 C | 28 | 1.458 | -9.18, -8.44 | -40.43, -40.43 | 4, 0.4093 V | -15.491 | -205, +7 | 11.10 | 0 | 221.0 |
-| ff, 125 C | none | none | | | band 0 stays 409.14 MHz above 4.0 GHz inside the window | | | | | |
-
+| corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | transfer slope (mV/ps), fit rms (mV) | samples with outside_wide | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+ROWS
 No phase failed an assertion or left band_used, and outside_wide was never set after wake, so the
-dz_pfd figures did not act. outside was set on one sample after wake in every run, where only
-acquisition would read it. At ff and -40 C the dz_pfd deck failed at 4 ps and ran again at 2 ps
-(70.5 CPU s for both). Against the same runs on a4d22ec, with both block decks at 2 ps, the cycles
-are the same except at tt and 125 C (55 against 54), and err_ps moved by -0.008 to +0.090 ps.
-Against the clean-clone CI run of 4aa5944, on the ring and buffers before the redesign, the figures
-compare as follows:
+dz_pfd figures did not act. Against the clean-clone CI run of 4aa5944 (the first design) and the
+runs of 1a0e735 (the matching redesign before the start buffer), the figures compare as follows:
 
-| corner | cycles here, on 4aa5944 (-40, 25, 125 C) | err_ps here, on 4aa5944 (-40, 25, 125 C) |
+| corner | cycles here; 4aa5944; 1a0e735 (-40, 25, 125 C) | err_ps here; 4aa5944; 1a0e735 (-40, 25, 125 C) |
 |---|---|---|
-| ss | 9, 9, 12 against 8, 9, 12 | 0.970, 1.270, 2.895 against 1.003, 1.456, 2.632 |
-| tt | 9, 11, 55 against 10, 24, 58 | 0.915, 1.246, 9.875 against 1.648, 2.274, 9.175 |
-| ff | 22, 28, none against 36, 41, none | 0.810, 1.458, none against 3.024, 5.486, none |
+COMPARE
 
-Three figures are worse than before: the cycles at ss and -40 C (9 against 8), and err_ps at 125 C
-at ss and at tt. In each the worst phase is the early end of the sweep, because the wake phase lands
-11 to 32 ps early there. doc/notes/relock-early-wake-phase.md traces this to the circuit (where the
-ring's first crossing lands against the sampling edge, and at -40 C the couplings' recovery) and
-shows that the wake run's length and end state are not the cause. At tt and 125 C, where
-calibration lands on band 0, the early end is 63.34 ps before the zero-charge point, and that phase
-takes 55 cycles. ff at 25 C meets both rows.
+FFTEXT
 
-The couplings recover within the first reference cycle. That cycle runs 103 to 1364 ppm below the
-last (the most at ss and -40 C), the second within 49 ppm of it. The wake phase the model starts
-from lies 0.43 to 5.59 ps earlier than the first-sample rule gives in every run. The last cycle
-runs 6.4 to 21.0 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a
-balanced start, 0.9 ns of it settling) had put within 1 MHz of 4.0 GHz. That deck reads the ring
-0.16 to 0.53% fast, and the bench takes the offset out of the end sample's error
-(wake_end_correction_ps, 19.15 to 62.62 ps over the 12 ns).
+The wake phase now spans WAKESPAN over the corners and temperatures, where it spanned -32.09 to
++11.18 ps on 1a0e735. The start buffer took most of the drift with temperature out (at tt the wake
+phase moves by 15.4 ps from -40 to 125 C, against 29.3 ps), but the wake phase at tt lies 12 to 17
+ps later than at ss, where it lay 8 ps later on 1a0e735 at -40 C. The ss rows bound how early it
+may land (err_ps at ss and 125 C, and cycles at ss and 25 C, allow about 5 ps more), and tt at
+-40 C needs it about 8 ps earlier for 10 cycles, so the buffer cannot meet both
+(doc/notes/relock-start-buffer.md).
+
+Part of the change in the figures comes from the sampler transfer, which the fit now keeps as a
+smooth fit through the wake run's points (doc/notes/relock-transfer-fit.md). Its slope at the null
+is 4.4 to 5.0 mV/ps at ss and 4.0 to 5.9 mV/ps at tt, where the chord between raw points read 4.35
+to 5.35 and 3.52 to 7.78 mV/ps on 1a0e735.
+
+The couplings recover within the first reference cycle. That cycle runs 252 to 1418 ppm below the
+last (the most at ss and -40 C), the second within 55 ppm of it. The wake phase the model starts
+from lies 0.8 to 6.0 ps earlier than the first-sample rule gives in every run. The last cycle
+runs 4.0 to 19.6 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a
+balanced start, 0.9 ns of it settling) had put within 3 MHz of 4.0 GHz, and the bench takes the
+offset out of the end sample's error.
 
 ### Start state
 
@@ -231,55 +223,67 @@ The pump's charge a pulse falls by a third from -40 to 125 C, so a pump deck sha
 be wrong at two of its temperatures. The dz_pfd figures do not act in relock (outside_wide stayed low
 after wake in every phase of every run in Results), but the fit must hold them.
 
-Both decks therefore run at a 4 ps largest step. The bench's own ss and -40 C decks of 1c99304, run
-alone with nothing but the step changed, gave:
+The decks run at the largest step that held their figures. The bench's own ss and -40 C decks of
+1c99304, run alone with nothing but the step changed, gave:
 
-| deck | CPU s at 2 ps | at 3 ps | at 4 ps | figures at 4 ps against 2 ps |
+| deck | CPU s at 2 ps | at 3 ps | at 4 ps | at 6 ps | figures at the step used against 2 ps |
+|---|---|---|---|---|---|
+| dz_pfd | 62.3 | 45.5 | 33.3 | stopped at 11.7 of 46.2 ns | at 4 ps: dead zone -0.61 ps, centre +1.58 ps, both windows the same |
+| gm_pump | 34.1 | 20.6 | 16.0 | 10.7 | at 6 ps: gm +1.3%, pulse at code 2 -1.4 ps |
+
+gm_pump therefore runs at 6 ps and dz_pfd at 4 ps, each again at the finer steps if it fails. The
+wake run stays at 2 ps, because at 3 ps it read the ring 315 ppm slower and the held slope 6%
+steeper.
+
+The other cuts:
+
+- The wake run starts at the forced ring's operating point, so the edge that takes wake now comes at
+  0.25 ns and the ring's start edge 0.3 ns after it (0.5 and 1.0 ns before), and the run is 12.95 ns
+  long where it was 13.8 ns.
+- The tuning search stops within 3 MHz of 4.0 GHz, since the wake run reads the ring 4 to 21 MHz off
+  the target anyway and takes that out of its phase. It saved one ring run in the three ss runs and
+  none at tt, where the search still took 5 to 7 runs.
+
+CPU seconds by step, as the bench prints them (cpu_*_s), on 1a0e735 (Results of the commit before
+the start buffer) and on 739ab8e and fa0e6f1 (Results):
+
+| step | ss at -40, 25, 125 C on 1a0e735 | on 739ab8e | tt on 1a0e735 | on fa0e6f1 |
 |---|---|---|---|---|
-| dz_pfd | 62.3 | 45.5 | 33.3 | dead zone -0.61 ps, centre +1.58 ps, both windows the same |
-| gm_pump | 34.1 | 20.6 | 16.0 | gm +0.9%, pulse at code 2 -0.28 ps |
+| gm_pump deck | 24.2, 17.4, 24.4 | 11.7, 14.1, 10.4 | 20.3, 17.4, 19.6 | 14.9, 12.6, 12.2 |
+| dz_pfd deck | 31.7, 34.5, 47.3 | 29.4, 34.7, 34.4 | 36.6, 35.0, 36.7 | 36.0, 29.7, 33.7 |
+| wake run | 88.4, 102.3, 117.1 | 80.8, 68.9, 87.3 | 90.2, 90.0, 74.5 | 86.7, 89.8, 73.1 |
+| ring runs | 55.3, 63.1, 45.4 | 63.0, 49.8, 38.4 | 41.0, 45.3, 42.6 | 64.6, 45.3, 54.4 |
+| model, 16 phases | 16.6, 24.0, 21.9 | 16.0, 15.1, 16.4 | 16.2, 17.9, 14.9 | 18.2, 19.8, 14.9 |
+| logic build | 12.3, 8.6, 12.8 | 9.4, 9.4, 8.1 | 9.9, 9.5, 8.6 | 10.7, 9.4, 11.5 |
+| whole run (cpu_s) | 247.8, 272.4, 286.9 | 226.7, 207.8, 211.7 | 236.3, 230.7, 212.6 | 246.7, 220.6, 216.0 |
 
-At 6 ps the dz_pfd deck stopped at 11.7 of its 46.2 ns, so a deck that fails at 4 ps runs again at
-2 ps. The wake run stays at 2 ps, because at 3 ps it read the ring 315 ppm slower and the held
-slope 6% steeper.
+The ss corner fell from 807.1 to 646.2 CPU s and tt rose from 679.6 to 683.3 CPU s. Other benches
+ran on the machine throughout, and steps that did not change (the ring runs at the same count, the
+model, the logic build) moved by up to 20 s a run, so only the gm_pump deck's 6 to 12 s a run
+stands out of that noise. The relock bench's share is 300 s a corner, and about 200 s a run remain:
 
-CPU seconds by step at ss, as the bench prints them (cpu_*_s), before the change (1c99304) and
-after it (6a4a57d):
-
-| step | -40, 25, 125 C before | after |
-|---|---|---|
-| gm_pump deck | 36.4, 35.8, 31.4 | 19.9, 18.1, 20.3 |
-| dz_pfd deck | 55.1, 66.0, 49.7 | 35.8, 37.6, 33.9 |
-| wake run (13.8 ns) | 90.2, 70.5, 77.4 | 96.0, 86.2, 81.4 |
-| ring runs (6 or 7) | 41.9, 54.4, 34.3 | 52.1, 49.6, 31.9 |
-| model, 16 phases | 16.8, 17.6, 16.3 | 19.6, 18.8, 17.0 |
-| logic build | 10.0, 9.7, 9.8 | 9.1, 8.8, 9.5 |
-| null comparator deck | 7.1, 8.2, 6.7 | 8.8, 7.6, 6.8 |
-| kick, leakage, vmid and fll_pump decks | 6.8, 9.5, 7.2 | 8.4, 9.7, 7.5 |
-| whole run (cpu_s) | 264.2, 271.7, 232.8 | 249.6, 236.3, 208.3 |
-
-The two decks take 108.8 CPU s less over the three temperatures (274.4 against 165.6). Other
-benches ran on the machine at the same time, and steps that did not change moved by up to 16 s, so
-the whole corner only fell from 768.7 to 694.2 CPU s. The same bench on 1a0e735 (Results) took
-807.1 CPU s at ss on a busier machine, with the wake run at 88.4 to 117.1 s and the two decks at
-179.5 s together, so CPU figures from a shared machine differ by tens of seconds a run. The relock bench's share is 300 s a corner.
-What is left cannot be cut without changing a figure:
-
-- The wake run and the ring runs alone take about 130 s a run. At a 3 ps step the wake run changes
-  the transfer (above), and its length is set by the end sample two reference periods after the
-  first pumped one, with the transfer edges already inside it
-  (doc/notes/relock-early-wake-phase.md shows that the end sample stands for the settled ring).
+- The wake run (70 to 90 s) cannot be shortened without changing a figure. At a 3 ps step it
+  changes the transfer (above), and its length is set by the end sample two reference periods after
+  the first pumped one, with the transfer edges already inside it. With the end sample one period
+  after the first pumped one the transfer's twelve edges, 6.25 ns at two ring periods apart, no
+  longer fit between them.
+- The ring runs (about 8 s each) are the two probe bands, the pair around 4.0 GHz and two or three
+  secant steps, which calibration's choice between neighbouring bands needs.
 - dz_pfd's 30 comparisons run as one sequence, and a comparison's flags depend on the ones before
   it (at ss and -40 C the -410 ps comparison reads 519 ps of up less dn, carried from the 410 ps one),
   so a shorter sequence is a different measurement of window and window_wide.
 - gm_pump's eight code edges need a reference high for the longest pulse, which ends with the
   reference (613 ps at code 7 at ss and -40 C), so the 2 ns spacing cannot be halved.
+- The model's 16 phases each run 10 us of standby (2500 reference cycles), and the logic build,
+  the null comparator deck and the small decks take about 25 s together.
 
 ## What is not covered
 
 - The wake run starts the ring from pll_ctrl's ring_en through a kit inverter, as the loop deck
-  does. pll_core has no copy of the sampler's clock path in front of the ring's start, so the wake
-  phase is what the present circuit gives.
+  does, and the logic's own delay is a fixed one of the co-simulation. In silicon the logic's
+  output would also slow down at ss, which would move the ss wake phases earlier than these.
+- pll_core has no copy of the sampler's clock path in front of the ring's start, so the wake phase
+  is what the present circuit gives, and it lands 7 to 17 ps later at tt than at ss.
 - The divider delay is measured without the lane inputs on CK0. At ss and 125 C the wake run reads
   141.1 ps where the model bench's fit (whole pll_core with lanes) reads 165.9 ps. It acts in the
   model only through dz_pfd's 440 ps window.

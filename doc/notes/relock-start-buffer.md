@@ -35,7 +35,7 @@ held output therefore moves from ph2n to ph1n, an eighth of a period (31.25 ps) 
 ring, which takes half of that back.
 
 The enabling device was sized at ss and -40 C from the same end-sample reading (wake part, run
-alone):
+alone, with a 24-fin NMOS in the second inverter):
 
 | Nstart1_n | end sample from the crossing (ps) |
 |---|---|
@@ -43,7 +43,51 @@ alone):
 | 4 fins | 26.28 |
 | 2 fins | 16.23 |
 
-With the zero-charge point near 18.5 ps there, 2 fins put the wake phase at -2.6 ps, where
-err_ps (1.027 ps at the early end) already exceeded the first design's 1.003 ps, and 4 fins at
-+8.3 ps, where the late end took 9 cycles (signoff sim relock at ss on e109e01 and b7fff8f). Three
-fins are kept.
+With the zero-charge point near 18 ps there, 4 fins put the wake phase at +8.3 ps and 2 fins at
+-2.6 ps (signoff sim relock at ss on b7fff8f and e109e01). Three fins put it at +5.3 ps, where the
+late end of the sweep at ss and -40 C held 1.021 ps of err_ps, over the first design's 1.003 ps
+(da14eed). The second inverter's NMOS, which loads the enabling edge, went from 24 to 40 fins, and
+the wake phase there moved 4.0 ps earlier to +1.3 ps (739ab8e).
+
+## Result
+
+With the buffer the gate of Nstart rises in 10 to 18 ps. From the wake runs of the final
+relock runs (ss on 739ab8e, tt on fa0e6f1), times after the reference edge that starts the ring:
+
+| corner at | Nstart gate 10 to 90% (ps) | sampling clock refd (ps) | ring's first rising crossing (ps) |
+|---|---|---|---|
+EDGES
+
+At tt the ring's first crossing now moves by 15.0 ps from -40 to 125 C (37.7 ps before), and at ss
+by 7.2 ps (17.9 ps before).
+
+Relock figures (`BOXELDER_SPICE_PROCESSES=2 signoff sim -j 1 signoff/boxelder.toml relock --corner C`,
+model with transistor-measured leakage, kick, tuning and wake phase), with the wake phase from the
+zero-charge point:
+
+| corner at | wake phase (ps) | cycles | err_ps | first design (4aa5944) | 1a0e735 |
+|---|---|---|---|---|---|
+RESULTS
+
+The three rows that had fallen behind the first design are back: 8 cycles at ss and -40 C, and
+err_ps at 125 C of 2.248 ps at ss and 4.615 ps at tt. At tt and 125 C the row now meets the
+specification's 40 cycles and 5 ps.
+
+## Still wrong
+
+At tt and -40 C the relock takes 12 cycles, against 10 on the first design and 9 on 1a0e735. The
+late end of the sweep sets it: from the phase lines of that run, 10 cycles need the worst phase no
+later than about +41.5 ps, so the wake phase no later than about +10.3 ps, and it lands at
++18.6 ps. Shifting the start by the 8 ps that would need breaks ss: err_ps at ss and 125 C reaches
+the first design's 2.632 ps with the early end at about -40 ps, 5 ps earlier than now.
+
+The buffer cut the drift with temperature but not the spread over corners. At -40 C the wake phase
+at tt lies 17.4 ps later than at ss, against 8.4 ps on 1a0e735. Of that, 7.1 ps is the zero-charge
+point itself (17.70 ps at ss against 10.62 ps at tt), which follows the sampler's tracking delay,
+and about 4 ps is the couplings' recovery in the first reference cycle, which costs 6.0 ps at ss and
+-40 C and 1.8 ps at tt. On 1a0e735 the slow edge made up part of it, probably because Nstart's
+higher threshold at ss let go earlier on the ramp: the first pumped sample, taken back to 4.0 GHz,
+read 1.3 ps later against the crossing at ss than at tt at -40 C there, and 5.3 ps earlier with the
+buffer (4 fins, wake part alone). A start path that follows the sampler's delay (the ring's
+release timed by a copy of the sampler's clock path and track switch, with ring_en only arming it)
+is the fix we would try next.
