@@ -88,7 +88,7 @@ Ndummy3n ph3n vdd vdd vdd pmos_slvt l=20n nfin=240
 * START BUFFER
 * The logic's pin driver cannot swing Nstart's 240 gates quickly: ring_en rose over 130 to 220 ps,
 * and the ring left its forced state near the top of that edge, 38 ps later at 125 C than at -40 C
-* at tt. Two inverters of our own give the gate an edge of 10 to 20 ps.
+* at tt. Two inverters of our own give the gate an edge of 10 to 18 ps.
 Nstart1_n start_b ring_en vss vss nmos_lvt l=20n nfin=3 $ weak on purpose: the enabling edge, whose delay sets the wake phase (doc/notes/relock-start-buffer.md)
 Nstart1_p start_b ring_en vdd vdd pmos_lvt l=20n nfin=8 $ standby entry, not timed
 Nstart2_n start start_b vss vss nmos_lvt l=20n nfin=40 $ also loads the enabling edge: 24 fins woke 4 ps later at ss and -40 C

@@ -158,21 +158,38 @@ Wake phases are from the pump's zero-charge point, and a negative one lands earl
 
 | corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | transfer slope (mV/ps), fit rms (mV) | samples with outside_wide | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-ROWS
+| ss, -40 C | 8 | 0.895 | 1.27, 7.27 | 32.52, 32.52 | 16, 0.3422 V | -19.623 | -1418, -52 | 17.70 | 4.358, 1.14 | 0 | 226.7 |
+| ss, 25 C | 8 | 1.118 | -1.94, 1.42 | -33.19, -33.19 | 11, 0.3088 V | -15.429 | -837, -9 | 17.36 | 4.968, 1.29 | 0 | 207.8 |
+| ss, 125 C | 10 | 2.248 | -3.50, -2.72 | -34.75, -34.75 | 4, 0.2890 V | -7.881 | -258, +19 | 16.98 | 4.391, 4.06 | 0 | 211.7 |
+| tt, -40 C | 12 | 1.382 | 18.63, 20.45 | 49.88, 49.88 | 13, 0.3436 V | -16.371 | -533, +35 | 10.62 | 5.816, 1.43 | 0 | 246.7 |
+| tt, 25 C | 11 | 1.681 | 12.45, 13.82 | 43.70, 43.70 | 7, 0.3744 V | -13.481 | -402, +14 | 10.61 | 5.873, 1.29 | 0 | 220.6 |
+| tt, 125 C | 39 | 4.615 | 3.21, 4.20 | 34.46, 34.46 | 0, 0.3856 V | -4.002 | -252, +1 | 10.90 | 4.026, 4.88 | 0 | 216.0 |
+| ff, -40 C | 30 | 1.493 | 32.00, 32.51 | 63.25, 63.25 | 10, 0.3445 V | -16.754 | -148, +6 | 6.53 | 7.023, 3.01 | 0 | 304.4 |
+| ff, 25 C | 35 | 2.666 | 21.95, 22.83 | 53.20, 53.20 | 4, 0.4111 V | -14.179 | -244, -0 | 6.48 | 6.332, 2.09 | 0 | 258.4 |
+| ff, 125 C | none | none | | | band 0 stays 408.56 MHz above 4.0 GHz inside the window | | | | | | |
+
 No phase failed an assertion or left band_used, and outside_wide was never set after wake, so the
 dz_pfd figures did not act. Against the clean-clone CI run of 4aa5944 (the first design) and the
 runs of 1a0e735 (the matching redesign before the start buffer), the figures compare as follows:
 
 | corner | cycles here; 4aa5944; 1a0e735 (-40, 25, 125 C) | err_ps here; 4aa5944; 1a0e735 (-40, 25, 125 C) |
 |---|---|---|
-COMPARE
+| ss | 8, 8, 10; 8, 9, 12; 9, 9, 12 | 0.895, 1.118, 2.248; 1.003, 1.456, 2.632; 0.970, 1.270, 2.895 |
+| tt | 12, 11, 39; 10, 24, 58; 9, 11, 55 | 1.382, 1.681, 4.615; 1.648, 2.274, 9.175; 0.915, 1.246, 9.875 |
+| ff | 30, 35, none; 36, 41, none; 22, 28, none | 1.493, 2.666, none; 3.024, 5.486, none; 0.810, 1.458, none |
 
-FFTEXT
+Every figure is within the first design's except the cycles at tt and -40 C (12 against 10). At tt
+and 125 C the relock now meets the specification's 40 cycles and 5 ps. At ff, at tt and 25 C and at
+tt and -40 C the figures are worse than on 1a0e735, though still within the first design's, because
+the wake phase there lands 12 to 32 ps late and the late end of the sweep settles more slowly than
+the early end. At ff and -40 C the gm_pump deck failed at 6 ps and the dz_pfd deck at 4 ps, and
+both ran again at the next finer step, and at ff and 25 C the gm_pump deck did the same.
 
-The wake phase now spans WAKESPAN over the corners and temperatures, where it spanned -32.09 to
-+11.18 ps on 1a0e735. The start buffer took most of the drift with temperature out (at tt the wake
-phase moves by 15.4 ps from -40 to 125 C, against 29.3 ps), but the wake phase at tt lies 12 to 17
-ps later than at ss, where it lay 8 ps later on 1a0e735 at -40 C. The ss rows bound how early it
+The wake phase now spans -3.50 ps (ss, 125 C) to +32.00 ps (ff, -40 C) over the corners and
+temperatures, where it spanned -32.09 to +11.18 ps on 1a0e735. The start buffer took much of the
+drift with temperature out (at tt the wake phase moves by 15.4 ps from -40 to 125 C, against 29.3
+ps), but at tt it lands 7 to 17 ps later than at ss, and at -40 C 17.4 ps later where it was 8.4 ps
+later on 1a0e735. The ss rows bound how early it
 may land (err_ps at ss and 125 C, and cycles at ss and 25 C, allow about 5 ps more), and tt at
 -40 C needs it about 8 ps earlier for 10 cycles, so the buffer cannot meet both
 (doc/notes/relock-start-buffer.md).
@@ -182,9 +199,9 @@ smooth fit through the wake run's points (doc/notes/relock-transfer-fit.md). Its
 is 4.4 to 5.0 mV/ps at ss and 4.0 to 5.9 mV/ps at tt, where the chord between raw points read 4.35
 to 5.35 and 3.52 to 7.78 mV/ps on 1a0e735.
 
-The couplings recover within the first reference cycle. That cycle runs 252 to 1418 ppm below the
-last (the most at ss and -40 C), the second within 55 ppm of it. The wake phase the model starts
-from lies 0.8 to 6.0 ps earlier than the first-sample rule gives in every run. The last cycle
+The couplings recover within the first reference cycle. That cycle runs 148 to 1418 ppm below the
+last (the most at ss and -40 C), the second within 52 ppm of it. The wake phase the model starts
+from lies 0.5 to 6.0 ps earlier than the first-sample rule gives in every run. The last cycle
 runs 4.0 to 19.6 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a
 balanced start, 0.9 ns of it settling) had put within 3 MHz of 4.0 GHz, and the bench takes the
 offset out of the end sample's error.

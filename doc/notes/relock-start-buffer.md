@@ -28,7 +28,7 @@ At tt the ring started 37.7 ps later at 125 C than at -40 C, while the sampling 
 
 Two inverters of our own in ring_vco drive Nstart from ring_en. The first inverter's enabling
 device (Nstart1_n) is small on purpose, since its delay sets where the wake phase lands, and the
-second (48-fin PMOS) gives Nstart's gate an edge of 10 to 20 ps. The buffer alone starts the ring
+second (48-fin PMOS) gives Nstart's gate an edge of 10 to 18 ps. The buffer alone starts the ring
 about 60 ps sooner: with ph2n still held, the end sample at tt and -40 C read 71.50 ps from the
 isolation stage's crossing against 11.23 ps on 1a0e735 (wake part of the bench, run alone). The
 held output therefore moves from ph2n to ph1n, an eighth of a period (31.25 ps) earlier on the
@@ -52,22 +52,34 @@ the wake phase there moved 4.0 ps earlier to +1.3 ps (739ab8e).
 ## Result
 
 With the buffer the gate of Nstart rises in 10 to 18 ps. From the wake runs of the final
-relock runs (ss on 739ab8e, tt on fa0e6f1), times after the reference edge that starts the ring:
+relock runs (ss on 739ab8e, tt and ff on fa0e6f1), times after the reference edge that starts the ring:
 
 | corner at | Nstart gate 10 to 90% (ps) | sampling clock refd (ps) | ring's first rising crossing (ps) |
 |---|---|---|---|
-EDGES
+| ss, -40 C | 70 to 82 | 33.1 | 251.6 |
+| ss, 125 C | 75 to 93 | 35.7 | 258.8 |
+| tt, -40 C | 59 to 69 | 26.9 | 240.4 |
+| tt, 125 C | 63 to 79 | 29.1 | 255.4 |
+| ff, -40 C | 51 to 61 | 22.5 | 231.0 |
 
 At tt the ring's first crossing now moves by 15.0 ps from -40 to 125 C (37.7 ps before), and at ss
 by 7.2 ps (17.9 ps before).
 
-Relock figures (`BOXELDER_SPICE_PROCESSES=2 signoff sim -j 1 signoff/boxelder.toml relock --corner C`,
-model with transistor-measured leakage, kick, tuning and wake phase), with the wake phase from the
-zero-charge point:
+Relock figures (`BOXELDER_SPICE_PROCESSES=2 signoff sim -j 1 signoff/boxelder.toml relock --corner C`
+at ss on 739ab8e and at tt and ff on fa0e6f1, the model with leakage, kick, tuning and wake phase
+measured on the schematic), with the wake phase from the zero-charge point. The first design's and
+1a0e735's columns give cycles and err_ps:
 
 | corner at | wake phase (ps) | cycles | err_ps | first design (4aa5944) | 1a0e735 |
 |---|---|---|---|---|---|
-RESULTS
+| ss, -40 C | +1.27 | 8 | 0.895 | 8, 1.003 | 9, 0.970 |
+| ss, 25 C | -1.94 | 8 | 1.118 | 9, 1.456 | 9, 1.270 |
+| ss, 125 C | -3.50 | 10 | 2.248 | 12, 2.632 | 12, 2.895 |
+| tt, -40 C | +18.63 | 12 | 1.382 | 10, 1.648 | 9, 0.915 |
+| tt, 25 C | +12.45 | 11 | 1.681 | 24, 2.274 | 11, 1.246 |
+| tt, 125 C | +3.21 | 39 | 4.615 | 58, 9.175 | 55, 9.875 |
+| ff, -40 C | +32.00 | 30 | 1.493 | 36, 3.024 | 22, 0.810 |
+| ff, 25 C | +21.95 | 35 | 2.666 | 41, 5.486 | 28, 1.458 |
 
 The three rows that had fallen behind the first design are back: 8 cycles at ss and -40 C, and
 err_ps at 125 C of 2.248 ps at ss and 4.615 ps at tt. At tt and 125 C the row now meets the
