@@ -38,7 +38,7 @@ PULSE_CODE = loop_bench.PULSE_CODE
 # TUNING
 PROBE_BANDS = (4, 12)
 NOMINAL_KVCO = 1.7e9         # Hz/V, only for the first step inside the band
-# The wake run reads the ring 6 to 21 MHz below the target at the vctrl found here and takes the
+# The wake run reads the ring 4 to 21 MHz below the target at the vctrl found here and takes the
 # offset out of its phase, so the search stops within 3 MHz rather than the loop bench's 1 MHz.
 TUNE_TOLERANCE = 3.0e6       # Hz
 SIDE_STEP = 0.015            # V, the point added where the search left one side of vctrl empty
@@ -81,7 +81,8 @@ TRANSFER_RESIDUAL = 10e-3    # V rms about the fit, beyond which the points do n
 # crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
 RUN_TAIL = 0.4e-9
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)", "v(xvco.start)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)",
+              "v(xvco.start)"]
 
 # KICK AT WAKE
 # Two copies of the pump side of pll_core share one run: one closes iso after the specification's
@@ -98,6 +99,7 @@ KICK_STEP = 50e-9            # s, largest step
 # steps if it fails there. gm_pump at 6 ps moved gm by +1.3% and the pulse at code 2 by -1.4 ps
 # against 2 ps, and took 10.7 CPU s where 2 ps took 34.1. dz_pfd stopped early at 6 ps, so it
 # starts at 4 ps (33.3 against 62.3 CPU s, its dead zone within 0.6 ps and centre within 1.6 ps).
+# At ff the gm_pump deck fails at 6 ps and runs again at 4 ps.
 PUMP_STEPS = ("6p", "4p", "2p")
 PFD_STEPS = ("4p", "2p")
 
@@ -667,7 +669,8 @@ def wake_figures(table, vdd, where):
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
-            "slope": slope, "transfer_residual": residual, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
+            "slope": slope, "transfer_residual": residual, "delay": delay, "divider_delay": divider_delay,
+            "skew": float(skew)}
 
 
 def divider_release(t, reference, div_rst, ck0, div, level, after):

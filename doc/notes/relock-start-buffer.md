@@ -29,7 +29,8 @@ At tt the ring started 37.7 ps later at 125 C than at -40 C, while the sampling 
 Two inverters of our own in ring_vco drive Nstart from ring_en. The first inverter's enabling
 device (Nstart1_n) is small on purpose, since its delay sets where the wake phase lands, and the
 second (48-fin PMOS) gives Nstart's gate an edge of 10 to 18 ps. The buffer alone starts the ring
-about 60 ps sooner: with ph2n still held, the end sample at tt and -40 C read 71.50 ps from the
+about 60 ps sooner: with ph2n still held and 12 fins on Nstart1_n, the end sample at tt and -40 C
+read 71.50 ps from the
 isolation stage's crossing against 11.23 ps on 1a0e735 (wake part of the bench, run alone). The
 held output therefore moves from ph2n to ph1n, an eighth of a period (31.25 ps) earlier on the
 ring, which takes half of that back.
@@ -44,7 +45,8 @@ alone, with a 24-fin NMOS in the second inverter):
 | 2 fins | 16.23 |
 
 With the zero-charge point near 18 ps there, 4 fins put the wake phase at +8.3 ps and 2 fins at
--2.6 ps (signoff sim relock at ss on b7fff8f and e109e01). Three fins put it at +5.3 ps, where the
+-2.6 ps (signoff sim relock at ss on b7fff8f and e109e01, with the raw-point transfer of the time,
+doc/notes/relock-transfer-fit.md). Three fins put it at +5.3 ps, where the
 late end of the sweep at ss and -40 C held 1.021 ps of err_ps, over the first design's 1.003 ps
 (da14eed). The second inverter's NMOS, which loads the enabling edge, went from 24 to 40 fins, and
 the wake phase there moved 4.0 ps earlier to +1.3 ps (739ab8e).
