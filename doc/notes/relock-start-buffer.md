@@ -87,6 +87,12 @@ The three rows that had fallen behind the first design are back: 8 cycles at ss 
 err_ps at 125 C of 2.248 ps at ss and 4.615 ps at tt. At tt and 125 C the row now meets the
 specification's 40 cycles and 5 ps.
 
+The loop bench places its first sample from its own start run, which goes through the same start
+buffer. `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml loop --corner ss` on 6bdf67c
+(schematic) gave lock_err_ps 3.413, step_mismatch_pct 2.66, spur_dbc -66.75, edge_spur_dbc
+-61.89, power_mw 8.084 and count_err 0, against 3.342, 2.62, -74.21, -61.36, 8.082 and 0 on
+cc10047, in 1313 CPU s. Every figure meets its limit, and the spur is 7.5 dB higher than before.
+
 ## Still wrong
 
 At tt and -40 C the relock takes 12 cycles, against 10 on the first design and 9 on 1a0e735. The
