@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.lock import held_phase_error, sample_skew  # noqa: E402
-from measure.relock import (band_guess, calibration_band, local_slope, settle_edge, start_correction,  # noqa: E402
-                            undisturbed_errors, wake_kick, wake_phases, wake_recovery, window_error, worst)
+from measure.relock import (band_guess, calibration_band, local_slope, periodic_transfer, settle_edge,  # noqa: E402
+                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
+                            window_error, worst)
 from measure.ringfit import delay_after, ring_waveform  # noqa: E402
 from measure.tuning import next_vctrl  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
@@ -37,7 +38,9 @@ PULSE_CODE = loop_bench.PULSE_CODE
 # TUNING
 PROBE_BANDS = (4, 12)
 NOMINAL_KVCO = 1.7e9         # Hz/V, only for the first step inside the band
-TUNE_TOLERANCE = 1.0e6       # Hz, as the loop bench's preset
+# The wake run reads the ring 4 to 21 MHz below the target at the vctrl found here and takes the
+# offset out of its phase, so the search stops within 3 MHz rather than the loop bench's 1 MHz.
+TUNE_TOLERANCE = 3.0e6       # Hz
 SIDE_STEP = 0.015            # V, the point added where the search left one side of vctrl empty
 TUNE_RUNS = 12               # ring runs allowed for band and vctrl together
 
@@ -50,12 +53,13 @@ RING_EDGE = 1                # edges after the one that takes wake
 PUMP_CYCLES = 1              # reference periods from the ring's start edge to the first pumped sample
 
 # WAKE RUN
-# The ring is still forced between the first two edges, so they are only WAKE_GAP apart. The edges
-# after the ring's start keep the reference period up to the first pumped sample. The sampler
-# transfer follows on edges two ring periods plus a twelfth apart, since at one period the ring's
-# crossings moved by up to 15 ps.
+# The operating point is the forced ring, so the edge that takes wake comes early and the ring's
+# start edge only WAKE_GAP after it. The edges after the ring's start keep the reference period up
+# to the first pumped sample. The sampler transfer follows on edges two ring periods plus a twelfth
+# apart, since at one period the ring's crossings moved by up to 15 ps.
 WAKE_AT = 0.1e-9
-WAKE_GAP = 1.0e-9
+WAKE_EDGE = 0.25e-9
+WAKE_GAP = 0.3e-9
 REGULAR_EDGES = RING_EDGE + PUMP_CYCLES + 1
 TRANSFER_POINTS = 12
 TRANSFER_CYCLES = 2
@@ -67,8 +71,18 @@ TRANSFER_CYCLES = 2
 END_CYCLES = 2
 RING_SETTLE = 0.8e-9         # s after ring_en rises before crossings are counted
 SWITCH_GUARD = 20e-12        # s before a sample from which its own switch charge moves the crossings
+# The model interpolates the transfer linearly, and the chord through the null between the points
+# either side read 3.5 to 8.0 mV/ps at tt depending on where they fell. The fit keeps a sum of odd
+# harmonics through the points instead (doc/notes/relock-transfer-fit.md).
+TRANSFER_HARMONICS = 5
+TRANSFER_STEPS = 48          # points of the kept table over one period
+TRANSFER_RESIDUAL = 10e-3    # V rms about the fit, beyond which the points do not make one smooth curve
+# The last sample moves the isolation stage's next crossing by up to 20 ps, and a sample with no
+# crossing after it is dropped, so the run goes on for a ring period and a half past the last edge.
+RUN_TAIL = 0.4e-9
 WAKE_SAVES = ["v(ref_pad)", "v(xsamp0.refd)", "v(xsamp0.isop)", "v(xsamp0.ison)", "v(hold0p)", "v(hold0n)",
-              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)"]
+              "v(ph0p)", "v(ph0n)", "v(div)", "v(ring_en)", "v(pump_en)", "v(xgm.pulse)", "v(div_rst)", "v(ck0)",
+              "v(xvco.start)"]
 
 # KICK AT WAKE
 # Two copies of the pump side of pll_core share one run: one closes iso after the specification's
@@ -81,10 +95,13 @@ KICK_TAIL = 5e-9             # s simulated after the last iso edge
 KICK_STEP = 50e-9            # s, largest step
 
 # BLOCK DECKS
-# gm_pump and dz_pfd run at a 4 ps largest step, which took their CPU time from 34 and 62 s to 16
-# and 33 s at ss and -40 C and moved gm by 0.9% and the dz_pfd centre by 1.6 ps. 6 ps stopped the
-# dz_pfd deck early, so a deck that fails at 4 ps is run again at 2 ps.
-BLOCK_STEPS = ("4p", "2p")
+# Each deck runs at the largest step that held its figures at ss and -40 C, and again at the finer
+# steps if it fails there. gm_pump at 6 ps moved gm by +1.3% and the pulse at code 2 by -1.4 ps
+# against 2 ps, and took 10.7 CPU s where 2 ps took 34.1. dz_pfd stopped early at 6 ps, so it
+# starts at 4 ps (33.3 against 62.3 CPU s, its dead zone within 0.6 ps and centre within 1.6 ps).
+# At ff the gm_pump deck fails at 6 ps and runs again at 4 ps.
+PUMP_STEPS = ("6p", "4p", "2p")
+PFD_STEPS = ("4p", "2p")
 
 # MODEL RUN
 PHASES = 16
@@ -147,10 +164,10 @@ def print_cpu(steps):
         print(f"cpu_{step.replace(' ', '_')}_s = {cpu:.1f}")
 
 
-def coarse_first(measure, *arguments):
-    """A block measurement at each of BLOCK_STEPS in turn until one runs, and the step it ran at."""
+def coarse_first(steps, measure, *arguments):
+    """A block measurement at each of `steps` in turn until one runs, and the step it ran at."""
     failure = None
-    for step in BLOCK_STEPS:
+    for step in steps:
         try:
             return measure(*arguments, max_step=step), step
         except fitting.FitRunError as error:
@@ -518,11 +535,11 @@ def measure_wake(env, band, vctrl, library):
     vdd = float(env["SIGNOFF_VDD"])
     f_guess = TARGET
     period = 1 / f_guess
-    first_edge = loop_bench.PRE_EDGE
+    first_edge = WAKE_EDGE
     spacing = TRANSFER_CYCLES * period + period / TRANSFER_POINTS
     edges = reference_edges(first_edge, WAKE_GAP, REGULAR_EDGES, spacing, TRANSFER_POINTS, PUMP_CYCLES + END_CYCLES)
     reference = reference_pwl(edges, 25e-12, vdd)
-    stop = edges[-1] + 0.3e-9
+    stop = edges[-1] + RUN_TAIL
 
     def text(node_set, shunt, max_step):
         return wake_deck(env, band, vctrl, library, node_set, shunt, max_step, stop, reference)
@@ -620,9 +637,14 @@ def wake_figures(table, vdd, where):
 
     # SAMPLER TRANSFER
     held_at = np.interp(samples[first:] + fitting.HELD_SETTLE, t, held)
-    transfer = sorted([float(error), float(value)] for error, value in zip(sample_error, held_at))
-    if any(b[0] - a[0] < 1e-15 for a, b in zip(transfer, transfer[1:])):
-        raise RelockError(f"two samples of the wake run at the same error (see {where})")
+    try:
+        transfer, residual = periodic_transfer(list(zip(sample_error, held_at)), period, TRANSFER_HARMONICS,
+                                               TRANSFER_STEPS)
+    except MeasureError as error:
+        raise RelockError(f"the wake run's sampler transfer (see {where}): {error}") from None
+    if residual > TRANSFER_RESIDUAL:
+        raise RelockError(f"the wake run's transfer points lie {residual * 1e3:.1f} mV rms about their fit, "
+                          f"over {TRANSFER_RESIDUAL * 1e3:g} mV (see {where})")
     null, slope = fitting.null_and_slope(transfer, period)
 
     # DELAYS
@@ -647,7 +669,8 @@ def wake_figures(table, vdd, where):
             "first_edge": first_edge_index - RING_EDGE, "pump_late": float(pump_on[0] - samples[first]),
             "first_pulse": first_pulse, "full_pulse": full,
             "frequency": frequency, "amplitude": wave["amplitude"], "transfer": transfer, "null": null,
-            "slope": slope, "delay": delay, "divider_delay": divider_delay, "skew": float(skew)}
+            "slope": slope, "transfer_residual": residual, "delay": delay, "divider_delay": divider_delay,
+            "skew": float(skew)}
 
 
 def divider_release(t, reference, div_rst, ck0, div, level, after):
@@ -688,8 +711,9 @@ def measure(env, folder):
     logic_cpu = cpu_seconds() - before
 
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        blocks = pool.submit(lambda: (coarse_first(fitting.measure_pump, env, folder, PULSE_CODE),
-                                      coarse_first(fitting.measure_pfd, env, folder), fitting.measure_null(env, folder)))
+        blocks = pool.submit(lambda: (coarse_first(PUMP_STEPS, fitting.measure_pump, env, folder, PULSE_CODE),
+                                      coarse_first(PFD_STEPS, fitting.measure_pfd, env, folder),
+                                      fitting.measure_null(env, folder)))
         vmid = measure_vmid(env, folder)
         tuning = Tuning(env, vmid, low, high)
         band = tuning.band()
@@ -925,6 +949,7 @@ def main():
     print(f"lock_point_ps = {start * 1e12:.2f}")
     print(f"sampler_null_ps = {fit['sampler']['null'] * 1e12:.2f}")
     print(f"sampler_slope_mv_per_ps = {fit['sampler']['slope'] * 1e-9:.3f}")
+    print(f"sampler_fit_rms_mv = {wake['transfer_residual'] * 1e3:.2f}")
     print(f"sample_skew_ps = {wake['skew'] * 1e12:.2f}")
     print(f"sample_delay_ps = {fit['sampler']['delay'] * 1e12:.1f}")
     print(f"band = {fit['ring']['band_used']}")

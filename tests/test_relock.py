@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import relock  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope, settle_edge,  # noqa: E402
-                            start_correction, undisturbed_errors, wake_kick, wake_phases, wake_recovery,
-                            window_error, worst)
+from measure.relock import (band_guess, calibration_band, cycle_frequencies, local_slope,  # noqa: E402
+                            periodic_transfer, settle_edge, start_correction, undisturbed_errors, wake_kick,
+                            wake_phases, wake_recovery, window_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -173,6 +173,60 @@ def test_undisturbed_errors_short_or_garbled_input_fails():
         undisturbed_errors([np.nan], zeros, 20 * PS)
     with pytest.raises(MeasureError):
         undisturbed_errors([zeros[12]], zeros[::-1], 20 * PS)
+
+
+# PERIODIC TRANSFER
+def shaped_transfer(errors, amplitude=0.15, null=15 * PS, period=250 * PS):
+    angle = 2 * np.pi * (np.asarray(errors) - null) / period
+    return amplitude * (np.sin(angle) + 0.2 * np.sin(3 * angle))
+
+
+def slope_at_null(table):
+    errors, held = np.array(table).T
+    index = np.flatnonzero((held[:-1] < 0) & (held[1:] >= 0))[0]
+    return (held[index + 1] - held[index]) / (errors[index + 1] - errors[index])
+
+
+def test_periodic_transfer_known_slope_from_uneven_points():
+    errors = np.sort(np.random.default_rng(3).uniform(-125, 125, 24)) * PS
+    table, residual = periodic_transfer(np.column_stack([errors, shaped_transfer(errors)]), 250 * PS, 5, 200)
+    exact = 0.15 * 2 * np.pi / (250 * PS) * 1.6
+    assert residual < 1e-9
+    assert slope_at_null(table) == pytest.approx(exact, rel=0.01)
+    assert table[0][0] == pytest.approx(-125 * PS)
+    assert len(table) == 200
+
+
+def test_periodic_transfer_keeps_size_and_sign():
+    errors = np.linspace(-120, 120, 20) * PS
+    double, _ = periodic_transfer(np.column_stack([errors, shaped_transfer(errors, 0.3)]), 250 * PS, 5, 100)
+    single, _ = periodic_transfer(np.column_stack([errors, shaped_transfer(errors)]), 250 * PS, 5, 100)
+    assert slope_at_null(double) == pytest.approx(2 * slope_at_null(single), rel=1e-6)
+    flipped, _ = periodic_transfer(np.column_stack([errors, -shaped_transfer(errors)]), 250 * PS, 5, 100)
+    assert np.allclose(np.array(flipped)[:, 1], -np.array(single)[:, 1])
+
+
+def test_periodic_transfer_reports_an_outlier():
+    errors = np.linspace(-120, 120, 20) * PS
+    held = shaped_transfer(errors)
+    held[7] += 0.02
+    _, residual = periodic_transfer(np.column_stack([errors, held]), 250 * PS, 5, 100)
+    assert 0.002 < residual < 0.02
+
+
+def test_periodic_transfer_short_or_garbled_input_fails():
+    errors = np.linspace(-120, 120, 20) * PS
+    good = np.column_stack([errors, shaped_transfer(errors)])
+    with pytest.raises(MeasureError):
+        periodic_transfer(good[:7], 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(np.vstack([good, [[np.nan, 0.0]]]), 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(np.vstack([good, [[200 * PS, 0.0]]]), 250 * PS, 5, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(good, 250 * PS, 4, 100)
+    with pytest.raises(MeasureError):
+        periodic_transfer(good[:, :1], 250 * PS, 5, 100)
 
 
 def nearest_error(zeros, at):
@@ -545,8 +599,21 @@ def test_coarse_first_falls_back_to_the_fine_step():
             raise relock.fitting.FitRunError("the run stopped before 46.2 ns")
         return value * 2
 
-    assert relock.coarse_first(measure, 21) == (42, "2p")
+    assert relock.coarse_first(("4p", "2p"), measure, 21) == (42, "2p")
     assert tried == ["4p", "2p"]
+
+
+def test_coarse_first_stops_at_the_first_step_that_runs():
+    tried = []
+
+    def measure(max_step):
+        tried.append(max_step)
+        if max_step == "6p":
+            raise relock.fitting.FitRunError("timestep too small")
+        return max_step
+
+    assert relock.coarse_first(relock.PUMP_STEPS, measure) == ("4p", "4p")
+    assert tried == ["6p", "4p"]
 
 
 def test_coarse_first_fails_when_every_step_fails():
@@ -554,7 +621,7 @@ def test_coarse_first_fails_when_every_step_fails():
         raise relock.fitting.FitRunError(f"failed at {max_step}")
 
     with pytest.raises(relock.fitting.FitRunError, match="2p"):
-        relock.coarse_first(measure)
+        relock.coarse_first(relock.PFD_STEPS, measure)
 
 
 def test_block_decks_take_the_step():
