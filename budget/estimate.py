@@ -150,14 +150,17 @@ def sensitivity(plan, times, free, kicked, doubled):
     complement_model = isf.evaluate(coefficients, (phases[~main] + 0.5) % 1.0)
     scale = np.sqrt(np.mean(isf.evaluate(coefficients, np.linspace(0, 1, 64, endpoint=False)) ** 2))
 
-    # node capacitance from the step each main kick leaves on ph0p
+    # Node capacitance from the step each main kick leaves on ph0p. The kicked ring runs ahead of the
+    # free one by the earlier kicks' shifts, which alone move ph0p by as much as a kick does, so the
+    # free run is read that much later.
     v_free = free.column("v(ph0p)")
     t_kicked, v_kicked = kicked.column("time"), kicked.column("v(ph0p)")
     capacitance = []
-    for (node, _, _), t in zip(plan, times):
+    for (node, index, _), t in zip(measured, times):
         if node == "main":
             end = t + KICK_WIDTH / 2
-            jump = np.interp(end, t_kicked, v_kicked) - np.interp(end, t_free, v_free)
+            ahead = zeros_free[index - 1] - zeros_kicked[index - 1]
+            jump = np.interp(end, t_kicked, v_kicked) - np.interp(end + ahead, t_free, v_free)
             capacitance.append(KICK_CHARGE / jump)
     settled = t_free > SETTLED
     amplitude = 0.5 * (v_free[settled].max() - v_free[settled].min())
