@@ -22,8 +22,8 @@ from model.params import FitError, load  # noqa: E402
 PROCESSES = 2
 
 # KICKS
-MAIN_KICKS = 20              # on ph0p, evenly over a cycle
-COMPLEMENT_KICKS = 5         # on ph0n, to check the differential symmetry
+MAIN_KICKS = 16              # on ph0p, evenly over a cycle
+COMPLEMENT_KICKS = 4         # on ph0n, to check the differential symmetry
 KICK_SPACING = 4             # cycles from one kick to the next
 FIRST_KICK = 1.6e-9          # the kicks start at the first crossing of the kick-free run after this
 SETTLED = 1.0e-9             # crossings and amplitude are read from here on
@@ -31,7 +31,7 @@ SETTLED = 1.0e-9             # crossings and amplitude are read from here on
 # centre sits 0.37 ps off it.
 GRID = 1e-12
 GRID_OFFSET = 0.37e-12
-FREE_MARGIN = 1.05           # the kick-free run is long enough for a ring this much slower than nominal
+FREE_MARGIN = 1.02           # the kick-free run is long enough for a ring this much slower than nominal
 COVERAGE_GAP = 2 / MAIN_KICKS    # widest stretch of the cycle left without a main kick
 # The resized ring's node holds 14 to 31 fC (q_max at ss and tt), so 0.05 fC moved a crossing by
 # about 0.02 ps, the scatter of a crossing in a 2 ps trap run, and the settling check read that scatter.
@@ -89,7 +89,7 @@ def kick_runs(env, fit, folder):
     band, vctrl = fit["ring"]["band_used"], fit["ring"]["vctrl"]
     nominal = 1 / (fit["n"] * fit["f_ref"])
     count = MAIN_KICKS + COMPLEMENT_KICKS
-    free_stop = FIRST_KICK + (count * KICK_SPACING + KICK_SPACING + 4) * nominal * FREE_MARGIN
+    free_stop = FIRST_KICK + (count * KICK_SPACING + 4) * nominal * FREE_MARGIN
 
     def one(name, main_points, complement_points, run_stop):
         def build(node_set):
