@@ -62,11 +62,6 @@ def test_sine_sensitivity_and_node_capacitance_known_answers():
 
 
 def test_linearity_reads_the_doubled_kicks_against_their_own_single_ones():
-    # the doubled kicks step 2.2 times as far, so the largest departure is 0.1 of twice the largest
-    # single step among the first kicks of the plan, against twice the largest single step overall
-    found = sensitivity_of(1.1)
-    phases = found["phases"][:estimate.LINEAR_KICKS]
-    nodes = ["main" if main else "complement" for main in found["main"][:estimate.LINEAR_KICKS]]
-    shifted = [phase + (0.5 if node == "complement" else 0.0) for phase, node in zip(phases, nodes)]
-    expected = 0.1 * np.abs(np.sin(2 * np.pi * np.array(shifted))).max()
-    assert found["linearity"] == pytest.approx(expected, rel=0.02)
+    # the doubled kicks step 2.2 times as far as their single ones, 0.1 of twice the largest of them
+    assert sensitivity_of(1.1)["linearity"] == pytest.approx(0.1, rel=0.02)
+    assert sensitivity_of(0.9)["linearity"] == pytest.approx(0.1, rel=0.02)
