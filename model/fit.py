@@ -699,7 +699,14 @@ class RingSearch(loop_bench.Search):
 
     A run there costs about a sixth of a loop deck run. At tt it puts the ring 0.39 to 0.44 MHz
     (about 100 ppm) above the loaded pll_core, with Kvco within 0.05% of it.
+
+    Given the band table, the band search starts from the band whose mid-window estimate lies
+    nearest the target instead of from two probe bands.
     """
+
+    def __init__(self, env, n, table=None):
+        super().__init__(env, n)
+        self.table = table
 
     def measure(self, pairs):
         jobs = [(band, vctrl) for band, vctrl in pairs if (band, round(vctrl, 6)) not in self.points]
@@ -711,10 +718,33 @@ class RingSearch(loop_bench.Search):
         for (band, vctrl), frequency in zip(jobs, found):
             self.points[(band, round(vctrl, 6))] = frequency
 
+    def band(self):
+        """The loop bench's band search, from the band table's guess where there is a table.
 
-def measure_ring_bands(env, low, high):
+        Each step measures the guess and its neighbour toward the target at the middle of the window
+        until two adjacent bands bracket the target, then takes the nearer, as the loop bench does.
+        With band frequencies that rise with the code only one adjacent pair brackets the target, so
+        the search ends on the band that the probe bands would have led to.
+        """
+        if self.table is None:
+            return super().band()
+        middle = round(self.middle, 6)
+        guess = min(range(len(self.table)), key=lambda band: (abs(0.5 * sum(self.table[band]) - self.target), band))
+        for _ in range(4):
+            neighbour = min(31, max(0, guess + (1 if self.at(guess, self.middle, measure=True) < self.target else -1)))
+            self.measure([(neighbour, self.middle)])
+            pair = sorted({guess, neighbour}, key=lambda band: abs(self.points[(band, middle)] - self.target))
+            below = [band for band in (guess, neighbour) if self.points[(band, middle)] <= self.target]
+            above = [band for band in (guess, neighbour) if self.points[(band, middle)] >= self.target]
+            if below and above:
+                return pair[0]
+            guess = neighbour
+        raise loop_bench.BenchError(f"no band brackets {self.target / 1e9:.3f} GHz at the middle of the window")
+
+
+def measure_ring_bands(env, low, high, rank=BANDS):
     def one(band, vctrl, tag):
-        return ring_frequency(env, band, vctrl, f"bands_{tag}", BANDS)
+        return ring_frequency(env, band, vctrl, f"bands_{tag}", rank)
 
     jobs = [lambda band=band, vctrl=vctrl, end=end: (band, end, one(band, vctrl, f"b{band}_{end}"))
             for band in BAND_PROBES for vctrl, end in ((low, "low"), (high, "high"))]
@@ -724,8 +754,8 @@ def measure_ring_bands(env, low, high):
     return {band: tuple(pair) for band, pair in measured.items()}
 
 
-def measure_preset(env, n):
-    search = RingSearch(env, n)
+def measure_preset(env, n, table=None):
+    search = RingSearch(env, n, table)
     band = search.band()
     vctrl = search.vctrl(band)
     return search, band, vctrl
@@ -967,13 +997,14 @@ def measure(env, folder, n=N_DEFAULT, preset=None, processes=PROCESSES):
     r_spread, c_spread = float(env["SIGNOFF_R_SPREAD"]), float(env["SIGNOFF_C_SPREAD"])
     started, cpu_before = time.monotonic(), children_cpu()
 
-    # The search's runs rank first, then the transfer run, the longest of all, as soon as the preset is known.
+    # Without a preset the band ends rank first, since the search starts from their table, then the
+    # search and the transfer run, the longest of all, as soon as the preset is known.
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
+        bands = pool.submit(measure_ring_bands, env, low, high, BANDS if preset else SEARCH)
         if preset is None:
-            searched = pool.submit(measure_preset, env, n)
+            searched = pool.submit(lambda: measure_preset(env, n, band_table(bands.result())))
             preset_point = None
         blocks = pool.submit(lambda: (measure_pump(env, folder, code), measure_pfd(env, folder), measure_null(env, folder)))
-        bands = pool.submit(measure_ring_bands, env, low, high)
         if preset is None:
             search, band, vctrl = searched.result()
         else:

@@ -424,3 +424,33 @@ def test_kvco_points_of_an_own_search_are_not_moved(monkeypatch):
     assert given is None
     assert ring_preset == 4.0e9 + 0.4e6
     assert search.points[(8, 0.35)] == pytest.approx(4.0e9 + 1.8e9 * 0.05 + 0.4e6)
+
+
+# BAND SEARCH FROM THE BAND TABLE
+def band_curve():
+    # middle frequencies 0.17 GHz a band apart, 4.0 GHz between bands 4 and 5 at the middle of the window
+    def frequency(env, band, vctrl, name, rank):
+        return 3.3e9 + 0.17e9 * (band + 0.3) + 1.8e9 * (vctrl - 0.35)
+    def table(shift):
+        return [[frequency(None, band + shift, 0.2, "", 0), frequency(None, band + shift, 0.5, "", 0)] for band in range(32)]
+    return frequency, table
+
+
+@pytest.mark.parametrize("shift", [0, 1, -2])
+def test_band_search_from_the_table_ends_on_the_probe_search_band(monkeypatch, shift):
+    frequency, table = band_curve()
+    monkeypatch.setattr(fitting, "ring_frequency", frequency)
+    env = {"SIGNOFF_VDD": "0.7"}
+    probed = fitting.RingSearch(env, 16)
+    expected = probed.band()
+    guided = fitting.RingSearch(env, 16, table(shift))
+    assert guided.band() == expected == 4
+    if shift == 0:
+        assert guided.runs == 2 < probed.runs
+
+
+def test_band_search_from_the_table_fails_where_no_band_reaches(monkeypatch):
+    monkeypatch.setattr(fitting, "ring_frequency", lambda env, band, vctrl, name, rank: 3.0e9 + 1e6 * band)
+    search = fitting.RingSearch({"SIGNOFF_VDD": "0.7"}, 16, [[2.9e9, 3.1e9]] * 32)
+    with pytest.raises(fitting.loop_bench.BenchError):
+        search.band()
