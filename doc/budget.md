@@ -27,11 +27,12 @@ budget alone on the saved fit model/fits/X.json, as a design aid that no row jud
 
 Three transients of the ring bench's deck (ring_vco with its bias, four samplers and eight buffers
 with their line loads, benches/ring.py) run at the fit's band_used and vctrl with a 2 ps maximum
-step. A triangular current pulse of 4 ps base carries each kick into ph0p (20 kicks, one every four
-ring cycles, at phases spread evenly over the cycle) or into ph0n (5 kicks between them). The first
-run has no charge, the second 0.05 fC a kick, and the third repeats the first six kicks at 0.1 fC.
-On the ring resized for matching these runs stop the bench (doc/notes/budget-kick-charge.md), and
-the results below are from the first ring.
+step. A triangular current pulse of 4 ps base carries each kick into ph0p (16 kicks, one every four
+ring cycles, at phases spread evenly over the cycle) or into ph0n (4 kicks between them). The first
+run has no kick source, the second 0.5 fC a kick, and the third repeats the first six kicks at 1 fC.
+Each kick is placed at its phase within the kick-free run's own cycle
+(doc/notes/budget-kick-placement.md). The results table below is from the first ring, with 20 and 5
+kicks of 0.05 fC.
 
 Each kick's phase step is read from the rising zero crossings of v(ph0p) - v(ph0n) against the
 kick-free run, from the crossing one cycle before the kick to the crossing one cycle before the next
@@ -39,15 +40,22 @@ kick. A step is positive when the crossing comes earlier. With q the kick's char
 node's charge swing,
 
 - sensitivity h(theta) = dphi / q (rad/C), fitted by a Fourier series of 6 harmonics over the main
-  node's 20 kicks,
+  node's 16 kicks,
 - Gamma(theta) = dphi q_max / q, with dphi in radians (2 pi times the step in cycles),
 - q_max = C_node V_max, where C_node is the charge over the voltage step each kick leaves on ph0p and
-  V_max the single-ended amplitude of ph0p.
+  V_max the single-ended amplitude of ph0p. The step is taken against the free run read later by
+  the kicked ring's lead from the earlier kicks (doc/notes/budget-node-capacitance.md). Only
+  Gamma and q_max use it, since the noise is shaped by h(theta).
 
 The bench refuses the result if a phase still moves by more than 5% of the largest step in the last
 cycle before the next kick (settling), if twice the charge departs by more than 10% of the largest
 step from twice the step (linearity), or if the complement's steps depart by more than 20% rms from
 the main node's half a cycle on (symmetry). The complement node takes h_n(theta) = h_p(theta + 1/2).
+
+A kick whose window holds one of the samplers' reference edges is read about 9% of the peak
+sensitivity off, because the edge meets the kicked and the free ring at different phases. This gives
+the estimate a scatter of about 6%, and moving the kicks moves rj_ps by up to that much
+(doc/notes/budget-kick-reference-edges.md).
 
 ## Ring noise
 

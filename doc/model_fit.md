@@ -12,7 +12,7 @@ from the model fitted to schematic block runs, and the bench says so on its firs
 
 | key | run | deck |
 |---|---|---|
-| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | the loop bench's preset search (Search in benches/loop.py), run on the ring bench's deck | benches/ring.py's deck, 2.4 ns a point |
+| ring.band_used, ring.vctrl, ring.tuning, ring.kvco | the loop bench's preset search (Search in benches/loop.py), run on the ring bench's deck and started from the band ends' table | benches/ring.py's deck, 2.4 ns a point |
 | ring.kvco_max | four more points at the preset plus and minus 25 and 50 mV | the same |
 | ring.temp_coefficient | one run at the preset with a .temp line 30 K toward the middle of the range | the same |
 | ring.bands | bands 0, 8, 16, 24 and 31 at both window ends, the rest interpolated | the same |
@@ -41,11 +41,19 @@ moving for about 15 ns after its start and settles 54 MHz below what a 1.9 ns ru
 (doc/notes/budget-kick-charge.md), so its preset and tuning points carry that error, on either deck.
 
 The gate in model/fit.py holds every ngspice run of the fit to the slots it is given (two unless
-BOXELDER_PROCESSES says otherwise for the model bench). A waiting search run goes first, then the
-transfer and block decks, then the band ends. The gate patches the loop bench's ngspice call, but
-it holds only runs whose folder lies inside the fit's own folder, so a loop bench that imports the
-fit never queues its own runs behind it. Every run's CPU seconds are counted by its step, and the
+BOXELDER_PROCESSES says otherwise for the model bench). The band ends go first and the search runs
+next, then the transfer and block decks. When the loop bench hands over its preset, the band ends go
+last. The gate patches the loop bench's ngspice call, but it holds only runs whose folder lies
+inside the fit's own folder, so a loop bench that imports the fit never queues its own runs behind
+it. Every run is charged the CPU seconds of its own ngspice process, counted by its step, and the
 model bench prints them (doc/notes/model-bench-share.md).
+
+The loop bench's search measures bands 4 and 12 at the middle of the window to guess the band. The
+fit guesses instead from the band ends it measures anyway, taking the band whose mean of the two
+ends lies nearest the target, and then walks band by band as the loop bench does until two
+adjacent bands bracket the target. Since the band frequencies rise with the code, only one adjacent
+pair brackets the target, and the search ends on the same band and the same vctrl with one or two
+runs fewer.
 
 `benches/model.py --loop-gain` (signoff bench model_loop) measures only the search, the Kvco
 points, the transfer and the pump, and prints pm_deg, bw_mhz and every code's bandwidth from

@@ -36,10 +36,11 @@ A cut of the budget's kicks from 20 and 5 to 16 and 4 was tried and taken back: 
 capacitance read 9% higher and rj_ps 9% lower (19.61 against 21.51 ps).
 
 The bench prints the CPU and wall seconds of every step (cpu_s_fit_search, cpu_s_budget_kicks and
-so on) and of the whole run (cpu_s, wall_s); the fit's steps go out before the budget runs. A run is
-charged the CPU of its own ngspice process. The ring bench's runs are charged what the fit's
-children used meanwhile, which is exact with one ngspice slot (BOXELDER_PROCESSES=1) and
-approximate with more.
+so on) and of the whole run (cpu_s, wall_s); the fit's steps go out before the budget runs. Every
+run is charged the CPU of its own ngspice process. The ring bench's runs go through benches/ring.py,
+which keeps no CPU figure, so the fit hands it a stand-in for its subprocess module that waits on
+each run with wait4 and keeps the CPU for the thread that started it. Before that they were charged
+what all the fit's children used meanwhile, which counted the other slot's runs twice.
 
 ## Cost by step
 
