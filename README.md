@@ -51,9 +51,9 @@ loop and model figures, and the same mismatch figures except quad_err 2.217 deg 
 | duty_min_pct (at least 47.5) | 49.451 | 49.370 | 49.432 | as above |
 | duty_max_pct (at most 52.5) | 50.408 | 50.433 | 50.389 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 70.77 | 72.07 | 67.04 | model bench, signoff sim on 5f4abc4, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| pm_deg (at least 55) | 70.77 | 72.07 | 67.04 | model bench, signoff sim on 7b25f0a (the same as on 5f4abc4), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 12.848 | 9.900 | 10.374 | model bench, as above, at reset code 2 |
-| rj_ps (at most 4) | 3.894 | 3.802 | 4.655, **unmet** | model bench, as above: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop; the reference's own noise is not in it |
+| rj_ps (at most 4) | 3.810 | 3.749 | 4.676, **unmet** | model bench, signoff sim on 7b25f0a: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it |
 | step_mismatch_pct (at most 20) | 2.48 | 2.62 | 4.18 | loop bench (runs as for lock_err_ps), model on a fit measured in the same run against the transistor run's 20 ps step over its 10 cycles |
 | relock cycles (at most 40) | 9, 11, 55 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on 1a0e735 (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
 | relock err_ps (at most 5) | 0.915, 1.246, 9.875, **unmet** | 0.970, 1.270, 2.895 | 0.810, 1.458, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
@@ -291,7 +291,7 @@ user time.
 | ring | 8 | 5.6, 4.9, 7.7 (tt, ss, ff) | signoff sim ring on 9b150fa, one corner at a time |
 | mismatch | 15 | 15.0 to 17.7, 12.4, 13.4 (tt, ss, ff), at its share at tt on a loaded machine | signoff sim mismatch with two runs at a time, 5f25f0b at tt, cfabeeb at ss and ff |
 | trim | 8 | not built | |
-| model | 10 | 13.6, 10.9, 12.1 (tt, ss, ff: 816, 653 and 725 CPU s), over its share | signoff sim model with two runs at a time on 5f4abc4 |
+| model | 10 | 8.5 to 10.1, 8.3 to 8.9, 9.0 to 10.6 (tt 508 to 605, ss 496 to 531, ff 539 to 637 CPU s), at its share at tt and ff on a full machine | signoff sim model with two runs at a time on 7b25f0a, three runs at tt, two at ss and ff (doc/notes/model-bench-share.md) |
 | relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
 | loop | 18 | 27.0, 28.4, 40.4 (tt, ss, ff: 1620, 1701 and 2426 CPU s), over its share | signoff sim loop on 7cc1555 at tt and ff and cc10047 at ss |
 

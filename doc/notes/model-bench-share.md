@@ -130,3 +130,70 @@ The fit's own CPU moved by up to 40% between runs of one commit with the machine
 at every corner. Fewer kicks would bring it under. The last cut tried (16 and 4) moved rj_ps by
 9% at ff, but on the first ring and with kicks placed from the nominal period, so it has not been
 tried on the present placement.
+
+## Fewer kicks and a shorter band search
+
+The fit's figures cannot move without moving pm_deg and bw_mhz or the fits that the logic bench
+reads, so only steps that give the same figures were cut there. The budget's kicks may move within
+the estimate's own scatter, which the samplers' reference edges set at about 6%
+(doc/notes/budget-kick-reference-edges.md).
+
+- The budget takes 16 main and 4 complement kicks in place of 20 and 5, and the kick-free run stops
+  where the kicked run needs it (4 cycles past the last slot at 1.02 times the nominal period, not 8
+  cycles at 1.05). The kick runs went from 30.0, 27.5 and 9.3 ns to 23.0, 22.5 and 9.3 ns of ring
+  deck, 18% less. A 3 ps largest step in the kick runs was tried at ff and stopped the bench on the
+  symmetry check (26.0% against 20%), so the step stays at 2 ps.
+- The band search starts from the band ends' table, which the fit measures anyway, in place of
+  bands 4 and 12 at the middle of the window (doc/model_fit.md). It ends on the same band and vctrl
+  with 5, 6 and 6 runs at tt, ss and ff against 7, 7 and 8.
+- A larger step for dz_pfd (3 ps) moved dead_zone_ps from 102.1 to 101.7 ps at ff and 4 ps stopped
+  the run, so dz_pfd stays at 2 ps.
+
+Every fit figure, pm_deg and bw_mhz came out the same as before at every corner, and the fits equal
+model/fits within every digit but cost and generated_by, so make model was not run again. The kicks
+moved these figures:
+
+| figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| rj_ps | 3.894, 3.810 | 3.802, 3.749 | 4.655, 4.676 |
+| ring L at 1 MHz (dBc/Hz) | -73.2, -73.4 | -74.8, -74.9 | -72.9, -72.9 |
+| linearity, settle, symmetry (%) | 3.25, 1.75, 12.4 and 2.91, 1.74, 12.0 | 3.70, 0.46, 6.9 and 3.09, 0.50, 8.7 | 4.12, 2.70, 18.5 and 4.34, 2.58, 18.9 |
+| largest phase gap (cycle) | 0.053, 0.065 | 0.053, 0.065 | 0.052, 0.065 |
+
+isf_node_ff, isf_q_max_fc, isf_gamma_rms and isf_gamma_dc moved further, by 31 to 68%, because the
+node capacitance is now read against the shifted free run (doc/notes/budget-node-capacitance.md).
+
+## Cost on the present tree
+
+Each figure is `BOXELDER_PROCESSES=2 signoff sim signoff/boxelder.toml model --corner C`, schematic,
+on a machine shared with three other designers running two ngspice processes each. Before is commit
+c40d695 (a24b543's bench with the ring runs charged their own CPU), after is 7b25f0a, each pair run
+back to back. The first pairs ran under a full machine, and the load fell during the ff after-run.
+The later pairs ran on an almost idle machine.
+
+| step (CPU s) | tt before | tt after | ff before | ff after | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|---|---|---|
+| load | full | full | full | falling | idle | idle | idle | idle |
+| search | 60.6 | 31.3 | 70.1 | 40.1 | 39.5 | 27.4 | 37.0 | 32.1 |
+| band ends | 82.6 | 71.6 | 80.5 | 76.3 | 63.7 | 65.5 | 56.5 | 71.2 |
+| Kvco points | 28.9 | 32.3 | 29.7 | 27.4 | 22.8 | 22.4 | 24.0 | 19.6 |
+| temperature | 7.0 | 9.9 | 7.6 | 6.8 | 5.5 | 5.9 | 5.4 | 5.9 |
+| sampler transfer | 110.1 | 126.1 | 102.1 | 86.9 | 78.9 | 79.9 | 93.5 | 84.7 |
+| pump | 33.0 | 30.0 | 30.0 | 27.4 | 27.2 | 27.4 | 29.4 | 30.8 |
+| dz_pfd | 63.7 | 69.5 | 56.9 | 48.6 | 49.3 | 49.1 | 54.3 | 55.2 |
+| null comparator, filter leak, fll_pump | 8.2 | 9.9 | 7.6 | 7.1 | 7.8 | 8.1 | 7.3 | 8.0 |
+| budget kicks | 246.9 | 193.3 | 243.1 | 197.8 | 206.9 | 198.2 | 213.8 | 204.6 |
+| budget held .noise and detector | 22.6 | 24.4 | 22.5 | 20.2 | 23.7 | 24.2 | 17.1 | 19.2 |
+| whole bench | 664 | 598 | 650 | 539 | 526 | 508 | 538 | 531 |
+
+The same step moves by up to 25% between runs of unchanged decks (band ends at ss: 56.5 and 71.2 s),
+so single pairs show the cuts only roughly. The counts do not move: the kick runs take 27891 time
+points against 33957 at tt (18% fewer), and the search 5, 6 and 6 runs against 7, 7 and 8. Other
+runs of 7b25f0a took 605 (tt), 496 (ss) and 637 (ff) CPU s. The bench is within its 600 s at ss in
+every run and at tt and ff in most, but not with margin: on a full machine tt and ff reach 598 to
+637 s.
+
+The model_loop bench (`benches/model.py --loop-gain`) and the budget bench repeat parts of this
+bench, but no row reads them, so signoff run does not start them and they cost CI nothing. The loop
+bench does repeat the whole fit but the search, in its own process (300 to 460 CPU s a corner). It
+runs neither the search nor the budget, so the cuts above do not reach it.
