@@ -22,8 +22,8 @@ from model.params import FitError, load  # noqa: E402
 PROCESSES = 2
 
 # KICKS
-MAIN_KICKS = 20              # on ph0p, evenly over a cycle
-COMPLEMENT_KICKS = 5         # on ph0n, to check the differential symmetry
+MAIN_KICKS = 16              # on ph0p, evenly over a cycle
+COMPLEMENT_KICKS = 4         # on ph0n, to check the differential symmetry
 KICK_SPACING = 4             # cycles from one kick to the next
 FIRST_KICK = 1.6e-9          # the kicks start at the first crossing of the kick-free run after this
 SETTLED = 1.0e-9             # crossings and amplitude are read from here on
@@ -31,7 +31,7 @@ SETTLED = 1.0e-9             # crossings and amplitude are read from here on
 # centre sits 0.37 ps off it.
 GRID = 1e-12
 GRID_OFFSET = 0.37e-12
-FREE_MARGIN = 1.05           # the kick-free run is long enough for a ring this much slower than nominal
+FREE_MARGIN = 1.02           # the kick-free run is long enough for a ring this much slower than nominal
 COVERAGE_GAP = 2 / MAIN_KICKS    # widest stretch of the cycle left without a main kick
 # The resized ring's node holds 14 to 31 fC (q_max at ss and tt), so 0.05 fC moved a crossing by
 # about 0.02 ps, the scatter of a crossing in a 2 ps trap run, and the settling check read that scatter.
@@ -89,7 +89,7 @@ def kick_runs(env, fit, folder):
     band, vctrl = fit["ring"]["band_used"], fit["ring"]["vctrl"]
     nominal = 1 / (fit["n"] * fit["f_ref"])
     count = MAIN_KICKS + COMPLEMENT_KICKS
-    free_stop = FIRST_KICK + (count * KICK_SPACING + KICK_SPACING + 4) * nominal * FREE_MARGIN
+    free_stop = FIRST_KICK + (count * KICK_SPACING + 4) * nominal * FREE_MARGIN
 
     def one(name, main_points, complement_points, run_stop):
         def build(node_set):
@@ -150,14 +150,17 @@ def sensitivity(plan, times, free, kicked, doubled):
     complement_model = isf.evaluate(coefficients, (phases[~main] + 0.5) % 1.0)
     scale = np.sqrt(np.mean(isf.evaluate(coefficients, np.linspace(0, 1, 64, endpoint=False)) ** 2))
 
-    # node capacitance from the step each main kick leaves on ph0p
+    # Node capacitance from the step each main kick leaves on ph0p. The kicked ring runs ahead of the
+    # free one by the earlier kicks' shifts, which alone move ph0p by as much as a kick does, so the
+    # free run is read that much later.
     v_free = free.column("v(ph0p)")
     t_kicked, v_kicked = kicked.column("time"), kicked.column("v(ph0p)")
     capacitance = []
-    for (node, _, _), t in zip(plan, times):
+    for (node, index, _), t in zip(measured, times):
         if node == "main":
             end = t + KICK_WIDTH / 2
-            jump = np.interp(end, t_kicked, v_kicked) - np.interp(end, t_free, v_free)
+            ahead = zeros_free[index - 1] - zeros_kicked[index - 1]
+            jump = np.interp(end, t_kicked, v_kicked) - np.interp(end + ahead, t_free, v_free)
             capacitance.append(KICK_CHARGE / jump)
     settled = t_free > SETTLED
     amplitude = 0.5 * (v_free[settled].max() - v_free[settled].min())
