@@ -80,7 +80,7 @@ MODEL_RUN = build/signoff/boxelder.sim.model/spec/model
 model:
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  case " $(CORNERS) " in *" $$corner "*) ;; *) echo "CORNER=$$corner is not a corner of this design: use tt, ss or ff" >&2; exit 2;; esac; \
-	  signoff sim $(CONFIG) model --corner $$corner || status=1; \
+	  BOXELDER_MODEL_REGENERATE=1 signoff sim $(CONFIG) model --corner $$corner || status=1; \
 	  $(PYTHON) -c "import sys; from model.params import load, save; save(load(sys.argv[1]), sys.argv[2])" \
 	    $(MODEL_RUN)/$$corner/fit.json model/fits/$$corner.json || exit 1; \
 	  echo "model/fits/$$corner.json from $(MODEL_RUN)/$$corner/fit.json"; \

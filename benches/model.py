@@ -97,6 +97,49 @@ def gain_lines(fit):
             f"pulse_start_ps = {pump['start'] * 1e12:.1f}"]
 
 
+# COMMITTED FIT
+# The loop and logic benches run the model on model/fits/CORNER.json, which make model writes. The
+# fit repeats to the last digit on the same netlist, so any difference beyond rounding means the
+# committed fit is stale and the model those benches run is not the one these block runs give.
+COMMITTED_FITS = ROOT / "model" / "fits"
+UNCOMPARED = ("generated_by", "cost")
+FIT_TOLERANCE = 1e-6
+
+
+def fit_differences(fresh, committed, where="fit"):
+    """Where two fits differ, as one line each; keys, list lengths and values all count."""
+    if isinstance(fresh, dict) and isinstance(committed, dict):
+        lines = []
+        for key in sorted(set(fresh) | set(committed)):
+            if where == "fit" and key in UNCOMPARED:
+                continue
+            if key not in fresh or key not in committed:
+                lines.append(f"{where}.{key} is in only one of the fits")
+            else:
+                lines += fit_differences(fresh[key], committed[key], f"{where}.{key}")
+        return lines
+    if isinstance(fresh, list) and isinstance(committed, list):
+        if len(fresh) != len(committed):
+            return [f"{where} has {len(fresh)} entries against {len(committed)}"]
+        lines = []
+        for index, (a, b) in enumerate(zip(fresh, committed)):
+            lines += fit_differences(a, b, f"{where}[{index}]")
+        return lines
+    numbers = all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (fresh, committed))
+    if numbers:
+        if abs(fresh - committed) <= FIT_TOLERANCE * max(abs(fresh), abs(committed)):
+            return []
+        return [f"{where} is {fresh!r} here against {committed!r} committed"]
+    if type(fresh) is not type(committed) or fresh != committed:
+        return [f"{where} is {fresh!r} here against {committed!r} committed"]
+    return []
+
+
+def committed_differences(fit):
+    """The measured fit against the committed one of its corner; a missing or unreadable file fails."""
+    return fit_differences(fit, load(COMMITTED_FITS / f"{fit['corner']}.json"))
+
+
 def jitter_lines(env, fit, folder):
     """The budget's figures, or the reason it stopped.
 
@@ -160,6 +203,18 @@ def main():
         print(line)
     for line in cost_lines({}, budget_steps, children_cpu(), time.monotonic() - started):
         print(line)
+
+    # make model sets BOXELDER_MODEL_REGENERATE, since it writes this run's fit over the committed one
+    if not (args.fit or args.loop_gain):
+        if os.environ.get("BOXELDER_MODEL_REGENERATE"):
+            print("committed fit not compared: make model writes this run's fit to model/fits", file=sys.stderr)
+        else:
+            differences = committed_differences(fit)
+            print(f"committed_fit_differences = {len(differences)}")
+            if differences:
+                for line in differences:
+                    print(f"model bench: {line}", file=sys.stderr)
+                raise FitError(f"model/fits/{fit['corner']}.json differs from the fit measured here: run make model")
 
 
 if __name__ == "__main__":

@@ -194,3 +194,53 @@ def test_other_budget_errors_still_stop_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.budget, "estimate", lambda env, fit, folder: (_ for _ in ()).throw(ValueError("bad fit")))
     with pytest.raises(ValueError, match="bad fit"):
         bench.jitter_lines({}, {}, tmp_path)
+
+
+# COMMITTED FIT
+def committed_fixture():
+    return json.loads((ROOT / "model" / "fits" / "tt.json").read_text())
+
+
+def test_fit_differences_none_on_a_copy_but_cost_and_origin():
+    bench = bench_module()
+    fresh, committed = committed_fixture(), committed_fixture()
+    fresh["cost"] = {"cpu_s": 1.0, "wall_s": 2.0}
+    fresh["generated_by"] = "another run"
+    assert bench.fit_differences(fresh, committed) == []
+
+
+def test_fit_differences_name_a_moved_value_in_either_order():
+    bench = bench_module()
+    fresh, committed = committed_fixture(), committed_fixture()
+    fresh["pump"]["gm"] = committed["pump"]["gm"] * 1.001
+    for pair in ((fresh, committed), (committed, fresh)):
+        lines = bench.fit_differences(*pair)
+        assert len(lines) == 1 and lines[0].startswith("fit.pump.gm ")
+    fresh["pump"]["gm"] = committed["pump"]["gm"] * (1 + 1e-9)
+    assert bench.fit_differences(fresh, committed) == []
+
+
+def test_fit_differences_catch_a_sign_a_list_and_a_missing_key():
+    bench = bench_module()
+    fresh, committed = committed_fixture(), committed_fixture()
+    fresh["filter"]["leak"] = -committed["filter"]["leak"]
+    fresh["ring"]["tuning"] = committed["ring"]["tuning"][:-1]
+    del fresh["fll"]
+    lines = bench.fit_differences(fresh, committed)
+    assert any(line.startswith("fit.filter.leak ") for line in lines)
+    assert any(line.startswith("fit.ring.tuning has") for line in lines)
+    assert any(line.startswith("fit.fll is in only one") for line in lines)
+    assert len(lines) == 3
+
+
+def test_committed_differences_fail_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    bench = bench_module()
+    fit = committed_fixture()
+    monkeypatch.setattr(bench, "COMMITTED_FITS", tmp_path)
+    with pytest.raises(bench.FitError):
+        bench.committed_differences(fit)
+    (tmp_path / "tt.json").write_text("{ not json")
+    with pytest.raises(bench.FitError):
+        bench.committed_differences(fit)
+    (tmp_path / "tt.json").write_text(json.dumps(committed_fixture()))
+    assert bench.committed_differences(fit) == []
