@@ -135,8 +135,10 @@ runs no fit of its own. It first checks that fit against its own transistor runs
 and tuning points of its search on the ring bench's deck, which the fit's search repeats run for
 run, the preset run's sampler delay, divider delay and ring amplitude, and the filter's values in
 the netlist. A fit that disagrees stops the model comparison with the reason, after every other
-figure is printed (doc/notes/loop-bench-committed-fit.md). After the transistor run the model runs
-model/tb/step_tb.sv on that fit (model/run.py).
+figure is printed (doc/notes/loop-bench-committed-fit.md). The model bench, which measures the whole
+fit in CI, compares it with the committed one and fails on any difference, so the loop bench's
+model is the fit of the block runs that CI makes at its corner. After the transistor run the model
+runs model/tb/step_tb.sv on that fit (model/run.py).
 
 Three things have to match before the responses can be compared.
 

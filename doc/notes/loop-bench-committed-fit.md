@@ -98,9 +98,12 @@ at the ring deck's vctrl, 4 to 9 mV from the loop's preset. On the committed fit
 agreed with the bench within 0.04 ps, 0.29 ps and 0.2% at every corner.
 
 The check does not see gm_pump's transfer, the sampler's transfer away from its delay, dz_pfd, the
-helper pump, the null comparator or the filter's leak. A change there reaches the model only through
-step_mismatch_pct, which at 2.75 to 5.77% (aa6053c) would not fail on a small one. A fingerprint of the
-netlist's blocks written into the fit by model/fit.py would close that gap.
+helper pump, the null comparator or the filter's leak. The model bench covers them: it measures the
+whole fit on the block runs at every corner in CI and compares it with the committed fit of its
+corner, every value to a part in a million except the fit's cost and origin, and fails naming each
+difference (committed_fit_differences). A fit repeats to the last digit on the same netlist, so a
+committed fit that CI passes is the fit of the block runs that CI makes at that corner. `make model`
+sets BOXELDER_MODEL_REGENERATE, because it writes the run's fit over the committed one.
 
 ## Results
 
