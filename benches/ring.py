@@ -63,6 +63,7 @@ STEPPING = {"failed": False}
 
 # COST
 COST = {}                    # kind of run: [runs, CPU seconds, simulated seconds, solver iterations]
+RUN_CPU = threading.local()  # CPU seconds of the ngspice runs each thread has started
 COST_LOCK = threading.Lock()
 
 
@@ -225,10 +226,12 @@ def ngspice(folder, tag, stop):
         _, status, usage = os.wait4(process.pid, 0)
     kind = re.match(r"[a-z]+", tag)[0]
     iterations = re.findall(r"(?m)^Total iterations = (\d+)", (folder / "run.log").read_text(errors="replace"))
+    cpu = usage.ru_utime + usage.ru_stime
+    RUN_CPU.cpu = getattr(RUN_CPU, "cpu", 0.0) + cpu
     with COST_LOCK:
         spent = COST.setdefault(kind, [0, 0.0, 0.0, 0])
         spent[0] += 1
-        spent[1] += usage.ru_utime + usage.ru_stime
+        spent[1] += cpu
         spent[2] += stop
         spent[3] += int(iterations[-1]) if iterations else 0
     return os.waitstatus_to_exitcode(status)

@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from pathlib import Path
@@ -622,41 +621,14 @@ RING_FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too
 RING_OP_FAILED = "operating point could not be simulated"
 
 
-class CountedSubprocess:
-    """Stands in for ring.py's subprocess module, so that each of its ngspice runs is charged the CPU
-    of its own process, kept for the thread that started it. ring.py keeps no CPU figure, and the
-    children's CPU over a run also holds whatever the other slot ran meanwhile."""
-
-    CalledProcessError = subprocess.CalledProcessError
-    PIPE = subprocess.PIPE
-    used = threading.local()
-
-    @classmethod
-    def run(cls, command, cwd=None, capture_output=False, text=False, **options):
-        if options or not capture_output:
-            raise FitRunError("ring.py's runs are counted only as ngspice -b with its output captured")
-        with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
-            process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            cls.used.cpu = getattr(cls.used, "cpu", 0.0) + usage.ru_utime + usage.ru_stime
-            out.seek(0)
-            err.seek(0)
-            stdout, stderr = out.read(), err.read()
-        if text:
-            stdout, stderr = stdout.decode(errors="replace"), stderr.decode(errors="replace")
-        return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
-
-
 def ring_frequency(env, band, vctrl, name, rank):
     """benches/ring.py's run (ring, bias, samplers and buffers) through the gate, charged the CPU of
-    its own ngspice runs."""
+    its own ngspice runs, which ring.py keeps for the thread that started them."""
     def job():
-        ring_bench.subprocess = CountedSubprocess
-        CountedSubprocess.used.cpu = 0.0
+        ring_bench.RUN_CPU.cpu = 0.0
         started = time.monotonic()
         figures, _, _ = ring_bench.simulate(env, band, vctrl, name)
-        account(name, CountedSubprocess.used.cpu, time.monotonic() - started)
+        account(name, ring_bench.RUN_CPU.cpu, time.monotonic() - started)
         return figures["f_ghz"] * 1e9
 
     return GATE.run(rank, job)

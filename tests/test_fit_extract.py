@@ -319,18 +319,27 @@ def test_cost_adds_up_by_step():
 BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\nprint('done')"
 
 
-def test_ring_runs_are_charged_their_own_cpu():
+def test_ring_runs_are_charged_their_own_cpu(tmp_path, monkeypatch):
     # two runs side by side, each charged what it used and not what the other used meanwhile
+    import subprocess
     import sys
     import threading
+    from types import SimpleNamespace
 
+    def burn(command, cwd, stdout, stderr):
+        seconds = float((Path(cwd) / "burn").read_text())
+        return subprocess.Popen([sys.executable, "-c", BURN.format(seconds=seconds)], cwd=cwd, stdout=stdout, stderr=stderr)
+
+    monkeypatch.setattr(fitting.ring_bench, "subprocess", SimpleNamespace(Popen=burn, STDOUT=subprocess.STDOUT))
     charged = {}
 
     def one(seconds):
-        fitting.CountedSubprocess.used.cpu = 0.0
-        done = fitting.CountedSubprocess.run([sys.executable, "-c", BURN.format(seconds=seconds)],
-                                             capture_output=True, text=True)
-        charged[seconds] = (fitting.CountedSubprocess.used.cpu, done.stdout, done.returncode)
+        folder = tmp_path / f"run_{seconds}"
+        folder.mkdir()
+        (folder / "burn").write_text(str(seconds))
+        fitting.ring_bench.RUN_CPU.cpu = 0.0
+        code = fitting.ring_bench.ngspice(folder, "tune1", 1e-9)
+        charged[seconds] = (fitting.ring_bench.RUN_CPU.cpu, code, (folder / "run.log").read_text())
 
     threads = [threading.Thread(target=one, args=(seconds,)) for seconds in (0.3, 0.8)]
     for thread in threads:
@@ -339,19 +348,8 @@ def test_ring_runs_are_charged_their_own_cpu():
         thread.join()
     assert 0.28 <= charged[0.3][0] <= 0.45
     assert 0.78 <= charged[0.8][0] <= 1.0
-    assert charged[0.3][1:] == ("done\n", 0)
+    assert charged[0.3][1:] == (0, "done\n")
 
-
-def test_ring_runs_keep_exit_code_and_error_text():
-    import sys
-    done = fitting.CountedSubprocess.run([sys.executable, "-c", "import sys; sys.stderr.write('bad'); sys.exit(3)"],
-                                         capture_output=True, text=True)
-    assert (done.returncode, done.stderr) == (3, "bad")
-
-
-def test_ring_runs_refuse_uncaptured_output():
-    with pytest.raises(fitting.FitRunError):
-        fitting.CountedSubprocess.run(["true"], cwd="/tmp")
 
 # THE PRESET FIGURES FROM THE TRANSFER RUN
 def transfer_traces(sample_delay, divider_delay, amplitude=0.2):
