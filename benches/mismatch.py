@@ -75,7 +75,12 @@ SETTLED_START = 4.0e-9           # the drift run's settled spacing and duty figu
 # swing sets it.
 LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock}.dn)=0" for clock in (0, 90, 180, 270))
 LATCH_NODES = {f"xcore.xbuf{clock}.{side}" for clock in (0, 90, 180, 270) for side in ("dp", "dn")}
-START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (NODE_SETS[0] + "\n.options gminsteps=0", *NODE_SETS))
+# The ring's start buffer sits at ring_en high in the operating point. Without its two nodes in the
+# ring's guess, the nominal run at ff on band 4 found no operating point with any node set; with them
+# dynamic gmin stepping converges at once.
+START_GUESS = " v(xcore.xvco.start)={vdd} v(xcore.xvco.start_b)=0"
+RING_SET = NODE_SETS[0] + START_GUESS
+START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (RING_SET + "\n.options gminsteps=0", RING_SET, *NODE_SETS[1:]))
 # Every run writes its node voltages at the shunt's release (2 ps, before the ring_en dip), and a
 # later run on the same band takes those of the nearest vctrl as nodesets, from its own sample where
 # it has run there and from the nominal deck otherwise. Newton then converges from them in about 10
