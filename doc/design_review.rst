@@ -361,7 +361,8 @@ Reading of the matching landing
 -------------------------------
 
 The landing that brought the ring and buffers sized for matching onto the main line was read in the
-same way. Its findings W1 to W3 are kept below with their fixes.
+same way, and so were the start buffer and the fits that followed it. The findings W1 to W5 are
+kept below with their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +406,25 @@ same way. Its findings W1 to W3 are kept below with their fixes.
        the stand-in read by fin count. The stand-ins stay in the schematic, which is pessimistic on
        matching and optimistic on headroom; the stacks are to be simulated before layout.
      - benches/long_device.sp at tt (signoff sim long_device on 23c58eb, doc/notes/long-devices.md)
+   * - W4
+     - The logic's pin driver swung the ring's 240-fin start device over 130 to 220 ps, and the ring
+       left its forced state near the top of that edge, 38 ps later at 125 C than at -40 C at tt.
+       The wake phase landed 11 ps early at ss and -40 C, so relock took 9 cycles there against
+       the first design's 8, and err_ps at 125 C read 2.895 ps at ss and 9.875 ps at tt.
+     - moderate
+     - Two inverters inside ring_vco drive the start device with an edge of 10 to 18 ps, and ph1n
+       is held in place of ph2n to take back the eighth of a period that the faster start gains.
+       The first crossing's drift from -40 to 125 C fell from 37.7 to 15.0 ps at tt. tt at -40 C
+       now takes 12 cycles against the first design's 10, because a fixed start delay cannot
+       follow the samplers' own delay across corners; a start released by a copy of the samplers'
+       clock path is the fix (doc/notes/relock-start-buffer.md).
+     - relock bench at every corner and temperature (CI): signoff sim on 739ab8e and fa0e6f1
+   * - W5
+     - The fit reads the sampler's slope from a cubic through the transfer points near the null,
+       and where the 16 points fall depends on the ring's start phase. The start buffer moved the
+       slope at tt from 6.36 to 5.19 mV/ps with no change to the sampler, which moved bw at code 2
+       from 12.848 to 10.479 MHz and rj_ps from 3.810 to 4.305 ps.
+     - moderate
+     - Not fixed yet: the fit is to read the slope from a harmonic fit through all the points, as
+       the relock bench now does (doc/notes/fit-sampler-slope-scatter.md).
+     - model bench at every corner (CI); jitter row in signoff/pending
