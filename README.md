@@ -32,32 +32,31 @@ Every figure below is from the schematic (no block is drawn), at N = 16 (4.0 GHz
 reset pulse-width code 2. The run that made each figure is named beside it. Figures not met are
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
-sized for matching (doc/notes/matching-redesign.md). The clean-clone CI run of a24b543 gave the same
-model figures, the loop figures that the loop bench printed before aa6053c, and the same mismatch
-figures except quad_err 2.217 deg at ss and duty_max 50.388% at ff (2.219 and 50.389 below).
+sized for matching (doc/notes/matching-redesign.md), with the ring started through its own start
+buffer (doc/notes/relock-start-buffer.md), and from the clean-clone CI run of aa4e0b1.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench on 9b150fa, schematic |
-| f_low_ghz (at most 3.5) | 3.188 | 3.304 | 2.975 | ring bench on 9b150fa, schematic |
-| f_high_ghz (at least 4.75) | 5.369 | 5.196 | 5.454 | ring bench on 9b150fa, schematic |
-| overlap_min (at least 0.3334) | 0.669 | 0.530 | 0.716 | ring bench on 9b150fa, schematic |
-| lock_err_ps (at most 5) | 3.648 | 3.298 | 3.749 | loop bench, settling run (last 20 of its 30 cycles, ended once settled), signoff sim on aa6053c |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, CI on aa4e0b1 |
+| f_low_ghz (at most 3.5) | 3.185 | 3.303 | 2.973 | ring bench, CI on aa4e0b1 |
+| f_high_ghz (at least 4.75) | 5.364 | 5.191 | 5.451 | ring bench, CI on aa4e0b1 |
+| overlap_min (at least 0.3334) | 0.669 | 0.525 | 0.718 | ring bench, CI on aa4e0b1 |
+| lock_err_ps (at most 5) | 3.613 | 3.332 | 3.447 | loop bench, settling run (last 20 of its cycles, ended once settled), CI on aa4e0b1 |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
-| spur_dbc (at most -35) | -59.48 | -60.65 | -56.49 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
-| edge_spur_dbc (at most -35) | -56.05 | -61.57 | -54.94 | loop bench, transistor run, as above |
-| power_mw (at most 20, tt) | 11.270 | (8.083) | (15.931) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (1.919) | 2.219 | (1.648) | mismatch bench on the ring and buffers sized for matching, 20 of 20 samples retuned at every corner (signoff sim, 5f25f0b at tt, cfabeeb at ss and ff) |
-| duty_min_pct (at least 47.5) | 49.451 | 49.370 | 49.432 | as above |
-| duty_max_pct (at most 52.5) | 50.408 | 50.433 | 50.389 | as above |
+| spur_dbc (at most -35) | -58.08 | -58.94 | -63.06 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
+| edge_spur_dbc (at most -35) | -56.57 | -60.26 | -59.03 | loop bench, transistor run, as above |
+| power_mw (at most 20, tt) | 11.272 | (8.084) | (15.934) | loop bench, transistor run, as above |
+| quad_err_deg (at most 3, ss) | (1.970) | 2.047 | (2.142) | mismatch bench, 20 of 20 samples retuned at every corner, CI on aa4e0b1 |
+| duty_min_pct (at least 47.5) | 49.150 | 48.889 | 49.301 | as above |
+| duty_max_pct (at most 52.5) | 50.405 | 50.473 | 50.422 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 70.77 | 72.07 | 67.04 | model bench, signoff sim on 7b25f0a (the same as on 5f4abc4), model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
-| bw_mhz (5 to 15) | 12.848 | 9.900 | 10.374 | model bench, as above, at reset code 2 |
-| rj_ps (at most 4) | 3.810 | 3.749 | 4.676, **unmet** | model bench, signoff sim on 7b25f0a: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it |
-| step_mismatch_pct (at most 20) | 2.75 | 5.77 | 3.12 | loop bench (runs as for lock_err_ps), model on the committed fits of d477368, checked against the bench's own runs, against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 9, 11, 55 at -40, 25, 125 C, **unmet** | 9, 9, 12 | 22, 28, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, signoff sim at each corner on 1a0e735 (redesigned ring, ph2n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, before the redesign, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
-| relock err_ps (at most 5) | 0.915, 1.246, 9.875, **unmet** | 0.970, 1.270, 2.895 | 0.810, 1.458, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
-| failures (0, tt) | 139, **unmet** | | | logic bench (signoff sim on d477368), model on the committed fits from make model: every case passes at every fit except the temperature ramp (R9) |
+| pm_deg (at least 55) | 71.03 | 72.06 | 67.51 | model bench, CI on aa4e0b1, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| bw_mhz (5 to 15) | 10.479 | 9.938 | 11.218 | model bench, as above, at reset code 2 |
+| rj_ps (at most 4) | 4.305, **unmet** | 3.721 | 4.496, **unmet** | model bench, CI on aa4e0b1: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it. At tt it read 3.810 before the start buffer moved the fit's sampler slope (doc/notes/fit-sampler-slope-scatter.md) |
+| step_mismatch_pct (at most 20) | 2.46 | 5.22 | 3.29 | loop bench (runs as for lock_err_ps), model on the committed fits, which the model bench in the same CI run found equal to its own (committed_fit_differences 0), against the transistor run's 20 ps step over its 10 cycles |
+| relock cycles (at most 40) | 12, 11, 39 at -40, 25, 125 C | 8, 8, 10 | 30, 35, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, CI on aa4e0b1 (ring started through its own start buffer, ph1n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, the first design, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
+| relock err_ps (at most 5) | 1.382, 1.681, 4.614 | 0.895, 1.118, 2.248 | 1.493, 2.666, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
+| failures (0, tt) | 137, **unmet** | | | logic bench, CI on aa4e0b1, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
 | flow rows | | | | not built, **pending** |
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
@@ -286,39 +285,42 @@ land from a 2-core machine, where its 120 minutes allow about 200 CPU minutes in
 holds a share a corner. The clean-clone CI run of 131c45d took 69.7 minutes and 395 CPU minutes of
 user time.
 
-| bench | share (CPU min a corner) | measured (CPU min a corner) | run |
+| bench | share (CPU min a corner) | in CI on aa4e0b1 (CPU min a corner) | on a machine shared with other runs (CPU s) |
 |---|---|---|---|
-| ring | 8 | 5.1, 5.7, 7.3 (tt, ss, ff: 304, 339 and 435 CPU s) | signoff sim ring on 9ceb2ed, one corner at a time |
-| mismatch | 15 | 12.1, 12.1, 12.7 (tt, ss, ff: 726, 723 and 763 CPU s) | signoff sim mismatch with two runs at a time, 892b03f at tt and ss, fbb7ab4 at ff |
+| ring | 8 | 7.7, 7.4, 11.0 (tt, ss, ff), over its share at ff | 304, 339, 435 (signoff sim ring on 9ceb2ed) |
+| mismatch | 15 | 17.3, 14.9, 19.3, over its share at tt and ff | 726, 723, 763 (signoff sim mismatch, two runs at a time, 892b03f and fbb7ab4) |
 | trim | 8 | not built | |
-| model | 10 | 8.5 to 10.1, 8.3 to 8.9, 9.0 to 10.6 (tt 508 to 605, ss 496 to 531, ff 539 to 637 CPU s), at its share at tt and ff on a full machine | signoff sim model with two runs at a time on 7b25f0a, three runs at tt, two at ss and ff (doc/notes/model-bench-share.md) |
-| relock (three temperatures) | 5 | 11.3 to 13.5 (tt 679.6 CPU s, ss 694.2 and 807.1 CPU s on a shared machine), over its share | signoff sim relock at tt on 1a0e735 and at ss on 6a4a57d and 1a0e735, one ngspice process at a time |
-| loop | 18 | 15.2, 14.0, 16.7 (tt, ss, ff: 912, 838 and 1001 CPU s) | signoff sim loop on aa6053c, one corner at a time, two ngspice runs at a time |
+| model | 10 | 12.8, 11.7, 13.6, over its share | 508 to 605, 496 to 531, 539 to 637 (7b25f0a, doc/notes/model-bench-share.md) |
+| relock (three temperatures) | 5 | 13.2, 12.3, 10.2 and the stopped run at ff, over its share | 646 at ss, 683 at tt (739ab8e and fa0e6f1, doc/relock.md) |
+| loop | 18 | 19.1, 19.0, 21.9, over its share | 912, 838, 1001 (signoff sim loop on aa6053c) |
 
-`bash .ci/run` on a clean clone of a24b543 (read-only shared/ beside it, empty HOME, 8 cores, nothing
-else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 34.2 minutes and
-228.7 CPU minutes of user time. That is over the 200 CPU minutes that a 2-core machine allows. Its
-benches printed these CPU seconds:
+`bash .ci/run` on a clean clone of aa4e0b1 (read-only shared/ beside it, empty HOME, 8 cores, nothing
+else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 33.5 minutes and
+221.5 CPU minutes of user time. That is still over the 200 CPU minutes that a 2-core machine allows.
+Its benches printed these CPU seconds:
 
 | bench | tt | ss | ff | three corners |
 |---|---|---|---|---|
-| ring | 429 | 375 | 576 | 1380 |
-| mismatch | 901 | 774 | 946 | 2621 |
-| model | 723 | 646 | 756 | 2125 |
-| relock (-40, 25, 125 C) | 238.6, 213.9, 208.6 | 218.9, 230.3, 208.6 | 282.7, 226.7, stopped | 1830 and the stopped run |
-| loop | 1689 | 1615 | 1882 | 5186 |
-| logic (no corner) | | | | 480.7 |
+| ring | 462 | 443 | 659 | 1564 |
+| mismatch | 1036 | 892 | 1155 | 3083 |
+| model | 766 | 700 | 813 | 2279 |
+| relock (-40, 25, 125 C) | 308.3, 245.1, 237.4 | 259.5, 237.3, 243.0 | 320.0, 292.7, stopped | 2143 and the stopped run |
+| loop | 1148 | 1141 | 1316 | 3605 |
+| logic (no corner) | | | | 494.7 |
 
-The run before it, on 8bbf3ca, took 37.3 minutes and 245.2 CPU minutes with the same figures.
-Earlier clean-clone runs of the first design took 43.6 minutes and 271.5 CPU minutes (f4843ef) and
-37.0 minutes and 251 CPU minutes (4aa5944).
+The same benches cost 25 to 50% more CPU seconds in CI than on a machine shared with other runs (the
+loop bench 1141 against 838 CPU s at ss, the mismatch bench 1155 against 763 at ff). The likely cause
+is that CI runs benches side by side, each with two or three ngspice processes, so that at times more
+processes run than there are cores (a load average of about 10 on 8 cores was read near the end of the
+run); this was not measured further. Against the run of a24b543 (34.2 minutes, 228.7 CPU minutes) the
+loop bench fell from 5186 to 3605 CPU s, while every other bench rose by 3 to 18%, although their own
+work was cut. Earlier runs:
+8bbf3ca 37.3 minutes and 245.2 CPU minutes, f4843ef (first design) 43.6 and 271.5, 4aa5944 37.0 and
+251.
 
 Since a24b543 the ring and mismatch decks save only the vectors they write, and the ring bench finds
 every operating point by source stepping, which moves no figure beyond its sixth digit (doc/notes/ring-bench-cost.md,
-doc/notes/mismatch-bench-cost.md). Both benches print their solver iterations by kind of run, since
-CPU seconds move with the load: the same 152008 iterations of the mismatch bench at ff took 716 and
-763 CPU s (4.7 and 5.0 ms an iteration). At CI's rate on a24b543 the mismatch bench would still take
-about 830 and 860 CPU s at tt and ff.
+doc/notes/mismatch-bench-cost.md). Both benches print their solver iterations by kind of run.
 
 The loop bench took 912, 838 and 1001 CPU s at tt, ss and ff (signoff sim on aa6053c, one corner at
 a time on a shared machine). By step at ff: transistor run 472 CPU s (44.7 ns at 2 ps, 10.55 CPU s
