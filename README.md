@@ -33,7 +33,8 @@ reset pulse-width code 2. The run that made each figure is named beside it. Figu
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
 sized for matching (doc/notes/matching-redesign.md), with the ring started through its own start
-buffer (doc/notes/relock-start-buffer.md), and from the clean-clone CI run of aa4e0b1.
+buffer (doc/notes/relock-start-buffer.md), and from the clean-clone CI run of aa4e0b1 (the run of cd843e7,
+which differs only in .ci/run and the documents, gave the same figures).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -285,38 +286,27 @@ land from a 2-core machine, where its 120 minutes allow about 200 CPU minutes in
 holds a share a corner. The clean-clone CI run of 131c45d took 69.7 minutes and 395 CPU minutes of
 user time.
 
-| bench | share (CPU min a corner) | in CI on aa4e0b1 (CPU min a corner) | on a machine shared with other runs (CPU s) |
-|---|---|---|---|
-| ring | 8 | 7.7, 7.4, 11.0 (tt, ss, ff), over its share at ff | 304, 339, 435 (signoff sim ring on 9ceb2ed) |
-| mismatch | 15 | 17.3, 14.9, 19.3, over its share at tt and ff | 726, 723, 763 (signoff sim mismatch, two runs at a time, 892b03f and fbb7ab4) |
-| trim | 8 | not built | |
-| model | 10 | 12.8, 11.7, 13.6, over its share | 508 to 605, 496 to 531, 539 to 637 (7b25f0a, doc/notes/model-bench-share.md) |
-| relock (three temperatures) | 5 | 13.2, 12.3, 10.2 and the stopped run at ff, over its share | 646 at ss, 683 at tt (739ab8e and fa0e6f1, doc/relock.md) |
-| loop | 18 | 19.1, 19.0, 21.9, over its share | 912, 838, 1001 (signoff sim loop on aa6053c) |
+`bash .ci/run` on a clean clone of cd843e7 (read-only shared/ beside it, empty HOME, 8 cores, nothing
+else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 29.7 minutes and
+185.3 CPU minutes of user time, within the 200 CPU minutes that a 2-core machine allows. .ci/run sets
+one ngspice process a bench (BOXELDER_PROCESSES=1, BOXELDER_SPICE_PROCESSES=1), since signoff already
+runs the benches side by side. Every figure was the same as in the run of aa4e0b1 (the same tree with
+two or three processes a bench), which took 33.5 minutes and 221.5 CPU minutes: with more ngspice
+processes than cores, each simulating bench cost 19 to 23% more CPU seconds for the same work. Its benches
+printed these CPU seconds, against each bench's share:
 
-`bash .ci/run` on a clean clone of aa4e0b1 (read-only shared/ beside it, empty HOME, 8 cores, nothing
-else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 33.5 minutes and
-221.5 CPU minutes of user time. That is still over the 200 CPU minutes that a 2-core machine allows.
-Its benches printed these CPU seconds:
+| bench | share (CPU s a corner) | tt | ss | ff | three corners | aa4e0b1, three corners |
+|---|---|---|---|---|---|---|
+| ring | 480 | 396 | 387 | 509 | 1292 | 1564 |
+| mismatch | 900 | 880 | 726 | 973 | 2579 | 3083 |
+| trim | 480 | not built | | | | |
+| model | 600 | 622 | 593 | 636 | 1851 | 2279 |
+| relock (-40, 25, 125 C) | 300 | 243.0, 210.7, 203.2 | 211.6, 196.5, 192.1 | 244.0, 257.5, stopped | 1759 and the stopped run | 2143 |
+| loop | 1080 | 976 | 952 | 1106 | 3034 | 3605 |
+| logic (no corner) | | | | | 503.9 | 494.7 |
 
-| bench | tt | ss | ff | three corners |
-|---|---|---|---|---|
-| ring | 462 | 443 | 659 | 1564 |
-| mismatch | 1036 | 892 | 1155 | 3083 |
-| model | 766 | 700 | 813 | 2279 |
-| relock (-40, 25, 125 C) | 308.3, 245.1, 237.4 | 259.5, 237.3, 243.0 | 320.0, 292.7, stopped | 2143 and the stopped run |
-| loop | 1148 | 1141 | 1316 | 3605 |
-| logic (no corner) | | | | 494.7 |
-
-The same benches cost 25 to 50% more CPU seconds in CI than on a machine shared with other runs (the
-loop bench 1141 against 838 CPU s at ss, the mismatch bench 1155 against 763 at ff). The likely cause
-is that CI runs benches side by side, each with two or three ngspice processes, so that at times more
-processes run than there are cores (a load average of about 10 on 8 cores was read near the end of the
-run); this was not measured further. Against the run of a24b543 (34.2 minutes, 228.7 CPU minutes) the
-loop bench fell from 5186 to 3605 CPU s, while every other bench rose by 3 to 18%, although their own
-work was cut. Earlier runs:
-8bbf3ca 37.3 minutes and 245.2 CPU minutes, f4843ef (first design) 43.6 and 271.5, 4aa5944 37.0 and
-251.
+Earlier clean-clone runs: a24b543 34.2 minutes and 228.7 CPU minutes (the loop bench alone 5186 CPU
+s), 8bbf3ca 37.3 and 245.2, f4843ef (first design) 43.6 and 271.5, 4aa5944 37.0 and 251.
 
 Since a24b543 the ring and mismatch decks save only the vectors they write, and the ring bench finds
 every operating point by source stepping, which moves no figure beyond its sixth digit (doc/notes/ring-bench-cost.md,
