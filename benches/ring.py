@@ -7,6 +7,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,7 @@ KVCO_POINTS = 9              # even steps over the middle 80% of the window at t
 FORCE = (40e-12, 80e-12)    # ring_en low between these times
 SETTLE = 0.9e-9              # edges before this are not used
 STOP = 1.9e-9
-LONG_RUN = (1.1e-9, 2.4e-9)  # settle and stop of the end bands, which may run near 2 GHz
+LONG_RUN = (1.1e-9, 3.0e-9)  # settle and stop of the end bands, which may run near 1.7 GHz
 # The ring runs fast for the first few ns after the kick from its balanced state, by 0.2 to 0.7% in
 # the short window. The preset runs wait until that has settled to about 0.01%.
 PRESET_RUN = (4.0e-9, 5.0e-9)
@@ -41,7 +42,7 @@ MAX_STRIDE = 4               # widest step between bands run at the shifted curr
 FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
 RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
-WORKERS = int(os.environ.get("RING_WORKERS", "2"))
+WORKERS = int(os.environ.get("BOXELDER_PROCESSES", "2"))  # ngspice runs at once
 
 # The operating point of the loaded ring does not converge at every band from one starting guess
 # (the failures all name the bias core). A run that fails there is repeated with the next guess.
@@ -76,7 +77,8 @@ class TooFewCycles(BenchError):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_R_SPREAD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_R_SPREAD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -85,6 +87,17 @@ def environment():
     if not netlist.is_file() or ".subckt ring_stage" not in netlist.read_text().lower():
         raise BenchError(f"{netlist} holds no ring_stage")
     return env
+
+
+def own_temperature(corner, temp, limits=ROOT / "signoff" / "boxelder.limits.toml"):
+    """Whether temp is the temperature that the corner table pairs with corner."""
+    try:
+        corners = {entry["name"]: entry for entry in tomllib.loads(limits.read_text()).get("corner", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no corner table: {error}") from None
+    if corner not in corners:
+        raise BenchError(f"corner {corner} is not in {limits.name}")
+    return abs(float(corners[corner]["temp"]) - temp) < 0.5
 
 
 # DECK
@@ -443,13 +456,10 @@ def main():
     started = time.monotonic()
     runs = []
 
-    # RING CURRENT AND ITS SHIFTS
+    # RING CURRENT
     middle = 0.5 * (bottom + top)
     nominal_op = ring_current(env, middle, 0.0, "current_nominal", runs)
     nominal = nominal_op["ring_current"]
-    shifts = {}
-    for name, ratio in (("minus", 1 - CURRENT_SHIFT), ("plus", 1 + CURRENT_SHIFT)):
-        shifts[name] = find_shift(env, middle, nominal, ratio, f"current_{name}", runs)
 
     # BAND SWEEP, NOMINAL CURRENT
     # The ends of the whole reach (band 0 at the bottom of the window, the top band at its top)
@@ -466,6 +476,18 @@ def main():
     rows, nominal_table = band_table(env, (bottom, top), guess or [0], 0.0, "nominal", runs)
     print_rows("nominal ring current", table_rows(nominal_table, (bottom, top)))
     figures = tuning_figures(rows, low_ghz=LOW_GHZ, high_ghz=HIGH_GHZ)
+
+    # The range rows also bind at the other temperature ends, where only the band sweep runs. The
+    # shifted currents, the gain and the preset are figures of the corner's own temperature.
+    if not own_temperature(env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"])):
+        for name in ("uncovered_mhz", "f_low_ghz", "f_high_ghz", "overlap_min"):
+            print(f"{name} = {figures[name]:.6g}")
+        print(f"ring_ma = {1e3 * nominal:.4f}")
+        print_cost(low_0, high_31, runs, started)
+        return
+    shifts = {}
+    for name, ratio in (("minus", 1 - CURRENT_SHIFT), ("plus", 1 + CURRENT_SHIFT)):
+        shifts[name] = find_shift(env, middle, nominal, ratio, f"current_{name}", runs)
 
     # BAND SWEEP, SHIFTED CURRENT
     # Only coverage is asked here, so bands are skipped as far as the nominal windows allow and
@@ -525,6 +547,10 @@ def main():
     print(f"ring_bias_mw = {1e3 * vdd * 3 * core_current:.4f}")
     every = [figures for figures, _, _ in runs if "power_mw" in figures]
     print(f"ring_max_mw = {max(figures['power_mw'] for figures in every):.4f}")
+    print_cost(low_0, high_31, runs, started)
+
+
+def print_cost(low_0, high_31, runs, started):
     print(f"band0_low_ghz = {low_0:.4f}")
     print(f"band31_high_ghz = {high_31:.4f}")
     for kind, (count, cpu, simulated, iterations) in COST.items():

@@ -344,3 +344,22 @@ def test_operating_point_that_never_converges_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "STEPPING", {"failed": False})
     with pytest.raises(ring.BenchError, match="ngspice failed"):
         ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
+
+
+# TEMPERATURE OF THE CORNER
+def test_own_temperature_follows_the_corner_table(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\ntemp = 25\n[[corner]]\nname = "ss"\ntemp = 125\n')
+    assert ring.own_temperature("tt", 25.0, limits)
+    assert not ring.own_temperature("tt", 125.0, limits)
+    assert ring.own_temperature("ss", 125.0, limits)
+    assert not ring.own_temperature("ss", -40.0, limits)
+
+
+def test_own_temperature_of_an_unknown_corner_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\ntemp = 25\n')
+    with pytest.raises(ring.BenchError):
+        ring.own_temperature("nokit", 25.0, limits)
+    with pytest.raises(ring.BenchError):
+        ring.own_temperature("tt", 25.0, tmp_path / "missing.toml")

@@ -38,8 +38,8 @@ which differs only in .ci/run and the documents, gave the same figures).
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, CI on aa4e0b1 |
-| f_low_ghz (at most 3.5) | 3.185 | 3.303 | 2.973 | ring bench, CI on aa4e0b1 |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, CI on aa4e0b1, at each corner's own temperature only; at 125 C signoff sim on 1667dae left 205.91 MHz uncovered at tt and 908.56 MHz at ff, **unmet** |
+| f_low_ghz (at most 3.5) | 3.185 | 3.303 | 2.973 | ring bench, as above; at 125 C 3.7059 GHz at tt and 4.4086 GHz at ff, **unmet** |
 | f_high_ghz (at least 4.75) | 5.364 | 5.191 | 5.451 | ring bench, CI on aa4e0b1 |
 | overlap_min (at least 0.3334) | 0.669 | 0.525 | 0.718 | ring bench, CI on aa4e0b1 |
 | lock_err_ps (at most 5) | 3.613 | 3.332 | 3.447 | loop bench, settling run (last 20 of its cycles, ended once settled), CI on aa4e0b1 |
