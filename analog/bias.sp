@@ -35,16 +35,27 @@ Nbuf_diode vbn_buf vbn_buf vss vss nmos_lvt l=40n nfin=2 $ same device and densi
 Cdecouple_buf vbn_buf vss {200f*c_spread} $ holds the gate against tail-node kicks at twice the ring frequency
 
 * RING BETA MULTIPLIER
-* The ring current has a core of its own, large and long enough that its mismatch moves the ring
-* current by 1.2 to 2% (ss to ff). With K = 8 near weak inversion, dI/I = dV/(n*UT*ln 8), about
-* dV/62 mV at tt, where dV is the core's input-referred offset (doc/notes/ring-matching.md).
+* The ring has a core of its own, which feeds the ring's reference below. Its mismatch now
+* reaches the ring current only through that reference's VGS, at 0.1 to 0.2% per sigma.
 Nring_core1 ring_core_n ring_core_n vss vss nmos_lvt l=40n nfin=256 $ 0.5 uA per fin, 0.88 mV sigma, 2 gates in series
 Nring_core2 ring_core_p ring_core_n ring_core_r vss nmos_lvt l=40n nfin=2048 $ K = 8, 0.31 mV sigma, 2 gates in series
 Rring_core ring_core_r vss {500*r_spread}
 Nring_pcore1 ring_core_n ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 128 uA, 0.25 uA per fin, gm/ID near 11 /V, 48 gates in series
 Nring_pcore2 ring_core_p ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 48 gates in series
 Rring_start vdd ring_core_n {2meg*r_spread} $ start-up trickle, as in the shared core
-Nout_ring ib_ring ring_core_p vdd vdd pmos_lvt l=1u nfin=512 $ 128 uA, 0.63 mV sigma against Nring_pcore2's, 48 gates in series
+
+* RING REFERENCE
+* The ring current is VGS/R, which falls hot, because the ring runs faster hot at a fixed current
+* and a current that rises hot moved its bands by 0.37%/K (doc/notes/ring-range-over-temperature.md).
+* Nring_ref's VGS sits across Rring_ref, held there by the follower, so the current still goes as
+* 1/R with the resistor spread, as the other blocks' currents do.
+Nring_feed ring_ref_d ring_core_p vdd vdd pmos_lvt l=1u nfin=128 $ 32 uA from the ring core, 48 gates in series
+Nring_ref ring_ref_d ring_ref_g vss vss nmos_lvt l=40n nfin=256 $ 0.88 mV sigma on a VGS near 0.2 V, 0.4% of the ring current, 2 gates in series
+Rring_ref ring_ref_g vss {2.6k*r_spread} $ band 0 below 3.5 GHz at ff and 125 C, band 31 above 4.75 GHz at ss
+Nring_follow ring_ref_p ring_ref_d ring_ref_g vss nmos_slvt l=40n nfin=64 $ slvt for drain headroom at ss and -40 C, 2 gates in series
+Nring_ref_p ring_ref_p ring_ref_p vdd vdd pmos_slvt l=1u nfin=512 $ slvt leaves the follower 0.1 V at ss and -40 C, 48 gates in series
+Cring_ref_d ring_ref_d vss {100f*c_spread} $ dominant pole of the reference's loop
+Nout_ring ib_ring ring_ref_p vdd vdd pmos_slvt l=1u nfin=512 $ 57 to 110 uA over the corners, 0.6 to 1.0% sigma against Nring_ref_p, 48 gates in series
 
 * MID-SUPPLY REFERENCE
 * Kept at 5 kohm so the preset of the 10 pF filter settles in well under 1 us.
@@ -58,6 +69,9 @@ Cw_core_r core_r vss {0.15f*wire}
 Cw_ring_core_n ring_core_n vss {0.15f*wire}
 Cw_ring_core_p ring_core_p vss {0.15f*wire}
 Cw_ring_core_r ring_core_r vss {0.15f*wire}
+Cw_ring_ref_d ring_ref_d vss {0.15f*wire}
+Cw_ring_ref_g ring_ref_g vss {0.15f*wire}
+Cw_ring_ref_p ring_ref_p vss {0.15f*wire}
 Cw_vbn_buf vbn_buf vss {2f*wire} $ runs to all eight buffers
 
 .ends bias

@@ -40,7 +40,7 @@ SHIFT_TRIES = 5
 CURRENT_BAND = 8
 MAX_STRIDE = 4               # widest step between bands run at the shifted currents
 FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
-RING_CORE_OHM = 500          # Rring_core in bias.sp, before r_spread
+RING_REFERENCE_OHM = 2600    # Rring_ref in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
 WORKERS = int(os.environ.get("BOXELDER_PROCESSES", "2"))  # ngspice runs at once
 
@@ -163,12 +163,12 @@ def deck(env, band, vctrl, node_set, max_step, ring_path=None, analysis="tran", 
                   f"cline{stage}a ck{stage}a 0 {{2f*wire}}",
                   f"cline{stage}b ck{stage}b 0 {{2f*wire}}"]
     if analysis == "op":
-        # the ring supply current and the ring core's current in the balanced state
+        # the ring supply current and the ring reference's drop in the balanced state
         lines += ["", ".control", "set num_threads=1", "op",
                   "let ring_current = i(vring)",
-                  "let core_drop = v(xbias.ring_core_r)",
+                  "let reference_drop = v(xbias.ring_ref_g)",
                   "echo ring_current = $&ring_current",
-                  "echo core_drop = $&core_drop",
+                  "echo reference_drop = $&reference_drop",
                   "let run_end = 1",
                   "echo run_end = $&run_end",
                   "rusage totiter",
@@ -211,8 +211,8 @@ def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False, 
         raise BenchError(f"ngspice failed in {folder}: see run.log")
     end = re.search(r"run_end = (\S+)", log)
     if analysis == "op":
-        values = dict(re.findall(r"(?m)^(ring_current|core_drop) = (\S+)", log))
-        if not end or set(values) != {"ring_current", "core_drop"}:
+        values = dict(re.findall(r"(?m)^(ring_current|reference_drop) = (\S+)", log))
+        if not end or set(values) != {"ring_current", "reference_drop"}:
             raise BenchError(f"the operating point in {folder} printed no ring current")
         return {name: float(value) for name, value in values.items()}, time.monotonic() - started, tries
     if not end or float(end[1]) < stop * 0.999:
@@ -542,9 +542,9 @@ def main():
     print(f"amp0_v = {preset['amplitude_v']:.4f}")
     print(f"slope0_mv_per_ps = {preset['slope_mv_per_ps']:.4g}")
     print(f"ring_mw = {preset['power_mw']:.4f}")
-    # the ring's own beta multiplier: two core branches and the output mirror
-    core_current = nominal_op["core_drop"] / (RING_CORE_OHM * float(os.environ["SIGNOFF_R_SPREAD"]))
-    print(f"ring_bias_mw = {1e3 * vdd * 3 * core_current:.4f}")
+    # the ring reference's VGS over its resistor, which the ring's input mirror copies
+    reference = nominal_op["reference_drop"] / (RING_REFERENCE_OHM * float(os.environ["SIGNOFF_R_SPREAD"]))
+    print(f"ring_reference_ua = {1e6 * reference:.3f}")
     every = [figures for figures, _, _ in runs if "power_mw" in figures]
     print(f"ring_max_mw = {max(figures['power_mw'] for figures in every):.4f}")
     print_cost(low_0, high_31, runs, started)

@@ -87,7 +87,7 @@ def test_predicted_bands_move_with_the_current():
 def fake_current(monkeypatch, ratio_of_shift):
     def simulate(env, band, vctrl, tag, shift=0.0, analysis="tran", long_run=False):
         assert analysis == "op"
-        return {"ring_current": 5e-3 * ratio_of_shift(shift), "core_drop": 0.06}, 0.1, 1
+        return {"ring_current": 5e-3 * ratio_of_shift(shift), "reference_drop": 0.06}, 0.1, 1
     monkeypatch.setattr(ring, "simulate", simulate)
 
 
@@ -313,7 +313,7 @@ def fake_ngspice(failing):
         decks.append(deck)
         failed = any(text in deck for text in failing)
         (folder / "run.log").write_text("Error: operating point could not be simulated\n" if failed else
-                                        "ring_current = 0.008\ncore_drop = 0.17\nrun_end = 1\n")
+                                        "ring_current = 0.008\nreference_drop = 0.17\nrun_end = 1\n")
         return 0
     return ngspice, decks
 
@@ -323,7 +323,7 @@ def test_source_stepping_first(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "ngspice", ngspice)
     monkeypatch.setattr(ring, "STEPPING", {"failed": False})
     values, _, tries = ring.simulate(dict(ENV, SIGNOFF_DIR=str(tmp_path)), 8, 0.35, "current_nominal", analysis="op")
-    assert values == {"ring_current": 0.008, "core_drop": 0.17} and tries == 1
+    assert values == {"ring_current": 0.008, "reference_drop": 0.17} and tries == 1
     assert ring.SOURCE_STEPPING in decks[0] and ring.NODE_SETS[0] in decks[0]
 
 
