@@ -428,3 +428,9 @@ kept below with their fixes.
      - Not fixed yet: the fit is to read the slope from a harmonic fit through all the points, as
        the relock bench now does (doc/notes/fit-sampler-slope-scatter.md).
      - model bench at every corner (CI); jitter row in signoff/pending
+   * - W6
+     - The ring current rose hot, so band 0 started above 3.5 GHz at 125 C (tt, ff).
+     - serious
+     - Ring current from an NMOS VGS over a resistor, falling hot
+       (doc/notes/ring-range-over-temperature.md).
+     - ring bench at -40, 25, 125 C (CI)

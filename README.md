@@ -357,7 +357,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 |---|---|---|
 | ring_stage | vdd vss inp inn subp subn outp outn tail_main tail_sub | main pair from the previous stage, sub pair from the node two stages ahead, shared loads |
 | ring_vco | vdd vss band4..band0 vctrl ring_en ib ph0p ph0n .. ph3p ph3n | four stages, band DAC on every tail, vctrl steering a share of the band current into the sub tails through four pairs with spread taps, forced start state while ring_en is low |
-| bias | vdd vss ib_ring ib_samp0..3 ib_pump ib_fll vmid vbn_buf | constant-gm beta multiplier with start-up, vmid at vdd/2, vbn_buf the gate of every buffer tail (an NMOS diode fed from the core) |
+| bias | vdd vss ib_ring ib_samp0..3 ib_pump ib_fll vmid vbn_buf | constant-gm beta multiplier with start-up for every block but the ring, whose current is the VGS of an NMOS over a resistor (it falls hot, since the ring runs faster hot), vmid at vdd/2, vbn_buf the gate of every buffer tail (an NMOS diode fed from the core) |
 | d2c_buffer | vdd vss inp inn out vbn | differential to CMOS, 32-fin input pair, tail mirrored from vbn_buf; four used, four dummies on stages 1 and 3 |
 | sampler | vdd vss ref inp inn ib holdp holdn | isolation stage and track-and-hold, held at the reference rising edge, with a ballast capacitor so the ring's load is the same in track and hold; one on every stage |
 | null_comparator | vdd vss clk inp inn q | StrongARM and latch on the stage-2 copy's sample, high at the stable lock point |
