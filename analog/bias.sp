@@ -53,7 +53,7 @@ Rring_start vdd ring_core_n {2meg*r_spread} $ start-up trickle, as in the shared
 * quarters their share of the ring's noise power.
 Nring_feed ring_ref_d ring_core_p vdd vdd pmos_lvt l=1u nfin=128 $ 32 uA from the ring core, 48 gates in series
 Nring_ref ring_ref_d ring_ref_g vss vss nmos_lvt l=40n nfin=256 $ 0.88 mV sigma on a VGS near 0.2 V, 0.4% of the ring current, 2 gates in series
-Rring_ref ring_ref_g vss {650*r_spread} $ band 0 below 3.5 GHz at ff and 125 C, band 31 above 4.75 GHz at ss
+Rring_ref ring_ref_g vss {675*r_spread} $ band 0 below 3.5 GHz at ff and 125 C, band 31 above 4.75 GHz at ss
 Nring_follow ring_ref_p ring_ref_d ring_ref_g vss nmos_slvt l=40n nfin=256 $ slvt for drain headroom at ss and -40 C, 2 gates in series
 Nring_ref_p ring_ref_p ring_ref_p vdd vdd pmos_slvt l=1u nfin=2048 $ slvt leaves the follower 0.1 V at ss and -40 C, 48 gates in series
 Cring_ref_d ring_ref_d vss {100f*c_spread} $ dominant pole of the reference's loop

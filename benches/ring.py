@@ -40,7 +40,7 @@ SHIFT_TRIES = 5
 CURRENT_BAND = 8
 MAX_STRIDE = 4               # widest step between bands run at the shifted currents
 FREQUENCY_EXPONENT = 0.7     # ring frequency against ring current, 0.63 to 0.75 over the corners
-RING_REFERENCE_OHM = 650     # Rring_ref in bias.sp, before r_spread
+RING_REFERENCE_OHM = 675     # Rring_ref in bias.sp, before r_spread
 MAX_STEPS = ("3p", "2p", "1p")  # a run that trap stops with "timestep too small" is repeated at a finer step
 WORKERS = int(os.environ.get("BOXELDER_PROCESSES", "2"))  # ngspice runs at once
 
