@@ -77,8 +77,11 @@ LATCHES = ".ic " + " ".join(f"v(xcore.xbuf{clock}.dp)={{vdd}} v(xcore.xbuf{clock
 LATCH_NODES = {f"xcore.xbuf{clock}.{side}" for clock in (0, 90, 180, 270) for side in ("dp", "dn")}
 # The ring's start buffer sits at ring_en high in the operating point. Without its two nodes in the
 # ring's guess, the nominal run at ff on band 4 found no operating point with any node set; with them
-# dynamic gmin stepping converges at once.
-START_GUESS = " v(xcore.xvco.start)={vdd} v(xcore.xvco.start_b)=0"
+# dynamic gmin stepping converges at once. The ring's reference in the bias block needs its nodes
+# too: without them the nominal runs at ff on bands 4 and 12 found no operating point.
+START_GUESS = (" v(xcore.xvco.start)={vdd} v(xcore.xvco.start_b)=0"
+               " v(xcore.xbias.ring_core_n)=0.26 v(xcore.xbias.ring_core_p)={vdd-0.39} v(xcore.xbias.ring_ref_g)=0.22"
+               " v(xcore.xbias.ring_ref_d)=0.46 v(xcore.xbias.ring_ref_p)={vdd-0.32} v(xcore.ib_ring)=0.38")
 RING_SET = NODE_SETS[0] + START_GUESS
 START_SETS = tuple(f"{node_set}\n{LATCHES}" for node_set in (RING_SET + "\n.options gminsteps=0", RING_SET, *NODE_SETS[1:]))
 # Every run writes its node voltages at the shunt's release (2 ps, before the ring_en dip), and a
@@ -93,7 +96,7 @@ SKIPPED_NODES = LATCH_NODES | {"vctrl"}    # vctrl is forced, and differs from r
 
 # NOMINAL CURVE
 WINDOW_MARGIN = 0.2              # V, the control window's distance from either rail
-PROBE_BANDS = (4, 12)
+PROBE_BANDS = (8, 16)            # either side of the preset bands, 11 to 15
 BAND_ROUNDS = 4                  # nominal middles measured while walking to the preset band
 RETUNE_ROUNDS = 3                # rounds of band middles measured for the samples' predictions
 CONFIRM_RUNS = 3                 # confirming runs of one sample at most
