@@ -57,7 +57,7 @@ Rring_ref ring_ref_g vss {675*r_spread} $ band 0 below 3.5 GHz at ff and 125 C, 
 Nring_follow ring_ref_p ring_ref_d ring_ref_g vss nmos_slvt l=40n nfin=256 $ slvt for drain headroom at ss and -40 C, 2 gates in series
 Nring_ref_p ring_ref_p ring_ref_p vdd vdd pmos_slvt l=1u nfin=2048 $ slvt leaves the follower 0.1 V at ss and -40 C, 48 gates in series
 Cring_ref_d ring_ref_d vss {100f*c_spread} $ dominant pole of the reference's loop
-Nout_ring ib_ring ring_ref_p vdd vdd pmos_slvt l=1u nfin=2048 $ 226 to 440 uA over the corners, 48 gates in series
+Nout_ring ib_ring ring_ref_p vdd vdd pmos_slvt l=1u nfin=2048 $ 218 to 422 uA over the corners, 48 gates in series
 
 * MID-SUPPLY REFERENCE
 * Kept at 5 kohm so the preset of the 10 pF filter settles in well under 1 us.

@@ -11,7 +11,7 @@ xstage3 vdd vss ph2p ph2n ph1p ph1n ph3p ph3n tail3_main tail3_sub ring_stage
 * INPUT MIRROR
 * Every mirror from here to the tails is long, so it runs at a gm/ID near 11 /V at tt where
 * 40 nm devices ran near 17, and the ring current's sigma stays within 4% (doc/notes/ring-matching.md).
-Nib ib ib vss vss nmos_lvt l=1u nfin=1024 $ 226 to 440 uA from bias, 0.44 mV sigma, 48 gates in series
+Nib ib ib vss vss nmos_lvt l=1u nfin=1024 $ 218 to 422 uA from bias, 0.44 mV sigma, 48 gates in series
 
 * BAND DAC
 * The band current is 8 + code units of 20/1024 of the input current. Switches sit at the sources, sized with

@@ -33,31 +33,33 @@ reset pulse-width code 2. The run that made each figure is named beside it. Figu
 marked, and each stands in signoff/pending with its reason. CI runs the same benches through
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
 sized for matching (doc/notes/matching-redesign.md), with the ring started through its own start
-buffer (doc/notes/relock-start-buffer.md), and from the clean-clone CI run of aa4e0b1 (the run of cd843e7,
-which differs only in .ci/run and the documents, gave the same figures).
+buffer (doc/notes/relock-start-buffer.md) and its current taken from its VGS reference
+(doc/notes/ring-range-over-temperature.md), and from `make test` (the README's test command, with
+one ngspice process a bench as in CI) on 5e143e9, whose benches and circuits CI runs unchanged.
+The range rows hold at -40, 25 and 125 C at every corner; the table gives the worst of the three.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench, CI on aa4e0b1, at each corner's own temperature only; at 125 C signoff sim on 1667dae left 205.91 MHz uncovered at tt and 908.56 MHz at ff, **unmet** |
-| f_low_ghz (at most 3.5) | 3.185 | 3.303 | 2.973 | ring bench, as above; at 125 C 3.7059 GHz at tt and 4.4086 GHz at ff, **unmet** |
-| f_high_ghz (at least 4.75) | 5.364 | 5.191 | 5.451 | ring bench, CI on aa4e0b1 |
-| overlap_min (at least 0.3334) | 0.669 | 0.525 | 0.718 | ring bench, CI on aa4e0b1 |
-| lock_err_ps (at most 5) | 3.613 | 3.332 | 3.447 | loop bench, settling run (last 20 of its cycles, ended once settled), CI on aa4e0b1 |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench at -40, 25 and 125 C, make test on 5e143e9 |
+| f_low_ghz (at most 3.5) | 3.125 | 3.144 | 3.208 | ring bench, as above, highest of the three temperatures (125 C each) |
+| f_high_ghz (at least 4.75) | 5.284 | 5.251 | 5.302 | ring bench, as above, lowest of the three (125 C each) |
+| overlap_min (at least 0.3334) | 0.702 | 0.746 | 0.660 | ring bench, as above, least of the three (125 C each) |
+| lock_err_ps (at most 5) | 3.345 | 3.839 | 3.524 | loop bench, settling run (last 20 of its cycles, ended once settled), make test on 5e143e9 |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
-| spur_dbc (at most -35) | -58.08 | -58.94 | -63.06 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
-| edge_spur_dbc (at most -35) | -56.57 | -60.26 | -59.03 | loop bench, transistor run, as above |
-| power_mw (at most 20, tt) | 11.272 | (8.084) | (15.934) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (1.970) | 2.047 | (2.142) | mismatch bench, 20 of 20 samples retuned at every corner, CI on aa4e0b1 |
-| duty_min_pct (at least 47.5) | 49.150 | 48.889 | 49.301 | as above |
-| duty_max_pct (at most 52.5) | 50.405 | 50.473 | 50.422 | as above |
+| spur_dbc (at most -35) | -58.17 | -59.01 | -62.01 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
+| edge_spur_dbc (at most -35) | -57.06 | -58.16 | -59.02 | loop bench, transistor run, as above |
+| power_mw (at most 20, tt) | 11.709 | (8.244) | (16.418) | loop bench, transistor run, as above |
+| quad_err_deg (at most 3, ss) | (2.162) | 2.218 | (2.014) | mismatch bench, 20 of 20 samples retuned at every corner, make test on 5e143e9 |
+| duty_min_pct (at least 47.5) | 49.391 | 49.223 | 49.370 | as above |
+| duty_max_pct (at most 52.5) | 50.415 | 50.416 | 50.462 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 71.03 | 72.06 | 67.51 | model bench, CI on aa4e0b1, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
-| bw_mhz (5 to 15) | 10.479 | 9.938 | 11.218 | model bench, as above, at reset code 2 |
-| rj_ps (at most 4) | 4.305, **unmet** | 3.721 | 4.496, **unmet** | model bench, CI on aa4e0b1: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it. At tt it read 3.810 before the start buffer moved the fit's sampler slope (doc/notes/fit-sampler-slope-scatter.md) |
-| step_mismatch_pct (at most 20) | 2.46 | 5.22 | 3.29 | loop bench (runs as for lock_err_ps), model on the committed fits, which the model bench in the same CI run found equal to its own (committed_fit_differences 0), against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 12, 11, 39 at -40, 25, 125 C | 8, 8, 10 | 30, 35, none at 125 C (no band reaches 4.0 GHz), **unmet** | relock bench, CI on aa4e0b1 (ring started through its own start buffer, ph1n held in standby, model started from the wake run's end), model with leakage, tuning and wake phase from the schematic; CI on 4aa5944, the first design, gave 10, 24, 58 at tt, 8, 9, 12 at ss and 36, 41, none at ff |
-| relock err_ps (at most 5) | 1.382, 1.681, 4.614 | 0.895, 1.118, 2.248 | 1.493, 2.666, none at 125 C, **unmet** | relock bench, as above; CI on 4aa5944 gave 1.648, 2.274, 9.175 at tt, 1.003, 1.456, 2.632 at ss and 3.024, 5.486, none at ff |
-| failures (0, tt) | 137, **unmet** | | | logic bench, CI on aa4e0b1, model on the committed fits: every case passes at every fit except the temperature ramp (R9) |
+| pm_deg (at least 55) | 71.03 | 72.16 | 67.42 | model bench, make test on 5e143e9, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| bw_mhz (5 to 15) | 10.440 | 9.615 | 11.044 | model bench, as above, at reset code 2 |
+| rj_ps (at most 4) | 3.342 | 3.729 | 3.152 | model bench, make test on 5e143e9: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it. Before the ring's VGS reference CI on aa4e0b1 gave 4.305, 3.721 and 4.496 ps |
+| step_mismatch_pct (at most 20) | 2.26 | 4.44 | 4.58 | loop bench (runs as for lock_err_ps), model on the committed fits, which the model bench in the same run found equal to its own (committed_fit_differences 0), against the transistor run's 20 ps step over its 10 cycles |
+| relock cycles (at most 40) | 11, 11, 39 at -40, 25, 125 C | 8, 8, 11 | 32 (signoff sim on 1383f02, since the make test run stopped there at its limit), 35, 59 at 125 C, **unmet** | relock bench, make test on 5e143e9, model with leakage, tuning and wake phase from the schematic; CI on aa4e0b1, before the ring's VGS reference, gave 12, 11, 39 at tt, 8, 8, 10 at ss and 30, 35, none at ff (no band reached 4.0 GHz at 125 C) |
+| relock err_ps (at most 5) | 1.306, 1.590, 4.682 | 0.844, 1.139, 2.224 | 1.874 (1383f02), 2.927, 13.017 at 125 C, **unmet** | relock bench, as above; CI on aa4e0b1 gave 1.382, 1.681, 4.614 at tt, 0.895, 1.118, 2.248 at ss and 1.493, 2.666, none at ff |
+| failures (0, tt) | 193, **unmet** | | | logic bench, make test on 5e143e9, model on the committed fits: the temperature ramp (R9) at every fit, and drift_out at every fit, whose 40 K step no longer takes the flatter ring out of its band's reach |
 | flow rows | | | | not built, **pending** |
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
@@ -65,23 +67,25 @@ between neighbouring points of a 9-point sweep over the middle 80% of the contro
 kvco_max) and from end to end (kvco_mean). The preset for 4.0 GHz is found on that band with 5 ns runs
 read after the ring's drift from its start, and the amplitude, slope and ring power are read in the
 last of them (doc/notes/ring-start-drift.md). The bands' own runs are read from 0.9 to 1.9 ns, where
-the ring still runs 0.2 to 0.9% fast. The figures are from the ring and buffer sized for matching
-(`signoff sim signoff/boxelder.toml ring --corner C` on 9b150fa). The last column adds `--at wire=2`,
-with every wire load doubled.
+the ring still runs 0.2 to 0.9% fast. The first three columns are from the ring bench of `make
+test` on 5e143e9, at each corner's own temperature. The last column is from the ring before its VGS
+reference (`signoff sim signoff/boxelder.toml ring --corner ss --at wire=2` on 9b150fa), with every
+wire load doubled, and has not been run on the present ring.
 
-| figure | tt | ss | ff | ss, wire = 2 |
+| figure | tt | ss | ff | ss, wire = 2, 9b150fa |
 |---|---|---|---|---|
-| preset band, vctrl | 7, 0.3803 V | 4, 0.2929 V | 10, 0.3516 V | 4, 0.3168 V |
-| preset frequency, read from 4 to 5 ns (GHz) | 4.00015 | 4.00003 | 4.00010 | 3.99991 |
-| short-window read at the preset against it (%) | +0.401 | +0.233 | +0.486 | +0.227 |
-| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.776, 1.999, 2.109 | 1.652, 1.851, 1.953 | 1.910, 2.138, 2.343 | 1.633, 1.836, 1.930 |
-| largest departure from kvco_mean (%) | 11.1 | 10.7 | 10.7 | 11.0 |
-| Kvco at the preset, between its neighbours in the sweep (GHz/V) | 2.109 | 1.886 | 2.185 | 1.908 |
-| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.286, 6.58 | 0.241, 5.55 | 0.306, 6.81 | 0.241, 5.55 |
-| ring power at the preset (mW) | 5.130 | 3.820 | 6.580 | 3.846 |
-| ring power, most of any band (mW) | 12.018 | 9.111 | 13.894 | 9.111 |
-| fine range of the bands that reach the range (%) | 14.96 to 15.68 | 12.01 to 12.35 | 17.65 to 18.41 | 12.02 to 12.36 |
-| band 0 bottom, band 31 top (GHz) | 2.448, 8.002 | 3.096, 7.915 | 2.125, 7.288 | 3.060, 7.828 |
+| preset band, vctrl | 15, 0.3539 V | 16, 0.3331 V | 12, 0.3759 V | 4, 0.3168 V |
+| preset frequency, read from 4 to 5 ns (GHz) | 3.99995 | 3.99997 | 3.99998 | 3.99991 |
+| short-window read at the preset against it (%) | +0.360 | +0.198 | +0.449 | +0.227 |
+| kvco_min, kvco_mean, kvco_max (GHz/V) | 1.798, 2.020, 2.123 | 1.573, 1.814, 1.910 | 1.929, 2.120, 2.320 | 1.633, 1.836, 1.930 |
+| largest departure from kvco_mean (%) | 11.0 | 13.3 | 9.46 | 11.0 |
+| Kvco at the preset, between its neighbours in the sweep (GHz/V) | 2.083 | 1.907 | 2.117 | 1.908 |
+| stage-0 amplitude (V), slope at the crossing (mV/ps) | 0.2886, 6.631 | 0.2385, 5.502 | 0.3047, 6.759 | 0.241, 5.55 |
+| ring power at the preset (mW) | 5.200 | 3.745 | 6.508 | 3.846 |
+| ring power, most of any band (mW) | 8.662 | 5.884 | 12.431 | 9.111 |
+| fine range of the bands that reach the range (%) | 14.90 to 15.82 | 11.99 to 12.38 | 17.60 to 18.52 | 12.02 to 12.36 |
+| band 0 bottom, band 31 top (GHz) | 1.870, 5.950 | 2.094, 5.474 | 1.949, 6.709 | 3.060, 7.828 |
+| ring reference current (uA) | 308.5 | 217.6 | 421.6 | |
 | uncovered_mhz at 0.88 and 1.12 of the ring current | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min | | | | 0, 3.266, 5.296, 0.524 |
 
@@ -286,24 +290,28 @@ land from a 2-core machine, where its 120 minutes allow about 200 CPU minutes in
 holds a share a corner. The clean-clone CI run of 131c45d took 69.7 minutes and 395 CPU minutes of
 user time.
 
-`bash .ci/run` on a clean clone of cd843e7 (read-only shared/ beside it, empty HOME, 8 cores, nothing
-else running) passed with SIGNOFF OPEN, 17 of 25 specification items passed, in 29.7 minutes and
-185.3 CPU minutes of user time, within the 200 CPU minutes that a 2-core machine allows. .ci/run sets
-one ngspice process a bench (BOXELDER_PROCESSES=1, BOXELDER_SPICE_PROCESSES=1), since signoff already
-runs the benches side by side. Every figure was the same as in the run of aa4e0b1 (the same tree with
-two or three processes a bench), which took 33.5 minutes and 221.5 CPU minutes: with more ngspice
-processes than cores, each simulating bench cost 19 to 23% more CPU seconds for the same work. Its benches
-printed these CPU seconds, against each bench's share:
+`make test` on 5e143e9 (one ngspice process a bench, as .ci/run sets, 8 cores, with two other
+ngspice jobs running beside it for part of the time) took 37.0 minutes and 164.6 CPU minutes of
+user time, of which about 18 CPU minutes were the relock bench at ff and -40 C spinning until
+its 20-minute limit in a leak run that no longer converged (fixed in model/fit.py since). Its
+benches printed these CPU seconds, against each bench's share. The ring bench runs at -40, 25 and
+125 C at every corner, since the range rows bind at all three.
 
-| bench | share (CPU s a corner) | tt | ss | ff | three corners | aa4e0b1, three corners |
+| bench | share (CPU s a corner) | tt | ss | ff | three corners | cd843e7, three corners |
 |---|---|---|---|---|---|---|
-| ring | 480 | 396 | 387 | 509 | 1292 | 1564 |
-| mismatch | 900 | 880 | 726 | 973 | 2579 | 3083 |
+| ring (-40, 25, 125 C) | 480 | 229, 317, 159 | 233, 200, 368 | 456, 172, 123 | 2257 | 1292 (own temperature only) |
+| mismatch | 900 | 561 | 523 | 647 | 1731 | 2579 |
 | trim | 480 | not built | | | | |
-| model | 600 | 622 | 593 | 636 | 1851 | 2279 |
-| relock (-40, 25, 125 C) | 300 | 243.0, 210.7, 203.2 | 211.6, 196.5, 192.1 | 244.0, 257.5, stopped | 1759 and the stopped run | 2143 |
-| loop | 1080 | 976 | 952 | 1106 | 3034 | 3605 |
-| logic (no corner) | | | | | 503.9 | 494.7 |
+| model | 600 | 483 | 451 | 519 | 1453 | 1851 |
+| relock (-40, 25, 125 C) | 300 | 190.4, 169.4, 163.6 | 176.5, 164.4, 159.5 | stopped at its limit, 165.7, 159.4 | 1349 and the stopped run | 1759 and a stopped run |
+| loop | 1080 | 724 | 711 | 910 | 2345 | 3034 |
+| logic (no corner) | | | | | 512.6 | 503.9 |
+
+`bash .ci/run` on a clean clone of cd843e7 (read-only shared/ beside it, empty HOME, 8 cores, nothing
+else running) passed with SIGNOFF OPEN in 29.7 minutes and 185.3 CPU minutes of user time. .ci/run
+sets one ngspice process a bench (BOXELDER_PROCESSES=1, BOXELDER_SPICE_PROCESSES=1), since signoff
+already runs the benches side by side: with more ngspice processes than cores, each simulating
+bench cost 19 to 23% more CPU seconds for the same work (aa4e0b1, 221.5 CPU minutes).
 
 Earlier clean-clone runs: a24b543 34.2 minutes and 228.7 CPU minutes (the loop bench alone 5186 CPU
 s), 8bbf3ca 37.3 and 245.2, f4843ef (first design) 43.6 and 271.5, 4aa5944 37.0 and 251.
@@ -373,7 +381,7 @@ Every local net carries 0.15 fF and every phase line 2 fF, both times the corner
 
 | bench | file | what it measures |
 |---|---|---|
-| ring | benches/ring.py | every band that reaches 3.5 to 4.75 GHz at both ends of the control window, and one end of the band beyond each end of the range, ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min; coverage again at 0.88 and 1.12 of the ring current on every second or third band; a 9-point sweep of the band nearest 4.0 GHz over the middle 80% of the window (kvco_min, kvco_mean, kvco_max); the preset for 4.0 GHz from 5 ns runs within 1 MHz, with Kvco, stage-0 amplitude, slope and ring power there (56 to 62 runs a corner) |
+| ring | benches/ring.py | every band that reaches 3.5 to 4.75 GHz at both ends of the control window, and one end of the band beyond each end of the range, ring with its buffers and samplers; uncovered_mhz, f_low_ghz, f_high_ghz, overlap_min; coverage again at 0.88 and 1.12 of the ring current on every second or third band; a 9-point sweep of the band nearest 4.0 GHz over the middle 80% of the window (kvco_min, kvco_mean, kvco_max); the preset for 4.0 GHz from 5 ns runs within 1 MHz, with Kvco, stage-0 amplitude, slope and ring power there (61 to 88 runs at the corner's own temperature); at the other two of -40, 25 and 125 C the band sweep alone (29 to 45 runs), since the range rows bind at all three |
 | loop | benches/loop.py | preset search on the ring bench's deck moved onto the loop deck, then the split pair of runs with pll_ctrl co-simulated in the transistor run, and the model on the same step from the committed fit, checked against the bench's own runs; the loop rows and model_agreement at every corner in CI |
 | loop_full | benches/loop.py --whole | the same preset, then the whole loop on transistors with pll_ctrl co-simulated for 60 cycles (make loop; not run in CI) |
 | mismatch | benches/mismatch.py | 20 seeded samples of the open-loop pll_core at the preset for 4.0 GHz with delvtrand on every device; quad_err_deg, duty_min_pct, duty_max_pct |

@@ -31,8 +31,7 @@ step. A triangular current pulse of 4 ps base carries each kick into ph0p (16 ki
 ring cycles, at phases spread evenly over the cycle) or into ph0n (4 kicks between them). The first
 run has no kick source, the second 0.5 fC a kick, and the third repeats the first six kicks at 1 fC.
 Each kick is placed at its phase within the kick-free run's own cycle
-(doc/notes/budget-kick-placement.md). The results table below is from the first ring, with 20 and 5
-kicks of 0.05 fC.
+(doc/notes/budget-kick-placement.md).
 
 Each kick's phase step is read from the rising zero crossings of v(ph0p) - v(ph0n) against the
 kick-free run, from the crossing one cycle before the kick to the crossing one cycle before the next
@@ -121,50 +120,41 @@ jitter and its share of the total power. The ring's white and flicker parts are 
 ## Results
 
 Figures from the model bench, an estimate from schematic block runs and the fitted model. The
-reference's own noise is not in them. Each column is one `signoff sim signoff/boxelder.toml model
---corner X` run on a fit measured in the same run: tt by `make budget CORNER=tt` on commit 90a7f59,
-ss on commit 27cb0cf and ff on commit 90a7f59. The commits between them change only how the kicks
-are read and which ngspice warnings void a run (doc/notes/budget-first-kick-ss.md,
-budget-last-kick-ff.md, budget-held-singular-ff.md). The shares are of the jitter power.
+reference's own noise is not in them. Each column is the model bench of one `signoff run
+signoff/boxelder.toml` on 5e143e9, with the ring current from the ring's VGS reference
+(doc/notes/ring-range-over-temperature.md). The shares are of the jitter power.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps (ps) | 17.821 | 15.678 | 21.510 |
-| ring white, ps (share %) | 17.557 (97.1) | 15.338 (95.7) | 21.292 (98.0) |
-| ring flicker, ps (share %) | 3.048 (2.9) | 3.235 (4.3) | 3.050 (2.0) |
-| sampler, ps (share %) | 0.167 (0.0) | 0.223 (0.0) | 0.156 (0.0) |
-| gm pump, ps (share %) | 0.118 (0.0) | 0.179 (0.0) | 0.102 (0.0) |
-| free-running ring at 1 MHz (dBc/Hz) | -60.4 | -63.4 | -59.7 |
-| ring's flicker corner (MHz) | 0.191 | 0.214 | 0.141 |
-| shared devices' part of the ring noise at 1 MHz (%) | 96.2 | 89.2 | 97.1 |
-| Gamma_rms, Gamma_dc of ph0p | 0.261, -0.0322 | 0.196, -0.0154 | 0.255, -0.0380 |
-| q_max (fC), node capacitance (fF) | 2.253, 18.09 | 1.335, 13.69 | 2.433, 18.07 |
-| kick linearity, settling, symmetry (%) | 3.85, 0.73, 3.5 | 2.62, 0.64, 6.0 | 7.63, 1.15, 14.2 |
-| sampler held noise (mV rms, white part) | 2.098 | 2.232 | 2.035 |
-| pump output noise (pA/sqrt(Hz), white part) | 2.278 | 2.282 | 2.397 |
-| pm_deg, bw_mhz | 71.02, 10.697 | 72.32, 7.523 | 66.56, 9.727 |
-| budget CPU s, wall s | 210, 119 | 198, 111 | 231, 130 |
-| fit CPU s (the rest of the bench) | 730 | 788 | 810 |
+| rj_ps (ps) | 3.342 | 3.729 | 3.152 |
+| ring white, ps (share %) | 3.334 (99.5) | 3.721 (99.5) | 3.145 (99.6) |
+| ring flicker, ps (share %) | 0.114 (0.1) | 0.100 (0.1) | 0.106 (0.1) |
+| sampler, ps (share %) | 0.159 (0.2) | 0.173 (0.2) | 0.143 (0.2) |
+| gm pump, ps (share %) | 0.126 (0.1) | 0.153 (0.2) | 0.106 (0.1) |
+| shared devices' part of the ring noise at 1 MHz (%) | 85.4 | 87.1 | 84.1 |
+| pm_deg, bw_mhz | 71.03, 10.440 | 72.16, 9.615 | 67.42, 11.044 |
+| CPU s of the model bench | 483 | 451 | 519 |
 
-Every corner misses the specification's 4 ps (and the 3 ps stretch row). The ring's white term is
-95.7 to 98.0% of the power at every corner. The sampler and the pump add about 0.2 ps each. The
-budget's own runs cost 198 to 231 CPU s a corner (one ngspice thread each, two at a time), on top of
-the fit's 730 to 810 CPU s.
+Every corner meets the specification's 4 ps and misses the 3 ps stretch row. The ring's white term
+is 99.5 to 99.6% of the power. The first ring, before the matching redesign, gave 17.821, 15.678
+and 21.510 ps (tt on 90a7f59, ss on 27cb0cf, ff on 90a7f59).
 
 doc/phase_noise_tt.png shows the free-running ring, each shaped source and the total against the
-offset, drawn by `make budget CORNER=tt` (budget/plot.py) from the table phase_noise.txt that the
-bench writes in its run folder. The free-running ring's curve is far above the small-angle range at
-the lowest offsets (-8 dBc/Hz at 10 kHz), so it only shows the size of what the loop removes. The
-figure counts only the shaped curves, which stay below -80 dBc/Hz.
+offset, drawn by budget/plot.py from the table phase_noise.txt that the tt model bench of the same
+run wrote in its run folder (`make budget CORNER=tt` draws it from a run of its own). The
+free-running ring's curve is far above the small-angle range at the lowest offsets, so it only
+shows the size of what the loop removes.
 
 ![phase noise estimate at tt](phase_noise_tt.png)
 
-## Why the estimate misses 4 ps
+## Where the noise comes from
 
-The ring's slow white noise dominates, and 89 to 97% of the ring's noise at 1 MHz comes from
-shared devices: the beta multiplier's core (Npcore2, Rcore, Ncore1, Npcore1, Ncore2), the ring's current
-output and input mirror (Nout_ring, Nib), and the band and tail mirrors (Nband_p, Ncopy_p,
-Ntail_bias). Their current noise reaches every stage's tail at once and unfiltered, so it moves the
-ring's frequency as white FM noise, which the loop removes only below its bandwidth of about 10 MHz.
-doc/notes/budget-bias-noise.md gives the arithmetic and a check of it against the band step.
-No circuit was changed for this estimate.
+The ring's slow white noise dominates, and 84 to 87% of the ring's noise at 1 MHz comes from
+shared devices. Their current noise reaches every stage's tail at once and unfiltered, so it moves
+the ring's frequency as white FM noise, which the loop removes only below its bandwidth of about
+10 MHz (doc/notes/budget-bias-noise.md). The largest single source is the band current's PMOS
+mirror (Nband_p, 18.7 to 23.4%), then the band DAC (Noffset and the bit devices), the ring's
+reference and input mirrors (Nout_ring, Nring_ref_p and Nib, 5.5 to 6.5% each) and the fine
+steering's tap resistors. The reference runs four times the current that the bands need, which
+quartered its mirrors' share. A first-order filter on the shared tail gate is the next step for the
+rest, and is not built.

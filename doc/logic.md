@@ -177,8 +177,9 @@ above.
 | lock_detect | LIMIT | 512 | samples allowed to reach lock |
 | pll_ctrl | COUNT_BITS | 10 | Gray counter width (614 divided cycles a window at 600 MHz) |
 
-The acquisition limit is 4.0 times the slowest normal acquisition that the bench around the model
-has seen (1012 cycles, below).
+The acquisition limit was set at 4.0 times the slowest normal acquisition of the bench around the
+model on the fits before the ring reference (1012 cycles). On the present fits the slowest is 796
+cycles (below), so the limit is 5.1 times it.
 
 ## Timing
 
@@ -230,32 +231,43 @@ reach and the drift and ramp cases could not be written.
 
 ### Results around the model
 
-`signoff sim signoff/boxelder.toml logic` on main after the merge of the bench, with HANDOVER = 64,
-the handover on a sample off the null, null hits in the loss window once locked, and lock_at_null
-centred on the lock point. Model on the committed fits (model/fits, measured from schematic block
-runs by make model). The bench took 460 CPU s. failures = 125, all of them in the ramp case. Each
-cell gives the failed checks and the model's assertions.
+`signoff run signoff/boxelder.toml` on 5e143e9, with the model on the committed fits (model/fits,
+measured from schematic block runs by make model on the 675 ohm ring reference). The bench took
+512.6 CPU s. failures = 193: five failed checks in drift_out, and 187 assertions and one failed
+check in ramp. Each cell gives the failed checks and the model's assertions.
 
 | case | tt | ss | ff |
 |---|---|---|---|
 | cold_n14, cold_n16, cold_n19 | pass | pass | pass |
 | cal_fail_slow, cal_fail_fast | pass | pass | pass |
 | handover | pass | pass | pass |
-| drift_out | pass | pass | pass |
-| limit_margin | pass (778 cycles) | pass (665) | pass (1012) |
+| drift_out | limit, band | limit, band | limit |
+| limit_margin | pass (740 cycles) | pass (676) | pass (796) |
 | standby | pass | pass | pass |
 | wake_at_null | pass | pass | pass |
 | loss | pass | pass | pass |
-| ramp | 39 assertions (vctrl_window, lock_at_null) | relock, lock_error, frequency (cal_fail at -40 C); 35 assertions | 48 assertions |
+| ramp | 117 assertions | 70 assertions | end_band |
 
-The ramp is R9's case and stays a listed failure. The gm loop follows the temperature until vctrl
-reaches the window's end, 15 to 22 K from calibration at 0.37 %/K, and the logic cannot see vctrl,
-so the model's vctrl_window assertion fires for the samples between the end of the window and the
-first slip, which the null hits now catch. After the loss the logic searches again and locks in a
-new band at tt and ff. At ss the fit's linear temperature coefficient, measured over 30 K, makes the
-ring 0.39 of its speed at -40 C, no band reaches 4 GHz, and cal_fail rises
-(doc/notes/temperature-drift-beyond-fine-range.md). A part that must hold lock over a temperature
-ramp needs a vctrl window comparator to step the band before the loss, or a recalibration.
+drift_out fails at every fit and stays in the bench as it is, a listed failure. The ring is now
+flatter over temperature, so the case's 40 K step no longer takes it out of its band's reach. The
+acquisition limit never expires (timeouts=0, searches=1), and the loop locks again in the band it
+started in (15 at tt, 16 at ss, 12 at ff) with no loss, after 701, 730 and 768 cycles. lock_error
+and frequency pass. The band check fails at tt and ss, where the nearest band at the new
+temperature is 14 (65 C) and 18 (85 C), and passes at ff, where band 12 is still the nearest at 0 C.
+
+The ramp is R9's case and stays a listed failure, although the loop now holds lock much further:
+
+- At tt lock holds from -40 to 114.75 C, with vctrl carried from 0.363 to 0.191 V.
+- At ss lock holds from 125 down to 76.64 C, with vctrl carried from 0.329 to 0.471 V.
+- At ff lock holds over the whole ramp from -40 to 125 C, with vctrl carried from 0.367 to 0.299 V.
+
+At tt and ss the loss returns to ACQUIRE, the acquisition limit expires once, and the second search
+locks at the nearest band at the far end (13 at tt, 29 at ss). Every check passes there, and the
+case fails on the model's assertions (117 at tt, 70 at ss), which the bench prints as a count only.
+At ff no loss, search or assertion occurs, and end_band fails because band 12 is kept where band 11
+is the nearest at 125 C. cal_fail stays low in the ramp at every fit. A part that must hold lock
+over a temperature ramp still needs a vctrl window comparator to step the band before the loss, or a
+recalibration.
 
 The first run of the bench, with HANDOVER = 32 and neither null change, gave failures = 359: besides
 the ramp, handovers at up to 9.7 MHz slipped and locked only after a second acquisition (handover at
@@ -266,13 +278,13 @@ lock_detect's limit (doc/notes/handover-above-pull-in.md).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band at vmid, N = 14, 16, 19 | 5, 8, 13 | 0, 3, 7 | 7, 10, 15 |
-| cycles to lock in cold_n16, as the case counts them | 813 | 604 | 783 |
-| worst lock_error over the cases that locked (ps) | 0.78 | 1.77 | 0.66 |
-| largest frequency error at a handover (MHz) | 2.4 | 4.2 | 3.4 |
-| vctrl over 10 us of standby, and the leak's droop (mV) | -0.004, -0.002 | +0.400, +0.406 | -0.010, -0.010 |
-| cycles to lock after the wake (standby) and after the first sample (wake at the null) | 40, 64 | 40, 76 | 40, 59 |
-| ramp: temperature at the first loss (C), vctrl held from and to (V) | -24.7, 0.374 to 0.195 | 104.6, 0.283 to 0.469 | -17.8, 0.374 to 0.194 |
+| band at vmid, N = 14, 16, 19 | 10, 15, 22 | 10 (nearest 11), 16, 25 | 8, 12, 18 |
+| cycles to lock in cold_n16, as the case counts them | 775 | 264 | 801 |
+| worst lock_error over the cases that locked (ps) | 0.837 | 1.146 | 0.676 |
+| largest frequency error at a handover (MHz) | 4.1 | 2.2 | 4.0 |
+| vctrl over 10 us of standby, and the leak's droop (mV) | -0.006, -0.004 | -0.013, -0.003 | -0.009, -0.009 |
+| cycles to lock after the wake (standby) and after the first sample (wake at the null) | 40, 66 | 40, 66 | 40, 58 |
+| ramp: temperature at the first loss (C), vctrl held from and to (V) | 114.75, 0.363 to 0.191 | 76.64, 0.329 to 0.471 | no loss, 0.367 to 0.299 |
 
 ## Results
 
@@ -281,7 +293,7 @@ lock_detect's limit (doc/notes/handover-above-pull-in.md).
 | lint | `make lint` (verilator 5.046 --lint-only -Wall, iverilog 13 -g2012) | clean, one waiver in rtl/lint.vlt for the unused upper bits of bus_wdata |
 | synthesis | `make synth` (yosys 0.69 with read_slang, ASAP7 RVT TT NLDM libraries) | 1000 cells, 154.74 um2, 200 flip-flops (DFFASRHQNx1), no latch |
 | reset test | `signoff sim signoff/boxelder.toml logic` | reset_unknown = 0 (row logic_reset met) |
-| bench around the model | `signoff sim signoff/boxelder.toml logic` | failures = 359 (row logic_bench unmet), above |
+| bench around the model | `signoff run signoff/boxelder.toml` on 5e143e9 | failures = 193 (row logic_bench unmet), above |
 | directed tests | `python3 -m pytest tests/test_logic_sequence.py` | wake and entry steps, search at N = 16 and 14, cal_fail at both ends, handover, limits, loss and wake at the null, all as above |
 
 Synthesis reads the libraries from $FLOW_HOME/platforms/asap7/lib/NLDM, because $PDK_ROOT/asap7

@@ -87,7 +87,7 @@ serve as design aids and print no relock figures, so signoff reports those rows 
 | kick | vmid, the filter leakage and the kick deck at vctrl = vmid | 5 CPU s |
 | wake | vmid, band and vctrl, and the wake run | 110 to 150 CPU s |
 
-The kick part also serves where no band reaches 4.0 GHz (ff at 125 C).
+The kick part runs without a calibrated band, so it also serves where no band reaches 4.0 GHz.
 
 ## Model scenario
 
@@ -152,59 +152,67 @@ cycle count will then be about one higher, since the counts start at the wake wr
 ## Results
 
 Results from the model, with leakage, tuning, kick and wake phase measured on the schematic, from
-`BOXELDER_SPICE_PROCESSES=2 signoff sim -j 1 signoff/boxelder.toml relock --corner C --out DIR`, one
-corner at a time, at ss on 739ab8e and at tt and ff on fa0e6f1, which adds only comments and notes.
-Wake phases are from the pump's zero-charge point, and a negative one lands early.
+`signoff run signoff/boxelder.toml` on 5e143e9 (the ring current from the 675 ohm ring reference),
+which runs the bench at every corner and temperature. Wake phases are from the pump's zero-charge
+point, and a negative one lands early.
 
 | corner at | cycles (at most 40) | err_ps (at most 5) | wake phase the model starts from, first-sample rule (ps) | phase of the worst cycles, of the worst err (ps) | band, vctrl | last cycle less 4.0 GHz (MHz) | first, second cycle from the last (ppm) | zero-charge point (ps) | transfer slope (mV/ps), fit rms (mV) | samples with outside_wide | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | 8 | 0.895 | 1.27, 7.27 | 32.52, 32.52 | 16, 0.3422 V | -19.623 | -1418, -52 | 17.70 | 4.358, 1.14 | 0 | 226.7 |
-| ss, 25 C | 8 | 1.118 | -1.94, 1.42 | -33.19, -33.19 | 11, 0.3088 V | -15.429 | -837, -9 | 17.36 | 4.968, 1.29 | 0 | 207.8 |
-| ss, 125 C | 10 | 2.248 | -3.50, -2.72 | -34.75, -34.75 | 4, 0.2890 V | -7.881 | -258, +19 | 16.98 | 4.391, 4.06 | 0 | 211.7 |
-| tt, -40 C | 12 | 1.382 | 18.63, 20.45 | 49.88, 49.88 | 13, 0.3436 V | -16.371 | -533, +35 | 10.62 | 5.816, 1.43 | 0 | 246.7 |
-| tt, 25 C | 11 | 1.681 | 12.45, 13.82 | 43.70, 43.70 | 7, 0.3744 V | -13.481 | -402, +14 | 10.61 | 5.873, 1.29 | 0 | 220.6 |
-| tt, 125 C | 39 | 4.615 | 3.21, 4.20 | 34.46, 34.46 | 0, 0.3856 V | -4.002 | -252, +1 | 10.90 | 4.026, 4.88 | 0 | 216.0 |
-| ff, -40 C | 30 | 1.493 | 32.00, 32.51 | 63.25, 63.25 | 10, 0.3445 V | -16.754 | -148, +6 | 6.53 | 7.023, 3.01 | 0 | 304.4 |
-| ff, 25 C | 35 | 2.666 | 21.95, 22.83 | 53.20, 53.20 | 4, 0.4111 V | -14.179 | -244, -0 | 6.48 | 6.332, 2.09 | 0 | 258.4 |
-| ff, 125 C | none | none | | | band 0 stays 408.56 MHz above 4.0 GHz inside the window | | | | | | |
+| ss, -40 C | 8 | 0.844 | 1.85, 7.75 | 33.10, 33.10 | 18, 0.3194 V | -20.322 | -1387, -61 | 17.74 | 4.367, 1.12 | 0 | 176.5 |
+| ss, 25 C | 8 | 1.139 | -2.10, 1.27 | -33.35, -33.35 | 19, 0.3192 V | -15.209 | -845, -7 | 17.36 | 4.961, 1.29 | 0 | 164.4 |
+| ss, 125 C | 11 | 2.224 | -4.02, -3.15 | -35.27, -35.27 | 16, 0.3285 V | -8.368 | -278, +14 | 16.93 | 4.356, 3.39 | 0 | 159.5 |
+| tt, -40 C | 11 | 1.306 | 18.48, 20.42 | 45.56, 49.73 | 15, 0.3467 V | -17.503 | -542, +24 | 10.60 | 5.806, 1.66 | 0 | 190.4 |
+| tt, 25 C | 11 | 1.590 | 12.74, 14.05 | 43.99, 43.99 | 15, 0.3463 V | -15.172 | -386, +16 | 10.63 | 5.998, 1.23 | 0 | 169.4 |
+| tt, 125 C | 39 | 4.682 | 5.38, 6.31 | 36.63, 36.63 | 11, 0.3185 V | -10.578 | -234, -1 | 9.64 | 4.026, 1.43 | 0 | 163.6 |
+| ff, -40 C | not finished in that run | | | | | | | | | | |
+| ff, 25 C | 35 | 2.927 | 22.24, 23.08 | 53.49, 53.49 | 11, 0.3810 V | -14.082 | -235, +3 | 6.43 | 6.381, 2.27 | 0 | 165.7 |
+| ff, 125 C | 59 | 13.017 | 13.05, 14.06 | 44.30, 44.30 | 6, 0.3438 V | -6.024 | -245, -5 | 4.03 | 3.217, 3.11 | 0 | 159.4 |
 
-No phase failed an assertion or left band_used, and outside_wide was never set after wake, so the
-dz_pfd figures did not act. Against the clean-clone CI run of 4aa5944 (the first design) and the
-runs of 1a0e735 (the matching redesign before the start buffer), the figures compare as follows:
+The run at ff and -40 C had not finished when signoff's time limit for it ran out, because its 10 us
+leak run did not converge with ib_ring left open. With the ring's input mirror on ib_ring in that
+deck (model/fit.py), `signoff sim signoff/boxelder.toml relock --corner ff --at temp=-40,125` on
+1383f02 gave 32 cycles and 1.874 ps at -40 C, and 59 cycles and 13.087 ps at 125 C. In the eight runs that finished no phase failed an assertion or left band_used, and
+outside_wide was never set after wake, so the dz_pfd figures did not act.
 
-| corner | cycles here; 4aa5944; 1a0e735 (-40, 25, 125 C) | err_ps here; 4aa5944; 1a0e735 (-40, 25, 125 C) |
+ff at 125 C misses the specification's 40 cycles and 5 ps, with 59 cycles and 13.017 ps. Every
+phase from 19.30 ps late to the end of the sweep at 44.30 ps settles after edge 40 (edges 45 to 59)
+with 5.725 to 13.017 ps of error, and the earliest phase (-18.20 ps) settles on edge 41 with 5.003
+ps. Every other finished run meets both limits. tt at 125 C meets 40 cycles by one cycle (39 cycles,
+4.682 ps). ff at 125 C has figures for the first time, because band 6 now reaches 4.0 GHz at 0.3438
+V, where on the previous design band 0 stayed 408.56 MHz above 4.0 GHz inside the window.
+
+Against the previous design (the runs of 739ab8e at ss and fa0e6f1 at tt and ff, with the ring
+current from the beta multiplier) and the clean-clone CI run of 4aa5944 (the first design), the
+figures compare as follows:
+
+| corner | cycles on 5e143e9; previous; 4aa5944 (-40, 25, 125 C) | err_ps on 5e143e9; previous; 4aa5944 (-40, 25, 125 C) |
 |---|---|---|
-| ss | 8, 8, 10; 8, 9, 12; 9, 9, 12 | 0.895, 1.118, 2.248; 1.003, 1.456, 2.632; 0.970, 1.270, 2.895 |
-| tt | 12, 11, 39; 10, 24, 58; 9, 11, 55 | 1.382, 1.681, 4.615; 1.648, 2.274, 9.175; 0.915, 1.246, 9.875 |
-| ff | 30, 35, none; 36, 41, none; 22, 28, none | 1.493, 2.666, none; 3.024, 5.486, none; 0.810, 1.458, none |
+| ss | 8, 8, 11; 8, 8, 10; 8, 9, 12 | 0.844, 1.139, 2.224; 0.895, 1.118, 2.248; 1.003, 1.456, 2.632 |
+| tt | 11, 11, 39; 12, 11, 39; 10, 24, 58 | 1.306, 1.590, 4.682; 1.382, 1.681, 4.615; 1.648, 2.274, 9.175 |
+| ff | 32 (1383f02), 35, 59; 30, 35, none; 36, 41, none | 1.874 (1383f02), 2.927, 13.017; 1.493, 2.666, none; 3.024, 5.486, none |
 
-Every figure is within the first design's except the cycles at tt and -40 C (12 against 10). At tt
-and 125 C the relock now meets the specification's 40 cycles and 5 ps. At ff, at tt and 25 C and at
-tt and -40 C the figures are worse than on 1a0e735, though still within the first design's, because
-the wake phase there lands 12 to 32 ps late and the late end of the sweep settles more slowly than
-the early end. At ff and -40 C the gm_pump deck failed at 6 ps and the dz_pfd deck at 4 ps, and
-both ran again at the next finer step, and at ff and 25 C the gm_pump deck did the same.
+At ss and tt every figure is within one cycle and 0.1 ps of the previous design's. ss at 125 C takes
+one cycle more (11 against 10) and tt at -40 C one fewer (11 against 12). At ff and 25 C the cycles
+are the same and err_ps is 0.261 ps larger. At ff and 25 C the gm_pump deck failed at 6 ps and ran
+again at 4 ps (pump_step_ps = 4). Every other deck of the finished runs ran at its largest step.
 
-The wake phase now spans -3.50 ps (ss, 125 C) to +32.00 ps (ff, -40 C) over the corners and
-temperatures, where it spanned -32.09 to +11.18 ps on 1a0e735. The start buffer took much of the
-drift with temperature out (at tt the wake phase moves by 15.4 ps from -40 to 125 C, against 29.3
-ps), but at tt it lands 7 to 17 ps later than at ss, and at -40 C 17.4 ps later where it was 8.4 ps
-later on 1a0e735. The ss rows bound how early it
-may land (err_ps at ss and 125 C, and cycles at ss and 25 C, allow about 5 ps more), and tt at
--40 C needs it about 8 ps earlier for 10 cycles, so the buffer cannot meet both
+The wake phase spans -4.02 ps (ss, 125 C) to +22.24 ps (ff, 25 C) over the finished runs. At tt it
+moves by 13.1 ps from -40 to 125 C, against 15.4 ps on the previous design, and it lands 9.4 to 16.6
+ps later than at ss. On the previous design the ss rows bounded how early the wake phase may land
+and tt at -40 C needed it about 8 ps earlier for 10 cycles, so the start buffer could not meet both
 (doc/notes/relock-start-buffer.md).
 
-Part of the change in the figures comes from the sampler transfer, which the fit now keeps as a
-smooth fit through the wake run's points (doc/notes/relock-transfer-fit.md). Its slope at the null
-is 4.4 to 5.0 mV/ps at ss and 4.0 to 5.9 mV/ps at tt, where the chord between raw points read 4.35
-to 5.35 and 3.52 to 7.78 mV/ps on 1a0e735.
+The sampler transfer is the smooth fit through the wake run's points
+(doc/notes/relock-transfer-fit.md). Its slope at the null is 4.36 to 4.96 mV/ps at ss and 4.03 to
+6.00 mV/ps at tt. At ff it is 6.38 mV/ps at 25 C and 3.22 mV/ps at 125 C, the lowest of the runs.
+The points lie within 3.39 mV rms of the fit in every run.
 
-The couplings recover within the first reference cycle. That cycle runs 148 to 1418 ppm below the
-last (the most at ss and -40 C), the second within 52 ppm of it. The wake phase the model starts
-from lies 0.5 to 6.0 ps earlier than the first-sample rule gives in every run. The last cycle
-runs 4.0 to 19.6 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a
-balanced start, 0.9 ns of it settling) had put within 3 MHz of 4.0 GHz, and the bench takes the
-offset out of the end sample's error.
+The couplings recover within the first reference cycle. That cycle runs 234 to 1387 ppm below the
+last (the most at ss and -40 C), the second within 61 ppm of it. The wake phase the model starts
+from lies 0.84 to 5.90 ps earlier than the first-sample rule gives in every run. The last cycle runs
+6.0 to 20.3 MHz below 4.0 GHz at the held vctrl, which the ring bench's deck (1.9 ns from a balanced
+start, 0.9 ns of it settling) had put within 3 MHz of 4.0 GHz, and the bench takes the offset out
+of the end sample's error.
 
 ### Start state
 
@@ -261,23 +269,29 @@ The other cuts:
   the target anyway and takes that out of its phase. It saved one ring run in the three ss runs and
   none at tt, where the search still took 5 to 7 runs.
 
-CPU seconds by step, as the bench prints them (cpu_*_s), on 1a0e735 (Results of the commit before
-the start buffer) and on 739ab8e and fa0e6f1 (Results):
+CPU seconds by step, as the bench prints them (cpu_*_s), on 1a0e735 (the commit before the start
+buffer), on 739ab8e and fa0e6f1 (the previous design) and on 5e143e9 (Results):
 
-| step | ss at -40, 25, 125 C on 1a0e735 | on 739ab8e | tt on 1a0e735 | on fa0e6f1 |
-|---|---|---|---|---|
-| gm_pump deck | 24.2, 17.4, 24.4 | 11.7, 14.1, 10.4 | 20.3, 17.4, 19.6 | 14.9, 12.6, 12.2 |
-| dz_pfd deck | 31.7, 34.5, 47.3 | 29.4, 34.7, 34.4 | 36.6, 35.0, 36.7 | 36.0, 29.7, 33.7 |
-| wake run | 88.4, 102.3, 117.1 | 80.8, 68.9, 87.3 | 90.2, 90.0, 74.5 | 86.7, 89.8, 73.1 |
-| ring runs | 55.3, 63.1, 45.4 | 63.0, 49.8, 38.4 | 41.0, 45.3, 42.6 | 64.6, 45.3, 54.4 |
-| model, 16 phases | 16.6, 24.0, 21.9 | 16.0, 15.1, 16.4 | 16.2, 17.9, 14.9 | 18.2, 19.8, 14.9 |
-| logic build | 12.3, 8.6, 12.8 | 9.4, 9.4, 8.1 | 9.9, 9.5, 8.6 | 10.7, 9.4, 11.5 |
-| whole run (cpu_s) | 247.8, 272.4, 286.9 | 226.7, 207.8, 211.7 | 236.3, 230.7, 212.6 | 246.7, 220.6, 216.0 |
+| step | ss at -40, 25, 125 C on 1a0e735 | on 739ab8e | on 5e143e9 | tt on 1a0e735 | on fa0e6f1 | on 5e143e9 |
+|---|---|---|---|---|---|---|
+| gm_pump deck | 24.2, 17.4, 24.4 | 11.7, 14.1, 10.4 | 9.7, 9.8, 9.5 | 20.3, 17.4, 19.6 | 14.9, 12.6, 12.2 | 9.5, 9.3, 9.5 |
+| dz_pfd deck | 31.7, 34.5, 47.3 | 29.4, 34.7, 34.4 | 26.0, 25.9, 26.4 | 36.6, 35.0, 36.7 | 36.0, 29.7, 33.7 | 25.7, 25.9, 25.8 |
+| wake run | 88.4, 102.3, 117.1 | 80.8, 68.9, 87.3 | 67.5, 65.5, 65.6 | 90.2, 90.0, 74.5 | 86.7, 89.8, 73.1 | 81.1, 70.1, 66.7 |
+| ring runs | 55.3, 63.1, 45.4 | 63.0, 49.8, 38.4 | 41.3, 32.0, 24.7 | 41.0, 45.3, 42.6 | 64.6, 45.3, 54.4 | 40.8, 32.4, 29.1 |
+| model, 16 phases | 16.6, 24.0, 21.9 | 16.0, 15.1, 16.4 | 12.3, 12.2, 12.7 | 16.2, 17.9, 14.9 | 18.2, 19.8, 14.9 | 13.0, 12.7, 13.2 |
+| logic build | 12.3, 8.6, 12.8 | 9.4, 9.4, 8.1 | 7.0, 6.9, 7.7 | 9.9, 9.5, 8.6 | 10.7, 9.4, 11.5 | 6.8, 7.0, 7.0 |
+| whole run (cpu_s) | 247.8, 272.4, 286.9 | 226.7, 207.8, 211.7 | 176.5, 164.4, 159.5 | 236.3, 230.7, 212.6 | 246.7, 220.6, 216.0 | 190.4, 169.4, 163.6 |
 
 The ss corner fell from 807.1 to 646.2 CPU s and tt rose from 679.6 to 683.3 CPU s. Other benches
 ran on the machine throughout, and steps that did not change (the ring runs at the same count, the
 model, the logic build) moved by up to 20 s a run, so only the gm_pump deck's 6 to 12 s a run
-stands out of that noise. The relock bench's share is 300 s a corner, and about 200 s a run remain:
+stands out of that noise.
+
+On 5e143e9 ss took 500.4 CPU s and tt 523.4 CPU s, and at ff the runs at 25 and 125 C took 165.7
+and 159.4 CPU s (the run at -40 C did not finish). At tt and -40 C the wake run was made twice
+(wake_run_attempts = 2).
+
+The relock bench's share is 300 s a corner, and about 200 s a run remain:
 
 - The wake run (70 to 90 s) cannot be shortened without changing a figure. At a 3 ps step it
   changes the transfer (above), and its length is set by the end sample two reference periods after
