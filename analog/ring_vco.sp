@@ -18,7 +18,7 @@ Nib ib ib vss vss nmos_lvt l=1u nfin=1024 $ 218 to 422 uA from bias, 0.44 mV sig
 * their mirror so every bit sees the same drop.
 Noffset band_sum ib dac_off vss nmos_lvt l=1u nfin=160 $ 8 units keep band 0 below 3.5 GHz at ff and 125 C, 48 gates in series
 Nsw_off dac_off vdd vss vss nmos_lvt l=20n nfin=32 $ always on, matches the bit switches
-Nbit0 band_sum ib dac0 vss nmos_lvt l=1u nfin=20 $ 20 fins a unit of 10 uA, 48 gates in series
+Nbit0 band_sum ib dac0 vss nmos_lvt l=1u nfin=20 $ 20 fins a unit, 4.3 to 8.2 uA, 48 gates in series
 Nsw0 dac0 band0 vss vss nmos_lvt l=20n nfin=4
 Nbit1 band_sum ib dac1 vss nmos_lvt l=1u nfin=40 $ 48 gates in series
 Nsw1 dac1 band1 vss vss nmos_lvt l=20n nfin=8
