@@ -34,32 +34,32 @@ marked, and each stands in signoff/pending with its reason. CI runs the same ben
 `signoff run` and prints every figure at every corner. Every figure is from the ring and clock buffers
 sized for matching (doc/notes/matching-redesign.md), with the ring started through its own start
 buffer (doc/notes/relock-start-buffer.md) and its current taken from its VGS reference
-(doc/notes/ring-range-over-temperature.md), and from `make test` (the README's test command, with
-one ngspice process a bench as in CI) on 5e143e9, whose benches and circuits CI runs unchanged.
+(doc/notes/ring-range-over-temperature.md), and from the clean-clone CI run of 1c8191d
+(`bash .ci/run`, read-only shared/ beside it, empty HOME).
 The range rows hold at -40, 25 and 125 C at every corner; the table gives the worst of the three.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| uncovered_mhz (0) | 0 | 0 | 0 | ring bench at -40, 25 and 125 C, make test on 5e143e9 |
+| uncovered_mhz (0) | 0 | 0 | 0 | ring bench at -40, 25 and 125 C, CI on 1c8191d |
 | f_low_ghz (at most 3.5) | 3.125 | 3.144 | 3.208 | ring bench, as above, highest of the three temperatures (125 C each) |
 | f_high_ghz (at least 4.75) | 5.284 | 5.251 | 5.302 | ring bench, as above, lowest of the three (125 C each) |
 | overlap_min (at least 0.3334) | 0.702 | 0.746 | 0.660 | ring bench, as above, least of the three (125 C each) |
-| lock_err_ps (at most 5) | 3.345 | 3.839 | 3.524 | loop bench, settling run (last 20 of its cycles, ended once settled), make test on 5e143e9 |
+| lock_err_ps (at most 5) | 3.345 | 3.839 | 3.524 | loop bench, settling run (last 20 of its cycles, ended once settled), CI on 1c8191d |
 | count_err (0) | 0 | 0 | 0 | loop bench, both runs, same runs |
 | spur_dbc (at most -35) | -58.17 | -59.01 | -62.01 | loop bench, transistor run, last 8 of its 10 cycles (still settling from its 20 ps step), same runs |
 | edge_spur_dbc (at most -35) | -57.06 | -58.16 | -59.02 | loop bench, transistor run, as above |
 | power_mw (at most 20, tt) | 11.709 | (8.244) | (16.418) | loop bench, transistor run, as above |
-| quad_err_deg (at most 3, ss) | (2.162) | 2.218 | (2.014) | mismatch bench, 20 of 20 samples retuned at every corner, make test on 5e143e9 |
+| quad_err_deg (at most 3, ss) | (2.162) | 2.218 | (2.014) | mismatch bench, 20 of 20 samples retuned at every corner, CI on 1c8191d |
 | duty_min_pct (at least 47.5) | 49.391 | 49.223 | 49.370 | as above |
 | duty_max_pct (at most 52.5) | 50.415 | 50.416 | 50.462 | as above |
 | reset_unknown (0, tt) | 0 | | | logic bench, Icarus reset test of the RTL |
-| pm_deg (at least 55) | 71.03 | 72.16 | 67.42 | model bench, make test on 5e143e9, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
+| pm_deg (at least 55) | 71.03 | 72.16 | 67.42 | model bench, CI on 1c8191d, model fitted to schematic block runs, exact sampled loop at the largest Kvco within 50 mV of the preset |
 | bw_mhz (5 to 15) | 10.440 | 9.615 | 11.044 | model bench, as above, at reset code 2 |
-| rj_ps (at most 4) | 3.342 | 3.729 | 3.152 | model bench, make test on 5e143e9: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it. Before the ring's VGS reference CI on aa4e0b1 gave 4.305, 3.721 and 4.496 ps |
+| rj_ps (at most 4) | 3.342 | 3.729 | 3.152 | model bench, CI on 1c8191d: an estimate from impulse sensitivity and .noise of schematic block runs, shaped by the model's loop, with a scatter of about 6% from the samplers' reference edges (doc/notes/budget-kick-reference-edges.md); the reference's own noise is not in it. Before the ring's VGS reference CI on aa4e0b1 gave 4.305, 3.721 and 4.496 ps |
 | step_mismatch_pct (at most 20) | 2.26 | 4.44 | 4.58 | loop bench (runs as for lock_err_ps), model on the committed fits, which the model bench in the same run found equal to its own (committed_fit_differences 0), against the transistor run's 20 ps step over its 10 cycles |
-| relock cycles (at most 40) | 11, 11, 39 at -40, 25, 125 C | 8, 8, 11 | 32 (signoff sim on 1383f02, since the make test run stopped there at its limit), 35, 59 at 125 C, **unmet** | relock bench, make test on 5e143e9, model with leakage, tuning and wake phase from the schematic; CI on aa4e0b1, before the ring's VGS reference, gave 12, 11, 39 at tt, 8, 8, 10 at ss and 30, 35, none at ff (no band reached 4.0 GHz at 125 C) |
-| relock err_ps (at most 5) | 1.306, 1.590, 4.682 | 0.844, 1.139, 2.224 | 1.874 (1383f02), 2.927, 13.017 at 125 C, **unmet** | relock bench, as above; CI on aa4e0b1 gave 1.382, 1.681, 4.614 at tt, 0.895, 1.118, 2.248 at ss and 1.493, 2.666, none at ff |
-| failures (0, tt) | 193, **unmet** | | | logic bench, make test on 5e143e9, model on the committed fits: the temperature ramp (R9) at every fit, and drift_out at every fit, whose 40 K step no longer takes the flatter ring out of its band's reach |
+| relock cycles (at most 40) | 11, 11, 39 at -40, 25, 125 C | 8, 8, 11 | 32, 35, 59 at 125 C, **unmet** | relock bench, CI on 1c8191d, model with leakage, tuning and wake phase from the schematic; CI on aa4e0b1, before the ring's VGS reference, gave 12, 11, 39 at tt, 8, 8, 10 at ss and 30, 35, none at ff (no band reached 4.0 GHz at 125 C) |
+| relock err_ps (at most 5) | 1.310, 1.599, 4.727 | 0.853, 1.119, 2.183 | 1.874, 2.922, 13.087 at 125 C, **unmet** | relock bench, as above; CI on aa4e0b1 gave 1.382, 1.681, 4.614 at tt, 0.895, 1.118, 2.248 at ss and 1.493, 2.666, none at ff |
+| failures (0, tt) | 193, **unmet** | | | logic bench, CI on 1c8191d, model on the committed fits: the temperature ramp (R9) at every fit, and drift_out at every fit, whose 40 K step no longer takes the flatter ring out of its band's reach |
 | flow rows | | | | not built, **pending** |
 
 The ring bench also prints the tuning gain and the oscillation at the preset band. Kvco is taken
@@ -67,8 +67,8 @@ between neighbouring points of a 9-point sweep over the middle 80% of the contro
 kvco_max) and from end to end (kvco_mean). The preset for 4.0 GHz is found on that band with 5 ns runs
 read after the ring's drift from its start, and the amplitude, slope and ring power are read in the
 last of them (doc/notes/ring-start-drift.md). The bands' own runs are read from 0.9 to 1.9 ns, where
-the ring still runs 0.2 to 0.9% fast. The first three columns are from the ring bench of `make
-test` on 5e143e9, at each corner's own temperature. The last column is from the ring before its VGS
+the ring still runs 0.2 to 0.9% fast. The first three columns are from the ring bench of the CI
+run of 1c8191d, at each corner's own temperature. The last column is from the ring before its VGS
 reference (`signoff sim signoff/boxelder.toml ring --corner ss --at wire=2` on 9b150fa), with every
 wire load doubled, and has not been run on the present ring.
 
@@ -290,22 +290,21 @@ land from a 2-core machine, where its 120 minutes allow about 200 CPU minutes in
 holds a share a corner. The clean-clone CI run of 131c45d took 69.7 minutes and 395 CPU minutes of
 user time.
 
-`make test` on 5e143e9 (one ngspice process a bench, as .ci/run sets, 8 cores, with two other
-ngspice jobs running beside it for part of the time) took 37.0 minutes and 164.6 CPU minutes of
-user time, of which about 18 CPU minutes were the relock bench at ff and -40 C spinning until
-its 20-minute limit in a leak run that no longer converged (fixed in model/fit.py since). Its
-benches printed these CPU seconds, against each bench's share. The ring bench runs at -40, 25 and
-125 C at every corner, since the range rows bind at all three.
+`bash .ci/run` on a clean clone of 1c8191d (read-only shared/ beside it, empty HOME, 8 cores,
+nothing else running) passed with SIGNOFF OPEN, 18 of 25 specification items passed, in 26.7
+minutes and 162.1 CPU minutes of user time (0.7 of system), within the 200 CPU minutes that a
+2-core machine allows. Its benches printed these CPU seconds, against each bench's share. The ring
+bench runs at -40, 25 and 125 C at every corner, since the range rows bind at all three.
 
 | bench | share (CPU s a corner) | tt | ss | ff | three corners | cd843e7, three corners |
 |---|---|---|---|---|---|---|
-| ring (-40, 25, 125 C) | 480 | 229, 317, 159 | 233, 200, 368 | 456, 172, 123 | 2257 | 1292 (own temperature only) |
-| mismatch | 900 | 561 | 523 | 647 | 1731 | 2579 |
+| ring (-40, 25, 125 C) | 480 | 227, 313, 159 | 232, 201, 365 | 447, 173, 123 | 2240 | 1292 (own temperature only) |
+| mismatch | 900 | 539 | 516 | 634 | 1689 | 2579 |
 | trim | 480 | not built | | | | |
-| model | 600 | 483 | 451 | 519 | 1453 | 1851 |
-| relock (-40, 25, 125 C) | 300 | 190.4, 169.4, 163.6 | 176.5, 164.4, 159.5 | stopped at its limit, 165.7, 159.4 | 1349 and the stopped run | 1759 and a stopped run |
-| loop | 1080 | 724 | 711 | 910 | 2345 | 3034 |
-| logic (no corner) | | | | | 512.6 | 503.9 |
+| model | 600 | 455 | 435 | 515 | 1405 | 1851 |
+| relock (-40, 25, 125 C) | 300 | 187.6, 165.1, 158.4 | 182.3, 171.1, 164.1 | 212.5, 167.3, 159.4 | 1568 | 1759 and a stopped run |
+| loop | 1080 | 706 | 694 | 887 | 2287 | 3034 |
+| logic (no corner) | | | | | 504.4 | 503.9 |
 
 `bash .ci/run` on a clean clone of cd843e7 (read-only shared/ beside it, empty HOME, 8 cores, nothing
 else running) passed with SIGNOFF OPEN in 29.7 minutes and 185.3 CPU minutes of user time. .ci/run
