@@ -314,16 +314,17 @@ The relock bench's share is 300 s a corner, and about 200 s a run remain:
   does, and the logic's own delay is a fixed one of the co-simulation. In silicon the logic's
   output would also slow down at ss, which would move the ss wake phases earlier than these.
 - pll_core has no copy of the sampler's clock path in front of the ring's start, so the wake phase
-  is what the present circuit gives, and it lands 7 to 17 ps later at tt than at ss.
-- The divider delay is measured without the lane inputs on CK0. At ss and 125 C the wake run reads
-  141.1 ps where the model bench's fit (whole pll_core with lanes) reads 165.9 ps. It acts in the
+  is what the present circuit gives, and it lands 9.4 to 16.6 ps later at tt than at ss (make test on
+  5e143e9).
+- The divider delay is measured without the lane inputs on CK0. At ss and 125 C the wake run of
+  739ab8e read 141.1 ps where the model bench's fit (whole pll_core with lanes) read 165.9 ps. It acts in the
   model only through dz_pfd's 440 ps window.
 - On transistors the first pumped pulse is cut short by 4 to 14% (217.6 of 226.4 ps at ss and -40
-  C, 71.8 of 83.8 ps at ff and 25 C), because pump_en rises after the sampling edge. The model
+  C, 71.8 of 83.8 ps at ff and 25 C, in the runs of 739ab8e and fa0e6f1), because pump_en rises after the sampling edge. The model
   pumps a full pulse.
 - The model's ring runs at its lock frequency from the first pumped sample at the end sample's phase.
   The first two samples therefore see the phase the ring has once the couplings have settled, not
-  the phase it had then, which is up to 5.6 ps later (wake_first_err_ps).
+  the phase it had then, which is up to 5.90 ps later (wake_first_err_ps, make test on 5e143e9).
 - The last sample moves the isolation stage's crossing after it by 7 to 19 ps, far more than the
   transfer samples do, which we have not explained (doc/notes/relock-wake-run.md).
 - model/divider.sv still restarts on the first CK0 edge after div_rst falls. The transistor
